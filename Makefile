@@ -1,0 +1,43 @@
+# chargetileclock: everything that is built from source, and the two commands of the README.
+#   make netlists   xschem leaves -> build/xschem/CELL.spice
+#   make rtl        rtl/fbdiv.sv -> build/rtl/fbdiv.spice (kit standard cells, yosys write_spice)
+#   make loop       the main job: the closed loop on transistors at the typical corner, its figures
+#   make test       pytest, then the whole sign-off run, then the list of what is still open
+SHELL := bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := pfd cp lpf ring_core ldo d2s div2 retime vwin
+CONFIG := signoff/chargetileclock.toml
+
+.PHONY: all netlists rtl loop test pytest signoff pending clean
+all: netlists rtl
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+# xschem writes the top cell with its .subckt line commented out; signoff and spice/ read it so.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem gave no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/fbdiv.spice
+
+build/rtl/fbdiv.spice: rtl/fbdiv.sv rtl/fbdiv.ys
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -s rtl/fbdiv.ys
+
+loop: all
+	signoff sim $(CONFIG) loop --corner tt
+
+pytest:
+	python3 -m pytest tests -q
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* chargetileclock: ring characterisation for the closed-loop bench (loop), band sweep
+* The whole chargetileclock level with the pump off and vctrl forced by a source at vmid
+* (0.75 V), fine 3: the band code counts 0..7, one step each tseg. The loop command reads the
+* spine-end edges of each window (data file char.txt). Parameter from the loop command: tseg.
+vsup vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vbgs vbgp 0 {vbg}
+rbg vbgp vbg 5k
+* the reference is held low through its kit driver (pump off)
+vrefin refin 0 {vdd}
+xdrv refin 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
+* band code: a binary count, band0 the LSB (edges 100 ps)
+vb0 band0 0 pulse(0 {vdd} {tseg} 100p 100p {tseg-100p} {2*tseg})
+vb1 band1 0 pulse(0 {vdd} {2*tseg} 100p 100p {2*tseg-100p} {4*tseg})
+vb2 band2 0 pulse(0 {vdd} {4*tseg} 100p 100p {4*tseg-100p} {8*tseg})
+.include loop_codes.spice
+vpe pump_en 0 0
+vvc vctrl 0 0.75
+xpll ref vbg band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ n24 n32 trim0 trim1 pump_en preset en byp ss0 ss1 rst_n ratio0 ratio1
++ clk_out lw vhi vlo vctrl vreg fb div8 vdd 0 chargetileclock
+* a kick that starts the ring from its operating point
+.ic v(xpll.op1)=1.2 v(xpll.on1)=0.2
+.options method=trap
+.tran 10p {8*tseg}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata char.txt v(clk_out)
+.endc
+.end
