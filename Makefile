@@ -21,9 +21,11 @@ build/xschem/%.spice: cells/%.sch
 
 rtl: build/rtl/fbdiv.spice
 
+# yosys scripts expand no environment variables: the kit's tt Liberty is linked beside the output.
 build/rtl/fbdiv.spice: rtl/fbdiv.sv rtl/fbdiv.ys
 	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -s rtl/fbdiv.ys
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(@D)/hd_tt.lib
+	TMPDIR=/tmp yosys -q -l $(@D)/fbdiv.log -s rtl/fbdiv.ys
 
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
