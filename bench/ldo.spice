@@ -1,9 +1,9 @@
 * ldo bench: regulated rail under the ring's mean load; supply rejection, dc level, noise, bypass drop
 * (architecture, "Figures", ldo; design review D6 and D8). signoff supplies models, corner, {vdd}, {vbg}.
 *
-* Load of the rail: the ring core's mean current and its supply capacitance. Until the ring core's
-* bench reports its own figures these are the architecture's budget (ring 4-6 mA, a few pF).
-.param iring = 5m
+* Load of the rail: the ring core's mean current and its supply capacitance. iring is the ring's
+* current near 800 MHz from the osc bench at tt (ring_ma 2.36, schematic); cring an estimate.
+.param iring = 2.4m
 .param cring = 5p
 
 vsup vdd 0 dc {vdd} ac 1

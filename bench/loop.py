@@ -5,10 +5,12 @@ What it runs, in $SIGNOFF_DIR, each deck with the corner's header ($SIGNOFF_HEAD
   1. loop_char.spice: the ring in the whole level with the pump off and vctrl held at vmid
      (0.75 V), fine 3, the band stepped 0..7; the band whose frequency at vmid is nearest
      800 MHz is taken (the band search's choice).
-  2. loop_vctrl.spice: that band, vctrl stepped 0.45..1.05 V; the control voltage for 800 MHz
-     (vpre) is interpolated between the two steps around it, and Kvco there is printed.
-  3. loop_run.spice, short and with no reference edge: the time of the first feedback edge.
-  4. loop_run.spice for tstop (>= 5 us) with the reference's first edge 1 ns after it.
+  2. loop_fine.spice: that band at vmid with the fine bank stepped 0..7 legs; the number of legs
+     whose frequency is nearest 800 MHz is taken (what drift tracking would settle on).
+  3. loop_vctrl.spice: that band and fine code, vctrl stepped 0.55..0.95 V; the control voltage
+     for 800 MHz (vpre) is interpolated between the two steps around it, and Kvco there printed.
+  4. loop_run.spice, short and with no reference edge: the time of the first feedback edge.
+  5. loop_run.spice for tstop (>= 5 us) with the reference's first edge 1 ns after it.
 Then measure.loop reads the edges at the PFD's inputs, the spine end and the supply current and
 prints lock_error_ps, static_phase_error_ps, ref_spur_dbc and power_mw (architecture, "Figures").
 Every figure printed here is from transistors (schematic netlists with wire-load estimates).
@@ -29,11 +31,12 @@ sys.path.insert(0, str(ROOT))
 from measure.waves import MeasureError, edges, read_wrdata  # noqa: E402
 
 F_TARGET = 800e6      # output frequency at N = 32 and 25 MHz
-T_SEG = 60e-9         # one code window of the characterisation decks
-SETTLE = 20e-9        # skipped at the start of each window
-V_STEPS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05]
+T_SEG = 30e-9         # one code window of the characterisation decks
+SETTLE = 10e-9        # skipped at the start of each window (the ring settles in a few ns)
+V0, DV = 0.55, 0.10   # control steps of the search for vpre: 0.55 .. 0.95 V
+V_STEPS = [V0 + k * DV for k in range(5)]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-T_STOP = float(os.environ.get("LOOP_TSTOP", "5.2e-6"))
+T_STOP = float(os.environ.get("LOOP_TSTOP", "5.0e-6"))
 T_FIRST = 150e-9      # the short run that finds the first feedback edge
 
 
@@ -90,9 +93,16 @@ def window_frequencies(path: Path, vector: str, level: float, windows: int) -> l
     for k in range(windows):
         inside = rise[(rise >= k * T_SEG + SETTLE) & (rise <= (k + 1) * T_SEG)]
         if inside.size < 5:
-            fail(f"{path.name}: window {k} holds {inside.size} edges: the ring does not run there")
+            raise MeasureError(f"{path.name}: window {k} holds {inside.size} edges: the ring does not run there")
         result.append((inside.size - 1) / (inside[-1] - inside[0]))
     return result
+
+
+def nearest_index(values: list[float], target: float) -> int:
+    """Index of the value nearest target; on a tie, the lower index (the lower code)."""
+    if not values:
+        raise MeasureError("no values to choose from")
+    return min(range(len(values)), key=lambda k: (abs(values[k] - target), k))
 
 
 def crossing(xs: list[float], ys: list[float], target: float) -> tuple[float, float]:
@@ -112,36 +122,43 @@ def main() -> None:
 
     times["char"] = ngspice(compose("loop_char.spice", {"tseg": T_SEG}, work), work)
     bands = window_frequencies(work / "char.txt", "v(clk_out)", level, 8)
-    band = min(range(8), key=lambda b: abs(bands[b] - F_TARGET))
+    band = nearest_index(bands, F_TARGET)
     for b, f in enumerate(bands):
         print(f"char_band{b}_vmid_mhz = {f / 1e6:.2f}")
     bits = {"b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
 
-    times["vctrl"] = ngspice(compose("loop_vctrl.spice", {"tseg": T_SEG, **bits}, work), work)
+    times["fine"] = ngspice(compose("loop_fine.spice", {"tseg": T_SEG, **bits}, work), work)
+    fines = window_frequencies(work / "fine.txt", "v(clk_out)", level, 8)
+    nfine = nearest_index(fines, F_TARGET)
+    for n, f in enumerate(fines):
+        print(f"char_fine{n}_vmid_mhz = {f / 1e6:.2f}")
+    codes = {**bits, "nfine": nfine}
+
+    times["vctrl"] = ngspice(compose("loop_vctrl.spice", {"tseg": T_SEG, "v0": V0, "dv": DV, **codes}, work), work)
     freqs = window_frequencies(work / "vctrl.txt", "v(clk_out)", level, len(V_STEPS))
-    try:
-        vpre, kvco = crossing(V_STEPS, freqs, F_TARGET)
-    except MeasureError as err:
-        fail(f"band {band}: {err}")
+    vpre, kvco = crossing(V_STEPS, freqs, F_TARGET)
     print(f"loop_band = {band}")
+    print(f"loop_fine = {nfine}")
     print(f"loop_vpre_v = {vpre:.4f}")
     print(f"loop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
     # the first feedback edge, from the same deck with no reference edge before it
-    first = {**bits, "vpre": vpre, "tref0": 1.0, "tstop": T_FIRST}
+    first = {**codes, "vpre": vpre, "tref0": 1.0, "tstop": T_FIRST}
     times["first"] = ngspice(compose("loop_run.spice", first, work), work)
     t, waves = read_wrdata(work / "loop.txt", ["v(fb)"])
+    # edges after the counter's reset is released (loop_codes.spice: 20 ns)
     fb = edges(t, waves["v(fb)"], level, rising=True)
+    fb = fb[fb > 20.1e-9]
     if fb.size == 0:
         fail(f"no feedback edge in the first {T_FIRST * 1e9:.0f} ns")
     (work / "loop.txt").rename(work / "first.txt")
     tref0 = fb[0] + 1e-9
 
-    times["loop"] = ngspice(compose("loop_run.spice", {**bits, "vpre": vpre, "tref0": tref0, "tstop": T_STOP}, work), work)
+    times["loop"] = ngspice(compose("loop_run.spice", {**codes, "vpre": vpre, "tref0": tref0, "tstop": T_STOP}, work), work)
     done = subprocess.run(
         [sys.executable, "-m", "measure.loop", str(work / "loop.txt"), "--ref", "v(ref)", "--fb", "v(fb)",
          "--out", "v(clk_out)", "--isup", "i(vsup)", "--vdd", f"{vdd}", "--vlevel", f"{level}",
-         "--fref", "25e6", "--last", "20", "--settle-from", f"{T_STOP - 1.2e-6}"],
+         "--fref", "25e6", "--last", "20", f"--settle-from={max(0.0, T_STOP - 1.2e-6)}"],
         cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     if done.returncode != 0:
@@ -151,4 +168,7 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as err:
+        fail(str(err))

@@ -14,15 +14,26 @@ vb0 band0 0 pulse(0 {vdd} {tseg} 100p 100p {tseg-100p} {2*tseg})
 vb1 band1 0 pulse(0 {vdd} {2*tseg} 100p 100p {2*tseg-100p} {4*tseg})
 vb2 band2 0 pulse(0 {vdd} {4*tseg} 100p 100p {4*tseg-100p} {8*tseg})
 .include loop_codes.spice
+* fine bank: 3 legs, as the band search sets it
+vf1 fine1 0 {vdd}
+vf2 fine2 0 {vdd}
+vf3 fine3 0 {vdd}
+vf4 fine4 0 0
+vf5 fine5 0 0
+vf6 fine6 0 0
+vf7 fine7 0 0
 vpe pump_en 0 0
 vvc vctrl 0 0.75
 xpll ref vbg band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + n24 n32 trim0 trim1 pump_en preset en byp ss0 ss1 rst_n ratio0 ratio1
 + clk_out lw vhi vlo vctrl vreg fb div8 vdd 0 chargetileclock
-* a kick that starts the ring from its operating point
-.ic v(xpll.op1)=1.2 v(xpll.on1)=0.2
-.options method=trap
-.tran 10p {8*tseg}
+* KLU and device bypass: about 2x faster on this level, with the same edges (docs/run-times.md)
+.options method=trap klu bypass=1
+* 1 GOhm from every node to ground: the operating point of the whole level does not converge with
+* the filter's node floating (docs/failures.md). On vctrl it draws under 1 nA, 1/10000 of the pump
+* current: about 3 ps of static phase error at the PFD at most.
+.options rshunt=1e9
+.tran 30p {8*tseg} 0 30p
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,13 +1,6 @@
 * chargetileclock: the codes of the closed-loop bench, as the sequencer leaves them after the band
-* search at N = 32: fine 3 legs, pump trim x1, regulator on at full tap, not bypassed, preset off,
-* counter out of reset with ratio 2 (divide by 4). Shared by the loop bench's decks.
-vf1 fine1 0 {vdd}
-vf2 fine2 0 {vdd}
-vf3 fine3 0 {vdd}
-vf4 fine4 0 0
-vf5 fine5 0 0
-vf6 fine6 0 0
-vf7 fine7 0 0
+* search at N = 32: pump trim x1, regulator on at full tap, not bypassed, preset off, counter out of
+* reset with ratio 2 (divide by 4). Shared by the loop bench's decks; band and fine are the decks'.
 vn24 n24 0 0
 vn32 n32 0 {vdd}
 vt0 trim0 0 0

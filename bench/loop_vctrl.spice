@@ -1,26 +1,39 @@
 * chargetileclock: ring characterisation for the closed-loop bench (loop), control sweep
 * As loop_char.spice, at one band (b0, b1, b2 from the loop command) and fine 3, with vctrl stepped
-* 0.45, 0.55, ... 1.05 V, one step each tseg (7 windows). Data file vctrl.txt.
+* v0, v0 + dv, ... v0 + 4 dv, one step each tseg (5 windows). Data file vctrl.txt.
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vbgs vbgp 0 {vbg}
 rbg vbgp vbg 5k
 vrefin refin 0 {vdd}
 xdrv refin 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
-vb0 band0 0 {b0*vdd}
-vb1 band1 0 {b1*vdd}
-vb2 band2 0 {b2*vdd}
+* the band code starts at 0 and steps to its value at 2 ns: the operating point of the whole level
+* converges from band 0 and not from every band (docs/failures.md)
+vb0 band0 0 pwl(0 0 2n 0 2.1n {b0*vdd})
+vb1 band1 0 pwl(0 0 2n 0 2.1n {b1*vdd})
+vb2 band2 0 pwl(0 0 2n 0 2.1n {b2*vdd})
 .include loop_codes.spice
+* fine bank: nfine legs on (thermometer), nfine from the loop command
+vf1 fine1 0 {nfine >= 1 ? vdd : 0}
+vf2 fine2 0 {nfine >= 2 ? vdd : 0}
+vf3 fine3 0 {nfine >= 3 ? vdd : 0}
+vf4 fine4 0 {nfine >= 4 ? vdd : 0}
+vf5 fine5 0 {nfine >= 5 ? vdd : 0}
+vf6 fine6 0 {nfine >= 6 ? vdd : 0}
+vf7 fine7 0 {nfine >= 7 ? vdd : 0}
 vpe pump_en 0 0
-vvc vctrl 0 pwl(0 0.45 {tseg} 0.45 {tseg+1n} 0.55 {2*tseg} 0.55 {2*tseg+1n} 0.65 {3*tseg} 0.65
-+ {3*tseg+1n} 0.75 {4*tseg} 0.75 {4*tseg+1n} 0.85 {5*tseg} 0.85 {5*tseg+1n} 0.95 {6*tseg} 0.95
-+ {6*tseg+1n} 1.05 {7*tseg} 1.05)
+vvc vctrl 0 pwl(0 {v0} {tseg} {v0} {tseg+1n} {v0+dv} {2*tseg} {v0+dv} {2*tseg+1n} {v0+2*dv}
++ {3*tseg} {v0+2*dv} {3*tseg+1n} {v0+3*dv} {4*tseg} {v0+3*dv} {4*tseg+1n} {v0+4*dv} {5*tseg} {v0+4*dv})
 xpll ref vbg band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + n24 n32 trim0 trim1 pump_en preset en byp ss0 ss1 rst_n ratio0 ratio1
 + clk_out lw vhi vlo vctrl vreg fb div8 vdd 0 chargetileclock
-.ic v(xpll.op1)=1.2 v(xpll.on1)=0.2
-.options method=trap
-.tran 10p {7*tseg}
+* KLU and device bypass: about 2x faster on this level, with the same edges (docs/run-times.md)
+.options method=trap klu bypass=1
+* 1 GOhm from every node to ground: the operating point of the whole level does not converge with
+* the filter's node floating (docs/failures.md). On vctrl it draws under 1 nA, 1/10000 of the pump
+* current: about 3 ps of static phase error at the PFD at most.
+.options rshunt=1e9
+.tran 30p {5*tseg} 0 30p
 .control
 set num_threads=1
 set wr_singlescale

@@ -21,7 +21,8 @@ xpfd ref fb up upb dn dnb lw vdd vss pfd
 * charge pump and filter on vreg; vmid from vwin's ladder for the preset switches
 xcp up upb dn dnb n24 n32 trim0 trim1 pump_en preset vmid vbg vctrl c1 vreg vss cp
 xlpf vctrl c1 vss lpf
-* ring core; d2s taps the third stage
+* ring core; d2s taps the third stage (op1, on1, op2, on2 stay inside the ring: they are ports for
+* observation only and carry no route, so no wire load here)
 xring vctrl band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + op1 op2 op3 on1 on2 on3 vreg vss ring_core
 xd2s op3 on3 ck clk_drv vreg vdd vss d2s
@@ -44,11 +45,7 @@ cw_vctrl vctrl vss 20f
 cw_c1 c1 vss 20f
 cw_vmid vmid vss 20f
 cw_vreg vreg vss 20f
-cw_op1 op1 vss 20f
-cw_op2 op2 vss 20f
 cw_op3 op3 vss 20f
-cw_on1 on1 vss 20f
-cw_on2 on2 vss 20f
 cw_on3 on3 vss 20f
 cw_ck ck vss 20f
 cw_clk_drv clk_drv vss 20f
