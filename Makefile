@@ -3,12 +3,13 @@
 #   make rtl        rtl/fbdiv.sv -> build/rtl/fbdiv.spice (kit standard cells, yosys write_spice)
 #   make loop       the main job: the closed loop on transistors at the typical corner, its figures
 #   make test       pytest, then the whole sign-off run, then the list of what is still open
+#   make plots      docs/tuning_tt.png and docs/lock_tt.png from fresh runs at tt (outside CI)
 SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pfd cp lpf ring_core ldo d2s div2 retime vwin
 CONFIG := signoff/chargetileclock.toml
 
-.PHONY: all netlists rtl loop test pytest signoff pending clean
+.PHONY: all netlists rtl loop test pytest signoff pending plots clean
 all: netlists rtl
 
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -40,6 +41,12 @@ pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 test: pytest signoff pending
+
+plots: all
+	signoff sim bench/dev/plots.toml tuning --corner tt
+	python3 docs/plots.py tuning build/signoff/plots.sim.tuning/spec/tuning/tt
+	signoff sim $(CONFIG) loop --corner tt
+	python3 docs/plots.py lock build/signoff/chargetileclock.sim.loop/spec/loop/tt
 
 clean:
 	rm -rf build

@@ -9,8 +9,10 @@ What it runs, in $SIGNOFF_DIR, each deck with the corner's header ($SIGNOFF_HEAD
      whose frequency is nearest 800 MHz is taken (what drift tracking would settle on).
   3. loop_vctrl.spice: that band and fine code, vctrl stepped 0.55..0.95 V; the control voltage
      for 800 MHz (vpre) is interpolated between the two steps around it, and Kvco there printed.
-  4. loop_run.spice, short and with no reference edge: the time of the first feedback edge.
-  5. loop_run.spice for tstop (>= 5 us) with the reference's first edge 1 ns after it.
+  4. loop_op.spice: the operating point with the filter held at vpre, written as every node's
+     initial condition (loop_op.ic) for the runs that follow.
+  5. loop_run.spice, short and with no reference edge: the time of the first feedback edge.
+  6. loop_run.spice for tstop (>= 5 us) with the reference's first edge 1 ns after it.
 Then measure.loop reads the edges at the PFD's inputs, the spine end and the supply current and
 prints lock_error_ps, static_phase_error_ps, ref_spur_dbc and power_mw (architecture, "Figures").
 Every figure printed here is from transistors (schematic netlists with wire-load estimates).
@@ -20,6 +22,7 @@ A simulation that fails, or a figure that can't be measured, ends the bench non-
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -37,7 +40,7 @@ V0, DV = 0.55, 0.10   # control steps of the search for vpre: 0.55 .. 0.95 V
 V_STEPS = [V0 + k * DV for k in range(5)]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 T_STOP = float(os.environ.get("LOOP_TSTOP", "5.0e-6"))
-T_FIRST = 150e-9      # the short run that finds the first feedback edge
+T_FIRST = 100e-9      # the short run that finds the first feedback edge
 
 
 def fail(message: str) -> None:
@@ -52,10 +55,19 @@ def env(name: str) -> str:
     return value
 
 
+def resolve_includes(text: str, work: Path) -> str:
+    """Make each relative .include absolute: a bench file of the project, else a file of this run."""
+    def one(match):
+        name = match[1]
+        path = ROOT / "bench" / name
+        return f".include {path if path.exists() else work / name}"
+
+    return re.sub(r"(?m)^\.include +(?!/)(\S+)", one, text)
+
+
 def compose(deck: str, params: dict[str, float], work: Path) -> Path:
     """One runnable deck: corner header, cells, kit cells, the level above, parameters, bench."""
-    body = (ROOT / "bench" / deck).read_text()
-    body = body.replace(".include loop_codes.spice", f".include {ROOT / 'bench/loop_codes.spice'}")
+    body = resolve_includes((ROOT / "bench" / deck).read_text(), work)
     cells = Path(env("SIGNOFF_NETLIST")).read_text()
     lines = [
         f"* {deck} at corner {env('SIGNOFF_CORNER')}",
@@ -143,7 +155,8 @@ def main() -> None:
     print(f"loop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
 
     # the first feedback edge, from the same deck with no reference edge before it
-    first = {**codes, "vpre": vpre, "tref0": 1.0, "tstop": T_FIRST}
+    times["op"] = ngspice(compose("loop_op.spice", {**codes, "vpre": vpre, "tref0": 1.0}, work), work)
+    first = {**codes, "tref0": 1.0, "tstop": T_FIRST}
     times["first"] = ngspice(compose("loop_run.spice", first, work), work)
     t, waves = read_wrdata(work / "loop.txt", ["v(fb)"])
     # edges after the counter's reset is released (loop_codes.spice: 20 ns)
@@ -154,7 +167,7 @@ def main() -> None:
     (work / "loop.txt").rename(work / "first.txt")
     tref0 = fb[0] + 1e-9
 
-    times["loop"] = ngspice(compose("loop_run.spice", {**codes, "vpre": vpre, "tref0": tref0, "tstop": T_STOP}, work), work)
+    times["loop"] = ngspice(compose("loop_run.spice", {**codes, "tref0": tref0, "tstop": T_STOP}, work), work)
     done = subprocess.run(
         [sys.executable, "-m", "measure.loop", str(work / "loop.txt"), "--ref", "v(ref)", "--fb", "v(fb)",
          "--out", "v(clk_out)", "--isup", "i(vsup)", "--vdd", f"{vdd}", "--vlevel", f"{level}",

@@ -27,12 +27,9 @@ vvc vctrl 0 0.75
 xpll ref vbg band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + n24 n32 trim0 trim1 pump_en preset en byp ss0 ss1 rst_n ratio0 ratio1
 + clk_out lw vhi vlo vctrl vreg fb div8 vdd 0 chargetileclock
-* KLU and device bypass: about 2x faster on this level, with the same edges (docs/run-times.md)
-.options method=trap klu bypass=1
-* 1 GOhm from every node to ground: the operating point of the whole level does not converge with
-* the filter's node floating (docs/failures.md). On vctrl it draws under 1 nA, 1/10000 of the pump
-* current: about 3 ps of static phase error at the PFD at most.
-.options rshunt=1e9
+* KLU; no device bypass here: with bypass, gmin stepping can end on a false operating point
+* (docs/failures.md)
+.options method=trap klu
 .tran 30p {8*tseg} 0 30p
 .control
 set num_threads=1

@@ -61,7 +61,7 @@ the loop bench, at tt unless the line names another corner.
 
 ## Closed loop (spice/chargetileclock.spice, bench/loop*.spice)
 
-- The whole level ran 480 ns of characterisation in over 13 minutes / ngspice's default step limit was the 10 ps print step, about 4 Newton iterations a step at 5 ms each on ~820 devices / a 30 ps step limit (about 42 steps a cycle at 800 MHz), KLU and device bypass: about 2.5x faster.
-- The loop run's operating point came out with vreg at 0.5 V and 195 mA from the supply / with the filter node floating (held only by .ic) and the ring kicked by .ic on op1/on1, gmin stepping failed and true gmin stepping found a non-physical solution / no .ic on the ring (it starts by itself), band code stepped from 0 after 2 ns, and `.options rshunt=1e9`, which gives every node a DC path (under 1 nA on vctrl).
+- The whole level ran 480 ns of characterisation in over 13 minutes / ngspice's default step limit was the 10 ps print step, about 4 Newton iterations a step at 5 ms each on ~820 devices / a 30 ps step limit in the characterisation decks and 40 ps in the 5 us run, with KLU (and device bypass in the run alone, see below).
+- The loop run's operating point came out with vreg at 0.5 V, every kit gate at mid-rail and 200 mA from the supply / the device bypass option (turned on for speed) let gmin stepping end on a false solution; which deck hit it changed with the codes and the control voltage, and .ic, .nodeset, rshunt and source stepping did not cure it / no bypass in any deck that computes its own operating point; the closed loop's starting point is taken in a deck of its own (loop_op.spice) with sources holding vctrl and C1 at vpre, written with wrnodev as every node's initial condition, and only the run that starts from it (loop_run.spice) uses bypass.
 - --settle-from with a negative value was read as an option / argparse takes a leading minus as a flag / the loop command passes --settle-from=VALUE, never below 0.
 - The ring ran 7% slower in the whole level than on its own bench / the level above put the 20 fF route load on op1, on1, op2 and on2, which are inside the ring and already carry its matched dummy loads / only the nets between blocks (op3, on3 to d2s) carry the 20 fF.
