@@ -31,7 +31,7 @@ build/rtl/fbdiv.spice: rtl/fbdiv.sv rtl/fbdiv.ys
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
 
-pytest:
+pytest: all
 	python3 -m pytest tests -q
 
 signoff: all
