@@ -5,11 +5,10 @@
 * short run of this same deck with no reference edge). Parameters: b0 b1 b2 nfine tref0 tstop.
 .include loop_stimulus.spice
 .include loop_op.ic
-* Device bypass (BSIM4 devices whose terminals did not move are not evaluated again): about 1.2x
-* faster; safe here, since every node starts from loop_op.ic and no gmin stepping is needed.
-* Steps at most 40 ps apart, about 31 a cycle of 800 MHz, so that the 5 us run fits 30 minutes
-* (docs/run-times.md); edges are interpolated between steps.
-.options bypass=1
+* No device bypass: with it, slowly moving gates (the regulator's input pair on its filtered
+* reference) were not re-evaluated and their charge leaked, so the rail crept up by 8 mV/us
+* (docs/failures.md). Steps at most 40 ps apart, about 31 a cycle of 800 MHz (docs/run-times.md);
+* edges are interpolated between steps.
 .tran 40p {tstop} 0 40p
 .control
 set num_threads=1

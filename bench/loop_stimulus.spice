@@ -29,6 +29,6 @@ vpe pump_en 0 {vdd}
 xpll ref vbg band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + n24 n32 trim0 trim1 pump_en preset en byp ss0 ss1 rst_n ratio0 ratio1
 + clk_out lw vhi vlo vctrl vreg fb div8 vdd 0 chargetileclock
-* KLU (no device bypass: with bypass, gmin stepping can end on a false operating point,
-* docs/failures.md; loop_run.spice, which starts from loop_op.ic, turns it on)
+* KLU, and no device bypass (docs/failures.md: with bypass, gmin stepping ended on a false
+* operating point, and slowly moving gates leaked charge)
 .options method=trap klu
