@@ -39,7 +39,7 @@ SETTLE = 10e-9        # skipped at the start of each window (the ring settles in
 V0, DV = 0.55, 0.10   # control steps of the search for vpre: 0.55 .. 0.95 V
 V_STEPS = [V0 + k * DV for k in range(5)]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-T_STOP = float(os.environ.get("LOOP_TSTOP", "5.0e-6"))
+T_STOP = 5.0e-6        # the closed-loop run: at least 5 us (architecture, "Figures", loop)
 T_FIRST = 100e-9      # the short run that finds the first feedback edge
 
 

@@ -48,7 +48,7 @@ def lock(run: Path) -> None:
     level = 0.9
     ref = edges(t, w["v(ref)"], level)
     fb = edges(t, w["v(fb)"], level)
-    t_ref, _, err = phase_errors(ref, fb)
+    t_ref, err, _ = phase_errors(ref, fb)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(t * 1e6, w["v(vctrl)"], lw=0.6)
     a1.set_ylabel("vctrl (V)")
@@ -56,6 +56,7 @@ def lock(run: Path) -> None:
     a1.grid(alpha=0.3)
     a2.plot(t_ref * 1e6, err * 1e12, marker=".", lw=0.8)
     a2.axhspan(-100, 100, color="0.9", zorder=0)
+    a2.set_ylim(-1500, 2500)
     a2.set_ylabel("t_fb - t_ref at the PFD (ps)")
     a2.set_xlabel("time (us)")
     a2.grid(alpha=0.3)

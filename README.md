@@ -11,7 +11,8 @@ single-ended buffer driving the tile's clock spine, three TSPC divide-by-2 stage
 counter of 2, 3 or 4, whose output is re-timed by the first divider.
 
 This release is the first closed loop: every analog block is a first-cut transistor schematic, and
-the whole loop locks on transistors at the typical corner. The logic (sequencer, band search, lock
+the whole loop closes and locks on transistors at the typical corner, though with a static phase
+error that still keeps its lock row unmet (below). The logic (sequencer, band search, lock
 detection, drift tracking), the real-number model, the ring core's layout and the logic's flow are
 not built yet; signoff/pending lists them with every unmet row.
 
@@ -32,7 +33,50 @@ not built yet; signoff/pending lists them with every unmet row.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistors (schematic netlists with the architecture's wire-load
+estimates; nothing is drawn yet). The osc and ldo figures come from the benches of a whole sign-off
+run on a clean clone (`signoff run signoff/chargetileclock.toml`, 2026-12-21); the closed-loop
+figures at tt from the loop bench (`make loop`, that is `signoff sim signoff/chargetileclock.toml
+loop --corner tt`, 2026-12-21). Where a row is read at both temperature ends the cell gives
+-40 C / 125 C. A figure in **bold** misses its limit; "none" means the bench printed no figure there.
+signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C (rows at both
+temperature ends at 1.71 V); ff 1.89 V -40 C.
+
+| row | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| range_low | osc.fmin_mhz | <= 400 MHz | 346 / 340 | **none / none** | **453 / 461** |
+| range_high | osc.fmax_mhz | >= 800 MHz | 824 / 982 | **607 / 787** | 1077 / 1190 |
+| band_overlap | osc.band_overlap_pct | >= 15 % | 89.4 / 88.1 | **none / none** | 85.9 / 87.9 |
+| fine_step_min | osc.fine_step_min_pct | >= 0.5 % | **0.455** / 1.34 | **0.480** / 1.27 | **0.435** / 1.38 |
+| fine_step_max | osc.fine_step_max_pct | <= 2 % | 1.02 / 1.85 | 0.91 / 1.72 | 1.07 / 1.92 |
+| fine_step_min_mismatch | osc.fine_step_min_pct, 10 samples at tt | >= 0.5 % | 0.71-0.91 in 9, **none in 1** | | |
+| fine_step_max_mismatch | osc.fine_step_max_pct, 10 samples at tt | <= 2 % | 1.28-1.36 in 9, **none in 1** | | |
+| bypass_range_low (printed) | osc.bypass_fmin_mhz | | 540 / 492 | 412 / 361 | 704 / 662 |
+| bypass_range_high (printed) | osc.bypass_fmax_mhz | | 1413 / 1406 | 1048 / 1107 | 1795 / 1727 |
+| search_band7 (project) | osc.search_b7_mhz at ss | >= 880 MHz | (746 / 867) | **549 / 691** | (980 / 1061) |
+| search_band0 (project) | osc.search_b0_mhz at ff | <= 364 MHz | (510 / 589) | (372 / 455) | **679 / 754** |
+| ldo_rejection_10m (stretch) | ldo.psrr_10m_db | >= 30 dB | 31.8 | 26.1 | 37.8 |
+| ldo_rejection_100k (project) | ldo.psrr_100k_db | >= 46 dB | 50.6 | 50.7 | 50.5 |
+| ldo_rejection_1m (project) | ldo.psrr_1m_db | >= 40 dB | 48.9 | 44.9 | 51.9 |
+| ldo_rejection_10m_budget (project) | ldo.psrr_10m_db | >= 26 dB | 31.8 | 26.1 | 37.8 |
+| lock_typical | loop.lock_error_ps | <= 100 ps | **155** | | |
+| lock_corners | loop.lock_error_ps | <= 100 ps | **155** | **none** | FF_LOCK |
+| reference_spur | loop.ref_spur_dbc | <= -32 dBc | -46.8 | **none** | FF_SPUR |
+| power | loop.power_mw | <= 30 mW | 9.90 | | |
+| static_phase_error (printed) | loop.static_phase_error_ps | | +93.6 | | |
+| model, logic and flow rows | | | not built yet | | |
+
+Other figures of the same runs: the ring draws 2.06-2.66 mA from vreg near 800 MHz (osc, tt);
+the regulator gives 1.452 / 1.421 / 1.483 V at tt / ss / ff with 13.2 / 17.2 / 10.5 nV/rtHz at
+1 MHz and a bypass drop of 25 / 30 / 22 mV at 8 mA (ldo). The loop bench found band 7, fine 2 and
+vctrl 0.742 V for 800 MHz at tt, with Kvco 487 MHz/V there. Block figures (pfd, cp, div2, vwin,
+fbdiv) from their development benches are in docs/notes/.
+
+The closed loop at tt locks within about 1.5 us of its 5 us run (docs/lock_tt.png) and then holds
+a static phase error of +94 ps (feedback late) with +-45 ps of cycle-to-cycle wander, so
+lock_typical is not met yet (155 ps against 100). The first 50 ns of the run show the PFD's state at
+the operating point (DN on until the first reference edge), which pulls vctrl to 0.58 V before the
+loop takes over.
 
 ## Set-up and the two commands
 

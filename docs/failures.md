@@ -65,3 +65,5 @@ the loop bench, at tt unless the line names another corner.
 - The loop run's operating point came out with vreg at 0.5 V, every kit gate at mid-rail and 200 mA from the supply / the device bypass option (turned on for speed) let gmin stepping end on a false solution; which deck hit it changed with the codes and the control voltage, and .ic, .nodeset, rshunt and source stepping did not cure it / no bypass in any deck that computes its own operating point; the closed loop's starting point is taken in a deck of its own (loop_op.spice) with sources holding vctrl and C1 at vpre, written with wrnodev as every node's initial condition, and only the run that starts from it (loop_run.spice) uses bypass.
 - --settle-from with a negative value was read as an option / argparse takes a leading minus as a flag / the loop command passes --settle-from=VALUE, never below 0.
 - The ring ran 7% slower in the whole level than on its own bench / the level above put the 20 fF route load on op1, on1, op2 and on2, which are inside the ring and already carry its matched dummy loads / only the nets between blocks (op3, on3 to d2s) carry the 20 fF.
+- The loop bench at tt drifted to -3.5 ns of phase error while vctrl fell by 90 mV at a constant 800 MHz / with device bypass on, the regulator's input pair (its gate on the 1 MOhm, 29 pF reference filter) was not re-evaluated as its nodes crept, and charge leaked into the filter at about 0.17 uA: vbgf and the rail rose 6-8 mV/us (found by saving vbgf: flat without bypass) / no device bypass in any loop deck.
+- The closed loop at tt locks within about 1.5 us but holds +94 ps of static phase error (feedback late) with +-45 ps of wander: lock error 155 ps against 100 (loop bench, tt, schematic) / the charge pump leaves net charge from the locked reset pulses (its own bench: -29 ps equivalent at 0.75 V, worse away from vmid) / not fixed yet; the cp notes list the candidates (switch drivers that close one switch before the other opens, less cascode drain capacitance).
