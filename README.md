@@ -34,10 +34,9 @@ not built yet; signoff/pending lists them with every unmet row.
 ## Results
 
 Every figure below is from transistors (schematic netlists with the architecture's wire-load
-estimates; nothing is drawn yet). The osc and ldo figures come from the benches of a whole sign-off
-run on a clean clone (`signoff run signoff/chargetileclock.toml`, 2026-12-21); the closed-loop
-figures at tt from the loop bench (`make loop`, that is `signoff sim signoff/chargetileclock.toml
-loop --corner tt`, 2026-12-21). Where a row is read at both temperature ends the cell gives
+estimates; nothing is drawn yet), from a whole sign-off run on a clean clone (`make test`, that is
+`signoff run signoff/chargetileclock.toml`, 2026-12-21). The loop's figures at tt are the same,
+to the last digit, in the main job's own run (`make loop`, 2026-12-21). Where a row is read at both temperature ends the cell gives
 -40 C / 125 C. A figure in **bold** misses its limit; "none" means the bench printed no figure there.
 signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C (rows at both
 temperature ends at 1.71 V); ff 1.89 V -40 C.
@@ -60,16 +59,17 @@ temperature ends at 1.71 V); ff 1.89 V -40 C.
 | ldo_rejection_1m (project) | ldo.psrr_1m_db | >= 40 dB | 48.9 | 44.9 | 51.9 |
 | ldo_rejection_10m_budget (project) | ldo.psrr_10m_db | >= 26 dB | 31.8 | 26.1 | 37.8 |
 | lock_typical | loop.lock_error_ps | <= 100 ps | **155** | | |
-| lock_corners | loop.lock_error_ps | <= 100 ps | **155** | **none** | FF_LOCK |
-| reference_spur | loop.ref_spur_dbc | <= -32 dBc | -46.8 | **none** | FF_SPUR |
+| lock_corners | loop.lock_error_ps | <= 100 ps | **155** | **none** | 87.0 |
+| reference_spur | loop.ref_spur_dbc | <= -32 dBc | -46.8 | **none** | -49.1 |
 | power | loop.power_mw | <= 30 mW | 9.90 | | |
-| static_phase_error (printed) | loop.static_phase_error_ps | | +93.6 | | |
+| static_phase_error (printed) | loop.static_phase_error_ps | | +93.6 | none | +66.3 |
 | model, logic and flow rows | | | not built yet | | |
 
 Other figures of the same runs: the ring draws 2.06-2.66 mA from vreg near 800 MHz (osc, tt);
 the regulator gives 1.452 / 1.421 / 1.483 V at tt / ss / ff with 13.2 / 17.2 / 10.5 nV/rtHz at
 1 MHz and a bypass drop of 25 / 30 / 22 mV at 8 mA (ldo). The loop bench found band 7, fine 2 and
-vctrl 0.742 V for 800 MHz at tt, with Kvco 487 MHz/V there. Block figures (pfd, cp, div2, vwin,
+vctrl 0.742 V for 800 MHz at tt, with Kvco 487 MHz/V there (band 2, fine 2, 0.753 V and 805 MHz/V
+at ff); the whole loop draws 12.4 mW at ff. Block figures (pfd, cp, div2, vwin,
 fbdiv) from their development benches are in docs/notes/.
 
 The closed loop at tt locks within about 1.5 us of its 5 us run (docs/lock_tt.png) and then holds
