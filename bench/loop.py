@@ -159,7 +159,7 @@ def main() -> None:
     first = {**codes, "tref0": 1.0, "tstop": T_FIRST}
     times["first"] = ngspice(compose("loop_run.spice", first, work), work)
     t, waves = read_wrdata(work / "loop.txt", ["v(fb)"])
-    # edges after the counter's reset is released (loop_codes.spice: 20 ns)
+    # edges after the counter's reset is released (loop_level.spice: 20 ns)
     fb = edges(t, waves["v(fb)"], level, rising=True)
     fb = fb[fb > 20.1e-9]
     if fb.size == 0:

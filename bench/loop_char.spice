@@ -2,18 +2,13 @@
 * The whole chargetileclock level with the pump off and vctrl forced by a source at vmid
 * (0.75 V), fine 3: the band code counts 0..7, one step each tseg. The loop command reads the
 * spine-end edges of each window (data file char.txt). Parameter from the loop command: tseg.
-vsup vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vbgs vbgp 0 {vbg}
-rbg vbgp vbg 5k
 * the reference is held low through its kit driver (pump off)
 vrefin refin 0 {vdd}
-xdrv refin 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
 * band code: a binary count, band0 the LSB (edges 100 ps)
 vb0 band0 0 pulse(0 {vdd} {tseg} 100p 100p {tseg-100p} {2*tseg})
 vb1 band1 0 pulse(0 {vdd} {2*tseg} 100p 100p {2*tseg-100p} {4*tseg})
 vb2 band2 0 pulse(0 {vdd} {4*tseg} 100p 100p {4*tseg-100p} {8*tseg})
-.include loop_codes.spice
+.include loop_level.spice
 * fine bank: 3 legs, as the band search sets it
 vf1 fine1 0 {vdd}
 vf2 fine2 0 {vdd}
@@ -24,12 +19,6 @@ vf6 fine6 0 0
 vf7 fine7 0 0
 vpe pump_en 0 0
 vvc vctrl 0 0.75
-xpll ref vbg band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ n24 n32 trim0 trim1 pump_en preset en byp ss0 ss1 rst_n ratio0 ratio1
-+ clk_out lw vhi vlo vctrl vreg fb div8 vdd 0 chargetileclock
-* KLU; no device bypass here: with bypass, gmin stepping can end on a false operating point
-* (docs/failures.md)
-.options method=trap klu
 .tran 30p {8*tseg} 0 30p
 .control
 set num_threads=1

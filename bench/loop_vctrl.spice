@@ -1,18 +1,13 @@
 * chargetileclock: ring characterisation for the closed-loop bench (loop), control sweep
 * As loop_char.spice, at one band (b0, b1, b2 from the loop command) and fine 3, with vctrl stepped
 * v0, v0 + dv, ... v0 + 4 dv, one step each tseg (5 windows). Data file vctrl.txt.
-vsup vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vbgs vbgp 0 {vbg}
-rbg vbgp vbg 5k
 vrefin refin 0 {vdd}
-xdrv refin 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
 * the band code starts at 0 and steps to its value at 2 ns: the operating point of the whole level
 * converges from band 0 and not from every band (docs/failures.md)
 vb0 band0 0 pwl(0 0 2n 0 2.1n {b0*vdd})
 vb1 band1 0 pwl(0 0 2n 0 2.1n {b1*vdd})
 vb2 band2 0 pwl(0 0 2n 0 2.1n {b2*vdd})
-.include loop_codes.spice
+.include loop_level.spice
 * fine bank: nfine legs on (thermometer), nfine from the loop command
 vf1 fine1 0 {nfine >= 1 ? vdd : 0}
 vf2 fine2 0 {nfine >= 2 ? vdd : 0}
@@ -24,12 +19,6 @@ vf7 fine7 0 {nfine >= 7 ? vdd : 0}
 vpe pump_en 0 0
 vvc vctrl 0 pwl(0 {v0} {tseg} {v0} {tseg+1n} {v0+dv} {2*tseg} {v0+dv} {2*tseg+1n} {v0+2*dv}
 + {3*tseg} {v0+2*dv} {3*tseg+1n} {v0+3*dv} {4*tseg} {v0+3*dv} {4*tseg+1n} {v0+4*dv} {5*tseg} {v0+4*dv})
-xpll ref vbg band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ n24 n32 trim0 trim1 pump_en preset en byp ss0 ss1 rst_n ratio0 ratio1
-+ clk_out lw vhi vlo vctrl vreg fb div8 vdd 0 chargetileclock
-* KLU; no device bypass here: with bypass, gmin stepping can end on a false operating point
-* (docs/failures.md)
-.options method=trap klu
 .tran 30p {5*tseg} 0 30p
 .control
 set num_threads=1

@@ -3,8 +3,10 @@
 Schematic cells/ldo.sch; bench bench/ldo.spice; development benches bench/dev/ldo_dev_*.spice, configuration
 bench/dev/ldo.toml. Every figure below is from the schematic (junction areas, 2 fF wire loads), simulated by
 `signoff sim bench/dev/ldo.toml BENCH --corner C` (corners of the specification: tt 1.8 V 27 C; ss 1.71 V 125 C,
-vbg 1.176 V; ff 1.89 V -40 C, vbg 1.224 V). Load: 5 mA dc sink and 5 pF (bench parameters iring, cring, the
-architecture's budget until the ring core's bench reports its figures).
+vbg 1.176 V; ff 1.89 V -40 C, vbg 1.224 V). Load: the figures in the tables below were taken with a 5 mA dc
+sink and 5 pF (bench parameters iring, cring, the architecture's budget). bench/ldo.spice now loads
+the rail with the ring's measured mean current, 2.4 mA (osc bench, tt); the sign-off run's figures at
+that load are in the README's results table.
 
 ## Circuit
 - vbg -> RF1 (res_high_po, 1 MOhm) -> vbgf, CF1 (cap_mim_m3_1, 29 pF): about 5 kHz; vbg drives only a gate.
