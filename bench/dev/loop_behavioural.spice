@@ -48,6 +48,8 @@ while k < 150
   echo "cycle $&k err_ps = $&err_ps"
   let k = k + 5
 end
-wrdata /tmp/beh/beh.txt v(vctrl) v(up) v(dn)
+set wr_singlescale
+set wr_vecnames
+wrdata beh.txt v(vctrl) v(up) v(dn)
 .endc
 .end
