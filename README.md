@@ -35,8 +35,10 @@ not built yet; signoff/pending lists them with every unmet row.
 
 Every figure below is from transistors (schematic netlists with the architecture's wire-load
 estimates; nothing is drawn yet), from a whole sign-off run on a clean clone (`make test`, that is
-`signoff run signoff/chargetileclock.toml`, 2026-12-21). The loop's figures at tt are the same,
-to the last digit, in the main job's own run (`make loop`, 2026-12-21). Where a row is read at both temperature ends the cell gives
+`signoff run signoff/chargetileclock.toml`, 2026-12-21), except the loop's figures at tt, which
+are from the main job's run on the final loop decks (`make loop`, 2026-12-21). The same loop at tt
+on the earlier decks, whose only difference was the order of the bench's sources, gave 155 ps of
+lock error, +93.6 ps static and -46.8 dBc: the spur in particular moves with such numerical detail. Where a row is read at both temperature ends the cell gives
 -40 C / 125 C. A figure in **bold** misses its limit; "none" means the bench printed no figure there.
 signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C (rows at both
 temperature ends at 1.71 V); ff 1.89 V -40 C.
@@ -58,11 +60,11 @@ temperature ends at 1.71 V); ff 1.89 V -40 C.
 | ldo_rejection_100k (project) | ldo.psrr_100k_db | >= 46 dB | 50.6 | 50.7 | 50.5 |
 | ldo_rejection_1m (project) | ldo.psrr_1m_db | >= 40 dB | 48.9 | 44.9 | 51.9 |
 | ldo_rejection_10m_budget (project) | ldo.psrr_10m_db | >= 26 dB | 31.8 | 26.1 | 37.8 |
-| lock_typical | loop.lock_error_ps | <= 100 ps | **155** | | |
-| lock_corners | loop.lock_error_ps | <= 100 ps | **155** | **none** | 87.0 |
-| reference_spur | loop.ref_spur_dbc | <= -32 dBc | -46.8 | **none** | -49.1 |
+| lock_typical | loop.lock_error_ps | <= 100 ps | **150** | | |
+| lock_corners | loop.lock_error_ps | <= 100 ps | **150** | **none** | 87.0 |
+| reference_spur | loop.ref_spur_dbc | <= -32 dBc | -52.2 | **none** | -49.1 |
 | power | loop.power_mw | <= 30 mW | 9.90 | | |
-| static_phase_error (printed) | loop.static_phase_error_ps | | +93.6 | none | +66.3 |
+| static_phase_error (printed) | loop.static_phase_error_ps | | +95.6 | none | +66.3 |
 | model, logic and flow rows | | | not built yet | | |
 
 Other figures of the same runs: the ring draws 2.06-2.66 mA from vreg near 800 MHz (osc, tt);
@@ -73,8 +75,8 @@ at ff); the whole loop draws 12.4 mW at ff. Block figures (pfd, cp, div2, vwin,
 fbdiv) from their development benches are in docs/notes/.
 
 The closed loop at tt locks within about 1.5 us of its 5 us run (docs/lock_tt.png) and then holds
-a static phase error of +94 ps (feedback late) with +-45 ps of cycle-to-cycle wander, so
-lock_typical is not met yet (155 ps against 100). The first 50 ns of the run show the PFD's state at
+a static phase error of about +95 ps (feedback late) with +-45 ps of cycle-to-cycle wander, so
+lock_typical is not met yet (150 ps against 100). The first 50 ns of the run show the PFD's state at
 the operating point (DN on until the first reference edge), which pulls vctrl to 0.58 V before the
 loop takes over.
 

@@ -12,7 +12,7 @@ at tt (`make loop`, 2026-12-21) while a sign-off run used the other cores.
 | ldo | one corner (.op, .ac, .noise, a second .op in bypass) | 1-2 s | |
 | loop | characterisation: band sweep (240 ns), fine sweep (240 ns), vctrl sweep (150 ns) | 153 s, 125 s, 65 s | loop_wall_char_s, _fine_s, _vctrl_s at tt |
 | loop | operating point (loop_op.spice) and the short run that finds the first feedback edge (100 ns) | 8 s, 40 s | loop_wall_op_s, _first_s at tt |
-| loop | the closed loop, 5 us at N = 32 (loop_run.spice, steps at most 40 ps) | 1709 s (28.5 min) beside a sign-off run; 1377 s (23 min) at tt and 1419 s at ff in the sign-off run, side by side | loop_wall_loop_s |
+| loop | the closed loop, 5 us at N = 32 (loop_run.spice, steps at most 40 ps) | 1709 s and 1376 s (28.5 and 23 min) beside sign-off runs; 1377 s (23 min) at tt and 1419 s at ff in the sign-off run, side by side | loop_wall_loop_s |
 
 What was done to fit:
 - One osc transient a corner, temperature and sample, with the codes stepped by sources (108
