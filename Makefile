@@ -3,7 +3,7 @@
 #   make rtl        rtl/fbdiv.sv -> build/rtl/fbdiv.spice (kit standard cells, yosys write_spice)
 #   make loop       the main job: the closed loop on transistors at the typical corner, its figures
 #   make test       pytest, then the whole sign-off run, then the list of what is still open
-#   make plots      docs/tuning_tt.png and docs/lock_tt.png from fresh runs at tt (outside CI)
+#   make plots      doc/tuning_tt.png and doc/lock_tt.png from fresh runs at tt (outside CI)
 SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pfd cp lpf ring_core ldo d2s div2 retime vwin
@@ -44,9 +44,9 @@ test: pytest signoff pending
 
 plots: all
 	signoff sim bench/dev/plots.toml tuning --corner tt
-	python3 docs/plots.py tuning build/signoff/plots.sim.tuning/spec/tuning/tt
+	python3 doc/plots.py tuning build/signoff/plots.sim.tuning/spec/tuning/tt
 	signoff sim $(CONFIG) loop --corner tt
-	python3 docs/plots.py lock build/signoff/chargetileclock.sim.loop/spec/loop/tt
+	python3 doc/plots.py lock build/signoff/chargetileclock.sim.loop/spec/loop/tt
 
 clean:
 	rm -rf build

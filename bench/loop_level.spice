@@ -27,5 +27,5 @@ xpll ref vbg band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + n24 n32 trim0 trim1 pump_en preset en byp ss0 ss1 rst_n ratio0 ratio1
 + clk_out lw vhi vlo vctrl vreg fb div8 vdd 0 chargetileclock
 * trap and KLU; no device bypass: with it, gmin stepping ended on a false operating point and
-* slowly moving gates leaked charge in the transient (docs/failures.md)
+* slowly moving gates leaked charge in the transient (doc/failures.md)
 .options method=trap klu

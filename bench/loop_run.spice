@@ -7,7 +7,7 @@
 .include loop_op.ic
 * No device bypass: with it, slowly moving gates (the regulator's input pair on its filtered
 * reference) were not re-evaluated and their charge leaked, so the rail crept up by 8 mV/us
-* (docs/failures.md). Steps at most 40 ps apart, about 31 a cycle of 800 MHz (docs/run-times.md);
+* (doc/failures.md). Steps at most 40 ps apart, about 31 a cycle of 800 MHz (doc/run-times.md);
 * edges are interpolated between steps.
 .tran 40p {tstop} 0 40p
 .control

@@ -7,7 +7,7 @@
 * at tref0
 vrefin refin 0 pulse({vdd} 0 {tref0} 100p 100p 19.9n 40n)
 * the band code is 0 at the operating point and steps to its value at 2 ns: the operating point of
-* the whole level converges from band 0 and not from band 7 (docs/failures.md)
+* the whole level converges from band 0 and not from band 7 (doc/failures.md)
 vb0 band0 0 pwl(0 0 2n 0 2.1n {b0*vdd})
 vb1 band1 0 pwl(0 0 2n 0 2.1n {b1*vdd})
 vb2 band2 0 pwl(0 0 2n 0 2.1n {b2*vdd})

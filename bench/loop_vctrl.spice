@@ -3,7 +3,7 @@
 * v0, v0 + dv, ... v0 + 4 dv, one step each tseg (5 windows). Data file vctrl.txt.
 vrefin refin 0 {vdd}
 * the band code starts at 0 and steps to its value at 2 ns: the operating point of the whole level
-* converges from band 0 and not from every band (docs/failures.md)
+* converges from band 0 and not from every band (doc/failures.md)
 vb0 band0 0 pwl(0 0 2n 0 2.1n {b0*vdd})
 vb1 band1 0 pwl(0 0 2n 0 2.1n {b1*vdd})
 vb2 band2 0 pwl(0 0 2n 0 2.1n {b2*vdd})

@@ -4,13 +4,16 @@
 *   e:        0   0   +100p  -100p  +1n  -1n  +3n  -3n  -1n  +1n
 * Each output is loaded with its next stage: a charge-pump switch gate (kit transistor, about
 * 10 fF) and 20 fF of wire; lw with a kit cell input and 20 fF.
-* Printed: reset_ps (up and dn both high, 50% crossings, at zero error, cycle 1), pfd_dead_zone
-* (0 when up and dn are both full pulses at zero error, 1 otherwise), up/dn widths at +-100 ps
+* Pulse widths and the reset are read on the flops' outputs (uq, dq): the output drivers are
+* skewed on purpose, so that each steering pair in the pump makes before it breaks.
+* Printed: reset_ps (uq and dq both high, 50% crossings, at zero error, cycle 1), pfd_dead_zone
+* (0 when upb and dn are both full pulses at zero error, 1 otherwise), up/dn widths at +-100 ps
 * and +-1 ns, net_*_ps = up - dn width (must follow e in sign and size), lw after each cycle:
 * lw_1ns = the largest of lw after the +-1 ns cycles (4, 5, 8, 9; must be 0, and cycle 8 follows a
 * 3 ns cycle, so lw must clear), lw_3ns = the smallest after the +-3 ns cycles (6, 7; must be 1),
 * lw_delay_ns = ref rising to the lw flop's clock (inner net xpfd.lck) rising, at zero error;
-* comp_skew_ps = the largest time between an edge of up (dn) and the opposite edge of upb (dnb), cycle 1.
+* comp_overlap_ps = the least time by which each steering pair makes before it breaks, cycle 1
+* (negative: a gap with both switches off).
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -63,10 +66,10 @@ while k < 10
   let tuf = -1
   let tdr = -1
   let tdf = -1
-  meas tran tur when v(up)=$&vh rise=1 td=$&t0
-  meas tran tuf when v(up)=$&vh fall=1 td=$&t0
-  meas tran tdr when v(dn)=$&vh rise=1 td=$&t0
-  meas tran tdf when v(dn)=$&vh fall=1 td=$&t0
+  meas tran tur when v(xpfd.uq)=$&vh rise=1 td=$&t0
+  meas tran tuf when v(xpfd.uq)=$&vh fall=1 td=$&t0
+  meas tran tdr when v(xpfd.dq)=$&vh rise=1 td=$&t0
+  meas tran tdf when v(xpfd.dq)=$&vh fall=1 td=$&t0
   let uw = 0
   let dw = 0
   if tur > 0
@@ -107,36 +110,39 @@ while k < 10
         let ovl = 1e12*(min(tuf, tdf) - max(tur, tdr))
       end
     end
-    let upmax = -1
-    let dnmax = -1
-    let ta = tur
-    let tb = tdr
-    meas tran upmax max v(up) from=$&ta to=$&tuf
-    meas tran dnmax max v(dn) from=$&tb to=$&tdf
-    * complements: upb falls as up rises and rises as up falls (50% crossings), same for dnb
-    let tbf = -1
-    let tbr = -1
-    let tcf = -1
-    let tcr = -1
-    meas tran tbf when v(upb)=$&vh fall=1 td=$&t0
-    meas tran tbr when v(upb)=$&vh rise=1 td=$&t0
-    meas tran tcf when v(dnb)=$&vh fall=1 td=$&t0
-    meas tran tcr when v(dnb)=$&vh rise=1 td=$&t0
-    let skew = -1
-    if tbf > 0
-      if tbr > 0
-        if tcf > 0
-          if tcr > 0
-            let skew = 1e12*max(max(abs(tbf - tur), abs(tbr - tuf)), max(abs(tcf - tdr), abs(tcr - tdf)))
-          end
-        end
+    * switch gates: upb (into the filter) falls before up (dump) rises and rises after up falls;
+    * dn rises before dnb falls and falls after dnb rises (50% crossings)
+    let tof = -1
+    let tor = -1
+    let tdo = -1
+    let tdc = -1
+    let tsr = -1
+    let tsf = -1
+    let tsd = -1
+    let tsu = -1
+    meas tran tof when v(upb)=$&vh fall=1 td=$&t0
+    meas tran tor when v(upb)=$&vh rise=1 td=$&t0
+    meas tran tsr when v(up)=$&vh rise=1 td=$&t0
+    meas tran tsf when v(up)=$&vh fall=1 td=$&t0
+    meas tran tdo when v(dn)=$&vh rise=1 td=$&t0
+    meas tran tdc when v(dn)=$&vh fall=1 td=$&t0
+    meas tran tsd when v(dnb)=$&vh fall=1 td=$&t0
+    meas tran tsu when v(dnb)=$&vh rise=1 td=$&t0
+    let lap = -1e6
+    if min(min(tof, tor), min(tsr, tsf)) > 0
+      if min(min(tdo, tdc), min(tsd, tsu)) > 0
+        let lap = 1e12*min(min(tsr - tof, tor - tsf), min(tsd - tdo, tdc - tsu))
       end
     end
-    if skew < 0
+    if lap < -1e5
       let bad = 1
     end
+    let upmin = 10
+    let dnmax = -1
+    meas tran upmin min v(upb) from=$&tof to=$&tor
+    meas tran dnmax max v(dn) from=$&tdo to=$&tdc
     let dz = 1
-    if upmax > vfull
+    if upmin < 0.1*v(vdd)[0]
       if dnmax > vfull
         if ovl > 100
           let dz = 0
@@ -181,7 +187,7 @@ if bad > 0
 else
   echo "reset_ps = $&ovl"
   echo "pfd_dead_zone = $&dz"
-  echo "comp_skew_ps = $&skew"
+  echo "comp_overlap_ps = $&lap"
   echo "up_p100_ps = $&up_p100"
   echo "dn_p100_ps = $&dn_p100"
   echo "up_m100_ps = $&up_m100"

@@ -2,7 +2,7 @@
 
 A command bench with no row of its own: for each band 0..7 at fine 3 it runs loop_vctrl.spice
 (vctrl stepped over the window, 0.40..1.10 V, with the pump off) with the corner's header and cells, and writes
-tuning.csv (band, vctrl_v, f_mhz) in $SIGNOFF_DIR, which docs/plots.py draws. It prints, bare,
+tuning.csv (band, vctrl_v, f_mhz) in $SIGNOFF_DIR, which doc/plots.py draws. It prints, bare,
 tune_bBAND_vV_mhz for each point. Transistors (schematic netlists with wire-load estimates).
 """
 

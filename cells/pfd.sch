@@ -169,13 +169,13 @@ C {lab_pin.sym} 420 770 0 1 {name=lMNUAd lab=ub1}
 C {lab_pin.sym} 380 800 0 0 {name=lMNUAg lab=uq}
 C {lab_pin.sym} 420 830 0 1 {name=lMNUAs lab=vss}
 C {lab_pin.sym} 420 800 0 1 {name=lMNUAb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPUB W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPUB W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=lMPUBs lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=lMPUBg lab=ub1}
 C {lab_pin.sym} 820 830 0 1 {name=lMPUBd lab=up}
 C {lab_pin.sym} 820 800 0 1 {name=lMPUBb lab=vdd}
-T {INVb (2.0/1.0): up into 10 fF switch gate + 20 fF wire} 860 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNUB W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {INVb (1.0/2.0): fast fall, slow rise, so the PMOS steering pair makes before it breaks} 860 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNUB W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=lMNUBd lab=up}
 C {lab_pin.sym} 1180 800 0 0 {name=lMNUBg lab=ub1}
 C {lab_pin.sym} 1220 830 0 1 {name=lMNUBs lab=vss}
@@ -191,18 +191,18 @@ C {lab_pin.sym} 2020 770 0 1 {name=lMPUTs lab=uq}
 C {lab_pin.sym} 1980 800 0 0 {name=lMPUTg lab=vss}
 C {lab_pin.sym} 2020 830 0 1 {name=lMPUTd lab=ut}
 C {lab_pin.sym} 2020 800 0 1 {name=lMPUTb lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MPUC W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MPUC W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 770 0 1 {name=lMPUCs lab=vdd}
 C {lab_pin.sym} 2380 800 0 0 {name=lMPUCg lab=ut}
 C {lab_pin.sym} 2420 830 0 1 {name=lMPUCd lab=upb}
 C {lab_pin.sym} 2420 800 0 1 {name=lMPUCb lab=vdd}
-T {INVc (2.0/1.0): upb, same load as up} 2460 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MNUC W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {INVc (1.0/2.0): upb, sized as up} 2460 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MNUC W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 770 0 1 {name=lMNUCd lab=upb}
 C {lab_pin.sym} 2780 800 0 0 {name=lMNUCg lab=ut}
 C {lab_pin.sym} 2820 830 0 1 {name=lMNUCs lab=vss}
 C {lab_pin.sym} 2820 800 0 1 {name=lMNUCb lab=vss}
-T {dn / dnb drivers: the same as up / upb} 0 1140 0 0 0.25 0.25 {}
+T {dn / dnb drivers (3.0/0.6): fast rise, slow fall, so the NMOS steering pair makes before it breaks} 0 1140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPDA W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=lMPDAs lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=lMPDAg lab=dq}
@@ -213,12 +213,12 @@ C {lab_pin.sym} 420 1170 0 1 {name=lMNDAd lab=db1}
 C {lab_pin.sym} 380 1200 0 0 {name=lMNDAg lab=dq}
 C {lab_pin.sym} 420 1230 0 1 {name=lMNDAs lab=vss}
 C {lab_pin.sym} 420 1200 0 1 {name=lMNDAb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPDB W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPDB W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=lMPDBs lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=lMPDBg lab=db1}
 C {lab_pin.sym} 820 1230 0 1 {name=lMPDBd lab=dn}
 C {lab_pin.sym} 820 1200 0 1 {name=lMPDBb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNDB W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNDB W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=lMNDBd lab=dn}
 C {lab_pin.sym} 1180 1200 0 0 {name=lMNDBg lab=db1}
 C {lab_pin.sym} 1220 1230 0 1 {name=lMNDBs lab=vss}
@@ -233,12 +233,12 @@ C {lab_pin.sym} 2020 1170 0 1 {name=lMPDTs lab=dq}
 C {lab_pin.sym} 1980 1200 0 0 {name=lMPDTg lab=vss}
 C {lab_pin.sym} 2020 1230 0 1 {name=lMPDTd lab=dt}
 C {lab_pin.sym} 2020 1200 0 1 {name=lMPDTb lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MPDC W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MPDC W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=lMPDCs lab=vdd}
 C {lab_pin.sym} 2380 1200 0 0 {name=lMPDCg lab=dt}
 C {lab_pin.sym} 2420 1230 0 1 {name=lMPDCd lab=dnb}
 C {lab_pin.sym} 2420 1200 0 1 {name=lMPDCb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MNDC W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MNDC W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 1 {name=lMNDCd lab=dnb}
 C {lab_pin.sym} 2780 1200 0 0 {name=lMNDCg lab=dt}
 C {lab_pin.sym} 2820 1230 0 1 {name=lMNDCs lab=vss}

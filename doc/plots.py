@@ -1,7 +1,7 @@
-"""Draw the datasheet's plots from the runs that made them (generator of docs/*.png).
+"""Draw the datasheet's plots from the runs that made them (generator of doc/*.png).
 
-    python3 docs/plots.py tuning RUN_DIR   -> docs/tuning_tt.png from RUN_DIR/tuning.csv
-    python3 docs/plots.py lock RUN_DIR     -> docs/lock_tt.png from RUN_DIR/loop.txt
+    python3 doc/plots.py tuning RUN_DIR   -> doc/tuning_tt.png from RUN_DIR/tuning.csv
+    python3 doc/plots.py lock RUN_DIR     -> doc/lock_tt.png from RUN_DIR/loop.txt
 
 RUN_DIR is the folder of a `signoff sim` run (make plots names them). The PNGs are generated files,
 committed with this generator; each plot's title names its run and says schematic (transistors).
@@ -39,7 +39,7 @@ def tuning(run: Path) -> None:
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/tuning_tt.png")
+    fig.savefig(ROOT / "doc/tuning_tt.png")
 
 
 def lock(run: Path) -> None:
@@ -61,7 +61,7 @@ def lock(run: Path) -> None:
     a2.set_xlabel("time (us)")
     a2.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/lock_tt.png")
+    fig.savefig(ROOT / "doc/lock_tt.png")
 
 
 if __name__ == "__main__":
