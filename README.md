@@ -72,9 +72,9 @@ the regulator gives 1.452 / 1.421 / 1.483 V at tt / ss / ff with 13.2 / 17.2 / 1
 1 MHz and a bypass drop of 25 / 30 / 22 mV at 8 mA (ldo). The loop bench found band 7, fine 2 and
 vctrl 0.742 V for 800 MHz at tt, with Kvco 487 MHz/V there (band 2, fine 2, 0.753 V and 805 MHz/V
 at ff); the whole loop draws 12.4 mW at ff. Block figures (pfd, cp, div2, vwin,
-fbdiv) from their development benches are in docs/notes/.
+fbdiv) from their development benches are in doc/notes/.
 
-The closed loop at tt locks within about 1.5 us of its 5 us run (docs/lock_tt.png) and then holds
+The closed loop at tt locks within about 1.5 us of its 5 us run (doc/lock_tt.png) and then holds
 a static phase error of about +95 ps (feedback late) with +-45 ps of cycle-to-cycle wander, so
 lock_typical is not met yet (150 ps against 100). The first 50 ns of the run show the PFD's state at
 the operating point (DN on until the first reference edge), which pulls vctrl to 0.58 V before the
@@ -98,14 +98,14 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pendi
 
        python3 -m pip install -r requirements.txt && make test
 
-`make plots` redraws docs/tuning_tt.png and docs/lock_tt.png from fresh runs (not part of CI).
+`make plots` redraws doc/tuning_tt.png and doc/lock_tt.png from fresh runs (not part of CI).
 CI (.ci/run) installs what is missing and runs `make test`.
 
 ## Plots
 
-- docs/tuning_tt.png: frequency against vctrl in every band at fine 3, tt, 27 C (schematic; bench
+- doc/tuning_tt.png: frequency against vctrl in every band at fine 3, tt, 27 C (schematic; bench
   `tuning` of bench/dev/plots.toml, which runs bench/loop_vctrl.spice in the whole level).
-- docs/lock_tt.png: vctrl and the phase error at the PFD through the closed-loop run at tt
+- doc/lock_tt.png: vctrl and the phase error at the PFD through the closed-loop run at tt
   (schematic; bench `loop`).
 
 ## Repository
@@ -119,4 +119,4 @@ CI (.ci/run) installs what is missing and runs `make test`.
 | measure/ | measurement code: wrdata reader, edges, phase error, TIE, reference spur, power |
 | signoff/ | chargetileclock.toml (configuration), the locked limits, pending |
 | tests/ | pytest; cases/ (inputs written here) |
-| docs/ | block notes (docs/notes/), design rules, failures, review table, run times, plots |
+| doc/ | block notes (doc/notes/), design rules, failures, review table, run times, plots |

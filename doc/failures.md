@@ -1,0 +1,73 @@
+# chargetileclock: design failures
+
+Each failure met while the blocks and the loop were designed: what failed / the cause / the fix.
+All on schematic netlists (transistors), in development runs of the block benches (bench/dev/) or
+the loop bench, at tt unless the line names another corner.
+
+
+## Measurement code (measure/)
+
+- PM tone TIE amplitude read 3.6% high, yet the test passed / pytest.approx allows 1e-12 absolute by default, as much as a whole ps / every comparison in seconds or watts now sets abs.
+- PM TIE peak read 3.6% high with sine modulation / the line fit in the TIE takes 3/(pi M) of a sine over M periods / the amplitude test uses cosine modulation, and the spur fit includes line terms.
+- Probe ngspice table gave ~0 supply current / the probe deck's load resistor had no path to ground / tied it to ground and wrote the tables again.
+- Phase-step sign test failed / the sign of the TIE after detrending a step was taken wrong / the test now checks the fall across the step.
+
+## Feedback counter (fbdiv)
+
+- The power pins were left unconnected (_NC) / read_verilog marks empty modules as black boxes, so add -global_input skipped them / read them with -noblackbox, and set them back to black boxes after connecting.
+- The bench stopped with "ambiguous output redirect" / ngspice's control language reads > as a redirect / use gt and and.
+- Kit cells used inside the netlist were "unknown subckt" / netlist = supplies only the cells named in the deck / use schematic = for the gate netlist.
+- With no cells excluded, abc picked lpflow_inputiso1p_1 for logic / it was allowed to choose from the whole library / exclude *lpflow*, probe and delay cells in dfflibmap and abc.
+
+## Regulator (ldo)
+
+- Standard-cell instances named U1... netlisted as SPICE U elements / xschem prints the name as given / renamed them XU1...
+- The cascode bias of two stacked PMOS diodes sat at 0 V / pfet_01v8 Vsg is about 1.15 V, so two need more than vdd / tied the cascode gates to vss and removed MB4-MB6.
+- Bias currents came out at half their design values / the resistor was sized for a 0.7 V Vsg instead of 1.15 V / RB1 changed from 103 k to 60 k.
+- Noise at 1 MHz was 30 nV/rtHz / input-pair flicker (40 um2) and low input-pair gain per uA / made the pair 400 um2, doubled its current, degenerated the mirror.
+- Phase margin was 34 deg / the 2 pF input-pair gate on the 2.1 kOhm divider tap, plus a slow mirror pole / 5 pF across the top divider resistor, degenerated mirror.
+- ff phase margin was 36 deg at 0.5 mA / the zero resistor RZ at 3 kOhm pushed the crossing to 140 MHz at ff, -40 C / RZ back to 2 kOhm, M10 to 150 uA.
+- The bypass drop was 52 mV at 8 mA, tt / MP at 600 um / MP to 1200 um.
+
+## pfd, retime, div2, vwin
+
+- pfd first-cut reset overlap was 817 ps at tt / reset went rst -> a -> xb -> q with the NMOS stack fighting the pull-up, plus weak drivers and a long RC / output made q = NOR(xb, rst), drivers upsized, RC shortened.
+- lw read 0 at 3 ns / three inverters after the lw RC inverted the sampling clock / two inverters.
+- res_xhigh_po in the reset RC voided the ff run / ngspice "out of range for ^" in the model during gmin stepping at ff, -40 C / changed to res_high_po.
+- Reset overlap spreads 1.65-1.75x from ff to ss, against 1.6x allowed / kit R, C and gates all slow together at ss / open, sized for ff >= 250 ps.
+- vwin drew 31 uA with en = 0 / a floating node turned on the second-stage PMOS against its pull-down / added a PMOS holding that node at vreg.
+- vwin high comparator tripped at 1.066 V with 11 mV hysteresis at ff, -40 C / the regular-threshold PMOS mirror dropped 1.0 V and the input pair left saturation / low-threshold PMOS mirror and second stage.
+- upb lagged up by 51 ps at ss / the 0.5 um pass PMOS was slow on the rising edge / widened to 1.0 um.
+
+## Charge pump and filter (cp, lpf)
+
+- V-to-I regulated vr to 1.0 V, not vbg / pfet_01v8 needs about 1.0 V of |Vgs| on a 1.45 V rail / all PMOS made pfet_01v8_lvt.
+- Up current drooped 4% toward 1.15 V / cascode bias left 0.29 V across the source and squeezed the cascode / cascode bias diode W/L raised from 0.5 to 1.
+- Leftover charge reached 2.7 ns equivalent away from vmid when dumping into vmid / about 150 fF of cascode drain jumps between vmid and out at each edge / dump node held at out by a buffer.
+- One-stage dump buffer was 8-19 mV off at the window ends (4-15 ps per mV) / too little gain / two-stage buffer, within 1 mV.
+- Narrower cascodes raised mismatch to 4.2% / moderate inversion at 16 uA / back to 80 um units.
+- Steering at the source drains gave a constant +200 ps / the out cascode's source node droops while off and shares charge with 320 um of source drain / back to steering at the cascode drains.
+- Preset from 1.3 V took 1.85 us / vmid's node rises and starves the NMOS switch / PMOS halves added (1.49 us).
+
+## Ring core, d2s, spine and the osc bench
+
+- PMOS latch stronger than the NMOS pull-downs at L 0.3 / ring ran at 60-110 MHz / widened the NMOS legs and went to minimum length.
+- vctrl devices as parallel pull-downs to ground / they fought the PMOS and stopped or slowed the ring / put the vctrl device in series with an input leg.
+- Ring 1.5x slower than expected once junction areas, the MIM dummy and the 20 fF route were in / these fixed loads dominated / scaled the ring 4.5x (2.4 mA) and cut the control-leg input from 24k to 24 um.
+- kit clkbuf_16 driving the spine / duty 35% at clk_out and no crossing at the spine end / balanced custom driver P 60 / N 24.
+- meas when v(a)=v(b) in .control / ngspice compared against a constant / measure one node against a level.
+- A deck parameter named ln / clashed with ngspice's ln() and stopped the run / prefixed the deck's parameters.
+- Dev windows of 20 ns, to the 8th rising edge / frequencies below about 400 MHz read as "no oscillation" / longer windows, as the osc bench has.
+
+## Closed loop (spice/chargetileclock.spice, bench/loop*.spice)
+
+- The whole level ran 480 ns of characterisation in over 13 minutes / ngspice's default step limit was the 10 ps print step, about 4 Newton iterations a step at 5 ms each on ~820 devices / a 30 ps step limit in the characterisation decks and 40 ps in the 5 us run, with KLU (and device bypass in the run alone, see below).
+- The loop run's operating point came out with vreg at 0.5 V, every kit gate at mid-rail and 200 mA from the supply / the device bypass option (turned on for speed) let gmin stepping end on a false solution; which deck hit it changed with the codes and the control voltage, and .ic, .nodeset, rshunt and source stepping did not cure it / no bypass in any deck that computes its own operating point; the closed loop's starting point is taken in a deck of its own (loop_op.spice) with sources holding vctrl and C1 at vpre, written with wrnodev as every node's initial condition, and only the run that starts from it (loop_run.spice) uses bypass.
+- --settle-from with a negative value was read as an option / argparse takes a leading minus as a flag / the loop command passes --settle-from=VALUE, never below 0.
+- The ring ran 7% slower in the whole level than on its own bench / the level above put the 20 fF route load on op1, on1, op2 and on2, which are inside the ring and already carry its matched dummy loads / only the nets between blocks (op3, on3 to d2s) carry the 20 fF.
+- The loop bench at tt drifted to -3.5 ns of phase error while vctrl fell by 90 mV at a constant 800 MHz / with device bypass on, the regulator's input pair (its gate on the 1 MOhm, 29 pF reference filter) was not re-evaluated as its nodes crept, and charge leaked into the filter at about 0.17 uA: vbgf and the rail rose 6-8 mV/us (found by saving vbgf: flat without bypass) / no device bypass in any loop deck.
+- The closed loop at tt locked within about 1.5 us but held +94 ps of static phase error (feedback late) with +-45 ps of wander: lock error 155 ps against 100 (loop bench, tt, schematic) / up and upb (dn and dnb) crossed near mid-rail, where both switches of a steering pair are off, and the cascode drains took and gave back charge at each edge, about 1.7 fC a cycle more to the down side; bench/dev/cp_locked.spice (the real pfd driving cp and lpf) gave +100 / +126 / +86 ps at tt / ss / ff / the pfd's last drivers skewed so that each pair makes before it breaks (up, upb 1.0/2.0 um; dn, dnb 3.0/0.6 um): +8 / +1 / +18 ps on cp_locked.
+- Steering drivers skewed harder (up, upb 0.5/2.0 um; dn, dnb 4.0/0.5 um) with the switches cut to 2 um (PMOS) and 1.5 um (NMOS): -3 ps of net charge at tt, but up no longer reached 0.9 V within a locked pulse / a 0.5 um PMOS charging the switch gate and 20 fF too slowly for a 390 ps pulse / the milder skew, switches kept at 6 and 4 um (development runs of cp_locked's deck on a copy of the netlists).
+- Cross-coupled NOR (up side) and NAND (down side) drivers, so that a pair can never be off together: +11 ps at tt, +1550 ps at ss and +1615 ps at vc 0.50 V / four gate delays against a 390 ps reset pulse, so the dump switch's gate never turned it off / dropped (development runs, as above).
+- Smaller steering switches alone (PMOS 2 um, NMOS 1.5 um): -161 ps of net charge at tt, worse than the first cut / the mid-rail crossing stayed, and the higher on-resistance slowed the drain node's recovery / dropped (development run, as above).
+- The first cp_locked runs read 3 ns of charge a cycle, falling over 500 ns / the pfd's operating point had DN set, which pulled dmp to a rail, and the dump buffer slews back at about 2.5 mV/ns / the bench starts with both flops clear and dmp at out (.ic); the slew stays a hazard for the close of the loop (doc/notes/cp.md, "Open").

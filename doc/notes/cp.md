@@ -1,0 +1,165 @@
+# Charge pump (cp) and loop filter (lpf)
+
+Leaves `cells/cp.sch` and `cells/lpf.sch`; benches `bench/cp.spice` and `bench/cp_preset.spice`;
+development configuration `bench/dev/cp.toml` with the development benches `bench/dev/cp_*.spice`.
+Ports, currents and budgets are those of chargetileclock: architecture, "Blocks and budgets" and
+"Budgets". Every figure below is from the schematic (xschem netlist with junction areas and 2 fF
+wire loads), simulated through `signoff sim bench/dev/cp.toml BENCH --corner C`; the corners are
+those of `bench/dev/corners.toml` (tt 27 C 1.8 V; ss 125 C 1.71 V, res/cap high; ff -40 C 1.89 V,
+res/cap low). vreg is a 1.45 V source in these benches (the ldo is benched on its own).
+
+## lpf
+
+R1 28 kOhm (vctrl-c1) in res_high_po 0.35 um wide, L = 27.17 um; C1 48 pF (c1-vss) as 27 plates of
+29.66 x 29.66 um; C2 2 pF (vctrl-vss) as 2 plates of 22.2 x 22.2 um, all cap_mim_m3_1 with the
+bottom plate (c1 pin) on vss. The kit's cap_mim_m3_1 model is C = 2.0 fF/um2 x (W + dw)(L + dw) per
+plate (dw about 0.15 um), with no perimeter term and no bottom-plate parasitic; res_high_po 0.35 um
+is about 0.995 kOhm/um plus 0.96 kOhm of heads. Measured by `bench/dev/cp_lpf.spice` (AC at 100 kHz):
+
+| corner | R (kOhm) | C1 (pF) | C2 (pF) |
+|---|---|---|---|
+| tt | 28.00 | 47.99 | 2.00 |
+| ss | 33.18 | 53.81 | 2.25 |
+| ff | 24.38 | 42.41 | 1.76 |
+
+## cp: the circuit
+
+- **Unit current.** A 5-transistor op-amp (NMOS pair M1/M2, input common mode 1.2 V) drives the PMOS
+  M0 so that vr = vbg across R0 = 421 kOhm (res_high_po 0.35 um, the filter's material). vbg meets only
+  the gate of M2: it draws no DC. CC (0.2 pF, Miller across M0) makes the op-amp output the dominant
+  pole. The op-amp tail comes from a long PMOS (MTR, 0.42/20) switched by pump_en, so there is no
+  zero-current state to start from.
+- **Trim (x0.75/x1/x1.25).** M0 is 4 units; MA3 (3 units, always on), MA4 (on unless trim0) and MA5
+  (on with trim1) sum into the NMOS diode MAD: 00 -> 4, 01 -> 3, 10 -> 5, 11 -> 4 units. No logic
+  gates: a PMOS switch (gate trim0) and an NMOS switch (gate trim1).
+- **N (16/24/32).** MAD is mirrored by NMOS legs into the up reference: MB2 (2 units, always), MB3
+  (switches on n24 and n32 in parallel: their OR), MB4 (on n32): 2, 3 or 4 units.
+- **References.** The up reference MPSR/MPCR (source and cascode, vbp taken below the cascode) is a
+  quarter of the output source; MPSD/MPCD copy it into the down reference MNCR/MNSR (vbn taken above
+  its cascode), so up and down share one current. Cascode gates: MPCB (PMOS diode W/L 1) and MNCB
+  (NMOS diode W/L 1/4), each fed by one unit. The up sources sit at Vsd about 0.15 V, the down sinks
+  at Vds about 0.12-0.15 V.
+- **Output.** MPS/MPC (4 x reference, pfet_01v8_lvt 80/2 and 80/1 per unit, weak inversion) and
+  MNS/MNC (4 x, nfet_01v8 16/2 and 16/1). Icp = vbg/R0 x 4.54 at N = 32 (the copies' drain voltages
+  raise the nominal x4 ratio by 13%; R0 was sized for 12.8 uA at tt).
+- **Steering.** SUO/SUD (pfet_01v8_lvt 6/0.35) steer the up current to out or to dmp; SDO/SDD
+  (nfet_01v8_lvt 4/0.15) the down current. dmp is held at out by a two-stage buffer (lvt NMOS pair
+  MBP/MBN 20/2, PMOS mirror, PMOS second stage MBO, sink MBS, Miller CCB 0.46 pF, load CD 1 pF), within
+  1 mV over out 0.45-1.1 V; dmp takes the idle currents of both sources, which cancel.
+- **pump_en low.** vg0, vbp and vbpc go to vreg, na, vbn, vbnc and vtail to vss (MOFF*), and MTR
+  opens: every source, cascode and both op-amps are off.
+- **preset high.** PO/PC (nfet 4/0.3) and PPO/PPC (pfet_01v8_lvt 4/0.35, gate presetb made on vreg by
+  MIP1/MIP2) tie out and c1 to vmid. The PMOS halves matter when a filter held high pulls vmid's
+  5 kOhm source up, where the NMOS halves starve.
+- The standard pfet_01v8 needs about 1.0 V of |Vgs| at 0.1 uA/square at tt (`bench/dev/cp_kit2.spice`),
+  which a 1.45 V rail cannot give a cascode stack: every PMOS is pfet_01v8_lvt.
+
+## Figures (schematic)
+
+`bench/cp.spice` (N = 32, trim 00 unless named; out held by a source for the DC part):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| icp_up_ua (0.75 V) | 12.874 | 10.829 | 15.334 |
+| icp_dn_ua (0.75 V) | 12.912 | 10.863 | 15.378 |
+| icp16_ua / icp24_ua / icp32_ua | 6.475 / 9.675 / 12.874 | 5.456 / 8.140 / 10.829 | 7.709 / 11.525 / 15.334 |
+| cp_mismatch_pct (0.35-1.15 V) | 1.10 | 1.11 | 1.19 |
+| leak_na (idle, 0.75 V) | 0.00016 | 0.114 | 0.00015 |
+| leak_max_na (idle, 0.35-1.15 V) | 0.0028 | 0.163 | 0.0026 |
+| pump_power_mw (from vreg) | 0.0455 | 0.0377 | 0.0557 |
+| cp_offset_1ns_ps (third cycle) | -10.7 | -3.8 | -14.0 |
+| cp_offset_300ps_ps (third cycle) | -29.4 | -15.4 | -21.5 |
+
+Icp follows vbg/R0 by design: Icp x R(lpf) is 0.360 V at tt, 0.359 V at ss and 0.374 V at ff (the
+ff vbg is 2% high), against 0.358 V nominal. The offsets are the net charge per cycle of UP and DN
+pulses together, into the real lpf at 0.75 V, divided by icp_up (negative: down wins).
+
+`bench/dev/cp_trim.spice` (N = 32, out 0.75 V, UP on; the last column with pump_en low):
+
+| corner | trim 00 | 01 | 10 | 11 | I(out), pump_en low |
+|---|---|---|---|---|---|
+| tt | 12.874 uA | 9.751 uA (x0.757) | 15.991 uA (x1.242) | 12.887 uA | 0.17 nA |
+| ss | 10.829 uA | 8.205 uA (x0.758) | 13.447 uA (x1.242) | 10.841 uA | 11.7 nA |
+| ff | 15.334 uA | 11.611 uA (x0.757) | 19.049 uA (x1.242) | 15.347 uA | 0.007 nA |
+
+`bench/dev/cp_dyn.spice`, 0.3 ns pulses, net charge per cycle / 12.8 uA after 11 cycles, at three
+control voltages:
+
+| corner | 0.45 V | 0.75 V | 1.1 V |
+|---|---|---|---|
+| tt | -60.7 ps | -28.2 ps | +124.6 ps |
+| ss | -80.2 ps | -14.4 ps | +215.2 ps |
+| ff | -50.8 ps | -22.2 ps | +42.9 ps |
+
+`bench/cp_preset.spice` (pump off, preset rising at 10 ns, vmid 0.75 V through 5 kOhm):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset_settle_lo_ns (from 0.2 V) | 1362 | 1661 | 1141 |
+| preset_settle_hi_ns (from 1.3 V) | 1487 | 1851 | 1213 |
+| preset_settle_ns | 1487 | 1851 | 1213 |
+
+## Locked offset with the real pfd
+
+`bench/dev/cp_locked.spice` drives the pump with the real pfd as the loop does: ref through a kit
+inverter, fb from the retime flop clocked at 400 MHz, the pfd's outputs with their 20 fF wire loads,
+the real lpf at vc (0.742 V, the tt lock point, unless named). Two copies run with fb 200 ps apart,
+and the zero of each cycle's net charge against the measured fb - ref is the static phase error that
+the pump and pfd would leave in the loop (cp_locked_static_ps, positive: feedback late). Both flops
+start clear and dmp starts at out (.ic): a flop left set at the operating point pulls dmp to a rail,
+and the dump buffer takes about 0.5 us to slew back. Figures from
+`signoff sim bench/dev/cp.toml cp_locked --corner C`, schematic, eighth cycle.
+
+| pfd output drivers | tt | ss | ff | tt, vc 0.50 V | tt, vc 0.95 V |
+|---|---|---|---|---|---|
+| all four 2.0/1.0 um (first cut) | +100 ps | +126 ps | +86 ps | | |
+| up, upb 1.0/2.0 um; dn, dnb 3.0/0.6 um | +8 ps | +1 ps | +18 ps | +23 ps | +8 ps |
+
+With the first cut's drivers the complementary gates crossed near mid-rail, where both switches of
+a pair are off, and the cascode's drain node moved by 20-40 mV at each edge. The charge it took
+and gave back reached out and dmp in unequal parts, about 1.7 fC a cycle more to the down side at
+tt. With fast-falling up and upb and fast-rising dn and dnb, each pair makes before it breaks and the
+drain nodes move by 10-15 mV. The window-end columns are runs of the same deck with vc set to
+0.50 and 0.95 V.
+
+## Open
+
+- **Offset at the window's ends at ss and ff.** cp_locked was run at vc 0.50 and 0.95 V at tt only.
+  The cp_dyn and cp benches (0.3 ns pulses from ideal aligned drivers) still show the first cut's
+  dead time: -80 to +215 ps at ss; they do not model the pfd's skewed drivers.
+- **Dump buffer slew.** After the pump has been held at a rail (a flop set at start-up, or pump off)
+  dmp slews back at about 2.5 mV/ns, and locked pulses carry hundreds of ps of extra charge until it
+  has (cp_locked without its .ic). The close of the loop must let it settle first.
+- **Preset settling.** 1.2-1.9 us to 5 mV against the search's 1 us wait: with vmid's 5 kOhm and
+  C1 48 pF the time constant alone is 240 ns (4.7 time constants to 5 mV from 0.55 V: 1.13 us); the
+  switches add the rest. The first count starts after 1 us plus 8 reference cycles (1.32 us), where
+  the error left is about 2-10 mV.
+- **Pump off at 125 C.** With pump_en low and UP held on, 11.7 nA reaches out at ss (subthreshold
+  leakage of the 320 um lvt up source and cascode with Vsg = 0). Harmless while preset holds the
+  filter; it sets the droop (about 0.23 V/ms on 50 pF) when the watchdog drops pump_en without preset.
+  Gating the steering switches with pump_en would remove it.
+- Not run: vreg at 1.45 V +-3% (the up side has 0.1 V across its cascode at out = 1.15 V and
+  vreg = 1.45 V), the specification's corner crossings (slow and cold, fast and hot at low supply),
+  mismatch samples, trim codes other than 00 on `bench/cp.spice` (they are on
+  `bench/dev/cp_trim.spice` at three corners), the op-amp loops' AC margins (only operating points and
+  the pulse transients were run: the V-to-I loop's step response was not looked at; dmp stayed within
+  about 1 mV of out around the pulses at tt), and the pump's noise.
+
+## Design failures
+
+- Standard pfet_01v8 in the V-to-I and mirrors: vr settled at 1.0 V, not vbg / |Vgs| of about 1.0 V
+  at 0.1 uA/square leaves no headroom on 1.45 V / pfet_01v8_lvt for every PMOS.
+- Up current drooped 4% towards out = 1.15 V / the cascode bias put the up source at 0.29 V Vsd and
+  squeezed the cascode / cascode bias diode W/L from 0.5 to 1 (source Vsd 0.15 V).
+- Dumps into vmid: net charge of locked pulses rose to 2.7 ns equivalent away from vmid / the
+  cascodes' drains (about 150 fF) jump between vmid and out at each edge / dump node held at out
+  by a buffer.
+- One-stage dump buffer: dmp 8-19 mV off out at the window's ends, 4-15 ps per mV / too little gain
+  with the pair near saturation / two-stage buffer, dmp within 1 mV.
+- Narrower cascodes (to cut drain capacitance) raised up/down mismatch to 4.2% / moderate inversion
+  at 16 uA / back to 80 um units.
+- Steering at the sources' drains with a cascode per branch: +200 ps constant offset / the out
+  cascode's source node droops while off, and the source's drain (320 um of PMOS) shares charge
+  with it at each turn-on / back to steering at the cascodes' drains.
+- Preset from 1.3 V took 1.85 us at tt / vmid's node rises with the discharge current and starves
+  the NMOS switch / PMOS halves added (1.49 us).
