@@ -2,12 +2,13 @@
 #   make netlists   xschem leaves -> build/xschem/CELL.spice
 #   make rtl        rtl/fbdiv.sv -> build/rtl/fbdiv.spice (kit standard cells, yosys write_spice)
 #   make loop       the main job: the closed loop on transistors at the typical corner, its figures
-#   make test       pytest, then the whole sign-off run, then the list of what is still open
+#   make test       pytest, then the whole sign-off run of each configuration, then what is still open
 #   make plots      doc/tuning_tt.png and doc/lock_tt.png from fresh runs at tt (outside CI)
 SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pfd cp lpf ring_core ldo d2s div2 retime vwin
 CONFIG := signoff/chargetileclock.toml
+CONFIGS := signoff/ring_core.toml $(CONFIG)
 
 .PHONY: all netlists rtl loop test pytest signoff pending plots clean
 all: netlists rtl
@@ -34,8 +35,9 @@ loop: all
 pytest: all
 	python3 -m pytest tests -q
 
+# every configuration runs, and the target fails if any of them fails
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending

@@ -125,7 +125,8 @@ The following table holds the findings of the review of the first closed loop.
      - high
      - lvt input pair and latch, wider band span or a reference-led spread; 1.0 GHz schematic target.
      - Search-point and range rows at both temperature ends; the ring core's own row.
-     - open (pending: range and search rows)
+     - open (pending: range, search and ring_range_high rows; bench ring of signoff/ring_core.toml
+       gives 604 MHz at ss and -40 C)
    * - R2
      - Fixed-code drift is 16% (746 to 867 MHz at tt) against 10%.
      - high
