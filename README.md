@@ -11,8 +11,8 @@ single-ended buffer driving the tile's clock spine, three TSPC divide-by-2 stage
 counter of 2, 3 or 4, whose output is re-timed by the first divider.
 
 This release is the first closed loop: every analog block is a first-cut transistor schematic, and
-the whole loop closes and locks on transistors at the typical corner, though with a static phase
-error that still keeps its lock row unmet (below). The logic (sequencer, band search, lock
+the whole loop, regulator included, closes and locks on transistors at the typical corner within
+its lock row (below). The logic (sequencer, band search, lock
 detection, drift tracking), the real-number model, the ring core's layout and the logic's flow are
 not built yet; signoff/pending lists them with every unmet row.
 
@@ -93,8 +93,12 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pendi
 
        python3 -m pip install -r requirements.txt && make loop
 
+   It ends with a non-zero status while the row model_agreement has no figure: step_mismatch_pct
+   compares the loop with the real-number model, which is not built yet.
+
 2. The tests: pytest (measurement code, the counter's netlist, the loop bench's own measures), then
-   the whole sign-off run at tt, ss and ff, then the list of open items:
+   the whole sign-off run of each configuration (signoff/ring_core.toml, then
+   signoff/chargetileclock.toml, at tt, ss and ff), then the list of open items:
 
        python3 -m pip install -r requirements.txt && make test
 
@@ -117,6 +121,6 @@ CI (.ci/run) installs what is missing and runs `make test`.
 | rtl/ | fbdiv.sv and its yosys script (kit cells, write_spice) |
 | bench/ | plain ngspice decks (osc, ldo, block benches), the loop bench (loop.py and its decks), bench/dev/ development configurations |
 | measure/ | measurement code: wrdata reader, edges, phase error, TIE, reference spur, power |
-| signoff/ | chargetileclock.toml (configuration), the locked limits, pending |
+| signoff/ | chargetileclock.toml (the PLL's configuration), ring_core.toml (the ring core's own), the locked limits, pending |
 | tests/ | pytest; cases/ (inputs written here) |
-| doc/ | block notes (doc/notes/), design rules, failures, review table, run times, plots |
+| doc/ | block notes (doc/notes/), design rules, failures, review table (design_review.rst), run times, plots |
