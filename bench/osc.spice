@@ -15,7 +15,7 @@
 * band 0 from point 105 (point 107, fine 0, 0.40 V: bypass fmin).
 * The same times stand in the .control block (t0, tp, tset); change both together.
 .param t0 = 300n
-.param tp = 30n
+.param tp = 26n
 .param tb = {12*tp}
 .param tr = 100p
 
@@ -89,29 +89,29 @@ xsp clk clk_end vdd 0 spine
 .control
 set num_threads=1
 save clk clk_end vreg vim#branch vdd
-* 50 steps a cycle at 1 GHz
-tran 20p 3540n 0 20p
+* 50 steps a cycle at 800 MHz (40 at 1 GHz)
+tran 25p 3108n 0 25p
 * the sequence's times, as in the .param lines above
 let t0 = 300e-9
-let tp = 30e-9
+let tp = 26e-9
 let tset = 12e-9
 let np = 108
 let vth = v(vdd)[0]/2
 let f = vector(np)*0
 let ok = vector(np)*0
 let i = 0
-* frequency of each point: five periods after the settling time, at d2s's output
+* frequency of each point: four periods after the settling time, at d2s's output
 while i < np
   let ws = t0 + i*tp + tset
   let we = t0 + (i+1)*tp
   let ta = -1
   let tb = -1
   meas tran ta when v(clk)=$&vth rise=1 from=$&ws to=$&we
-  meas tran tb when v(clk)=$&vth rise=6 from=$&ws to=$&we
+  meas tran tb when v(clk)=$&vth rise=5 from=$&ws to=$&we
   if ta >= ws
     if tb > ta
       if tb <= we
-        let f[i] = 5/(tb-ta)/1e6
+        let f[i] = 4/(tb-ta)/1e6
         let ok[i] = 1
       end
     end
@@ -259,15 +259,15 @@ if best >= 0
   else
     echo "osc: ring current not measured"
   end
-  * duty cycle at the spine end over the same five periods
+  * duty cycle at the spine end over the same four periods
   let ta = -1
   let tf = -1
   let tb = -1
   meas tran ta when v(clk_end)=$&vth rise=1 from=$&ws to=$&we
-  meas tran tb when v(clk_end)=$&vth rise=6 from=$&ws to=$&we
+  meas tran tb when v(clk_end)=$&vth rise=5 from=$&ws to=$&we
   meas tran tf when v(clk_end)=$&vth fall=1 from=$&ta to=$&we
   if ta >= ws & tf > ta & tb > tf
-    let x = 100*(tf-ta)/((tb-ta)/5)
+    let x = 100*(tf-ta)/((tb-ta)/4)
     echo "duty_pct = $&x"
   else
     echo "osc: duty cycle not measured"
