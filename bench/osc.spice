@@ -13,10 +13,14 @@
 *   n = 11     fine = 0 legs, vctrl = 0.40 V              -> fmin (band 0)
 * Points 96..107 repeat the block with byp = 1: band 7 up to point 104 (fine 7, 1.10 V: bypass fmax),
 * band 0 from point 105 (point 107, fine 0, 0.40 V: bypass fmin).
+* A mismatch sample (MC_MM_SWITCH = 1) runs only the fine points: eight blocks of n = 0..7 at
+* vmid, 64 points, for the fine-step figures.
 * The same times stand in the .control block (t0, tp, tset); change both together.
 .param t0 = 300n
-.param tp = 26n
-.param tb = {12*tp}
+.param tp = 30n
+* a mismatch sample reads only the fine points: blocks of 8, no bypass block
+.param mm = {MC_MM_SWITCH}
+.param tb = {(mm > 0 ? 8 : 12)*tp}
 .param tr = 100p
 
 vsup vdd 0 dc {vdd}
@@ -45,13 +49,13 @@ xib0 b0_n 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_2
 xib1 b1_n 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_2
 xib2 b2_n 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_2
 * fine legs, the same in every block: leg k is on for n = k..10 (k <= 3) or n = k..8 (k >= 4)
-vf1 f1_n 0 pulse({vdd} 0 {t0+1*tp} {tr} {tr} {10*tp-tr} {tb})
-vf2 f2_n 0 pulse({vdd} 0 {t0+2*tp} {tr} {tr} {9*tp-tr} {tb})
-vf3 f3_n 0 pulse({vdd} 0 {t0+3*tp} {tr} {tr} {8*tp-tr} {tb})
-vf4 f4_n 0 pulse({vdd} 0 {t0+4*tp} {tr} {tr} {5*tp-tr} {tb})
-vf5 f5_n 0 pulse({vdd} 0 {t0+5*tp} {tr} {tr} {4*tp-tr} {tb})
-vf6 f6_n 0 pulse({vdd} 0 {t0+6*tp} {tr} {tr} {3*tp-tr} {tb})
-vf7 f7_n 0 pulse({vdd} 0 {t0+7*tp} {tr} {tr} {2*tp-tr} {tb})
+vf1 f1_n 0 pulse({vdd} 0 {t0+1*tp} {tr} {tr} {(mm > 0 ? 7 : 10)*tp-tr} {tb})
+vf2 f2_n 0 pulse({vdd} 0 {t0+2*tp} {tr} {tr} {(mm > 0 ? 6 : 9)*tp-tr} {tb})
+vf3 f3_n 0 pulse({vdd} 0 {t0+3*tp} {tr} {tr} {(mm > 0 ? 5 : 8)*tp-tr} {tb})
+vf4 f4_n 0 pulse({vdd} 0 {t0+4*tp} {tr} {tr} {(mm > 0 ? 4 : 5)*tp-tr} {tb})
+vf5 f5_n 0 pulse({vdd} 0 {t0+5*tp} {tr} {tr} {(mm > 0 ? 3 : 4)*tp-tr} {tb})
+vf6 f6_n 0 pulse({vdd} 0 {t0+6*tp} {tr} {tr} {(mm > 0 ? 2 : 3)*tp-tr} {tb})
+vf7 f7_n 0 pulse({vdd} 0 {t0+7*tp} {tr} {tr} {(mm > 0 ? 1 : 2)*tp-tr} {tb})
 xif1 f1_n 0 0 vdd vdd fine1 sky130_fd_sc_hd__inv_2
 xif2 f2_n 0 0 vdd vdd fine2 sky130_fd_sc_hd__inv_2
 xif3 f3_n 0 0 vdd vdd fine3 sky130_fd_sc_hd__inv_2
@@ -60,7 +64,8 @@ xif5 f5_n 0 0 vdd vdd fine5 sky130_fd_sc_hd__inv_2
 xif6 f6_n 0 0 vdd vdd fine6 sky130_fd_sc_hd__inv_2
 xif7 f7_n 0 0 vdd vdd fine7 sky130_fd_sc_hd__inv_2
 * control voltage, the same in every block: 0.75 V for n = 0..7, 1.10 V for n = 8, 9, 0.40 V for n = 10, 11
-vvc vctrl 0 pwl(0 0.75 {8*tp-tr} 0.75 {8*tp} 1.1 {10*tp-tr} 1.1 {10*tp} 0.4 {12*tp-tr} 0.4 {12*tp} 0.75)
+vvc vctrl 0 pwl(0 0.75 {8*tp-tr} 0.75 {8*tp} {mm > 0 ? 0.75 : 1.1} {10*tp-tr} {mm > 0 ? 0.75 : 1.1}
++ {10*tp} {mm > 0 ? 0.75 : 0.4} {12*tp-tr} {mm > 0 ? 0.75 : 0.4} {12*tp} 0.75)
 + r=0 td={t0}
 * wire load: 20 fF on vctrl (a net between blocks)
 cwvc vctrl 0 20f
@@ -86,32 +91,42 @@ xsp clk clk_end vdd 0 spine
 .include ../spice/spine.spice
 
 .option method=trap
+.csparam mmrun = {mm}
 .control
 set num_threads=1
 save clk clk_end vreg vim#branch vdd
-* 50 steps a cycle at 800 MHz (40 at 1 GHz)
-tran 25p 3108n 0 25p
+* 50 steps a cycle at 1 GHz
+if mmrun > 0
+  tran 20p 2220n 0 20p
+else
+  tran 20p 3540n 0 20p
+end
 * the sequence's times, as in the .param lines above
 let t0 = 300e-9
-let tp = 26e-9
+let tp = 30e-9
 let tset = 12e-9
 let np = 108
+let nb = 12
+if mmrun > 0
+  let np = 64
+  let nb = 8
+end
 let vth = v(vdd)[0]/2
 let f = vector(np)*0
 let ok = vector(np)*0
 let i = 0
-* frequency of each point: four periods after the settling time, at d2s's output
+* frequency of each point: five periods after the settling time, at d2s's output
 while i < np
   let ws = t0 + i*tp + tset
   let we = t0 + (i+1)*tp
   let ta = -1
   let tb = -1
   meas tran ta when v(clk)=$&vth rise=1 from=$&ws to=$&we
-  meas tran tb when v(clk)=$&vth rise=5 from=$&ws to=$&we
+  meas tran tb when v(clk)=$&vth rise=6 from=$&ws to=$&we
   if ta >= ws
     if tb > ta
       if tb <= we
-        let f[i] = 4/(tb-ta)/1e6
+        let f[i] = 5/(tb-ta)/1e6
         let ok[i] = 1
       end
     end
@@ -126,77 +141,6 @@ while i < np
   echo "point $&i ok $&oi f $&fi"
   let i = i + 1
 end
-* fmin: band 0, no leg, 0.40 V (point 11); fmax: band 7, 7 legs, 1.10 V (point 92)
-if ok[11] = 1
-  let x = f[11]
-  echo "fmin_mhz = $&x"
-else
-  echo "osc: no frequency at fmin's point"
-end
-if ok[92] = 1
-  let x = f[92]
-  echo "fmax_mhz = $&x"
-else
-  echo "osc: no frequency at fmax's point"
-end
-* search points: fine 3, vmid; band 0 (point 3) and band 7 (point 87)
-if ok[3] = 1
-  let x = f[3]
-  echo "search_b0_mhz = $&x"
-else
-  echo "osc: no frequency at band 0's search point"
-end
-if ok[87] = 1
-  let x = f[87]
-  echo "search_b7_mhz = $&x"
-else
-  echo "osc: no frequency at band 7's search point"
-end
-* bypass: band 7, 7 legs, 1.10 V (point 104); band 0, no leg, 0.40 V (point 107)
-if ok[104] = 1
-  let x = f[104]
-  echo "bypass_fmax_mhz = $&x"
-else
-  echo "osc: no frequency at bypass fmax's point"
-end
-if ok[107] = 1
-  let x = f[107]
-  echo "bypass_fmin_mhz = $&x"
-else
-  echo "osc: no frequency at bypass fmin's point"
-end
-* band overlap at 3 legs: least (f_hi(k) - f_lo(k+1)) / min(span k, span k+1), f_hi at n = 9, f_lo at n = 10
-let allok = 1
-let ovl = 1e9
-let k = 0
-while k < 7
-  let a = 12*k
-  let b = 12*(k+1)
-  if ok[a+9] = 0 | ok[a+10] = 0 | ok[b+9] = 0 | ok[b+10] = 0
-    let allok = 0
-  else
-    let spa = f[a+9] - f[a+10]
-    let spb = f[b+9] - f[b+10]
-    let spm = spa
-    if spb < spa
-      let spm = spb
-    end
-    if spm > 0
-      let o = 100*(f[a+9] - f[b+10])/spm
-      if o < ovl
-        let ovl = o
-      end
-    else
-      let allok = 0
-    end
-  end
-  let k = k + 1
-end
-if allok = 1
-  echo "band_overlap_pct = $&ovl"
-else
-  echo "osc: a band edge has no frequency or no span; band_overlap_pct not computed"
-end
 * fine steps at vmid over every band and step, in % of the lower count's frequency
 let allok = 1
 let smin = 1e9
@@ -205,7 +149,7 @@ let k = 0
 while k < 8
   let n = 1
   while n < 8
-    let a = 12*k + n
+    let a = nb*k + n
     if ok[a] = 0 | ok[a-1] = 0
       let allok = 0
     else
@@ -227,53 +171,127 @@ if allok = 1
 else
   echo "osc: a fine point has no frequency; fine steps not computed"
 end
-* ring current: mean current into ring_core over the vmid point nearest 800 MHz
-let best = -1
-let dbest = 1e9
-let k = 0
-while k < 8
-  let n = 0
-  while n < 8
-    let a = 12*k + n
-    if ok[a] = 1
-      let d = abs(f[a] - 800)
-      if d < dbest
-        let dbest = d
-        let best = a
+* corner runs only: the points below are not in a mismatch sample's sequence
+if mmrun = 0
+  * fmin: band 0, no leg, 0.40 V (point 11); fmax: band 7, 7 legs, 1.10 V (point 92)
+  if ok[11] = 1
+    let x = f[11]
+    echo "fmin_mhz = $&x"
+  else
+    echo "osc: no frequency at fmin's point"
+  end
+  if ok[92] = 1
+    let x = f[92]
+    echo "fmax_mhz = $&x"
+  else
+    echo "osc: no frequency at fmax's point"
+  end
+  * search points: fine 3, vmid; band 0 (point 3) and band 7 (point 87)
+  if ok[3] = 1
+    let x = f[3]
+    echo "search_b0_mhz = $&x"
+  else
+    echo "osc: no frequency at band 0's search point"
+  end
+  if ok[87] = 1
+    let x = f[87]
+    echo "search_b7_mhz = $&x"
+  else
+    echo "osc: no frequency at band 7's search point"
+  end
+  * bypass: band 7, 7 legs, 1.10 V (point 104); band 0, no leg, 0.40 V (point 107)
+  if ok[104] = 1
+    let x = f[104]
+    echo "bypass_fmax_mhz = $&x"
+  else
+    echo "osc: no frequency at bypass fmax's point"
+  end
+  if ok[107] = 1
+    let x = f[107]
+    echo "bypass_fmin_mhz = $&x"
+  else
+    echo "osc: no frequency at bypass fmin's point"
+  end
+  * band overlap at 3 legs: least (f_hi(k) - f_lo(k+1)) / min(span k, span k+1), f_hi at n = 9, f_lo at n = 10
+  let allok = 1
+  let ovl = 1e9
+  let k = 0
+  while k < 7
+    let a = 12*k
+    let b = 12*(k+1)
+    if ok[a+9] = 0 | ok[a+10] = 0 | ok[b+9] = 0 | ok[b+10] = 0
+      let allok = 0
+    else
+      let spa = f[a+9] - f[a+10]
+      let spb = f[b+9] - f[b+10]
+      let spm = spa
+      if spb < spa
+        let spm = spb
+      end
+      if spm > 0
+        let o = 100*(f[a+9] - f[b+10])/spm
+        if o < ovl
+          let ovl = o
+        end
+      else
+        let allok = 0
       end
     end
-    let n = n + 1
+    let k = k + 1
   end
-  let k = k + 1
-end
-if best >= 0
-  let ws = t0 + best*tp + tset
-  let we = t0 + (best+1)*tp
-  let ir = -1
-  meas tran ir avg i(vim) from=$&ws to=$&we
-  let fb = f[best]
-  echo "osc: ring current taken at point $&best, $&fb MHz"
-  if ir > 0
-    let x = ir*1000
-    echo "ring_ma = $&x"
+  if allok = 1
+    echo "band_overlap_pct = $&ovl"
   else
-    echo "osc: ring current not measured"
+    echo "osc: a band edge has no frequency or no span; band_overlap_pct not computed"
   end
-  * duty cycle at the spine end over the same four periods
-  let ta = -1
-  let tf = -1
-  let tb = -1
-  meas tran ta when v(clk_end)=$&vth rise=1 from=$&ws to=$&we
-  meas tran tb when v(clk_end)=$&vth rise=5 from=$&ws to=$&we
-  meas tran tf when v(clk_end)=$&vth fall=1 from=$&ta to=$&we
-  if ta >= ws & tf > ta & tb > tf
-    let x = 100*(tf-ta)/((tb-ta)/4)
-    echo "duty_pct = $&x"
+  * ring current: mean current into ring_core over the vmid point nearest 800 MHz
+  let best = -1
+  let dbest = 1e9
+  let k = 0
+  while k < 8
+    let n = 0
+    while n < 8
+      let a = 12*k + n
+      if ok[a] = 1
+        let d = abs(f[a] - 800)
+        if d < dbest
+          let dbest = d
+          let best = a
+        end
+      end
+      let n = n + 1
+    end
+    let k = k + 1
+  end
+  if best >= 0
+    let ws = t0 + best*tp + tset
+    let we = t0 + (best+1)*tp
+    let ir = -1
+    meas tran ir avg i(vim) from=$&ws to=$&we
+    let fb = f[best]
+    echo "osc: ring current taken at point $&best, $&fb MHz"
+    if ir > 0
+      let x = ir*1000
+      echo "ring_ma = $&x"
+    else
+      echo "osc: ring current not measured"
+    end
+    * duty cycle at the spine end over the same five periods
+    let ta = -1
+    let tf = -1
+    let tb = -1
+    meas tran ta when v(clk_end)=$&vth rise=1 from=$&ws to=$&we
+    meas tran tb when v(clk_end)=$&vth rise=6 from=$&ws to=$&we
+    meas tran tf when v(clk_end)=$&vth fall=1 from=$&ta to=$&we
+    if ta >= ws & tf > ta & tb > tf
+      let x = 100*(tf-ta)/((tb-ta)/5)
+      echo "duty_pct = $&x"
+    else
+      echo "osc: duty cycle not measured"
+    end
   else
-    echo "osc: duty cycle not measured"
+    echo "osc: no vmid point oscillates; ring_ma not measured"
   end
-else
-  echo "osc: no vmid point oscillates; ring_ma not measured"
 end
 .endc
 .end

@@ -172,7 +172,8 @@ The following table holds the findings of the review of the first closed loop.
      - high
      - osc <= 5 minutes a run, loop <= 15 minutes a corner, CI <= 200 CPU-minutes.
      - Run times with each CI run.
-     - open
+     - partly: mismatch samples run the fine points alone; the loop still takes about 65 minutes a
+       corner (doc/run-times.md)
    * - R9
      - The loop closes with the PFD in the state the operating point left (DN on for 50 ns).
      - medium

@@ -12,9 +12,9 @@ counter of 2, 3 or 4, whose output is re-timed by the first divider.
 
 This release is the first closed loop: every analog block is a first-cut transistor schematic, and
 the whole loop, regulator included, closes and locks on transistors at the typical corner within
-its lock row (below). The logic (sequencer, band search, lock
-detection, drift tracking), the real-number model, the ring core's layout and the logic's flow are
-not built yet; signoff/pending lists them with every unmet row.
+its lock row (below). The logic (sequencer, band search, lock detection, drift tracking), the
+real-number model, the ring core's layout and the logic's flow are not built yet; signoff/pending
+lists them with every unmet row.
 
 ## Block diagram
 
@@ -34,14 +34,17 @@ not built yet; signoff/pending lists them with every unmet row.
 ## Results
 
 Every figure below is from transistors (schematic netlists with the architecture's wire-load
-estimates; nothing is drawn yet), from a whole sign-off run on a clean clone (`make test`, that is
-`signoff run signoff/chargetileclock.toml`, 2026-12-21), except the loop's figures at tt, which
-are from the main job's run on the final loop decks (`make loop`, 2026-12-21). The same loop at tt
-on the earlier decks, whose only difference was the order of the bench's sources, gave 155 ps of
-lock error, +93.6 ps static and -46.8 dBc: the spur in particular moves with such numerical detail. Where a row is read at both temperature ends the cell gives
--40 C / 125 C. A figure in **bold** misses its limit; "none" means the bench printed no figure there.
-signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C (rows at both
-temperature ends at 1.71 V); ff 1.89 V -40 C.
+estimates; nothing is drawn yet). The osc and ldo figures at the corners are from the whole
+sign-off run on a clean clone of 2026-12-21: ring, regulator and osc corner runs are unchanged
+since. The mismatch rows are from development runs of the samples with the bench as it stands
+(2026-12-22), whose samples run the fine points alone: samples 1-5 and 10 finished here, and 6-9
+had not when this was written. The loop's figures at tt are from the main
+job (`make loop`, 2026-12-22); the run at ff with the pfd as it stands
+(`signoff sim signoff/chargetileclock.toml loop --corner ff`) had not finished when this was
+written. Where a row is read at both temperature ends the cell gives -40 C / 125 C. A figure in
+**bold** misses its limit; "none" means the bench printed no figure there. The ring core's row is
+from `signoff run signoff/ring_core.toml` (2026-12-22). signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C (rows at both temperature ends at
+1.71 V); ff 1.89 V -40 C.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -50,35 +53,48 @@ temperature ends at 1.71 V); ff 1.89 V -40 C.
 | band_overlap | osc.band_overlap_pct | >= 15 % | 89.4 / 88.1 | **none / none** | 85.9 / 87.9 |
 | fine_step_min | osc.fine_step_min_pct | >= 0.5 % | **0.455** / 1.34 | **0.480** / 1.27 | **0.435** / 1.38 |
 | fine_step_max | osc.fine_step_max_pct | <= 2 % | 1.02 / 1.85 | 0.91 / 1.72 | 1.07 / 1.92 |
-| fine_step_min_mismatch | osc.fine_step_min_pct, 10 samples at tt | >= 0.5 % | 0.71-0.91 in 9, **none in 1** | | |
-| fine_step_max_mismatch | osc.fine_step_max_pct, 10 samples at tt | <= 2 % | 1.28-1.36 in 9, **none in 1** | | |
+| fine_step_min_mismatch | osc.fine_step_min_pct, 10 samples at tt | >= 0.5 % | 0.88-0.90 in four, **none in 2** (samples 3, 5) | | |
+| fine_step_max_mismatch | osc.fine_step_max_pct, 10 samples at tt | <= 2 % | 1.28-1.31 in four, **none in 2** | | |
 | bypass_range_low (printed) | osc.bypass_fmin_mhz | | 540 / 492 | 412 / 361 | 704 / 662 |
 | bypass_range_high (printed) | osc.bypass_fmax_mhz | | 1413 / 1406 | 1048 / 1107 | 1795 / 1727 |
 | search_band7 (project) | osc.search_b7_mhz at ss | >= 880 MHz | (746 / 867) | **549 / 691** | (980 / 1061) |
 | search_band0 (project) | osc.search_b0_mhz at ff | <= 364 MHz | (510 / 589) | (372 / 455) | **679 / 754** |
+| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone | >= 800 MHz | 820 / 985 | **604 / 790** | 1070 / 1196 |
 | ldo_rejection_10m (stretch) | ldo.psrr_10m_db | >= 30 dB | 31.8 | 26.1 | 37.8 |
 | ldo_rejection_100k (project) | ldo.psrr_100k_db | >= 46 dB | 50.6 | 50.7 | 50.5 |
 | ldo_rejection_1m (project) | ldo.psrr_1m_db | >= 40 dB | 48.9 | 44.9 | 51.9 |
 | ldo_rejection_10m_budget (project) | ldo.psrr_10m_db | >= 26 dB | 31.8 | 26.1 | 37.8 |
-| lock_typical | loop.lock_error_ps | <= 100 ps | **150** | | |
-| lock_corners | loop.lock_error_ps | <= 100 ps | **150** | **none** | 87.0 |
-| reference_spur | loop.ref_spur_dbc | <= -32 dBc | -52.2 | **none** | -49.1 |
+| lock_typical | loop.lock_error_ps | <= 100 ps | 75.6 | | |
+| lock_corners | loop.lock_error_ps | <= 100 ps | 75.6 | **none** | not finished |
+| reference_spur | loop.ref_spur_dbc | <= -32 dBc | -49.5 | **none** | not finished |
 | power | loop.power_mw | <= 30 mW | 9.90 | | |
-| static_phase_error (printed) | loop.static_phase_error_ps | | +95.6 | none | +66.3 |
+| static_phase_error (printed) | loop.static_phase_error_ps | | +13.4 | none | not finished |
 | model, logic and flow rows | | | not built yet | | |
 
 Other figures of the same runs: the ring draws 2.06-2.66 mA from vreg near 800 MHz (osc, tt);
 the regulator gives 1.452 / 1.421 / 1.483 V at tt / ss / ff with 13.2 / 17.2 / 10.5 nV/rtHz at
 1 MHz and a bypass drop of 25 / 30 / 22 mV at 8 mA (ldo). The loop bench found band 7, fine 2 and
-vctrl 0.742 V for 800 MHz at tt, with Kvco 487 MHz/V there (band 2, fine 2, 0.753 V and 805 MHz/V
-at ff); the whole loop draws 12.4 mW at ff. Block figures (pfd, cp, div2, vwin,
-fbdiv) from their development benches are in doc/notes/.
+vctrl 0.741 V for 800 MHz at tt, with Kvco 494 MHz/V there. At ff the loop bench found band 2, fine 2, 0.753 V and 806 MHz/V. Block figures (pfd, cp, div2,
+vwin, fbdiv) from their development benches are in doc/notes/.
 
-The closed loop at tt locks within about 1.5 us of its 5 us run (doc/lock_tt.png) and then holds
-a static phase error of about +95 ps (feedback late) with +-45 ps of cycle-to-cycle wander, so
-lock_typical is not met yet (150 ps against 100). The first 50 ns of the run show the PFD's state at
-the operating point (DN on until the first reference edge), which pulls vctrl to 0.58 V before the
-loop takes over.
+The closed loop at tt locks within about 2.5 us of its 5 us run (doc/lock_tt.png) and then holds a
+static phase error of +13.4 ps (feedback late), with the error of the final 20 cycles between
+-76 and +67 ps. That spread is numerical (40 ps steps; design review R5), since nothing in the run
+is noisy. The static error was +95 ps in the first cut. The pump's steering pairs broke before they
+made, and the charge that the cascode drains took and gave back at each edge reached the filter
+unevenly. The pfd's last drivers are now sized so that each pair makes before it breaks, and the
+pump driven by the real pfd leaves +8 / +1 / +18 ps at tt / ss / ff (bench/dev/cp_locked.spice,
+doc/notes/cp.md). The first 50 ns of the run still show the PFD's state at the operating point (DN
+on until the first reference edge), which pulls vctrl to 0.58 V before the loop takes over (design
+review R9).
+
+### Sign-off status
+
+`signoff run signoff/ring_core.toml` ends SIGNOFF OPEN here (its one row is listed in
+signoff/pending). No whole run of signoff/chargetileclock.toml with this release's final files
+finished here: on this machine one takes close to CI's two hours, and the attempts made are in
+doc/failures.md and doc/run-times.md. Each row above was run with the final decks and netlists, or
+is unchanged since the run named, and its pass or miss agrees with signoff/pending.
 
 ## Set-up and the two commands
 

@@ -71,3 +71,9 @@ the loop bench, at tt unless the line names another corner.
 - Cross-coupled NOR (up side) and NAND (down side) drivers, so that a pair can never be off together: +11 ps at tt, +1550 ps at ss and +1615 ps at vc 0.50 V / four gate delays against a 390 ps reset pulse, so the dump switch's gate never turned it off / dropped (development runs, as above).
 - Smaller steering switches alone (PMOS 2 um, NMOS 1.5 um): -161 ps of net charge at tt, worse than the first cut / the mid-rail crossing stayed, and the higher on-resistance slowed the drain node's recovery / dropped (development run, as above).
 - The first cp_locked runs read 3 ns of charge a cycle, falling over 500 ns / the pfd's operating point had DN set, which pulled dmp to a rail, and the dump buffer slews back at about 2.5 mV/ns / the bench starts with both flops clear and dmp at out (.ic); the slew stays a hazard for the close of the loop (doc/notes/cp.md, "Open").
+
+## Sign-off run time
+
+- The whole sign-off run on a clean clone was heading for about 125 minutes on the machine of 2026-12-22, over CI's two hours / each osc run took 28 minutes with eight side by side, the loop bench starts only after both waves of osc runs, and the loop took 65 minutes at tt / a mismatch sample runs only the 64 fine points its rows read (doc/run-times.md); the loop's own cost (design review R8) is still open.
+- osc points of 26 ns read over four periods with a 25 ps step, for every run: fmin lost at tt and 125 C (340 MHz: the fifth rising edge fell outside the window) and three fine points lost at ff and 125 C / a window must hold five periods after the settling time, and an edge interpolated between two steps can land just before the window's start, which the deck takes for a failed measure / tried 28 ns with a start test that allows one step.
+- osc points of 28 ns over four periods with a 25 ps step: fine_step_max read 2.21% at tt and 125 C, against 1.85% from the 30 ns, five-period, 20 ps bench / the coarser step and the shorter reading moved a row that the first bench met, so the figure rested on the bench's numerics more than on the ring / dropped; corner runs keep 30 ns, five periods and 20 ps, and only mismatch samples are shortened (by running fewer points, not by reading them faster).

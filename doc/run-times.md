@@ -9,7 +9,8 @@ as long as the runs of 2026-12-21, step for step: the machines differ in speed.
 
 | bench | run | wall time | note |
 |---|---|---|---|
-| osc | one corner and temperature, or one mismatch sample (3.54 us transient, 108 code points) | 16-18 min each, with 8 running at once | 6 temperature runs and 10 mismatch samples a sign-off run: about 33 min on 8 cores |
+| osc | one corner and temperature, or one mismatch sample (3.54 us transient, 108 code points of 30 ns, 20 ps steps) | 16-18 min each with 8 running at once (2026-12-21); 28 min each with 8 running at once (2026-12-22) | 6 temperature runs and 10 mismatch samples a sign-off run: two waves of eight |
+| osc | the bench as it stands: corner runs unchanged; a mismatch sample runs the 64 fine points alone (2.22 us transient) | about 17 min each with 8 running at once (2026-12-22, development runs of the ten samples) | the second wave (eight samples) is shorter |
 | ldo | one corner (.op, .ac, .noise, a second .op in bypass) | 1-2 s | |
 | loop | characterisation: band sweep (240 ns), fine sweep (240 ns), vctrl sweep (150 ns) | 153 s, 125 s, 65 s (2026-12-21); 204 s, 207 s, 115 s (2026-12-22) | loop_wall_char_s, _fine_s, _vctrl_s at tt |
 | loop | operating point (loop_op.spice) and the short run that finds the first feedback edge (100 ns) | 8 s, 40 s (2026-12-21); 7 s, 70 s (2026-12-22) | loop_wall_op_s, _first_s at tt |
@@ -17,7 +18,14 @@ as long as the runs of 2026-12-21, step for step: the machines differ in speed.
 
 What was done to fit:
 - One osc transient a corner, temperature and sample, with the codes stepped by sources (108
-  points of 30 ns), in place of an operating point a code.
+  points), in place of an operating point a code.
+- The sign-off run starts the loop bench only once both waves of osc runs have finished, so its
+  wall time is about two osc runs plus one loop run. With 28-minute osc runs and the 65-minute loop
+  that came to about 125 minutes on the machine of 2026-12-22, over CI's two hours. A mismatch
+  sample now runs only the 64 fine points that its rows read (2.22 us in place of 3.54 us), so
+  that the second wave of osc runs (eight samples) is shorter and the loop starts sooner. Shorter
+  points for every run (26 or 28 ns, four periods, 25 ps steps) were tried and dropped: they moved
+  the figures (doc/failures.md).
 - The loop decks step at most 30 ps (characterisation) and 40 ps (the 5 us run) instead of the
   10 ps that ngspice takes from the print step, and use KLU. About 4 Newton iterations a step at
   3-5 ms each on the ~820 devices of the whole level set the cost.
