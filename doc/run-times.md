@@ -23,7 +23,9 @@ What was done to fit:
   wall time is about two osc runs plus one loop run. With 28-minute osc runs and the 65-minute loop
   that came to about 125 minutes on the machine of 2026-12-22, over CI's two hours. A mismatch
   sample now runs only the 64 fine points that its rows read (2.22 us in place of 3.54 us), so
-  that the second wave of osc runs (eight samples) is shorter and the loop starts sooner. Shorter
+  that the second wave of osc runs (eight samples) is shorter and the loop can start sooner. No
+  whole sign-off run with this bench finished here, so its total time on this machine is an
+  estimate (about 105 minutes), not a measurement. Shorter
   points for every run (26 or 28 ns, four periods, 25 ps steps) were tried and dropped: they moved
   the figures (doc/failures.md).
 - The loop decks step at most 30 ps (characterisation) and 40 ps (the 5 us run) instead of the
