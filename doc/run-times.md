@@ -10,7 +10,7 @@ as long as the runs of 2026-12-21, step for step: the machines differ in speed.
 | bench | run | wall time | note |
 |---|---|---|---|
 | osc | one corner and temperature, or one mismatch sample (3.54 us transient, 108 code points of 30 ns, 20 ps steps) | 16-18 min each with 8 running at once (2026-12-21); 28 min each with 8 running at once (2026-12-22) | 6 temperature runs and 10 mismatch samples a sign-off run: two waves of eight |
-| osc | the bench as it stands: corner runs unchanged; a mismatch sample runs the 64 fine points alone (2.22 us transient) | about 17 min each with 8 running at once (2026-12-22, development runs of the ten samples) | the second wave (eight samples) is shorter |
+| osc | the bench as it stands: corner runs unchanged; a mismatch sample runs the 64 fine points alone (2.22 us transient) | about 23 min each with 8 running at once (2026-12-22, development runs of the samples) | the second wave (eight samples) is shorter |
 | ldo | one corner (.op, .ac, .noise, a second .op in bypass) | 1-2 s | |
 | loop | characterisation: band sweep (240 ns), fine sweep (240 ns), vctrl sweep (150 ns) | 153 s, 125 s, 65 s (2026-12-21); 204 s, 207 s, 115 s (2026-12-22) | loop_wall_char_s, _fine_s, _vctrl_s at tt |
 | loop | operating point (loop_op.spice) and the short run that finds the first feedback edge (100 ns) | 8 s, 40 s (2026-12-21); 7 s, 70 s (2026-12-22) | loop_wall_op_s, _first_s at tt |
@@ -25,7 +25,8 @@ What was done to fit:
   sample now runs only the 64 fine points that its rows read (2.22 us in place of 3.54 us), so
   that the second wave of osc runs (eight samples) is shorter and the loop can start sooner. No
   whole sign-off run with this bench finished here, so its total time on this machine is an
-  estimate (about 105 minutes), not a measurement. Shorter
+  estimate (about 115 minutes: 28-minute corner runs, 23-minute samples, then the loop), not a
+  measurement. Shorter
   points for every run (26 or 28 ns, four periods, 25 ps steps) were tried and dropped: they moved
   the figures (doc/failures.md).
 - The loop decks step at most 30 ps (characterisation) and 40 ps (the 5 us run) instead of the
