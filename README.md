@@ -37,9 +37,8 @@ Every figure below is from transistors (schematic netlists with the architecture
 estimates; nothing is drawn yet). The osc and ldo figures at the corners are from the whole
 sign-off run on a clean clone of 2026-12-21: ring, regulator and osc corner runs are unchanged
 since. The mismatch rows are from development runs of the samples with the bench as it stands
-(2026-12-22), whose samples run the fine points alone: samples 1-6 and 10 finished here, and 7-9
-had not when this was written. The loop's figures at tt are from the main
-job (`make loop`, 2026-12-22); the run at ff with the pfd as it stands
+(2026-12-22), whose samples run the fine points alone (all ten). The loop's figures at tt are from the
+main job (`make loop`, 2026-12-22); the run at ff with the pfd as it stands
 (`signoff sim signoff/chargetileclock.toml loop --corner ff`) had not finished when this was
 written. Where a row is read at both temperature ends the cell gives -40 C / 125 C. A figure in
 **bold** misses its limit; "none" means the bench printed no figure there. The ring core's row is
@@ -53,8 +52,8 @@ from `signoff run signoff/ring_core.toml` (2026-12-22). signoff/pending gives ea
 | band_overlap | osc.band_overlap_pct | >= 15 % | 89.4 / 88.1 | **none / none** | 85.9 / 87.9 |
 | fine_step_min | osc.fine_step_min_pct | >= 0.5 % | **0.455** / 1.34 | **0.480** / 1.27 | **0.435** / 1.38 |
 | fine_step_max | osc.fine_step_max_pct | <= 2 % | 1.02 / 1.85 | 0.91 / 1.72 | 1.07 / 1.92 |
-| fine_step_min_mismatch | osc.fine_step_min_pct, 10 samples at tt | >= 0.5 % | 0.86-0.90 in five, **none in 2** (samples 3, 5) | | |
-| fine_step_max_mismatch | osc.fine_step_max_pct, 10 samples at tt | <= 2 % | 1.28-1.33 in five, **none in 2** | | |
+| fine_step_min_mismatch | osc.fine_step_min_pct, 10 samples at tt | >= 0.5 % | 0.83-0.90 in seven, **none in 3** (samples 3, 5, 8) | | |
+| fine_step_max_mismatch | osc.fine_step_max_pct, 10 samples at tt | <= 2 % | 1.28-1.33 in seven, **none in 3** | | |
 | bypass_range_low (printed) | osc.bypass_fmin_mhz | | 540 / 492 | 412 / 361 | 704 / 662 |
 | bypass_range_high (printed) | osc.bypass_fmax_mhz | | 1413 / 1406 | 1048 / 1107 | 1795 / 1727 |
 | search_band7 (project) | osc.search_b7_mhz at ss | >= 880 MHz | (746 / 867) | **549 / 691** | (980 / 1061) |
