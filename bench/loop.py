@@ -1,24 +1,6 @@
-"""chargetileclock: the closed-loop bench (signoff bench `loop`, a command run at each corner).
-
-What it runs, in $SIGNOFF_DIR, each deck with the corner's header ($SIGNOFF_HEADER), the cells
-($SIGNOFF_NETLIST), the kit's standard cells and spice/chargetileclock.spice:
-  1. loop_char.spice: the ring in the whole level with the pump off and vctrl held at vmid
-     (0.75 V), fine 3, the band stepped 0..7; the band whose frequency at vmid is nearest
-     800 MHz is taken (the band search's choice).
-  2. loop_fine.spice: that band at vmid with the fine bank stepped 0..7 legs; the number of legs
-     whose frequency is nearest 800 MHz is taken (what drift tracking would settle on).
-  3. loop_vctrl.spice: that band and fine code, vctrl stepped 0.55..0.95 V; the control voltage
-     for 800 MHz (vpre) is interpolated between the two steps around it, and Kvco there printed.
-  4. loop_op.spice: the operating point with the filter held at vpre, written as every node's
-     initial condition (loop_op.ic) for the runs that follow.
-  5. loop_run.spice, short and with no reference edge: the time of the first feedback edge.
-  6. loop_run.spice for tstop (>= 5 us) with the reference's first edge 1 ns after it.
-Then measure.loop reads the edges at the PFD's inputs, the spine end and the supply current and
-prints lock_error_ps, static_phase_error_ps, ref_spur_dbc and power_mw (architecture, "Figures").
-Every figure printed here is from transistors (schematic netlists with wire-load estimates).
-A simulation that fails, or a figure that can't be measured, ends the bench non-zero.
-"""
-
+# ------------------------------------------------------------------------------------------------
+# loop.py: closed-loop bench, settling run and transistor run
+# ------------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -28,19 +10,32 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.waves import MeasureError, edges, read_wrdata  # noqa: E402
+from measure.loop import (  # noqa: E402
+    correction_pct, correction_sign, count_errors, phase_errors, settling_figures,
+)
+from measure.waves import MeasureError, edges, mean_power, read_wrdata  # noqa: E402
 
-F_TARGET = 800e6      # output frequency at N = 32 and 25 MHz
-T_SEG = 30e-9         # one code window of the characterisation decks
-SETTLE = 10e-9        # skipped at the start of each window (the ring settles in a few ns)
-V0, DV = 0.55, 0.10   # control steps of the search for vpre: 0.55 .. 0.95 V
+F_TARGET = 800e6      # 25 MHz x 32
+F_REF = 25e6
+N = 32
+T_START = 20e-9       # the ring starts from its operating point
+SETTLE = 6e-9         # skipped at the start of each window
+T_BAND = 24e-9        # band windows: five periods down to about 280 MHz
+T_SEG = 16e-9         # fine and control windows, near 800 MHz
+V0, DV = 0.55, 0.10   # control steps: 0.55 .. 0.95 V
 V_STEPS = [V0 + k * DV for k in range(5)]
+T_FB0 = 15e-9         # settling run: first feedback edge; the reference's 1 ns after it
+T_STOP = 5.0e-6       # settling run: at least 5 us
+LAST = 20             # final reference cycles of the lock figures
+T_FIRST = 100e-9      # transistor run: the short run that finds the first feedback edge
+TR_OFFSET = 200e-12   # transistor run: the reference this much after the first feedback edge
+TR_CYCLES = 10        # transistor run: reference cycles
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-T_STOP = 5.0e-6        # the closed-loop run: at least 5 us (architecture, "Figures", loop)
-T_FIRST = 100e-9      # the short run that finds the first feedback edge
 
 
 def fail(message: str) -> None:
@@ -77,7 +72,7 @@ def compose(deck: str, params: dict[str, float], work: Path) -> Path:
     if ".subckt sky130_fd_sc_hd__inv_2 " not in cells.lower():
         lines.append(f".include {KIT_CELLS}")
     lines.append(f".include {ROOT / 'spice/chargetileclock.spice'}")
-    lines.append(".param " + " ".join(f"{k}={v:.6g}" for k, v in params.items()))
+    lines.append(".param " + " ".join(f"{k}={v:.10g}" for k, v in params.items()))
     lines.append("\n".join(body.splitlines()[1:]))
     path = work / deck
     path.write_text("\n".join(lines) + "\n")
@@ -97,16 +92,31 @@ def ngspice(deck: Path, work: Path) -> float:
     return seconds
 
 
-def window_frequencies(path: Path, vector: str, level: float, windows: int) -> list[float]:
-    """Mean frequency of the rising edges inside each window [k T_SEG + SETTLE, (k+1) T_SEG]."""
+def window_frequencies(path: Path, vector: str, level: float, windows: int, t_seg: float,
+                       t_start: float = T_START) -> list[float]:
+    """Mean frequency of the rising edges inside each window [t_start + k t_seg + SETTLE, t_start + (k+1) t_seg]."""
     t, waves = read_wrdata(path, [vector])
     rise = edges(t, waves[vector], level, rising=True)
     result = []
     for k in range(windows):
-        inside = rise[(rise >= k * T_SEG + SETTLE) & (rise <= (k + 1) * T_SEG)]
+        a, b = t_start + k * t_seg, t_start + (k + 1) * t_seg
+        inside = rise[(rise >= a + SETTLE) & (rise <= b)]
         if inside.size < 5:
             raise MeasureError(f"{path.name}: window {k} holds {inside.size} edges: the ring does not run there")
         result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return result
+
+
+def window_means(path: Path, vector: str, windows: int, t_seg: float, t_start: float = T_START) -> list[float]:
+    """Mean of a vector over the settled part of each window."""
+    t, waves = read_wrdata(path, [vector])
+    result = []
+    for k in range(windows):
+        a, b = t_start + k * t_seg + SETTLE, t_start + (k + 1) * t_seg
+        inside = (t >= a) & (t <= b)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"{path.name}: window {k} holds no samples of {vector}")
+        result.append(float(np.trapezoid(waves[vector][inside], t[inside]) / (t[inside][-1] - t[inside][0])))
     return result
 
 
@@ -126,56 +136,110 @@ def crossing(xs: list[float], ys: list[float], target: float) -> tuple[float, fl
     raise MeasureError(f"{target / 1e6:.0f} MHz lies outside {ys[0] / 1e6:.0f}..{ys[-1] / 1e6:.0f} MHz")
 
 
+def tuning_table(xs: list[float], ys: list[float]) -> dict[str, float]:
+    """The behavioural ring's curve: the measured points, with one more at each end along the end
+    slopes (1 V beyond), as va0..va6 and fa0..fa6."""
+    if len(xs) != 5 or len(ys) != 5:
+        raise MeasureError("the tuning table needs the five control steps")
+    if any(b <= a for a, b in zip(ys, ys[1:])):
+        raise MeasureError("the frequency does not rise with the control voltage over the steps")
+    lo = ys[0] - (ys[1] - ys[0]) / (xs[1] - xs[0])
+    hi = ys[-1] + (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    va = [xs[0] - 1.0] + list(xs) + [xs[-1] + 1.0]
+    fa = [lo] + list(ys) + [hi]
+    return {**{f"va{k}": v for k, v in enumerate(va)}, **{f"fa{k}": f for k, f in enumerate(fa)}}
+
+
 def main() -> None:
     work = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     level = vdd / 2
     times = {}
 
-    times["char"] = ngspice(compose("loop_char.spice", {"tseg": T_SEG}, work), work)
-    bands = window_frequencies(work / "char.txt", "v(clk_out)", level, 8)
+    # characterisation: ring, regulator and their loads on transistors
+    times["char"] = ngspice(compose("loop_char.spice", {"tstart": T_START, "tseg": T_BAND}, work), work)
+    bands = window_frequencies(work / "char.txt", "v(ck)", level, 8, T_BAND)
     band = nearest_index(bands, F_TARGET)
     for b, f in enumerate(bands):
         print(f"char_band{b}_vmid_mhz = {f / 1e6:.2f}")
     bits = {"b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
 
-    times["fine"] = ngspice(compose("loop_fine.spice", {"tseg": T_SEG, **bits}, work), work)
-    fines = window_frequencies(work / "fine.txt", "v(clk_out)", level, 8)
+    times["fine"] = ngspice(compose("loop_fine.spice", {"tstart": T_START, "tseg": T_SEG, **bits}, work), work)
+    fines = window_frequencies(work / "fine.txt", "v(ck)", level, 8, T_SEG)
     nfine = nearest_index(fines, F_TARGET)
     for n, f in enumerate(fines):
         print(f"char_fine{n}_vmid_mhz = {f / 1e6:.2f}")
     codes = {**bits, "nfine": nfine}
 
-    times["vctrl"] = ngspice(compose("loop_vctrl.spice", {"tseg": T_SEG, "v0": V0, "dv": DV, **codes}, work), work)
-    freqs = window_frequencies(work / "vctrl.txt", "v(clk_out)", level, len(V_STEPS))
+    params = {"tstart": T_START, "tseg": T_SEG, "v0": V0, "dv": DV, **codes}
+    times["vctrl"] = ngspice(compose("loop_vctrl.spice", params, work), work)
+    freqs = window_frequencies(work / "vctrl.txt", "v(ck)", level, len(V_STEPS), T_SEG)
     vpre, kvco = crossing(V_STEPS, freqs, F_TARGET)
+    ring_a = np.interp(vpre, V_STEPS, window_means(work / "vctrl.txt", "i(vim)", len(V_STEPS), T_SEG))
     print(f"loop_band = {band}")
     print(f"loop_fine = {nfine}")
     print(f"loop_vpre_v = {vpre:.4f}")
     print(f"loop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"loop_ring_ma = {ring_a * 1e3:.3f}")
+    if not ring_a > 0:
+        raise MeasureError("the ring draws no current from the rail at vpre")
 
-    # the first feedback edge, from the same deck with no reference edge before it
-    times["op"] = ngspice(compose("loop_op.spice", {**codes, "vpre": vpre, "tref0": 1.0}, work), work)
-    first = {**codes, "tref0": 1.0, "tstop": T_FIRST}
-    times["first"] = ngspice(compose("loop_run.spice", first, work), work)
-    t, waves = read_wrdata(work / "loop.txt", ["v(fb)"])
-    # edges after the counter's reset is released (loop_level.spice: 20 ns)
-    fb = edges(t, waves["v(fb)"], level, rising=True)
-    fb = fb[fb > 20.1e-9]
+    # settling run: the lock figures
+    settle = {"vpre": vpre, "iring": ring_a, "ftgt": F_TARGET, "tfb0": T_FB0, "tstop": T_STOP,
+              **tuning_table(V_STEPS, freqs)}
+    times["settle"] = ngspice(compose("loop_settle.spice", settle, work), work)
+    t, w = read_wrdata(work / "settle.txt", ["v(ref)", "v(fb)", "v(phi)", "v(vctrl)", "v(c1)"])
+    first_ref = edges(t, w["v(ref)"], level)
+    if first_ref.size == 0:
+        raise MeasureError("settle.txt: no reference edge")
+    before = t < first_ref[0]
+    drift = float(np.max(np.abs(w["v(vctrl)"][before] - vpre)))
+    lock = settling_figures(t, w["v(ref)"], w["v(fb)"], w["v(phi)"], level, F_REF, LAST,
+                            T_STOP - (LAST + 2) / F_REF)
+    tail = t >= T_STOP - LAST / F_REF
+    vlock = float(np.mean(w["v(vctrl)"][tail]))
+    c1lock = float(w["v(c1)"][-1])
+    print("loop: lock_error_ps, static_phase_error_ps and ref_spur_dbc are of the settling run "
+          "(ring and dividers behavioural; regulator, pfd, pump, filter and vwin on transistors)")
+    print(f"lock_error_ps = {lock['lock_error_ps']:.3f}")
+    print(f"static_phase_error_ps = {lock['static_phase_error_ps']:.3f}")
+    print(f"ref_spur_dbc = {lock['ref_spur_dbc']:.2f}")
+    print(f"settle_start_drift_mv = {drift * 1e3:.3f}")
+    print(f"settle_vctrl_v = {vlock:.4f}")
+
+    # transistor run: the whole level, started at the settled filter voltage
+    held = {**codes, "vpre": vlock, "vc1": c1lock, "tref0": 1.0}
+    times["op"] = ngspice(compose("loop_op.spice", held, work), work)
+    times["first"] = ngspice(compose("loop_run.spice", {**codes, "tref0": 1.0, "tstop": T_FIRST}, work), work)
+    t, w = read_wrdata(work / "loop.txt", ["v(fb)"])
+    fb = edges(t, w["v(fb)"], level)
+    fb = fb[fb > 20.1e-9]  # after the counter's reset (loop_level.spice)
     if fb.size == 0:
-        fail(f"no feedback edge in the first {T_FIRST * 1e9:.0f} ns")
+        raise MeasureError(f"no feedback edge in the first {T_FIRST * 1e9:.0f} ns")
     (work / "loop.txt").rename(work / "first.txt")
-    tref0 = fb[0] + 1e-9
-
-    times["loop"] = ngspice(compose("loop_run.spice", {**codes, "tref0": tref0, "tstop": T_STOP}, work), work)
-    done = subprocess.run(
-        [sys.executable, "-m", "measure.loop", str(work / "loop.txt"), "--ref", "v(ref)", "--fb", "v(fb)",
-         "--out", "v(clk_out)", "--isup", "i(vsup)", "--vdd", f"{vdd}", "--vlevel", f"{level}",
-         "--fref", "25e6", "--last", "20", f"--settle-from={max(0.0, T_STOP - 1.2e-6)}"],
-        cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(done.stdout)
-    if done.returncode != 0:
-        fail(f"measure.loop: {done.stderr.strip()}")
+    tref0 = fb[0] + TR_OFFSET
+    tstop = tref0 + (TR_CYCLES + 0.5) / F_REF
+    times["transistor"] = ngspice(compose("loop_run.spice", {**codes, "tref0": tref0, "tstop": tstop}, work), work)
+    t, w = read_wrdata(work / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "i(vsup)", "v(vctrl)"])
+    ref_e, fb_e, out_e = (edges(t, w[v], level) for v in ("v(ref)", "v(fb)", "v(clk_out)"))
+    fb_e = fb_e[fb_e > 20.1e-9]
+    bad = count_errors(fb_e, out_e[out_e > fb_e[0] - 2e-9], N)
+    pull, e0, e_end = correction_pct(ref_e, fb_e)
+    wrong, dv, e_mean = correction_sign(ref_e, fb_e, t, w["v(vctrl)"])
+    _, e, _ = phase_errors(ref_e, fb_e)
+    power = mean_power(t, w["i(vsup)"], vdd, tref0, tref0 + TR_CYCLES / F_REF, F_REF)
+    print("loop: tr_* and power_mw are of the transistor run (the whole level on transistors, "
+          f"{TR_CYCLES} reference cycles from the settled filter voltage, the reference "
+          f"{TR_OFFSET * 1e12:.0f} ps after the feedback)")
+    print(f"tr_cycles = {e.size}")
+    print(f"tr_count_errors = {bad}")
+    print(f"tr_first_error_ps = {e0 * 1e12:.2f}")
+    print(f"tr_last_error_ps = {e_end * 1e12:.2f}")
+    print(f"tr_mean_error_ps = {e_mean * 1e12:.2f}")
+    print(f"tr_vctrl_change_mv = {dv * 1e3:.3f}")
+    print(f"tr_wrong_sign = {wrong}")
+    print(f"tr_correction_pct = {pull:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
     for name, seconds in times.items():
         print(f"loop_wall_{name}_s = {seconds:.1f}")
 

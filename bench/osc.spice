@@ -1,61 +1,78 @@
-* osc: oscillator bench (architecture, "Figures", osc; design review D2 and D11). ldo, ring_core,
-* d2s and the spine on transistors; one transient a corner, codes stepped by sources through kit
-* inverters; frequency at d2s's output (clk, the spine's input) in a window after each step settles;
-* the duty cycle at the spine end (clkbuf_16 output) at the point nearest 800 MHz.
-* signoff supplies models, corner, temperature, {vdd} and {vbg}.
-*
-* Sequence: after t0 (regulator start), 108 points of tp each. Points 0..95 are eight blocks of 12,
-* one per band (0..7 in order), each block the same:
-*   n = 0..7   fine = n legs, vctrl = 0.75 V (vmid)       -> fine steps, search points (n = 3)
-*   n = 8      fine = 7 legs, vctrl = 1.10 V              -> fmax (band 7)
-*   n = 9      fine = 3 legs, vctrl = 1.10 V              -> f_hi of the band
-*   n = 10     fine = 3 legs, vctrl = 0.40 V              -> f_lo of the band
-*   n = 11     fine = 0 legs, vctrl = 0.40 V              -> fmin (band 0)
-* Points 96..107 repeat the block with byp = 1: band 7 up to point 104 (fine 7, 1.10 V: bypass fmax),
-* band 0 from point 105 (point 107, fine 0, 0.40 V: bypass fmin).
-* A mismatch sample (MC_MM_SWITCH = 1) runs only the fine points: eight blocks of n = 0..7 at
-* vmid, 64 points, for the fine-step figures.
-* The same times stand in the .control block (t0, tp, tset); change both together.
-.param t0 = 300n
-.param tp = 30n
-* a mismatch sample reads only the fine points: blocks of 8, no bypass block
+* ------------------------------------------------------------------------------------------------
+* osc.spice: regulator, ring, d2s and spine; range, bands, fine steps
+* ------------------------------------------------------------------------------------------------
+* Point sequence (one transient; codes from sources through kit inverters), a block a band 0..7:
+*   corner run: i = 0..7 legs at vmid (0.75 V), 7 legs at 1.10 V (fmax in band 7), f_hi (3 legs,
+*     1.10 V), f_lo (3 legs, 0.40 V), no leg at 0.40 V (fmin in band 0); then a ninth block with
+*     byp = 1, band 7 at its 1.10 V, 7-leg point (bypass fmax) and band 0 at its last point
+*     (bypass fmin). The regulator does not restart after bypass (doc/failures.md): bypass is last.
+*   mismatch sample (MC_MM_SWITCH = 1): 0..7 legs at vmid
+* Each point: a settling time for the step before it, then a 12 ns read (three rising edges at
+* 250 MHz, fifteen at 1.2 GHz). Frequency at d2s's output; duty at the spine end.
 .param mm = {MC_MM_SWITCH}
-.param tb = {(mm > 0 ? 8 : 12)*tp}
 .param tr = 100p
+* read window
+.param w = 12n
+* settling: band change, one leg, vctrl up, legs off, vctrl down, band change (sample)
+.param s0 = 12n
+.param sf = 3n
+.param sv = 6n
+.param s3 = 4n
+.param slo = 10n
+.param sb = 8n
+* point starts in a block: i = 1 and 8..11; block length
+.param q1 = {(mm > 0 ? sb : s0) + w}
+.param q8 = {q1 + 7*(sf + w)}
+.param q9 = {q8 + sv + w}
+.param q10 = {q9 + s3 + w}
+.param q11 = {q10 + slo + w}
+.param lb = {mm > 0 ? q8 : q11 + s3 + w}
+* first read at 300 ns (a sample at tt: 60 ns): the ring starts slowly at ss and -40 C
+.param tst = {mm > 0 ? 60n - sb : 300n - s0}
+.param tstop = {mm > 0 ? tst + 8*lb : tst + 9*lb}
+* legs on until the end of these points: i = 8 (legs 4..7), i = 10 (legs 1..3)
+.param e4 = {mm > 0 ? lb : q9}
+.param e1 = {mm > 0 ? lb : q11}
 
 vsup vdd 0 dc {vdd}
 * the chip's bandgap pin: {vbg} behind 5 kOhm
 vbgs vbgsrc 0 dc {vbg}
 rbgs vbgsrc vbg 5k
 
-* Codes: each source is the complement of its code and drives a kit inv_2 on vdd (real edges).
-* ldo: en = 1, ss1 = ss0 = 1 (full tap), byp = 0 until point 96 and 1 after
+* codes: each source is its code's complement, into a kit inv_2 on vdd
 ven  en_n  0 dc 0
 vss0 ss0_n 0 dc 0
 vss1 ss1_n 0 dc 0
-vbyp byp_n 0 pwl(0 {vdd} {t0+8*tb} {vdd} {t0+8*tb+tr} 0)
+* byp: from block 8 on (corner runs)
+vbyp byp_n 0 pwl(0 {vdd} {tst+8*lb} {vdd} {tst+8*lb+tr} {mm > 0 ? vdd : 0})
 xien  en_n  0 0 vdd vdd en  sky130_fd_sc_hd__inv_2
 xiss0 ss0_n 0 0 vdd vdd ss0 sky130_fd_sc_hd__inv_2
 xiss1 ss1_n 0 0 vdd vdd ss1 sky130_fd_sc_hd__inv_2
 xibyp byp_n 0 0 vdd vdd byp sky130_fd_sc_hd__inv_2
-* band code: block j (points 12j..12j+11) holds band j; block 8 holds band 7 to point 104, then band 0
-vb0 b0_n 0 pwl(0 {vdd} {t0+1*tb} {vdd} {t0+1*tb+tr} 0 {t0+2*tb} 0 {t0+2*tb+tr} {vdd}
-+ {t0+3*tb} {vdd} {t0+3*tb+tr} 0 {t0+4*tb} 0 {t0+4*tb+tr} {vdd} {t0+5*tb} {vdd} {t0+5*tb+tr} 0
-+ {t0+6*tb} 0 {t0+6*tb+tr} {vdd} {t0+7*tb} {vdd} {t0+7*tb+tr} 0 {t0+105*tp} 0 {t0+105*tp+tr} {vdd})
-vb1 b1_n 0 pwl(0 {vdd} {t0+2*tb} {vdd} {t0+2*tb+tr} 0 {t0+4*tb} 0 {t0+4*tb+tr} {vdd}
-+ {t0+6*tb} {vdd} {t0+6*tb+tr} 0 {t0+105*tp} 0 {t0+105*tp+tr} {vdd})
-vb2 b2_n 0 pwl(0 {vdd} {t0+4*tb} {vdd} {t0+4*tb+tr} 0 {t0+105*tp} 0 {t0+105*tp+tr} {vdd})
+* band k in block k; in block 8 band 0, then band 7 from point 7 and band 0 from point 10
+.param t8 = {tst+8*lb}
+.param t8a = {t8+q8-sf-w}
+.param t8b = {t8+q10}
+vb0 b0_n 0 pwl(0 {vdd} {tst+1*lb} {vdd} {tst+1*lb+tr} 0 {tst+2*lb} 0 {tst+2*lb+tr} {vdd}
++ {tst+3*lb} {vdd} {tst+3*lb+tr} 0 {tst+4*lb} 0 {tst+4*lb+tr} {vdd} {tst+5*lb} {vdd} {tst+5*lb+tr} 0
++ {tst+6*lb} 0 {tst+6*lb+tr} {vdd} {tst+7*lb} {vdd} {tst+7*lb+tr} 0 {t8} 0 {t8+tr} {vdd}
++ {t8a} {vdd} {t8a+tr} 0 {t8b} 0 {t8b+tr} {vdd})
+vb1 b1_n 0 pwl(0 {vdd} {tst+2*lb} {vdd} {tst+2*lb+tr} 0 {tst+4*lb} 0 {tst+4*lb+tr} {vdd}
++ {tst+6*lb} {vdd} {tst+6*lb+tr} 0 {t8} 0 {t8+tr} {vdd} {t8a} {vdd} {t8a+tr} 0
++ {t8b} 0 {t8b+tr} {vdd})
+vb2 b2_n 0 pwl(0 {vdd} {tst+4*lb} {vdd} {tst+4*lb+tr} 0 {t8} 0 {t8+tr} {vdd} {t8a} {vdd}
++ {t8a+tr} 0 {t8b} 0 {t8b+tr} {vdd})
 xib0 b0_n 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_2
 xib1 b1_n 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_2
 xib2 b2_n 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_2
-* fine legs, the same in every block: leg k is on for n = k..10 (k <= 3) or n = k..8 (k >= 4)
-vf1 f1_n 0 pulse({vdd} 0 {t0+1*tp} {tr} {tr} {(mm > 0 ? 7 : 10)*tp-tr} {tb})
-vf2 f2_n 0 pulse({vdd} 0 {t0+2*tp} {tr} {tr} {(mm > 0 ? 6 : 9)*tp-tr} {tb})
-vf3 f3_n 0 pulse({vdd} 0 {t0+3*tp} {tr} {tr} {(mm > 0 ? 5 : 8)*tp-tr} {tb})
-vf4 f4_n 0 pulse({vdd} 0 {t0+4*tp} {tr} {tr} {(mm > 0 ? 4 : 5)*tp-tr} {tb})
-vf5 f5_n 0 pulse({vdd} 0 {t0+5*tp} {tr} {tr} {(mm > 0 ? 3 : 4)*tp-tr} {tb})
-vf6 f6_n 0 pulse({vdd} 0 {t0+6*tp} {tr} {tr} {(mm > 0 ? 2 : 3)*tp-tr} {tb})
-vf7 f7_n 0 pulse({vdd} 0 {t0+7*tp} {tr} {tr} {(mm > 0 ? 1 : 2)*tp-tr} {tb})
+* fine legs: leg m on from point m to the end of point 8 (m >= 4) or 10 (m <= 3) of each block
+vf1 f1_n 0 pulse({vdd} 0 {tst+q1+0*(sf+w)} {tr} {tr} {e1-q1-0*(sf+w)-tr} {lb})
+vf2 f2_n 0 pulse({vdd} 0 {tst+q1+1*(sf+w)} {tr} {tr} {e1-q1-1*(sf+w)-tr} {lb})
+vf3 f3_n 0 pulse({vdd} 0 {tst+q1+2*(sf+w)} {tr} {tr} {e1-q1-2*(sf+w)-tr} {lb})
+vf4 f4_n 0 pulse({vdd} 0 {tst+q1+3*(sf+w)} {tr} {tr} {e4-q1-3*(sf+w)-tr} {lb})
+vf5 f5_n 0 pulse({vdd} 0 {tst+q1+4*(sf+w)} {tr} {tr} {e4-q1-4*(sf+w)-tr} {lb})
+vf6 f6_n 0 pulse({vdd} 0 {tst+q1+5*(sf+w)} {tr} {tr} {e4-q1-5*(sf+w)-tr} {lb})
+vf7 f7_n 0 pulse({vdd} 0 {tst+q1+6*(sf+w)} {tr} {tr} {e4-q1-6*(sf+w)-tr} {lb})
 xif1 f1_n 0 0 vdd vdd fine1 sky130_fd_sc_hd__inv_2
 xif2 f2_n 0 0 vdd vdd fine2 sky130_fd_sc_hd__inv_2
 xif3 f3_n 0 0 vdd vdd fine3 sky130_fd_sc_hd__inv_2
@@ -63,16 +80,17 @@ xif4 f4_n 0 0 vdd vdd fine4 sky130_fd_sc_hd__inv_2
 xif5 f5_n 0 0 vdd vdd fine5 sky130_fd_sc_hd__inv_2
 xif6 f6_n 0 0 vdd vdd fine6 sky130_fd_sc_hd__inv_2
 xif7 f7_n 0 0 vdd vdd fine7 sky130_fd_sc_hd__inv_2
-* control voltage, the same in every block: 0.75 V for n = 0..7, 1.10 V for n = 8, 9, 0.40 V for n = 10, 11
-vvc vctrl 0 pwl(0 0.75 {8*tp-tr} 0.75 {8*tp} {mm > 0 ? 0.75 : 1.1} {10*tp-tr} {mm > 0 ? 0.75 : 1.1}
-+ {10*tp} {mm > 0 ? 0.75 : 0.4} {12*tp-tr} {mm > 0 ? 0.75 : 0.4} {12*tp} 0.75)
-+ r=0 td={t0}
+* control voltage in a block: 0.75 V, 1.10 V from point 8, 0.40 V from point 10
+.param vlo = {mm > 0 ? 0.75 : 0.4}
+.param vhi = {mm > 0 ? 0.75 : 1.1}
+vvc vctrl 0 pwl(0 0.75 {q8-tr} 0.75 {q8} {vhi} {q10-tr} {vhi} {q10} {vlo} {lb-tr} {vlo} {lb} 0.75)
++ r=0 td={tst}
 * wire load: 20 fF on vctrl (a net between blocks)
 cwvc vctrl 0 20f
 
 * the regulator
 xldo vdd 0 vbg vreg en byp ss0 ss1 ldo
-* the ring's supply current is read through a 0 V source (an ammeter, no element of the IP)
+* ammeter on the ring's rail (no element of the IP)
 vim vreg vreg_ring dc 0
 xring vctrl band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7 op1 op2 op3 on1 on2 on3
 + vreg_ring 0 ring_core
@@ -86,54 +104,85 @@ cwclk clk 0 20f
 * ck's next stage: the first div2, with the 20 fF route to the second on q
 xdiv ck q qb vdd 0 div2
 cwq q 0 20f
-* clk's next stage: the spine, ending in the tile's clkbuf_16 (spine.spice)
+* clk's next stage: the spine, ending in the tile's clkbuf_16
 xsp clk clk_end vdd 0 spine
 .include ../spice/spine.spice
 
 .option method=trap
 .csparam mmrun = {mm}
+.csparam rw = {w}
+.csparam rtst = {tst}
+.csparam rlb = {lb}
+.csparam rs0 = {s0}
+.csparam rs3 = {s3}
+.csparam rslo = {slo}
+.csparam rsv = {sv}
+.csparam rsf = {sf}
+.csparam rsb = {sb}
+* 50 steps a cycle at 1 GHz
+.tran 20p {tstop} 0 20p
 .control
 set num_threads=1
 save clk clk_end vreg vim#branch vdd
-* 50 steps a cycle at 1 GHz
-if mmrun > 0
-  tran 20p 2220n 0 20p
-else
-  tran 20p 3540n 0 20p
-end
-* the sequence's times, as in the .param lines above
-let t0 = 300e-9
-let tp = 30e-9
-let tset = 12e-9
-let np = 108
-let nb = 12
-if mmrun > 0
-  let np = 64
-  let nb = 8
-end
+run
 let vth = v(vdd)[0]/2
+* read windows [ws, ws + w]: point i of block k at 12 k + i (corner run) or 8 k + i (sample)
+let nb = 12
+let np = 108
+let stl = vector(12)*0 + rsf
+let stl[0] = rs0
+let stl[8] = rsv
+let stl[9] = rs3
+let stl[10] = rslo
+let stl[11] = rs3
+if mmrun > 0
+  let nb = 8
+  let np = 64
+  let stl[0] = rsb
+end
+let off = vector(12)*0
+let i = 1
+while i < 12
+  let off[i] = off[i-1] + stl[i-1] + rw
+  let i = i + 1
+end
+let ws = vector(np)*0
+let i = 0
+while i < np
+  let k = floor(i/nb)
+  let n = i - nb*k
+  let ws[i] = rtst + k*rlb + off[n] + stl[n]
+  let i = i + 1
+end
+* frequency of each point: rising edges of clk inside [ws, ws + w], (n - 1) / (t_n - t_1), n >= 3
 let f = vector(np)*0
 let ok = vector(np)*0
 let i = 0
-* frequency of each point: five periods after the settling time, at d2s's output
 while i < np
-  let ws = t0 + i*tp + tset
-  let we = t0 + (i+1)*tp
+  let a = ws[i]
+  let e = ws[i] + rw
   let ta = -1
-  let tb = -1
-  meas tran ta when v(clk)=$&vth rise=1 from=$&ws to=$&we
-  meas tran tb when v(clk)=$&vth rise=6 from=$&ws to=$&we
-  if ta >= ws
-    if tb > ta
-      if tb <= we
-        let f[i] = 5/(tb-ta)/1e6
-        let ok[i] = 1
-      end
+  meas tran ta when v(clk)=$&vth rise=1 from=$&a to=$&e
+  let n = 1
+  let tl = ta
+  let more = 1
+  while more = 1
+    let m = n + 1
+    let tb = -1
+    meas tran tb when v(clk)=$&vth rise=$&m from=$&a to=$&e
+    if tb > tl & tb <= e
+      let n = m
+      let tl = tb
+    else
+      let more = 0
     end
+  end
+  if ta > 0 & n >= 3
+    let f[i] = (n - 1)/(tl - ta)/1e6
+    let ok[i] = 1
   end
   let i = i + 1
 end
-* echo the table (development aid; figures are the name = number lines below)
 let i = 0
 while i < np
   let fi = f[i]
@@ -141,15 +190,15 @@ while i < np
   echo "point $&i ok $&oi f $&fi"
   let i = i + 1
 end
-* fine steps at vmid over every band and step, in % of the lower count's frequency
+* fine steps at vmid, every band and leg, in % of the lower count's frequency (fine m at i = m)
 let allok = 1
 let smin = 1e9
 let smax = -1e9
 let k = 0
 while k < 8
-  let n = 1
-  while n < 8
-    let a = nb*k + n
+  let m = 1
+  while m < 8
+    let a = nb*k + m
     if ok[a] = 0 | ok[a-1] = 0
       let allok = 0
     else
@@ -161,7 +210,7 @@ while k < 8
         let smax = s
       end
     end
-    let n = n + 1
+    let m = m + 1
   end
   let k = k + 1
 end
@@ -171,9 +220,8 @@ if allok = 1
 else
   echo "osc: a fine point has no frequency; fine steps not computed"
 end
-* corner runs only: the points below are not in a mismatch sample's sequence
 if mmrun = 0
-  * fmin: band 0, no leg, 0.40 V (point 11); fmax: band 7, 7 legs, 1.10 V (point 92)
+  * fmin (point 11), fmax (band 7, i = 8: point 92), bypass fmin (107) and fmax (104)
   if ok[11] = 1
     let x = f[11]
     echo "fmin_mhz = $&x"
@@ -186,7 +234,19 @@ if mmrun = 0
   else
     echo "osc: no frequency at fmax's point"
   end
-  * search points: fine 3, vmid; band 0 (point 3) and band 7 (point 87)
+  if ok[107] = 1
+    let x = f[107]
+    echo "bypass_fmin_mhz = $&x"
+  else
+    echo "osc: no frequency at bypass fmin's point"
+  end
+  if ok[104] = 1
+    let x = f[104]
+    echo "bypass_fmax_mhz = $&x"
+  else
+    echo "osc: no frequency at bypass fmax's point"
+  end
+  * search points: fine 3 at vmid (i = 3) in band 0 (point 3) and band 7 (point 87)
   if ok[3] = 1
     let x = f[3]
     echo "search_b0_mhz = $&x"
@@ -199,37 +259,24 @@ if mmrun = 0
   else
     echo "osc: no frequency at band 7's search point"
   end
-  * bypass: band 7, 7 legs, 1.10 V (point 104); band 0, no leg, 0.40 V (point 107)
-  if ok[104] = 1
-    let x = f[104]
-    echo "bypass_fmax_mhz = $&x"
-  else
-    echo "osc: no frequency at bypass fmax's point"
-  end
-  if ok[107] = 1
-    let x = f[107]
-    echo "bypass_fmin_mhz = $&x"
-  else
-    echo "osc: no frequency at bypass fmin's point"
-  end
-  * band overlap at 3 legs: least (f_hi(k) - f_lo(k+1)) / min(span k, span k+1), f_hi at n = 9, f_lo at n = 10
+  * band overlap at 3 legs: least (f_hi(k) - f_lo(k+1)) / min(span k, span k+1); f_hi at i = 9, f_lo at i = 10
   let allok = 1
   let ovl = 1e9
   let k = 0
   while k < 7
-    let a = 12*k
-    let b = 12*(k+1)
-    if ok[a+9] = 0 | ok[a+10] = 0 | ok[b+9] = 0 | ok[b+10] = 0
+    let a = 12*k + 9
+    let b = 12*(k+1) + 9
+    if ok[a] = 0 | ok[a+1] = 0 | ok[b] = 0 | ok[b+1] = 0
       let allok = 0
     else
-      let spa = f[a+9] - f[a+10]
-      let spb = f[b+9] - f[b+10]
+      let spa = f[a] - f[a+1]
+      let spb = f[b] - f[b+1]
       let spm = spa
       if spb < spa
         let spm = spb
       end
       if spm > 0
-        let o = 100*(f[a+9] - f[b+10])/spm
+        let o = 100*(f[a] - f[b+1])/spm
         if o < ovl
           let ovl = o
         end
@@ -244,14 +291,14 @@ if mmrun = 0
   else
     echo "osc: a band edge has no frequency or no span; band_overlap_pct not computed"
   end
-  * ring current: mean current into ring_core over the vmid point nearest 800 MHz
+  * ring current and duty at the spine end: the vmid point nearest 800 MHz
   let best = -1
   let dbest = 1e9
   let k = 0
   while k < 8
-    let n = 0
-    while n < 8
-      let a = 12*k + n
+    let i = 0
+    while i < 8
+      let a = 12*k + i
       if ok[a] = 1
         let d = abs(f[a] - 800)
         if d < dbest
@@ -259,32 +306,29 @@ if mmrun = 0
           let best = a
         end
       end
-      let n = n + 1
+      let i = i + 1
     end
     let k = k + 1
   end
   if best >= 0
-    let ws = t0 + best*tp + tset
-    let we = t0 + (best+1)*tp
+    let a = ws[best]
+    let e = ws[best] + rw
     let ir = -1
-    meas tran ir avg i(vim) from=$&ws to=$&we
+    meas tran ir avg i(vim) from=$&a to=$&e
     let fb = f[best]
-    echo "osc: ring current taken at point $&best, $&fb MHz"
+    echo "osc: ring current and duty taken at point $&best, $&fb MHz"
     if ir > 0
       let x = ir*1000
       echo "ring_ma = $&x"
     else
       echo "osc: ring current not measured"
     end
-    * duty cycle at the spine end over the same five periods
     let ta = -1
     let tf = -1
-    let tb = -1
-    meas tran ta when v(clk_end)=$&vth rise=1 from=$&ws to=$&we
-    meas tran tb when v(clk_end)=$&vth rise=6 from=$&ws to=$&we
-    meas tran tf when v(clk_end)=$&vth fall=1 from=$&ta to=$&we
-    if ta >= ws & tf > ta & tb > tf
-      let x = 100*(tf-ta)/((tb-ta)/5)
+    meas tran ta when v(clk_end)=$&vth rise=1 from=$&a to=$&e
+    meas tran tf when v(clk_end)=$&vth fall=1 from=$&ta to=$&e
+    if ta > 0 & tf > ta
+      let x = 100*(tf - ta)*fb*1e6
       echo "duty_pct = $&x"
     else
       echo "osc: duty cycle not measured"

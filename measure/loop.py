@@ -79,6 +79,104 @@ def lock_figures(ref_edges, fb_edges, last: int = 20, t_from: float | None = Non
     return float(np.max(np.abs(e))), float(np.mean(e))
 
 
+def phase_edges(t, cycles) -> np.ndarray:
+    """Rising edges of the clock whose accumulated phase, in cycles, is `cycles`: the times at
+    which it passes each whole number, by linear interpolation between the samples.
+    """
+    t = np.asarray(t, dtype=float)
+    c = np.asarray(cycles, dtype=float)
+    if t.ndim != 1 or t.shape != c.shape or t.size < 2:
+        raise MeasureError("time and phase must be 1-D arrays of one length, at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(c))):
+        raise MeasureError("a phase sample is not finite")
+    if np.any(np.diff(t) < 0) or np.any(np.diff(c) < 0):
+        raise MeasureError("the phase must not fall (a clock runs forward) nor time run backwards")
+    whole = np.arange(math.ceil(c[0]), math.floor(c[-1]) + 1, dtype=float)
+    if whole.size < 2:
+        raise MeasureError("the phase passes fewer than two whole cycles")
+    keep = np.concatenate(([True], np.diff(c) > 0))
+    return np.interp(whole, c[keep], t[keep])
+
+
+def count_errors(fb_edges, out_edges, n: int) -> int:
+    """Feedback periods [t_fb(i), t_fb(i+1)) that do not hold exactly n output rising edges."""
+    fb = _check_train(fb_edges, "feedback")
+    out = _check_train(out_edges, "output")
+    if fb.size < 2:
+        raise MeasureError("fewer than two feedback edges: no period to count")
+    if not (isinstance(n, (int, np.integer)) and n >= 1):
+        raise MeasureError("the division ratio must be a positive integer")
+    if out[0] > fb[0] or out[-1] < fb[-1]:
+        raise MeasureError("the output edges do not span the feedback periods")
+    held = np.diff(np.searchsorted(out, fb, side="left"))
+    return int(np.count_nonzero(held != n))
+
+
+def correction_pct(ref_edges, fb_edges, last: int = 3) -> tuple[float, float, float]:
+    """How far the loop pulls a phase error back, from its first to its last reference cycles.
+
+        correction = 100 (|e_0| - |mean(e_last)|) / |e_0|,
+
+    e_0 the first paired phase error (phase_errors) and e_last the final `last` ones: positive
+    when the error shrinks (a correction of the right sign), negative when it grows. Returns
+    (correction in %, e_0 in s, mean of e_last in s).
+    """
+    _, e, _ = phase_errors(ref_edges, fb_edges)
+    if e.size < last + 1:
+        raise MeasureError(f"only {e.size} paired reference edges, {last + 1} needed")
+    if e[0] == 0:
+        raise MeasureError("the first phase error is zero: no correction to read")
+    end = float(np.mean(e[-last:]))
+    return 100 * (abs(e[0]) - abs(end)) / abs(e[0]), float(e[0]), end
+
+
+def correction_sign(ref_edges, fb_edges, t, vctrl, lead: float = 2e-9) -> tuple[int, float, float]:
+    """Whether the control voltage moves the way that pulls the phase error back.
+
+    e is the mean paired phase error (phase_errors; positive: feedback late) and dv the change of
+    vctrl from `lead` before the first paired reference edge to `lead` before the last. A late
+    feedback must raise vctrl (a faster ring) and an early one lower it: the sign is right when
+    dv and e have one sign. Returns (1 if the sign is wrong or dv is zero else 0, dv in V, e in s).
+    """
+    t_ref, e, _ = phase_errors(ref_edges, fb_edges)
+    if e.size < 2:
+        raise MeasureError("fewer than two paired reference edges: no change of vctrl to read")
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(vctrl, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("time and vctrl must be finite 1-D arrays of one length")
+    a, b = t_ref[0] - lead, t_ref[-1] - lead
+    if a < t[0] or b > t[-1]:
+        raise MeasureError("the vctrl samples do not span the reference edges")
+    dv = float(np.interp(b, t, v) - np.interp(a, t, v))
+    mean = float(np.mean(e))
+    if mean == 0:
+        raise MeasureError("the mean phase error is zero: no sign to check")
+    return (0 if dv * mean > 0 else 1), dv, mean
+
+
+def settling_figures(t, ref, fb, cycles, vlevel, fref, last, settle_from) -> dict[str, float]:
+    """Lock error, static phase error and reference spur of a run whose output is a phase.
+
+    ref and fb are the PFD's input waveforms; cycles is the output's accumulated phase in cycles
+    (phase_edges gives its edges).
+    """
+    lock, static = lock_figures(
+        edges(t, ref, vlevel), edges(t, fb, vlevel), last=last, t_from=settle_from
+    )
+    out_edges = phase_edges(t, cycles)
+    out_edges = out_edges[out_edges >= settle_from]
+    if out_edges.size < 3:
+        raise MeasureError("fewer than 3 output edges after the settling time")
+    f_out = (out_edges.size - 1) / (out_edges[-1] - out_edges[0])
+    spur = spur_dbc(tie(out_edges), out_edges, f_out, f_spur=fref)
+    return {
+        "lock_error_ps": lock * 1e12,
+        "static_phase_error_ps": static * 1e12,
+        "ref_spur_dbc": spur,
+    }
+
+
 def figures(path, ref, fb, out, isup, vdd, vlevel, fref, last, settle_from) -> dict[str, float]:
     """The closed-loop bench's four figures from one wrdata table, in their rows' units."""
     for name, x in (("vdd", vdd), ("vlevel", vlevel), ("fref", fref), ("settle-from", settle_from)):

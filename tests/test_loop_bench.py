@@ -12,10 +12,12 @@ import loop  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
 
-def square_table(path, freqs, t_seg, dt=2e-12, vdd=1.8):
-    """A wrdata table of v(clk_out): a square wave whose frequency is freqs[k] in window k."""
-    t = np.arange(0.0, len(freqs) * t_seg, dt)
-    f = np.array(freqs)[np.minimum((t // t_seg).astype(int), len(freqs) - 1)]
+def square_table(path, freqs, t_seg, dt=2e-12, vdd=1.8, t_start=loop.T_START):
+    """A wrdata table of v(clk_out): a square wave whose frequency is freqs[k] in window k, the
+    windows starting at t_start (the first frequency before it)."""
+    t = np.arange(0.0, t_start + len(freqs) * t_seg, dt)
+    k = np.clip(((t - t_start) // t_seg).astype(int), 0, len(freqs) - 1)
+    f = np.array(freqs)[k]
     phase = np.cumsum(f) * dt
     v = np.where(np.sin(2 * np.pi * phase) > 0, vdd, 0.0)
     lines = ["time v(clk_out)"] + [f"{a:.10e} {b:.6e}" for a, b in zip(t, v)]
@@ -25,19 +27,27 @@ def square_table(path, freqs, t_seg, dt=2e-12, vdd=1.8):
 def test_window_frequencies_known_answer(tmp_path):
     freqs = [500e6, 800e6, 650e6]
     square_table(tmp_path / "w.txt", freqs, loop.T_SEG)
-    got = loop.window_frequencies(tmp_path / "w.txt", "v(clk_out)", 0.9, 3)
+    got = loop.window_frequencies(tmp_path / "w.txt", "v(clk_out)", 0.9, 3, loop.T_SEG)
     assert got == pytest.approx(freqs, rel=2e-3)
+
+
+def test_band_windows_read_280_mhz(tmp_path):
+    freqs = [280e6, 800e6]
+    square_table(tmp_path / "w.txt", freqs, loop.T_BAND)
+    got = loop.window_frequencies(tmp_path / "w.txt", "v(clk_out)", 0.9, 2, loop.T_BAND)
+    assert got == pytest.approx(freqs, rel=2e-3)
+
 
 
 def test_window_without_edges_fails(tmp_path):
     square_table(tmp_path / "w.txt", [800e6, 1.0], loop.T_SEG)
     with pytest.raises(MeasureError, match="window 1"):
-        loop.window_frequencies(tmp_path / "w.txt", "v(clk_out)", 0.9, 2)
+        loop.window_frequencies(tmp_path / "w.txt", "v(clk_out)", 0.9, 2, loop.T_SEG)
 
 
 def test_window_frequencies_missing_file(tmp_path):
     with pytest.raises(MeasureError):
-        loop.window_frequencies(tmp_path / "none.txt", "v(clk_out)", 0.9, 1)
+        loop.window_frequencies(tmp_path / "none.txt", "v(clk_out)", 0.9, 1, loop.T_SEG)
 
 
 def test_nearest_index_both_orders():
@@ -62,3 +72,38 @@ def test_crossing_outside_or_falling_fails():
         loop.crossing(xs, [600e6, 650e6, 700e6], 800e6)
     with pytest.raises(MeasureError):
         loop.crossing(xs, [900e6, 800e6 - 1, 700e6], 800e6 + 10)
+
+
+def test_window_means_known_answer(tmp_path):
+    # i(vim) = 2 mA in window 0 and 3 mA in window 1, with a spike inside the settling time
+    t = np.arange(0.0, loop.T_START + 2 * loop.T_SEG, 10e-12)
+    k = np.clip(((t - loop.T_START) // loop.T_SEG).astype(int), 0, 1)
+    i = np.where(k == 0, 2e-3, 3e-3)
+    i[(t > loop.T_START + loop.T_SEG) & (t < loop.T_START + loop.T_SEG + 1e-9)] = 50e-3
+    lines = ["time i(vim)"] + [f"{a:.10e} {b:.6e}" for a, b in zip(t, i)]
+    (tmp_path / "i.txt").write_text("\n".join(lines) + "\n")
+    got = loop.window_means(tmp_path / "i.txt", "i(vim)", 2, loop.T_SEG)
+    assert got == pytest.approx([2e-3, 3e-3], rel=1e-6)
+
+
+def test_window_means_refuses_a_missing_vector(tmp_path):
+    (tmp_path / "i.txt").write_text("time v(x)\n0 1\n1e-6 1\n")
+    with pytest.raises(MeasureError):
+        loop.window_means(tmp_path / "i.txt", "i(vim)", 1, loop.T_SEG)
+
+
+def test_tuning_table_extends_the_end_slopes():
+    xs = [0.55, 0.65, 0.75, 0.85, 0.95]
+    ys = [700e6, 750e6, 800e6, 840e6, 870e6]
+    got = loop.tuning_table(xs, ys)
+    assert [got[f"va{k}"] for k in range(7)] == pytest.approx([-0.45] + xs + [1.95])
+    # 500 MHz/V below the first step, 300 MHz/V above the last, 1 V beyond
+    assert got["fa0"] == pytest.approx(200e6) and got["fa6"] == pytest.approx(1170e6)
+    assert [got[f"fa{k}"] for k in range(1, 6)] == pytest.approx(ys)
+
+
+def test_tuning_table_refuses_a_falling_curve():
+    with pytest.raises(MeasureError):
+        loop.tuning_table([0.55, 0.65, 0.75, 0.85, 0.95], [700e6, 750e6, 740e6, 840e6, 870e6])
+    with pytest.raises(MeasureError):
+        loop.tuning_table([0.55, 0.65], [700e6, 750e6])

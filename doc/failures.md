@@ -77,3 +77,10 @@ the loop bench, at tt unless the line names another corner.
 - The whole sign-off run on a clean clone was heading for about 125 minutes on the machine of 2026-12-22, over CI's two hours / each osc run took 28 minutes with eight side by side, the loop bench starts only after both waves of osc runs, and the loop took 65 minutes at tt / a mismatch sample runs only the 64 fine points its rows read (doc/run-times.md); the loop's own cost (design review R8) is still open.
 - osc points of 26 ns read over four periods with a 25 ps step, for every run: fmin lost at tt and 125 C (340 MHz: the fifth rising edge fell outside the window) and three fine points lost at ff and 125 C / a window must hold five periods after the settling time, and an edge interpolated between two steps can land just before the window's start, which the deck takes for a failed measure / tried 28 ns with a start test that allows one step.
 - osc points of 28 ns over four periods with a 25 ps step: fine_step_max read 2.21% at tt and 125 C, against 1.85% from the 30 ns, five-period, 20 ps bench / the coarser step and the shorter reading moved a row that the first bench met, so the figure rested on the bench's numerics more than on the ring / dropped; corner runs keep 30 ns, five periods and 20 ps, and only mismatch samples are shortened (by running fewer points, not by reading them faster).
+- The sign-off run on a clean clone did not finish within CI's two hours (the landing attempt of 2026-12-22) / sixteen osc runs of 3.54 us at 20 ps and a 5 us closed loop of the whole level on transistors (55 minutes at tt) / osc points re-laid with a settling time per kind of step and a fixed 12 ns read (rising edges counted in the window, so a 250 MHz clock still gives three), bypass last; the loop bench split into the specification's two runs (bench/loop.py).
+- osc with tmax left to the truncation-error control (50, 100 and 1000 ps in place of 20 ps): a third to half fewer steps, but band 0's frequencies moved by 0.1-0.7% and its fine steps by up to 0.5 MHz of a 6.5 MHz step / the trapezoidal rule's error control lets the ring's phase slip within each cycle / kept 20 ps (50 steps a cycle at 1 GHz). KLU and reltol 2e-3 or 5e-3 gave no gain: the device evaluations (four Newton iterations a step) set the cost.
+- osc with bypass points first and the regulated points after: the regulator did not restart when byp fell; vreg went from 1.78 V to about 0 V within 20 ns and stayed there for the rest of the run (tt) / the regulator's restart from bypass is not designed yet (signoff/pending, ldo_bypass_exit) / the bench ends with its bypass points.
+- osc with the 0.40 V points first in each block: at ss and -40 C band 0 stops at 0.40 V and was still restarting 40 ns later, so its 7-leg point at vmid read 0.3% low and fine_step_min came out -0.33% / the points after a stop were not settled / each block runs its vmid points first and its 0.40 V points last, as the first bench did, and its first point after a band change settles 12 ns.
+- osc mismatch sample 5 read fine_step_max 1.82% (others 1.28-1.33%) at the first point of the run, read 40 ns after the start / the ring and regulator were not settled from the operating point / the first read starts at 60 ns.
+- Loop settling run with a pulse source of 6 ps period to force steps over the final 20 cycles: ngspice kept 40 ps steps (126,700 points over 5 us) / the breakpoints did not reduce the step / dropped; the first 1.5 us at 10, 40 and 200 ps maximum step gave phase errors within 2.6 ps (10 against 40 ps) and up to 36 ps (200 ps), so the run keeps 40 ps.
+- Loop transistor run read a correction of only 0.9% over ten cycles (-373 ps to -369 ps) / the ring in the whole level runs about 0.25% faster at the same vctrl than in the characterisation deck (vpre 0.7406 V against 0.7445 V), and the feedback drifts early by some 100 ps a cycle while the pump pulls it back / the sign of the correction is read from vctrl (it falls while the feedback is early: tr_wrong_sign), and the size is printed only.
