@@ -31,6 +31,7 @@ V0, DV = 0.55, 0.10   # control steps: 0.55 .. 0.95 V
 V_STEPS = [V0 + k * DV for k in range(5)]
 T_FB0 = 15e-9         # settling run: first feedback edge; the reference's 1 ns after it
 T_STOP = 5.0e-6       # settling run: at least 5 us
+T_STEP = 40e-12       # settling run: largest step (10 ps gives the same errors within 3 ps)
 LAST = 20             # final reference cycles of the lock figures
 T_FIRST = 100e-9      # transistor run: the short run that finds the first feedback edge
 TR_OFFSET = 200e-12   # transistor run: the reference this much after the first feedback edge
@@ -186,6 +187,7 @@ def main() -> None:
 
     # settling run: the lock figures
     settle = {"vpre": vpre, "iring": ring_a, "ftgt": F_TARGET, "tfb0": T_FB0, "tstop": T_STOP,
+              "tstep": T_STEP,
               **tuning_table(V_STEPS, freqs)}
     times["settle"] = ngspice(compose("loop_settle.spice", settle, work), work)
     t, w = read_wrdata(work / "settle.txt", ["v(ref)", "v(fb)", "v(phi)", "v(vctrl)", "v(c1)"])
@@ -204,6 +206,8 @@ def main() -> None:
     print(f"lock_error_ps = {lock['lock_error_ps']:.3f}")
     print(f"static_phase_error_ps = {lock['static_phase_error_ps']:.3f}")
     print(f"ref_spur_dbc = {lock['ref_spur_dbc']:.2f}")
+    print(f"settle_spread_pp_ps = {lock['spread_pp_ps']:.3f}")
+    print(f"settle_step_ps = {T_STEP * 1e12:.1f}")
     print(f"settle_start_drift_mv = {drift * 1e3:.3f}")
     print(f"settle_vctrl_v = {vlock:.4f}")
 

@@ -54,7 +54,7 @@ cw_vlo vlo 0 20f
 * filter at vpre, pfd clear, ring phase zero
 .ic v(vctrl)={vpre} v(c1)={vpre} v(dphi)=0 v(xpfd.uq)=0 v(xpfd.dq)=0
 .options method=trap klu
-.tran 40p {tstop} 0 40p
+.tran {tstep} {tstop} 0 {tstep}
 .control
 set num_threads=1
 set wr_singlescale

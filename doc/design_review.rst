@@ -153,14 +153,18 @@ The following table holds the findings of the review of the first closed loop.
      - The loop's +-45 ps cycle-to-cycle wander is numerical (40 ps steps).
      - medium
      - Final reference cycles at <= 6 ps a step.
-     - The loop bench prints its step and the spread of its final cycles.
-     - open
+     - The loop bench prints its step and the spread of its final cycles (settle_step_ps,
+       settle_spread_pp_ps).
+     - exists: the lock figures come from the settling run, whose ring is a behavioural phase
+       integrator (no ring waveform to wander); at 10 and 40 ps steps its first 1.5 us agree
+       within 2.6 ps at tt, so 40 ps is kept
    * - R6
      - The spine was built as three sections of 100 Ohm and 1 pF, nine times too slow.
      - high
      - Three sections of 33.3 Ohm and 0.333 pF.
      - osc bench duty at the spine end; lock_corners at ss.
-     - open
+     - fixed in spice/spine.spice (three sections of 33.3 Ohm, 0.333 pF); lock_corners at ss
+       waits for the ring (R1)
    * - R7
      - The pump loses headroom and gains dead time at the window's ends.
      - high
@@ -171,15 +175,18 @@ The following table holds the findings of the review of the first closed loop.
      - One osc run is 16-18 minutes, the loop 35 minutes a corner; CI took 216 CPU-minutes.
      - high
      - osc <= 5 minutes a run, loop <= 15 minutes a corner, CI <= 200 CPU-minutes.
-     - Run times with each CI run.
-     - partly: mismatch samples run the fine points alone; the loop still takes about 65 minutes a
-       corner (doc/run-times.md)
+     - Run times with each CI run (doc/run-times.md); the loop bench prints loop_wall_*_s.
+     - exists: osc points with a settling time each and a 12 ns read (about 5 minutes a corner
+       run, 3 a mismatch sample, eight side by side); the loop in the specification's two runs,
+       about 7 minutes at tt
    * - R9
      - The loop closes with the PFD in the state the operating point left (DN on for 50 ns).
      - medium
      - Hold the PFD in reset until the close and release it on a reference edge.
-     - The loop bench's first 200 ns; step_mismatch_pct.
-     - open
+     - The loop bench's settling run: vctrl's largest move before the first reference edge
+       (row loop_start_drift, at most 20 mV); step_mismatch_pct.
+     - exists: the settling run starts with the PFD's flops clear and the reference 1 ns after
+       the first feedback edge; 1.9 mV at tt; step_mismatch_pct waits for the model
 
 4. Second review of the plan
 ============================

@@ -48,13 +48,11 @@ def phase_errors(ref_edges, fb_edges) -> tuple[np.ndarray, np.ndarray, np.ndarra
     return ref, fb[j] - ref, j
 
 
-def lock_figures(ref_edges, fb_edges, last: int = 20, t_from: float | None = None):
-    """(lock_error, static_phase_error) in seconds over the final `last` reference cycles.
+def final_errors(ref_edges, fb_edges, last: int = 20, t_from: float | None = None) -> np.ndarray:
+    """Phase errors e_i (seconds, positive = fb late) of the final `last` reference cycles.
 
-        lock_error = max_i |e_i|,   static_phase_error = (1 / K) sum_i e_i,   K = last,
-
-    over the last K paired reference edges (phase_errors), all at or after t_from when given.
-    Their feedback partners must be K consecutive feedback edges (one a reference cycle): a
+    Over the last K = last paired reference edges (phase_errors), all at or after t_from when
+    given. Their feedback partners must be K consecutive feedback edges (one a reference cycle): a
     repeated or skipped partner means a cycle slip or a wrong division and is refused.
     """
     if not (isinstance(last, (int, np.integer)) and last >= 1):
@@ -76,7 +74,22 @@ def lock_figures(ref_edges, fb_edges, last: int = 20, t_from: float | None = Non
             "cycle "
             "(a cycle slip or a wrong division)"
         )
+    return e
+
+
+def lock_figures(ref_edges, fb_edges, last: int = 20, t_from: float | None = None):
+    """(lock_error, static_phase_error) in seconds over the final `last` reference cycles.
+
+        lock_error = max_i |e_i|,   static_phase_error = (1 / K) sum_i e_i,   K = last
+    """
+    e = final_errors(ref_edges, fb_edges, last, t_from)
     return float(np.max(np.abs(e))), float(np.mean(e))
+
+
+def error_spread(ref_edges, fb_edges, last: int = 20, t_from: float | None = None) -> float:
+    """Peak-to-peak spread max_i e_i - min_i e_i (seconds) of the final `last` phase errors."""
+    e = final_errors(ref_edges, fb_edges, last, t_from)
+    return float(np.max(e) - np.min(e))
 
 
 def phase_edges(t, cycles) -> np.ndarray:
@@ -156,14 +169,15 @@ def correction_sign(ref_edges, fb_edges, t, vctrl, lead: float = 2e-9) -> tuple[
 
 
 def settling_figures(t, ref, fb, cycles, vlevel, fref, last, settle_from) -> dict[str, float]:
-    """Lock error, static phase error and reference spur of a run whose output is a phase.
+    """Lock error, static phase error, reference spur and the final errors' peak-to-peak spread
+    of a run whose output is a phase.
 
     ref and fb are the PFD's input waveforms; cycles is the output's accumulated phase in cycles
     (phase_edges gives its edges).
     """
-    lock, static = lock_figures(
-        edges(t, ref, vlevel), edges(t, fb, vlevel), last=last, t_from=settle_from
-    )
+    ref_edges, fb_edges = edges(t, ref, vlevel), edges(t, fb, vlevel)
+    lock, static = lock_figures(ref_edges, fb_edges, last=last, t_from=settle_from)
+    spread = error_spread(ref_edges, fb_edges, last=last, t_from=settle_from)
     out_edges = phase_edges(t, cycles)
     out_edges = out_edges[out_edges >= settle_from]
     if out_edges.size < 3:
@@ -174,6 +188,7 @@ def settling_figures(t, ref, fb, cycles, vlevel, fref, last, settle_from) -> dic
         "lock_error_ps": lock * 1e12,
         "static_phase_error_ps": static * 1e12,
         "ref_spur_dbc": spur,
+        "spread_pp_ps": spread * 1e12,
     }
 
 

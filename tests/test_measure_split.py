@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure.loop import (
-    correction_pct, correction_sign, count_errors, phase_edges, settling_figures,
+    correction_pct, correction_sign, count_errors, error_spread, phase_edges, settling_figures,
 )
 from measure.waves import MeasureError
 
@@ -138,6 +138,34 @@ def test_settling_figures_known_answer(err):
     assert got["lock_error_ps"] == pytest.approx(30.0, abs=0.5)
     assert got["static_phase_error_ps"] == pytest.approx(err, abs=0.5)
     assert got["ref_spur_dbc"] == pytest.approx(20 * math.log10(beta / 2), abs=0.2)
+
+
+# spread of the final errors
+@pytest.mark.parametrize("errs, spread", [
+    ([10, -30, 10, -30, 10, -30], 40),     # alternating: max 10, min -30
+    ([-30, 10, -30, 10, -30, 10], 40),     # the same values in the other order
+    ([50, 50, 50, 50, 50, 50], 0),         # constant error: no spread
+    ([0, 0, 0, 0, 0, 90], 90),             # one late cycle, the last
+])
+def test_error_spread_known_answer(errs, spread):
+    ref, fb = paired(errs)
+    assert error_spread(ref, fb, last=6) == pytest.approx(spread * PS, abs=1e-15)
+
+
+def test_error_spread_counts_only_the_final_cycles():
+    ref, fb = paired([200, -200, 5, -5, 5, -5])
+    assert error_spread(ref, fb, last=4) == pytest.approx(10 * PS, abs=1e-15)
+
+
+def test_error_spread_refuses_too_few_cycles():
+    ref, fb = paired([1, 2, 3])
+    with pytest.raises(MeasureError):
+        error_spread(ref, fb, last=6)
+
+
+def test_settling_spread_of_a_steady_run_is_small():
+    got = settling_figures(*settled_run(30.0, 2e-3), 0.9, 25e6, 20, 8 * T_REF)
+    assert 0 <= got["spread_pp_ps"] < 1.0
 
 
 def test_settling_spur_follows_beta():

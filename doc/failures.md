@@ -79,7 +79,7 @@ the loop bench, at tt unless the line names another corner.
 - osc points of 28 ns over four periods with a 25 ps step: fine_step_max read 2.21% at tt and 125 C, against 1.85% from the 30 ns, five-period, 20 ps bench / the coarser step and the shorter reading moved a row that the first bench met, so the figure rested on the bench's numerics more than on the ring / dropped; corner runs keep 30 ns, five periods and 20 ps, and only mismatch samples are shortened (by running fewer points, not by reading them faster).
 - The sign-off run on a clean clone did not finish within CI's two hours (the landing attempt of 2026-12-22) / sixteen osc runs of 3.54 us at 20 ps and a 5 us closed loop of the whole level on transistors (55 minutes at tt) / osc points re-laid with a settling time per kind of step and a fixed 12 ns read (rising edges counted in the window, so a 250 MHz clock still gives three), bypass last; the loop bench split into the specification's two runs (bench/loop.py).
 - osc with tmax left to the truncation-error control (50, 100 and 1000 ps in place of 20 ps): a third to half fewer steps, but band 0's frequencies moved by 0.1-0.7% and its fine steps by up to 0.5 MHz of a 6.5 MHz step / the trapezoidal rule's error control lets the ring's phase slip within each cycle / kept 20 ps (50 steps a cycle at 1 GHz). KLU and reltol 2e-3 or 5e-3 gave no gain: the device evaluations (four Newton iterations a step) set the cost.
-- osc with bypass points first and the regulated points after: the regulator did not restart when byp fell; vreg went from 1.78 V to about 0 V within 20 ns and stayed there for the rest of the run (tt) / the regulator's restart from bypass is not designed yet (signoff/pending, ldo_bypass_exit) / the bench ends with its bypass points.
+- osc with bypass points first and the regulated points after: the regulator did not restart when byp fell; vreg went from 1.78 V to about 0 V within 20 ns and stayed there for the rest of the run (tt) / the regulator's bias is off in bypass (its gate line pulled to vdd) and its 0.6 us filter must release before the pass gate can rise, while the load empties the rail / the bench ends with its bypass points. bench/dev/ldo_dev_bypexit.spice (ldo alone, 604 Ohm and 5 pF load, schematic, 2026-12-22) then showed the restart: with code 3 held, vreg dips to 0 V and is back above 1.35 V 1.7 / 2.1 / 1.3 us after byp falls at tt / ss / ff; with the soft-start taps stepped every 0.5 us from the exit it follows them (0.32, 0.68, 0.92, 1.455 V at tt). The sequencer leaves bypass through its 10 us soft start, which covers the dip.
 - osc with the 0.40 V points first in each block: at ss and -40 C band 0 stops at 0.40 V and was still restarting 40 ns later, so its 7-leg point at vmid read 0.3% low and fine_step_min came out -0.33% / the points after a stop were not settled / each block runs its vmid points first and its 0.40 V points last, as the first bench did, and its first point after a band change settles 12 ns.
 - osc mismatch sample 5 read fine_step_max 1.82% (others 1.28-1.33%) at the first point of the run, read 40 ns after the start / the ring and regulator were not settled from the operating point / the first read starts at 60 ns.
 - Loop settling run with a pulse source of 6 ps period to force steps over the final 20 cycles: ngspice kept 40 ps steps (126,700 points over 5 us) / the breakpoints did not reduce the step / dropped; the first 1.5 us at 10, 40 and 200 ps maximum step gave phase errors within 2.6 ps (10 against 40 ps) and up to 36 ps (200 ps), so the run keeps 40 ps.

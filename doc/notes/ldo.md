@@ -43,5 +43,8 @@ Not met: psrr_10m_db at ss (25.1 against about 26) and noise_1m_nv at ss (17.2 a
 the wrong way; a constant-gm bias would hold gm over corners and is the next step. The low-frequency rejection
 flattens near 50-53 dB below 100 kHz while the loop gain is 67-78 dB at 10 kHz: the bias current follows vdd
 (1/RB1) and the folding sources' common-mode ripple leaks through the mirror; the same constant-gm bias would lift it.
+Leaving bypass (bench/dev/ldo_dev_bypexit.spice, parameter held 1 and 0, 604 Ohm and 5 pF load): with code 3 held the rail dips to 0 V while
+the bias filter releases and is back above 1.35 V 1.7 / 2.1 / 1.3 us after byp falls (tt / ss / ff); stepped through the
+soft-start taps every 0.5 us it follows them (0.32, 0.68, 0.92, 1.455 V at tt).
 Not run yet: the crossings of the specification's ranges (slow-cold, fast-hot at low supply), a transient load
 step, soft start in a transient.
