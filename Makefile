@@ -1,6 +1,7 @@
 # chargetileclock: everything that is built from source, and the two commands of the README.
 #   make netlists   xschem leaves -> build/xschem/CELL.spice
-#   make rtl        rtl/fbdiv.sv -> build/rtl/fbdiv.spice (kit standard cells, yosys write_spice)
+#   make rtl        rtl/fbdiv.sv -> build/rtl/fbdiv.spice (kit standard cells, yosys write_spice);
+#                   pll_ctrl synthesised on the kit's cells, failing on any yosys warning
 #   make loop       the main job: the closed loop on transistors at the typical corner, its figures
 #   make test       pytest, then the whole sign-off run of each configuration, then what is still open
 #   make plots      doc/tuning_tt.png and doc/lock_tt.png from fresh runs at tt (outside CI)
@@ -21,13 +22,19 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem gave no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-rtl: build/rtl/fbdiv.spice
+rtl: build/rtl/fbdiv.spice build/rtl/pll_ctrl.stat
 
 # yosys scripts expand no environment variables: the kit's tt Liberty is linked beside the output.
 build/rtl/fbdiv.spice: rtl/fbdiv.sv rtl/fbdiv.ys
 	@mkdir -p $(@D)
 	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(@D)/hd_tt.lib
 	TMPDIR=/tmp yosys -q -l $(@D)/fbdiv.log -s rtl/fbdiv.ys
+
+build/rtl/pll_ctrl.stat: $(wildcard rtl/pll_*.sv) rtl/pll_ctrl.ys
+	@mkdir -p $(@D)
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(@D)/hd_tt.lib
+	TMPDIR=/tmp yosys -q -l $(@D)/pll_ctrl.log -s rtl/pll_ctrl.ys
+	@! grep -v '^ABC: ' $(@D)/pll_ctrl.log | grep 'Warning:'
 
 loop: all
 	signoff sim $(CONFIG) loop --corner tt

@@ -37,7 +37,9 @@ The following table holds the serious findings of the review of the plan.
      - high
      - Kvco 350-700 MHz/V, window matched to the pump, fine legs of about 1.5%, drift <= 10%.
      - Model: ring drift and tracking reserve; rows ramp_lock and ramp_period.
-     - waits for the model
+     - the reserve assertion exists in the model (model/reserve_rn.sv); with the typed-in
+       parameters of the first-cut ring it holds at tt (21.2% against 18%) and fails at ss (8.7%
+       against 24.6%, drift R2); the ramp rows wait for the model bench
    * - D2
      - Band 7 at the search point runs at 683-758 MHz at ss and 125 C, so the search fails.
      - high
@@ -49,19 +51,19 @@ The following table holds the serious findings of the review of the plan.
      - high
      - Watchdog in the div8 domain drops pump_en and lock and sets ref_lost.
      - Logic bench case "loss of reference"; vctrl droop in the model.
-     - waits for the logic and the model
+     - exists: case ref_lost passes (ref_lost 102 ns after the last reference edge, loop closed)
    * - D4
      - A failed search re-runs forever; lock wait has no exit; a write mid soft start strands a tap.
      - high
      - CAL_FAIL held until a write or reset, lock-wait timeout, writes wait for soft start.
      - Logic cases "calibration fails" and "write during soft start"; div2 bench at ss in bypass.
-     - div2 bench exists (development); logic cases wait
+     - exists: logic cases cal_fail and ss_write pass; div2 bench (development)
    * - D5
      - Bypass write: the first count window opens while the rail is still 0.26-0.44 V high.
      - high
      - Pump off, preset on, byp changes, soft start (leaving) or 1 us (entering), then search.
      - Logic case "bypass both ways" around the model's regulator.
-     - waits for the logic and the model
+     - exists: case bypass_both passes; the model's regulator settling is typed in, not fitted
    * - D6
      - ss, low Kvco: 79 ps of supply-tone error from the ring path alone.
      - high
@@ -91,7 +93,7 @@ The following table holds the serious findings of the review of the plan.
      - high
      - Count in the div8 domain in a synchronised window, frozen, read two cycles later.
      - Logic case with div8 edges 0-0.5 ns before ref; crossings in the flow's SDC.
-     - waits for the logic and the flow
+     - logic case div8_edge passes (edges swept 0.10 after to 0.49 ns before ref); the flow waits
    * - D11
      - The osc bench as separate runs costs 10-17 CPU-hours.
      - high
@@ -210,7 +212,9 @@ The following table holds two cases of the sequencer found in a second reading o
      - lw does not count towards loss for 64 reference cycles after a fine step; the count test
        stays on.
      - Logic bench: a drift ramp that starts near a window threshold, so that fine steps occur.
-     - waits for the logic (pending logic_case_drift_step)
+     - exists: case drift_step (ss model, 125 to 80 C) takes three fine steps with a 2.71 ns
+       phase peak and reports no loss; the planted fault logic_lw_blank removes the blanking and
+       the case fails
    * - S2
      - Bypass at N = 16 on a fast part: band 0 runs near 456 MHz at the search point, the search
        ends in CAL_FAIL, yet the window could reach 400 MHz.
@@ -218,4 +222,6 @@ The following table holds two cases of the sequencer found in a second reading o
      - An end band that misses the target is kept and the loop closed; cal_fail only after the
        lock wait times out.
      - Logic bench: bypass at N = 16 with the ff model.
-     - waits for the logic (pending logic_case_bypass_ff)
+     - open: case bypass_ff_n16 keeps band 0 and closes the loop, but the lock wait times out
+       during a 7 us pull-in from 1243 MHz and cal_fail is set (listed miss, pending
+       logic_bench)

@@ -84,3 +84,10 @@ the loop bench, at tt unless the line names another corner.
 - osc mismatch sample 5 read fine_step_max 1.82% (others 1.28-1.33%) at the first point of the run, read 40 ns after the start / the ring and regulator were not settled from the operating point / the first read starts at 60 ns.
 - Loop settling run with a pulse source of 6 ps period to force steps over the final 20 cycles: ngspice kept 40 ps steps (126,700 points over 5 us) / the breakpoints did not reduce the step / dropped; the first 1.5 us at 10, 40 and 200 ps maximum step gave phase errors within 2.6 ps (10 against 40 ps) and up to 36 ps (200 ps), so the run keeps 40 ps.
 - Loop transistor run read a correction of only 0.9% over ten cycles (-373 ps to -369 ps) / the ring in the whole level runs about 0.25% faster at the same vctrl than in the characterisation deck (vpre 0.7406 V against 0.7445 V), and the feedback drifts early by some 100 ps a cycle while the pump pulls it back / the sign of the correction is read from vctrl (it falls while the feedback is early: tr_wrong_sign), and the size is printed only.
+
+## Logic (rtl/pll_*.sv, bench/logic.py)
+
+- ref_lost fired falsely during pull-in at N = 16 / the watchdog sampled ref_clk itself in the div8 domain, and at N = 16 div8 runs at twice the reference with its edges on the reference's edges, so no edge was seen / the watchdog synchronises a toggle flop of ref_clk instead.
+- A count window cut short left a partial count (7), which set the watchdog's limit to 2 and raised a false ref_lost / a window, once opened, always runs its 16 cycles.
+- The search restarted over and over after enable went 0 then 1 / the watchdog's 1.5-period limit still came from the N = 16 lock count while band 4 ran at 730 MHz / the 1.5-period limit holds only while the loop is closed; while it is open the limit is 31 div8 periods.
+- Case bypass_ff_n16 (design review S2) ends in cal_fail: band 0 is kept and the loop closed as the end-band rule says (count 99 against 32), but the pull-in from 1243 MHz takes about 7 us in the model and the 8-window lock wait (6.08 us) times out twice / the ff parameters are typed in from the first-cut ring, whose band 0 runs far above 400 MHz in bypass, and the model's Kvco is linear up to the bypass vmid / still open (listed: signoff/pending, logic_bench); a 15-window wait locked in 13.7 us in a trial, but the wait stays at the sequencer's 8 windows.
