@@ -128,7 +128,8 @@ C {lab_pin.sym} 1520 -30 0 1 {name=lM4s lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=lM4g lab=pb}
 C {lab_pin.sym} 1520 30 0 1 {name=lM4d lab=f2}
 C {lab_pin.sym} 1520 0 0 1 {name=lM4b lab=vdd}
-T {M3, M4: folding sources, 7.5 x MB1 = 75 uA each (60 uA to the pair, 15 uA folded)} 1240 -60 0 0 0.15 0.15 {}
+T {M3, M4: folding sources, 7.5 x MB1 = 75 uA each (60 uA to the pair, 15 uA folded) at 10 uA; at tt MB1 gives 7.5 uA
+and 8 uA is folded, 3.4 uA at ss, -40 C. More folded current costs rejection below 1 MHz (the bias follows vdd)} 1240 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=M5 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=lM5s lab=f1}
 C {lab_pin.sym} 1180 250 0 0 {name=lM5g lab=vss}
@@ -152,12 +153,13 @@ C {lab_pin.sym} 1520 530 0 1 {name=lM2s lab=tail}
 C {lab_pin.sym} 1520 500 0 1 {name=lM2b lab=vss}
 T {M1, M2: input pair, 60 uA each in weak inversion for gm (thermal noise); W x L = 400 um2 for flicker (dominant at 1 MHz) and offset.
 fb on M1 (diode side): fb up, x down, o1 up, gp down, vreg down} 1240 420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 750 0 0 {name=M0 W=24 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 750 0 0 {name=M0 W=24 L=1 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 720 0 1 {name=lM0d lab=tail}
 C {lab_pin.sym} 1330 750 0 0 {name=lM0g lab=nb}
 C {lab_pin.sym} 1370 780 0 1 {name=lM0s lab=vss}
 C {lab_pin.sym} 1370 750 0 1 {name=lM0b lab=vss}
-T {M0: tail, 12 x MB3 = 120 uA} 1390 690 0 0 0.15 0.15 {}
+T {M0: tail, 12 x MB3 = 120 uA, as twelve 2 um fingers like MB3. With 6 um fingers (another model bin) the
+ratio rose to 13.4 at ss, -40 C and took the whole folded current (bench/dev/cross_ldo_op.spice)} 1390 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M7 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=lM7d lab=x}
 C {lab_pin.sym} 1180 1000 0 0 {name=lM7g lab=x}

@@ -29,6 +29,10 @@ the loop bench, at tt unless the line names another corner.
 - ff phase margin was 36 deg at 0.5 mA / the zero resistor RZ at 3 kOhm pushed the crossing to 140 MHz at ff, -40 C / RZ back to 2 kOhm, M10 to 150 uA.
 - The bypass drop was 52 mV at 8 mA, tt / MP at 600 um / MP to 1200 um.
 
+- At ss, -40 C, 1.71 V the rejection was 15 dB at every frequency, noise 29.5 nV/rtHz, and the rail did not return from bypass within 2.9 us (crossings run, bench/dev/crossings_ldo.toml) / the op-amp's folded current was zero: the tail M0's 6 um fingers sat in another model bin from MB3's 2 um, its ratio rose to 13.4 (12.6 at tt) while M3's fell to 6.7 / M0 as twelve 2 um fingers (3.4 uA folded there, 7.6 uA at tt).
+- Wider folding sources M3/M4 (34, 36, 40 um) to restore the folded current / the bias (vdd - Vsg)/RB1 carries supply ripple into the folded current, so rejection at 100 kHz fell to 44.3 dB at ff, 125 C, 1.71 V (34 um) and 45.9 dB at ss (36 um) / dropped; M0's fingers changed instead.
+- The modes bench's en = 0 point at ss, -40 C read 2.73 mA / a false operating point, with the bias node behind the open enable switch at 262 V / the off state is read from a transient (bench/dev/cross_ldo_en.spice).
+
 ## pfd, retime, div2, vwin
 
 - pfd first-cut reset overlap was 817 ps at tt / reset went rst -> a -> xb -> q with the NMOS stack fighting the pull-up, plus weak drivers and a long RC / output made q = NOR(xb, rst), drivers upsized, RC shortened.

@@ -3,10 +3,9 @@
 Schematic cells/ldo.sch; bench bench/ldo.spice; development benches bench/dev/ldo_dev_*.spice, configuration
 bench/dev/ldo.toml. Every figure below is from the schematic (junction areas, 2 fF wire loads), simulated by
 `signoff sim bench/dev/ldo.toml BENCH --corner C` (corners of the specification: tt 1.8 V 27 C; ss 1.71 V 125 C,
-vbg 1.176 V; ff 1.89 V -40 C, vbg 1.224 V). Load: the figures in the tables below were taken with a 5 mA dc
-sink and 5 pF (bench parameters iring, cring, the architecture's budget). bench/ldo.spice now loads
-the rail with the ring's measured mean current, 2.4 mA (osc bench, tt); the sign-off run's figures at
-that load are in the README's results table.
+vbg 1.176 V; ff 1.89 V -40 C, vbg 1.224 V). bench/ldo.spice loads the rail with the ring's measured mean
+current, 2.4 mA (osc bench, tt), and 5 pF. The crossings of the specification's ranges are in
+doc/notes/crossings.md.
 
 ## Circuit
 - vbg -> RF1 (res_high_po, 1 MOhm) -> vbgf, CF1 (cap_mim_m3_1, 29 pF): about 5 kHz; vbg drives only a gate.
@@ -15,6 +14,11 @@ that load are in the README's results table.
   Miller CC 1.8 pF with RZ 2 kOhm. A PMOS input pair does not fit: its Vsg plus tail need more than the 0.51 V
   between 1.71 V and a 1.2 V input. The NMOS second stage holds the pass gate to vss above the crossing, so the
   gate does not carry vdd ripple.
+- The folded current is the difference of two mirrored currents, M3 (7.5 x MB1) less half the tail (6 x MB1):
+  7.6 uA at tt, 3.4 uA at ss and -40 C. The tail M0 is twelve 2 um fingers, the width of its reference MB3, so
+  that both sit in one model bin of the kit. With 6 um fingers its ratio rose to 13.4 at ss and -40 C and the
+  folded current, and with it the loop gain, fell to zero. More folded current costs rejection below 1 MHz,
+  because the bias (vdd - Vsg)/RB1 carries supply ripple into it.
 - Pass device: native nfet_03v3_nvt follower, 100 x 10/0.5 um. Chosen at ss, 1.71 V, 125 C, 8 mA: the gate sits
   about 0.1-0.2 V above vreg (bench/dev/ldo_dev_nat.spice), under vdd with room for M10. Its own rejection
   (gm/gds with the gate held) is 13-20 dB (nat bench); a PMOS pass device would give about 0 dB at 10 MHz.
@@ -25,26 +29,28 @@ that load are in the README's results table.
   (tt, 1.8 V, 5 mA; modes bench). These follow vdd; code 3 alone is regulated. The input common mode stays 1.2 V.
 
 ## Figures (schematic)
+Runs of 2026-12-22: `signoff sim bench/dev/crossings_ldo.toml ldo lg --corner C` (bench/ldo.spice and
+bench/dev/ldo_dev_lg.spice; the configuration holds the specification's corners beside the crossings).
+
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
-| ldo.vreg_v | 1.4523 | 1.4209 | 1.4834 | 1.45 +-3% (1.4065-1.4935) |
-| ldo.psrr_100k_db | 50.6 | 50.6 | 50.5 | about 46 |
-| ldo.psrr_1m_db | 48.7 | 44.1 | 51.5 | about 40 |
-| ldo.psrr_10m_db | 31.4 | 25.1 | 36.9 | about 26; stretch >= 30 |
-| ldo.noise_1m_nv (nV/rtHz) | 13.2 | 17.2 | 10.5 | <= 16 |
+| ldo.vreg_v | 1.4523 | 1.4208 | 1.4834 | 1.45 +-3% (1.4065-1.4935) |
+| ldo.psrr_100k_db | 50.6 | 50.4 | 50.2 | about 46 |
+| ldo.psrr_1m_db | 48.7 | 44.7 | 51.7 | about 40 |
+| ldo.psrr_10m_db | 31.7 | 26.3 | 37.5 | about 26; stretch >= 30 |
+| ldo.noise_1m_nv (nV/rtHz) | 13.5 | 17.7 | 10.7 | <= 16 |
 | ldo.byp_drop_mv (8 mA) | 25.5 | 29.7 | 22.0 | <= 50 |
-| loop: phase margin 0.5 / 8 mA (deg) | 58.1 / 62.8 | 58.6 / 63.0 | 55.2 / 61.8 | >= 45 |
-| loop: crossing 0.5 / 8 mA (MHz) | 50 / 49 | 30 / 28 | 86 / 83 | |
-| own current, code 3 (uA) | 414 | | | 0.8 mW budget (0.75 mW at 1.8 V) |
+| loop: phase margin 0.5 / 8 mA (deg) | 65.6 / 70.8 | 69.9 / 74.3 | 59.1 / 66.6 | >= 45 |
+| loop: crossing 0.5 / 8 mA (MHz) | 56 / 54 | 33 / 31 | 94 / 90 | |
+| own current, code 3, 5 mA load (uA) | 414 | 361 | 495 | 0.8 mW budget (0.75 mW at 1.8 V) |
 
 Loop gain from bench/dev/ldo_dev_lg.spice (voltage injection at the divider top, on a sed copy of the netlist).
-Not met: psrr_10m_db at ss (25.1 against about 26) and noise_1m_nv at ss (17.2 against 16). At ss the bias current
+Not met: noise_1m_nv at ss (17.7 against 16). At ss the bias current
 (vdd - Vsg)/R falls and gm/I falls with heat, so the input pair's thermal noise and the loop's crossing both move
 the wrong way; a constant-gm bias would hold gm over corners and is the next step. The low-frequency rejection
 flattens near 50-53 dB below 100 kHz while the loop gain is 67-78 dB at 10 kHz: the bias current follows vdd
 (1/RB1) and the folding sources' common-mode ripple leaks through the mirror; the same constant-gm bias would lift it.
 Leaving bypass (bench/dev/ldo_dev_bypexit.spice, parameter held 1 and 0, 604 Ohm and 5 pF load): with code 3 held the rail dips to 0 V while
-the bias filter releases and is back above 1.35 V 1.7 / 2.1 / 1.3 us after byp falls (tt / ss / ff); stepped through the
-soft-start taps every 0.5 us it follows them (0.32, 0.68, 0.92, 1.455 V at tt).
-Not run yet: the crossings of the specification's ranges (slow-cold, fast-hot at low supply), a transient load
-step, soft start in a transient.
+the bias filter releases and is back above 1.35 V 1.5 / 1.8 / 1.2 us after byp falls (tt / ss / ff); stepped through the
+soft-start taps every 0.5 us it follows them (0.32, 0.68, 1.07, 1.453 V at tt; 0.92 V at code 2 before the tail M0 took 2 um fingers).
+Not run yet: a transient load step, soft start in a transient.
