@@ -9,10 +9,11 @@ Two edge flops with data tied high (U clocked by ref, D clocked by fb). In each,
 (charged high) while the clock is low and reset is low; the rising clock edge with a high pulls xb low,
 so q = NOR(xb, rst) rises. rst clears q at once (the NOR) and pulls a low, which pulls xb high
 through MPx3; a stays low while the clock stays high, so a flop fires once per rising edge.
-xb is held by a weak inverter. Reset: NAND(uq, dq), a res_high_po / cap_mim_m3_1 RC, one inverter: rst.
-The loop NAND, RC, INVR, NOR sets the overlap of up and dn (no dead zone), aimed at 250-400 ps;
-it spreads about 1.7x from ff (-40 C, 1.89 V) to ss (125 C, 1.71 V), as do plain gates and
-the kit's R and C here, against 1.6x allowed: sized for 250 ps at ff. Outputs: up = uq through two inverters, upb = not uq through a
+xb is held by a weak inverter. Reset: NAND(uq, dq), a res_xhigh_po / nfet-gate RC, one inverter: rst.
+The loop NAND, RC, INVR, NOR sets the overlap of up and dn (no dead zone), aimed at 250-400 ps.
+The RC carries most of it: the resistor alone moves with the corner (1.35x, no temperature
+coefficient) and the gate capacitor not at all; lvt NAND, INVR and NOR pull-downs keep the gates'
+part, which spreads about 2x, small. Outputs: up = uq through two inverters, upb = not uq through a
 transmission gate (always on) and one inverter, so up and upb cross together (same for dn, dnb);
 each drives a charge pump switch gate (10 fF) and 20 fF of wire.
 lw (lock window): clock lck = OR(ref, fb) delayed about 2 ns by an inverter, a res_high_po / cap_mim_m3_1
@@ -80,7 +81,7 @@ C {lab_pin.sym} 3220 -30 0 1 {name=lMPU5s lab=uqp}
 C {lab_pin.sym} 3180 0 0 0 {name=lMPU5g lab=uxb}
 C {lab_pin.sym} 3220 30 0 1 {name=lMPU5d lab=uq}
 C {lab_pin.sym} 3220 0 0 1 {name=lMPU5b lab=vdd}
-T {NOR (MPU7 1.5 um, MPU5 3 um in series; MNU6 MNU7 1.5 um): uq = not (uxb or rst). rst clears uq in one gate while the flop resets behind it (short reset loop: less gate delay against the RC). uq drives the NAND, the lw NOR, the keeper and the output buffers} 3260 -20 0 0 0.15 0.15 {}
+T {NOR (MPU7 1.5 um, MPU5 3 um in series; MNU6 1.5 um, MNU7 lvt 3 um: rst clears uq fast at the slow corner): uq = not (uxb or rst). rst clears uq in one gate while the flop resets behind it (short reset loop: less gate delay against the RC). uq drives the NAND, the lw NOR, the keeper and the output buffers} 3260 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MNU6 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=lMNU6d lab=uq}
 C {lab_pin.sym} 3580 0 0 0 {name=lMNU6g lab=uxb}
@@ -91,7 +92,7 @@ C {lab_pin.sym} 4020 -30 0 1 {name=lMPU7s lab=vdd}
 C {lab_pin.sym} 3980 0 0 0 {name=lMPU7g lab=rst}
 C {lab_pin.sym} 4020 30 0 1 {name=lMPU7d lab=uqp}
 C {lab_pin.sym} 4020 0 0 1 {name=lMPU7b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=MNU7 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 0 0 0 {name=MNU7 W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4420 -30 0 1 {name=lMNU7d lab=uq}
 C {lab_pin.sym} 4380 0 0 0 {name=lMNU7g lab=rst}
 C {lab_pin.sym} 4420 30 0 1 {name=lMNU7s lab=vss}
@@ -152,7 +153,7 @@ C {lab_pin.sym} 4020 370 0 1 {name=lMPD7s lab=vdd}
 C {lab_pin.sym} 3980 400 0 0 {name=lMPD7g lab=rst}
 C {lab_pin.sym} 4020 430 0 1 {name=lMPD7d lab=dqp}
 C {lab_pin.sym} 4020 400 0 1 {name=lMPD7b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 400 0 0 {name=MND7 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 400 0 0 {name=MND7 W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4420 370 0 1 {name=lMND7d lab=dq}
 C {lab_pin.sym} 4380 400 0 0 {name=lMND7g lab=rst}
 C {lab_pin.sym} 4420 430 0 1 {name=lMND7s lab=vss}
@@ -169,12 +170,12 @@ C {lab_pin.sym} 420 770 0 1 {name=lMNUAd lab=ub1}
 C {lab_pin.sym} 380 800 0 0 {name=lMNUAg lab=uq}
 C {lab_pin.sym} 420 830 0 1 {name=lMNUAs lab=vss}
 C {lab_pin.sym} 420 800 0 1 {name=lMNUAb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPUB W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPUB W=1.25 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=lMPUBs lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=lMPUBg lab=ub1}
 C {lab_pin.sym} 820 830 0 1 {name=lMPUBd lab=up}
 C {lab_pin.sym} 820 800 0 1 {name=lMPUBb lab=vdd}
-T {INVb (1.0/2.0): fast fall, slow rise, so the PMOS steering pair makes before it breaks} 860 780 0 0 0.15 0.15 {}
+T {INVb (1.25/2.0): fast fall, slow rise, so the PMOS steering pair makes before it breaks; 1.0 um left up short of mid-rail within a 380 ps pulse at ss, -40 C, and 1.5 um left 35-39 ps of static phase error at tt} 860 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNUB W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=lMNUBd lab=up}
 C {lab_pin.sym} 1180 800 0 0 {name=lMNUBg lab=ub1}
@@ -191,18 +192,18 @@ C {lab_pin.sym} 2020 770 0 1 {name=lMPUTs lab=uq}
 C {lab_pin.sym} 1980 800 0 0 {name=lMPUTg lab=vss}
 C {lab_pin.sym} 2020 830 0 1 {name=lMPUTd lab=ut}
 C {lab_pin.sym} 2020 800 0 1 {name=lMPUTb lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MPUC W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MPUC W=1.25 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 770 0 1 {name=lMPUCs lab=vdd}
 C {lab_pin.sym} 2380 800 0 0 {name=lMPUCg lab=ut}
 C {lab_pin.sym} 2420 830 0 1 {name=lMPUCd lab=upb}
 C {lab_pin.sym} 2420 800 0 1 {name=lMPUCb lab=vdd}
-T {INVc (1.0/2.0): upb, sized as up} 2460 780 0 0 0.15 0.15 {}
+T {INVc (1.25/2.0): upb, sized as up} 2460 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MNUC W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 770 0 1 {name=lMNUCd lab=upb}
 C {lab_pin.sym} 2780 800 0 0 {name=lMNUCg lab=ut}
 C {lab_pin.sym} 2820 830 0 1 {name=lMNUCs lab=vss}
 C {lab_pin.sym} 2820 800 0 1 {name=lMNUCb lab=vss}
-T {dn / dnb drivers (3.0/0.6): fast rise, slow fall, so the NMOS steering pair makes before it breaks} 0 1140 0 0 0.25 0.25 {}
+T {dn / dnb drivers (3.0/0.75): fast rise, slow fall, so the NMOS steering pair makes before it breaks; 0.6 um left dnb short of mid-rail at ss, -40 C; sized with INVb for the least static phase error at tt} 0 1140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPDA W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=lMPDAs lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=lMPDAg lab=dq}
@@ -218,7 +219,7 @@ C {lab_pin.sym} 820 1170 0 1 {name=lMPDBs lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=lMPDBg lab=db1}
 C {lab_pin.sym} 820 1230 0 1 {name=lMPDBd lab=dn}
 C {lab_pin.sym} 820 1200 0 1 {name=lMPDBb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNDB W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNDB W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=lMNDBd lab=dn}
 C {lab_pin.sym} 1180 1200 0 0 {name=lMNDBg lab=db1}
 C {lab_pin.sym} 1220 1230 0 1 {name=lMNDBs lab=vss}
@@ -238,7 +239,7 @@ C {lab_pin.sym} 2420 1170 0 1 {name=lMPDCs lab=vdd}
 C {lab_pin.sym} 2380 1200 0 0 {name=lMPDCg lab=dt}
 C {lab_pin.sym} 2420 1230 0 1 {name=lMPDCd lab=dnb}
 C {lab_pin.sym} 2420 1200 0 1 {name=lMPDCb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MNDC W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MNDC W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 1 {name=lMNDCd lab=dnb}
 C {lab_pin.sym} 2780 1200 0 0 {name=lMNDCg lab=dt}
 C {lab_pin.sym} 2820 1230 0 1 {name=lMNDCs lab=vss}
@@ -249,38 +250,40 @@ C {lab_pin.sym} 20 1570 0 1 {name=lMPR1s lab=vdd}
 C {lab_pin.sym} -20 1600 0 0 {name=lMPR1g lab=uq}
 C {lab_pin.sym} 20 1630 0 1 {name=lMPR1d lab=rn}
 C {lab_pin.sym} 20 1600 0 1 {name=lMPR1b lab=vdd}
-T {NAND (MPR1 MPR2 1 um, MNR1 MNR2 2 um in series): drives the RC directly} 60 1580 0 0 0.15 0.15 {}
+T {NAND (MPR1 MPR2 1 um; MNR1 MNR2 lvt 4 um in series, so that rn falls early on a slow uq or dq edge): drives the RC directly} 60 1580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=MPR2 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 1 {name=lMPR2s lab=vdd}
 C {lab_pin.sym} 380 1600 0 0 {name=lMPR2g lab=dq}
 C {lab_pin.sym} 420 1630 0 1 {name=lMPR2d lab=rn}
 C {lab_pin.sym} 420 1600 0 1 {name=lMPR2b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MNR1 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1600 0 0 {name=MNR1 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 1 {name=lMNR1d lab=rn}
 C {lab_pin.sym} 780 1600 0 0 {name=lMNR1g lab=uq}
 C {lab_pin.sym} 820 1630 0 1 {name=lMNR1s lab=rm}
 C {lab_pin.sym} 820 1600 0 1 {name=lMNR1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MNR2 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1600 0 0 {name=MNR2 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=lMNR2d lab=rm}
 C {lab_pin.sym} 1180 1600 0 0 {name=lMNR2g lab=dq}
 C {lab_pin.sym} 1220 1630 0 1 {name=lMNR2s lab=vss}
 C {lab_pin.sym} 1220 1600 0 1 {name=lMNR2b lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 1600 0 0 {name=RD L=9.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2400 1600 0 0 {name=RD L=1.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 1570 0 1 {name=lRDp lab=rn}
 C {lab_pin.sym} 2400 1630 0 1 {name=lRDm lab=rc}
 C {lab_pin.sym} 2380 1600 0 0 {name=lRDb lab=vss}
-T {RD: res_high_po 0.35 x 9.8 um, about 10.5 kOhm: with CD about 110 ps of the loop at tt (res_xhigh_po spreads as much over the corners here and its model can fail in gmin stepping at ff, -40 C)} 2440 1580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1600 0 0 {name=CD W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2800 1570 0 1 {name=lCDp lab=rc}
-C {lab_pin.sym} 2800 1630 0 1 {name=lCDm lab=vss}
-T {CD: cap_mim_m3_1 2 x 2 um, about 9 fF (with the INVR gates and the wire about 20 fF on rc)} 2840 1580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1600 0 0 {name=MPR4 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {RD: res_xhigh_po 0.35 x 1.5 um, about 10.8 kOhm: with MCD about 140-195 ps of the loop (ff-ss); no temperature coefficient, where res_high_po adds 8% at 125 C} 2440 1580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MCD W=1.2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1570 0 1 {name=lMCDd lab=vss}
+C {lab_pin.sym} 2780 1600 0 0 {name=lMCDg lab=rc}
+C {lab_pin.sym} 2820 1630 0 1 {name=lMCDs lab=vss}
+C {lab_pin.sym} 2820 1600 0 1 {name=lMCDb lab=vss}
+T {MCD: nfet gate 1.2 x 1 um as the delay capacitor, inverted while rc falls from vdd to the trip: within 2% over the corners, where a 2 x 2 um MIM moves by +22/-19%} 2840 1580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1600 0 0 {name=MPR4 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 1570 0 1 {name=lMPR4s lab=vdd}
 C {lab_pin.sym} 3180 1600 0 0 {name=lMPR4g lab=rc}
 C {lab_pin.sym} 3220 1630 0 1 {name=lMPR4d lab=rst}
 C {lab_pin.sym} 3220 1600 0 1 {name=lMPR4b lab=vdd}
-T {INVR (4.0/2.0): trips on the RC node and drives rst (two output NORs, two flops) directly} 3260 1580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1600 0 0 {name=MNR4 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {INVR (lvt 4.0/0.35, 2.0): trips on the RC node and drives rst (two output NORs, two flops) directly; low thresholds, so that a slow, cold corner does not move the trip far down the RC tail} 3260 1580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1600 0 0 {name=MNR4 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 1570 0 1 {name=lMNR4d lab=rst}
 C {lab_pin.sym} 3580 1600 0 0 {name=lMNR4g lab=rc}
 C {lab_pin.sym} 3620 1630 0 1 {name=lMNR4s lab=vss}

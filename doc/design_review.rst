@@ -147,10 +147,11 @@ The following table holds the findings of the review of the first closed loop.
      - high
      - Steering-gate drivers in the pfd sized so that each pair makes before it breaks (up and upb
        fall fast and rise slowly, dn and dnb rise fast and fall slowly).
-     - bench/dev/cp_locked.spice (real pfd driving cp and lpf) at three corners; lock_typical,
-       lock_corners.
-     - exists: locked offset +100/+126/+86 ps before, +8/+1/+18 ps after at tt/ss/ff
-       (development bench); lock_typical in the sign-off run
+     - bench/cp_pfd.spice (real pfd driving cp and lpf, ref and fb aligned, net charge over 20
+       reference cycles at 0.50 V, vmid and 0.95 V), row static_window at tt, ss and ff;
+       lock_typical, lock_corners.
+     - exists: 15.5 / 28.3 / 8.3 ps worst at tt / ss / ff (development runs); 59.8 ps at ss and
+       -40 C (pending cp_static_cold); the matched drivers on vreg are not built
    * - R5
      - The loop's +-45 ps cycle-to-cycle wander is numerical (40 ps steps).
      - medium
@@ -171,8 +172,9 @@ The following table holds the findings of the review of the first closed loop.
      - The pump loses headroom and gains dead time at the window's ends.
      - high
      - The drivers of R4 and a window where Kvco and the pump both hold.
-     - bench/dev/cp_locked.spice at the window's ends; the model's ramp.
-     - partly: -33 ps at 0.50 V and -16 ps at 0.95 V of net charge at tt (development bench)
+     - bench/cp_pfd.spice at the window's ends (row static_window); the model's ramp.
+     - partly: within 40 ps over 0.50-0.95 V at tt, ss and ff; at vwin's present 0.40 / 1.10 V,
+       +73 ps at ff and -54 ps at ss (pending cp_window_ends)
    * - R8
      - One osc run is 16-18 minutes, the loop 35 minutes a corner; CI took 216 CPU-minutes.
      - high

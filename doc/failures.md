@@ -43,6 +43,12 @@ the loop bench, at tt unless the line names another corner.
 - vwin high comparator tripped at 1.066 V with 11 mV hysteresis at ff, -40 C / the regular-threshold PMOS mirror dropped 1.0 V and the input pair left saturation / low-threshold PMOS mirror and second stage.
 - upb lagged up by 51 ps at ss / the 0.5 um pass PMOS was slow on the rising edge / widened to 1.0 um.
 
+- pfd reset overlap 503 ps at ss and 536 ps at ss, -40 C (bench/pfd.spice) / the 2x2 um MIM of the reset delay moves +22/-19% with the corner, the gates spread about 2x, and when cold the standard reset inverter trips far down the RC tail / res_xhigh_po with an nfet-gate capacitor (within 2% over corners), lvt NAND, reset inverter and NOR pull-downs: 404 / 382 / 252 ps at ss / ss -40 C / ff (still 4 ps over at ss: pending pfd_reset_ss).
+- pfd reset trials that missed (ss over ff overlap): lvt NOR pull-ups 1.56 but 315-493 ps; a larger reset inverter or NOR 1.52, then 1.59-1.64 once the resistor was cut to recentre; a low reset-inverter trip 1.79; a high one 1.63 / each moves one end of the spread only / the delay kept as above.
+- The shorter reset left up and dnb short of mid-rail at ss, -40 C with the 1.0/0.6 um drivers / the pulse ends before the slow edge arrives / drivers 1.25/0.75 um.
+- Steering drivers at 1.5/0.9 um gave +33 to +39 ps, at 1.0/0.6 um -26 ps at tt on bench/cp_pfd.spice / both move where the skewed gate edges cross / sized between them (1.25/0.75 um); a quarter micron moves the static error 20-40 ps, so the matched drivers of design review R4 are still needed.
+- Resistor-limited slow driver edges: +31 ps at tt and -89 ps at ss, -40 C (bench/cp_pfd.spice) / the resistor's edge follows the corner's gate charge / dropped.
+
 ## Charge pump and filter (cp, lpf)
 
 - V-to-I regulated vr to 1.0 V, not vbg / pfet_01v8 needs about 1.0 V of |Vgs| on a 1.45 V rail / all PMOS made pfet_01v8_lvt.

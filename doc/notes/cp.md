@@ -1,6 +1,6 @@
 # Charge pump (cp) and loop filter (lpf)
 
-Leaves `cells/cp.sch` and `cells/lpf.sch`; benches `bench/cp.spice` and `bench/cp_preset.spice`;
+Leaves `cells/cp.sch` and `cells/lpf.sch`; benches `bench/cp.spice`, `bench/cp_pfd.spice` and `bench/cp_preset.spice`;
 development configuration `bench/dev/cp.toml` with the development benches `bench/dev/cp_*.spice`.
 Ports, currents and budgets are those of chargetileclock: architecture, "Blocks and budgets" and
 "Budgets". Every figure below is from the schematic (xschem netlist with junction areas and 2 fF
@@ -122,11 +122,61 @@ tt. With fast-falling up and upb and fast-rising dn and dnb, each pair makes bef
 drain nodes move by 10-15 mV. The window-end columns are runs of the same deck with vc set to
 0.50 and 0.95 V.
 
+## Static phase error of pfd, pump and filter
+
+`bench/cp_pfd.spice` (bench cp_pfd): ref and fb from equal kit inverters on equal sources, aligned
+(locked); three copies of pfd, cp and lpf with the filter preset to the window's low end, vmid and
+high end and let go at 5 ns; from the fourth reference cycle on, the net charge Q into each filter
+over 20 cycles. Icp at each point is the mean of UP alone and DN alone from a static pump with out
+held there. static_X_ps = mean(t_fb - t_ref) - Q / (20 Icp), positive: feedback late (the sign of
+the loop's static_phase_error_ps); static_max_ps is the worst |value|. It uses Icp, not the pfd's
+transfer near zero (about 1.19, doc/notes/digital.md), so it reads about 19% above the zero of
+the net charge. Points 0.50, 0.75 and 0.95 V unless named (`--at vlo_pt=0.40 --at vhi_pt=1.10`
+for the vwin block's present thresholds). Development row cp_static (max 40 ps). Figures from
+`signoff sim bench/dev/cp.toml cp_pfd --corner C`, schematic, 2026-12-22, with the pfd of this
+revision (reset loop and drivers in doc/notes/digital.md):
+
+| figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| icp_lo / mid / hi, uA | 12.90 / 12.89 / 12.88 | 10.85 / 10.85 / 10.84 | 15.36 / 15.36 / 15.34 | 11.44 / 11.44 / 11.43 | 14.62 / 14.62 / 14.61 |
+| static_lo_ps (0.50 V) | +9.8 | -16.3 | +8.3 | +40.5 | -25.8 |
+| static_mid_ps (0.75 V) | +8.3 | -6.9 | -0.8 | +59.8 | -27.8 |
+| static_hi_ps (0.95 V) | +15.5 | -28.3 | -3.7 | -35.8 | -6.9 |
+| static_max_ps | 15.5 | 28.3 | 8.3 | **59.8** | 27.8 |
+| dmp_lo / mid / hi_mv (dmp - out) | -0.10 / -0.07 / -0.05 | | | -1.18 / -0.60 / -0.72 | |
+| wall time | 2 min 47 s | 3 min 34 s | 3 min 57 s | 3 min 22 s | 3 min 16 s |
+
+The dmp rows are from a later run of the same deck (it now prints them; the static figures
+repeated to the digit); wall times vary by up to a minute with the machine's load (3 min 45 s and
+4 min 11 s for that tt and ss, -40 C run).
+
+The same bench with the first cut's reset loop and drivers (reset overlap 385 / 503 / 288 ps):
++8.7 / -8.0 / +2.8 ps at tt, -12.4 / -15.2 / -1.9 at ss, +10.9 / -7.5 / -6.2 at ff, and
++52.7 / +53.8 / +46.4 at ss, -40 C (run with that netlist from a scratch configuration). At the
+vwin block's present thresholds, 0.40 and 1.10 V (`--at vlo_pt=0.40 --at vhi_pt=1.10`), with this
+revision's pfd: -14.8 / -6.9 / **-53.6** ps at ss and **+73.1** / -0.8 / +19.7 ps at ff (with the
+first cut's pfd: -2.0 / -15.2 / -12.0 at ss, +94.4 / -7.4 / +21.2 at ff). At ff and -40 C the
+pump gives about 1.1 fC a cycle more down charge at 0.40 V, and at ss about 0.6 fC more up charge
+at 1.10 V, where the up side has the least headroom (design review R7): the pump holds 40 ps over
+0.50-0.95 V, not over 0.40-1.10 V.
+
+The figure follows the drivers' slow edges closely. With this revision's reset (319 ps at tt), the
+up drivers at 1.5 um and dn drivers at 0.9 um gave +35.8 / +33.3 / +39.0 ps at tt, 1.0 um and 0.6 um
+gave -8.8 / -25.8 / -12.2 ps (and up and dnb short of mid-rail at ss, -40 C), 1.0 and 0.9 um gave
++16.9 / +16.2 / +27.0 ps; 1.25 and 0.75 um are in the table. Resistor-limited slow edges (xhigh_po
+0.8 um in series with 2 um drivers) gave +11.8 / +31.4 / +24.0 ps at tt and up to -89 ps at ss,
+-40 C. Up and dn charge are still set by where the skewed gates cross, against thresholds that
+move with the corner: the matched drivers on vreg with reduced swing and the dummy switches of the
+design review (R4) are not built.
+
 ## Open
 
-- **Offset at the window's ends at ss and ff.** cp_locked was run at vc 0.50 and 0.95 V at tt only.
-  The cp_dyn and cp benches (0.3 ns pulses from ideal aligned drivers) still show the first cut's
-  dead time: -80 to +215 ps at ss; they do not model the pfd's skewed drivers.
+- **Offset at the window's ends.** bench/cp_pfd.spice holds 40 ps at 0.50, 0.75 and 0.95 V at tt,
+  ss and ff and at ff, 125 C, 1.71 V; not at ss and -40 C (59.8 ps; 53.8 ps with the first cut's
+  pfd; dmp sits 0.6-1.2 mV below out there, against 0.1 mV at tt), nor at the vwin block's present
+  thresholds (+73 ps at 0.40 V at ff, -54 ps at 1.10 V at ss). The
+  cp_dyn and cp benches (0.3 ns pulses from ideal aligned drivers) still show the first cut's dead
+  time: -80 to +215 ps at ss; they do not model the pfd's skewed drivers.
 - **Dump buffer slew.** After the pump has been held at a rail (a flop set at start-up, or pump off)
   dmp slews back at about 2.5 mV/ns, and locked pulses carry hundreds of ps of extra charge until it
   has (cp_locked without its .ic). The close of the loop must let it settle first.
@@ -139,8 +189,8 @@ drain nodes move by 10-15 mV. The window-end columns are runs of the same deck w
   filter; it sets the droop (about 0.23 V/ms on 50 pF) when the watchdog drops pump_en without preset.
   Gating the steering switches with pump_en would remove it.
 - Not run: vreg at 1.45 V +-3% (the up side has 0.1 V across its cascode at out = 1.15 V and
-  vreg = 1.45 V), the specification's corner crossings (slow and cold, fast and hot at low supply),
-  mismatch samples, trim codes other than 00 on `bench/cp.spice` (they are on
+  vreg = 1.45 V), the specification's corner crossings on `bench/cp.spice` and
+  `bench/cp_preset.spice` (cp_pfd was run at both, above), mismatch samples, trim codes other than 00 on `bench/cp.spice` (they are on
   `bench/dev/cp_trim.spice` at three corners), the op-amp loops' AC margins (only operating points and
   the pulse transients were run: the V-to-I loop's step response was not looked at; dmp stayed within
   about 1 mV of out around the pulses at tt), and the pump's noise.

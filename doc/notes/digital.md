@@ -44,18 +44,25 @@ above: 201-336 ps over the corners. It is part of the loop's vdd-sensitive delay
 
 - Flops (data tied high): node a is armed while the clock and rst are low (PMOS 0.6 um in series
   with a PMOS gated by rst); the rising clock with a high pulls xb low through a 0.7/0.7 um NMOS
-  stack; q = NOR(xb, rst) (PMOS 1.5 and 3 um in series, NMOS 1.5 um). rst clears q through the NOR
+  stack; q = NOR(xb, rst) (PMOS 1.5 and 3 um in series, NMOS 1.5 um and lvt 3 um). rst clears q through the NOR
   in one gate and pulls a low (0.6 um), which lets MPx3 (2 um) pull xb high; a stays low while the
   clock stays high, so each rising edge fires once. A weak inverter (0.42/0.5 um) holds xb.
-- Reset: NAND(uq, dq) (NMOS 2 um in series) -> RD res_high_po 0.35 x 9.8 um (about 10.5 kOhm)
-  with CD cap_mim_m3_1 2 x 2 um -> INVR 4/2 um -> rst.
-- up = uq through two inverters (1.0/0.5, then 1.0/2.0 um); upb = not uq through an always-on
-  transmission gate (NMOS 0.5, PMOS 1.0 um) and one inverter (1.0/2.0 um). The last inverters
+- Reset: NAND(uq, dq) (lvt NMOS 4 um in series) -> RD res_xhigh_po 0.35 x 1.5 um (about 10.8 kOhm)
+  with MCD, an nfet_01v8 gate of 1.2 x 1 um -> INVR (lvt, 4/0.35 and 2/0.15 um) -> rst. The RC carries
+  most of the overlap: RD moves 1.35x from ff to ss and has no temperature coefficient (res_high_po
+  adds 8% at 125 C), and the gate capacitor, inverted while rc falls from vdd to the trip, moves by
+  under 2% (a 2 x 2 um MIM moves by 1.5x). The lvt NAND, INVR and NOR pull-downs keep the gates'
+  part, which spreads about 2x and more at ss and -40 C, small.
+- up = uq through two inverters (1.0/0.5, then 1.25/2.0 um); upb = not uq through an always-on
+  transmission gate (NMOS 0.5, PMOS 1.0 um) and one inverter (1.25/2.0 um). The last inverters
   fall fast and rise slowly, so that the pump's PMOS steering pair (gates up and upb) has both
   switches on for a moment at each edge instead of both off. dn and dnb take the same path with
-  last inverters of 3.0/0.6 um, which rise fast and fall slowly for the NMOS pair. With both
+  last inverters of 3.0/0.75 um, which rise fast and fall slowly for the NMOS pair. With both
   switches of a pair off, the cascode's drain (about 150 fF) took and gave back charge at each edge,
   and that left +86 to +126 ps of static phase error in the loop (doc/notes/cp.md, cp_locked).
+  With the shorter reset, the first cut's slow edges (1.0 um PMOS, 0.6 um NMOS) no longer reached
+  mid-rail within the pulse at ss and -40 C (up and dnb); 1.5/0.9 um reached it but left 33-39 ps of
+  static phase error at tt (bench/cp_pfd.spice); 1.25/0.75 um is the size between.
 - lw: lck = OR(ref, fb) through an inverter, RL res_high_po 0.35 x 13 um with CL cap_mim_m3_1
   8 x 8 um and two inverters, so lck rises about 2 ns after the first of the two edges. A TSPC flop
   samples NOR(uq, dq) there, its output held by a weak keeper: lw = 1 when up or dn is still high
@@ -68,30 +75,31 @@ Bench (bench/pfd.spice): ten reference cycles with errors 0, 0, +100 ps, -100 ps
 (kit transistor, about 10 fF) and 20 fF of wire. Widths and the reset are read on the flops'
 outputs uq and dq, since the output drivers are skewed on purpose; comp_overlap_ps is the least
 time by which a steering pair's gates make before they break. Figures from
-`signoff sim bench/dev/digital.toml pfd --corner C` on the schematic, 2026-12-22.
+`signoff sim bench/dev/digital.toml pfd --corner C` on the schematic, 2026-12-22 (the crossings with
+`--corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`; blank: not read). Wall
+time 44-50 s a run.
 
-| figure | tt | ss | ff | target |
-|---|---|---|---|---|
-| reset_ps (uq and dq both high at zero error) | 385 | **503** | 288 | 250-400 |
-| pfd_dead_zone | 0 | 0 | 0 | 0 |
-| comp_overlap_ps (make before break) | 91 | 124 | 63 | > 0 |
-| up / dn at +100 ps, ps | 484 / 369 | 594 / 479 | 392 / 277 | up wider |
-| up / dn at -100 ps, ps | 372 / 473 | 486 / 587 | 276 / 379 | dn wider |
-| net (up - dn) at +-100 ps, ps | +115 / -102 | +114 / -101 | +116 / -103 | +-100 |
-| net (up - dn) at +-1 ns, ps | +1010 / -1006 | +1010 / -1007 | +1011 / -1006 | +-1000 |
-| pfd_sign_ok | 1 | 1 | 1 | 1 |
-| lw_1ns / lw_3ns | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
-| lw_delay_ns (ref edge to lck) | 2.18 | 3.10 | 1.55 | about 2 |
+| figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V | target |
+|---|---|---|---|---|---|---|
+| reset_ps (uq and dq both high at zero error) | 319 | **404** | 252 | 382 | 300 | 250-400 |
+| pfd_dead_zone | 0 | 0 | 0 | 0 | 0 | 0 |
+| comp_overlap_ps (make before break) | 64 | 84 | 46 | 102 | 64 | > 0 |
+| up / dn at +100 ps, ps | 420 / 302 | 498 / 380 | 357 / 238 | 479 / 364 | | up wider |
+| up / dn at -100 ps, ps | 298 / 406 | 382 / 486 | 229 / 339 | 368 / 472 | | dn wider |
+| net (up - dn) at +-100 ps, ps | +118 / -107 | +117 / -104 | +119 / -110 | +115 / -104 | +120 / -108 | +-100 |
+| net (up - dn) at +-1 ns, ps | +1017 / -1013 | +1018 / -1013 | +1018 / -1013 | +1018 / -1014 | | +-1000 |
+| pfd_sign_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| lw_1ns / lw_3ns | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
+| lw_delay_ns (ref edge to lck) | 2.18 | 3.10 | 1.55 | 3.08 | 1.84 | about 2 |
 
-Open: the reset overlap is 503 ps at ss on the flops' outputs, over 400 (432 ps on up and dn before
-the drivers were skewed). Every delay tried in the reset loop spread by
-about 1.65-1.75x from ff to ss: the NAND-RC-inverter loop with res_high_po or res_xhigh_po (the
-kit's R moves by about +-15% and a 2 x 2 um MIM capacitor by about +22/-19% with the corner, in
-the same direction as the gates), and plain inverter chains in place of the RC (ss/ff 403/241 ps
-with four inverters, 441/254 ps with a slower last stage). The window 250-400 ps allows 1.6x. The
-loop is sized so that ff keeps 250 ps (no dead zone) and ss is the one that misses. A delay with
-less spread (for example a stage starved by a current near the temperature-independent bias point,
-or one referred to vbg) is the next step; not done.
+Open: the reset overlap is 404 ps at ss on the flops' outputs, 4 ps over 400 (first cut: 503 ps at
+ss and 536 ps at ss, -40 C, with a 2 x 2 um MIM and standard devices). The loop's spread from ff to
+ss is 1.60x against the 1.6x that the window allows, so no single delay meets both ends: the RC's
+resistor alone spreads 1.35x, and the gates' part (NAND, INVR, NOR: about 110 ps at ff) spreads
+1.3-9x. Lvt pull-ups in the NOR (faster uq rise) and larger INVR or NOR devices were tried and
+kept the ratio at 1.52-1.64 (reset_ps 233-324 at ff); a lower or higher INVR trip made it
+1.63-1.79. A delay referred to a current that does not follow the process (the pfd has no bias
+input) is the next step; not done.
 
 The transfer near zero is about 1.19 (119 ps of net pulse for 100 ps of error) against 1.02 at
 1 ns: with both flops switching at once the NAND is about 20 ps slower than with one input already
@@ -142,16 +150,17 @@ thresholds scale with vreg (the ladder is ratiometric).
 
 ## Crossings (run once, outside CI)
 
-`signoff sim bench/dev/digital.toml BENCH --corner ss --at temp=-40` (slow and cold) and
-`--corner ff --at temp=125 --at vdd=1.71` (fast, hot, low supply), schematic. The pfd rows are
-from runs with the skewed output drivers (2026-12-22), read on the flops' outputs; the other rows
-are from the first cut's runs, whose blocks have not changed since.
+`signoff sim bench/dev/digital.toml BENCH --corner ss --at temp=-40` (slow and cold) and `--corner
+ff --at temp=125 --at vdd=1.71` (fast, hot, low supply), schematic. The pfd rows are from runs with
+the skewed output drivers and the first cut's reset loop (2026-12-22), read on the flops' outputs:
+the present pfd at both crossings is in the pfd table above; the other rows are from the first cut's
+runs, whose blocks have not changed since.
 
 | figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|
 | div2_fmax_ghz | 1.6 | 2.2 |
 | retime_clk_q_ps | 329 | 246 |
-| pfd reset_ps | **536** | 337 |
+| pfd reset_ps (first cut; now 382 at ss, -40 C, above) | **536** | 337 |
 | pfd comp_overlap_ps | 122 | 88 |
 | pfd lw_1ns / lw_3ns, lw_delay_ns | 0 / 1, 3.08 | 0 / 1, 1.84 |
 | pfd net at +-100 ps, ps | +113 / -97 | +117 / -104 |
@@ -159,14 +168,13 @@ are from the first cut's runs, whose blocks have not changed since.
 | vwin vlo_fall / vlo_rise, V | 0.4270 / 0.3961 | 0.4273 / 0.4026 |
 | vwin hyst_mv, vmid_rout_ohm | 22.5, 4375 | 21.2, 3633 |
 
-Slow and cold is the slowest case of the PFD's reset loop (536 ps, more than ss at 125 C): the
-loop's spread comes from process and supply, not temperature, so a temperature-compensated delay
-would not close it. At fast, hot and 1.71 V the high comparator trips 12 mV high (offset of the
-NMOS pair and the lvt mirror); its hysteresis holds.
+With the first cut's reset loop, slow and cold was its slowest case (536 ps, more than ss at
+125 C): the 2 x 2 um MIM and the standard INVR (its PMOS threshold near 1 V when cold) moved with
+process and supply. The present loop gives 382 ps there and 404 ps at ss, 125 C.
 
 ## Not done
 
-- The reset overlap within 400 ps at ss (503 ps at 125 C, 536 ps at -40 C, on the flops' outputs).
+- The reset overlap within 400 ps at ss (404 ps at 125 C; 382 ps at -40 C, on the flops' outputs).
 - Delay against vdd of div2 and retime (architecture, "Figures": the model's characterisation).
 - Mismatch samples (the vwin trip points and the lw delay are the figures where matching matters).
 - The ff div2 target (2.0 GHz) is provisional until the ring's fastest bypass frequency is known.
