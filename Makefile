@@ -4,7 +4,7 @@
 #                   pll_ctrl synthesised on the kit's cells, failing on any yosys warning
 #   make loop       the main job: the closed loop on transistors at the typical corner, its figures
 #   make test       pytest, then the whole sign-off run of each configuration, then what is still open
-#   make plots      doc/tuning_tt.png and doc/lock_tt.png from fresh runs at tt (outside CI)
+#   make plots      doc/tuning_tt.png, doc/lock_tt.png and doc/noise_tt.png from fresh runs at tt (outside CI)
 SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pfd cp lpf ring_core ldo d2s div2 retime vwin
@@ -56,6 +56,8 @@ plots: all
 	python3 doc/plots.py tuning build/signoff/plots.sim.tuning/spec/tuning/tt
 	signoff sim $(CONFIG) loop --corner tt
 	python3 doc/plots.py lock build/signoff/chargetileclock.sim.loop/spec/loop/tt
+	signoff sim $(CONFIG) model --corner tt
+	python3 doc/plot_noise.py build/signoff/chargetileclock.sim.model/spec/model/tt/noise_tt.json doc/noise_tt.png --run "signoff sim $(CONFIG) model --corner tt, $$(date -u +%F)"
 
 clean:
 	rm -rf build

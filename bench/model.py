@@ -1,0 +1,603 @@
+# ------------------------------------------------------------------------------------------------
+# model.py: block characterisation, model fit and loop budget
+# ------------------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.waves import MeasureError, edges, read_wrdata  # noqa: E402
+from model import budget, fit  # noqa: E402
+
+# ---- bench constants
+F_REF = 25e6
+RATIOS = (16, 24, 32)
+VRING = 1.45                  # the ring decks' rail: the regulator's nominal
+T_LO, T_HI = -40.0, 125.0
+V_GRID = [0.40, 0.65, 0.75, 0.85, 1.10]
+V_SEARCH = 0.75               # the schedules' search point; the fit moves to vwin's vmid
+LOW_BAND = 2                  # fine and rail steps in this band and band 7
+DV = 0.05                     # vdd and rail steps
+TR = 100e-12                  # code edges
+SETTLE_FIRST, SETTLE_CODE, SETTLE = 30e-9, 3e-9, 2e-9
+READ = [20e-9, 14e-9, 10e-9, 8e-9, 8e-9, 6e-9, 6e-9, 6e-9]   # by band: three periods or more
+KICKS, KICK_PERIODS, KICK_Q, KICK_W = 18, 4, 3e-15, 40e-12
+GOLDEN = (math.sqrt(5) - 1) / 2      # kick phases spread evenly whatever the period
+BIAS_POINTS = 16
+TONE_MV = 10.0
+TONES = (100e3, 1e6, 10e6)
+RJ_BAND = (10e3, 12.5e6)
+
+
+def fail(message: str) -> None:
+    print(f"model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        fail(f"${name} is not set (the bench runs under signoff)")
+    return value
+
+
+# ---- decks --------------------------------------------------------------------------------------
+def compose(deck: str, params: dict[str, float], work: Path, temp: float | None = None,
+            name: str | None = None) -> Path:
+    """One runnable deck: corner header, cells, the spine, the temperature, parameters, bench."""
+    body = (ROOT / "bench" / deck).read_text().splitlines()
+    lines = [f"* {deck} at corner {env('SIGNOFF_CORNER')}",
+             f".include {env('SIGNOFF_HEADER')}",
+             f".include {env('SIGNOFF_NETLIST')}",
+             f".include {ROOT / 'spice/spine.spice'}"]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    if params:
+        lines.append(".param " + " ".join(f"{k}={v:.10g}" for k, v in params.items()))
+    lines += body[1:]
+    path = work / (name or deck)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def ngspice(deck: Path, work: Path, times: dict) -> str:
+    """Run one deck in work; any ngspice error ends the bench. Returns its log."""
+    log = deck.with_suffix(".log")
+    start = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log.open("w"),
+                          stderr=subprocess.STDOUT)
+    times[deck.stem] = time.monotonic() - start
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        fail(f"{deck.name} failed (exit {done.returncode}): {' | '.join(bad[:3]) or 'see ' + str(log)}")
+    return text
+
+
+def pwl(values: list[float], starts: list[float], edge: float = TR) -> str:
+    points = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            points += [(starts[k], values[k - 1]), (starts[k] + edge, values[k])]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+# ---- ring ---------------------------------------------------------------------------------------
+def ring_schedule(full: bool) -> list[dict]:
+    """Windows of one ring run: the band grid (every control point at the corner's temperature,
+    the search point at the ends), fine 0 and 7 in LOW_BAND and band 7 (the corner's temperature),
+    the rail step in LOW_BAND and band 7."""
+    points = []
+    for b in range(8):
+        vs = (V_GRID if b % 2 == 0 else V_GRID[::-1]) if full else [V_SEARCH]
+        points += [dict(band=b, fine=3, vc=v, rail=0.0) for v in vs]
+    if full:
+        points += [dict(band=b, fine=n, vc=V_SEARCH, rail=0.0) for b in (7, LOW_BAND) for n in (0, 7)]
+    points += [dict(band=b, fine=3, vc=V_SEARCH, rail=DV) for b in (LOW_BAND, 7)]
+    return points
+
+
+def run_ring(work: Path, vdd: float, temp: float, full: bool, tag: str, times: dict) -> list[dict]:
+    points = ring_schedule(full)
+    starts, reads, t = [], [], 0.0
+    for k, p in enumerate(points):
+        if k == 0:
+            settle = SETTLE_FIRST
+        elif (p["band"], p["fine"], p["rail"]) != tuple(points[k - 1][n] for n in ("band", "fine", "rail")):
+            settle = SETTLE_CODE
+        else:
+            settle = SETTLE
+        starts.append(t)
+        reads.append((t + settle, t + settle + READ[p["band"]]))
+        t += settle + READ[p["band"]]
+    codes = ["* ring schedule of the model bench", f".param tstop={t:.6g}"]
+    for bit in range(3):
+        codes.append(f"vb{bit} band{bit} 0 " + pwl([vdd * ((p['band'] >> bit) & 1) for p in points], starts))
+    for leg in range(1, 8):
+        codes.append(f"vf{leg} fine{leg} 0 " + pwl([vdd * (p['fine'] >= leg) for p in points], starts))
+    codes.append("vvc vctrl 0 " + pwl([p["vc"] for p in points], starts, 2 * TR))
+    codes.append("vr vrail 0 " + pwl([VRING + p["rail"] for p in points], starts, 2 * TR))
+    (work / "model_ring_codes.spice").write_text("\n".join(codes) + "\n")
+    ngspice(compose("model_ring.spice", {}, work, temp, f"model_ring_{tag}.spice"), work, times)
+    (work / "ring.txt").rename(work / f"ring_{tag}.txt")
+    tt, w = read_wrdata(work / f"ring_{tag}.txt", ["v(op3)", "v(on3)", "i(vr)"])
+    x = w["v(op3)"] - w["v(on3)"]
+    for p, (a, b) in zip(points, reads):
+        p["f"] = fit.window_frequency(tt, x, a, b)
+        inside = (tt >= a) & (tt <= b)
+        p["i"] = float(-np.trapezoid(w["i(vr)"][inside], tt[inside]) / (tt[inside][-1] - tt[inside][0]))
+    return points
+
+
+def ring_value(points, band, fine=3, vc=V_SEARCH, rail=0.0, key="f"):
+    for p in points:
+        if (p["band"], p["fine"], p["rail"]) == (band, fine, rail) and abs(p["vc"] - vc) < 1e-9:
+            return p[key]
+    raise MeasureError(f"no ring window at band {band}, fine {fine}, {vc} V, rail +{rail} V")
+
+
+def kvdd_of(points, band) -> float:
+    f0, f1 = ring_value(points, band), ring_value(points, band, rail=DV)
+    if f0 is None or f1 is None:
+        raise MeasureError(f"band {band} does not run at the rail step")
+    return (f1 - f0) / DV
+
+
+def kvdd_bands(points) -> list[float]:
+    """Supply gain of each band, on the line through the rail steps of LOW_BAND and band 7."""
+    lo, hi = kvdd_of(points, LOW_BAND), kvdd_of(points, 7)
+    return [lo + (hi - lo) * (b - LOW_BAND) / (7 - LOW_BAND) for b in range(8)]
+
+
+def band_curve(points, band, vreg, kvdd) -> tuple[list[float], list[float]]:
+    """Frequency against vctrl at fine 3, moved from the deck's rail to vreg along Kvdd."""
+    vs, fs = [], []
+    for v in V_GRID:
+        f = ring_value(points, band, vc=v)
+        if f is not None:
+            vs.append(v)
+            fs.append(f + kvdd * (vreg - VRING))
+    return vs, fs
+
+
+# ---- real-number model ----------------------------------------------------------------------------
+RAMP = re.compile(r"^RAMP n=(\d+) locked=([01]) unlocks=(\d+) slips=(\d+) period_err_pct=(\S+)$")
+RELOCK = re.compile(r"^RELOCK first_us=(\S+) relock_us=(\S+)$")
+RESERVE = re.compile(r"^model: (tracking_reserve_pct|drift_pct) = (\S+)$")
+
+
+def iverilog(top: str, svh: Path, work: Path, times: dict) -> Path:
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    image = work / f"{top}.vvp"
+    run_tool(["iverilog", "-g2012", "-o", str(image), "-I", str(ROOT / "model"),
+              f'-DPLL_CORNER="{svh}"', "-s", top, *map(str, sources), str(ROOT / "bench" / f"{top}.sv")],
+             work, f"{top}_compile", times)
+    return image
+
+
+def run_tool(cmd: list[str], work: Path, name: str, times: dict) -> str:
+    start = time.monotonic()
+    done = subprocess.run(cmd, cwd=work, capture_output=True, text=True)
+    times[name] = time.monotonic() - start
+    (work / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in done.stderr.lower():
+        fail(f"{name} failed (exit {done.returncode}): {(done.stderr or done.stdout).strip()[:300]}")
+    return done.stdout
+
+
+def run_logic(work: Path, svh: Path, times: dict, unreachable: list[int]) -> dict[str, float]:
+    """ramp_unlocks, ramp_period_err_pct and relock_us from the model; reserve and drift.
+
+    The model's ring is linear in vctrl, while the measured curve flattens towards the window's
+    ends: a ratio whose target the measured ring cannot reach inside the window at this corner's
+    temperature (`unreachable`) counts as never locked in the ramp, which passes through that
+    temperature, and relock_us is not printed when 800 MHz is one of them."""
+    if not (ROOT / "rtl" / "pll_ctrl.sv").exists() or not (ROOT / "model" / "pll_model.sv").exists():
+        print("model: ramp_unlocks, ramp_period_err_pct and relock_us are not printed: the logic "
+              "or the real-number model is not there", file=sys.stderr)
+        return {}
+    figures = {}
+    ramp = iverilog("model_ramp_tb", svh, work, times)
+    unlocks, errors = 0, []
+    for ratio in range(3):
+        out = run_tool(["vvp", "-n", str(ramp), f"+ratio={ratio}"], work, f"model_ramp_{ratio}", times)
+        found = [RAMP.match(line.strip()) for line in out.splitlines()]
+        found = [m for m in found if m]
+        if len(found) != 1:
+            fail(f"model_ramp_tb at ratio {ratio} printed no RAMP line")
+        n, locked, drops, slips, err = found[0].groups()
+        print(f"model_ramp_n{n}_locked = {locked}")
+        print(f"model_ramp_n{n}_unlocks = {drops}")
+        print(f"model_ramp_n{n}_slips = {slips}")
+        unlocks += int(drops) + int(slips) + (1 - int(locked))
+        if locked == "1":
+            print(f"model_ramp_n{n}_period_err_pct = {float(err):.4f}")
+            errors.append(float(err))
+        for line in out.splitlines():
+            hit = RESERVE.match(line.strip())
+            if hit and ratio == 0:
+                print(f"model_reserve_{hit[1].replace('tracking_reserve', 'tracking')} = {float(hit[2]):.3f}")
+    print(f"model_ratios_without_lock_point = {len(unreachable)}")
+    figures["ramp_unlocks"] = unlocks + len(unreachable)
+    if errors:
+        figures["ramp_period_err_pct"] = max(errors)
+    relock = iverilog("model_relock_tb", svh, work, times)
+    out = run_tool(["vvp", "-n", str(relock)], work, "model_relock", times)
+    found = [m for m in (RELOCK.match(line.strip()) for line in out.splitlines()) if m]
+    if len(found) != 1:
+        fail("model_relock_tb printed no RELOCK line")
+    first, again = float(found[0][1]), float(found[0][2])
+    print(f"model_first_lock_us = {first:.3f}")
+    print(f"model_relock_model_us = {again:.3f}")
+    if 32 in unreachable:
+        print("model: relock_us is not printed: the measured ring has no 800 MHz lock point inside "
+              "the window at this corner's temperature", file=sys.stderr)
+    elif again > 0:
+        figures["relock_us"] = again
+    else:
+        print("model: relock_us is not printed: the model did not relock within 60 us", file=sys.stderr)
+    return figures
+
+
+# ---- main ---------------------------------------------------------------------------------------
+def main() -> None:
+    work = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    tc = float(env("SIGNOFF_TEMP"))
+    times: dict[str, float] = {}
+    wall0 = time.monotonic()
+
+    # ring at the corner's temperature and at the ends
+    ring = {tc: run_ring(work, vdd, tc, True, "tc", times)}
+    for temp, tag in ((T_LO, "lo"), (T_HI, "hi")):
+        if temp != tc:
+            ring[temp] = run_ring(work, vdd, temp, False, tag, times)
+    temps = (T_LO, tc, T_HI)
+
+    def load(points):
+        """The ring's current near 800 MHz at the search point, and its slope against the rail."""
+        at = [(abs(ring_value(points, b) - 800e6), b) for b in range(8) if ring_value(points, b)]
+        if not at:
+            raise MeasureError("no band runs at the search point")
+        b = min(at)[1]
+        step = 7 if b > (7 + LOW_BAND) / 2 else LOW_BAND
+        i0, i1 = ring_value(points, b, key="i"), ring_value(points, step, rail=DV, key="i")
+        i0r = ring_value(points, step, key="i")
+        if not i1 > i0r:
+            raise MeasureError("the ring draws no more current from a higher rail")
+        return i0, DV / (i1 - i0r)
+
+    loads = [load(ring[temp]) for temp in temps]
+
+    # regulator and window comparator
+    ldo_params = {"tlo": T_LO, "tmid": tc, "thi": T_HI, "tc": tc, "vring": VRING}
+    for key, (i_load, r_load) in zip(("lo", "mid", "hi"), loads):
+        ldo_params[f"iring_{key}"] = i_load
+        ldo_params[f"rring_{key}"] = r_load
+    ldo_params["iring_c"], ldo_params["rring_c"] = loads[1]
+    log = ngspice(compose("model_ldo.spice", ldo_params, work), work, times)
+    vreg_t = {}
+    for k, temp in enumerate(temps):
+        t_read, v_read = fit.echo_values(log, f"ldo_t{k}", 2)
+        vreg_t[temp] = v_read
+    vreg = fit.echo_values(log, "ldo_vreg3", 1)[0]
+    vmid = fit.echo_values(log, "ldo_vmid", 1)[0]
+    taps = [fit.echo_values(log, f"ldo_vreg{k}", 1)[0] for k in range(3)]
+    v_byp, v_sup = fit.echo_values(log, "ldo_byp", 2)
+    tv, wv = read_wrdata(work / "vwin_ramp.txt", ["v(vctrl)", "v(vhi)", "v(vlo)"])
+    up, down = (1e-6, 51.5e-6), (51.5e-6, 102e-6)
+    vhi_rise = fit.threshold(tv, wv["v(vctrl)"], wv["v(vhi)"], vdd / 2, True, *up)
+    vlo_fall = fit.threshold(tv, wv["v(vctrl)"], wv["v(vlo)"], vdd / 2, False, *up)
+    vhi_fall = fit.threshold(tv, wv["v(vctrl)"], wv["v(vhi)"], vdd / 2, False, *down)
+    vlo_rise = fit.threshold(tv, wv["v(vctrl)"], wv["v(vlo)"], vdd / 2, True, *down)
+    t_tap, w_tap = read_wrdata(work / "ldo_tap.txt", ["v(vreg)"])
+    tau = fit.settling_tau(t_tap, w_tap["v(vreg)"], 0.5e-6)
+
+    # ring fit at the corner's temperature
+    pc = ring[tc]
+    kvdd = kvdd_bands(pc)
+    curves = [band_curve(pc, b, vreg, kvdd[b]) for b in range(8)]
+    f_band, kvco_band = [], []
+    for b, (vs, fs) in enumerate(curves):
+        if len(vs) < 2 or not (vs[0] <= vmid <= vs[-1]):
+            raise MeasureError(f"band {b} does not run across vmid at {tc:g} C")
+        f_band.append(float(np.interp(vmid, vs, fs)))
+        kvco_band.append(fit.slope_near(vs, fs, vmid))
+    steps = []
+    for b in (LOW_BAND, 7):
+        f0, f7, f3 = (ring_value(pc, b, fine=n) for n in (0, 7, 3))
+        if None in (f0, f7, f3):
+            raise MeasureError(f"band {b} does not run at fine 0, 3 and 7")
+        steps.append((f7 - f0) / (7 * f3) * 100)
+    fine_step = float(np.mean(steps))
+
+    def at_vreg(temp, b):
+        points = ring[temp]
+        f = ring_value(points, b)
+        return None if f is None else f + kvdd_bands(points)[b] * (vreg_t[temp] - VRING)
+
+    drifts = {}
+    for b in range(8):
+        lo, mid, hi = at_vreg(T_LO, b), at_vreg(tc, b), at_vreg(T_HI, b)
+        if None in (lo, mid, hi):
+            print(f"model: band {b} does not run at the search point at a temperature end; "
+                  "the drift is fitted without it", file=sys.stderr)
+            continue
+        drifts[b] = (hi - lo) / mid / (T_HI - T_LO) * 100
+    if not drifts:
+        raise MeasureError("no band runs at the search point at both temperature ends")
+    drift = float(np.mean(list(drifts.values())))
+
+    # lock points at the corner's temperature
+    locks = {}
+    for n in RATIOS:
+        target = F_REF * n
+        b = fit.search_band(f_band, target)
+        vs, fs = curves[b]
+        found = None
+        for legs in [3, 2, 4, 1, 5, 0, 6, 7]:
+            scale = 1 + fine_step / 100 * (legs - 3)
+            hit = fit.crossing_vctrl(vs, [f * scale for f in fs], target)
+            if hit and vlo_rise <= hit[0] <= vhi_rise:
+                found = dict(band=b, fine=legs, vc=hit[0], kvco=hit[1])
+                break
+        locks[n] = found
+        if found is None:
+            print(f"model: no lock point for N = {n} ({target / 1e6:.0f} MHz) in band {b} within "
+                  f"the window {vlo_rise:.3f}-{vhi_rise:.3f} V at {tc:g} C", file=sys.stderr)
+    lock800 = locks[32]
+    b800 = fit.search_band(f_band, 800e6)
+    if lock800 is None:
+        vs, fs = curves[b800]
+        vc800 = float(np.clip(np.interp(800e6, fs, vs), V_GRID[0], V_GRID[-1]))
+        lock800 = dict(band=b800, fine=3, vc=vc800, kvco=kvco_band[b800])
+    codes800 = {"b0": lock800["band"] & 1, "b1": (lock800["band"] >> 1) & 1,
+                "b2": (lock800["band"] >> 2) & 1, "nfine": lock800["fine"], "vc": lock800["vc"]}
+
+    # delays against vdd and the rail
+    tw, settle_d = 13e-9, 3e-9
+    ngspice(compose("model_delay.spice", {**codes800, "vrail": vreg, "dv": DV, "tstart": 15e-9, "tw": tw},
+                    work), work, times)
+    names = ["v(op3)", "v(on3)", "v(ck)", "v(clk_drv)", "v(clk_out)", "v(d1)", "v(fb)"]
+    td, wd = read_wrdata(work / "delay.txt", names)
+    ring_x = wd["v(op3)"] - wd["v(on3)"]
+    wins = [(15e-9 + k * tw + settle_d, 15e-9 + (k + 1) * tw) for k in range(3)]
+    half = [vdd / 2, (vdd + DV) / 2, vdd / 2]
+    zero = [0.0, 0.0, 0.0]
+    d_ck = fit.stage_delay(td, ring_x, wd["v(ck)"], zero, half, wins)
+    d_drv = fit.stage_delay(td, ring_x, wd["v(clk_drv)"], zero, half, wins)
+    d_spine = fit.stage_delay(td, wd["v(clk_drv)"], wd["v(clk_out)"], half, half, wins)
+    d_div = fit.stage_delay(td, wd["v(ck)"], wd["v(d1)"], half, half, wins)
+    d_ret = fit.stage_delay(td, wd["v(d1)"], wd["v(fb)"], half, half, wins)
+
+    def sens(d):
+        return (d[1] - d[0]) / DV, (d[2] - d[0]) / DV
+
+    s_ck, s_drv, s_spine, s_div, s_ret = (sens(d) for d in (d_ck, d_drv, d_spine, d_div, d_ret))
+
+    # impulse sensitivity at the 800 MHz point
+    period = 1 / 800e6
+    t_first = 60e-9
+    kicks = [t_first + (k * KICK_PERIODS + (k * GOLDEN) % 1.0) * period for k in range(KICKS)]
+    peak = 2 * KICK_Q / KICK_W
+    pts = ["0 0"] + [f"{tk - KICK_W / 2:.6g} 0 {tk:.6g} {peak:.6g} {tk + KICK_W / 2:.6g} 0" for tk in kicks]
+    stop = kicks[-1] + (KICK_PERIODS + 1) * period
+    (work / "model_isf_kicks.spice").write_text(
+        "* charge kicks of the model bench\n"
+        f".param tstop={stop:.6g}\n"
+        f"ikick op1 0 pwl({' '.join(pts)})\n")
+    ngspice(compose("model_isf.spice", {**codes800, "vrail": vreg}, work), work, times)
+    nodes = ["v(op1)", "v(op2)", "v(op3)", "v(on1)", "v(on2)", "v(on3)"]
+    ti, wi = read_wrdata(work / "isf.txt", nodes)
+    cross = edges(ti, wi["v(op3)"] - wi["v(on3)"], 0.0, rising=True)
+    phase, h = fit.isf_from_kicks(cross, [tk for tk in kicks], -KICK_Q)
+    quiet = cross[(cross > t_first - 20e-9) & (cross < t_first - period)]
+    if quiet.size < 6:
+        raise MeasureError("too few ring periods before the first kick")
+    resid = [quiet[i + 3] - (quiet[i] + 3 * (quiet[i] - quiet[i - 2]) / 2) for i in range(2, quiet.size - 3)]
+    isf_quiet_ps = float(np.sqrt(np.mean(np.square(resid)))) * 1e12
+    coef = fit.fourier_fit(phase, h, 6)
+    before = cross[cross < t_first - 0.1 * period]
+    c0, c1 = before[-2], before[-1]
+    bias_phase = np.arange(BIAS_POINTS) / BIAS_POINTS
+    bias = {n: np.interp(c0 + bias_phase * (c1 - c0), ti, wi[n]) for n in nodes}
+
+    # ring noise current at the bias points
+    held = ["vh1", "vh2", "vh3", "vh4", "vh5", "vh6"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+    for p in range(BIAS_POINTS):
+        control += [f"alter {src} dc = {bias[n][p]:.6g}" for src, n in zip(held, nodes)]
+        control += ["noise v(hs) vr dec 5 1e3 1e9", "setplot previous",
+                    f"wrdata rnoise_{p}.txt onoise_spectrum"]
+    control.append(".endc")
+    (work / "model_ringnoise_points.spice").write_text("\n".join(control) + "\n")
+    ngspice(compose("model_ringnoise.spice", {**codes800, "vrail": vreg}, work), work, times)
+    white, flick = [], []
+    for p in range(BIAS_POINTS):
+        fn, wn = fit.read_table(work / f"rnoise_{p}.txt", "frequency", ["onoise_spectrum"])
+        w_p, f_p = fit.white_flicker(fn, wn["onoise_spectrum"] ** 2)
+        white.append(w_p)
+        flick.append(f_p)
+    h_bias = fit.fourier_eval(coef, bias_phase)
+
+    # pump, filter, locked pfd
+    log = ngspice(compose("model_pump.spice", {"vm": vmid, "vrail": vreg}, work), work, times)
+    icp = {n: float(np.mean(fit.echo_values(log, f"pump_icp{n}", 2))) for n in RATIOS}
+    leak = fit.echo_values(log, "pump_leak", 1)[0]
+    r_preset = (fit.echo_values(log, "pump_preset1", 1)[0] - fit.echo_values(log, "pump_preset0", 1)[0]) / 1e-6
+    z1 = complex(*fit.echo_values(log, "lpf_z1k", 2))
+    z2 = complex(*fit.echo_values(log, "lpf_z10m", 2))
+    r_lpf, c1_lpf, c2_lpf = fit.lpf_from_impedance(z1, 1e3, z2, 1e7)
+    tl, wl = read_wrdata(work / "pump_lock.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xpfd.lck)", "i(vaml)"])
+    ref_edges = edges(tl, wl["v(ref)"], vdd / 2)
+    if ref_edges.size < 4:
+        raise MeasureError("pump_lock.txt: fewer than four reference edges")
+    t4 = ref_edges[3]
+    cyc = (tl >= t4 - 5e-9) & (tl <= t4 + 35e-9)
+    qnet = float(np.trapezoid(wl["i(vaml)"][cyc], tl[cyc]))
+    reset = fit.overlap(tl, wl["v(up)"], wl["v(dn)"], vdd / 2, t4 - 2e-9, t4 + 5e-9)
+    lck = edges(tl, wl["v(xpfd.lck)"], vdd / 2)
+    lck = lck[lck > t4 - 1e-9]
+    if lck.size == 0:
+        raise MeasureError("pump_lock.txt: the lw flop is never clocked after the fourth edge")
+    lw_delay = float(lck[0] - t4)
+
+    # parameter file
+    values = {
+        "CORNER_TEMP_C": tc, "CORNER_VDD_V": vdd,
+        **{f"RING_F_BAND{b}_MHZ": f_band[b] / 1e6 for b in range(8)},
+        **{f"RING_KVCO_BAND{b}_MHZ_V": kvco_band[b] / 1e6 for b in range(8)},
+        "RING_FINE_STEP_PCT": fine_step, "RING_DRIFT_PCT_PER_C": drift,
+        "RING_KVDD_MHZ_V": kvdd[b800] / 1e6,
+        "VWIN_VLO_V": vlo_rise, "VWIN_VHI_V": vhi_rise,
+        "VWIN_HYST_V": min(vhi_rise - vhi_fall, vlo_fall - vlo_rise), "VWIN_VMID_V": vmid,
+        "CP_IUNIT_UA": icp[32] / 32 * 1e6, "CP_QNET_FC": qnet * 1e15, "CP_LEAK_NA": leak * 1e9,
+        "CP_PRESET_R_KOHM": r_preset / 1e3,
+        "LPF_R_KOHM": r_lpf / 1e3, "LPF_C1_PF": c1_lpf * 1e12, "LPF_C2_PF": c2_lpf * 1e12,
+        "PFD_RESET_PS": reset * 1e12, "PFD_LW_DELAY_NS": lw_delay * 1e9,
+        "DLY_D2S_PS": d_ck[0] * 1e12, "DLY_D2S_KVDD_PS_V": s_ck[0] * 1e12,
+        "DLY_DIV2_PS": d_div[0] * 1e12, "DLY_DIV2_KVDD_PS_V": s_div[0] * 1e12,
+        "DLY_RETIME_PS": d_ret[0] * 1e12, "DLY_RETIME_KVDD_PS_V": s_ret[0] * 1e12,
+        "REG_VREG_V": vreg, "REG_SS0_V": taps[0], "REG_SS1_V": taps[1], "REG_SS2_V": taps[2],
+        "REG_BYP_DROP_MV": (v_sup - v_byp) * 1e3, "REG_TAU_NS": tau * 1e9,
+    }
+    svh = work / f"corner_{corner}.svh"
+    fit.write_parameters(svh, corner, values, [
+        f"ring (model_ring.spice): rail {VRING} V moved to REG_VREG_V along the ring's supply gain;"
+        f" {T_LO:g}, {tc:g} and {T_HI:g} C",
+        "RING_DRIFT_PCT_PER_C: mean over the bands at fine 3 and the search point, the rail at each"
+        " temperature's own regulated level",
+        "ldo and vwin (model_ldo.spice), loaded with the ring's current and slope",
+        "cp, lpf, pfd (model_pump.spice); d2s, div2, retime (model_delay.spice)"])
+    print(f"model: parameter file {svh}")
+
+    # loop
+    figures = {}
+    lpf = dict(r=r_lpf, c1=c1_lpf, c2=c2_lpf)
+    loops = {}
+    for n in RATIOS:
+        if locks[n] is None:
+            continue
+        loops[n] = budget.Loop(icp=icp[n], kvco=locks[n]["kvco"], n=n, **lpf)
+        bw = budget.bandwidth(loops[n])
+        pm, fc = budget.phase_margin_deg(loops[n])
+        print(f"model_n{n}_band = {locks[n]['band']}")
+        print(f"model_n{n}_fine = {locks[n]['fine']}")
+        print(f"model_n{n}_vctrl_v = {locks[n]['vc']:.4f}")
+        print(f"model_n{n}_kvco_mhz_per_v = {locks[n]['kvco'] / 1e6:.1f}")
+        print(f"model_n{n}_icp_ua = {icp[n] * 1e6:.3f}")
+        print(f"model_n{n}_bw_mhz = {bw / 1e6:.4f}")
+        print(f"model_n{n}_peaking_db = {budget.peaking_db(loops[n]):.3f}")
+        print(f"model_n{n}_phase_margin_deg = {pm:.2f}")
+        print(f"model_n{n}_sampling_cost_deg = {budget.sampling_cost_deg(fc):.2f}")
+    if len(loops) == len(RATIOS):
+        figures["bw_min_mhz"] = min(budget.bandwidth(l) for l in loops.values()) / 1e6
+        figures["bw_max_mhz"] = max(budget.bandwidth(l) for l in loops.values()) / 1e6
+        figures["peaking_db"] = max(budget.peaking_db(l) for l in loops.values())
+    else:
+        print("model: bw_min_mhz, bw_max_mhz and peaking_db are not printed: a ratio has no lock "
+              "point", file=sys.stderr)
+
+    # supply tones at 800 MHz
+    loop800 = loops.get(32) or budget.Loop(icp=icp[32], kvco=lock800["kvco"], n=32, **lpf)
+    k_tc = 1
+    fa, wa = fit.read_table(work / f"ldo_ac_{k_tc}.txt", "frequency", ["hm", "hp"])
+    reg = budget.transfer(fa, wa["hm"], wa["hp"])
+    fb_, wb = fit.read_table(work / "ldo_ac_byp.txt", "frequency", ["hm", "hp"])
+    reg_byp = budget.transfer(fb_, wb["hm"], wb["hp"])
+    out_vdd, out_rail = s_drv[0] + s_spine[0], s_drv[1] + s_spine[1]
+    fb_vdd, fb_rail = s_ck[0] + s_div[0] + s_ret[0], s_ck[1] + s_div[1] + s_ret[1]
+    k800 = kvdd[lock800["band"]]
+    tone_sets = {}
+    for mode, h_reg in (("reg", reg), ("byp", reg_byp)):
+        tone_sets[mode] = [(f, budget.tone_phasor(f, TONE_MV / 1e3, h_reg, loop800, 800e6, k800,
+                                                  out_vdd, out_rail, fb_vdd, fb_rail)) for f in TONES]
+        for f, p in tone_sets[mode]:
+            print(f"model_tone_{mode}_{f / 1e6:g}mhz_pp_ps = {2 * abs(p) * 1e12:.3f}")
+    at800 = locks[32] is not None
+    if at800:
+        figures["tone_pp_ps"] = budget.tone_tie(tone_sets["reg"], 800e6)[0] * 1e12
+        figures["tone_bypass_pp_ps"] = budget.tone_tie(tone_sets["byp"], 800e6)[0] * 1e12
+    else:
+        print(f"model: tone_pp_ps, tone_bypass_pp_ps and rj_rms_ps are not printed: the ring has "
+              f"no lock point at 800 MHz (band {b800} at {lock800['vc']:.3f} V stands in for the "
+              "characterisation)", file=sys.stderr)
+
+    # random jitter (estimate)
+    f = np.logspace(3, 8, 251)
+    h_e2 = np.abs(loop800.error(f)) ** 2
+    h_c2 = np.abs(loop800.closed(f)) ** 2
+    fn_reg, wn_reg = fit.read_table(work / f"ldo_noise_{k_tc}.txt", "frequency", ["onoise_spectrum"])
+    fn_r, wn_r = fit.read_table(work / "lpf_noise.txt", "frequency", ["onoise_spectrum"])
+    fn_p, wn_p = fit.read_table(work / "pump_noise.txt", "frequency", ["onoise_spectrum"])
+
+    def loglog(fx, sx):
+        return np.exp(np.interp(np.log(f), np.log(fx), np.log(sx)))
+
+    duty = reset * F_REF
+    sources = {
+        "ring": budget.ring_phase_noise(f, h_bias, white, flick) * h_e2,
+        "regulator": k800 ** 2 * loglog(fn_reg, wn_reg["onoise_spectrum"] ** 2) / f ** 2 * h_e2,
+        "filter R": lock800["kvco"] ** 2 * loglog(fn_r, wn_r["onoise_spectrum"] ** 2) / f ** 2 * h_e2,
+        "pump": duty * loglog(fn_p, wn_p["onoise_spectrum"] ** 2) * (2 * math.pi / icp[32]) ** 2
+        * 32 ** 2 * h_c2,
+    }
+    total = sum(sources.values())
+    print("model: rj_rms_ps is an ESTIMATE: the ring's impulse sensitivity from charge kicks and "
+          ".noise of the ring's devices at the cycle's bias points, of the regulator, filter R and "
+          "pump, through the fitted loop; PFD and divider noise are not included")
+    for name, s in sources.items():
+        if at800:
+            print(f"model_rj_{name.split()[0].lower()}_ps = {budget.jitter_rms(f, s, 800e6, *RJ_BAND) * 1e12:.3f}")
+    rj = budget.jitter_rms(f, total, 800e6, *RJ_BAND) * 1e12
+    if at800:
+        figures["rj_rms_ps"] = rj
+    (work / f"noise_{corner}.json").write_text(json.dumps({
+        "run": f"{work}", "corner": corner, "temp_c": tc, "f0_hz": 800e6,
+        "frequency_hz": f.tolist(),
+        "sources": {k: v.tolist() for k, v in sources.items()},
+        "rj_rms_ps": rj, "band_hz": list(RJ_BAND)}))
+
+    # ramp and relock: the real-number model around pll_ctrl, with this run's parameter file
+    figures.update(run_logic(work, svh, times, [n for n in RATIOS if locks[n] is None]))
+
+    # characterisation figures
+    print(f"model_vreg_v = {vreg:.4f}")
+    print(f"model_vmid_v = {vmid:.4f}")
+    print(f"model_kvdd_mhz_per_v = {k800 / 1e6:.1f}")
+    if lock800["band"] in drifts:
+        print(f"model_ring_drift_pct = {drifts[lock800['band']] * (T_HI - T_LO):.2f}")
+    print(f"model_isf_quiet_ps = {isf_quiet_ps:.4f}")
+    ring_1m = budget.ring_phase_noise(np.array([1e6]), h_bias, white, flick)[0]
+    print(f"model_ring_pn_1m_dbc = {10 * math.log10(ring_1m / 2):.2f}")
+    print(f"model_delay_out_ps = {(d_drv[0] + d_spine[0]) * 1e12:.2f}")
+    print(f"model_delay_out_kvdd_ps_per_v = {out_vdd * 1e12:.1f}")
+    print(f"model_delay_fb_kvdd_ps_per_v = {fb_vdd * 1e12:.1f}")
+    print(f"model_delay_d2s_krail_ps_per_v = {s_ck[1] * 1e12:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    for name, seconds in times.items():
+        print(f"model_wall_{name.replace('model_', '')}_s = {seconds:.1f}")
+    print(f"model_wall_s = {time.monotonic() - wall0:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as err:
+        fail(str(err))

@@ -69,6 +69,13 @@ the loop bench, at tt unless the line names another corner.
 - A deck parameter named ln / clashed with ngspice's ln() and stopped the run / prefixed the deck's parameters.
 - Dev windows of 20 ns, to the 8th rising edge / frequencies below about 400 MHz read as "no oscillation" / longer windows, as the osc bench has.
 
+- Ring redesign, first round (design review R1-R3; osc runs on bench/dev/ring_osc.spice, a 24 ns read, schematic, 2026-12-22): lvt latch beside a standard one (drift -3 to -8%), bands of current legs with switched 67 fF MIMs, fine legs of a small current leg and a switched MIM; band 7 at ss 867 / 840 MHz (-40 / 125 C), band 0 at ff 317 / 320 MHz, but Kvco 48-281 MHz/V and band overlap -57 to -162%, and fine_step_max 2.12-2.30% in band 0 / the vctrl leg is a small share of the pull-down current, the band capacitance divides its gain, the lvt control device is near threshold below 0.6 V; the fine leg's current part is too large in the low bands / second round: the control current through every band leg.
+- Bands from current alone (base leg 1-3 um, wider band legs, band-switched PMOS latch slices): band 0 did not oscillate at ss, the latch winning below an onset current, and the series PMOS switches slowed band 7 (841 MHz at ss, -40 C) / a capacitive part in each band (a MIM grounded by an nfet).
+- Wider band legs (2.7 to 4 or 5.4 um) made band 7 slower at ss (870 / 853 against 900 MHz) / the ring loads itself / kept 2.7 um.
+- A d2s stand-in of its input inverters alone put band 7 at ss 8-10% above the real d2s / the stand-in lacked the cross-coupled pair's load / bench/dev/ring_pts.spice loads the ring with the real d2s.
+- PMOS drain and source swapped in the first draw of the redesigned ring / junction areas differ on nf = 2 devices (0.8% in frequency) / redrawn.
+- The osc bench's 12 ns read gives no frequency for the redesigned band 0 at ss (120-160 MHz) / three periods do not fit / the read is lengthened only in the blocks that need it.
+
 ## Closed loop (spice/chargetileclock.spice, bench/loop*.spice)
 
 - The whole level ran 480 ns of characterisation in over 13 minutes / ngspice's default step limit was the 10 ps print step, about 4 Newton iterations a step at 5 ms each on ~820 devices / a 30 ps step limit in the characterisation decks and 40 ps in the 5 us run, with KLU (and device bypass in the run alone, see below).
@@ -101,3 +108,12 @@ the loop bench, at tt unless the line names another corner.
 - A count window cut short left a partial count (7), which set the watchdog's limit to 2 and raised a false ref_lost / a window, once opened, always runs its 16 cycles.
 - The search restarted over and over after enable went 0 then 1 / the watchdog's 1.5-period limit still came from the N = 16 lock count while band 4 ran at 730 MHz / the 1.5-period limit holds only while the loop is closed; while it is open the limit is 31 div8 periods.
 - Case bypass_ff_n16 (design review S2) ends in cal_fail: band 0 is kept and the loop closed as the end-band rule says (count 99 against 32), but the pull-in from 1243 MHz takes about 7 us in the model and the 8-window lock wait (6.08 us) times out twice / the ff parameters are typed in from the first-cut ring, whose band 0 runs far above 400 MHz in bypass, and the model's Kvco is linear up to the bypass vmid / still open (listed: signoff/pending, logic_bench); a 15-window wait locked in 13.7 us in a trial, but the wait stays at the sequencer's 8 windows.
+
+## Model bench (bench/model.py, model/fit.py, model/budget.py)
+
+- A model deck run outside signoff stopped with "could not find a valid modelname" on the regulator's native pass device / it needs the project's .spiceinit (ngbehavior=hsa), which signoff supplies / model decks run under signoff sim.
+- The charge-kick transient at ss and ff stopped with "Timestep too small" at a kick / a 10 ps kick's edge against the control source / 40 ps kicks and gear integration in bench/model_isf.spice.
+- The redesigned ring's period drifts for 20-30 ns after its start, so 8 ns windows missed band 0 (about 200 MHz) and the ISF noise floor rose to 1.5-4 ps / the ring settles from its operating point slowly at low current / a 30 ns first window, reads sized by band (20 ns in band 0 down to 6 ns from band 5), kicks from 60 ns: quiet residual 0.05-0.22 ps.
+- The soft-start taps read 1.058 / 1.047 V at codes 0 and 1 with a linearised ring load / the load's offset current pushed current into the rail / the taps are loaded with the ring as a plain resistor (0.753 / 0.986 / 1.219 V).
+- ngspice's control language dropped `let` vectors after a new analysis, and wrdata after .noise needed `setplot previous` / vectors belong to their analysis's plot / each result is echoed right after its analysis.
+
