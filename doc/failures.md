@@ -59,6 +59,11 @@ the loop bench, at tt unless the line names another corner.
 - Steering at the source drains gave a constant +200 ps / the out cascode's source node droops while off and shares charge with 320 um of source drain / back to steering at the cascode drains.
 - Preset from 1.3 V took 1.85 us / vmid's node rises and starves the NMOS switch / PMOS halves added (1.49 us).
 
+- Steering drivers inside the pump, trials on copies of the pump's netlist (bench/cp_pfd.spice deck, schematic, 2026-12-22; doc/notes/cp.md): a cross-coupled NOR latch passed half each pair's current for a time set by its own edges / 230-250 ps pulses are too short for the latch's two gate delays / not adopted.
+- Drivers that switch both pairs from the same signals with slow break edges: within 5 ps at vmid at tt and at ss, -40 C, but -92 / +69 ps at 0.50 / 0.95 V at tt / the break edges' timing follows out through the switches' turn-off points / not adopted; reduced-swing gates referred to out are not tried yet.
+- Half-size dummy switches alone: at ss, -40 C the 0.95 V point went from -35.8 to -61.8 ps / not identified / not adopted.
+- An internal trial node named Dnb shorted to the pump's dnb port / SPICE ignores case / renamed; the run was discarded.
+
 ## Ring core, d2s, spine and the osc bench
 
 - PMOS latch stronger than the NMOS pull-downs at L 0.3 / ring ran at 60-110 MHz / widened the NMOS legs and went to minimum length.

@@ -169,11 +169,55 @@ gave -8.8 / -25.8 / -12.2 ps (and up and dnb short of mid-rail at ss, -40 C), 1.
 move with the corner: the matched drivers on vreg with reduced swing and the dummy switches of the
 design review (R4) are not built.
 
+## Steering drivers inside the pump (design review R4): trials, not built
+
+Netlist variants of `build/xschem/cp.spice` (the pump's four steering gates driven from inside the
+pump on vreg, the pfd's last inverters made plain at 2.0/1.0 um), run with ngspice on the cp_pfd
+deck and corner headers that `signoff sim bench/dev/cp.toml cp_pfd` writes, 2026-12-22, schematic
+netlists; none is in `cells/cp.sch`. Static figures as static_lo / mid / hi_ps; "q" is the net charge
+a cycle into the filter from a one-pump copy of the deck at one point (positive: up wins); "4 cycles"
+marks a copy of the deck that measures cycles 4-7 instead of 4-23 (it read -81.3 / +3.3 / +69.7 ps
+at tt for the row that the whole deck gives as -91.6 / +1.4 / +68.8 ps).
+
+| drivers | tt | ss, -40 C |
+|---|---|---|
+| cross-coupled NOR (non-overlap) on up alone and dn alone, inverters after it for the dn pair, half-size dummies | q -1.68 fC at 0.95 V | q -1.45 fC at 0.75 V |
+| NAND(pump_en) and skewed inverter from up alone, complement by one more stage | q -0.22 fC at 0.95 V | q +1.05 fC at 0.75 V |
+| skewed NAND on up, upb (PMOS pair) and NAND plus skewed inverter on dn, dnb | q -1.36 fC at 0.95 V | q -1.45 fC at 0.75 V |
+| NAND(pump_en) on all four inputs; up pair through a plain and a fast-fall inverter (1/0.35 lvt, 2/0.15), dn pair through a fast-rise inverter (2/0.35 lvt, 0.6/0.15); half-size dummies | -91.6 / +1.4 / +68.8 ps | -110.1 / -4.7 / +79.1 ps |
+| the same with 1.5/0.35 and 3/0.15 (up), 3/0.35 and 1/0.15 (dn) in the last inverters | -79.3 / +3.4 / +97.8 ps (4 cycles) | q -0.44 fC at 0.75 V |
+| NAND(pump_en), then a skewed stage (slow edge 0.42/0.3 NMOS up, 0.42/0.5 lvt PMOS dn) and a strong inverter (2/0.35 lvt, 1/0.15) onto the switches | +61.9 / +143.5 / +246.0 ps (4 cycles) | |
+| the same, slow devices 0.42/0.6 and 0.42/1.0 | +140.8 / +265.6 / +353.4 ps (4 cycles) | |
+| the present cp and pfd with half-size dummies only (3/0.35 lvt PMOS on out and dmp gated by up and upb, 2/0.15 lvt NMOS gated by dnb and dn) | +5.5 / +4.8 / -2.7 ps (4 cycles) | +41.7 / +61.9 / -61.8 ps |
+
+- The cross-coupled latch needs the input to outlast two of its gate delays: with 230-250 ps pulses
+  at the pfd's outputs the second output never switched, both switches of each pair stayed on, and
+  each pair passed half its current for a time set by its own edge rates.
+- Where the two switches of a pair take make and break from different inputs (true and complement),
+  the complement's delay enters the up and the dn pair with opposite signs, as in the first cut.
+- With make and break from the same inputs in both pairs (fourth row) the error at vmid is under
+  5 ps at tt and at ss, -40 C, but the slow (break) edges reach the switches' thresholds, which
+  follow cu and cd and so out, at times that move by about 90 ps from 0.50 to 0.95 V: up wins at
+  0.50 V, dn at 0.95 V. Faster last edges (fifth row) did not reduce the slope.
+- A delay made in a skewed stage before a strong last inverter (sharp edges on the switches, the
+  overlap set by a logic threshold rather than by the switches' thresholds) left the dn pair
+  winning by 60-350 ps, more the longer the overlap: with 230-250 ps pulses the overlap is a large
+  part of the pulse, and the two pairs do not split their current alike while both switches are on.
+- Half-size dummies alone, on the present drivers, take the error at ss, -40 C from -35.8 to
+  -61.8 ps at 0.95 V (+59.8 to +61.9 ps at vmid); their tt figure is from the 4-cycle copy, on
+  which the design without dummies was run only at ss, -40 C (+67.8 / +63.6 / -32.5 ps).
+- Not tried: reduced-swing gates referred to out (so that the switches' thresholds no longer move
+  with out), and the pfd's flops given equal output loads before its drivers are made plain.
+- With plain last inverters the pfd's up pulse is 9 ps (tt) and 16 ps (ss, -40 C) shorter than dn at
+  the pfd's pins while uq and dq match within 1 ps: the flops' outputs carry unequal loads (top and
+  bottom of the reset NAND and the lw NOR).
+
 ## Open
 
 - **Offset at the window's ends.** bench/cp_pfd.spice holds 40 ps at 0.50, 0.75 and 0.95 V at tt,
   ss and ff and at ff, 125 C, 1.71 V; not at ss and -40 C (59.8 ps; 53.8 ps with the first cut's
-  pfd; dmp sits 0.6-1.2 mV below out there, against 0.1 mV at tt), nor at the vwin block's present
+  pfd; dmp sits 0.6-1.2 mV below out there, against 0.1 mV at tt; the drivers inside the pump
+  tried so far, above, did worse at the window's ends), nor at the vwin block's present
   thresholds (+73 ps at 0.40 V at ff, -54 ps at 1.10 V at ss). The
   cp_dyn and cp benches (0.3 ns pulses from ideal aligned drivers) still show the first cut's dead
   time: -80 to +215 ps at ss; they do not model the pfd's skewed drivers.
