@@ -81,6 +81,12 @@ the loop bench, at tt unless the line names another corner.
 - PMOS drain and source swapped in the first draw of the redesigned ring / junction areas differ on nf = 2 devices (0.8% in frequency) / redrawn.
 - The osc bench's 12 ns read gives no frequency for the redesigned band 0 at ss (120-160 MHz) / three periods do not fit / the read is lengthened only in the blocks that need it.
 
+- Ring redesign, second round: every band leg was a fixed current, so vctrl's share of the current, and Kvco/f, fell to 0.1-0.2 /V in band 7 / each band leg now has a vctrl-gated part beside its fixed part: overlap 36-43% at ss and ff (osc bench, schematic, 2026-12-22).
+- Band 7 stops getting faster with more pull-down current (about 1.15 GHz at tt) / the PMOS latch's pull-up sets the rising edge once the pull-down is strong / a wider latch and narrower band-capacitor switches: band 7 at ss, -40 C still 844 MHz against 880 (open).
+- No fmin at ss, 125 C (band 0, no leg, 0.40 V) once the latch was widened / the base leg must overpower the wider latch; on an ideal rail the ring runs at 109.5 MHz there, so on the bench it is presumably below the 83 MHz that a 24 ns read counts (not confirmed) / open.
+- Fine steps of 2.6-3.1% in the first points after a band change (band 2 at ss, 125 C), 1.0-1.8% on an ideal rail / likely the regulated rail still settling after the band step (not confirmed) / open.
+- Ring current 6.48 mA at ff, -40 C (against 6) and osc runs of 8.0-9.7 minutes (three or four side by side, against about 5) / the wider latch and base leg, and 24 ns reads in bands 0-1 / open.
+
 ## Closed loop (spice/chargetileclock.spice, bench/loop*.spice)
 
 - The whole level ran 480 ns of characterisation in over 13 minutes / ngspice's default step limit was the 10 ps print step, about 4 Newton iterations a step at 5 ms each on ~820 devices / a 30 ps step limit in the characterisation decks and 40 ps in the 5 us run, with KLU (and device bypass in the run alone, see below).

@@ -7,52 +7,95 @@ Each names its bench and corner.
 
 Three differential stages with no tail current, the stage family of "An 80 MHz PLL with 72.7 ps
 peak-to-peak jitter" (Wang et al.), section 2.3: NMOS input devices, a cross-coupled PMOS pull-up and
-NMOS control devices driven by vctrl. Stage 1 takes stage 3 crossed, the ring's one inversion.
+NMOS control devices driven by vctrl. Stage 1 takes stage 3 crossed, the ring's one inversion. This
+third cut raises the control gain: each band leg has a part whose current follows vctrl, so the
+band's gain over its frequency no longer falls in the upper bands.
 
-Each side of each stage (six sides, the same sizes):
+### 1. Devices
+
+Each side of each stage carries the devices below (six sides, the same sizes).
 
 | device | size | role |
 |---|---|---|
-| MP | pfet 18/0.15, nf 6 | cross-coupled pull-up (gate = the other output) |
-| MB | nfet 9/0.15, nf 3 | base leg, always on |
-| MCI + MCC | nfet 24/0.15 + nfet_01v8_lvt 54/0.3 | control leg: input device in series with the vctrl device |
-| MI0-2 + MS0-2 | nfet 2.7/0.15 + 6.75/0.15, x1 x2 x4 | binary band legs (band0 = LSB), switch gated by the 1.8 V code |
-| MF1-7 | pfet 2.5/0.4 | fine legs: PMOS varactors, gate = fineK; a high code turns the channel off |
+| MPL | pfet_01v8_lvt 16/0.35, nf 3 | latch, low-threshold part (its current falls with temperature) |
+| MPS | pfet_01v8 22/0.15, nf 2 | latch, standard part (its current rises with temperature); sets band 7's speed |
+| MB | nfet_01v8_lvt 12/0.15, nf 4 | base leg, always on: band 0 still starts against the latch at ss, 125 C, 0.40 V |
+| MCI + MCC | nfet_01v8_lvt 12/0.15 + nfet_01v8_lvt 27/0.3 | control leg: input device in series with the vctrl device |
+| MI0-2 + MS0-2 | nfet_01v8_lvt 3.4/0.15 + nfet_01v8 8.5/0.15, x1 x2 x4 | band legs, fixed current part (switch gate = bandK) |
+| MIC0-2 + MSC0-2 | nfet_01v8_lvt 2.7/0.15 + nfet_01v8_lvt 6.75/0.15, x1 x2 x4 | band legs, controlled part (gate vbK) |
+| CB0-2 + MBC0-2 | MIM 6.2 x 6.2 (about 85 fF) x1 x2 x4, nfet 0.8/0.15 a unit | band legs, capacitive part: grounded while the band bit is low |
+| MFI1-7 + MFW1-7 | nfet_01v8_lvt 0.42/0.5 + nfet_01v8 0.42/0.15 | fine legs, current part (switch gate = fineK) |
+| CF1-7 + MFS1-7 | MIM 2.4 x 2.4, nfet 0.7/0.15 (stage 2 only) | fine legs, capacitive part: grounded while fineK is low |
 
-- The control leg is one per side and does not change with the band code, so the band legs add
-  current without adding vctrl gain: Kvco is about the same in every band near vmid.
-- The fine legs are capacitive, so one leg moves frequency by about the same share in every band
-  (a current leg's share would halve from band 0 to band 7).
-- Input devices are at minimum length: at twice minimum (0.3 um) the first cut did not reach
-  800 MHz with its loads (ring_x, tt). The vctrl device is at twice minimum (flicker); it is lvt so
-  that it conducts near 0.40 V.
-- Stages 1 and 2 carry a 3x3 um MIM capacitor (about 18 fF) and a 2/0.15 dummy gate on each output,
-  the same load as the 20 fF route and the d2s input on stage 3.
+Shared: MGN0-2 (nfet 1/0.15) and MGP0-2 (pfet 2/0.15) pass vctrl to vb0-2 while the band bit is high;
+MGD0-2 (nfet 0.42/0.15) hold vb0-2 at 0 V while it is low. Inverters on vreg make bn0-2 and fn1-7.
+
+- Control gain. In the second cut every band leg was a fixed current, so the vctrl leg's share of the
+  pull-down current, and with it Kvco/f, fell from band 0 to band 7 (0.3-0.9 /V in band 0, 0.1-0.2 /V
+  in band 7). Now each band leg adds a fixed part and a part gated by vctrl, so the upper bands keep
+  0.3-0.6 /V (section 3).
+- Band 7's speed. Once the pull-down is strong, the latch's pull-up sets the rising edge, so band 7
+  saturates near 1.15 GHz at tt whatever the pull-down; a wider MPS and narrower band-capacitor
+  switches (less drain junction on the outputs) buy the speed back.
+- Base leg. The wider latch needs a wider MB: with MB 9/0.15 and MPS 20/0.15, band 0 at 0.40 V and no
+  leg gave no frequency at ss, 125 C (ring_osc, section 2). Band 0 is then too fast at ff unless its
+  capacitance grows: CB 6.2 x 6.2 in place of 5.4 x 5.4.
+- Fine legs: the current part (0.42/0.5) is a third of the second cut's, because band 0 runs at 130-
+  160 MHz at ss and its step was 3.3-3.8%; the capacitive part is larger (MIM 2.4 x 2.4) so that band 7
+  keeps about 1%.
 - Wire loads: 2 fF on every net inside the leaf.
 
-### Frequency against vctrl, fine = 3 legs (bench/dev/ring_tt.spice, tt, 27 C, schematic)
+### 2. Oscillator bench, schematic
 
-ring_core alone on an ideal 1.45 V development rail (not the ldo), op3/on3 loaded with 20 fF and a
-d2s input stand-in. MHz; "-" = below about 400 MHz, which the deck's 20 ns window cannot resolve
-(5 periods from the 3rd rising edge); the osc bench's band 0 points at 0.40 V read 336-349 MHz.
+bench/osc.spice now reads 24 ns in bands 0 and 1 and at the bypass block's band 0 points (three rising
+edges at 120 MHz) and 12 ns elsewhere; the point numbering is unchanged. Runs: `signoff sim
+bench/dev/ring.toml osc`, 2026-12-22, schematic as now drawn, three to four runs side by side.
 
-| vctrl (V) | band 0 | band 1 | band 2 | band 3 | band 4 | band 5 | band 6 | band 7 |
+| corner | temp (C) | fmin | fmax | search band 0 | search band 7 | fine step min / max | band overlap | ring (mA) | duty at spine end | wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | -40 | 124.5 | 1019.0 | 150.3 | 844.0 | 1.14 / 2.41 | 36.3 | 3.83 | 49.5 | 8.2 |
+| ss | 125 | none | 1042.5 | 151.9 | 898.3 | 0.91 / 3.21 | 43.1 | 4.49 | 48.6 | 8.0 |
+| ff | -40 | 233.9 | 1689.6 | 295.7 | 1482.3 | 0.85 / 1.77 | 37.5 | 6.48 | 51.2 | 9.7 |
+
+- tt and ff, 125 C were not run on this sizing. Drift of band 7's search point at ss, -40 to 125 C: +6.4%.
+- Bypass: fmin 140.0-315.4 MHz, fmax 1381.8-2471.5 MHz over the three runs.
+- ss, 125 C: band 0 with no leg at 0.40 V gives no frequency on the bench (fewer than three edges in
+  24 ns), although the ring alone on an ideal rail gives 109.5 MHz there (bench/dev/ring_pts.spice).
+- Fine steps grow with the leg count in the first points after a band change (band 2 at ss, 125 C:
+  2.6% to 3.1%; band 4 at ss, -40 C: 2.2% to 2.4%), which the ring alone on an ideal rail does not show
+  (1.0-1.8%): the regulated rail is still settling after the band step.
+
+### 3. Control gain
+
+Kvco over each half of the window (0.40-0.75 V and 0.75-1.10 V) at 3 legs, from the runs of section 2,
+in MHz/V. The first figure of each pair is the lower half.
+
+| corner, temp | band 0 | band 1 | band 2 | band 3 | band 4 | band 5 | band 6 | band 7 |
 |---|---|---|---|---|---|---|---|---|
-| 0.40 | - | 443 | 515 | 572 | 621 | 662 | 697 | 729 |
-| 0.50 | - | 448 | 519 | 576 | 623 | 664 | 699 | 730 |
-| 0.60 | - | 477 | 543 | 597 | 643 | 682 | 716 | 745 |
-| 0.70 | 485 | 555 | 611 | 657 | 696 | 730 | 759 | 785 |
-| 0.75 | 546 | 606 | 654 | 695 | 730 | 760 | 786 | 810 |
-| 0.80 | 602 | 651 | 693 | 727 | 758 | 784 | 808 | 829 |
-| 0.90 | 669 | 706 | 738 | 766 | 792 | 814 | 834 | 853 |
-| 1.00 | 700 | 733 | 761 | 787 | 810 | 830 | 849 | 866 |
-| 1.10 | 719 | 749 | 776 | 799 | 821 | 841 | 858 | 875 |
+| ss -40 C | 53 / 196 | 77 / 300 | 119 / 412 | 154 / 483 | 176 / 477 | 167 / 433 | 153 / 398 | 146 / 368 |
+| ss 125 C | 104 / 213 | 190 / 407 | 366 / 560 | 470 / 467 | 419 / 391 | 374 / 354 | 348 / 330 | 333 / 315 |
+| ff -40 C | 135 / 352 | 222 / 461 | 344 / 572 | 458 / 618 | 531 / 589 | 538 / 530 | 512 / 476 | 484 / 443 |
 
-- 800 MHz near vmid: band 7 gives 810 MHz at 0.75 V, Kvco 438 MHz/V (0.70-0.80 V); band 6 gives
-  800 MHz at about 0.78 V, Kvco 486 MHz/V.
-- Kvco falls off away from vmid: 0.40-0.60 V it is 80-300 MHz/V (the lvt device is near
-  threshold), 1.00-1.10 V 90-200 MHz/V. It is 350-700 MHz/V only over about 0.65-0.90 V.
-- Mean current from vreg: 2.39 mA at 810 MHz (band 7), 2.0-2.5 mA over the table.
+At the lock points (the band whose vmid point is nearest 400, 600 and 800 MHz) both halves are within
+350-700 MHz/V at ss, 125 C (bands 2, 3, 5); at ff, -40 C band 3 is, but below vmid band 1 gives 222
+and band 2 344 MHz/V. At ss, -40 C (bands 3, 4, 6) the upper half is 398-483 MHz/V but the lower
+half 153-176 MHz/V: the lvt control devices
+carry little current below about 0.6 V when cold and slow. On an ideal rail (ring_pts, ss, -40 C,
+band 7, an earlier sizing with MB 9/0.15) the curve is flat from 0.40 to 0.60 V and rises by about
+450 MHz/V from 0.60 to 0.75 V and 800 MHz/V from 0.75 to 0.90 V.
+
+### 4. Ring core alone (bench/ring.spice)
+
+`signoff sim signoff/ring_core.toml ring`, 2026-12-22, schematic as now drawn: band 7, seven legs,
+1.10 V. fmax 1028.0 / 1053.0 MHz at ss (-40 / 125 C), 1697.1 / 1597.8 MHz at ff. The row
+ring_range_high is met at both corners run; tt was not run.
+
+### 5. Development decks
+
+bench/dev/ring_pts.spice runs the ring core alone on the rail that the regulator sets at the corner
+(1.45 V x vbg / 1.2), with d2s and the 20 fF route on op3/on3, at a list of codes; it prints
+frequency and rail current a point. bench/dev/ring_osc.spice is the osc bench with a 24 ns read at
+every point.
 
 ## d2s (cells/d2s.sch)
 
@@ -61,41 +104,24 @@ cross-coupled pair, level stages on vdd (1.6 N : 1 P, threshold near 0.73 V), th
 kit's clkbuf_16 into a custom spine driver (P 60/0.15, N 24/0.15); ck from the other level stage
 through an inv_2.
 
-bench/dev/ring_d2s.spice (tt, ring at band 7, 3 legs, 0.75 V, ideal 1.45 V rail): 809.6 MHz at the
+bench/dev/ring_d2s.spice with the first-cut ring core (tt, band 7, 3 legs, 0.75 V, ideal 1.45 V rail): 809.6 MHz at the
 spine end, duty cycle 52.2% at a, 47.0% at c, 47.5% at clk_out, 48.7% at the spine end; 4.47 mW
 from vdd (d2s, spine, clkbuf_16, div2).
 
 ## spine (spice/spine.spice)
 
-Three sections of 100 Ohm (sky130_fd_pr__res_generic_m4, W = 1 um, L = 2128 um: 2128 squares at
-0.047 Ohm/sq) and 1 pF (marked wire loads), then sky130_fd_sc_hd__clkbuf_16 with 100 fF on its output.
-
-## osc bench (bench/osc.spice), schematic, real ldo (cells/ldo.sch)
-
-tt, 27 C (run build/signoff/ring.osc.tt, frequency then taken at the spine end; 12.2 min wall):
-fmin 335.9 MHz, fmax 904.3 MHz, band overlap 88.9%, fine steps 0.84-1.31%, search points band 0
-546.9 MHz and band 7 810.0 MHz, bypass fmin 509.8 MHz, bypass fmax not measured (the spine end did not
-cross vdd/2 at band 7 in bypass), ring 2.36 mA from vreg at 810 MHz, duty cycle at the spine end 49.1%.
-
-ss, 125 C (run build/signoff/ring.osc.ss, spine end): every point above about 620 MHz gave no
-crossing at the spine end (duty 12% at the point used): the spine's three 100 Ohm / 1 pF sections
-(res and cap high, 125 C) leave too little swing there. The bench now takes frequency at d2s's
-output (clk) and keeps the duty cycle at the spine end as its own figure.
-
-ss, 125 C, 1.71 V (run build/signoff/ring.osc.ss2, frequency at clk; 12.1 min wall): fmax 786.9 MHz,
-search points band 0 455.2 and band 7 690.6 MHz, bypass fmin 361.3 and fmax 1107.4 MHz, fine steps
-1.27-1.72%, ring 2.20 mA; band 0 at 0.40 V gave no frequency within the 18 ns window (fmin and band
-overlap not printed); duty cycle at the spine end not measured (no crossing there at 729 MHz).
-
-ff, -40 C, 1.89 V (run build/signoff/ring.osc.ff, frequency at clk; 14.0 min wall): fmin 452.6 MHz,
-fmax 1077.1 MHz, band overlap 85.9%, fine steps 0.44-1.07%, search points band 0 679.0 and band 7
-979.6 MHz, bypass fmin 704.1 and fmax 1794.7 MHz, ring 2.51 mA, duty cycle at the spine end 50.7%.
+100 Ohm and 1 pF in all, as three sections of 33.3 Ohm (sky130_fd_pr__res_generic_m4, W = 1 um,
+L = 709 um) and 0.333 pF (marked wire loads), then sky130_fd_sc_hd__clkbuf_16 with 100 fF on its
+output. The duty cycle at the spine end is 47.9-50.7% in the oscillator runs of section 2.
 
 ## Open
-- Range at the corners: at ss the ring's search point for band 7 is far below 880 MHz (band 7 at
-  vmid runs at about 620-650 MHz where band 6 ends, ss run above), so range_high and the band 7
-  search point fail at ss; the extracted ring (0.45-0.8 of schematic) will be slower still.
-- The spine end's duty cycle at ss: the driver and spine give too little swing above about 620 MHz.
-- The Kvco window (0.40-1.10 V) is not met at its edges; the control device saturates in current
-  near 1.1 V and is near threshold at 0.4 V.
-- No measurement tests (known-answer decks for the osc bench's frequency, overlap and step code).
+
+- Band 7's search point at ss, -40 C is 844.0 MHz on the osc bench (under 880 MHz, and under the
+  1.0 GHz that the layout needs). The latch's pull-up limits band 7 once the pull-down is strong.
+- Kvco below vmid: 153-176 MHz/V at ss, -40 C in the bands of the lock points, and 222 MHz/V in
+  band 1 (the 400 MHz lock point) at ff, -40 C.
+- fmin at ss, 125 C: no frequency on the osc bench (band 0, no leg, 0.40 V).
+- Fine step max 2.41% (ss, -40 C) and 3.21% (ss, 125 C), in the first points after a band change.
+- Ring current 6.48 mA at ff, -40 C at the point nearest 800 MHz (limit 6 mA).
+- The osc bench takes 8.0-9.7 min a corner (limit about 5): the ring core has more devices, and
+  bands 0 and 1 read for 24 ns.
