@@ -127,20 +127,25 @@ The following table holds the findings of the review of the first closed loop.
      - high
      - lvt input pair and latch, wider band span or a reference-led spread; 1.0 GHz schematic target.
      - Search-point and range rows at both temperature ends; the ring core's own row.
-     - open (pending: range, search and ring_range_high rows; bench ring of signoff/ring_core.toml
-       gives 604 MHz at ss and -40 C)
+     - partly: the redesigned ring (lvt latch beside a standard one, band legs with a
+       vctrl-gated part and switched MIMs) spans 4.1-5.5 from band 0 to band 7 at vmid; band 0
+       at ff 296 MHz (met), band 7 at ss 898 MHz at 125 C (met) and 844 MHz at -40 C (open);
+       ring_range_high met on the schematic (osc and ring benches, 2026-12-22)
    * - R2
      - Fixed-code drift is 16% (746 to 867 MHz at tt) against 10%.
      - high
      - Bias the control device nearer its zero-temperature point.
      - osc bench drift of the search point; the model's tracking reserve.
-     - open
+     - fixed on the schematic: band 7's search point moves +6.4% at ss and +1.7% at tt from -40
+       to 125 C (osc bench, 2026-12-22)
    * - R3
      - A fine leg moves 0.44-0.48% at -40 C.
      - high
      - A leg whose step does not hang on a threshold (switched MIM).
      - fine_step rows at both temperature ends and in the mismatch samples.
-     - open (pending: fine_step_min)
+     - partly: each fine leg is a small current leg and a switched MIM; fine_step_min met at
+       every corner and end (0.63% at tt, -40 C), but the steps reach 2.06-3.21% in the low
+       bands (fine_step_max, pending)
    * - R4
      - +95 ps static phase error at tt: the steering pairs break before they make, and the
        cascode drains take and return charge at each edge.
