@@ -8,13 +8,15 @@ that rail to the tile supply, is the fallback. The loop is a tri-state PFD, a cu
 charge pump programmed in proportion to N from the bandgap pin, a passive second-order filter, a
 three-stage tail-less differential ring with a 3-bit band and a 7-leg fine bank, a differential to
 single-ended buffer driving the tile's clock spine, three TSPC divide-by-2 stages and a synthesised
-counter of 2, 3 or 4, whose output is re-timed by the first divider.
+counter of 2, 3 or 4, whose output is re-timed by the first divider. The logic, pll_ctrl, soft-starts
+the regulator, searches the band, closes the loop on a reference edge, detects lock and loss,
+tracks drift with the fine legs, watches the reference and sequences bypass.
 
-This release is the first closed loop: every analog block is a first-cut transistor schematic, and
-the whole loop, regulator included, closes and locks on transistors at the typical corner within
-its lock row (below). The logic (sequencer, band search, lock detection, drift tracking), the
-real-number model, the ring core's layout and the logic's flow are not built yet; signoff/pending
-lists them with every unmet row.
+This release holds every analog block as a transistor schematic, the whole loop locking on
+transistors at the typical corner, the logic with its self-checking bench around a real-number
+model, and the model bench that fits that model at each corner and runs the loop budget. Nothing is
+drawn yet, and the logic's flow is not built; signoff/pending lists every unmet row and every part
+not built, each with its reason.
 
 ## Block diagram
 
@@ -28,72 +30,68 @@ lists them with every unmet row.
                |              +--------------[vwin] --vhi,vlo--+             v
           [retime] <-- fb -- [fbdiv /2,3,4] <--div8-- [div2] x3 <------------+
                ^ clocked by the first div2          (TSPC, /8)
-                          [pll_ctrl: regs, seq, search, lock, drift, watchdog] <-- bus (not built yet)
+                          [pll_ctrl: regs, seq, search, lock, drift, watchdog] <-- bus
 ```
 
 ## Results
 
 Every figure below is from transistors (schematic netlists with the architecture's wire-load
-estimates; nothing is drawn yet). The osc and ldo figures at the corners are from the whole
-sign-off run on a clean clone of 2026-12-21: ring, regulator and osc corner runs are unchanged
-since. The mismatch rows are from development runs of the samples with the bench as it stands
-(2026-12-22), whose samples run the fine points alone (all ten). The loop's figures at tt are from the
-main job (`make loop`, 2026-12-22); the run at ff with the pfd as it stands
-(`signoff sim signoff/chargetileclock.toml loop --corner ff`) had not finished when this was
-written. Where a row is read at both temperature ends the cell gives -40 C / 125 C. A figure in
-**bold** misses its limit; "none" means the bench printed no figure there. The ring core's row is
-from `signoff run signoff/ring_core.toml` (2026-12-22). signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C (rows at both temperature ends at
-1.71 V); ff 1.89 V -40 C.
+estimates; nothing is drawn yet) or from the real-number model fitted to them at the corner, as the
+row says. All come from one whole run, `signoff run signoff/chargetileclock.toml` on this release
+(2026-12-22, 8 cores, about 30 minutes); the ring core's row from `signoff run
+signoff/ring_core.toml` the same day. Where a row is read at both temperature ends the cell gives
+-40 C / 125 C. A figure in **bold** misses its limit; "none" means the bench printed no figure
+there, and signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C;
+ff 1.89 V -40 C.
 
-| row | figure | limit | tt | ss | ff |
+| row | figure (run) | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_low | osc.fmin_mhz | <= 400 MHz | 346 / 340 | **none / none** | **453 / 461** |
-| range_high | osc.fmax_mhz | >= 800 MHz | 824 / 982 | **607 / 787** | 1077 / 1190 |
-| band_overlap | osc.band_overlap_pct | >= 15 % | 89.4 / 88.1 | **none / none** | 85.9 / 87.9 |
-| fine_step_min | osc.fine_step_min_pct | >= 0.5 % | **0.455** / 1.34 | **0.480** / 1.27 | **0.435** / 1.38 |
-| fine_step_max | osc.fine_step_max_pct | <= 2 % | 1.02 / 1.85 | 0.91 / 1.72 | 1.07 / 1.92 |
-| fine_step_min_mismatch | osc.fine_step_min_pct, 10 samples at tt | >= 0.5 % | 0.83-0.90 in seven, **none in 3** (samples 3, 5, 8) | | |
-| fine_step_max_mismatch | osc.fine_step_max_pct, 10 samples at tt | <= 2 % | 1.28-1.33 in seven, **none in 3** | | |
-| bypass_range_low (printed) | osc.bypass_fmin_mhz | | 540 / 492 | 412 / 361 | 704 / 662 |
-| bypass_range_high (printed) | osc.bypass_fmax_mhz | | 1413 / 1406 | 1048 / 1107 | 1795 / 1727 |
-| search_band7 (project) | osc.search_b7_mhz at ss | >= 880 MHz | (746 / 867) | **549 / 691** | (980 / 1061) |
-| search_band0 (project) | osc.search_b0_mhz at ff | <= 364 MHz | (510 / 589) | (372 / 455) | **679 / 754** |
-| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone | >= 800 MHz | 820 / 985 | **604 / 790** | 1070 / 1196 |
-| ldo_rejection_10m (stretch) | ldo.psrr_10m_db | >= 30 dB | 31.8 | 26.1 | 37.8 |
-| ldo_rejection_100k (project) | ldo.psrr_100k_db | >= 46 dB | 50.6 | 50.7 | 50.5 |
-| ldo_rejection_1m (project) | ldo.psrr_1m_db | >= 40 dB | 48.9 | 44.9 | 51.9 |
-| ldo_rejection_10m_budget (project) | ldo.psrr_10m_db | >= 26 dB | 31.8 | 26.1 | 37.8 |
-| lock_typical | loop.lock_error_ps | <= 100 ps | 75.6 | | |
-| lock_corners | loop.lock_error_ps | <= 100 ps | 75.6 | **none** | not finished |
-| reference_spur | loop.ref_spur_dbc | <= -32 dBc | -49.5 | **none** | not finished |
-| power | loop.power_mw | <= 30 mW | 9.90 | | |
-| static_phase_error (printed) | loop.static_phase_error_ps | | +13.4 | none | not finished |
-| model, logic and flow rows | | | not built yet | | |
+| range_low | osc.fmin_mhz (schematic) | <= 400 MHz | 167 / 161 | 125 / **none** | 234 / 246 |
+| range_high | osc.fmax_mhz (schematic) | >= 800 MHz | 1320 / 1290 | 1019 / 1042 | 1690 / 1587 |
+| band_overlap | osc.band_overlap_pct (schematic) | >= 15 % | 38.0 / 40.2 | 36.3 / 43.1 | 37.5 / 37.6 |
+| fine_step_min | osc.fine_step_min_pct (schematic) | >= 0.5 % | 0.63 / 0.81 | 1.14 / 0.91 | 0.85 / 0.68 |
+| fine_step_max | osc.fine_step_max_pct (schematic) | <= 2 % | 1.98 / **2.32** | **2.41** / **3.21** | 1.77 / 1.70 |
+| fine_step_min_mismatch | 10 samples at tt (schematic) | >= 0.5 % | 0.80-0.97 | | |
+| fine_step_max_mismatch | 10 samples at tt (schematic) | <= 2 % | **2.06-2.11** | | |
+| bypass_range_low (printed) | osc.bypass_fmin_mhz (schematic) | | 217 / 212 | 158 / 140 | 315 / 324 |
+| bypass_range_high (printed) | osc.bypass_fmax_mhz (schematic) | | 1933 / 1731 | 1480 / 1382 | 2472 / 2135 |
+| search_band7 (project) | osc.search_b7_mhz at ss (schematic) | >= 880 MHz | (1119 / 1138) | **844** / 898 | (1482 / 1433) |
+| search_band0 (project) | osc.search_b0_mhz at ff (schematic) | <= 364 MHz | (208 / 222) | (150 / 152) | 296 / 329 |
+| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (schematic) | >= 800 MHz | | 1028 / 1053 | 1697 / 1598 |
+| ldo_rejection_100k (project) | ldo.psrr_100k_db (schematic) | >= 46 dB | 50.6 | 50.4 | 50.2 |
+| ldo_rejection_1m (project) | ldo.psrr_1m_db (schematic) | >= 40 dB | 48.7 | 44.7 | 51.7 |
+| ldo_rejection_10m_budget (project) | ldo.psrr_10m_db (schematic) | >= 26 dB | 31.7 | 26.3 | 37.5 |
+| ldo_rejection_10m (stretch) | ldo.psrr_10m_db (schematic) | >= 30 dB | 31.7 | **26.3** | 37.5 |
+| static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.5 | 28.3 | 8.3 |
+| lock_typical, lock_corners | loop.lock_error_ps (settling run) | <= 100 ps | 4.07 | **none** | 2.99 |
+| reference_spur | loop.ref_spur_dbc (settling run) | <= -32 dBc | -73.8 | **none** | -72.1 |
+| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +3.6 | none | +2.7 |
+| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | **none** | 0, 0 |
+| loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.8 | **none** | 3.2 |
+| power | loop.power_mw (transistor run) | <= 30 mW | 14.6 | | (17.8) |
+| bandwidth_low | model.bw_min_mhz (model) | >= 0.6 MHz | 1.84 | 2.03 | 1.36 |
+| bandwidth_high | model.bw_max_mhz (model) | <= 2.5 MHz | **2.62** | 2.23 | **2.80** |
+| peaking | model.peaking_db (model) | <= 2 dB | 0.77 | 0.95 | 1.07 |
+| supply_tones | model.tone_pp_ps (model) | <= 100 ps | 39.8 | 64.3 | 27.7 |
+| supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 3763 | 4598 | 3550 |
+| random_jitter | model.rj_rms_ps (model, estimate) | <= 15 ps | 5.8 | 6.7 | 4.6 |
+| ramp_lock | model.ramp_unlocks (model) | 0 | 0 | 0 | 0 |
+| ramp_period | model.ramp_period_err_pct (model) | <= 3 % | 0.43 | 0.45 | 0.36 |
+| relock | model.relock_us (model) | <= 12 us | 7.72 | 6.96 | 7.00 |
+| model_agreement | loop.step_mismatch_pct | <= 20 % | **none** | **none** | **none** |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns (Icarus, model) | 0, >= 8, 0 | **3**, 12, 0 | | |
+| flow rows | | | not built yet | | |
 
-Other figures of the same runs: the ring draws 2.06-2.66 mA from vreg near 800 MHz (osc, tt);
-the regulator gives 1.452 / 1.421 / 1.483 V at tt / ss / ff with 13.2 / 17.2 / 10.5 nV/rtHz at
-1 MHz and a bypass drop of 25 / 30 / 22 mV at 8 mA (ldo). The loop bench found band 7, fine 2 and
-vctrl 0.741 V for 800 MHz at tt, with Kvco 494 MHz/V there. At ff the loop bench found band 2, fine 2, 0.753 V and 806 MHz/V. Block figures (pfd, cp, div2,
-vwin, fbdiv) from their development benches are in doc/notes/.
-
-The closed loop at tt locks within about 2.5 us of its 5 us run (doc/lock_tt.png) and then holds a
-static phase error of +13.4 ps (feedback late), with the error of the final 20 cycles between
--76 and +67 ps. That spread is numerical (40 ps steps; design review R5), since nothing in the run
-is noisy. The static error was +95 ps in the first cut. The pump's steering pairs broke before they
-made, and the charge that the cascode drains took and gave back at each edge reached the filter
-unevenly. The pfd's last drivers are now sized so that each pair makes before it breaks, and the
-pump driven by the real pfd leaves +8 / +1 / +18 ps at tt / ss / ff (bench/dev/cp_locked.spice,
-doc/notes/cp.md). The first 50 ns of the run still show the PFD's state at the operating point (DN
-on until the first reference edge), which pulls vctrl to 0.58 V before the loop takes over (design
-review R9).
-
-### Sign-off status
-
-`signoff run signoff/ring_core.toml` ends SIGNOFF OPEN here (its one row is listed in
-signoff/pending). No whole run of signoff/chargetileclock.toml with this release's final files
-finished here: on this machine one takes close to CI's two hours, and the attempts made are in
-doc/failures.md and doc/run-times.md. Each row above was run with the final decks and netlists, or
-is unchanged since the run named, and its pass or miss agrees with signoff/pending.
+The loop bench finds band 4, fine 0 and vctrl 0.757 V for 800 MHz at tt (Kvco 976 MHz/V, ring
+4.5-5.4 mA), band 3 at ff (1097 MHz/V) and band 5 at ss (655 MHz/V), where its settling run then
+stops on a numerical failure (signoff/pending, lock_corners). Its lock figures come from the
+settling run (ring and dividers behavioural, fitted to the corner's characterisation; regulator,
+pfd, pump, filter and vwin on transistors; 5 us at N = 32 with the reference 1 ns late), and its
+count, sign and power from ten reference cycles of the whole level on transistors started in lock.
+The logic bench runs twelve cases; one, bypass at N = 16 with the ff model (design review S2),
+ends in cal_fail and stays in as a listed miss. The crossings of the corners (slow and cold, fast
+and hot at 1.71 V, passives against transistors) were run once outside CI for the blocks not
+redesigned here: doc/notes/crossings.md.
 
 ## Set-up and the two commands
 
@@ -108,8 +106,8 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pendi
 
        python3 -m pip install -r requirements.txt && make loop
 
-   It ends with a non-zero status while the row model_agreement has no figure: step_mismatch_pct
-   compares the loop with the real-number model, which is not built yet.
+   It ends with a non-zero status while the row model_agreement has no figure: the loop bench
+   does not yet run the model on the same phase step.
 
 2. The tests: pytest (measurement code, the counter's netlist, the loop bench's own measures), then
    the whole sign-off run of each configuration (signoff/ring_core.toml, then
@@ -117,15 +115,15 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pendi
 
        python3 -m pip install -r requirements.txt && make test
 
-`make plots` redraws doc/tuning_tt.png and doc/lock_tt.png from fresh runs (not part of CI).
+`make plots` redraws doc/tuning_tt.png, doc/lock_tt.png and doc/noise_tt.png from fresh runs (not part of CI).
 CI (.ci/run) installs what is missing and runs `make test`.
 
 ## Plots
 
-- doc/tuning_tt.png: frequency against vctrl in every band at fine 3, tt, 27 C (schematic; bench
-  `tuning` of bench/dev/plots.toml, which runs bench/loop_vctrl.spice in the whole level).
-- doc/lock_tt.png: vctrl and the phase error at the PFD through the closed-loop run at tt
-  (schematic; bench `loop`).
+- doc/tuning_tt.png and doc/lock_tt.png: tuning curves and the lock transient at tt from the
+  first-cut ring (schematic; `make plots`); they are not redrawn for the redesigned ring yet.
+- doc/noise_tt.png: phase noise by source at tt (model, estimate), from a model bench run on an
+  intermediate ring of 2026-12-22; `make plots` redraws all three.
 
 ## Repository
 
@@ -133,9 +131,10 @@ CI (.ci/run) installs what is missing and runs `make test`.
 |---|---|
 | cells/ | xschem leaves: pfd, cp, lpf, ring_core, ldo, d2s, div2, retime, vwin |
 | spice/ | the hand-written level above them (chargetileclock.spice) and the clock spine |
-| rtl/ | fbdiv.sv and its yosys script (kit cells, write_spice) |
-| bench/ | plain ngspice decks (osc, ldo, block benches), the loop bench (loop.py and its decks), bench/dev/ development configurations |
+| rtl/ | pll_ctrl and its parts, one module a file; fbdiv.sv; their yosys scripts |
+| model/ | the real-number model (SystemVerilog blocks, per-corner parameter files), its fit and the loop budget (Python) |
+| bench/ | plain ngspice decks (osc, ldo, cp_pfd, ring, block benches), the loop, model and logic benches (their scripts, decks and SystemVerilog tops), bench/dev/ development configurations |
 | measure/ | measurement code: wrdata reader, edges, phase error, TIE, reference spur, power |
 | signoff/ | chargetileclock.toml (the PLL's configuration), ring_core.toml (the ring core's own), the locked limits, pending |
-| tests/ | pytest; cases/ (inputs written here) |
+| tests/ | pytest; cases/ (inputs written here); faults/ (deliberate test bugs) |
 | doc/ | block notes (doc/notes/), design rules, failures, review table (design_review.rst), run times, plots |

@@ -100,6 +100,8 @@ the loop bench, at tt unless the line names another corner.
 - Smaller steering switches alone (PMOS 2 um, NMOS 1.5 um): -161 ps of net charge at tt, worse than the first cut / the mid-rail crossing stayed, and the higher on-resistance slowed the drain node's recovery / dropped (development run, as above).
 - The first cp_locked runs read 3 ns of charge a cycle, falling over 500 ns / the pfd's operating point had DN set, which pulled dmp to a rail, and the dump buffer slews back at about 2.5 mV/ns / the bench starts with both flops clear and dmp at out (.ic); the slew stays a hazard for the close of the loop (doc/notes/cp.md, "Open").
 
+- The settling run at ss with the redesigned ring stopped at 1.94 us with 'Timestep too small' at the behavioural feedback source bfb (whole sign-off run, 2026-12-22) / not found yet / open: lock_corners, reference_spur and the loop's own rows have no figure at ss (signoff/pending).
+
 ## Sign-off run time
 
 - The whole sign-off run on a clean clone was heading for about 125 minutes on the machine of 2026-12-22, over CI's two hours / each osc run took 28 minutes with eight side by side, the loop bench starts only after both waves of osc runs, and the loop took 65 minutes at tt / a mismatch sample runs only the 64 fine points its rows read (doc/run-times.md); the loop's own cost (design review R8) is still open.

@@ -7,14 +7,18 @@ machines of 2026-12-22, with six to eight runs side by side; the loop times are 
 
 | bench | run | wall time | note |
 |---|---|---|---|
-| osc | one corner and temperature (12 code points a band and the bypass block, a settling time a step and a 12 ns read, 20 ps steps, first read at 300 ns) | 4.5-5.3 min | six a sign-off run |
+| osc | one corner and temperature (12 code points a band and the bypass block, a settling time a step and a 12 ns read, 20 ps steps, first read at 300 ns), first-cut ring | 4.5-5.3 min | six a sign-off run |
+| osc | the same with the redesigned ring, 24 ns reads in bands 0-1 and the bypass band 0 points | 8.0-9.7 min with three or four side by side | over the 5 minutes of design review R8: open |
 | osc | one mismatch sample at tt (8 fine points a band at vmid, first read at 60 ns) | 2.6-2.9 min | ten a sign-off run |
 | ldo | one corner (.op, .ac, .noise, a second .op in bypass) | 1-2 s | |
 | ring | the ring core alone at its fastest code, one corner | under 1 min | signoff/ring_core.toml |
 | loop | characterisation in bench/loop_ring.spice: band sweep, fine sweep, control sweep | 27 s, 21 s, 14 s (tt) | loop_wall_char_s, _fine_s, _vctrl_s |
 | loop | settling run (bench/loop_settle.spice, 5 us, 40 ps steps, ring and dividers behavioural) | 203 s (tt) | loop_wall_settle_s |
 | loop | transistor run: operating point, first 100 ns, then ten reference cycles on the whole level | 4 s, 29 s, 128 s (tt) | loop_wall_op_s, _first_s, _transistor_s |
-| loop | the whole bench at tt | about 7 min | against 35-65 min before the split |
+| loop | the whole bench at tt | about 7 min (first-cut ring); 10.5 min at tt, 12.4 min at ff (redesigned ring, whole sign-off run) | against 35-65 min before the split |
+| model | one corner: ring, ldo, delay, kick, ring-noise and pump decks, fit, Icarus ramp and relock | 4.4-5.4 min beside other runs | |
+| cp_pfd | one corner, 940 ns, three pfd, pump and filter copies | 2.8-4.2 min | |
+| logic | twelve cases and the reset test in Icarus | 4-6 s | |
 
 What was done to fit: each osc point settles only as long as its step needs (12 ns after a band
 change, 3 ns after one fine leg) and reads 12 ns, counting rising edges, so a 250 MHz band 0 still
@@ -26,4 +30,5 @@ whole level on transistors, started in lock). Trials that were dropped are in do
 
 | date | commit | machine | wall time | CPU time | result |
 |---|---|---|---|---|---|
-| 2026-12-22 | the split benches | CI's machine (core count not printed) | 1035 s | not printed | passed |
+| 2026-12-22 | the split benches, first-cut ring | CI's machine (core count not printed) | 1035 s | not printed | passed |
+| 2026-12-22 | redesigned ring, logic, model and cp_pfd benches; signoff run in the working tree, not CI | 8 cores | 1754 s for the spec check | not measured | SIGNOFF FAIL before signoff/pending was brought up to date |
