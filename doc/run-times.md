@@ -31,4 +31,4 @@ whole level on transistors, started in lock). Trials that were dropped are in do
 | date | commit | machine | wall time | CPU time | result |
 |---|---|---|---|---|---|
 | 2026-12-22 | the split benches, first-cut ring | CI's machine (core count not printed) | 1035 s | not printed | passed |
-| 2026-12-22 | redesigned ring, logic, model and cp_pfd benches; signoff run in the working tree, not CI | 8 cores | 1754 s for the spec check | not measured | SIGNOFF FAIL before signoff/pending was brought up to date |
+| 2026-12-22 | redesigned ring, logic, model and cp_pfd benches; clean-clone .ci/run | 8 cores | 25.0 min | 149.6 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0 |
