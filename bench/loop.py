@@ -5,9 +5,7 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +17,8 @@ from measure.loop import (  # noqa: E402
     correction_pct, correction_sign, count_errors, phase_errors, settling_figures,
 )
 from measure.waves import MeasureError, edges, mean_power, read_wrdata  # noqa: E402
+import runner  # noqa: E402
+from runner import env  # noqa: E402
 
 F_TARGET = 800e6      # 25 MHz x 32
 F_REF = 25e6
@@ -37,18 +37,6 @@ T_FIRST = 100e-9      # transistor run: the short run that finds the first feedb
 TR_OFFSET = 200e-12   # transistor run: the reference this much after the first feedback edge
 TR_CYCLES = 10        # transistor run: reference cycles
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def fail(message: str) -> None:
-    print(f"loop: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set (the bench runs under signoff)")
-    return value
 
 
 def resolve_includes(text: str, work: Path) -> str:
@@ -81,16 +69,8 @@ def compose(deck: str, params: dict[str, float], work: Path) -> Path:
 
 
 def ngspice(deck: Path, work: Path) -> float:
-    """Run one deck in work; return its wall time. Any ngspice error ends the bench."""
-    log = deck.with_suffix(".log")
-    start = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log.open("w"), stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        fail(f"{deck.name} failed (exit {done.returncode}): {' | '.join(bad[:3]) or 'see ' + str(log)}")
-    return seconds
+    """Run one deck in work; return its wall time."""
+    return runner.ngspice(deck, work)[1]
 
 
 def window_frequencies(path: Path, vector: str, level: float, windows: int, t_seg: float,
@@ -249,7 +229,4 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as err:
-        fail(str(err))
+    runner.run_main("loop", main)

@@ -5,9 +5,7 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -20,6 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.waves import MeasureError, edges, read_wrdata  # noqa: E402
 from model import budget, fit  # noqa: E402
+import runner  # noqa: E402
+from runner import env  # noqa: E402
 
 # ---- bench constants
 F_REF = 25e6
@@ -39,18 +39,6 @@ BIAS_POINTS = 16
 TONE_MV = 10.0
 TONES = (100e3, 1e6, 10e6)
 RJ_BAND = (10e3, 12.5e6)
-
-
-def fail(message: str) -> None:
-    print(f"model: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set (the bench runs under signoff)")
-    return value
 
 
 # ---- decks --------------------------------------------------------------------------------------
@@ -73,18 +61,8 @@ def compose(deck: str, params: dict[str, float], work: Path, temp: float | None 
 
 
 def ngspice(deck: Path, work: Path, times: dict) -> str:
-    """Run one deck in work; any ngspice error ends the bench. Returns its log."""
-    log = deck.with_suffix(".log")
-    start = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log.open("w"),
-                          stderr=subprocess.STDOUT)
-    times[deck.stem] = time.monotonic() - start
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        fail(f"{deck.name} failed (exit {done.returncode}): {' | '.join(bad[:3]) or 'see ' + str(log)}")
+    """Run one deck in work, its wall time into times; returns its log."""
+    text, times[deck.stem] = runner.ngspice(deck, work)
     return text
 
 
@@ -183,7 +161,7 @@ RESERVE = re.compile(r"^model: (tracking_reserve_pct|drift_pct) = (\S+)$")
 def iverilog(top: str, svh: Path, work: Path, times: dict) -> Path:
     sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
     image = work / f"{top}.vvp"
-    run_tool(["iverilog", "-g2012", "-o", str(image), "-I", str(ROOT / "model"),
+    run_tool(["iverilog", "-g2012", "-o", str(image), "-I", str(ROOT / "model"), "-I", str(ROOT / "bench"),
               f'-DPLL_CORNER="{svh}"', "-s", top, *map(str, sources), str(ROOT / "bench" / f"{top}.sv")],
              work, f"{top}_compile", times)
     return image
@@ -195,7 +173,7 @@ def run_tool(cmd: list[str], work: Path, name: str, times: dict) -> str:
     times[name] = time.monotonic() - start
     (work / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "error" in done.stderr.lower():
-        fail(f"{name} failed (exit {done.returncode}): {(done.stderr or done.stdout).strip()[:300]}")
+        raise MeasureError(f"{name} failed (exit {done.returncode}): {(done.stderr or done.stdout).strip()[:300]}")
     return done.stdout
 
 
@@ -218,7 +196,7 @@ def run_logic(work: Path, svh: Path, times: dict, unreachable: list[int]) -> dic
         found = [RAMP.match(line.strip()) for line in out.splitlines()]
         found = [m for m in found if m]
         if len(found) != 1:
-            fail(f"model_ramp_tb at ratio {ratio} printed no RAMP line")
+            raise MeasureError(f"model_ramp_tb at ratio {ratio} printed no RAMP line")
         n, locked, drops, slips, err = found[0].groups()
         print(f"model_ramp_n{n}_locked = {locked}")
         print(f"model_ramp_n{n}_unlocks = {drops}")
@@ -239,7 +217,7 @@ def run_logic(work: Path, svh: Path, times: dict, unreachable: list[int]) -> dic
     out = run_tool(["vvp", "-n", str(relock)], work, "model_relock", times)
     found = [m for m in (RELOCK.match(line.strip()) for line in out.splitlines()) if m]
     if len(found) != 1:
-        fail("model_relock_tb printed no RELOCK line")
+        raise MeasureError("model_relock_tb printed no RELOCK line")
     first, again = float(found[0][1]), float(found[0][2])
     print(f"model_first_lock_us = {first:.3f}")
     print(f"model_relock_model_us = {again:.3f}")
@@ -597,7 +575,4 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as err:
-        fail(str(err))
+    runner.run_main("model", main)

@@ -4,28 +4,9 @@
 // +ratio=0|1|2 (N = 16, 24, 32). Prints "RAMP n=N locked=L unlocks=U slips=S period_err_pct=E".
 `timescale 1ns/1ps
 module model_ramp_tb;
-  logic       ref_clk, rst_n, wr;
-  logic [1:0] addr;
-  logic [7:0] wdata, rdata;
-  real        temp_c, vdd, fb_extra_ns;
-  logic       lock, cal_fail, track_limit, ref_lost;
-
-  pll_model dut (.ref_clk, .rst_n, .wr, .addr, .wdata, .rdata, .temp_c, .vdd, .fb_extra_ns,
-                 .lock, .cal_fail, .track_limit, .ref_lost);
+  `include "pll_harness.svh"
 
   localparam real T_FROM = -40.0, T_TO = 125.0, RAMP_NS = 2.0e6, STEP_NS = 100.0;
-
-  initial begin
-    ref_clk = 1'b0;
-    forever #20.0 ref_clk = ~ref_clk;
-  end
-
-  task automatic write(input logic [1:0] a, input logic [7:0] d);
-    @(negedge ref_clk);
-    addr = a; wdata = d; wr = 1'b1;
-    @(negedge ref_clk);
-    wr = 1'b0;
-  endtask
 
   // ---- monitors, armed at the first lock
   bit  armed = 1'b0;
@@ -53,11 +34,7 @@ module model_ramp_tb;
     if (!$value$plusargs("ratio=%d", ratio)) ratio = 2;
     n = 16 + 8 * ratio;
     f_nom_mhz = 25.0 * n;
-    temp_c = T_FROM; vdd = `CORNER_VDD_V; fb_extra_ns = 0.0;
-    wr = 1'b0; addr = 2'd0; wdata = 8'd0;
-    rst_n = 1'b0;
-    #200;
-    @(negedge ref_clk) rst_n = 1'b1;
+    start(T_FROM);
     #2000;
     write(2'd0, {4'b0000, ratio[1:0], 1'b0, 1'b1});
     fork : first_lock
