@@ -14,9 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.loop import (  # noqa: E402
-    correction_pct, correction_sign, count_errors, phase_errors, settling_figures,
+    correction_pct, correction_sign, count_errors, phase_errors, settling_figures, step_mismatch_pct,
 )
 from measure.waves import MeasureError, edges, mean_power, read_wrdata  # noqa: E402
+from model import budget, fit, step  # noqa: E402
 import runner  # noqa: E402
 from runner import env  # noqa: E402
 
@@ -30,6 +31,7 @@ T_SEG = 16e-9         # fine and control windows, near 800 MHz
 V0, DV = 0.55, 0.10   # control steps: 0.55 .. 0.95 V
 V_STEPS = [V0 + k * DV for k in range(5)]
 T_FB0 = 15e-9         # settling run: first feedback edge; the reference's 1 ns after it
+T_REF_LATE = 1e-9     # settling run: the phase step (loop_settle.spice)
 T_STOP = 5.0e-6       # settling run: at least 5 us
 T_STEP = 40e-12       # settling run: largest step (10 ps gives the same errors within 3 ps)
 LAST = 20             # final reference cycles of the lock figures
@@ -190,6 +192,24 @@ def main() -> None:
     print(f"settle_step_ps = {T_STEP * 1e12:.1f}")
     print(f"settle_start_drift_mv = {drift * 1e3:.3f}")
     print(f"settle_vctrl_v = {vlock:.4f}")
+
+    # the model on the same phase step: pump and filter at vpre, the ring's slope there
+    log, times["pump"] = runner.ngspice(compose("loop_pump.spice", {"vpre": vpre, "iring": ring_a}, work), work)
+    icp = float(np.mean(fit.echo_values(log, "pump_icp", 2)))
+    r_lpf, c1_lpf, c2_lpf = fit.lpf_from_impedance(complex(*fit.echo_values(log, "lpf_z1k", 2)), 1e3,
+                                                   complex(*fit.echo_values(log, "lpf_z10m", 2)), 1e7)
+    model_loop = budget.Loop(icp=icp, r=r_lpf, c1=c1_lpf, c2=c2_lpf, kvco=kvco, n=N)
+    ref_s, fb_s = edges(t, w["v(ref)"], level), edges(t, w["v(fb)"], level)
+    ref_m, fb_m = step.step_response(model_loop, ref_s, float(fb_s[0]), F_TARGET, vpre, T_STOP)
+    mismatch = step_mismatch_pct(ref_s, fb_s, ref_m, fb_m, T_REF_LATE)
+    print("loop: step_mismatch_pct is the settling run against the model (model/step.py) on the same "
+          "reference edges, with this bench's pump current, filter and Kvco at vpre")
+    print(f"model_icp_ua = {icp * 1e6:.3f}")
+    print(f"model_lpf_r_kohm = {r_lpf / 1e3:.3f}")
+    print(f"model_lpf_c1_pf = {c1_lpf * 1e12:.3f}")
+    print(f"model_lpf_c2_pf = {c2_lpf * 1e12:.3f}")
+    print(f"model_bw_mhz = {budget.bandwidth(model_loop) / 1e6:.3f}")
+    print(f"step_mismatch_pct = {mismatch:.2f}")
 
     # transistor run: the whole level, started at the settled filter voltage
     held = {**codes, "vpre": vlock, "vc1": c1lock, "tref0": 1.0}

@@ -168,6 +168,28 @@ def correction_sign(ref_edges, fb_edges, t, vctrl, lead: float = 2e-9) -> tuple[
     return (0 if dv * mean > 0 else 1), dv, mean
 
 
+def step_mismatch_pct(ref_a, fb_a, ref_b, fb_b, step: float, least: int = 20) -> float:
+    """Largest |e_a - e_b| over the reference edges that both runs hold, as a share (%) of the step.
+
+    e is each run's phase error at its reference edges (phase_errors); a reference edge of one run
+    pairs with the other's within 1% of a reference period. At least `least` pairs are needed.
+    """
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError("the phase step must be a positive time")
+    ta, ea, _ = phase_errors(ref_a, fb_a)
+    tb, eb, _ = phase_errors(ref_b, fb_b)
+    if ta.size < 2 or tb.size < 2:
+        raise MeasureError("each run needs two or more reference edges with a feedback partner")
+    tol = 0.01 * float(np.median(np.diff(ta)))
+    at = np.clip(np.searchsorted(tb, ta), 1, tb.size - 1)
+    near = np.where(np.abs(tb[at - 1] - ta) <= np.abs(tb[at] - ta), at - 1, at)
+    paired = np.abs(tb[near] - ta) <= tol
+    if np.count_nonzero(paired) < least:
+        raise MeasureError(f"only {np.count_nonzero(paired)} reference edges pair between the runs, "
+                           f"{least} needed")
+    return float(np.max(np.abs(ea[paired] - eb[near[paired]])) / step * 100)
+
+
 def settling_figures(t, ref, fb, cycles, vlevel, fref, last, settle_from) -> dict[str, float]:
     """Lock error, static phase error, reference spur and the final errors' peak-to-peak spread
     of a run whose output is a phase.
