@@ -5,13 +5,14 @@
 #   make loop       the main job: the closed loop on transistors at the typical corner, its figures
 #   make test       pytest, then the whole sign-off run of each configuration, then what is still open
 #   make plots      doc/tuning_tt.png, doc/lock_tt.png and doc/noise_tt.png from fresh runs at tt (outside CI)
+#   make model-params  model/corner_{tt,ss,ff}.svh from fresh model runs at each corner (outside CI)
 SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pfd cp lpf ring_core ldo d2s div2 retime vwin
 CONFIG := signoff/chargetileclock.toml
 CONFIGS := signoff/ring_core.toml $(CONFIG)
 
-.PHONY: all netlists rtl loop test pytest signoff pending plots clean
+.PHONY: all netlists rtl loop test pytest signoff pending plots model-params clean
 all: netlists rtl
 
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -58,6 +59,13 @@ plots: all
 	python3 doc/plots.py lock build/signoff/chargetileclock.sim.loop/spec/loop/tt
 	signoff sim $(CONFIG) model --corner tt
 	python3 doc/plot_noise.py build/signoff/chargetileclock.sim.model/spec/model/tt/noise_tt.json doc/noise_tt.png --run "signoff sim $(CONFIG) model --corner tt, $$(date -u +%F)"
+
+model-params: all
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 --out build/model-params
+	for c in tt ss ff; do \
+	  sed '3a // Copied to model/ by make model-params from signoff sim $(CONFIG) model --corner '$$c \
+	    build/model-params/spec/model/$$c/corner_$$c.svh > model/corner_$$c.svh || exit 1; \
+	done
 
 clean:
 	rm -rf build

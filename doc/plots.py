@@ -1,7 +1,7 @@
 """Draw the datasheet's plots from the runs that made them (generator of doc/*.png).
 
     python3 doc/plots.py tuning RUN_DIR   -> doc/tuning_tt.png from RUN_DIR/tuning.csv
-    python3 doc/plots.py lock RUN_DIR     -> doc/lock_tt.png from RUN_DIR/loop.txt
+    python3 doc/plots.py lock RUN_DIR     -> doc/lock_tt.png from RUN_DIR/settle.txt and the model
 
 RUN_DIR is the folder of a `signoff sim` run (make plots names them). The PNGs are generated files,
 committed with this generator; each plot's title names its run and says schematic (transistors).
@@ -23,6 +23,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.loop import phase_errors  # noqa: E402
 from measure.waves import edges, read_wrdata  # noqa: E402
+from model.budget import Loop  # noqa: E402
+from model.step import step_response  # noqa: E402
 
 
 def tuning(run: Path) -> None:
@@ -42,23 +44,43 @@ def tuning(run: Path) -> None:
     fig.savefig(ROOT / "doc/tuning_tt.png")
 
 
+def printed(run: Path, names: list[str]) -> dict[str, float]:
+    """Figures a bench printed as 'name = value' in its command.log."""
+    found = {}
+    for line in (run / "command.log").read_text().splitlines():
+        key, eq, value = line.partition(" = ")
+        if eq and key.strip() in names:
+            found[key.strip()] = float(value)
+    missing = [n for n in names if n not in found]
+    if missing:
+        sys.exit(f"{run}/command.log lacks {', '.join(missing)}")
+    return found
+
+
 def lock(run: Path) -> None:
-    names = ["v(ref)", "v(fb)", "v(vctrl)"]
-    t, w = read_wrdata(run / "loop.txt", names)
+    t, w = read_wrdata(run / "settle.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
     level = 0.9
     ref = edges(t, w["v(ref)"], level)
     fb = edges(t, w["v(fb)"], level)
     t_ref, err, _ = phase_errors(ref, fb)
+    f = printed(run, ["loop_vpre_v", "loop_kvco_mhz_per_v", "model_icp_ua", "model_lpf_r_kohm",
+                      "model_lpf_c1_pf", "model_lpf_c2_pf", "step_mismatch_pct"])
+    loop = Loop(icp=f["model_icp_ua"] * 1e-6, r=f["model_lpf_r_kohm"] * 1e3, c1=f["model_lpf_c1_pf"] * 1e-12,
+                c2=f["model_lpf_c2_pf"] * 1e-12, kvco=f["loop_kvco_mhz_per_v"] * 1e6, n=32)
+    ref_m, fb_m = step_response(loop, ref, float(fb[0]), 800e6, f["loop_vpre_v"], float(t[-1]))
+    t_m, err_m, _ = phase_errors(ref_m, fb_m)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(t * 1e6, w["v(vctrl)"], lw=0.6)
     a1.set_ylabel("vctrl (V)")
-    a1.set_title("Closed loop at tt, N = 32, reference 1 ns late (schematic; bench loop)", fontsize=9)
+    a1.set_title("Phase step at tt, N = 32, reference 1 ns late (bench loop, settling run:\n"
+                 "regulator, pfd, pump, filter on transistors, schematic; ring behavioural)", fontsize=9)
     a1.grid(alpha=0.3)
-    a2.plot(t_ref * 1e6, err * 1e12, marker=".", lw=0.8)
+    a2.plot(t_ref * 1e6, err * 1e12, marker=".", lw=0.8, label="settling run")
+    a2.plot(t_m * 1e6, err_m * 1e12, lw=0.8, ls="--", label=f"model (step mismatch {f['step_mismatch_pct']:.1f} %)")
     a2.axhspan(-100, 100, color="0.9", zorder=0)
-    a2.set_ylim(-1500, 2500)
     a2.set_ylabel("t_fb - t_ref at the PFD (ps)")
     a2.set_xlabel("time (us)")
+    a2.legend(fontsize=8)
     a2.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(ROOT / "doc/lock_tt.png")

@@ -14,7 +14,7 @@ from measure.waves import MeasureError, edges
 # one number as ngspice prints it
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?\Z")
 
-# names of the parameter file, in its order (model/corner_tt.svh)
+# names of the parameter file, in its order (model/corner.svh describes them)
 PARAMETERS = (
     ["CORNER_TEMP_C", "CORNER_VDD_V"]
     + [f"RING_F_BAND{b}_MHZ" for b in range(8)]
@@ -276,7 +276,7 @@ def settling_tau(t, v, t_step: float) -> float:
 
 # ---- parameter file -----------------------------------------------------------------------------
 def write_parameters(path, corner: str, values: dict[str, float], sources: list[str]) -> None:
-    """Write the parameter file of the real-number model (the format of model/corner_tt.svh)."""
+    """Write the parameter file of the real-number model (the format of model/corner.svh)."""
     missing = [n for n in PARAMETERS if n not in values]
     if missing:
         raise MeasureError(f"parameters not fitted: {', '.join(missing)}")

@@ -28,7 +28,7 @@ measured on its own; every block carries its next stage and the architecture's w
 ## 2. Fit
 
 `model/fit.py` turns the runs into the parameter file of the real-number model
-(`model/corner_tt.svh` gives the format). The ring's curves are moved from the deck's 1.45 V rail to
+(`model/corner.svh` gives the format). The ring's curves are moved from the deck's 1.45 V rail to
 the fitted `REG_VREG_V` along the measured supply gain, which is taken on the line through bands 2
 and 7.
 
