@@ -75,10 +75,11 @@ def pwl(values: list[float], starts: list[float], edge: float = TR) -> str:
 
 
 # ---- ring ---------------------------------------------------------------------------------------
-def ring_schedule(full: bool) -> list[dict]:
+def ring_schedule(full: bool, bypass: float) -> list[dict]:
     """Windows of one ring run: the band grid (every control point at the corner's temperature,
     the search point at the ends), fine 0 and 7 in LOW_BAND and band 7 (the corner's temperature),
-    the rail step in LOW_BAND and band 7."""
+    the rail step in LOW_BAND and band 7, and bands 0 and 7 with the rail at vdd (bypass, rail
+    step `bypass`; the corner's temperature)."""
     points = []
     for b in range(8):
         vs = (V_GRID if b % 2 == 0 else V_GRID[::-1]) if full else [V_SEARCH]
@@ -86,11 +87,13 @@ def ring_schedule(full: bool) -> list[dict]:
     if full:
         points += [dict(band=b, fine=n, vc=V_SEARCH, rail=0.0) for b in (7, LOW_BAND) for n in (0, 7)]
     points += [dict(band=b, fine=3, vc=V_SEARCH, rail=DV) for b in (LOW_BAND, 7)]
+    if full:
+        points += [dict(band=b, fine=3, vc=V_SEARCH, rail=bypass) for b in (7, 0)]
     return points
 
 
 def run_ring(work: Path, vdd: float, temp: float, full: bool, tag: str, times: dict) -> list[dict]:
-    points = ring_schedule(full)
+    points = ring_schedule(full, vdd - VRING)
     starts, reads, t = [], [], 0.0
     for k, p in enumerate(points):
         if k == 0:
@@ -133,6 +136,14 @@ def kvdd_of(points, band) -> float:
     if f0 is None or f1 is None:
         raise MeasureError(f"band {band} does not run at the rail step")
     return (f1 - f0) / DV
+
+
+def kvdd_bypass(points, band, vdd) -> float:
+    """Secant supply gain of a band from the rail VRING to vdd (bypass)."""
+    f0, f1 = ring_value(points, band), ring_value(points, band, rail=vdd - VRING)
+    if f0 is None or f1 is None:
+        raise MeasureError(f"band {band} does not run with the rail at vdd")
+    return (f1 - f0) / (vdd - VRING)
 
 
 def kvdd_bands(points) -> list[float]:
@@ -441,7 +452,8 @@ def main() -> None:
         **{f"RING_F_BAND{b}_MHZ": f_band[b] / 1e6 for b in range(8)},
         **{f"RING_KVCO_BAND{b}_MHZ_V": kvco_band[b] / 1e6 for b in range(8)},
         "RING_FINE_STEP_PCT": fine_step, "RING_DRIFT_PCT_PER_C": drift,
-        "RING_KVDD_MHZ_V": kvdd[b800] / 1e6,
+        "RING_KVDD_BAND0_MHZ_V": kvdd_bypass(pc, 0, vdd) / 1e6,
+        "RING_KVDD_BAND7_MHZ_V": kvdd_bypass(pc, 7, vdd) / 1e6,
         "VWIN_VLO_V": vlo_rise, "VWIN_VHI_V": vhi_rise,
         "VWIN_HYST_V": min(vhi_rise - vhi_fall, vlo_fall - vlo_rise), "VWIN_VMID_V": vmid,
         "CP_IUNIT_UA": icp[32] / 32 * 1e6, "CP_QNET_FC": qnet * 1e15, "CP_LEAK_NA": leak * 1e9,

@@ -17,7 +17,10 @@
 //   RING_FINE_STEP_PCT     frequency step of one fine leg, share of f (%)
 //   RING_DRIFT_PCT_PER_C   frequency change at fixed codes and vctrl, share of f per C from
 //                          CORNER_TEMP_C (%/C; positive: faster when hot)
-//   RING_KVDD_MHZ_V        ring frequency against its rail (MHz/V)
+//   RING_KVDD_BAND0_MHZ_V, RING_KVDD_BAND7_MHZ_V
+//                          ring frequency against its rail, band 0 and band 7 at fine 3 and vmid:
+//                          the secant from the regulated rail to vdd (bypass); other bands on
+//                          the line between them against their frequency (MHz/V)
 //   VWIN_VLO_V             vctrl falling below this sets vlo (V, at rail REG_VREG_V)
 //   VWIN_VHI_V             vctrl rising above this sets vhi (V, at rail REG_VREG_V)
 //   VWIN_HYST_V            each comparator's hysteresis (V)

@@ -76,7 +76,8 @@
 `define RING_KVCO_BAND7_MHZ_V  532.1
 `define RING_FINE_STEP_PCT     0.75
 `define RING_DRIFT_PCT_PER_C   0.067
-`define RING_KVDD_MHZ_V        618.6
+`define RING_KVDD_BAND0_MHZ_V  618.6
+`define RING_KVDD_BAND7_MHZ_V  618.6
 `define VWIN_VLO_V             0.3970
 `define VWIN_VHI_V             1.1023
 `define VWIN_HYST_V            0.0218

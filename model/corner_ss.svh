@@ -76,7 +76,8 @@
 `define RING_KVCO_BAND7_MHZ_V  375.1
 `define RING_FINE_STEP_PCT     1.5
 `define RING_DRIFT_PCT_PER_C   0.124
-`define RING_KVDD_MHZ_V        500.0
+`define RING_KVDD_BAND0_MHZ_V  500.0
+`define RING_KVDD_BAND7_MHZ_V  500.0
 `define VWIN_VLO_V             0.4004
 `define VWIN_VHI_V             1.1036
 `define VWIN_HYST_V            0.0214

@@ -75,7 +75,8 @@
 `define RING_KVCO_BAND7_MHZ_V  440.0
 `define RING_FINE_STEP_PCT     1.0
 `define RING_DRIFT_PCT_PER_C   0.091
-`define RING_KVDD_MHZ_V        500.0
+`define RING_KVDD_BAND0_MHZ_V  500.0
+`define RING_KVDD_BAND7_MHZ_V  500.0
 `define VWIN_VLO_V             0.3991
 `define VWIN_VHI_V             1.1029
 `define VWIN_HYST_V            0.0217

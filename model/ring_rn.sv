@@ -2,7 +2,8 @@
 // ring_rn: ring frequency from band, fine, vctrl, temperature and rail
 // ---------------------------------------------------------------------------------------------
 // f = (F(band) (1 + step (fine - 3)) + Kvco(band) (vctrl - vmid)) (1 + drift (T - T0))
-//     + Kvdd (rail - vreg)
+//     + Kvdd(band) (rail - vreg)
+// Kvdd(band) = Kvdd0 + (Kvdd7 - Kvdd0) (F(band) - F(0)) / (F(7) - F(0))
 `include "corner.svh"
 `timescale 1ns/1ps
 module ring_rn #(
@@ -26,6 +27,11 @@ module ring_rn #(
     KV[6] = `RING_KVCO_BAND6_MHZ_V;  KV[7] = `RING_KVCO_BAND7_MHZ_V;
   end
 
+  function automatic real kvdd(input logic [2:0] b);
+    kvdd = `RING_KVDD_BAND0_MHZ_V
+           + (`RING_KVDD_BAND7_MHZ_V - `RING_KVDD_BAND0_MHZ_V) * (F[b] - F[0]) / (F[7] - F[0]);
+  endfunction
+
   function automatic real legs(input logic [7:1] code);
     legs = 0.0;
     for (int k = 1; k <= 7; k++) if (code[k] === 1'b1) legs = legs + 1.0;
@@ -38,7 +44,7 @@ module ring_rn #(
       f = (F[band] * (1.0 + `RING_FINE_STEP_PCT / 100.0 * (legs(fine) - 3.0))
            + KV[band] * (vctrl - `VWIN_VMID_V))
           * (1.0 + `RING_DRIFT_PCT_PER_C / 100.0 * (temp_c - `CORNER_TEMP_C))
-          + `RING_KVDD_MHZ_V * (rail - `REG_VREG_V);
+          + kvdd(band) * (rail - `REG_VREG_V);
       if (f < 20.0) f = 20.0;
     end
     f_mhz = f;

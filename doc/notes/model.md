@@ -38,7 +38,7 @@ and 7.
 | RING_KVCO_BANDk_MHZ_V | least-squares slope over the control points within 0.1 V of vmid |
 | RING_FINE_STEP_PCT | (f(fine 7) - f(fine 0)) / (7 f(fine 3)), mean of bands 2 and 7 |
 | RING_DRIFT_PCT_PER_C | (f(125 C) - f(-40 C)) / (165 f(corner)), mean over the bands that run at both ends, each temperature with its own regulated rail |
-| RING_KVDD_MHZ_V | the rail step, in the band that the search picks for 800 MHz |
+| RING_KVDD_BAND0_MHZ_V, RING_KVDD_BAND7_MHZ_V | bands 0 and 7 with the rail at vdd against the deck's 1.45 V rail: the secant that bypass moves along (the budget's supply tones use the small rail step in the band that the search picks for 800 MHz) |
 | VWIN_* | the ramp's crossings at vdd/2; the hysteresis is the smaller of the two |
 | CP_*, LPF_* | Icp at N = 32 over 32; the locked cycle's net charge; the filter's R, C1 and C2 solved from its impedance at 1 kHz and 10 MHz |
 | PFD_RESET_PS | up and dn both above vdd/2 at zero phase error (pfd outputs) |
