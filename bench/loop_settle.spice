@@ -8,8 +8,10 @@ vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vbgs vbgp 0 {vbg}
 rbg vbgp vbg 5k
-* reference: 25 MHz, 100 ps edges, through a kit inverter
-vrefin refin 0 pulse({vdd} 0 {tfb0+1n} 100p 100p 19.9n 40n)
+* reference: 25 MHz through a kit inverter, 100 ps edges centred where a ramp from tfb0 + 1 ns
+* puts them; smooth, as the feedback is: no breakpoints to restart the integration inside its edges
+.param tedge0 = {tfb0 + 1.05n}
+brefin refin 0 v = {vdd/2}*(1 - tanh(130*sin(6.283185307*{ftgt/32}*(time - {tedge0}))))
 xdrv refin 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
 * codes at N = 32: trim x1, regulator on at full tap, preset off, pump on
 vn24 n24 0 0

@@ -100,7 +100,8 @@ the loop bench, at tt unless the line names another corner.
 - Smaller steering switches alone (PMOS 2 um, NMOS 1.5 um): -161 ps of net charge at tt, worse than the first cut / the mid-rail crossing stayed, and the higher on-resistance slowed the drain node's recovery / dropped (development run, as above).
 - The first cp_locked runs read 3 ns of charge a cycle, falling over 500 ns / the pfd's operating point had DN set, which pulled dmp to a rail, and the dump buffer slews back at about 2.5 mV/ns / the bench starts with both flops clear and dmp at out (.ic); the slew stays a hazard for the close of the loop (doc/notes/cp.md, "Open").
 
-- The settling run at ss with the redesigned ring stopped at 1.94 us with 'Timestep too small' at the behavioural feedback source bfb (whole sign-off run, 2026-12-22) / not found yet / open: lock_corners, reference_spur and the loop's own rows have no figure at ss (signoff/pending).
+- The settling run at ss with the redesigned ring stopped at 1.94 us with 'Timestep too small' at the behavioural feedback source bfb (whole sign-off run, 2026-12-22) / the reference's pulse source set a breakpoint on each edge, where ngspice restarts at first order with a 4 ps step, and once locked each restart falls inside the feedback's 100 ps edge; at 1.936 us the restart and every step cut from it down to delmin failed, the last on ideal-source branch currents over steps of about 1e-22 s (bfb, vss1). Not a circuit node: the same state 40 ns earlier passed, and abstol 1e-6 moved the stop to 276 ns; itl4 40, xmu 0.45, 100 Ohm at bfb and a phase kept below one period each still stopped at 1.936 us / the reference is a smooth source like the feedback (tanh of a sine, centred where the 100 ps ramp crossed half-rail), so the run has no breakpoints: 5 us at ss completes at 40 ps steps (lock 3.92 ps); at tt 3.76 ps against 4.07 ps with the pulse on the same netlists; 10 against 40 ps steps within 2.97 ps over the first 1.5 us (bench loop at ss and tt, 2026-12-22, schematic).
+- A development reference came 2.1 ns early / `{tfb0+1.05n}` inside a B source's expression is pasted in as text without parentheses (`time - {a+b}` reads time - a + b) / a .param first (tedge0 in bench/loop_settle.spice).
 
 ## Sign-off run time
 
