@@ -5,7 +5,7 @@
 * reference cycles: the phase error at which it is zero (positive: feedback late).
 .options method=trap
 * window points: low end, vmid, high end
-.param vlo_pt=0.50 vmid_pt=0.75 vhi_pt=0.95
+.param vlo_pt=0.50 vmid_pt=0.725 vhi_pt=0.95
 
 vdd vdd 0 {vdd}
 vreg vreg 0 1.45

@@ -1,7 +1,8 @@
 * cp_preset: the preset holds the filter at vmid during band search (design review D12)
 * The lpf starts at 0.2 V (pump A) and at 1.3 V (pump B); pump_en is low; preset rises at 10 ns through a
-* kit inverter; vmid is 0.75 V through 5 kOhm (the most the vwin block may have). preset_settle_ns is the
-* time from the preset edge until vctrl and c1 both stay within 5 mV of 0.75 V, the worse of the two runs.
+* kit inverter; vmid is 0.725 V (the window's centre) through 5 kOhm (the most the vwin block may
+* have). preset_settle_ns is the time from the preset edge until vctrl and c1 both stay within 5 mV
+* of 0.725 V, the worse of the two runs.
 * vreg is the regulated rail's nominal 1.45 V from a source here (the ldo is benched on its own).
 .options method=trap
 
@@ -28,12 +29,12 @@ vt1 trim1 0 0
 ven pump_en 0 0
 
 * pump A: filter from 0.2 V
-vmsa vmsa 0 0.75
+vmsa vmsa 0 0.725
 rma vmsa vmida 5k
 xcpa up upb dn dnb n24 n32 trim0 trim1 pump_en preset vmida vbg vctrla c1a vreg 0 cp
 xfa vctrla c1a 0 lpf
 * pump B: filter from 1.3 V
-vmsb vmsb 0 0.75
+vmsb vmsb 0 0.725
 rmb vmsb vmidb 5k
 xcpb up upb dn dnb n24 n32 trim0 trim1 pump_en preset vmidb vbg vctrlb c1b vreg 0 cp
 xfb vctrlb c1b 0 lpf
@@ -55,15 +56,15 @@ let tset_c1_lo = 1
 let tset_vctrl_hi = 1
 let tset_c1_hi = 1
 tran 0.5n 4u
-meas tran tset_vctrl_lo when v(vctrla)=0.745 cross=last
-meas tran tset_c1_lo when v(c1a)=0.745 cross=last
-meas tran tset_vctrl_hi when v(vctrlb)=0.755 cross=last
-meas tran tset_c1_hi when v(c1b)=0.755 cross=last
+meas tran tset_vctrl_lo when v(vctrla)=0.720 cross=last
+meas tran tset_c1_lo when v(c1a)=0.720 cross=last
+meas tran tset_vctrl_hi when v(vctrlb)=0.730 cross=last
+meas tran tset_c1_hi when v(c1b)=0.730 cross=last
 let nt = length(time)
-let ea1 = abs(v(vctrla)[nt-1]-0.75)
-let ea2 = abs(v(c1a)[nt-1]-0.75)
-let eb1 = abs(v(vctrlb)[nt-1]-0.75)
-let eb2 = abs(v(c1b)[nt-1]-0.75)
+let ea1 = abs(v(vctrla)[nt-1]-0.725)
+let ea2 = abs(v(c1a)[nt-1]-0.725)
+let eb1 = abs(v(vctrlb)[nt-1]-0.725)
+let eb2 = abs(v(c1b)[nt-1]-0.725)
 let va0 = v(vctrla)[0]
 let vb0 = v(vctrlb)[0]
 if tset_vctrl_lo >= 1 or tset_c1_lo >= 1 or tset_vctrl_hi >= 1 or tset_c1_hi >= 1

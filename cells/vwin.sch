@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {vwin: window comparator on vctrl. Analog side on vreg, outputs at 1.8 V (vdd).
-Ladder R1-R6 (res_high_po) from vreg, switched to vss by MNL when en = 1: taps t110 (1.10 V), t108, t075 = vmid,
-t042, t040 (at 1.45 V). vmid sees about 4 kOhm (the ladder's Thevenin resistance, about 90 uA).
-High comparator: NMOS pair (input near 1.1 V), PMOS mirror, PMOS common-source second stage, inverter, level
-shifter to vdd: hy = vctrl above rh. rh = t110 while hy = 0 and t108 while hy = 1 (PMOS pass devices): vhi rises at
-1.10 V and falls at 1.08 V (20 mV hysteresis set by the ladder, not by device ratios).
-Low comparator: PMOS pair (input near 0.4 V), NMOS mirror, NMOS common-source second stage, inverter, level
-shifter: ly = vctrl below rl; rl = t040 while ly = 0 and t042 while ly = 1 (NMOS pass devices): vlo rises at 0.40 V,
-falls at 0.42 V. vhi = hy and en, vlo = ly and en (NAND and inverter on vdd).
+Ladder R1-R6 (res_high_po) from vreg, switched to vss by MNL when en = 1: taps t095 (0.95 V), t093, vmid (0.725 V),
+t052, t050 (at 1.45 V). vmid sees about 4 kOhm (the ladder's Thevenin resistance, about 90 uA).
+High comparator: NMOS pair (input near 0.95 V), PMOS mirror, PMOS common-source second stage, inverter, level
+shifter to vdd: hy = vctrl above rh. rh = t095 while hy = 0 and t093 while hy = 1 (PMOS pass devices): vhi rises at
+0.95 V and falls at 0.93 V (20 mV hysteresis set by the ladder, not by device ratios).
+Low comparator: lvt PMOS pair (input near 0.5 V), NMOS mirror, NMOS common-source second stage, inverter, level
+shifter: ly = vctrl below rl; rl = t050 while ly = 0 and t052 while ly = 1 (NMOS pass devices): vlo rises at 0.50 V,
+falls at 0.52 V. vhi = hy and en, vlo = ly and en (NAND and inverter on vdd).
 Bias: MPB (long PMOS, on while en = 1) into the diode MNB, about 1.5 uA; mirrored to the tails and second stages.
 vctrl drives two gates only (no DC path from the filter).
 en = 0: ladder switch, bias and PMOS bias off, second-stage outputs pulled low, vhi = vlo = 0.} 0 -760 0 0 0.25 0.25 {}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 2780 0 0 0 {name=lMPPOg lab=en}
 C {lab_pin.sym} 2820 30 0 1 {name=lMPPOd lab=pb}
 C {lab_pin.sym} 2820 0 0 1 {name=lMPPOb lab=vreg}
 T {MPPO: holds pb at vreg while en = 0 (off while en = vdd, above vreg)} 2860 -20 0 0 0.15 0.15 {}
-T {high comparator (vctrl against rh near 1.1 V)} 0 340 0 0 0.25 0.25 {}
+T {high comparator (vctrl against rh near 0.95 V)} 0 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNH1 W=2.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=lMNH1d lab=ha}
 C {lab_pin.sym} -20 400 0 0 {name=lMNH1g lab=vctrl}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 820 370 0 1 {name=lMPH1s lab=vreg}
 C {lab_pin.sym} 780 400 0 0 {name=lMPH1g lab=ha}
 C {lab_pin.sym} 820 430 0 1 {name=lMPH1d lab=ha}
 C {lab_pin.sym} 820 400 0 1 {name=lMPH1b lab=vreg}
-T {MPH1, MPH2: mirror load, low-threshold PMOS 2/0.5 um: its small source-gate drop keeps the input pair saturated with the input at 1.1 V on a 1.45 V rail at ff, -40 C} 860 380 0 0 0.15 0.15 {}
+T {MPH1, MPH2: mirror load, low-threshold PMOS 2/0.5 um: its small source-gate drop keeps the input pair saturated with the input at 0.95 V on a 1.45 V rail at ff, -40 C} 860 380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MPH2 W=2.0 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=lMPH2s lab=vreg}
 C {lab_pin.sym} 1180 400 0 0 {name=lMPH2g lab=ha}
@@ -186,24 +186,24 @@ C {lab_pin.sym} 3580 800 0 0 {name=lMNHOg lab=vhn}
 C {lab_pin.sym} 3620 830 0 1 {name=lMNHOs lab=vss}
 C {lab_pin.sym} 3620 800 0 1 {name=lMNHOb lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 800 0 0 {name=MPHS1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 770 0 1 {name=lMPHS1s lab=t110}
+C {lab_pin.sym} 4020 770 0 1 {name=lMPHS1s lab=t095}
 C {lab_pin.sym} 3980 800 0 0 {name=lMPHS1g lab=hy}
 C {lab_pin.sym} 4020 830 0 1 {name=lMPHS1d lab=rh}
 C {lab_pin.sym} 4020 800 0 1 {name=lMPHS1b lab=vdd}
-T {MPHS1 (on while hy = 0): rh = t110; MPHS2 (on while hy = 1): rh = t108. PMOS passes 1.1 V with its gate at 0; no DC current} 4060 780 0 0 0.15 0.15 {}
+T {MPHS1 (on while hy = 0): rh = t095; MPHS2 (on while hy = 1): rh = t093. PMOS passes 0.95 V with its gate at 0; no DC current} 4060 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 800 0 0 {name=MPHS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 770 0 1 {name=lMPHS2s lab=t108}
+C {lab_pin.sym} 4420 770 0 1 {name=lMPHS2s lab=t093}
 C {lab_pin.sym} 4380 800 0 0 {name=lMPHS2g lab=hyb}
 C {lab_pin.sym} 4420 830 0 1 {name=lMPHS2d lab=rh}
 C {lab_pin.sym} 4420 800 0 1 {name=lMPHS2b lab=vdd}
-T {low comparator (vctrl against rl near 0.4 V)} 0 1140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPL1 W=4.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {low comparator (vctrl against rl near 0.5 V)} 0 1140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MPL1 W=4.0 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=lMPL1s lab=lt}
 C {lab_pin.sym} -20 1200 0 0 {name=lMPL1g lab=vctrl}
 C {lab_pin.sym} 20 1230 0 1 {name=lMPL1d lab=la}
 C {lab_pin.sym} 20 1200 0 1 {name=lMPL1b lab=lt}
-T {MPL1, MPL2: PMOS input pair 4/0.5 um, bulk to the common source (less threshold, more headroom at 0.4 V)} 60 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPL2 W=4.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPL1, MPL2: low-threshold PMOS input pair 4/0.5 um, bulk to the common source: the tail keeps its headroom with the input at 0.5 V on 1.45 V when cold (a regular pair squeezed it and the trips spread to 0.486 / 0.537 V at ss, -40 C)} 60 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MPL2 W=4.0 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=lMPL2s lab=lt}
 C {lab_pin.sym} 380 1200 0 0 {name=lMPL2g lab=rl}
 C {lab_pin.sym} 420 1230 0 1 {name=lMPL2d lab=lo2}
@@ -305,47 +305,47 @@ C {lab_pin.sym} 3580 1600 0 0 {name=lMNLOg lab=vln}
 C {lab_pin.sym} 3620 1630 0 1 {name=lMNLOs lab=vss}
 C {lab_pin.sym} 3620 1600 0 1 {name=lMNLOb lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1600 0 0 {name=MNLS1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 1570 0 1 {name=lMNLS1d lab=t040}
+C {lab_pin.sym} 4020 1570 0 1 {name=lMNLS1d lab=t050}
 C {lab_pin.sym} 3980 1600 0 0 {name=lMNLS1g lab=lyb}
 C {lab_pin.sym} 4020 1630 0 1 {name=lMNLS1s lab=rl}
 C {lab_pin.sym} 4020 1600 0 1 {name=lMNLS1b lab=vss}
-T {MNLS1 (on while ly = 0): rl = t040; MNLS2 (on while ly = 1): rl = t042. NMOS passes 0.4 V with its gate at vdd} 4060 1580 0 0 0.15 0.15 {}
+T {MNLS1 (on while ly = 0): rl = t050; MNLS2 (on while ly = 1): rl = t052. NMOS passes 0.5 V with its gate at vdd} 4060 1580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 1600 0 0 {name=MNLS2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 1570 0 1 {name=lMNLS2d lab=t042}
+C {lab_pin.sym} 4420 1570 0 1 {name=lMNLS2d lab=t052}
 C {lab_pin.sym} 4380 1600 0 0 {name=lMNLS2g lab=ly}
 C {lab_pin.sym} 4420 1630 0 1 {name=lMNLS2s lab=rl}
 C {lab_pin.sym} 4420 1600 0 1 {name=lMNLS2b lab=vss}
 T {ladder on vreg (res_high_po; 1.41 um wide for the long segments, 5.73 um for the 20 mV steps); lengths trimmed on the bench for the taps at tt} 0 1940 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 2000 0 0 {name=R1 L=15.4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 2000 0 0 {name=R1 L=22.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1970 0 1 {name=lR1p lab=vreg}
-C {lab_pin.sym} 0 2030 0 1 {name=lR1m lab=t110}
+C {lab_pin.sym} 0 2030 0 1 {name=lR1m lab=t095}
 C {lab_pin.sym} -20 2000 0 0 {name=lR1b lab=vss}
-T {R1: vreg to t110, 0.35 V, about 3.9 kOhm} 40 1980 0 0 0.15 0.15 {}
+T {R1: vreg to t095, 0.50 V, about 5.5 kOhm} 40 1980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 2000 0 0 {name=R2 L=2.6 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 1970 0 1 {name=lR2p lab=t110}
-C {lab_pin.sym} 400 2030 0 1 {name=lR2m lab=t108}
+C {lab_pin.sym} 400 1970 0 1 {name=lR2p lab=t095}
+C {lab_pin.sym} 400 2030 0 1 {name=lR2m lab=t093}
 C {lab_pin.sym} 380 2000 0 0 {name=lR2b lab=vss}
 T {R2: 20 mV step, about 220 Ohm} 440 1980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 2000 0 0 {name=R3 L=14.56 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1970 0 1 {name=lR3p lab=t108}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 2000 0 0 {name=R3 L=8.57 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1970 0 1 {name=lR3p lab=t093}
 C {lab_pin.sym} 800 2030 0 1 {name=lR3m lab=vmid}
 C {lab_pin.sym} 780 2000 0 0 {name=lR3b lab=vss}
-T {R3: t108 to vmid, 0.33 V} 840 1980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 2000 0 0 {name=R4 L=14.56 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {R3: t093 to vmid, 0.205 V} 840 1980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 2000 0 0 {name=R4 L=8.57 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1970 0 1 {name=lR4p lab=vmid}
-C {lab_pin.sym} 1200 2030 0 1 {name=lR4m lab=t042}
+C {lab_pin.sym} 1200 2030 0 1 {name=lR4m lab=t052}
 C {lab_pin.sym} 1180 2000 0 0 {name=lR4b lab=vss}
-T {R4: vmid to t042, 0.33 V} 1240 1980 0 0 0.15 0.15 {}
+T {R4: vmid to t052, 0.205 V} 1240 1980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1600 2000 0 0 {name=R5 L=2.6 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 1970 0 1 {name=lR5p lab=t042}
-C {lab_pin.sym} 1600 2030 0 1 {name=lR5m lab=t040}
+C {lab_pin.sym} 1600 1970 0 1 {name=lR5p lab=t052}
+C {lab_pin.sym} 1600 2030 0 1 {name=lR5m lab=t050}
 C {lab_pin.sym} 1580 2000 0 0 {name=lR5b lab=vss}
 T {R5: 20 mV step} 1640 1980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 2000 0 0 {name=R6 L=17.66 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1970 0 1 {name=lR6p lab=t040}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 2000 0 0 {name=R6 L=22.39 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1970 0 1 {name=lR6p lab=t050}
 C {lab_pin.sym} 2000 2030 0 1 {name=lR6m lab=lb}
 C {lab_pin.sym} 1980 2000 0 0 {name=lR6b lab=vss}
-T {R6: t040 to the switch, 0.40 V} 2040 1980 0 0 0.15 0.15 {}
+T {R6: t050 to the switch, 0.50 V} 2040 1980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 2000 0 0 {name=MNLD W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1970 0 1 {name=lMNLDd lab=lb}
 C {lab_pin.sym} 2380 2000 0 0 {name=lMNLDg lab=en}
@@ -423,16 +423,16 @@ C {capa.sym} 4400 2400 0 0 {name=CW23 m=1 value=2f}
 C {lab_pin.sym} 4400 2370 0 1 {name=lCW23p lab=rl}
 C {lab_pin.sym} 4400 2430 0 1 {name=lCW23m lab=vss}
 C {capa.sym} 4600 2400 0 0 {name=CW24 m=1 value=2f}
-C {lab_pin.sym} 4600 2370 0 1 {name=lCW24p lab=t110}
+C {lab_pin.sym} 4600 2370 0 1 {name=lCW24p lab=t095}
 C {lab_pin.sym} 4600 2430 0 1 {name=lCW24m lab=vss}
 C {capa.sym} 4800 2400 0 0 {name=CW25 m=1 value=2f}
-C {lab_pin.sym} 4800 2370 0 1 {name=lCW25p lab=t108}
+C {lab_pin.sym} 4800 2370 0 1 {name=lCW25p lab=t093}
 C {lab_pin.sym} 4800 2430 0 1 {name=lCW25m lab=vss}
 C {capa.sym} 5000 2400 0 0 {name=CW26 m=1 value=2f}
-C {lab_pin.sym} 5000 2370 0 1 {name=lCW26p lab=t042}
+C {lab_pin.sym} 5000 2370 0 1 {name=lCW26p lab=t052}
 C {lab_pin.sym} 5000 2430 0 1 {name=lCW26m lab=vss}
 C {capa.sym} 5200 2400 0 0 {name=CW27 m=1 value=2f}
-C {lab_pin.sym} 5200 2370 0 1 {name=lCW27p lab=t040}
+C {lab_pin.sym} 5200 2370 0 1 {name=lCW27p lab=t050}
 C {lab_pin.sym} 5200 2430 0 1 {name=lCW27m lab=vss}
 C {capa.sym} 5400 2400 0 0 {name=CW28 m=1 value=2f}
 C {lab_pin.sym} 5400 2370 0 1 {name=lCW28p lab=lb}

@@ -48,6 +48,7 @@ the loop bench, at tt unless the line names another corner.
 - The shorter reset left up and dnb short of mid-rail at ss, -40 C with the 1.0/0.6 um drivers / the pulse ends before the slow edge arrives / drivers 1.25/0.75 um.
 - Steering drivers at 1.5/0.9 um gave +33 to +39 ps, at 1.0/0.6 um -26 ps at tt on bench/cp_pfd.spice / both move where the skewed gate edges cross / sized between them (1.25/0.75 um); a quarter micron moves the static error 20-40 ps, so the matched drivers of design review R4 are still needed.
 - Resistor-limited slow driver edges: +31 ps at tt and -89 ps at ss, -40 C (bench/cp_pfd.spice) / the resistor's edge follows the corner's gate charge / dropped.
+- vwin's low comparator with a regular-threshold pair at 0.50 V: trips spread to 0.486 / 0.537 V at ss -40 C / the pair's common source sat near vreg, leaving its tail no headroom / a pfet_01v8_lvt pair (0.494 / 0.522 V) (bench/vwin.spice, 2026-12-22, schematic).
 
 ## Charge pump and filter (cp, lpf)
 
@@ -63,6 +64,10 @@ the loop bench, at tt unless the line names another corner.
 - Drivers that switch both pairs from the same signals with slow break edges: within 5 ps at vmid at tt and at ss, -40 C, but -92 / +69 ps at 0.50 / 0.95 V at tt / the break edges' timing follows out through the switches' turn-off points / not adopted; reduced-swing gates referred to out are not tried yet.
 - Half-size dummy switches alone: at ss, -40 C the 0.95 V point went from -35.8 to -61.8 ps / not identified / not adopted.
 - An internal trial node named Dnb shorted to the pump's dnb port / SPICE ignores case / renamed; the run was discarded.
+- A preset buffer for c1 with a resistor tail took 1.63 us at ss -40 C / with c1 low the common source fell and the resistor passed only 21-28 uA / a tail from a switched current mirror (583 ns).
+- The preset buffer sensing c1 raised cp_pfd by 10 ps at 0.95 V at tt / its 850 fF gate on c1 gave charge back to the filter after preset / sense the buffer's own output; not adopted (next line).
+- The preset buffer's 2-7 mV offset raised cp_pfd to 64.7 ps at ss -40 C / out and c1 start apart after preset, so the dump node starts off and slews by up to 13.7 mV / not built: it needs an offset well under 1 mV (pending cp_preset_settle).
+- Steering drivers inside the pump on vreg (design review R4): the pulse was lost in the delay chain at the smallest sizes, and larger sizes left +81 ps at 0.95 V at tt / gates on the 1.45 V rail are slow when cold, and the NMOS switches get about 0.5 V of gate drive at out = 0.95 V / not built; the pfd's skewed drivers stay (pending cp_static_cold). Smaller steering switches did worse (+100 ps at ss -40 C); an ideal dump follower alone left 54 ps there.
 
 ## Ring core, d2s, spine and the osc bench
 
@@ -130,4 +135,3 @@ the loop bench, at tt unless the line names another corner.
 - The redesigned ring's period drifts for 20-30 ns after its start, so 8 ns windows missed band 0 (about 200 MHz) and the ISF noise floor rose to 1.5-4 ps / the ring settles from its operating point slowly at low current / a 30 ns first window, reads sized by band (20 ns in band 0 down to 6 ns from band 5), kicks from 60 ns: quiet residual 0.05-0.22 ps.
 - The soft-start taps read 1.058 / 1.047 V at codes 0 and 1 with a linearised ring load / the load's offset current pushed current into the rail / the taps are loaded with the ring as a plain resistor (0.753 / 0.986 / 1.219 V).
 - ngspice's control language dropped `let` vectors after a new analysis, and wrdata after .noise needed `setplot previous` / vectors belong to their analysis's plot / each result is echoed right after its analysis.
-

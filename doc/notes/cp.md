@@ -91,13 +91,17 @@ control voltages:
 | ss | -80.2 ps | -14.4 ps | +215.2 ps |
 | ff | -50.8 ps | -22.2 ps | +42.9 ps |
 
-`bench/cp_preset.spice` (pump off, preset rising at 10 ns, vmid 0.75 V through 5 kOhm):
+`bench/cp_preset.spice` (pump off, preset rising at 10 ns, vmid 0.725 V, the window's centre,
+through 5 kOhm; `signoff sim bench/dev/cp.toml cp_preset --corner C`, schematic, 2026-12-22, about
+7 s a run):
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| preset_settle_lo_ns (from 0.2 V) | 1362 | 1661 | 1141 |
-| preset_settle_hi_ns (from 1.3 V) | 1487 | 1851 | 1213 |
-| preset_settle_ns | 1487 | 1851 | 1213 |
+| figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| preset_settle_lo_ns (from 0.2 V) | 1339 | 1625 | 1126 | 1595 | 1217 |
+| preset_settle_hi_ns (from 1.3 V) | 1484 | 1839 | 1216 | 2009 | 1350 |
+| preset_settle_ns | 1484 | 1839 | 1216 | **2009** | 1350 |
+
+With vmid at 0.75 V the same bench read 1362 / 1487, 1661 / 1851 and 1141 / 1213 ns at tt, ss and ff.
 
 ## Locked offset with the real pfd
 
@@ -131,10 +135,23 @@ over 20 cycles. Icp at each point is the mean of UP alone and DN alone from a st
 held there. static_X_ps = mean(t_fb - t_ref) - Q / (20 Icp), positive: feedback late (the sign of
 the loop's static_phase_error_ps); static_max_ps is the worst |value|. It uses Icp, not the pfd's
 transfer near zero (about 1.19, doc/notes/digital.md), so it reads about 19% above the zero of
-the net charge. Points 0.50, 0.75 and 0.95 V unless named (`--at vlo_pt=0.40 --at vhi_pt=1.10`
-for the vwin block's present thresholds). Development row cp_static (max 40 ps). Figures from
-`signoff sim bench/dev/cp.toml cp_pfd --corner C`, schematic, 2026-12-22, with the pfd of this
-revision (reset loop and drivers in doc/notes/digital.md):
+the net charge. Points 0.50, 0.725 and 0.95 V, the vwin block's thresholds and vmid, unless named.
+Development row cp_static (max 40 ps). Figures from `signoff sim bench/dev/cp.toml cp_pfd --corner C`
+(the same deck from a scratch configuration that includes bench/dev/cp.toml), schematic,
+2026-12-22, with the pfd of this revision (reset loop and drivers in doc/notes/digital.md):
+
+| figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| icp_lo / mid / hi, uA | 12.90 / 12.89 / 12.88 | 10.85 / 10.85 / 10.84 | 15.36 / 15.36 / 15.34 | 11.44 / 11.44 / 11.43 | 14.62 / 14.62 / 14.61 |
+| static_lo_ps (0.50 V) | +9.8 | -16.3 | +8.3 | +40.5 | -25.8 |
+| static_mid_ps (0.725 V) | +8.9 | -7.5 | +0.9 | +59.9 | -29.4 |
+| static_hi_ps (0.95 V) | +15.5 | -28.3 | -3.8 | -35.8 | -6.9 |
+| static_max_ps | 15.5 | 28.3 | 8.3 | **59.9** | 29.4 |
+| dmp_lo / mid / hi_mv (dmp - out) | -0.10 / -0.07 / -0.05 | +0.74 / +0.57 / +0.29 | +0.08 / +0.05 / +0.04 | -1.18 / -0.59 / -0.72 | +0.41 / +0.33 / +0.33 |
+| wall time | 2 min 36 s | 2 min 43 s | 2 min 33 s | 2 min 36 s | 2 min 50 s |
+
+The table below is the same deck with the middle point at 0.75 V (the first cut's vmid), from
+earlier runs:
 
 | figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|
@@ -153,7 +170,7 @@ repeated to the digit); wall times vary by up to a minute with the machine's loa
 The same bench with the first cut's reset loop and drivers (reset overlap 385 / 503 / 288 ps):
 +8.7 / -8.0 / +2.8 ps at tt, -12.4 / -15.2 / -1.9 at ss, +10.9 / -7.5 / -6.2 at ff, and
 +52.7 / +53.8 / +46.4 at ss, -40 C (run with that netlist from a scratch configuration). At the
-vwin block's present thresholds, 0.40 and 1.10 V (`--at vlo_pt=0.40 --at vhi_pt=1.10`), with this
+first cut's vwin thresholds, 0.40 and 1.10 V (`--at vlo_pt=0.40 --at vhi_pt=1.10`), with this
 revision's pfd: -14.8 / -6.9 / **-53.6** ps at ss and **+73.1** / -0.8 / +19.7 ps at ff (with the
 first cut's pfd: -2.0 / -15.2 / -12.0 at ss, +94.4 / -7.4 / +21.2 at ff). At ff and -40 C the
 pump gives about 1.1 fC a cycle more down charge at 0.40 V, and at ss about 0.6 fC more up charge
@@ -212,29 +229,81 @@ at tt for the row that the whole deck gives as -91.6 / +1.4 / +68.8 ps).
   the pfd's pins while uq and dq match within 1 ps: the flops' outputs carry unequal loads (top and
   bottom of the reset NAND and the lw NOR).
 
+## Static error at ss, -40 C: what sets it, and trials of 2026-12-22 (not built)
+
+Netlist variants of the cp and pfd netlists run with ngspice on a copy of the cp_pfd deck that
+measures reference cycles 4-11 (8 cycles; it read +45.9 / +58.3 / -36.7 ps at ss, -40 C where the
+whole deck gives +40.5 / +59.9 / -35.8 ps), on the corner headers that `signoff sim` writes;
+points 0.50 / 0.725 / 0.95 V; schematic netlists; none is in `cells/cp.sch` or `cells/pfd.sch`.
+
+- **Where the charge goes.** With 0 V probes in series with SUO and SDO (one pump at 0.725 V,
+  cycle 5), the up switch passed 1.42 fC and the down switch 2.48 fC over one reference edge at
+  ss, -40 C (2.37 and 2.49 fC at tt). At ss, -40 C the slow edges do not finish within the pulse:
+  up peaks near 1.0 V and dnb bottoms near 0.76 V, and most of SUO's current flows only in the
+  last 100 ps of the up pulse; the rest of the difference is the switches' own channel charge,
+  taken on a fast edge and given back on a slow one.
+- **dmp against out.** The static figure moves by about 25-30 ps per mV of dmp below out (ss, 125 C
+  has dmp 0.3-0.7 mV above out and reads -7 to -28 ps; ss, -40 C has it 0.6-1.2 mV below and reads
+  +40 to +60 ps). With the dump buffer replaced by an ideal follower (Edmp = out) ss, -40 C read
+  +27.2 / +53.9 / -35.8 ps: the buffer accounts for about 19 ps at 0.50 V and little elsewhere.
+  Held static, dmp sits 0.3 mV below out with both sources idle and 1.9-2.0 mV below with UP on
+  alone (the buffer's load regulation) at ss, -40 C.
+- **Smaller steering switches** (SUO/SUD 2/0.35, SDO/SDD 1/0.15) with the present pfd: +100.3 /
+  +78.2 / +15.3 ps at ss, -40 C and +73.5 / +69.7 / +30.9 ps at tt.
+- **Matched drivers inside the pump on vreg**, the pfd's last inverters made plain (2.0/1.0 um):
+  each pair made before it breaks by logic (out switch from up or dn through a two-inverter
+  delay; dump switch from NAND(up, delayed up), and the same for dn), one gate delay of overlap
+  at each edge, equal in both pairs. With 1/0.35 and 0.5/0.15 um gates the pulse did not pass the
+  chain (the up pair never switched). With 3/0.35 and 1.5/0.15 um chains and 6/3 um last stages:
+  -19.7 / +13.9 / +81.2 ps at tt and -14.0 / -14.6 / -32.5 ps at ss, -40 C; with 8/4 um last stages
+  and 8/0.15 um NMOS switches: -70.2 / -61.0 / -24.4 ps at tt and about -9 ps flat at ss, -40 C
+  (where a net charge of +0.1 fC at all three points, as with the first sizes, says that the
+  chain again swallowed the pulses). On 1.45 V the NMOS switches see 0.5 V of gate drive at
+  out = 0.95 V, and 300-380 ps pulses leave no room for a chain that is slow when cold: inside the
+  pump, without vdd, this does not work.
+- Not tried: the steering switches as saturated cascodes with reduced-swing gates from bias rails
+  that follow the switches' own Vgs (a replica), so that cu and cd no longer move with out; the
+  rails would need to hold within about 0.5 mV at each edge (150 fF on cu per mV is 12 ps).
+
+## Preset buffer: a trial (2026-12-22, not built)
+
+A unity-gain buffer inside the pump that drives c1 from a copy of vmid while preset is high: lvt
+NMOS pair 100/1 um (vmid and the output), lvt PMOS mirror 40/2 um, tail 20/1 um at 10 x a
+(vreg - Vgs)/60 kOhm bias switched by presetb (about 120 uA, only during preset), output through
+PC/PPC (16 um) to c1; out stays on vmid through PO/PPO. On `bench/cp_preset.spice` (schematic,
+2026-12-22): 437 / 548 / 350 ns at tt / ss / ff, 583 ns at ss, -40 C and 370 ns at ff, 125 C,
+1.71 V with the second input on c1; with it on the buffer's output, 471 / 658 / 434 ns at tt /
+ss, -40 C / ff, 125 C. It was taken out again: its offset (up to 7.4 mV at a 0.95 V input at
+ss, -40 C; 2-3 mV at 0.725 V) puts out and c1 a few mV apart while preset is on, and the cp_pfd
+deck, which starts dmp at the point by .ic, then read +15.5 / +8.0 / +25.1 ps at tt and +37.0 /
++64.7 / +25.4 ps at ss, -40 C with dmp 13.7 mV below out at 0.95 V (the dump buffer slewing after a
+start 2-6 mV off). The pump as found is in `cells/cp.sch`; the buffer needs an offset well under
+1 mV over 0.50-0.95 V (or out tied to the same copy) before it can go in.
+
 ## Open
 
-- **Offset at the window's ends.** bench/cp_pfd.spice holds 40 ps at 0.50, 0.75 and 0.95 V at tt,
-  ss and ff and at ff, 125 C, 1.71 V; not at ss and -40 C (59.8 ps; 53.8 ps with the first cut's
-  pfd; dmp sits 0.6-1.2 mV below out there, against 0.1 mV at tt; the drivers inside the pump
-  tried so far, above, did worse at the window's ends), nor at the vwin block's present
-  thresholds (+73 ps at 0.40 V at ff, -54 ps at 1.10 V at ss). The
+- **Static error when cold.** bench/cp_pfd.spice holds 40 ps at the vwin block's window (0.50,
+  0.725 and 0.95 V) at tt, ss and ff (15.5, 28.3 and 8.3 ps) and at ff, 125 C, 1.71 V; not at ss
+  and -40 C (59.9 ps; 53.8 ps with the first cut's pfd; the trials above did not hold it either).
+  The first cut's thresholds (0.40 / 1.10 V: +73 ps at 0.40 V at ff, -54 ps at 1.10 V at ss) are no
+  longer the window. The
   cp_dyn and cp benches (0.3 ns pulses from ideal aligned drivers) still show the first cut's dead
   time: -80 to +215 ps at ss; they do not model the pfd's skewed drivers.
 - **Dump buffer slew.** After the pump has been held at a rail (a flop set at start-up, or pump off)
   dmp slews back at about 2.5 mV/ns, and locked pulses carry hundreds of ps of extra charge until it
   has (cp_locked without its .ic). The close of the loop must let it settle first.
-- **Preset settling.** 1.2-1.9 us to 5 mV against the search's 1 us wait: with vmid's 5 kOhm and
-  C1 48 pF the time constant alone is 240 ns (4.7 time constants to 5 mV from 0.55 V: 1.13 us); the
-  switches add the rest. The first count starts after 1 us plus 8 reference cycles (1.32 us), where
+- **Preset settling.** 1.1-2.0 us to 5 mV (2.0 us at ss, -40 C) against the search's 1 us wait:
+  with vmid's 5 kOhm and C1 48 pF the time constant alone is 240 ns (4.7 time constants to 5 mV
+  from 0.525 V: 1.12 us); the switches add the rest. The preset buffer above settles in 350-660 ns
+  but is not built. The first count starts after 1 us plus 8 reference cycles (1.32 us), where
   the error left is about 2-10 mV.
 - **Pump off at 125 C.** With pump_en low and UP held on, 11.7 nA reaches out at ss (subthreshold
   leakage of the 320 um lvt up source and cascode with Vsg = 0). Harmless while preset holds the
   filter; it sets the droop (about 0.23 V/ms on 50 pF) when the watchdog drops pump_en without preset.
   Gating the steering switches with pump_en would remove it.
 - Not run: vreg at 1.45 V +-3% (the up side has 0.1 V across its cascode at out = 1.15 V and
-  vreg = 1.45 V), the specification's corner crossings on `bench/cp.spice` and
-  `bench/cp_preset.spice` (cp_pfd was run at both, above), mismatch samples, trim codes other than 00 on `bench/cp.spice` (they are on
+  vreg = 1.45 V), the specification's corner crossings on `bench/cp.spice` (cp_pfd and
+  cp_preset were run at both, above), mismatch samples, trim codes other than 00 on `bench/cp.spice` (they are on
   `bench/dev/cp_trim.spice` at three corners), the op-amp loops' AC margins (only operating points and
   the pulse transients were run: the V-to-I loop's step response was not looked at; dmp stayed within
   about 1 mV of out around the pulses at tt), and the pump's noise.
@@ -257,3 +326,13 @@ at tt for the row that the whole deck gives as -91.6 / +1.4 / +68.8 ps).
   with it at each turn-on / back to steering at the cascodes' drains.
 - Preset from 1.3 V took 1.85 us at tt / vmid's node rises with the discharge current and starves
   the NMOS switch / PMOS halves added (1.49 us).
+- Preset buffer with a resistor tail: 1.63 us at ss, -40 C from 0.2 V / with c1 low the pair's
+  common source fell and the resistor passed only 21-28 uA / tail from a switched current mirror
+  (583 ns).
+- Preset buffer sensing c1 with its second input: the cp_pfd figure at 0.95 V rose by 10 ps at tt /
+  the 850 fF gate on c1 gave its channel charge back to the filter as the buffer's nodes drifted
+  after preset / sensing moved to the buffer's output, PC/PPC widened to 16 um (not built: see
+  the trial above).
+- Steering drivers inside the pump on vreg: with 1/0.35 um gates the up pulse never reached the
+  switches, and larger ones left +81 ps at 0.95 V at tt / slow gates on 1.45 V when cold and 0.5 V of
+  NMOS gate drive at out = 0.95 V / not built; the pfd's drivers stay.

@@ -112,37 +112,45 @@ the margins are about 0.3 ns at ff for the 1 ns case (pulse ends at 1.25 ns) and
 ## vwin (vctrl vhi vlo vmid en vreg vdd vss)
 
 - Ladder on vreg (res_high_po, 1.41 um wide for the long segments, 5.73 um for the 20 mV steps),
-  switched to vss by a 10 um NMOS: taps 1.10, 1.08, 0.75 (vmid), 0.42, 0.40 V at 1.45 V; about
-  16 kOhm in all, so vmid sees about 4 kOhm.
+  switched to vss by a 10 um NMOS: taps 0.95, 0.93, 0.725 (vmid), 0.52, 0.50 V at 1.45 V (R1 22.65,
+  R3 and R4 8.57, R6 22.39 um; res_high_po 1.41 um is about 0.28 kOhm + 0.23 kOhm/um at tt); about
+  16 kOhm in all, so vmid sees about 4 kOhm. The window is where the pump holds its up/down match
+  and static error (design review R7; doc/notes/cp.md), with vmid at its centre.
 - High comparator: NMOS pair 2/0.5 um, low-threshold PMOS mirror 2/0.5 um (a regular-threshold
   mirror dropped 1 V at ff, -40 C and took the pair out of saturation), second stage lvt PMOS 4/0.5
-  um against a 1/2 um NMOS source, inverter on vreg, level shifter to vdd. Reference rh = 1.10 V
-  while vhi is low and 1.08 V while it is high (PMOS pass devices, no DC current): the hysteresis
+  um against a 1/2 um NMOS source, inverter on vreg, level shifter to vdd. Reference rh = 0.95 V
+  while vhi is low and 0.93 V while it is high (PMOS pass devices, no DC current): the hysteresis
   is the ladder's 20 mV.
-- Low comparator: PMOS pair 4/0.5 um (bulk to source), NMOS mirror 1/1 um, NMOS second stage
-  2/1 um against a 2/2 um PMOS source; rl = 0.40 V while vlo is low and 0.42 V while high (NMOS
-  pass devices).
+- Low comparator: lvt PMOS pair 4/0.5 um (bulk to source), NMOS mirror 1/1 um, NMOS second stage
+  2/1 um against a 2/2 um PMOS source; rl = 0.50 V while vlo is low and 0.52 V while high (NMOS
+  pass devices). With a regular-threshold pair at 0.50 V the tail ran out of headroom when cold.
 - Bias: a 0.42/8 um PMOS (gate at enb) into a 1/2 um NMOS diode, about 1.5 uA, mirrored to the
   tails and second stages. vhi = hy and en, vlo = ly and en.
 - en = 0: ladder switch, bias and PMOS bias off, second-stage outputs held low (and the high
-  comparator's first-stage output held at vreg), vhi = vlo = 0, under 0.2 uA from vreg.
+  comparator's first-stage output held at vreg), vhi = vlo = 0, under 0.3 uA from vreg.
 - vctrl drives two gates only.
 
 Bench (bench/vwin.spice): vctrl 0.2 -> 1.3 -> 0.2 V over 100 us each way, vreg 1.45 V, en through a
 kit inverter, vhi and vlo into kit cells with 20 fF; 20 uA drawn from vmid at 216-219 us; en low at
-220 us.
+220 us. Figures from `signoff sim bench/dev/digital.toml vwin --corner C` (crossings with
+`--at temp=T --at vdd=V`), schematic, 2026-12-22; wall time about 4 s a run.
 
-| figure | tt | ss | ff | ss, -40 C |
-|---|---|---|---|---|
-| vhi_rise_v | 1.1029 | 1.1036 | 1.1023 | 1.1027 |
-| vhi_fall_v | 1.0812 | 1.0822 | 1.0804 | 1.0802 |
-| vlo_fall_v | 0.4253 | 0.4264 | 0.4248 | 0.4270 |
-| vlo_rise_v | 0.3991 | 0.4004 | 0.3970 | 0.3961 |
-| hyst_mv (the smaller) | 21.7 | 21.4 | 21.8 | 22.5 |
-| vmid_v | 0.7527 | 0.7535 | 0.7516 | 0.7521 |
-| vmid_rout_ohm | 3985 | 4762 | 3332 | 4375 |
-| ivreg_ua (en = 1) | 92.9 | 78.2 | 110.6 | 84.3 |
-| en_off_ok | 1 | 1 | 1 | 1 |
+| figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V | tt, -40 C | tt, 125 C |
+|---|---|---|---|---|---|---|---|
+| vhi_rise_v | 0.9514 | 0.9516 | 0.9509 | 0.9511 | 0.9599 | 0.9511 | 0.9522 |
+| vhi_fall_v | 0.9295 | 0.9300 | 0.9290 | 0.9284 | 0.9387 | 0.9286 | 0.9311 |
+| vlo_fall_v | 0.5232 | 0.5247 | 0.5212 | 0.5221 | 0.5278 | 0.5219 | 0.5249 |
+| vlo_rise_v | 0.4992 | 0.5014 | 0.4974 | 0.4938 | 0.5061 | 0.4961 | 0.5022 |
+| hyst_mv (the smaller) | 21.8 | 21.6 | 22.0 | 22.7 | 21.2 | 22.5 | 21.2 |
+| vmid_v | 0.7264 | 0.7270 | 0.7253 | 0.7258 | 0.7280 | 0.7257 | 0.7270 |
+| vmid_rout_ohm | 3991 | 4770 | 3337 | 4381 | 3639 | 3880 | 4224 |
+| ivreg_ua (en = 1) | 92.9 | 78.2 | 110.7 | 84.3 | 102.9 | 95.2 | 88.4 |
+| en_off_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The first cut's window (0.40 / 1.10 V taps, vmid 0.75 V; the low pair regular-threshold) read
+1.1029 / 1.0812 / 0.4253 / 0.3991 V at tt with the same bench. With these taps and a
+regular-threshold low pair the low trips spread to 0.4860 / 0.5368 V at ss, -40 C (51 mV of
+hysteresis) and 0.4906 / 0.5302 V at ff: the pair's common source sat near vreg when cold.
 
 The supply current is set by the ladder: vmid from 5 kOhm or less at ss (res high) needs about
 16 kOhm in all; the comparators take about 8 uA. vreg is a bench source at 1.45 V here; the
@@ -153,8 +161,9 @@ thresholds scale with vreg (the ladder is ratiometric).
 `signoff sim bench/dev/digital.toml BENCH --corner ss --at temp=-40` (slow and cold) and `--corner
 ff --at temp=125 --at vdd=1.71` (fast, hot, low supply), schematic. The pfd rows are from runs with
 the skewed output drivers and the first cut's reset loop (2026-12-22), read on the flops' outputs:
-the present pfd at both crossings is in the pfd table above; the other rows are from the first cut's
-runs, whose blocks have not changed since.
+the present pfd at both crossings is in the pfd table above; the vwin rows are from the present
+ladder and low pair (2026-12-22); the other rows are from the first cut's runs, whose blocks have
+not changed since.
 
 | figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|
@@ -164,9 +173,9 @@ runs, whose blocks have not changed since.
 | pfd comp_overlap_ps | 122 | 88 |
 | pfd lw_1ns / lw_3ns, lw_delay_ns | 0 / 1, 3.08 | 0 / 1, 1.84 |
 | pfd net at +-100 ps, ps | +113 / -97 | +117 / -104 |
-| vwin vhi_rise / vhi_fall, V | 1.1027 / 1.0802 | 1.1117 / 1.0905 |
-| vwin vlo_fall / vlo_rise, V | 0.4270 / 0.3961 | 0.4273 / 0.4026 |
-| vwin hyst_mv, vmid_rout_ohm | 22.5, 4375 | 21.2, 3633 |
+| vwin vhi_rise / vhi_fall, V (window 0.50-0.95 V) | 0.9511 / 0.9284 | 0.9599 / 0.9387 |
+| vwin vlo_fall / vlo_rise, V | 0.5221 / 0.4938 | 0.5278 / 0.5061 |
+| vwin hyst_mv, vmid_rout_ohm | 22.7, 4381 | 21.2, 3639 |
 
 With the first cut's reset loop, slow and cold was its slowest case (536 ps, more than ss at
 125 C): the 2 x 2 um MIM and the standard INVR (its PMOS threshold near 1 V when cold) moved with
