@@ -2,66 +2,68 @@
 * osc.spice: regulator, ring, d2s and spine; range, bands, fine steps
 * ------------------------------------------------------------------------------------------------
 * Point sequence (one transient; codes from sources through kit inverters), a block a band 0..7:
-*   corner run: i = 0..7 legs at vmid (0.75 V), 7 legs at 1.10 V (fmax in band 7), f_hi (3 legs,
-*     1.10 V), f_lo (3 legs, 0.40 V), no leg at 0.40 V (fmin in band 0); then a ninth block with
-*     byp = 1, band 7 at its 1.10 V, 7-leg point (bypass fmax) and band 0 at its last point
+*   corner run: i = 0..7 legs at vmid (0.725 V), 7 legs at 0.95 V (fmax in band 7), f_hi (3 legs,
+*     0.95 V), f_lo (3 legs, 0.50 V), no leg at 0.50 V (fmin in band 0); then a ninth block with
+*     byp = 1, band 7 at its 0.95 V, 7-leg point (bypass fmax) and band 0 at its last point
 *     (bypass fmin). The regulator does not restart after bypass (doc/failures.md): bypass is last.
 *   mismatch sample (MC_MM_SWITCH = 1): 0..7 legs at vmid
-* Each point: a settling time for the step before it, then a read: 24 ns in bands 0 and 1 and at
-* the bypass block's band 0 points (three rising edges at 120 MHz), 12 ns elsewhere (three at
-* 250 MHz, fifteen at 1.2 GHz). Frequency at d2s's output; duty at the spine end.
+* Each point: a settling time for the step before it, then a read of band k's length wk: three
+* periods of the band's slowest point at ss, -40 C (three rising edges always fall inside), and no
+* less than 12 ns, which the fine steps need; the bypass block reads wb, and wl at its band 0
+* points. Frequency at d2s's output; duty at the spine end.
 .param mm = {MC_MM_SWITCH}
+.param ms = {mm > 0 ? 1 : 0}
 .param tr = 100p
-* read windows: w in bands 2..7, wl in bands 0 and 1 and at the bypass block's band 0 points
-.param w = 12n
+* control levels: the window's low threshold, vmid, high threshold
+.param vlw = 0.50
+.param vmd = 0.725
+.param vhw = 0.95
+* read windows: band 0..7, bypass block, its band 0 points
+.param w0 = 24n
+.param w1 = 20n
+.param w2 = 12n
+.param w3 = 12n
+.param w4 = 12n
+.param w5 = 12n
+.param w6 = 12n
+.param w7 = 12n
+.param wb = 12n
 .param wl = 24n
 * settling: band change, one leg, vctrl up, legs off, vctrl down, band change (sample)
 .param s0 = 12n
-.param sf = 3n
+.param sf = 5n
 .param sv = 6n
 .param s3 = 4n
 .param slo = 10n
 .param sb = 8n
-* point starts in a block (i = 1 and 8..11) and block length, short (s) and long (l) reads
-.param q1s = {(mm > 0 ? sb : s0) + w}
-.param q8s = {q1s + 7*(sf + w)}
-.param q9s = {q8s + sv + w}
-.param q10s = {q9s + s3 + w}
-.param q11s = {q10s + slo + w}
-.param lbs = {mm > 0 ? q8s : q11s + s3 + w}
-.param q1l = {(mm > 0 ? sb : s0) + wl}
-.param q8l = {q1l + 7*(sf + wl)}
-.param q9l = {q8l + sv + wl}
-.param q10l = {q9l + s3 + wl}
-.param q11l = {q10l + slo + wl}
-.param lbl = {mm > 0 ? q8l : q11l + s3 + wl}
-* bypass block: short reads to i = 9, long at i = 10 and 11
-.param q11b = {q10s + slo + wl}
+.param sa = {mm > 0 ? sb : s0}
+* in a block of read x: end of point 0 (qs), start of point 8's settling (q8), block length (lb),
+* legs 4..7 off (e4), legs 1..3 off (e1), control up (v8) and down (v10); a sample holds vmid and
+* ends after point 7 (steps inside the block's end, at no change)
+.func qs(x) {sa + x}
+.func q8(x) {sa + 8*x + 7*sf}
+.func lb(x) {q8(x) + (1 - ms)*(4*x + sv + 2*s3 + slo)}
+.func e4(x) {q8(x) + (1 - ms)*(x + sv)}
+.func e1(x) {q8(x) + (1 - ms)*(3*x + sv + s3 + slo)}
+.func v8(x) {q8(x) - ms*4*tr}
+.func v10(x) {q8(x) + (1 - ms)*(2*x + sv + s3) - ms*2*tr}
+* bypass block: reads wb to i = 9, wl at i = 10 and 11
+.param q10b = {q8(wb) + sv + wb + s3 + wb}
+.param q11b = {q10b + slo + wl}
 .param lbb = {q11b + s3 + wl}
-* first read at 300 ns (a sample at tt: 60 ns): the ring starts slowly at ss and -40 C
-.param tst = {mm > 0 ? 60n - sb : 300n - s0}
-* block starts: bands 0 and 1 long, 2..7 short, then the bypass block
+* first read at 150 ns (a sample at tt: 60 ns); the ring is started by .ic
+.param tst = {mm > 0 ? 60n - sb : 150n - s0}
+* block starts, then the bypass block
 .param t0 = {tst}
-.param t1 = {tst + lbl}
-.param t2 = {tst + 2*lbl}
-.param t3 = {t2 + lbs}
-.param t4 = {t2 + 2*lbs}
-.param t5 = {t2 + 3*lbs}
-.param t6 = {t2 + 4*lbs}
-.param t7 = {t2 + 5*lbs}
-.param t8 = {t2 + 6*lbs}
+.param t1 = {t0 + lb(w0)}
+.param t2 = {t1 + lb(w1)}
+.param t3 = {t2 + lb(w2)}
+.param t4 = {t3 + lb(w3)}
+.param t5 = {t4 + lb(w4)}
+.param t6 = {t5 + lb(w5)}
+.param t7 = {t6 + lb(w6)}
+.param t8 = {t7 + lb(w7)}
 .param tstop = {mm > 0 ? t8 : t8 + lbb}
-* legs on until the end of these points: i = 8 (legs 4..7), i = 10 (legs 1..3)
-.param e4s = {mm > 0 ? lbs : q9s}
-.param e1s = {mm > 0 ? lbs : q11s}
-.param e4l = {mm > 0 ? lbl : q9l}
-.param e1l = {mm > 0 ? lbl : q11l}
-.param e1b = {q11b}
-* control steps in a block (a sample holds 0.75 V: steps inside the block's end, at no change)
-.param v8s = {mm > 0 ? lbs - 4*tr : q8s}
-.param v10s = {mm > 0 ? lbs - 2*tr : q10s}
-.param v8l = {mm > 0 ? lbl - 4*tr : q8l}
-.param v10l = {mm > 0 ? lbl - 2*tr : q10l}
 
 vsup vdd 0 dc {vdd}
 * the chip's bandgap pin: {vbg} behind 5 kOhm
@@ -79,8 +81,8 @@ xiss0 ss0_n 0 0 vdd vdd ss0 sky130_fd_sc_hd__inv_2
 xiss1 ss1_n 0 0 vdd vdd ss1 sky130_fd_sc_hd__inv_2
 xibyp byp_n 0 0 vdd vdd byp sky130_fd_sc_hd__inv_2
 * band k in block k; in block 8 band 0, then band 7 from point 7 and band 0 from point 10
-.param t8a = {t8+q8s-sf-w}
-.param t8b = {t8+q10s}
+.param t8a = {t8+q8(wb)-sf-wb}
+.param t8b = {t8+q10b}
 vb0 b0_n 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd}
 + {t3} {vdd} {t3+tr} 0 {t4} 0 {t4+tr} {vdd} {t5} {vdd} {t5+tr} 0
 + {t6} 0 {t6+tr} {vdd} {t7} {vdd} {t7+tr} 0 {t8} 0 {t8+tr} {vdd}
@@ -94,69 +96,69 @@ xib0 b0_n 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_2
 xib1 b1_n 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_2
 xib2 b2_n 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_2
 * fine legs: leg m on from point m to the end of point 8 (m >= 4) or 10 (m <= 3) of each block
-vf1 f1_n 0 pwl(0 {vdd} {t0+q1l+0*(sf+wl)} {vdd} {t0+q1l+0*(sf+wl)+tr} 0 {t0+e1l} 0 {t0+e1l+tr} {vdd}
-+ {t1+q1l+0*(sf+wl)} {vdd} {t1+q1l+0*(sf+wl)+tr} 0 {t1+e1l} 0 {t1+e1l+tr} {vdd}
-+ {t2+q1s+0*(sf+w)} {vdd} {t2+q1s+0*(sf+w)+tr} 0 {t2+e1s} 0 {t2+e1s+tr} {vdd}
-+ {t3+q1s+0*(sf+w)} {vdd} {t3+q1s+0*(sf+w)+tr} 0 {t3+e1s} 0 {t3+e1s+tr} {vdd}
-+ {t4+q1s+0*(sf+w)} {vdd} {t4+q1s+0*(sf+w)+tr} 0 {t4+e1s} 0 {t4+e1s+tr} {vdd}
-+ {t5+q1s+0*(sf+w)} {vdd} {t5+q1s+0*(sf+w)+tr} 0 {t5+e1s} 0 {t5+e1s+tr} {vdd}
-+ {t6+q1s+0*(sf+w)} {vdd} {t6+q1s+0*(sf+w)+tr} 0 {t6+e1s} 0 {t6+e1s+tr} {vdd}
-+ {t7+q1s+0*(sf+w)} {vdd} {t7+q1s+0*(sf+w)+tr} 0 {t7+e1s} 0 {t7+e1s+tr} {vdd}
-+ {t8+q1s+0*(sf+w)} {vdd} {t8+q1s+0*(sf+w)+tr} 0 {t8+e1b} 0 {t8+e1b+tr} {vdd})
-vf2 f2_n 0 pwl(0 {vdd} {t0+q1l+1*(sf+wl)} {vdd} {t0+q1l+1*(sf+wl)+tr} 0 {t0+e1l} 0 {t0+e1l+tr} {vdd}
-+ {t1+q1l+1*(sf+wl)} {vdd} {t1+q1l+1*(sf+wl)+tr} 0 {t1+e1l} 0 {t1+e1l+tr} {vdd}
-+ {t2+q1s+1*(sf+w)} {vdd} {t2+q1s+1*(sf+w)+tr} 0 {t2+e1s} 0 {t2+e1s+tr} {vdd}
-+ {t3+q1s+1*(sf+w)} {vdd} {t3+q1s+1*(sf+w)+tr} 0 {t3+e1s} 0 {t3+e1s+tr} {vdd}
-+ {t4+q1s+1*(sf+w)} {vdd} {t4+q1s+1*(sf+w)+tr} 0 {t4+e1s} 0 {t4+e1s+tr} {vdd}
-+ {t5+q1s+1*(sf+w)} {vdd} {t5+q1s+1*(sf+w)+tr} 0 {t5+e1s} 0 {t5+e1s+tr} {vdd}
-+ {t6+q1s+1*(sf+w)} {vdd} {t6+q1s+1*(sf+w)+tr} 0 {t6+e1s} 0 {t6+e1s+tr} {vdd}
-+ {t7+q1s+1*(sf+w)} {vdd} {t7+q1s+1*(sf+w)+tr} 0 {t7+e1s} 0 {t7+e1s+tr} {vdd}
-+ {t8+q1s+1*(sf+w)} {vdd} {t8+q1s+1*(sf+w)+tr} 0 {t8+e1b} 0 {t8+e1b+tr} {vdd})
-vf3 f3_n 0 pwl(0 {vdd} {t0+q1l+2*(sf+wl)} {vdd} {t0+q1l+2*(sf+wl)+tr} 0 {t0+e1l} 0 {t0+e1l+tr} {vdd}
-+ {t1+q1l+2*(sf+wl)} {vdd} {t1+q1l+2*(sf+wl)+tr} 0 {t1+e1l} 0 {t1+e1l+tr} {vdd}
-+ {t2+q1s+2*(sf+w)} {vdd} {t2+q1s+2*(sf+w)+tr} 0 {t2+e1s} 0 {t2+e1s+tr} {vdd}
-+ {t3+q1s+2*(sf+w)} {vdd} {t3+q1s+2*(sf+w)+tr} 0 {t3+e1s} 0 {t3+e1s+tr} {vdd}
-+ {t4+q1s+2*(sf+w)} {vdd} {t4+q1s+2*(sf+w)+tr} 0 {t4+e1s} 0 {t4+e1s+tr} {vdd}
-+ {t5+q1s+2*(sf+w)} {vdd} {t5+q1s+2*(sf+w)+tr} 0 {t5+e1s} 0 {t5+e1s+tr} {vdd}
-+ {t6+q1s+2*(sf+w)} {vdd} {t6+q1s+2*(sf+w)+tr} 0 {t6+e1s} 0 {t6+e1s+tr} {vdd}
-+ {t7+q1s+2*(sf+w)} {vdd} {t7+q1s+2*(sf+w)+tr} 0 {t7+e1s} 0 {t7+e1s+tr} {vdd}
-+ {t8+q1s+2*(sf+w)} {vdd} {t8+q1s+2*(sf+w)+tr} 0 {t8+e1b} 0 {t8+e1b+tr} {vdd})
-vf4 f4_n 0 pwl(0 {vdd} {t0+q1l+3*(sf+wl)} {vdd} {t0+q1l+3*(sf+wl)+tr} 0 {t0+e4l} 0 {t0+e4l+tr} {vdd}
-+ {t1+q1l+3*(sf+wl)} {vdd} {t1+q1l+3*(sf+wl)+tr} 0 {t1+e4l} 0 {t1+e4l+tr} {vdd}
-+ {t2+q1s+3*(sf+w)} {vdd} {t2+q1s+3*(sf+w)+tr} 0 {t2+e4s} 0 {t2+e4s+tr} {vdd}
-+ {t3+q1s+3*(sf+w)} {vdd} {t3+q1s+3*(sf+w)+tr} 0 {t3+e4s} 0 {t3+e4s+tr} {vdd}
-+ {t4+q1s+3*(sf+w)} {vdd} {t4+q1s+3*(sf+w)+tr} 0 {t4+e4s} 0 {t4+e4s+tr} {vdd}
-+ {t5+q1s+3*(sf+w)} {vdd} {t5+q1s+3*(sf+w)+tr} 0 {t5+e4s} 0 {t5+e4s+tr} {vdd}
-+ {t6+q1s+3*(sf+w)} {vdd} {t6+q1s+3*(sf+w)+tr} 0 {t6+e4s} 0 {t6+e4s+tr} {vdd}
-+ {t7+q1s+3*(sf+w)} {vdd} {t7+q1s+3*(sf+w)+tr} 0 {t7+e4s} 0 {t7+e4s+tr} {vdd}
-+ {t8+q1s+3*(sf+w)} {vdd} {t8+q1s+3*(sf+w)+tr} 0 {t8+e4s} 0 {t8+e4s+tr} {vdd})
-vf5 f5_n 0 pwl(0 {vdd} {t0+q1l+4*(sf+wl)} {vdd} {t0+q1l+4*(sf+wl)+tr} 0 {t0+e4l} 0 {t0+e4l+tr} {vdd}
-+ {t1+q1l+4*(sf+wl)} {vdd} {t1+q1l+4*(sf+wl)+tr} 0 {t1+e4l} 0 {t1+e4l+tr} {vdd}
-+ {t2+q1s+4*(sf+w)} {vdd} {t2+q1s+4*(sf+w)+tr} 0 {t2+e4s} 0 {t2+e4s+tr} {vdd}
-+ {t3+q1s+4*(sf+w)} {vdd} {t3+q1s+4*(sf+w)+tr} 0 {t3+e4s} 0 {t3+e4s+tr} {vdd}
-+ {t4+q1s+4*(sf+w)} {vdd} {t4+q1s+4*(sf+w)+tr} 0 {t4+e4s} 0 {t4+e4s+tr} {vdd}
-+ {t5+q1s+4*(sf+w)} {vdd} {t5+q1s+4*(sf+w)+tr} 0 {t5+e4s} 0 {t5+e4s+tr} {vdd}
-+ {t6+q1s+4*(sf+w)} {vdd} {t6+q1s+4*(sf+w)+tr} 0 {t6+e4s} 0 {t6+e4s+tr} {vdd}
-+ {t7+q1s+4*(sf+w)} {vdd} {t7+q1s+4*(sf+w)+tr} 0 {t7+e4s} 0 {t7+e4s+tr} {vdd}
-+ {t8+q1s+4*(sf+w)} {vdd} {t8+q1s+4*(sf+w)+tr} 0 {t8+e4s} 0 {t8+e4s+tr} {vdd})
-vf6 f6_n 0 pwl(0 {vdd} {t0+q1l+5*(sf+wl)} {vdd} {t0+q1l+5*(sf+wl)+tr} 0 {t0+e4l} 0 {t0+e4l+tr} {vdd}
-+ {t1+q1l+5*(sf+wl)} {vdd} {t1+q1l+5*(sf+wl)+tr} 0 {t1+e4l} 0 {t1+e4l+tr} {vdd}
-+ {t2+q1s+5*(sf+w)} {vdd} {t2+q1s+5*(sf+w)+tr} 0 {t2+e4s} 0 {t2+e4s+tr} {vdd}
-+ {t3+q1s+5*(sf+w)} {vdd} {t3+q1s+5*(sf+w)+tr} 0 {t3+e4s} 0 {t3+e4s+tr} {vdd}
-+ {t4+q1s+5*(sf+w)} {vdd} {t4+q1s+5*(sf+w)+tr} 0 {t4+e4s} 0 {t4+e4s+tr} {vdd}
-+ {t5+q1s+5*(sf+w)} {vdd} {t5+q1s+5*(sf+w)+tr} 0 {t5+e4s} 0 {t5+e4s+tr} {vdd}
-+ {t6+q1s+5*(sf+w)} {vdd} {t6+q1s+5*(sf+w)+tr} 0 {t6+e4s} 0 {t6+e4s+tr} {vdd}
-+ {t7+q1s+5*(sf+w)} {vdd} {t7+q1s+5*(sf+w)+tr} 0 {t7+e4s} 0 {t7+e4s+tr} {vdd}
-+ {t8+q1s+5*(sf+w)} {vdd} {t8+q1s+5*(sf+w)+tr} 0 {t8+e4s} 0 {t8+e4s+tr} {vdd})
-vf7 f7_n 0 pwl(0 {vdd} {t0+q1l+6*(sf+wl)} {vdd} {t0+q1l+6*(sf+wl)+tr} 0 {t0+e4l} 0 {t0+e4l+tr} {vdd}
-+ {t1+q1l+6*(sf+wl)} {vdd} {t1+q1l+6*(sf+wl)+tr} 0 {t1+e4l} 0 {t1+e4l+tr} {vdd}
-+ {t2+q1s+6*(sf+w)} {vdd} {t2+q1s+6*(sf+w)+tr} 0 {t2+e4s} 0 {t2+e4s+tr} {vdd}
-+ {t3+q1s+6*(sf+w)} {vdd} {t3+q1s+6*(sf+w)+tr} 0 {t3+e4s} 0 {t3+e4s+tr} {vdd}
-+ {t4+q1s+6*(sf+w)} {vdd} {t4+q1s+6*(sf+w)+tr} 0 {t4+e4s} 0 {t4+e4s+tr} {vdd}
-+ {t5+q1s+6*(sf+w)} {vdd} {t5+q1s+6*(sf+w)+tr} 0 {t5+e4s} 0 {t5+e4s+tr} {vdd}
-+ {t6+q1s+6*(sf+w)} {vdd} {t6+q1s+6*(sf+w)+tr} 0 {t6+e4s} 0 {t6+e4s+tr} {vdd}
-+ {t7+q1s+6*(sf+w)} {vdd} {t7+q1s+6*(sf+w)+tr} 0 {t7+e4s} 0 {t7+e4s+tr} {vdd}
-+ {t8+q1s+6*(sf+w)} {vdd} {t8+q1s+6*(sf+w)+tr} 0 {t8+e4s} 0 {t8+e4s+tr} {vdd})
+vf1 f1_n 0 pwl(0 {vdd} {t0+qs(w0)+0*(sf+w0)} {vdd} {t0+qs(w0)+0*(sf+w0)+tr} 0 {t0+e1(w0)} 0 {t0+e1(w0)+tr} {vdd}
++ {t1+qs(w1)+0*(sf+w1)} {vdd} {t1+qs(w1)+0*(sf+w1)+tr} 0 {t1+e1(w1)} 0 {t1+e1(w1)+tr} {vdd}
++ {t2+qs(w2)+0*(sf+w2)} {vdd} {t2+qs(w2)+0*(sf+w2)+tr} 0 {t2+e1(w2)} 0 {t2+e1(w2)+tr} {vdd}
++ {t3+qs(w3)+0*(sf+w3)} {vdd} {t3+qs(w3)+0*(sf+w3)+tr} 0 {t3+e1(w3)} 0 {t3+e1(w3)+tr} {vdd}
++ {t4+qs(w4)+0*(sf+w4)} {vdd} {t4+qs(w4)+0*(sf+w4)+tr} 0 {t4+e1(w4)} 0 {t4+e1(w4)+tr} {vdd}
++ {t5+qs(w5)+0*(sf+w5)} {vdd} {t5+qs(w5)+0*(sf+w5)+tr} 0 {t5+e1(w5)} 0 {t5+e1(w5)+tr} {vdd}
++ {t6+qs(w6)+0*(sf+w6)} {vdd} {t6+qs(w6)+0*(sf+w6)+tr} 0 {t6+e1(w6)} 0 {t6+e1(w6)+tr} {vdd}
++ {t7+qs(w7)+0*(sf+w7)} {vdd} {t7+qs(w7)+0*(sf+w7)+tr} 0 {t7+e1(w7)} 0 {t7+e1(w7)+tr} {vdd}
++ {t8+qs(wb)+0*(sf+wb)} {vdd} {t8+qs(wb)+0*(sf+wb)+tr} 0 {t8+q11b} 0 {t8+q11b+tr} {vdd})
+vf2 f2_n 0 pwl(0 {vdd} {t0+qs(w0)+1*(sf+w0)} {vdd} {t0+qs(w0)+1*(sf+w0)+tr} 0 {t0+e1(w0)} 0 {t0+e1(w0)+tr} {vdd}
++ {t1+qs(w1)+1*(sf+w1)} {vdd} {t1+qs(w1)+1*(sf+w1)+tr} 0 {t1+e1(w1)} 0 {t1+e1(w1)+tr} {vdd}
++ {t2+qs(w2)+1*(sf+w2)} {vdd} {t2+qs(w2)+1*(sf+w2)+tr} 0 {t2+e1(w2)} 0 {t2+e1(w2)+tr} {vdd}
++ {t3+qs(w3)+1*(sf+w3)} {vdd} {t3+qs(w3)+1*(sf+w3)+tr} 0 {t3+e1(w3)} 0 {t3+e1(w3)+tr} {vdd}
++ {t4+qs(w4)+1*(sf+w4)} {vdd} {t4+qs(w4)+1*(sf+w4)+tr} 0 {t4+e1(w4)} 0 {t4+e1(w4)+tr} {vdd}
++ {t5+qs(w5)+1*(sf+w5)} {vdd} {t5+qs(w5)+1*(sf+w5)+tr} 0 {t5+e1(w5)} 0 {t5+e1(w5)+tr} {vdd}
++ {t6+qs(w6)+1*(sf+w6)} {vdd} {t6+qs(w6)+1*(sf+w6)+tr} 0 {t6+e1(w6)} 0 {t6+e1(w6)+tr} {vdd}
++ {t7+qs(w7)+1*(sf+w7)} {vdd} {t7+qs(w7)+1*(sf+w7)+tr} 0 {t7+e1(w7)} 0 {t7+e1(w7)+tr} {vdd}
++ {t8+qs(wb)+1*(sf+wb)} {vdd} {t8+qs(wb)+1*(sf+wb)+tr} 0 {t8+q11b} 0 {t8+q11b+tr} {vdd})
+vf3 f3_n 0 pwl(0 {vdd} {t0+qs(w0)+2*(sf+w0)} {vdd} {t0+qs(w0)+2*(sf+w0)+tr} 0 {t0+e1(w0)} 0 {t0+e1(w0)+tr} {vdd}
++ {t1+qs(w1)+2*(sf+w1)} {vdd} {t1+qs(w1)+2*(sf+w1)+tr} 0 {t1+e1(w1)} 0 {t1+e1(w1)+tr} {vdd}
++ {t2+qs(w2)+2*(sf+w2)} {vdd} {t2+qs(w2)+2*(sf+w2)+tr} 0 {t2+e1(w2)} 0 {t2+e1(w2)+tr} {vdd}
++ {t3+qs(w3)+2*(sf+w3)} {vdd} {t3+qs(w3)+2*(sf+w3)+tr} 0 {t3+e1(w3)} 0 {t3+e1(w3)+tr} {vdd}
++ {t4+qs(w4)+2*(sf+w4)} {vdd} {t4+qs(w4)+2*(sf+w4)+tr} 0 {t4+e1(w4)} 0 {t4+e1(w4)+tr} {vdd}
++ {t5+qs(w5)+2*(sf+w5)} {vdd} {t5+qs(w5)+2*(sf+w5)+tr} 0 {t5+e1(w5)} 0 {t5+e1(w5)+tr} {vdd}
++ {t6+qs(w6)+2*(sf+w6)} {vdd} {t6+qs(w6)+2*(sf+w6)+tr} 0 {t6+e1(w6)} 0 {t6+e1(w6)+tr} {vdd}
++ {t7+qs(w7)+2*(sf+w7)} {vdd} {t7+qs(w7)+2*(sf+w7)+tr} 0 {t7+e1(w7)} 0 {t7+e1(w7)+tr} {vdd}
++ {t8+qs(wb)+2*(sf+wb)} {vdd} {t8+qs(wb)+2*(sf+wb)+tr} 0 {t8+q11b} 0 {t8+q11b+tr} {vdd})
+vf4 f4_n 0 pwl(0 {vdd} {t0+qs(w0)+3*(sf+w0)} {vdd} {t0+qs(w0)+3*(sf+w0)+tr} 0 {t0+e4(w0)} 0 {t0+e4(w0)+tr} {vdd}
++ {t1+qs(w1)+3*(sf+w1)} {vdd} {t1+qs(w1)+3*(sf+w1)+tr} 0 {t1+e4(w1)} 0 {t1+e4(w1)+tr} {vdd}
++ {t2+qs(w2)+3*(sf+w2)} {vdd} {t2+qs(w2)+3*(sf+w2)+tr} 0 {t2+e4(w2)} 0 {t2+e4(w2)+tr} {vdd}
++ {t3+qs(w3)+3*(sf+w3)} {vdd} {t3+qs(w3)+3*(sf+w3)+tr} 0 {t3+e4(w3)} 0 {t3+e4(w3)+tr} {vdd}
++ {t4+qs(w4)+3*(sf+w4)} {vdd} {t4+qs(w4)+3*(sf+w4)+tr} 0 {t4+e4(w4)} 0 {t4+e4(w4)+tr} {vdd}
++ {t5+qs(w5)+3*(sf+w5)} {vdd} {t5+qs(w5)+3*(sf+w5)+tr} 0 {t5+e4(w5)} 0 {t5+e4(w5)+tr} {vdd}
++ {t6+qs(w6)+3*(sf+w6)} {vdd} {t6+qs(w6)+3*(sf+w6)+tr} 0 {t6+e4(w6)} 0 {t6+e4(w6)+tr} {vdd}
++ {t7+qs(w7)+3*(sf+w7)} {vdd} {t7+qs(w7)+3*(sf+w7)+tr} 0 {t7+e4(w7)} 0 {t7+e4(w7)+tr} {vdd}
++ {t8+qs(wb)+3*(sf+wb)} {vdd} {t8+qs(wb)+3*(sf+wb)+tr} 0 {t8+e4(wb)} 0 {t8+e4(wb)+tr} {vdd})
+vf5 f5_n 0 pwl(0 {vdd} {t0+qs(w0)+4*(sf+w0)} {vdd} {t0+qs(w0)+4*(sf+w0)+tr} 0 {t0+e4(w0)} 0 {t0+e4(w0)+tr} {vdd}
++ {t1+qs(w1)+4*(sf+w1)} {vdd} {t1+qs(w1)+4*(sf+w1)+tr} 0 {t1+e4(w1)} 0 {t1+e4(w1)+tr} {vdd}
++ {t2+qs(w2)+4*(sf+w2)} {vdd} {t2+qs(w2)+4*(sf+w2)+tr} 0 {t2+e4(w2)} 0 {t2+e4(w2)+tr} {vdd}
++ {t3+qs(w3)+4*(sf+w3)} {vdd} {t3+qs(w3)+4*(sf+w3)+tr} 0 {t3+e4(w3)} 0 {t3+e4(w3)+tr} {vdd}
++ {t4+qs(w4)+4*(sf+w4)} {vdd} {t4+qs(w4)+4*(sf+w4)+tr} 0 {t4+e4(w4)} 0 {t4+e4(w4)+tr} {vdd}
++ {t5+qs(w5)+4*(sf+w5)} {vdd} {t5+qs(w5)+4*(sf+w5)+tr} 0 {t5+e4(w5)} 0 {t5+e4(w5)+tr} {vdd}
++ {t6+qs(w6)+4*(sf+w6)} {vdd} {t6+qs(w6)+4*(sf+w6)+tr} 0 {t6+e4(w6)} 0 {t6+e4(w6)+tr} {vdd}
++ {t7+qs(w7)+4*(sf+w7)} {vdd} {t7+qs(w7)+4*(sf+w7)+tr} 0 {t7+e4(w7)} 0 {t7+e4(w7)+tr} {vdd}
++ {t8+qs(wb)+4*(sf+wb)} {vdd} {t8+qs(wb)+4*(sf+wb)+tr} 0 {t8+e4(wb)} 0 {t8+e4(wb)+tr} {vdd})
+vf6 f6_n 0 pwl(0 {vdd} {t0+qs(w0)+5*(sf+w0)} {vdd} {t0+qs(w0)+5*(sf+w0)+tr} 0 {t0+e4(w0)} 0 {t0+e4(w0)+tr} {vdd}
++ {t1+qs(w1)+5*(sf+w1)} {vdd} {t1+qs(w1)+5*(sf+w1)+tr} 0 {t1+e4(w1)} 0 {t1+e4(w1)+tr} {vdd}
++ {t2+qs(w2)+5*(sf+w2)} {vdd} {t2+qs(w2)+5*(sf+w2)+tr} 0 {t2+e4(w2)} 0 {t2+e4(w2)+tr} {vdd}
++ {t3+qs(w3)+5*(sf+w3)} {vdd} {t3+qs(w3)+5*(sf+w3)+tr} 0 {t3+e4(w3)} 0 {t3+e4(w3)+tr} {vdd}
++ {t4+qs(w4)+5*(sf+w4)} {vdd} {t4+qs(w4)+5*(sf+w4)+tr} 0 {t4+e4(w4)} 0 {t4+e4(w4)+tr} {vdd}
++ {t5+qs(w5)+5*(sf+w5)} {vdd} {t5+qs(w5)+5*(sf+w5)+tr} 0 {t5+e4(w5)} 0 {t5+e4(w5)+tr} {vdd}
++ {t6+qs(w6)+5*(sf+w6)} {vdd} {t6+qs(w6)+5*(sf+w6)+tr} 0 {t6+e4(w6)} 0 {t6+e4(w6)+tr} {vdd}
++ {t7+qs(w7)+5*(sf+w7)} {vdd} {t7+qs(w7)+5*(sf+w7)+tr} 0 {t7+e4(w7)} 0 {t7+e4(w7)+tr} {vdd}
++ {t8+qs(wb)+5*(sf+wb)} {vdd} {t8+qs(wb)+5*(sf+wb)+tr} 0 {t8+e4(wb)} 0 {t8+e4(wb)+tr} {vdd})
+vf7 f7_n 0 pwl(0 {vdd} {t0+qs(w0)+6*(sf+w0)} {vdd} {t0+qs(w0)+6*(sf+w0)+tr} 0 {t0+e4(w0)} 0 {t0+e4(w0)+tr} {vdd}
++ {t1+qs(w1)+6*(sf+w1)} {vdd} {t1+qs(w1)+6*(sf+w1)+tr} 0 {t1+e4(w1)} 0 {t1+e4(w1)+tr} {vdd}
++ {t2+qs(w2)+6*(sf+w2)} {vdd} {t2+qs(w2)+6*(sf+w2)+tr} 0 {t2+e4(w2)} 0 {t2+e4(w2)+tr} {vdd}
++ {t3+qs(w3)+6*(sf+w3)} {vdd} {t3+qs(w3)+6*(sf+w3)+tr} 0 {t3+e4(w3)} 0 {t3+e4(w3)+tr} {vdd}
++ {t4+qs(w4)+6*(sf+w4)} {vdd} {t4+qs(w4)+6*(sf+w4)+tr} 0 {t4+e4(w4)} 0 {t4+e4(w4)+tr} {vdd}
++ {t5+qs(w5)+6*(sf+w5)} {vdd} {t5+qs(w5)+6*(sf+w5)+tr} 0 {t5+e4(w5)} 0 {t5+e4(w5)+tr} {vdd}
++ {t6+qs(w6)+6*(sf+w6)} {vdd} {t6+qs(w6)+6*(sf+w6)+tr} 0 {t6+e4(w6)} 0 {t6+e4(w6)+tr} {vdd}
++ {t7+qs(w7)+6*(sf+w7)} {vdd} {t7+qs(w7)+6*(sf+w7)+tr} 0 {t7+e4(w7)} 0 {t7+e4(w7)+tr} {vdd}
++ {t8+qs(wb)+6*(sf+wb)} {vdd} {t8+qs(wb)+6*(sf+wb)+tr} 0 {t8+e4(wb)} 0 {t8+e4(wb)+tr} {vdd})
 xif1 f1_n 0 0 vdd vdd fine1 sky130_fd_sc_hd__inv_2
 xif2 f2_n 0 0 vdd vdd fine2 sky130_fd_sc_hd__inv_2
 xif3 f3_n 0 0 vdd vdd fine3 sky130_fd_sc_hd__inv_2
@@ -164,19 +166,19 @@ xif4 f4_n 0 0 vdd vdd fine4 sky130_fd_sc_hd__inv_2
 xif5 f5_n 0 0 vdd vdd fine5 sky130_fd_sc_hd__inv_2
 xif6 f6_n 0 0 vdd vdd fine6 sky130_fd_sc_hd__inv_2
 xif7 f7_n 0 0 vdd vdd fine7 sky130_fd_sc_hd__inv_2
-* control voltage in a block: 0.75 V, 1.10 V from point 8, 0.40 V from point 10
-.param vlo = {mm > 0 ? 0.75 : 0.4}
-.param vhi = {mm > 0 ? 0.75 : 1.1}
-vvc vctrl 0 pwl(0 0.75
-+ {t0+v8l-tr} 0.75 {t0+v8l} {vhi} {t0+v10l-tr} {vhi} {t0+v10l} {vlo} {t0+lbl-tr} {vlo} {t0+lbl} 0.75
-+ {t1+v8l-tr} 0.75 {t1+v8l} {vhi} {t1+v10l-tr} {vhi} {t1+v10l} {vlo} {t1+lbl-tr} {vlo} {t1+lbl} 0.75
-+ {t2+v8s-tr} 0.75 {t2+v8s} {vhi} {t2+v10s-tr} {vhi} {t2+v10s} {vlo} {t2+lbs-tr} {vlo} {t2+lbs} 0.75
-+ {t3+v8s-tr} 0.75 {t3+v8s} {vhi} {t3+v10s-tr} {vhi} {t3+v10s} {vlo} {t3+lbs-tr} {vlo} {t3+lbs} 0.75
-+ {t4+v8s-tr} 0.75 {t4+v8s} {vhi} {t4+v10s-tr} {vhi} {t4+v10s} {vlo} {t4+lbs-tr} {vlo} {t4+lbs} 0.75
-+ {t5+v8s-tr} 0.75 {t5+v8s} {vhi} {t5+v10s-tr} {vhi} {t5+v10s} {vlo} {t5+lbs-tr} {vlo} {t5+lbs} 0.75
-+ {t6+v8s-tr} 0.75 {t6+v8s} {vhi} {t6+v10s-tr} {vhi} {t6+v10s} {vlo} {t6+lbs-tr} {vlo} {t6+lbs} 0.75
-+ {t7+v8s-tr} 0.75 {t7+v8s} {vhi} {t7+v10s-tr} {vhi} {t7+v10s} {vlo} {t7+lbs-tr} {vlo} {t7+lbs} 0.75
-+ {t8+q8s-tr} 0.75 {t8+q8s} {vhi} {t8+q10s-tr} {vhi} {t8+q10s} {vlo} {t8+lbb-tr} {vlo} {t8+lbb} 0.75)
+* control voltage in a block: vmid, the high threshold from point 8, the low one from point 10
+.param vlo = {mm > 0 ? vmd : vlw}
+.param vhi = {mm > 0 ? vmd : vhw}
+vvc vctrl 0 pwl(0 {vmd}
++ {t0+v8(w0)-tr} {vmd} {t0+v8(w0)} {vhi} {t0+v10(w0)-tr} {vhi} {t0+v10(w0)} {vlo} {t0+lb(w0)-tr} {vlo} {t0+lb(w0)} {vmd}
++ {t1+v8(w1)-tr} {vmd} {t1+v8(w1)} {vhi} {t1+v10(w1)-tr} {vhi} {t1+v10(w1)} {vlo} {t1+lb(w1)-tr} {vlo} {t1+lb(w1)} {vmd}
++ {t2+v8(w2)-tr} {vmd} {t2+v8(w2)} {vhi} {t2+v10(w2)-tr} {vhi} {t2+v10(w2)} {vlo} {t2+lb(w2)-tr} {vlo} {t2+lb(w2)} {vmd}
++ {t3+v8(w3)-tr} {vmd} {t3+v8(w3)} {vhi} {t3+v10(w3)-tr} {vhi} {t3+v10(w3)} {vlo} {t3+lb(w3)-tr} {vlo} {t3+lb(w3)} {vmd}
++ {t4+v8(w4)-tr} {vmd} {t4+v8(w4)} {vhi} {t4+v10(w4)-tr} {vhi} {t4+v10(w4)} {vlo} {t4+lb(w4)-tr} {vlo} {t4+lb(w4)} {vmd}
++ {t5+v8(w5)-tr} {vmd} {t5+v8(w5)} {vhi} {t5+v10(w5)-tr} {vhi} {t5+v10(w5)} {vlo} {t5+lb(w5)-tr} {vlo} {t5+lb(w5)} {vmd}
++ {t6+v8(w6)-tr} {vmd} {t6+v8(w6)} {vhi} {t6+v10(w6)-tr} {vhi} {t6+v10(w6)} {vlo} {t6+lb(w6)-tr} {vlo} {t6+lb(w6)} {vmd}
++ {t7+v8(w7)-tr} {vmd} {t7+v8(w7)} {vhi} {t7+v10(w7)-tr} {vhi} {t7+v10(w7)} {vlo} {t7+lb(w7)-tr} {vlo} {t7+lb(w7)} {vmd}
++ {t8+q8(wb)-tr} {vmd} {t8+q8(wb)} {vhi} {t8+q10b-tr} {vhi} {t8+q10b} {vlo} {t8+lbb-tr} {vlo} {t8+lbb} {vmd})
 * wire load: 20 fF on vctrl (a net between blocks)
 cwvc vctrl 0 20f
 
@@ -202,17 +204,33 @@ xsp clk clk_end vdd 0 spine
 
 .option method=trap
 .csparam mmrun = {mm}
-.csparam rw = {w}
+.csparam rw0 = {w0}
+.csparam rw1 = {w1}
+.csparam rw2 = {w2}
+.csparam rw3 = {w3}
+.csparam rw4 = {w4}
+.csparam rw5 = {w5}
+.csparam rw6 = {w6}
+.csparam rw7 = {w7}
+.csparam rwb = {wb}
 .csparam rwl = {wl}
-.csparam rtst = {tst}
-.csparam rlbs = {lbs}
-.csparam rlbl = {lbl}
+.csparam rt0 = {t0}
+.csparam rt1 = {t1}
+.csparam rt2 = {t2}
+.csparam rt3 = {t3}
+.csparam rt4 = {t4}
+.csparam rt5 = {t5}
+.csparam rt6 = {t6}
+.csparam rt7 = {t7}
+.csparam rt8 = {t8}
 .csparam rs0 = {s0}
 .csparam rs3 = {s3}
 .csparam rslo = {slo}
 .csparam rsv = {sv}
 .csparam rsf = {sf}
 .csparam rsb = {sb}
+* start the ring from one side of its first stage
+.ic v(op1)=1.4 v(on1)=0
 * 50 steps a cycle at 1 GHz
 .tran 20p {tstop} 0 20p
 .control
@@ -234,25 +252,33 @@ if mmrun > 0
   let np = 64
   let stl[0] = rsb
 end
-* read length of each point, and block starts
-let wp = vector(np)*0 + rw
+* read length of each point (band k's, the bypass block's), and block starts
+let wk = vector(9)*0
+let wk[0] = rw0
+let wk[1] = rw1
+let wk[2] = rw2
+let wk[3] = rw3
+let wk[4] = rw4
+let wk[5] = rw5
+let wk[6] = rw6
+let wk[7] = rw7
+let wk[8] = rwb
 let bst = vector(9)*0
-let k = 0
-while k < 9
-  if k > 1
-    let bst[k] = rtst + 2*rlbl + (k - 2)*rlbs
-  else
-    let bst[k] = rtst + k*rlbl
-  end
-  let k = k + 1
-end
+let bst[0] = rt0
+let bst[1] = rt1
+let bst[2] = rt2
+let bst[3] = rt3
+let bst[4] = rt4
+let bst[5] = rt5
+let bst[6] = rt6
+let bst[7] = rt7
+let bst[8] = rt8
+let wp = vector(np)*0
 let i = 0
 while i < np
   let k = floor(i/nb)
   let n = i - nb*k
-  if k < 2
-    let wp[i] = rwl
-  end
+  let wp[i] = wk[k]
   if k = 8 & n >= 10
     let wp[i] = rwl
   end

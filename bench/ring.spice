@@ -11,8 +11,8 @@ vio vio 0 {vdd_io}
 vcode code_n 0 0
 xicode code_n 0 0 vio vio code sky130_fd_sc_hd__inv_2
 
-* control at the window's high threshold
-vctl vctrl 0 1.1
+* control at the window's high threshold (0.95 V)
+vctl vctrl 0 0.95
 
 xring vctrl code code code code code code code code code code
 + op1 op2 op3 on1 on2 on3 vreg 0 ring_core

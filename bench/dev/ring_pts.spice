@@ -5,7 +5,7 @@
 
 * rail as the regulator sets it, codes from the tile supply
 vrail vreg 0 {vrail}
-vc vctrl 0 0.75
+vc vctrl 0 0.725
 vb0 band0 0 0
 vb1 band1 0 0
 vb2 band2 0 0
@@ -36,7 +36,7 @@ set num_threads=1
 * points: band, fine legs, vctrl
 compose pb values 0 0 0 0 0 0 7 7 7 7 7 7 0 7 3 3 3
 compose pf values 3 4 3 3 3 0 3 4 3 3 3 7 0 7 3 3 3
-compose pv values 0.75 0.75 0.4 0.6 0.9 0.4 0.75 0.75 0.4 0.6 0.9 1.1 1.1 0.4 0.6 0.75 0.9
+compose pv values 0.725 0.725 0.5 0.625 0.825 0.5 0.725 0.725 0.5 0.625 0.825 0.95 0.95 0.5 0.625 0.725 0.825
 let np = length(pb)
 let io = vio
 let i = 0
