@@ -91,6 +91,14 @@ the loop bench, at tt unless the line names another corner.
 - No fmin at ss, 125 C (band 0, no leg, 0.40 V) once the latch was widened / the base leg must overpower the wider latch; on an ideal rail the ring runs at 109.5 MHz there, so on the bench it is presumably below the 83 MHz that a 24 ns read counts (not confirmed) / open.
 - Fine steps of 2.6-3.1% in the first points after a band change (band 2 at ss, 125 C), 1.0-1.8% on an ideal rail / likely the regulated rail still settling after the band step (not confirmed) / open.
 - Ring current 6.48 mA at ff, -40 C (against 6) and osc runs of 8.0-9.7 minutes (three or four side by side, against about 5) / the wider latch and base leg, and 24 ns reads in bands 0-1 / open.
+- Ring redesign, third round (design review R1-R3; window 0.50 / 0.725 / 0.95 V; ring alone on bench/dev/ring_pts.spice and osc runs, schematic, 2026-12-22): the control gain cut by one shared degeneration resistor (every vctrl-gated source on one node, 600 Ohm or 1 kOhm and 1 pF to ground, control devices 2-4x wider): Kvco over 0.625-0.825 V fell at every corner alike (tt 1022 to 585-690 MHz/V, ss -40 C 560 to 353-427, ff -40 C 1100 to 780), and the overlap of bands 1/2 and 2/3 at ss -40 C fell from 26-29% to 9% and 3% / the lvt control devices are near threshold at ss -40 C, so gm R is small there and the 1.6-1.8 spread of Kvco stays / not adopted; Kvco at the lock points is open (bandwidth_high).
+- Native control devices (nfet_03v3_nvt, L 0.5) over the shared resistor: Kvco 10-40 MHz/V at every corner / the series input device sets the current, not vctrl / dropped.
+- Wider lvt latch MPL 24/0.35: band 7 at ss -40 C +42 MHz on the ring alone, but band 0 at ff -40 C from 284 to 261 MHz and +0.9 mA; MB 16 put band 0 at ff -40 C at 375 MHz (over 364) / the latch and base leg set both ends / MB 14 (318 MHz); the ring current, 7.57 mA at ff -40 C, is open.
+- Fine current leg with L 1.0: band 2's step at ss 125 C from 2.80 to 2.19%, but band 7 with no leg lost 22 MHz / the longer gate loads every output / the current part on stage 2 only, with a 2.0 x 2.0 um MIM behind a 1.5/0.15 switch: 1.78% (ring alone), band 7 +20 MHz.
+- Fine legs with no current part (MIM 2.1 or 2.2 um): band 2 at ss 125 C 1.71 / 1.86%, but band 2 at ff -40 C 0.61% on the ring alone / the low bands at ff lose the floor / not adopted.
+- Steps of 2.5-3.0% after a band change, taken in the second round for the rail still settling / they grow steadily with the leg count (band 2, ss 125 C: 2.51 to 3.03%) and a 5 ns settle a leg gives the same as 3 ns: they are the legs' own steps / legs resized as above (1.92% worst on the osc bench).
+- osc reads of 8 ns in bands 4-7: band 7's steps at ff -40 C read 0.51% among 0.80-0.93% / the shorter read / back to 12 ns from band 2.
+- fine_step_min at ff -40 C: 0.4955% with a 3 ns leg settle, 0.507% with 5 ns; steps in bands 6-7 vary 0.51-0.73% from leg to leg / not found / the design sits at the floor; the bench settles 5 ns a leg.
 
 ## Closed loop (spice/chargetileclock.spice, bench/loop*.spice)
 
