@@ -24,11 +24,12 @@ CASES = {
     "lock_n16":      ("tt", 200.0),
     "lock_n24":      ("tt", 200.0),
     "lock_n32":      ("tt", 200.0),
+    "lock_ss_n32":   ("ss", 200.0),
     "relock_16_32":  ("tt", 200.0),
     "ss_write":      ("tt", 200.0),
-    "drift_step":    ("ss", 1000.0),   # design review S1: the slow corner locks near vhi at N = 32
-    "drift_limit":   ("ss", 200.0),    # a fast ramp on to the end of the fine bank
-    "cal_fail":      ("ss", 400.0),    # ss at -40 C: band 7 can't reach 800 MHz inside the rail
+    "drift_step":    ("ss_drift", 1000.0),   # design review S1: locks near vhi at N = 32
+    "drift_limit":   ("ss_drift", 200.0),    # a fast ramp on to the end of the fine bank
+    "cal_fail":      ("ss_drift", 400.0),    # at -40 C band 7 can't reach 800 MHz inside the rail
     "ref_loss":      ("tt", 200.0),
     "bypass_both":   ("tt", 200.0),
     "bypass_ff_n16": ("ff", 200.0),    # design review S2
@@ -135,8 +136,12 @@ def run(cmd: list[str], cwd: Path, log: Path) -> str:
     return done.stdout
 
 
+# parameter files that are test inputs, not a corner of the design
+STRESS = {"ss_drift": ROOT / "tests" / "cases" / "logic" / "corner_ss_drift.svh"}
+
+
 def compile_corner(corner: str, corner_dir: Path, work: Path) -> Path:
-    svh = (corner_dir / f"corner_{corner}.svh").resolve()
+    svh = (STRESS.get(corner) or corner_dir / f"corner_{corner}.svh").resolve()
     if not svh.is_file():
         raise BenchError(f"no parameter file {svh}")
     out = work / f"logic_tb_{corner}.vvp"

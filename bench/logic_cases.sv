@@ -301,6 +301,7 @@ task automatic run_case();
   if      (cname == "lock_n16")      case_lock(2'd0, 400.0);
   else if (cname == "lock_n24")      case_lock(2'd1, 600.0);
   else if (cname == "lock_n32")      case_lock(2'd2, 800.0);
+  else if (cname == "lock_ss_n32")   case_lock(2'd2, 800.0);
   else if (cname == "relock_16_32")  case_relock();
   else if (cname == "ss_write")      case_ss_write();
   else if (cname == "drift_step")    case_drift(125.0, 80.0, 600.0);

@@ -26,7 +26,8 @@ F_REF = 25e6
 RATIOS = (16, 24, 32)
 VRING = 1.45                  # the ring decks' rail: the regulator's nominal
 T_LO, T_HI = -40.0, 125.0
-V_GRID = [0.50, 0.60, 0.725, 0.85, 0.95]   # the window (vwin) and three points inside
+V_GRID = [0.50, 0.625, 0.725, 0.825, 0.95]  # the window (vwin) and three points inside
+KVCO_HALF = 0.125             # Kvco: slope over the grid points this near vmid
 V_SEARCH = 0.725              # the schedules' search point; the fit moves to vwin's vmid
 LOW_BAND = 2                  # fine and rail steps in this band and band 7
 DV = 0.05                     # vdd and rail steps
@@ -306,7 +307,7 @@ def main() -> None:
         if len(vs) < 2 or not (vs[0] <= vmid <= vs[-1]):
             raise MeasureError(f"band {b} does not run across vmid at {tc:g} C")
         f_band.append(float(np.interp(vmid, vs, fs)))
-        kvco_band.append(fit.slope_near(vs, fs, vmid))
+        kvco_band.append(fit.slope_near(vs, fs, vmid, KVCO_HALF))
     steps = []
     for b in (LOW_BAND, 7):
         f0, f7, f3 = (ring_value(pc, b, fine=n) for n in (0, 7, 3))

@@ -1,105 +1,57 @@
 // ---------------------------------------------------------------------------------------------
 // corner_ss.svh: real-number model parameters, ss corner
 // ---------------------------------------------------------------------------------------------
-// Format: one `define a line, NAME then a plain real number (with a decimal point or exponent),
-// an optional trailing // comment; lines starting with // are comments. The unit is the last
-// part of each name. Every name below is required; the model reads no other.
-// The model loads one file through model/corner.svh: iverilog +incdir+model
-// -DPLL_CORNER='"DIR/corner_X.svh"' (default corner_tt.svh, found on the include path).
-//
-//   CORNER_TEMP_C          temperature of this corner (C)
-//   CORNER_VDD_V           tile supply (V)
-//   RING_F_BAND0_MHZ .. RING_F_BAND7_MHZ
-//                          ring frequency of each band at fine 3, vctrl = VWIN_VMID_V, rail REG_VREG_V,
-//                          CORNER_TEMP_C (MHz)
-//   RING_KVCO_BAND0_MHZ_V .. RING_KVCO_BAND7_MHZ_V
-//                          ring gain against vctrl near vmid, each band (MHz/V)
-//   RING_FINE_STEP_PCT     frequency step of one fine leg, share of f (%)
-//   RING_DRIFT_PCT_PER_C   frequency change at fixed codes and vctrl, share of f per C from
-//                          CORNER_TEMP_C (%/C; positive: faster when hot)
-//   RING_KVDD_MHZ_V        ring frequency against its rail (MHz/V)
-//   VWIN_VLO_V             vctrl falling below this sets vlo (V, at rail REG_VREG_V)
-//   VWIN_VHI_V             vctrl rising above this sets vhi (V, at rail REG_VREG_V)
-//   VWIN_HYST_V            each comparator's hysteresis (V)
-//   VWIN_VMID_V            vmid, the preset level (V, at rail REG_VREG_V); the ladder is
-//                          ratiometric, so all four scale with the rail
-//   CP_IUNIT_UA            pump current a unit of N at trim x1: Icp = CP_IUNIT_UA x N x trim (uA)
-//   CP_QNET_FC             net charge into the filter a reference cycle at zero phase error, at
-//                          N = 32 (fC; positive raises vctrl)
-//   CP_LEAK_NA             pump output current with pump idle (nA; positive raises vctrl)
-//   CP_PRESET_R_KOHM       resistance from the filter to vmid with preset on (kOhm)
-//   LPF_R_KOHM             loop filter R, vctrl to c1 (kOhm)
-//   LPF_C1_PF              loop filter C1, c1 to vss (pF)
-//   LPF_C2_PF              loop filter C2, vctrl to vss (pF)
-//   PFD_RESET_PS           both PFD outputs high at zero phase error (ps)
-//   PFD_LW_DELAY_NS        first input edge to the lw sample (ns)
-//   DLY_D2S_PS             ring edge to ck, d2s (ps)
-//   DLY_D2S_KVDD_PS_V      d2s delay against vdd (ps/V)
-//   DLY_DIV2_PS            ck to the first div2's q (ps)
-//   DLY_DIV2_KVDD_PS_V     div2 delay against vdd (ps/V)
-//   DLY_RETIME_PS          retime clock to q (ps)
-//   DLY_RETIME_KVDD_PS_V   retime delay against vdd (ps/V)
-//   REG_VREG_V             regulated rail, soft-start code 3 (V)
-//   REG_SS0_V, REG_SS1_V, REG_SS2_V
-//                          rail at soft-start codes 0, 1, 2 (V)
-//   REG_BYP_DROP_MV        vdd minus rail in bypass (mV)
-//   REG_TAU_NS             rail settling time constant after a tap or bypass change (ns)
-//
-// Typed in from schematic runs until the model bench fits them:
-//   ring  osc bench, ss 125 C 1.71 V (build/signoff/ring.osc.ss2): bands 0 and 7; bands 1-6 placed
-//         between them in the tt shape (bench/dev/ring_tt.spice); Kvco: the tt figures scaled by
-//         each band's frequency; drift from the search point of band 7 (549 MHz at -40 C);
-//         fine step: middle of 1.27-1.72%; RING_KVDD_MHZ_V: the tt figure (not measured at ss)
-//   vwin  bench/vwin.spice, ss;  cp, lpf  bench/cp.spice, bench/dev/cp_lpf.spice, cp_locked (+1 ps
-//         at N = 32), cp_preset.spice (1851 ns to 5 mV from 0.55 V on C1 + C2)
-//   pfd   bench/pfd.spice, ss;  retime  bench/div2.spice, ss;  ldo  bench/ldo.spice; soft-start
-//         taps: the tt modes bench scaled by vdd (they follow vdd)
-//   not measured, placeholders: DLY_D2S_PS, DLY_DIV2_PS, every DLY_*_KVDD_PS_V, REG_TAU_NS
+// Copied to model/ by make model-params from signoff sim signoff/chargetileclock.toml model --corner ss
+// Written by model/fit.py from the model bench's block runs at this corner:
+//   ring (model_ring.spice): rail 1.45 V moved to REG_VREG_V along the ring's supply gain; -40, 125 and 125 C
+//   RING_DRIFT_PCT_PER_C: mean over the bands at fine 3 and the search point, the rail at each temperature's own regulated level
+//   ldo and vwin (model_ldo.spice), loaded with the ring's current and slope
+//   cp, lpf, pfd (model_pump.spice); d2s, div2, retime (model_delay.spice)
 // ---------------------------------------------------------------------------------------------
 `define CORNER_TEMP_C          125.0
 `define CORNER_VDD_V           1.71
-`define RING_F_BAND0_MHZ       455.2
-`define RING_F_BAND1_MHZ       508.1
-`define RING_F_BAND2_MHZ       551.0
-`define RING_F_BAND3_MHZ       587.7
-`define RING_F_BAND4_MHZ       619.0
-`define RING_F_BAND5_MHZ       645.9
-`define RING_F_BAND6_MHZ       669.1
-`define RING_F_BAND7_MHZ       690.6
-`define RING_KVCO_BAND0_MHZ_V  973.8
-`define RING_KVCO_BAND1_MHZ_V  804.9
-`define RING_KVCO_BAND2_MHZ_V  690.9
-`define RING_KVCO_BAND3_MHZ_V  591.9
-`define RING_KVCO_BAND4_MHZ_V  525.7
-`define RING_KVCO_BAND5_MHZ_V  458.9
-`define RING_KVCO_BAND6_MHZ_V  417.1
-`define RING_KVCO_BAND7_MHZ_V  375.1
-`define RING_FINE_STEP_PCT     1.5
-`define RING_DRIFT_PCT_PER_C   0.124
-`define RING_KVDD_BAND0_MHZ_V  500.0
-`define RING_KVDD_BAND7_MHZ_V  500.0
-`define VWIN_VLO_V             0.4004
-`define VWIN_VHI_V             1.1036
-`define VWIN_HYST_V            0.0214
-`define VWIN_VMID_V            0.7535
-`define CP_IUNIT_UA            0.3384
-`define CP_QNET_FC             -0.011
-`define CP_LEAK_NA             0.114
-`define CP_PRESET_R_KOHM       7.02
-`define LPF_R_KOHM             33.18
-`define LPF_C1_PF              53.81
-`define LPF_C2_PF              2.25
-`define PFD_RESET_PS           503.0
-`define PFD_LW_DELAY_NS        3.10
-`define DLY_D2S_PS             200.0
-`define DLY_D2S_KVDD_PS_V      0.0
-`define DLY_DIV2_PS            130.0
-`define DLY_DIV2_KVDD_PS_V     0.0
-`define DLY_RETIME_PS          336.0
-`define DLY_RETIME_KVDD_PS_V   0.0
-`define REG_VREG_V             1.4209
-`define REG_SS0_V              0.7125
-`define REG_SS1_V              0.9405
-`define REG_SS2_V              1.159
-`define REG_BYP_DROP_MV        29.7
-`define REG_TAU_NS             300.0
+`define RING_F_BAND0_MHZ       162.784
+`define RING_F_BAND1_MHZ       261.37
+`define RING_F_BAND2_MHZ       437.072
+`define RING_F_BAND3_MHZ       621.586
+`define RING_F_BAND4_MHZ       744.082
+`define RING_F_BAND5_MHZ       821.957
+`define RING_F_BAND6_MHZ       871.504
+`define RING_F_BAND7_MHZ       906.018
+`define RING_KVCO_BAND0_MHZ_V  265.86
+`define RING_KVCO_BAND1_MHZ_V  586.733
+`define RING_KVCO_BAND2_MHZ_V  1048.49
+`define RING_KVCO_BAND3_MHZ_V  976.332
+`define RING_KVCO_BAND4_MHZ_V  809.91
+`define RING_KVCO_BAND5_MHZ_V  780.61
+`define RING_KVCO_BAND6_MHZ_V  703.983
+`define RING_KVCO_BAND7_MHZ_V  712.417
+`define RING_FINE_STEP_PCT     1.30131
+`define RING_DRIFT_PCT_PER_C   0.0455385
+`define RING_KVDD_BAND0_MHZ_V  138.08
+`define RING_KVDD_BAND7_MHZ_V  951.903
+`define VWIN_VLO_V             0.4897
+`define VWIN_VHI_V             0.932818
+`define VWIN_HYST_V            0.0222114
+`define VWIN_VMID_V            0.712356
+`define CP_IUNIT_UA            0.338759
+`define CP_QNET_FC             0.404266
+`define CP_LEAK_NA             -0.113413
+`define CP_PRESET_R_KOHM       6.311
+`define LPF_R_KOHM             32.6779
+`define LPF_C1_PF              53.847
+`define LPF_C2_PF              2.24747
+`define PFD_RESET_PS           140.524
+`define PFD_LW_DELAY_NS        3.10534
+`define DLY_D2S_PS             337.667
+`define DLY_D2S_KVDD_PS_V      -94.4466
+`define DLY_DIV2_PS            393.692
+`define DLY_DIV2_KVDD_PS_V     -365.368
+`define DLY_RETIME_PS          215.896
+`define DLY_RETIME_KVDD_PS_V   -214.152
+`define REG_VREG_V             1.42078
+`define REG_SS0_V              0.777703
+`define REG_SS1_V              0.992062
+`define REG_SS2_V              1.20642
+`define REG_BYP_DROP_MV        27.6
+`define REG_TAU_NS             25.2521

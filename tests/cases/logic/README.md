@@ -1,5 +1,6 @@
 Outputs of the logic bench's simulations (bench/logic_tb.sv, bench/logic_reset_tb.sv), written by
-hand for the parser's tests (tests/test_logic_bench.py).
+hand for the parser's tests (tests/test_logic_bench.py), and one parameter file of the model that the
+bench itself runs on.
 
 | file | what it holds |
 |---|---|
@@ -13,3 +14,4 @@ hand for the parser's tests (tests/test_logic_bench.py).
 | reset_good.log | the reset test with two unknown bits listed |
 | reset_no_end.log | the reset test cut short |
 | reset_mismatch.log | a count that disagrees with the bits listed |
+| corner_ss_drift.svh | the first cut's slow corner, typed in: a ring that drifts 0.124 %/C and can't reach 800 MHz at -40 C, for the cases drift_step, drift_limit and cal_fail (bench/logic.py) |
