@@ -106,8 +106,7 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pendi
 
        python3 -m pip install -r requirements.txt && make loop
 
-   It ends with a non-zero status while the row model_agreement has no figure: the loop bench
-   does not yet run the model on the same phase step.
+   It also runs the model on the settling run's phase step and prints step_mismatch_pct.
 
 2. The tests: pytest (measurement code, the counter's netlist, the loop bench's own measures), then
    the whole sign-off run of each configuration (signoff/ring_core.toml, then
@@ -120,8 +119,11 @@ CI (.ci/run) installs what is missing and runs `make test`.
 
 ## Plots
 
-- doc/tuning_tt.png and doc/lock_tt.png: tuning curves and the lock transient at tt from the
-  first-cut ring (schematic; `make plots`); they are not redrawn for the redesigned ring yet.
+- doc/tuning_tt.png: tuning curves at tt from the first-cut ring (schematic; `make plots`); not
+  redrawn for the redesigned ring yet.
+- doc/lock_tt.png: the settling run's phase step at tt beside the model's on the same reference
+  edges (bench loop at tt, 2026-12-22; regulator, pfd, pump, filter on transistors, schematic;
+  ring behavioural); `make plots` redraws it.
 - doc/noise_tt.png: phase noise by source at tt (model, estimate), from a model bench run on an
   intermediate ring of 2026-12-22; `make plots` redraws all three.
 
