@@ -37,15 +37,17 @@ The following table holds the serious findings of the review of the plan.
      - high
      - Kvco 350-700 MHz/V, window matched to the pump, fine legs of about 1.5%, drift <= 10%.
      - Model: ring drift and tracking reserve; rows ramp_lock and ramp_period.
-     - the reserve assertion exists in the model (model/reserve_rn.sv); with the typed-in
-       parameters of the first-cut ring it holds at tt (21.2% against 18%) and fails at ss (8.7%
-       against 24.6%, drift R2); the ramp rows wait for the model bench
+     - exists and holds: the model's reserve assertion (model/reserve_rn.sv) with the fitted
+       parameters gives tracking reserve 21.7 / 22.9 / 6.5% against drift 7.4 / 7.5 / 5.0% at
+       tt / ss / ff (model); ramp_lock 0 and ramp_period 0.48-0.53% at every corner (whole
+       sign-off run of 2026-12-22)
    * - D2
      - Band 7 at the search point runs at 683-758 MHz at ss and 125 C, so the search fails.
      - high
      - Search-point targets: band 7 >= 880 MHz at ss, band 0 <= 364 MHz at ff.
      - osc bench: search_b7_mhz, search_b0_mhz; rows search_band7 and search_band0 at -40 and 125 C.
-     - exists; both rows unmet (ring range, R1)
+     - met: band 7 at ss 912 / 909 MHz, band 0 at ff 317 / 359 MHz at -40 / 125 C (osc bench,
+       schematic) (whole sign-off run of 2026-12-22)
    * - D3
      - Reference stops while locked: vctrl falls to 0 and the lock flag stays high.
      - high
@@ -63,7 +65,8 @@ The following table holds the serious findings of the review of the plan.
      - high
      - Pump off, preset on, byp changes, soft start (leaving) or 1 us (entering), then search.
      - Logic case "bypass both ways" around the model's regulator.
-     - exists: case bypass_both passes; the model's regulator settling is typed in, not fitted
+     - exists: case bypass_both passes; the model's regulator settling (REG_TAU_NS 12-25 ns) is
+       fitted by the model bench
    * - D6
      - ss, low Kvco: 79 ps of supply-tone error from the ring path alone.
      - high
@@ -75,19 +78,23 @@ The following table holds the serious findings of the review of the plan.
      - high
      - fb re-timed by the first div2; each vdd block's delay sensitivity in the model.
      - retime in the transistor loop; the model's tone run.
-     - retime exists; the tone run waits for the model
+     - retime exists; the model's tone run gives 35.6 / 72.3 / 29.3 ps at tt / ss / ff (row
+       supply_tones, model) (whole sign-off run of 2026-12-22)
    * - D8
      - Random jitter integrated with a brick-wall bandwidth reads 17.3 ps against 15 at ss.
      - high
      - Ring <= -99 dBc/Hz at 1 MHz, real transfers, RC on vbg inside the ldo.
      - Python budget's noise-by-source plot and its known-answer test.
-     - waits for the model
+     - exists: rj_rms_ps 5.8 / 6.8 / 4.8 ps at tt / ss / ff (model, estimate); doc/noise_tt.png
+       and its known-answer test (tests/test_model_budget.py) (whole sign-off run of
+       2026-12-22)
    * - D9
      - N = 16: the lock flag rose with 11-16 ns of phase error; slips were never counted.
      - high
      - lw from the PFD must be quiet for 16 cycles; a slip is a loss.
      - pfd bench prints lw at 1 and 3 ns; model ramp and relock; logic case with a slip.
-     - lw exists; the rest waits
+     - exists: lw blanked only after a fine step (S1); the model's ramp and relock rows met at
+       every corner; the logic bench counts slips as losses (whole sign-off run of 2026-12-22)
    * - D10
      - div8 changes within 0.2 ns of the reference edge, so the count is read half-changed.
      - high
@@ -105,7 +112,9 @@ The following table holds the serious findings of the review of the plan.
      - medium
      - Preset switches on vctrl and C1, vmid from <= 5 kOhm.
      - bench/cp_preset.spice (development) prints the preset settling; the model's search.
-     - preset exists, settles in 1.2-1.9 us against 1 us (pending cp_preset_settle)
+     - preset exists, settles in 1.1-2.0 us against 1 us (bench/cp_preset.spice at the 0.725 V
+       vmid; pending cp_preset_settle); a preset buffer settled in 350-660 ns but its offset
+       moved the static error (doc/failures.md)
 
 3. Review of the first loop
 ===========================
@@ -127,25 +136,29 @@ The following table holds the findings of the review of the first closed loop.
      - high
      - lvt input pair and latch, wider band span or a reference-led spread; 1.0 GHz schematic target.
      - Search-point and range rows at both temperature ends; the ring core's own row.
-     - partly: the redesigned ring (lvt latch beside a standard one, band legs with a
-       vctrl-gated part and switched MIMs) spans 4.1-5.5 from band 0 to band 7 at vmid; band 0
-       at ff 296 MHz (met), band 7 at ss 898 MHz at 125 C (met) and 844 MHz at -40 C (open);
-       ring_range_high met on the schematic (osc and ring benches, 2026-12-22)
+     - partly: third round (wider lvt latch and base leg): band 7 at ss 912 / 909 MHz (met,
+       under the 1.0 GHz schematic aim: pending ring_layout_margin), band 0 at ff 317 / 359 MHz
+       (met), band overlap 20.6-28.1%, ring_range_high 1067-1776 MHz on the schematic; Kvco at
+       the lock points 516-1310 MHz/V and the ring's current 7.6 mA at ff stay open (pending
+       ring_kvco, ring_current) (whole sign-off run of 2026-12-22)
    * - R2
      - Fixed-code drift is 16% (746 to 867 MHz at tt) against 10%.
      - high
      - Bias the control device nearer its zero-temperature point.
      - osc bench drift of the search point; the model's tracking reserve.
-     - fixed on the schematic: band 7's search point moves +6.4% at ss and +1.7% at tt from -40
-       to 125 C (osc bench, 2026-12-22)
+     - partly: the search points move -0.3% at ss from -40 to 125 C (osc bench); the model's
+       drift of the 800 MHz band with the rail at its regulated level at each temperature reads
+       15.4% at tt and 13.1% at ff (pending ring_drift); the tracking reserve holds (D1) (whole
+       sign-off run of 2026-12-22)
    * - R3
      - A fine leg moves 0.44-0.48% at -40 C.
      - high
      - A leg whose step does not hang on a threshold (switched MIM).
      - fine_step rows at both temperature ends and in the mismatch samples.
-     - partly: each fine leg is a small current leg and a switched MIM; fine_step_min met at
-       every corner and end (0.63% at tt, -40 C), but the steps reach 2.06-3.21% in the low
-       bands (fine_step_max, pending)
+     - partly: fine legs of a current part on stage 2 and a switched 2.0 um MIM: fine_step_max
+       1.92% (met), fine_step_min 0.482% at ff 125 C and 0.487% at tt -40 C (pending
+       fine_step_min; three rounds in doc/failures.md); mismatch samples 0.56-1.23% (met)
+       (whole sign-off run of 2026-12-22)
    * - R4
      - +95 ps static phase error at tt: the steering pairs break before they make, and the
        cascode drains take and return charge at each edge.
@@ -155,8 +168,10 @@ The following table holds the findings of the review of the first closed loop.
      - bench/cp_pfd.spice (real pfd driving cp and lpf, ref and fb aligned, net charge over 20
        reference cycles at 0.50 V, vmid and 0.95 V), row static_window at tt, ss and ff;
        lock_typical, lock_corners.
-     - exists: 15.5 / 28.3 / 8.3 ps worst at tt / ss / ff (development runs); 59.8 ps at ss and
-       -40 C (pending cp_static_cold); the matched drivers on vreg are not built
+     - partly: row static_window met, 15.4 / 28.3 / 8.2 ps at tt / ss / ff at 0.50 / 0.725 /
+       0.95 V (whole sign-off run of 2026-12-22); 59.9 ps at ss and -40 C (pending
+       cp_static_cold); matched drivers inside the pump on vreg were tried and failed
+       (doc/failures.md)
    * - R5
      - The loop's +-45 ps cycle-to-cycle wander is numerical (40 ps steps).
      - medium
@@ -171,23 +186,24 @@ The following table holds the findings of the review of the first closed loop.
      - high
      - Three sections of 33.3 Ohm and 0.333 pF.
      - osc bench duty at the spine end; lock_corners at ss.
-     - fixed in spice/spine.spice (three sections of 33.3 Ohm, 0.333 pF); lock_corners at ss
-       waits for the ring (R1)
+     - fixed in spice/spine.spice (three sections of 33.3 Ohm, 0.333 pF); lock_corners met at
+       ss, 3.23 ps (whole sign-off run of 2026-12-22)
    * - R7
      - The pump loses headroom and gains dead time at the window's ends.
      - high
      - The drivers of R4 and a window where Kvco and the pump both hold.
      - bench/cp_pfd.spice at the window's ends (row static_window); the model's ramp.
-     - partly: within 40 ps over 0.50-0.95 V at tt, ss and ff; at vwin's present 0.40 / 1.10 V,
-       +73 ps at ff and -54 ps at ss (pending cp_window_ends)
+     - fixed: vwin's window at 0.50 / 0.725 / 0.95 V (bench/vwin.spice, every corner and both
+       ends); static_window met over it; the model's ramp rows met (whole sign-off run of
+       2026-12-22)
    * - R8
      - One osc run is 16-18 minutes, the loop 35 minutes a corner; CI took 216 CPU-minutes.
      - high
      - osc <= 5 minutes a run, loop <= 15 minutes a corner, CI <= 200 CPU-minutes.
      - Run times with each CI run (doc/run-times.md); the loop bench prints loop_wall_*_s.
-     - exists: osc points with a settling time each and a 12 ns read (about 5 minutes a corner
-       run, 3 a mismatch sample, eight side by side); the loop in the specification's two runs,
-       about 7 minutes at tt
+     - partly: loop 9-10 minutes a corner, model about 4 minutes a corner, cp_pfd about 3; the
+       osc bench takes 7.6-9.2 minutes a corner run and 4.3-4.9 a mismatch sample with eight
+       side by side, over its 5 minutes (doc/run-times.md)
    * - R9
      - The loop closes with the PFD in the state the operating point left (DN on for 50 ns).
      - medium
@@ -195,7 +211,9 @@ The following table holds the findings of the review of the first closed loop.
      - The loop bench's settling run: vctrl's largest move before the first reference edge
        (row loop_start_drift, at most 20 mV); step_mismatch_pct.
      - exists: the settling run starts with the PFD's flops clear and the reference 1 ns after
-       the first feedback edge; 1.9 mV at tt; step_mismatch_pct waits for the model
+       the first feedback edge; loop_start_drift 1.8 / 0.7 / 3.4 mV; step_mismatch_pct (the
+       model on the same reference edges) 6.6 / 8.9 / 4.7% at tt / ss / ff (whole sign-off run
+       of 2026-12-22)
 
 4. Second review of the plan
 ============================
@@ -219,9 +237,10 @@ The following table holds two cases of the sequencer found in a second reading o
      - lw does not count towards loss for 64 reference cycles after a fine step; the count test
        stays on.
      - Logic bench: a drift ramp that starts near a window threshold, so that fine steps occur.
-     - exists: case drift_step (ss model, 125 to 80 C) takes three fine steps with a 2.71 ns
-       phase peak and reports no loss; the planted fault logic_lw_blank removes the blanking and
-       the case fails
+     - exists: case drift_step (125 to 80 C on a slow, drifting ring, the first cut's slow corner:
+       tests/cases/logic/corner_ss_drift.svh) takes three fine steps with a 2.71 ns phase peak
+       and reports no loss; the planted fault logic_lw_blank removes the blanking and the case
+       fails. The fitted ss model drifts too little to leave its window
    * - S2
      - Bypass at N = 16 on a fast part: band 0 runs near 456 MHz at the search point, the search
        ends in CAL_FAIL, yet the window could reach 400 MHz.
@@ -229,6 +248,6 @@ The following table holds two cases of the sequencer found in a second reading o
      - An end band that misses the target is kept and the loop closed; cal_fail only after the
        lock wait times out.
      - Logic bench: bypass at N = 16 with the ff model.
-     - open: case bypass_ff_n16 keeps band 0 and closes the loop, but the lock wait times out
-       during a 7 us pull-in from 1243 MHz and cal_fail is set (listed miss, pending
-       logic_bench)
+     - fixed: case bypass_ff_n16 locks at 400 MHz in band 0 (4.7 us) on the fitted ff model,
+       whose per-band supply gain (the secant of bands 0 and 7 to vdd) replaced the first cut's
+       single figure; the end-band rule is in pll_ctrl

@@ -46,52 +46,56 @@ ff 1.89 V -40 C.
 
 | row | figure (run) | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_low | osc.fmin_mhz (schematic) | <= 400 MHz | 167 / 161 | 125 / **none** | 234 / 246 |
-| range_high | osc.fmax_mhz (schematic) | >= 800 MHz | 1320 / 1290 | 1019 / 1042 | 1690 / 1587 |
-| band_overlap | osc.band_overlap_pct (schematic) | >= 15 % | 38.0 / 40.2 | 36.3 / 43.1 | 37.5 / 37.6 |
-| fine_step_min | osc.fine_step_min_pct (schematic) | >= 0.5 % | 0.63 / 0.81 | 1.14 / 0.91 | 0.85 / 0.68 |
-| fine_step_max | osc.fine_step_max_pct (schematic) | <= 2 % | 1.98 / **2.32** | **2.41** / **3.21** | 1.77 / 1.70 |
-| fine_step_min_mismatch | 10 samples at tt (schematic) | >= 0.5 % | 0.80-0.97 | | |
-| fine_step_max_mismatch | 10 samples at tt (schematic) | <= 2 % | **2.06-2.11** | | |
-| bypass_range_low (printed) | osc.bypass_fmin_mhz (schematic) | | 217 / 212 | 158 / 140 | 315 / 324 |
-| bypass_range_high (printed) | osc.bypass_fmax_mhz (schematic) | | 1933 / 1731 | 1480 / 1382 | 2472 / 2135 |
-| search_band7 (project) | osc.search_b7_mhz at ss (schematic) | >= 880 MHz | (1119 / 1138) | **844** / 898 | (1482 / 1433) |
-| search_band0 (project) | osc.search_b0_mhz at ff (schematic) | <= 364 MHz | (208 / 222) | (150 / 152) | 296 / 329 |
-| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (schematic) | >= 800 MHz | | 1028 / 1053 | 1697 / 1598 |
+| range_low | osc.fmin_mhz (schematic) | <= 400 MHz | 196 / 197 | 147 / 133 | 272 / 295 |
+| range_high | osc.fmax_mhz (schematic) | >= 800 MHz | 1391 / 1300 | 1063 / 1056 | 1773 / 1596 |
+| band_overlap | osc.band_overlap_pct (schematic) | >= 15 % | 25.1 / 24.4 | 23.6 / 28.1 | 23.7 / 20.6 |
+| fine_step_min | osc.fine_step_min_pct (schematic) | >= 0.5 % | **0.487** / 0.618 | 0.700 / 0.766 | 0.507 / **0.482** |
+| fine_step_max | osc.fine_step_max_pct (schematic) | <= 2 % | 1.17 / 1.27 | 1.54 / 1.92 | 0.87 / 0.89 |
+| fine_step_min_mismatch | 10 samples at tt (schematic) | >= 0.5 % | 0.564-0.642 | | |
+| fine_step_max_mismatch | 10 samples at tt (schematic) | <= 2 % | 1.20-1.23 | | |
+| bypass_range_low (printed) | osc.bypass_fmin_mhz (schematic) | | 252 / 255 | 185 / 171 | 362 / 384 |
+| bypass_range_high (printed) | osc.bypass_fmax_mhz (schematic) | | 1957 / 1708 | 1461 / 1369 | 2482 / 2105 |
+| search_band7 (project) | osc.search_b7_mhz at ss (schematic) | >= 880 MHz | | 912 / 909 | |
+| search_band0 (project) | osc.search_b0_mhz at ff (schematic) | <= 364 MHz | | | 317 / 359 |
+| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (schematic) | >= 800 MHz | 1408 / 1311 | 1108 / 1067 | 1776 / 1606 |
 | ldo_rejection_100k (project) | ldo.psrr_100k_db (schematic) | >= 46 dB | 50.6 | 50.4 | 50.2 |
 | ldo_rejection_1m (project) | ldo.psrr_1m_db (schematic) | >= 40 dB | 48.7 | 44.7 | 51.7 |
 | ldo_rejection_10m_budget (project) | ldo.psrr_10m_db (schematic) | >= 26 dB | 31.7 | 26.3 | 37.5 |
 | ldo_rejection_10m (stretch) | ldo.psrr_10m_db (schematic) | >= 30 dB | 31.7 | **26.3** | 37.5 |
-| static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.5 | 28.3 | 8.3 |
-| lock_typical, lock_corners | loop.lock_error_ps (settling run) | <= 100 ps | 4.07 | **none** | 2.99 |
-| reference_spur | loop.ref_spur_dbc (settling run) | <= -32 dBc | -73.8 | **none** | -72.1 |
-| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +3.6 | none | +2.7 |
-| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | **none** | 0, 0 |
-| loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.8 | **none** | 3.2 |
-| power | loop.power_mw (transistor run) | <= 30 mW | 14.6 | | (17.8) |
-| bandwidth_low | model.bw_min_mhz (model) | >= 0.6 MHz | 1.84 | 2.03 | 1.36 |
-| bandwidth_high | model.bw_max_mhz (model) | <= 2.5 MHz | **2.62** | 2.23 | **2.80** |
-| peaking | model.peaking_db (model) | <= 2 dB | 0.77 | 0.95 | 1.07 |
-| supply_tones | model.tone_pp_ps (model) | <= 100 ps | 39.8 | 64.3 | 27.7 |
-| supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 3763 | 4598 | 3550 |
-| random_jitter | model.rj_rms_ps (model, estimate) | <= 15 ps | 5.8 | 6.7 | 4.6 |
+| static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.4 | 28.3 | 8.2 |
+| lock_typical, lock_corners | loop.lock_error_ps (settling run) | <= 100 ps | 3.51 | 3.23 | 1.12 |
+| model_agreement | loop.step_mismatch_pct (settling run against the model) | <= 20 % | 6.55 | 8.93 | 4.66 |
+| reference_spur | loop.ref_spur_dbc (settling run) | <= -32 dBc | -73.3 | -75.3 | -73.1 |
+| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +2.8 | +2.2 | +0.4 |
+| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.8 | 0.7 | 3.4 |
+| power | loop.power_mw (transistor run) | <= 30 mW | 16.0 | (12.9) | (19.9) |
+| bandwidth_low | model.bw_min_mhz (model) | >= 0.6 MHz | 1.25 | 1.25 | 0.92 |
+| bandwidth_high | model.bw_max_mhz (model) | <= 2.5 MHz | 2.36 | 1.61 | 1.43 |
+| peaking | model.peaking_db (model) | <= 2 dB | 0.93 | 0.78 | 1.42 |
+| supply_tones | model.tone_pp_ps (model) | <= 100 ps | 35.6 | 72.3 | 29.3 |
+| supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 3004 | 5868 | 3910 |
+| random_jitter | model.rj_rms_ps (model, estimate) | <= 15 ps | 5.8 | 6.8 | 4.8 |
 | ramp_lock | model.ramp_unlocks (model) | 0 | 0 | 0 | 0 |
-| ramp_period | model.ramp_period_err_pct (model) | <= 3 % | 0.43 | 0.45 | 0.36 |
-| relock | model.relock_us (model) | <= 12 us | 7.72 | 6.96 | 7.00 |
-| model_agreement | loop.step_mismatch_pct | <= 20 % | **none** | **none** | **none** |
-| logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns (Icarus, model) | 0, >= 8, 0 | **3**, 12, 0 | | |
+| ramp_period | model.ramp_period_err_pct (model) | <= 3 % | 0.51 | 0.53 | 0.48 |
+| relock | model.relock_us (model) | <= 12 us | 8.60 | 6.96 | 8.52 |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns (Icarus, model) | 0, >= 8, 0 | 0, 13, 0 | | |
 | flow rows | | | not built yet | | |
 
-The loop bench finds band 4, fine 0 and vctrl 0.757 V for 800 MHz at tt (Kvco 976 MHz/V, ring
-4.5-5.4 mA), band 3 at ff (1097 MHz/V) and band 5 at ss (655 MHz/V), where its settling run then
-stops on a numerical failure (signoff/pending, lock_corners). Its lock figures come from the
-settling run (ring and dividers behavioural, fitted to the corner's characterisation; regulator,
-pfd, pump, filter and vwin on transistors; 5 us at N = 32 with the reference 1 ns late), and its
-count, sign and power from ten reference cycles of the whole level on transistors started in lock.
-The logic bench runs twelve cases; one, bypass at N = 16 with the ff model (design review S2),
-ends in cal_fail and stays in as a listed miss. The crossings of the corners (slow and cold, fast
-and hot at 1.71 V, passives against transistors) were run once outside CI for the blocks not
-redesigned here: doc/notes/crossings.md.
+The loop bench finds band 3, fine 7 and vctrl 0.768 V for 800 MHz at tt (Kvco 1270 MHz/V,
+ring 6.2 mA), and Kvco 753 / 1268 MHz/V with 5.1 / 7.6 mA at ss / ff (signoff/pending, ring_kvco
+and ring_current: over the architecture's 350-700 MHz/V and 6 mA; the filter's R of 19.6 kOhm
+holds the bandwidth row). Its lock figures come from the settling run (ring and dividers
+behavioural, fitted to the corner's characterisation; regulator, pfd, pump, filter and vwin on
+transistors; 5 us at N = 32 with the reference 1 ns late), step_mismatch_pct compares that run
+with the model (model/step.py) on the same reference edges, and count, sign and power come from ten
+reference cycles of the whole level on transistors started in lock. The model's parameter files
+(model/corner_*.svh) are those that the model bench fitted at each corner (`make model-params`).
+The logic bench runs thirteen cases; drift_step, drift_limit and cal_fail use a slow, drifting ring
+(tests/cases/logic/corner_ss_drift.svh, the first cut's slow corner), because the present ring
+drifts too little to leave its window and reaches 800 MHz at -40 C. The crossings of the corners
+(slow and cold, fast and hot at 1.71 V, passives against transistors) were run once outside CI for
+the blocks other than the ring: doc/notes/crossings.md.
 
 ## Set-up and the two commands
 

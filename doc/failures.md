@@ -99,6 +99,7 @@ the loop bench, at tt unless the line names another corner.
 - Steps of 2.5-3.0% after a band change, taken in the second round for the rail still settling / they grow steadily with the leg count (band 2, ss 125 C: 2.51 to 3.03%) and a 5 ns settle a leg gives the same as 3 ns: they are the legs' own steps / legs resized as above (1.92% worst on the osc bench).
 - osc reads of 8 ns in bands 4-7: band 7's steps at ff -40 C read 0.51% among 0.80-0.93% / the shorter read / back to 12 ns from band 2.
 - fine_step_min at ff -40 C: 0.4955% with a 3 ns leg settle, 0.507% with 5 ns; steps in bands 6-7 vary 0.51-0.73% from leg to leg / not found / the design sits at the floor; the bench settles 5 ns a leg.
+- Fine legs of a 2.15 x 2.15 um MIM alone (current part and its wire loads removed), tried against fine_step_min 0.48 % at ff 125 C (osc bench, ss 125 C, 2026-12-22, schematic): fine_step_min 0.470 % and fine_step_max 2.01 % at ss 125 C (0.766 / 1.917 % with the current part) / at ss the current part carries much of the step in the high bands too, and the MIM alone steps unevenly over the bands / not adopted; the first try left the legs' 2 fF wire loads on nodes with nothing else, a singular matrix that stopped the ring at its operating point (removed with them).
 
 ## Closed loop (spice/chargetileclock.spice, bench/loop*.spice)
 

@@ -10,13 +10,16 @@ machines of 2026-12-22, with six to eight runs side by side; the loop times are 
 | osc | one corner and temperature (12 code points a band and the bypass block, a settling time a step and a 12 ns read, 20 ps steps, first read at 300 ns), first-cut ring | 4.5-5.3 min | six a sign-off run |
 | osc | the same with the redesigned ring, 24 ns reads in bands 0-1 and the bypass band 0 points | 8.0-9.7 min with three or four side by side | over the 5 minutes of design review R8: open |
 | osc | one mismatch sample at tt (8 fine points a band at vmid, first read at 60 ns) | 2.6-2.9 min | ten a sign-off run |
+| osc | third-round ring at the 0.50 / 0.725 / 0.95 V window (reads by band, 5 ns a fine leg, the ring started from .ic), whole sign-off run of 2026-12-22, eight side by side | 7.6-9.2 min a corner run, 4.3-4.9 min a mismatch sample | over the 5 minutes of design review R8: open (pending osc_run_time) |
 | ldo | one corner (.op, .ac, .noise, a second .op in bypass) | 1-2 s | |
 | ring | the ring core alone at its fastest code, one corner | under 1 min | signoff/ring_core.toml |
 | loop | characterisation in bench/loop_ring.spice: band sweep, fine sweep, control sweep | 27 s, 21 s, 14 s (tt) | loop_wall_char_s, _fine_s, _vctrl_s |
 | loop | settling run (bench/loop_settle.spice, 5 us, 40 ps steps, ring and dividers behavioural) | 203 s (tt) | loop_wall_settle_s |
 | loop | transistor run: operating point, first 100 ns, then ten reference cycles on the whole level | 4 s, 29 s, 128 s (tt) | loop_wall_op_s, _first_s, _transistor_s |
 | loop | the whole bench at tt | about 7 min (first-cut ring); 10.5 min at tt, 12.4 min at ff (redesigned ring, whole sign-off run) | against 35-65 min before the split |
+| loop | settling run with the smooth reference, the model's step (bench/loop_pump.spice) and the transistor run, whole sign-off run of 2026-12-22 | settle 199-221 s, pump 2 s, transistor 139-189 s; about 9-10 min a corner | |
 | model | one corner: ring, ldo, delay, kick, ring-noise and pump decks, fit, Icarus ramp and relock | 4.4-5.4 min beside other runs | |
+| model | the same with the bypass points of bands 0 and 7, whole sign-off run of 2026-12-22 | 3.5-3.9 min | also run three times by the fault lpf_c1_units |
 | cp_pfd | one corner, 940 ns, three pfd, pump and filter copies | 2.8-4.2 min | |
 | logic | twelve cases and the reset test in Icarus | 4-6 s | |
 
