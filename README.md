@@ -126,10 +126,10 @@ CI (.ci/run) installs what is missing and runs `make test`.
 - doc/tuning_tt.png: tuning curves at tt from the first-cut ring (schematic; `make plots`); not
   redrawn for the redesigned ring yet.
 - doc/lock_tt.png: the settling run's phase step at tt beside the model's on the same reference
-  edges (bench loop at tt, 2026-12-22; regulator, pfd, pump, filter on transistors, schematic;
-  ring behavioural); `make plots` redraws it.
-- doc/noise_tt.png: phase noise by source at tt (model, estimate), from a model bench run on an
-  intermediate ring of 2026-12-22; `make plots` redraws all three.
+  edges (bench loop at tt in the whole sign-off run of 2026-12-22; regulator, pfd, pump, filter on
+  transistors, schematic; ring behavioural).
+- doc/noise_tt.png: phase noise by source at tt (model, estimate; bench model at tt in the whole
+  sign-off run of 2026-12-22). `make plots` redraws all three.
 
 ## Repository
 
