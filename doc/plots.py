@@ -34,9 +34,9 @@ def tuning(run: Path) -> None:
         sel = data["band"] == band
         ax.plot(data["vctrl_v"][sel], data["f_mhz"][sel], marker="o", ms=3, label=f"band {band}")
     ax.axhspan(400, 800, color="0.92", zorder=0)
-    ax.axvspan(0.40, 1.10, color="0.96", zorder=0)
+    ax.axvspan(0.50, 0.95, color="0.96", zorder=0)
     ax.set_xlabel("vctrl (V)")
-    ax.set_ylabel("frequency at the spine end (MHz)")
+    ax.set_ylabel("ring frequency at d2s's ck (MHz)")
     ax.set_title("Ring tuning at tt, 27 C, fine 3 (schematic; bench tuning)", fontsize=9)
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)

@@ -123,8 +123,8 @@ CI (.ci/run) installs what is missing and runs `make test`.
 
 ## Plots
 
-- doc/tuning_tt.png: tuning curves at tt from the first-cut ring (schematic; `make plots`); not
-  redrawn for the redesigned ring yet.
+- doc/tuning_tt.png: tuning curves at tt, fine 3, over the window (schematic; bench tuning of
+  bench/dev/plots.toml, the whole level with the pump off, 2026-12-23).
 - doc/lock_tt.png: the settling run's phase step at tt beside the model's on the same reference
   edges (bench loop at tt in the whole sign-off run of 2026-12-22; regulator, pfd, pump, filter on
   transistors, schematic; ring behavioural).
