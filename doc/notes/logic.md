@@ -113,24 +113,24 @@ One block a file around pll_ctrl (model/pll_model.sv: pll_ctrl with model/pll_an
 | cp_rn.sv | pump | i = CP_IUNIT_UA x N x trim x (up - dn) with pump_en, plus CP_LEAK_NA; CP_QNET_FC x N/32 delivered at each reset overlap |
 | lpf_rn.sv | filter | exact over each interval of constant current: Q = C1 v1 + C2 v2 grows as i t, v2 - v1 relaxes to i tau / C2, tau = R C1 C2 / (C1 + C2); preset pulls both to vmid through CP_PRESET_R_KOHM |
 | vwin_rn.sv | window | vhi above VWIN_VHI_V, vlo below VWIN_VLO_V, VWIN_HYST_V hysteresis, vmid, all scaled by rail / REG_VREG_V |
-| ring_rn.sv | ring | f = (F(band)(1 + step (fine - 3)) + Kvco(band)(vctrl - vmid))(1 + drift (T - T0)) + Kvdd (rail - vreg); stopped below 0.5 V of rail |
+| ring_rn.sv | ring | f = (F(band)(1 + step (fine - 3)) + Kvco(band)(vctrl - vmid))(1 + drift (T - T0)) + Kvdd(band) (rail - vreg), Kvdd(band) between the bypass secants of bands 0 and 7 along F(band); stopped below 0.5 V of rail |
 | div_rn.sv | dividers | div8 toggles every 4 ring cycles of the integrated phase; rtl/fbdiv.sv; fb one div2 period plus the d2s, div2 and retime delays later |
 | reserve_rn.sv | assertion | tracking reserve at each ratio against 1.2 x the drift from -40 to 125 C (design review D1) |
 
 The parameter file is chosen at compile time: iverilog -I model -DPLL_CORNER='"DIR/corner_X.svh"'.
-Its header names every parameter with its unit; the committed files are typed in from schematic
-runs (each names them) until the model bench fits them. Cost: a -40 to 125 C ramp in 2 ms at
-N = 32 and tt (2.03 ms simulated, lock held, no fine step needed) took 9.3 s in Icarus.
+model/corner.svh names every parameter with its unit; the committed files model/corner_tt.svh,
+corner_ss.svh and corner_ff.svh are those that the model bench fitted at each corner (`make
+model-params`, 2026-12-22, schematic). tests/cases/logic/corner_ss_drift.svh keeps the first cut's
+slow corner, typed in, for the cases that need a ring that drifts out of its window or can't reach
+800 MHz. Cost: a -40 to 125 C ramp in 2 ms at N = 32 and tt (2.03 ms simulated, lock held, no fine
+step needed) took 9.3 s in Icarus.
 
-Tracking reserve (model, typed-in parameters, 2026-12-22): tt 21.2% against 1.2 x 15.0%; ff 46.6%
-against 1.2 x 11.1%; ss 8.7% at N = 32 against 1.2 x 20.5%, where the assertion fails: band 7 at
-vmid is 691 MHz at ss and 125 C, so the lock point at 800 MHz sits at 1.045 V, 58 mV under vhi.
+Tracking reserve (model, fitted parameters, whole sign-off run of 2026-12-22): tt 21.7% against a
+drift of 7.4%, ss 22.9% against 7.5%, ff 6.5% against 5.0% (the assertion asks 1.2 x).
 
-Limits of the model: Kvco is linear in vctrl, while the schematic ring's falls to 80-300 MHz/V
-below 0.6 V and 90-200 MHz/V above 1.0 V (doc/notes/ring.md). Far from vmid the model runs too
-fast or too slow: bypass fmin (band 0, no leg, vctrl at vlo) is 400 MHz in the model at tt against
-510 MHz on the osc bench, and in bypass, where vmid follows the rail to 0.95 V, band 0 reads
-1243 MHz at ff.
+Limits of the model: Kvco is linear in vctrl about vmid, while the ring's gain differs between the
+window's halves (doc/notes/ring.md, Kvco by half-window); the supply gain is a secant from the
+regulated rail to vdd, exact in bypass and at vreg, interpolated between.
 
 ## Cases
 
