@@ -134,31 +134,32 @@ regulated rail to vdd, exact in bypass and at vreg, interpolated between.
 
 ## Cases
 
-`signoff sim bench/dev/logic.toml logic --corner tt`, 2026-12-22, model with the committed
-parameter files, Icarus 13: failures = 3, cases = 12, reset_unknowns = 0 (180 output bits tested
-in reset with div8 stopped, after the release, and with div8 running). Wall time 3.5 s on two
-simulations side by side.
+`python3 bench/logic.py` (as the configuration's bench logic runs it), 2026-12-23, the fitted
+parameter files of model/ and the stress file tests/cases/logic/corner_ss_drift.svh, Icarus 13:
+failures = 0, cases = 13, reset_unknowns = 0 (180 output bits tested in reset with div8 stopped,
+after the release, and with div8 running). Wall time about 3 s on two simulations side by side.
 
 | case | model | what is checked | result |
 |---|---|---|---|
-| lock_n16 | tt | ratio written during soft start; lock; release of the PFD on a reference edge with preset and pump; status and fine registers; 400 MHz within 0.2%; lock held 24 us | pass: lock 17.9 us from reset (band 0, whose count misses 2N by 11: the end-band rule) |
-| lock_n24 | tt | the same at 600 MHz | pass: 15.1 us |
-| lock_n32 | tt | the same at 800 MHz | pass: 17.8 us, band 6 |
-| relock_16_32 | tt | ratio write opens the loop; relock within 12 us | pass: 7.32 us |
+| lock_n16 | tt | ratio written during soft start; lock; release of the PFD on a reference edge with preset and pump; status and fine registers; 400 MHz within 0.2%; lock held 24 us | pass: lock 17.6 us from reset |
+| lock_n24 | tt | the same at 600 MHz | pass: 17.1 us |
+| lock_n32 | tt | the same at 800 MHz | pass: 18.6 us |
+| lock_ss_n32 | ss | the same at 800 MHz on the fitted slow corner | pass: 17.9 us |
+| relock_16_32 | tt | ratio write opens the loop; relock within 12 us | pass: 8.44 us |
 | ss_write | tt | writes wait for soft start, the last one taken; taps 2.52 us apart; ratio 3 refused; enable 0 turns all off; enable 1 through soft start | pass |
-| drift_step | ss | from 125 to 80 C in 0.6 ms at N = 32 (lock point 1.045 V, near vhi): fine steps while locked, each step's transient sets lw inside the blanking for 8 cycles running, no loss, no track_limit | pass: 3 steps, phase error peak 2.71 ns (design review S1) |
-| drift_limit | ss | 125 to 40 C in 20 us (faster than the tile sees, so vhi stays set): steps 64 cycles apart, then track_limit at 7 legs | pass: 2.60 us apart, one loss of lock at the end of the bank |
-| cal_fail | ss | at -40 C band 7 can't reach 800 MHz within the rail: no lock, cal_fail after the retry, pump off and preset on for 20 us, a write starts a search | pass |
-| ref_loss | tt | reference stopped while locked: ref_lost, pump_en and lock drop; held; search on return; relock; ref_lost clears; stopped again during a search (loop open) | pass: 102 ns after the last edge (closed), 377 ns (open), 16 mV move of vctrl in 2 us |
-| bypass_both | tt | pump off and preset on before byp rises; loop closed; lock in bypass; pump off before byp falls; soft start; lock regulated | pass: band 0 in bypass (count 72 against 64), lock 2.9 us after the search |
-| bypass_ff_n16 | ff | bypass at N = 16 (design review S2): band 0 too fast at the search point, kept, loop closed, lock | **fail**: the loop closes on band 0 (count 99 against 32), but the pull-in from 1243 MHz to 400 MHz takes about 7 us, the lock wait times out twice and cal_fail is set |
-| div8_edge | tt | feedback delay swept so that div8 rises 0-0.5 ns before each reference edge while locked at N = 32: lock held, no ref_lost | pass: -0.10 to 0.49 ns covered |
+| drift_step | ss_drift | from 125 to 80 C in 0.6 ms at N = 32 (lock point 1.045 V, near vhi): fine steps while locked, each step's transient sets lw inside the blanking for 8 cycles running, no loss, no track_limit | pass: 3 steps, phase error peak 2.71 ns (design review S1) |
+| drift_limit | ss_drift | 125 to 40 C in 20 us (faster than the tile sees, so vhi stays set): steps 64 cycles apart, then track_limit at 7 legs | pass: 4 steps 2.60 us apart |
+| cal_fail | ss_drift | at -40 C band 7 can't reach 800 MHz within the rail: no lock, cal_fail after the retry, pump off and preset on for 20 us, a write starts a search | pass |
+| ref_loss | tt | reference stopped while locked: ref_lost, pump_en and lock drop; held; search on return; relock; ref_lost clears; stopped again during a search (loop open) | pass: 108 ns after the last edge (closed), 312 ns (open) |
+| bypass_both | tt | pump off and preset on before byp rises; loop closed; lock in bypass; pump off before byp falls; soft start; lock regulated | pass: band 2 in bypass (count 65), lock 2.4 us after the search |
+| bypass_ff_n16 | ff | bypass at N = 16 (design review S2): band 0 too fast at the search point, kept, loop closed, lock | pass: band 0 (count 40 against 32), lock 4.7 us after the search |
+| div8_edge | tt | feedback delay swept so that div8 rises 0-0.5 ns before each reference edge while locked at N = 32: lock held, no ref_lost | pass |
 
-bypass_ff_n16 stays in as a listed miss. With the lock wait at 8 windows the logic does what the
-end-band rule says (cal_fail when the lock wait then times out); a trial with a wait of 15 windows
-locked 13.7 us after the write. The model's search point there comes from a linear Kvco at
-vctrl 0.95 V (see the model's limits), so the pull-in is likely longer in the model than on
-transistors; the osc bench has no search point in bypass to compare with.
+drift_step, drift_limit and cal_fail run on the stress file: the fitted slow corner drifts
+0.046 %/C and locks within a few tens of mV of vmid, so no ramp the tile sees moves it out of its
+window, and it reaches 800 MHz at -40 C. bypass_ff_n16 failed on the first cut's typed-in ff file
+(a single supply gain took band 0 to 1243 MHz in bypass); the fitted file's per-band secants give
+band 0 about 490 MHz there, and the case passes.
 
 Not exercised by a case of its own: loss by the count test alone (in drift_limit the count and lw
 tests fire together), and a trim write.
