@@ -159,7 +159,7 @@ drift_step, drift_limit and cal_fail run on the stress file: the fitted slow cor
 0.046 %/C and locks within a few tens of mV of vmid, so no ramp the tile sees moves it out of its
 window, and it reaches 800 MHz at -40 C. bypass_ff_n16 failed on the first cut's typed-in ff file
 (a single supply gain took band 0 to 1243 MHz in bypass); the fitted file's per-band secants give
-band 0 about 490 MHz there, and the case passes.
+band 0 about 500 MHz at the search point there (count 40 against 32), and the case passes.
 
 Not exercised by a case of its own: loss by the count test alone (in drift_limit the count and lw
 tests fire together), and a trim write.
