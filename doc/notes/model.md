@@ -101,43 +101,38 @@ on the measured curve inside the window at the corner's temperature therefore co
 
 ## 5. Results
 
-The run of 2026-12-22 17:26 UTC (`signoff sim bench/dev/model.toml model --corner tt,ss,ff -j 2`,
-schematic netlists as they stood at its start, ring_core in its redesign of that afternoon) printed
-the figures below. The rows are the specification's; every figure is from the model fitted at that
-corner, and random jitter is an estimate.
+The whole sign-off run of 2026-12-22 (`signoff run signoff/chargetileclock.toml`, bench model at
+tt, ss and ff; schematic netlists with the third-round ring, the 0.50 / 0.725 / 0.95 V window and
+the 19.6 kOhm / 62 pF filter) printed the figures below. Every figure is from the model fitted at
+that corner; random jitter is an estimate.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bw_min_mhz | 0.196 | 0.230 | 0.454 | >= 0.6 |
-| bw_max_mhz | 0.343 | 0.496 | 0.807 | <= 2.5 |
-| peaking_db | 4.02 | 2.75 | 2.45 | <= 2 |
-| tone_pp_ps | 157.1 | 157.2 | 59.7 | <= 100 |
-| tone_bypass_pp_ps | 39115 | 30297 | 12967 | printed |
-| rj_rms_ps (estimate) | 16.92 | 15.35 | 6.77 | <= 15 |
+| bw_min_mhz | 1.245 | 1.251 | 0.918 | >= 0.6 |
+| bw_max_mhz | 2.364 | 1.605 | 1.433 | <= 2.5 |
+| peaking_db | 0.93 | 0.78 | 1.42 | <= 2 |
+| tone_pp_ps | 35.6 | 72.3 | 29.3 | <= 100 |
+| tone_bypass_pp_ps | 3004 | 5868 | 3910 | printed |
+| rj_rms_ps (estimate) | 5.77 | 6.84 | 4.82 | <= 15 |
 | ramp_unlocks | 0 | 0 | 0 | 0 |
-| ramp_period_err_pct | 0.190 | 0.221 | 0.239 | <= 3 |
-| relock_us | 8.60 | 8.84 | 8.48 | <= 12 |
+| ramp_period_err_pct | 0.51 | 0.53 | 0.48 | <= 3 |
+| relock_us | 8.60 | 6.96 | 8.52 | <= 12 |
 
-The lock points explain the loop rows. The table below gives them at N = 32 with their gains; the
-search leaves the control voltage near a band's end, where the ring's tuning is flat (56-90 MHz/V
-at tt and ss against about 260-310 MHz/V near vmid), so the bandwidth is low and the loop peaks.
+The lock points at N = 32:
 
 | at N = 32 | tt | ss | ff |
 |---|---|---|---|
-| band, fine legs | 6, 2 | 7, 3 | 4, 3 |
-| vctrl (V) | 0.429 | 0.489 | 0.892 |
-| Kvco (MHz/V) | 72.4 | 89.7 | 161.2 |
-| bandwidth (MHz) | 0.231 | 0.247 | 0.454 |
-| ring supply gain (MHz/V) | 1153 | 1014 | 981 |
-| ring phase noise at 1 MHz, open loop (dBc/Hz) | -106.0 | -108.6 | -111.7 |
-| rj: ring, regulator, filter R, pump (ps) | 7.1, 15.3, 1.1, 1.0 | 3.7, 14.8, 1.5, 1.1 | 1.8, 6.3, 1.3, 1.0 |
-| drift at fixed codes, -40 to 125 C (%) | -3.0 | -3.8 | -3.5 |
+| band, fine legs | 3, 3 | 5, 3 | 2, 3 |
+| vctrl (V) | 0.796 | 0.682 | 0.846 |
+| Kvco (MHz/V) | 1310 | 722 | 798 |
+| bandwidth (MHz) | 2.36 | 1.25 | 1.40 |
+| ring supply gain (MHz/V) | 685 | 786 | 684 |
+| ring phase noise at 1 MHz, open loop (dBc/Hz) | -105.3 | -105.0 | -102.9 |
+| rj: ring, regulator, filter R, pump (ps) | 1.8, 2.1, 4.6, 2.2 | 2.4, 4.3, 4.3, 2.0 | 2.9, 2.0, 2.9, 1.5 |
+| drift of the band at fixed codes, -40 to 125 C, rail at its regulated level (%) | 15.4 | 4.7 | 13.1 |
 
-The supply gain of about 1 GHz/V, left by a narrow loop, sets both the tones and the jitter: the
-regulator's noise alone gives 15 ps at tt. The output and feedback paths change their delay with
-vdd by nearly the same amount (-524 and -521 ps/V at tt), so the loop cancels their part of the
-low tones.
+Kvco at the lock points is over the architecture's 700 MHz/V at tt (signoff/pending, ring_kvco);
+the filter's R was lowered from 28 to 19.6 kOhm and C1 raised from 48 to 62 pF so that the
+bandwidth row holds with it. The output and feedback paths change their delay with vdd by nearly
+the same amount (-524 and -524 ps/V at tt), so the loop cancels their part of the low tones.
 
-The bench took 285, 267 and 261 s at tt, ss and ff, two corners side by side on a shared 8-core
-machine (load average 4-6). The ring decks take about 120 s of it, the kicks 50-70 s, the pump and
-filter 40 s and the delays 30 s.
