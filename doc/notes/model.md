@@ -136,3 +136,5 @@ the filter's R was lowered from 28 to 19.6 kOhm and C1 raised from 48 to 62 pF s
 bandwidth row holds with it. The output and feedback paths change their delay with vdd by nearly
 the same amount (-524 and -524 ps/V at tt), so the loop cancels their part of the low tones.
 
+The bench took 237, 208 and 234 s at tt, ss and ff in the whole sign-off run, eight runs side by
+side on an 8-core machine (model_wall_s).
