@@ -35,3 +35,4 @@ whole level on transistors, started in lock). Trials that were dropped are in do
 |---|---|---|---|---|---|
 | 2026-12-22 | the split benches, first-cut ring | CI's machine (core count not printed) | 1035 s | not printed | passed |
 | 2026-12-22 | redesigned ring, logic, model and cp_pfd benches; clean-clone .ci/run | 8 cores | 25.0 min | 149.6 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0 |
+| 2026-12-23 | third-round ring, 0.50-0.95 V window, 19.6 kOhm / 62 pF filter, smooth settling reference, model step, two faults; clean-clone .ci/run | 8 cores | 27.8 min | 161.0 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0 |
