@@ -30,8 +30,8 @@ T_BAND = 36e-9        # band windows: five rising edges down to about 140 MHz
 T_SEG = 16e-9         # fine and control windows, near 800 MHz
 V0, DV = 0.55, 0.10   # control steps: 0.55 .. 0.95 V
 V_STEPS = [V0 + k * DV for k in range(5)]
-T_FB0 = 15e-9         # settling run: first feedback edge; the reference's 1 ns after it
-T_REF_LATE = 1e-9     # settling run: the phase step (loop_settle.spice)
+T_FB0 = 15e-9         # settling run: first feedback edge
+T_REF_LATE = 1e-9     # settling run: the phase step, the reference this much after it
 T_STOP = 5.0e-6       # settling run: at least 5 us
 T_STEP = 40e-12       # settling run: largest step (10 ps gives the same errors within 3 ps)
 LAST = 20             # final reference cycles of the lock figures
@@ -168,8 +168,8 @@ def main() -> None:
         raise MeasureError("the ring draws no current from the rail at vpre")
 
     # settling run: the lock figures
-    settle = {"vpre": vpre, "iring": ring_a, "ftgt": F_TARGET, "tfb0": T_FB0, "tstop": T_STOP,
-              "tstep": T_STEP,
+    settle = {"vpre": vpre, "iring": ring_a, "ftgt": F_TARGET, "tfb0": T_FB0, "tlate": T_REF_LATE,
+              "tstop": T_STOP, "tstep": T_STEP,
               **tuning_table(V_STEPS, freqs)}
     times["settle"] = ngspice(compose("loop_settle.spice", settle, work), work)
     t, w = read_wrdata(work / "settle.txt", ["v(ref)", "v(fb)", "v(phi)", "v(vctrl)", "v(c1)"])

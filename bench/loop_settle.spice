@@ -3,14 +3,14 @@
 * ------------------------------------------------------------------------------------------------
 * Regulator, pfd, pump, filter and window comparator on transistors; the ring and the divide by
 * 32 are a phase integrator on the characterised tuning curve (fa0..fa6 at va0..va6) with the
-* ring's rail current iring. The reference's first edge is 1 ns after the feedback's (tfb0).
+* ring's rail current iring. The reference's first edge is tlate after the feedback's (tfb0).
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vbgs vbgp 0 {vbg}
 rbg vbgp vbg 5k
-* reference: 25 MHz through a kit inverter, 100 ps edges centred where a ramp from tfb0 + 1 ns
+* reference: 25 MHz through a kit inverter, 100 ps edges centred where a ramp from tfb0 + tlate
 * puts them; smooth, as the feedback is: no breakpoints to restart the integration inside its edges
-.param tedge0 = {tfb0 + 1.05n}
+.param tedge0 = {tfb0 + tlate + 0.05n}
 brefin refin 0 v = {vdd/2}*(1 - tanh(130*sin(6.283185307*{ftgt/32}*(time - {tedge0}))))
 xdrv refin 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2
 * codes at N = 32: trim x1, regulator on at full tap, preset off, pump on

@@ -116,6 +116,8 @@ the loop bench, at tt unless the line names another corner.
 
 - The settling run at ss with the redesigned ring stopped at 1.94 us with 'Timestep too small' at the behavioural feedback source bfb (whole sign-off run, 2026-12-22) / the reference's pulse source set a breakpoint on each edge, where ngspice restarts at first order with a 4 ps step, and once locked each restart falls inside the feedback's 100 ps edge; at 1.936 us the restart and every step cut from it down to delmin failed, the last on ideal-source branch currents over steps of about 1e-22 s (bfb, vss1). Not a circuit node: the same state 40 ns earlier passed, and abstol 1e-6 moved the stop to 276 ns; itl4 40, xmu 0.45, 100 Ohm at bfb and a phase kept below one period each still stopped at 1.936 us / the reference is a smooth source like the feedback (tanh of a sine, centred where the 100 ps ramp crossed half-rail), so the run has no breakpoints: 5 us at ss completes at 40 ps steps (lock 3.92 ps); at tt 3.76 ps against 4.07 ps with the pulse on the same netlists; 10 against 40 ps steps within 2.97 ps over the first 1.5 us (bench loop at ss and tt, 2026-12-22, schematic).
 - A development reference came 2.1 ns early / `{tfb0+1.05n}` inside a B source's expression is pasted in as text without parentheses (`time - {a+b}` reads time - a + b) / a .param first (tedge0 in bench/loop_settle.spice).
+- The model's step response first ran away from the transistors' (-3.7 ns after ten cycles) / the model started with the PFD clear, so the first reference edge set UP for a whole period; in the settling run the feedback edge at tfb0 sets DN / the model's PFD takes the edge at t_fb0 as the transistors' does (DN on, or clearing an UP set less than half a period before); 6.6 / 8.9 / 4.7 % at tt / ss / ff.
+- bench/tuning.py (make plots) failed: it called window_frequencies without the window length, read v(clk_out), which bench/loop_vctrl.spice no longer writes, and 16 ns windows held two edges of band 0 / the loop bench's helpers changed under it, and it is not run in CI / window length passed, v(ck) read, 36 ns windows, the window 0.50-0.95 V.
 
 ## Sign-off run time
 
@@ -136,6 +138,7 @@ the loop bench, at tt unless the line names another corner.
 - A count window cut short left a partial count (7), which set the watchdog's limit to 2 and raised a false ref_lost / a window, once opened, always runs its 16 cycles.
 - The search restarted over and over after enable went 0 then 1 / the watchdog's 1.5-period limit still came from the N = 16 lock count while band 4 ran at 730 MHz / the 1.5-period limit holds only while the loop is closed; while it is open the limit is 31 div8 periods.
 - Case bypass_ff_n16 (design review S2) ends in cal_fail: band 0 is kept and the loop closed as the end-band rule says (count 99 against 32), but the pull-in from 1243 MHz takes about 7 us in the model and the 8-window lock wait (6.08 us) times out twice / the ff parameters are typed in from the first-cut ring, whose band 0 runs far above 400 MHz in bypass, and the model's Kvco is linear up to the bypass vmid / still open (listed: signoff/pending, logic_bench); a 15-window wait locked in 13.7 us in a trial, but the wait stays at the sequencer's 8 windows.
+- With the fitted ss file the cases drift_step, drift_limit and cal_fail failed their set-up checks (no fine step, no cal_fail) / the fitted slow ring drifts 0.046 %/C and locks within tens of mV of vmid, and it reaches 800 MHz at -40 C, so no ramp or cold start drives the tracking or a failed search / those cases run on the first cut's slow corner kept as a test input (tests/cases/logic/corner_ss_drift.svh); a lock case on the fitted ss file was added.
 
 ## Model bench (bench/model.py, model/fit.py, model/budget.py)
 
@@ -144,3 +147,7 @@ the loop bench, at tt unless the line names another corner.
 - The redesigned ring's period drifts for 20-30 ns after its start, so 8 ns windows missed band 0 (about 200 MHz) and the ISF noise floor rose to 1.5-4 ps / the ring settles from its operating point slowly at low current / a 30 ns first window, reads sized by band (20 ns in band 0 down to 6 ns from band 5), kicks from 60 ns: quiet residual 0.05-0.22 ps.
 - The soft-start taps read 1.058 / 1.047 V at codes 0 and 1 with a linearised ring load / the load's offset current pushed current into the rail / the taps are loaded with the ring as a plain resistor (0.753 / 0.986 / 1.219 V).
 - ngspice's control language dropped `let` vectors after a new analysis, and wrdata after .noise needed `setplot previous` / vectors belong to their analysis's plot / each result is echoed right after its analysis.
+- Bypass at N = 16 on the ff model ended in cal_fail (design review S2) / the model moved every band along one supply gain, the 800 MHz band's small-signal figure, so band 0 in bypass ran at 1243 MHz where the osc bench reads at most 384 MHz / the model bench measures bands 0 and 7 with the rail at vdd and the model takes a supply gain per band between those secants (RING_KVDD_BAND0/7_MHZ_V); the case locks at 400 MHz (4.7 us).
+- `make model-params` stopped at every corner with 'fewer than two control points within 0.1 V of 0.727 V' / the control grid moved to the 0.50-0.95 V window put the points beside vmid 0.1 V and more away / grid 0.50 / 0.625 / 0.725 / 0.825 / 0.95 V and Kvco over the points within 0.125 V of vmid (KVCO_HALF).
+- `make model-params` copied nothing when a row missed / signoff sim exits non-zero on a missed row, which ended the recipe before the copy / the copy runs after the fitted files exist whatever the rows say; a missing file still fails it.
+- Bandwidth 3.11 MHz at tt (limit 2.5) with the third-round ring (model, make model-params, 2026-12-22) / Kvco at the 800 MHz lock point rose to 1310 MHz/V, and cutting the ring's control gain failed the band overlap (ring entries above) / the filter's R from 28 to 19.6 kOhm and C1 from 48 to 62 pF: 2.36 MHz at most, peaking 1.42 dB at most (whole sign-off run).
