@@ -1,9 +1,9 @@
-* ldo bench: regulated rail under the ring's mean load; supply rejection, dc level, noise, bypass drop
-* (architecture, "Figures", ldo; design review D6 and D8). signoff supplies models, corner, {vdd}, {vbg}.
-*
-* Load of the rail: the ring core's mean current and its supply capacitance. iring is the ring's
-* current near 800 MHz from the osc bench at tt (ring_ma 2.36, schematic); cring an estimate.
-.param iring = 2.4m
+* ------------------------------------------------------------------------------------------------
+* ldo.spice: regulated rail at full load; rejection, level, noise, bypass
+* ------------------------------------------------------------------------------------------------
+* Rail load: 8 mA, above the ring's current at its 800 MHz lock point at every corner (4.6 mA at
+* ss -40 C to 7.6 mA at ff), so one deck serves every corner; cring is an estimate.
+.param iring = 8m
 .param cring = 5p
 
 vsup vdd 0 dc {vdd} ac 1
@@ -46,9 +46,8 @@ echo "psrr_10m_db = $&r10m"
 noise v(vreg) vsup lin 1 1e6 1e6
 let n1m = onoise_spectrum*1e9
 echo "noise_1m_nv = $&n1m"
-* bypass: byp = 1 at the architecture's full load, 8 mA
+* bypass: byp = 1 at 8 mA
 alter vbyp dc = 0
-alter iload_ring dc = 8m
 op
 let drop = (v(vdd) - v(vreg))*1000
 echo "byp_drop_mv = $&drop"
