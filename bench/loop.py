@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import math
 import os
 import re
 import sys
@@ -14,8 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.loop import (  # noqa: E402
-    correction_pct, correction_sign, count_errors, phase_errors, settling_figures, step_mismatch_pct,
+    correction_pct, correction_sign, count_errors, cycle_mean, phase_errors, ripple_spur_dbc,
+    settling_figures, start_error_pct, step_mismatch_pct,
 )
+from measure.tie import tie  # noqa: E402
 from measure.waves import MeasureError, edges, mean_power, read_wrdata  # noqa: E402
 from model import budget, fit, step  # noqa: E402
 import runner  # noqa: E402
@@ -35,9 +38,17 @@ T_REF_LATE = 1e-9     # settling run: the phase step, the reference this much af
 T_STOP = 5.0e-6       # settling run: at least 5 us
 T_STEP = 40e-12       # settling run: largest step (10 ps gives the same errors within 3 ps)
 LAST = 20             # final reference cycles of the lock figures
-T_FIRST = 100e-9      # transistor run: the short run that finds the first feedback edge
-TR_OFFSET = 200e-12   # transistor run: the reference this much after the first feedback edge
+T_RST = 60e-9         # transistor run: counter released, first feedback edge 2 to 3 div8 periods later
+T_OPEN = 74e-9        # transistor run: the hold opens (2 ns ramp); the band's floating plates settle by 60 ns
+T_READ = 20e-9        # transistor run: the held ring's frequency, read before T_OPEN
+T_PRE = 100e-9        # transistor run: the short runs that find the first feedback edge
+TR_STEP = 20e-12      # transistor run: largest step, about 62 a cycle of 800 MHz
+TR_OFFSET = 400e-12   # transistor run: the reference this much after the first feedback edge
 TR_CYCLES = 10        # transistor run: reference cycles
+SPUR_CYCLES = 8       # transistor run: final reference cycles of the spur
+SIGN_CYCLES = 2       # transistor run: first reference cycles of the correction's sign
+DV_RAIL = 20e-3       # supply gain: rail steps of +-20 mV
+DV_SECANT = 2e-3      # transistor run: least vctrl step between the first two held runs
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -182,12 +193,11 @@ def main() -> None:
                             T_STOP - (LAST + 2) / F_REF)
     tail = t >= T_STOP - LAST / F_REF
     vlock = float(np.mean(w["v(vctrl)"][tail]))
-    c1lock = float(w["v(c1)"][-1])
-    print("loop: lock_error_ps, static_phase_error_ps and ref_spur_dbc are of the settling run "
+    print("loop: lock_error_ps, static_phase_error_ps and settle_* are of the settling run "
           "(ring and dividers behavioural; regulator, pfd, pump, filter and vwin on transistors)")
     print(f"lock_error_ps = {lock['lock_error_ps']:.3f}")
     print(f"static_phase_error_ps = {lock['static_phase_error_ps']:.3f}")
-    print(f"ref_spur_dbc = {lock['ref_spur_dbc']:.2f}")
+    print(f"settle_ref_spur_dbc = {lock['ref_spur_dbc']:.2f}")
     print(f"settle_spread_pp_ps = {lock['spread_pp_ps']:.3f}")
     print(f"settle_step_ps = {T_STEP * 1e12:.1f}")
     print(f"settle_start_drift_mv = {drift * 1e3:.3f}")
@@ -202,48 +212,156 @@ def main() -> None:
     ref_s, fb_s = edges(t, w["v(ref)"], level), edges(t, w["v(fb)"], level)
     ref_m, fb_m = step.step_response(model_loop, ref_s, float(fb_s[0]), F_TARGET, vpre, T_STOP)
     mismatch = step_mismatch_pct(ref_s, fb_s, ref_m, fb_m, T_REF_LATE)
-    print("loop: step_mismatch_pct is the settling run against the model (model/step.py) on the same "
-          "reference edges, with this bench's pump current, filter and Kvco at vpre")
+    print("loop: settle_step_mismatch_pct is the settling run against the model (model/step.py) on "
+          "the same reference edges, with this bench's pump current, filter and Kvco at vpre")
     print(f"model_icp_ua = {icp * 1e6:.3f}")
     print(f"model_lpf_r_kohm = {r_lpf / 1e3:.3f}")
     print(f"model_lpf_c1_pf = {c1_lpf * 1e12:.3f}")
     print(f"model_lpf_c2_pf = {c2_lpf * 1e12:.3f}")
     print(f"model_bw_mhz = {budget.bandwidth(model_loop) / 1e6:.3f}")
-    print(f"step_mismatch_pct = {mismatch:.2f}")
+    print(f"settle_step_mismatch_pct = {mismatch:.2f}")
 
-    # transistor run: the whole level, started at the settled filter voltage
-    held = {**codes, "vpre": vlock, "vc1": c1lock, "tref0": 1.0}
-    times["op"] = ngspice(compose("loop_op.spice", held, work), work)
-    times["first"] = ngspice(compose("loop_run.spice", {**codes, "tref0": 1.0, "tstop": T_FIRST}, work), work)
-    t, w = read_wrdata(work / "loop.txt", ["v(fb)"])
-    fb = edges(t, w["v(fb)"], level)
-    fb = fb[fb > 20.1e-9]  # after the counter's reset (loop_level.spice)
-    if fb.size == 0:
-        raise MeasureError(f"no feedback edge in the first {T_FIRST * 1e9:.0f} ns")
-    (work / "loop.txt").rename(work / "first.txt")
-    tref0 = fb[0] + TR_OFFSET
-    tstop = tref0 + (TR_CYCLES + 0.5) / F_REF
-    times["transistor"] = ngspice(compose("loop_run.spice", {**codes, "tref0": tref0, "tstop": tstop}, work), work)
-    t, w = read_wrdata(work / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "i(vsup)", "v(vctrl)"])
+    # transistor run: the whole level, the filter held at vhold while the ring and the rail start,
+    # the counter in reset and no reference edge, so that the pfd stays clear until the release
+    log, times["refdrv"] = runner.ngspice(compose("loop_refdrv.spice", {"tref0": 2e-9}, work), work)
+    t, w = read_wrdata(work / "refdrv.txt", ["v(ref)"])
+    rise = edges(t, w["v(ref)"], level)
+    if rise.size != 1:
+        raise MeasureError(f"refdrv.txt: {rise.size} reference edges, 1 expected")
+    ref_delay = float(rise[0]) - 2e-9
+    print(f"tr_ref_delay_ps = {ref_delay * 1e12:.2f}")
+
+    def held_run(vhold: float, vholdc: float, name: str) -> dict[str, float]:
+        """Operating point and a short run to the first feedback edge with no reference edge."""
+        held = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST, "topen": T_OPEN}
+        times[f"op_{name}"] = ngspice(compose("loop_op.spice", {**held, "tref0": 1.0}, work), work)
+        run = {**held, "tref0": 1.0, "tstep": TR_STEP, "tstop": T_PRE}
+        times[name] = ngspice(compose("loop_run.spice", run, work), work)
+        (work / "loop.txt").rename(work / f"{name}.txt")
+        t, w = read_wrdata(work / f"{name}.txt", ["v(fb)", "v(clk_out)", "v(vctrl)", "v(xpll.c1)", "v(vreg)"])
+        fb = edges(t, w["v(fb)"], level)
+        fb = fb[fb > T_RST]
+        if fb.size == 0:
+            raise MeasureError(f"{name}.txt: no feedback edge between the counter's release and "
+                               f"{T_PRE * 1e9:.0f} ns")
+        if fb[0] < T_OPEN + 4e-9:
+            raise MeasureError(f"{name}.txt: the first feedback edge ({fb[0] * 1e9:.2f} ns) comes before "
+                               "the hold has opened")
+        out = edges(t, w["v(clk_out)"], level)
+        read = out[(out >= T_OPEN - T_READ) & (out <= T_OPEN)]
+        if read.size < 8:
+            raise MeasureError(f"{name}.txt: the held ring gives {read.size} edges before the opening")
+        period = np.polyfit(np.arange(read.size), read, 1)[0]
+        last = out[out <= T_OPEN][-N - 1:]
+        before = (T_OPEN - 8e-9, T_OPEN)
+        after = (T_OPEN + 2.5e-9, float(fb[0]) - 0.5e-9)
+        return {
+            "fb0": float(fb[0]), "f": 1 / period, "wander": float(np.ptp(tie(last))),
+            "v_before": cycle_mean(t, w["v(vctrl)"], out, *before),
+            "v_after": cycle_mean(t, w["v(vctrl)"], out, *after),
+            "c1_before": cycle_mean(t, w["v(xpll.c1)"], out, *before),
+            "c1_after": cycle_mean(t, w["v(xpll.c1)"], out, *after),
+            "vreg": cycle_mean(t, w["v(vreg)"], out, T_OPEN - T_READ, T_OPEN),
+        }
+
+    # three held runs: at the settled voltage, one step along Kvco, then along the secant of the two
+    first = held_run(vlock, vlock, "held1")
+    inject = first["v_after"] - first["v_before"]
+    vhold = first["v_before"] + (F_TARGET - first["f"]) / kvco
+    if abs(vhold - first["v_before"]) < DV_SECANT:
+        vhold = first["v_before"] + math.copysign(DV_SECANT, vhold - first["v_before"])
+    second = held_run(vhold, vhold - inject, "held2")
+    kvco_level = (second["f"] - first["f"]) / (second["v_before"] - first["v_before"])
+    if not kvco_level > 0:
+        raise MeasureError(f"the held ring's frequency does not rise with vctrl: {first['f'] / 1e6:.3f} MHz "
+                           f"at {first['v_before']:.5f} V, {second['f'] / 1e6:.3f} MHz at "
+                           f"{second['v_before']:.5f} V")
+    vhold = second["v_before"] + (F_TARGET - second["f"]) / kvco_level
+    vholdc = vhold - inject
+    third = held_run(vhold, vholdc, "held3")
+    f0 = third["f"] + kvco_level * (third["v_after"] - third["v_before"])
+    print("loop: tr_* are of the transistor run (the whole level on transistors: the filter held by a "
+          "bench switch of kit devices while the ring and the rail start, the counter in reset and no "
+          f"reference edge until the release, then {TR_CYCLES} reference cycles from the first "
+          f"feedback edge, the reference {TR_OFFSET * 1e12:.0f} ps after it; largest step "
+          f"{TR_STEP * 1e12:.0f} ps)")
+    print(f"tr_held1_mhz = {first['f'] / 1e6:.4f}")
+    print(f"tr_hold_injection_mv = {inject * 1e3:.4f}")
+    print(f"tr_hold_c1_injection_mv = {(first['c1_after'] - first['c1_before']) * 1e3:.4f}")
+    print(f"tr_vhold_v = {vhold:.5f}")
+    print(f"tr_vholdc_v = {vholdc:.5f}")
+    print(f"tr_held2_mhz = {second['f'] / 1e6:.4f}")
+    print(f"tr_kvco_mhz_per_v = {kvco_level / 1e6:.1f}")
+    print(f"tr_held_mhz = {third['f'] / 1e6:.4f}")
+    print(f"tr_start_vctrl_v = {third['v_after']:.5f}")
+    print(f"tr_start_c1_v = {third['c1_after']:.5f}")
+    print(f"tr_start_mhz = {f0 / 1e6:.4f}")
+    print(f"tr_start_offset_ppm = {(f0 / F_TARGET - 1) * 1e6:.1f}")
+    print(f"tr_wander_ps = {third['wander'] * 1e12:.2f}")
+    print(f"tr_wander_pct = {100 * third['wander'] / TR_OFFSET:.2f}")
+
+    # supply gain at the lock point: ring, d2s and dividers on a stepped rail
+    kv = {**codes, "tstart": T_START, "tseg": T_SEG, "vlock": third["v_after"], "vrail": third["vreg"],
+          "dvr": DV_RAIL}
+    times["kvdd"] = ngspice(compose("loop_kvdd.spice", kv, work), work)
+    low, high = window_frequencies(work / "kvdd.txt", "v(ck)", level, 2, T_SEG)
+    kvdd = (high - low) / (2 * DV_RAIL)
+    print(f"tr_kvdd_mhz_per_v = {kvdd / 1e6:.1f}")
+
+    tref0 = third["fb0"] + TR_OFFSET - ref_delay
+    tstop = tref0 + (TR_CYCLES + 0.5) / F_REF + 2e-9
+    run = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST, "topen": T_OPEN, "tref0": tref0,
+           "tstep": TR_STEP, "tstop": tstop}
+    times["transistor"] = ngspice(compose("loop_run.spice", run, work), work)
+    t, w = read_wrdata(work / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "i(vsup)", "v(vctrl)", "v(vreg)"])
     ref_e, fb_e, out_e = (edges(t, w[v], level) for v in ("v(ref)", "v(fb)", "v(clk_out)"))
-    fb_e = fb_e[fb_e > 20.1e-9]
+    fb_e = fb_e[fb_e > T_RST]
+    if fb_e.size == 0:
+        raise MeasureError("loop.txt: no feedback edge after the counter's release")
     bad = count_errors(fb_e, out_e[out_e > fb_e[0] - 2e-9], N)
     pull, e0, e_end = correction_pct(ref_e, fb_e)
-    wrong, dv, e_mean = correction_sign(ref_e, fb_e, t, w["v(vctrl)"])
-    _, e, _ = phase_errors(ref_e, fb_e)
+    t_paired, e, _ = phase_errors(ref_e, fb_e)
+    # The sign is read over the first two cycles: a loop started in lock overshoots the step and
+    # ends its ten cycles with vctrl near where it began.
+    wrong, dv, e_mean = correction_sign(t_paired[:SIGN_CYCLES + 1], fb_e, t, w["v(vctrl)"])
+    start = start_error_pct(e0, -TR_OFFSET)
     power = mean_power(t, w["i(vsup)"], vdd, tref0, tref0 + TR_CYCLES / F_REF, F_REF)
-    print("loop: tr_* and power_mw are of the transistor run (the whole level on transistors, "
-          f"{TR_CYCLES} reference cycles from the settled filter voltage, the reference "
-          f"{TR_OFFSET * 1e12:.0f} ps after the feedback)")
     print(f"tr_cycles = {e.size}")
     print(f"tr_count_errors = {bad}")
     print(f"tr_first_error_ps = {e0 * 1e12:.2f}")
+    print(f"tr_start_error_pct = {start:.2f}")
     print(f"tr_last_error_ps = {e_end * 1e12:.2f}")
-    print(f"tr_mean_error_ps = {e_mean * 1e12:.2f}")
-    print(f"tr_vctrl_change_mv = {dv * 1e3:.3f}")
+    print(f"tr_first_mean_error_ps = {e_mean * 1e12:.2f}")
+    print(f"tr_first_vctrl_change_mv = {dv * 1e3:.3f}")
     print(f"tr_wrong_sign = {wrong}")
     print(f"tr_correction_pct = {pull:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
+
+    # the model on the run's own edges, from its starting state
+    level_loop = budget.Loop(icp=icp, r=r_lpf, c1=c1_lpf, c2=c2_lpf, kvco=kvco_level, n=N)
+    ref_m, fb_m = step.step_response(level_loop, ref_e, float(fb_e[0]), f0, vhold, float(t[-1]))
+    mismatch = step_mismatch_pct(ref_e, fb_e, ref_m, fb_m, TR_OFFSET, least=TR_CYCLES)
+    _, e_m, _ = phase_errors(ref_m, fb_m)
+    for k, (a, b) in enumerate(zip(e, e_m)):
+        print(f"tr_error{k}_ps = {a * 1e12:.2f}")
+        print(f"tr_model_error{k}_ps = {b * 1e12:.2f}")
+    print("loop: step_mismatch_pct is the transistor run against the model (model/step.py) on the "
+          "run's reference edges, started from its first feedback edge, vhold and tr_start_mhz, with "
+          "this bench's pump current and filter and the held level's Kvco (tr_kvco_mhz_per_v)")
+    print(f"step_mismatch_pct = {mismatch:.2f}")
+
+    # reference spur: the final cycles' ripple on vctrl and the rail through Kvco and Kvdd
+    if ref_e.size < SPUR_CYCLES + 3:
+        raise MeasureError(f"loop.txt: {ref_e.size} reference edges, {SPUR_CYCLES + 3} needed for the spur")
+    spur, k, a_c, a_r = ripple_spur_dbc(t, w["v(vctrl)"], w["v(vreg)"], kvco_level, kvdd, F_REF,
+                                        ref_e[-SPUR_CYCLES:], 1 / F_TARGET)
+    print(f"loop: ref_spur_dbc is of the transistor run, from the 25 MHz ripple of vctrl and vreg in "
+          f"the worst of the reference cycles centred on its final {SPUR_CYCLES} reference edges, "
+          "through tr_kvco_mhz_per_v and tr_kvdd_mhz_per_v")
+    print(f"tr_spur_edge = {ref_e.size - SPUR_CYCLES + k}")
+    print(f"tr_ripple_vctrl_uv = {abs(a_c) * 1e6:.2f}")
+    print(f"tr_ripple_vreg_uv = {abs(a_r) * 1e6:.2f}")
+    print(f"ref_spur_dbc = {spur:.2f}")
     for name, seconds in times.items():
         print(f"loop_wall_{name}_s = {seconds:.1f}")
 

@@ -190,6 +190,107 @@ def step_mismatch_pct(ref_a, fb_a, ref_b, fb_b, step: float, least: int = 20) ->
     return float(np.max(np.abs(ea[paired] - eb[near[paired]])) / step * 100)
 
 
+def start_error_pct(e0: float, step: float) -> float:
+    """The first cycle's phase error against the intended step: 100 |e0 - step| / |step|."""
+    if not (math.isfinite(e0) and math.isfinite(step)):
+        raise MeasureError("the first error and the step must be finite")
+    if step == 0:
+        raise MeasureError("the intended step is zero: no share to read")
+    return 100 * abs(e0 - step) / abs(step)
+
+
+def cycle_mean(t, v, clock_edges, start: float, stop: float) -> float:
+    """Mean of v over the whole clock periods between the first clock edge at or after start and
+    the last at or before stop, so that the clock's own ripple on v averages out."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("time and the vector must be finite 1-D arrays of one length")
+    clock = _check_train(clock_edges, "clock")
+    inside = clock[(clock >= start) & (clock <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"no whole clock period inside [{start:.6g}, {stop:.6g}] s")
+    a, b = float(inside[0]), float(inside[-1])
+    if a < t[0] or b > t[-1]:
+        raise MeasureError("the samples do not span the clock periods")
+    keep = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[keep], [b]))
+    vv = np.concatenate(([np.interp(a, t, v)], v[keep], [np.interp(b, t, v)]))
+    return float(np.trapezoid(vv, tt) / (b - a))
+
+
+def _window_mean(t, v, a: float, b: float) -> float:
+    keep = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[keep], [b]))
+    vv = np.concatenate(([np.interp(a, t, v)], v[keep], [np.interp(b, t, v)]))
+    return float(np.trapezoid(vv, tt) / (b - a))
+
+
+def _cycle_tone(t, v, start: float, f: float, width: float) -> complex:
+    """Complex amplitude V of the fundamental of v over one period [start, start + 1/f], with v's
+    net change over the period taken out as a ramp, so that the piece repeats without a jump:
+    V = 2 f * integral of (v - ramp) exp(-j 2 pi f t) dt, trapezoidal, ends interpolated. The net
+    change is read between means over `width` centred on each end, so that a faster ripple (the
+    ring's, width its period) does not enter it."""
+    stop = start + 1 / f
+    keep = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[keep], [stop]))
+    vv = np.concatenate(([np.interp(start, t, v)], v[keep], [np.interp(stop, t, v)]))
+    change = (_window_mean(t, v, stop - width / 2, stop + width / 2)
+              - _window_mean(t, v, start - width / 2, start + width / 2))
+    vv = vv - change * (tt - start) * f
+    return complex(2 * f * np.trapezoid(vv * np.exp(-2j * math.pi * f * (tt - start)), tt))
+
+
+def ripple_spur_dbc(t, vctrl, vrail, kvco: float, kvdd: float, f_ref: float,
+                    centres, width: float) -> tuple[float, int, complex, complex]:
+    """Reference spur carried by the ripple of the control voltage and the rail, the worst of
+    the reference cycles centred on the given times.
+
+    In each cycle the fundamental of each vector (_cycle_tone over the ring's period `width`,
+    complex amplitudes Vc and Vr) moves
+    the oscillator by Kvco Vc + Kvdd Vr at f_ref; repeated every cycle, that is a phase deviation
+    beta = |Kvco Vc + Kvdd Vr| / f_ref and a spur of 20 log10(beta / 2) dBc. The largest beta is
+    taken: a loop still correcting a step changes its ripple from cycle to cycle, and a fit over
+    several cycles would let them cancel. A beta under 1e-9 rad is rounding, not a spur, and is
+    refused. Returns (spur in dBc, index of the worst cycle, its Vc and Vr in V).
+    """
+    for name, x in (("Kvco", kvco), ("Kvdd", kvdd), ("f_ref", f_ref), ("width", width)):
+        if not math.isfinite(x):
+            raise MeasureError(f"{name} is not finite")
+    if not (kvco > 0 and f_ref > 0):
+        raise MeasureError("Kvco and f_ref must be positive")
+    if not 0 < width < 0.25 / f_ref:
+        raise MeasureError("the averaging width must be positive and under a quarter of a cycle")
+    t = np.asarray(t, dtype=float)
+    vc = np.asarray(vctrl, dtype=float)
+    vr = np.asarray(vrail, dtype=float)
+    if t.ndim != 1 or t.shape != vc.shape or t.shape != vr.shape:
+        raise MeasureError("time, control voltage and rail must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vc)) and np.all(np.isfinite(vr))):
+        raise MeasureError("a sample is not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not run backwards")
+    mid = _check_train(centres, "cycle centre")
+    period = 1 / f_ref
+    worst = None
+    for k, c in enumerate(mid):
+        start = c - period / 2
+        if start - width / 2 < t[0] or start + period + width / 2 > t[-1]:
+            raise MeasureError(f"the samples do not span the reference cycle centred on {c:.6g} s")
+        if np.count_nonzero((t > start) & (t < start + period)) < 16:
+            raise MeasureError("fewer than 16 samples a reference cycle")
+        a_c, a_r = _cycle_tone(t, vc, start, f_ref, width), _cycle_tone(t, vr, start, f_ref, width)
+        beta = abs(kvco * a_c + kvdd * a_r) / f_ref
+        if worst is None or beta > worst[0]:
+            worst = (beta, k, a_c, a_r)
+    beta, k, a_c, a_r = worst
+    if not beta > 1e-9:
+        raise MeasureError("no ripple at the reference frequency (beta = 0 within rounding, "
+                           "under -186 dBc): nothing to read")
+    return 20 * math.log10(beta / 2), k, a_c, a_r
+
+
 def settling_figures(t, ref, fb, cycles, vlevel, fref, last, settle_from) -> dict[str, float]:
     """Lock error, static phase error, reference spur and the final errors' peak-to-peak spread
     of a run whose output is a phase.

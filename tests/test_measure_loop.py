@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.loop import lock_figures, main, phase_errors
+from measure.loop import (
+    cycle_mean, lock_figures, main, phase_errors, ripple_spur_dbc, start_error_pct,
+)
 from measure.waves import MeasureError, edges
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -235,3 +237,173 @@ def test_command_line_refuses_a_missing_option():
     with pytest.raises(SystemExit) as stop:
         main([str(CASES / "good.txt")] + ARGS[:-2])
     assert stop.value.code != 0
+
+
+# --- the transistor run's start, held means and ripple spur --------------------------------
+
+def test_start_error_known_answers():
+    assert start_error_pct(-380 * PS, -400 * PS) == pytest.approx(5.0, abs=1e-9)
+    assert start_error_pct(-400 * PS, -400 * PS) == pytest.approx(0.0, abs=1e-9)
+    # twice the step, and the step with its sign swapped
+    assert start_error_pct(-800 * PS, -400 * PS) == pytest.approx(100.0, abs=1e-9)
+    assert start_error_pct(400 * PS, -400 * PS) == pytest.approx(200.0, abs=1e-9)
+
+
+def test_start_error_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        start_error_pct(-380 * PS, 0.0)
+    with pytest.raises(MeasureError):
+        start_error_pct(float("nan"), -400 * PS)
+
+
+F_RING = 800e6
+
+
+def ring_clock(t_stop, t0=0.13e-9):
+    return t0 + np.arange(int(t_stop * F_RING) - 1) / F_RING
+
+
+def test_cycle_mean_removes_the_ring_ripple():
+    t = np.arange(0.0, 40e-9, 1e-12)
+    v = 0.75 + 0.02 * np.sin(2 * np.pi * F_RING * (t - 0.13e-9)) ** 2 - 0.01
+    clock = ring_clock(40e-9)
+    # 0.02 sin^2 averages to 0.01 over whole periods; a window of 7.3 periods would not
+    assert cycle_mean(t, v, clock, 3.3e-9, 12.4e-9) == pytest.approx(0.75, abs=1e-7)
+
+
+def test_cycle_mean_reads_a_level_change():
+    t = np.arange(0.0, 40e-9, 1e-12)
+    v = np.where(t < 20e-9, 0.70, 0.72)
+    clock = ring_clock(40e-9)
+    assert cycle_mean(t, v, clock, 1e-9, 15e-9) == pytest.approx(0.70, abs=1e-9)
+    assert cycle_mean(t, v, clock, 25e-9, 39e-9) == pytest.approx(0.72, abs=1e-9)
+
+
+def test_cycle_mean_refuses_bad_input():
+    t = np.arange(0.0, 40e-9, 1e-12)
+    v = np.full_like(t, 0.7)
+    clock = ring_clock(40e-9)
+    with pytest.raises(MeasureError, match="no whole clock period"):
+        cycle_mean(t, v, clock, 10e-9, 10.5e-9)
+    with pytest.raises(MeasureError):
+        cycle_mean(t, v[:-1], clock, 1e-9, 15e-9)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        cycle_mean(t, bad, clock, 1e-9, 15e-9)
+    with pytest.raises(MeasureError):
+        cycle_mean(t, v, clock[::-1], 1e-9, 15e-9)
+
+
+F_REF = 25e6
+KVCO = 1.25e9
+T_CYCLE = 1 / F_REF
+RING = 1 / F_RING
+
+
+def centres(n):
+    return (np.arange(n) + 1.5) * T_CYCLE
+
+
+def ripple_table(ac, ar, seed=None, cycles=10):
+    """vctrl and vreg over `cycles` reference cycles: a settling ramp, ring ripple at 800 MHz and
+    tones of ac and ar volts (cosine from t = 0) at 25 MHz; random steps when seeded. With one
+    amplitude a cycle, vctrl's tone is a sine, so that it changes at a zero crossing."""
+    if seed is None:
+        t = np.arange(0.0, cycles * T_CYCLE + 1e-12, 2e-12)
+    else:
+        steps = np.random.default_rng(seed).uniform(0.5e-12, 20e-12, int(cycles * T_CYCLE / 8e-12))
+        t = np.concatenate(([0.0], np.cumsum(steps)))
+    x = 2 * np.pi * F_REF * t
+    amp = np.asarray(ac, dtype=float)
+    if amp.ndim:
+        tone = amp[np.minimum((t * F_REF).astype(int), amp.size - 1)] * np.sin(x)
+    else:
+        tone = amp * np.cos(x)
+    vctrl = 0.75 - 3e-3 * t / t[-1] + tone + 5e-3 * np.sin(2 * np.pi * F_RING * t)
+    vreg = 1.45 + 1e-3 * t / t[-1] + ar * np.cos(x) + 20e-3 * np.sin(2 * np.pi * F_RING * t + 1)
+    return t, vctrl, vreg
+
+
+def dbc(beta):
+    return 20 * math.log10(beta / 2)
+
+
+def test_ripple_spur_known_answer():
+    # 1 mV at 1.25 GHz/V: beta = 1.25 MHz / 25 MHz = 0.05 rad, -32.04 dBc
+    t, vc, vr = ripple_table(1e-3, 0.0)
+    spur, _, a_c, a_r = ripple_spur_dbc(t, vc, vr, KVCO, 900e6, F_REF, centres(8), RING)
+    assert spur == pytest.approx(dbc(0.05), abs=0.02)
+    assert abs(a_c) == pytest.approx(1e-3, rel=0.005) and abs(a_r) < 1e-5
+    # twice the ripple reads 6 dB higher
+    t, vc, vr = ripple_table(2e-3, 0.0)
+    assert ripple_spur_dbc(t, vc, vr, KVCO, 900e6, F_REF, centres(8), RING)[0] == pytest.approx(
+        dbc(0.1), abs=0.02)
+
+
+def test_ripple_spur_rail_and_its_sign():
+    # rail alone: 1 mV at 1 GHz/V gives beta 0.04
+    t, vc, vr = ripple_table(0.0, 1e-3)
+    assert ripple_spur_dbc(t, vc, vr, KVCO, 1e9, F_REF, centres(8), RING)[0] == pytest.approx(
+        dbc(0.04), abs=0.02)
+    # in phase the two add (beta 0.075), in opposition they cancel down to beta 0.025
+    t, vc, vr = ripple_table(1e-3, 0.5e-3)
+    assert ripple_spur_dbc(t, vc, vr, KVCO, KVCO, F_REF, centres(8), RING)[0] == pytest.approx(
+        dbc(0.075), abs=0.02)
+    t, vc, vr = ripple_table(1e-3, -0.5e-3)
+    assert ripple_spur_dbc(t, vc, vr, KVCO, KVCO, F_REF, centres(8), RING)[0] == pytest.approx(
+        dbc(0.025), abs=0.02)
+
+
+def test_ripple_spur_of_a_staircase():
+    # vctrl steps 0.5 mV at each cycle's centre and holds: the repeated staircase is a sawtooth
+    # whose fundamental is 0.5 mV / pi, beta = Kvco 0.5 mV / (pi f_ref) = 0.00796 rad
+    t = np.arange(0.0, 11 * T_CYCLE, 2e-12)
+    vc = 0.75 + 0.5e-3 * np.floor(t * F_REF + 0.5)
+    vr = np.full_like(t, 1.45)
+    spur = ripple_spur_dbc(t, vc, vr, KVCO, 900e6, F_REF, centres(9)[1:], RING)[0]
+    assert spur == pytest.approx(dbc(KVCO * 0.5e-3 / (math.pi * F_REF)), abs=0.05)
+
+
+@pytest.mark.parametrize("amps, worst", [([0.2e-3, 0.5e-3, 1e-3], 2), ([1e-3, 0.5e-3, 0.2e-3], 0)])
+def test_ripple_spur_takes_the_worst_cycle_in_either_order(amps, worst):
+    t, vc, vr = ripple_table([0.0] + amps + amps[-1:], 0.0, cycles=5)
+    spur, k, _, _ = ripple_spur_dbc(t, vc, vr, KVCO, 900e6, F_REF, centres(3), RING)
+    assert k == worst
+    # the change of amplitude at the window's ends moves the read by a few tenths of a dB
+    assert spur == pytest.approx(dbc(0.05), abs=0.3)
+
+
+def test_ripple_spur_of_a_ripple_that_turns_over():
+    # +1 mV for four cycles, then -1 mV: one fit over all eight would read almost nothing
+    t, vc, vr = ripple_table([0.0] + [1e-3] * 4 + [-1e-3] * 5, 0.0, cycles=10)
+    assert ripple_spur_dbc(t, vc, vr, KVCO, 900e6, F_REF, centres(8), RING)[0] == pytest.approx(
+        dbc(0.05), abs=0.02)
+
+
+def test_ripple_spur_on_uneven_steps():
+    t, vc, vr = ripple_table(1e-3, 0.0, seed=7)
+    spur = ripple_spur_dbc(t, vc, vr, KVCO, 900e6, F_REF, centres(8), RING)[0]
+    assert spur == pytest.approx(dbc(0.05), abs=0.05)
+
+
+def test_ripple_spur_refuses_bad_input():
+    t, vc, vr = ripple_table(1e-3, 0.0)
+    with pytest.raises(MeasureError, match="span"):
+        ripple_spur_dbc(t, vc, vr, KVCO, 900e6, F_REF, centres(11), RING)
+    with pytest.raises(MeasureError):
+        ripple_spur_dbc(t, vc, vr[:-1], KVCO, 900e6, F_REF, centres(8), RING)
+    with pytest.raises(MeasureError):
+        ripple_spur_dbc(t, vc, vr, -KVCO, 900e6, F_REF, centres(8), RING)
+    with pytest.raises(MeasureError):
+        ripple_spur_dbc(t, vc, vr, KVCO, 900e6, F_REF, centres(8)[::-1], RING)
+    with pytest.raises(MeasureError, match="16 samples"):
+        ripple_spur_dbc(t[::2000], vc[::2000], vr[::2000], KVCO, 900e6, F_REF, centres(8), RING)
+    bad = vc.copy()
+    bad[5000] = np.inf
+    with pytest.raises(MeasureError):
+        ripple_spur_dbc(t, bad, vr, KVCO, 900e6, F_REF, centres(8), RING)
+    # a settling ramp alone carries no ripple
+    ramp = 0.75 - 3e-3 * t / t[-1]
+    with pytest.raises(MeasureError, match="beta = 0"):
+        ripple_spur_dbc(t, ramp, np.full_like(t, 1.45), KVCO, 900e6, F_REF, centres(8), RING)
