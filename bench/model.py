@@ -26,15 +26,19 @@ F_REF = 25e6
 RATIOS = (16, 24, 32)
 VRING = 1.45                  # the ring decks' rail: the regulator's nominal
 T_LO, T_HI = -40.0, 125.0
-V_GRID = [0.50, 0.625, 0.725, 0.825, 0.95]  # the window (vwin) and three points inside
+V_GRID = [0.50, 0.55, 0.625, 0.725, 0.825, 0.90, 0.95]  # the window (vwin) and points inside
 KVCO_HALF = 0.125             # Kvco: slope over the grid points this near vmid
+KVCO_END_HALF = 0.05          # and this near the window's ends
+V_ENDS = (0.50, 0.95)         # loop cases at the window's ends and at vmid
+C_WIRE_VCTRL = 20e-15         # vctrl's wire load, as in the level
+DRIFT_MAX = 0.01              # a control window whose frequency still moves more is not settled
 V_SEARCH = 0.725              # the schedules' search point; the fit moves to vwin's vmid
 LOW_BAND = 2                  # fine and rail steps in this band and band 7
 DV = 0.05                     # vdd and rail steps
 TR = 100e-12                  # code edges
 SETTLE_FIRST, SETTLE_CODE, SETTLE = 30e-9, 3e-9, 2e-9
 READ = [20e-9, 14e-9, 10e-9, 8e-9, 8e-9, 6e-9, 6e-9, 6e-9]   # by band: three periods or more
-KICKS, KICK_PERIODS, KICK_Q, KICK_W = 18, 4, 3e-15, 40e-12
+KICKS, KICK_PERIODS, KICK_Q, KICK_W = 32, 4, 3e-15, 40e-12
 GOLDEN = (math.sqrt(5) - 1) / 2      # kick phases spread evenly whatever the period
 BIAS_POINTS = 16
 TONE_MV = 10.0
@@ -76,15 +80,17 @@ def pwl(values: list[float], starts: list[float], edge: float = TR) -> str:
 
 
 # ---- ring ---------------------------------------------------------------------------------------
-def ring_schedule(full: bool, bypass: float) -> list[dict]:
+def ring_schedule(full: bool, bypass: float, bands=range(8), grid_only: bool = False) -> list[dict]:
     """Windows of one ring run: the band grid (every control point at the corner's temperature,
     the search point at the ends), fine 0 and 7 in LOW_BAND and band 7 (the corner's temperature),
     the rail step in LOW_BAND and band 7, and bands 0 and 7 with the rail at vdd (bypass, rail
-    step `bypass`; the corner's temperature)."""
+    step `bypass`; the corner's temperature). grid_only: the control points of `bands` alone."""
     points = []
-    for b in range(8):
-        vs = (V_GRID if b % 2 == 0 else V_GRID[::-1]) if full else [V_SEARCH]
+    for k, b in enumerate(bands):
+        vs = (V_GRID if k % 2 == 0 else V_GRID[::-1]) if full else [V_SEARCH]
         points += [dict(band=b, fine=3, vc=v, rail=0.0) for v in vs]
+    if grid_only:
+        return points
     if full:
         points += [dict(band=b, fine=n, vc=V_SEARCH, rail=0.0) for b in (7, LOW_BAND) for n in (0, 7)]
     points += [dict(band=b, fine=3, vc=V_SEARCH, rail=DV) for b in (LOW_BAND, 7)]
@@ -93,8 +99,10 @@ def ring_schedule(full: bool, bypass: float) -> list[dict]:
     return points
 
 
-def run_ring(work: Path, vdd: float, temp: float, full: bool, tag: str, times: dict) -> list[dict]:
-    points = ring_schedule(full, vdd - VRING)
+def run_ring(work: Path, vdd: float, temp: float, points: list[dict], tag: str,
+             times: dict) -> list[dict]:
+    """Frequency and rail current of each window; each control step inside a band also gives the
+    capacitance of the ring's vctrl pin over that step (key "cap" of the later point)."""
     starts, reads, t = [], [], 0.0
     for k, p in enumerate(points):
         if k == 0:
@@ -116,13 +124,37 @@ def run_ring(work: Path, vdd: float, temp: float, full: bool, tag: str, times: d
     (work / "model_ring_codes.spice").write_text("\n".join(codes) + "\n")
     ngspice(compose("model_ring.spice", {}, work, temp, f"model_ring_{tag}.spice"), work, times)
     (work / "ring.txt").rename(work / f"ring_{tag}.txt")
-    tt, w = read_wrdata(work / f"ring_{tag}.txt", ["v(op3)", "v(on3)", "i(vr)"])
+    tt, w = read_wrdata(work / f"ring_{tag}.txt", ["v(op3)", "v(on3)", "i(vr)", "i(vpin)"])
     x = w["v(op3)"] - w["v(on3)"]
     for p, (a, b) in zip(points, reads):
         p["f"] = fit.window_frequency(tt, x, a, b)
+        try:
+            p["drift"] = fit.window_drift(tt, x, a, b) if p["f"] else None
+        except MeasureError:
+            p["drift"] = None
         inside = (tt >= a) & (tt <= b)
         p["i"] = float(-np.trapezoid(w["i(vr)"][inside], tt[inside]) / (tt[inside][-1] - tt[inside][0]))
+    for k in range(1, len(points)):
+        p, q = points[k - 1], points[k]
+        same = all(p[n] == q[n] for n in ("band", "fine", "rail"))
+        if same and p["vc"] != q["vc"] and p["f"] and q["f"]:
+            q["cap"] = fit.pin_capacitance(tt, w["i(vpin)"], x, reads[k - 1], reads[k], q["vc"] - p["vc"])
+            q["vc_from"] = p["vc"]
     return points
+
+
+def ring_cap(points, band, vc) -> float:
+    """The vctrl pin's capacitance in a band at vc: the mean over the measured steps that reach vc,
+    else over the band's steps whose span holds it."""
+    steps = [p for p in points if "cap" in p and p["band"] == band and p["fine"] == 3 and p["rail"] == 0.0]
+    if not steps:
+        raise MeasureError(f"no vctrl step measured in band {band}")
+    at = [p["cap"] for p in steps if abs(p["vc"] - vc) < 1e-9 or abs(p["vc_from"] - vc) < 1e-9]
+    if not at:
+        at = [p["cap"] for p in steps if min(p["vc"], p["vc_from"]) <= vc <= max(p["vc"], p["vc_from"])]
+    if not at:
+        raise MeasureError(f"no vctrl step in band {band} spans {vc:.3f} V")
+    return float(np.mean(at))
 
 
 def ring_value(points, band, fine=3, vc=V_SEARCH, rail=0.0, key="f"):
@@ -253,10 +285,10 @@ def main() -> None:
     wall0 = time.monotonic()
 
     # ring at the corner's temperature and at the ends
-    ring = {tc: run_ring(work, vdd, tc, True, "tc", times)}
-    for temp, tag in ((T_LO, "lo"), (T_HI, "hi")):
-        if temp != tc:
-            ring[temp] = run_ring(work, vdd, temp, False, tag, times)
+    ring = {tc: run_ring(work, vdd, tc, ring_schedule(True, vdd - VRING), "tc", times)}
+    ends = [(temp, tag) for temp, tag in ((T_LO, "lo"), (T_HI, "hi")) if temp != tc]
+    for temp, tag in ends:
+        ring[temp] = run_ring(work, vdd, temp, ring_schedule(False, vdd - VRING), tag, times)
     temps = (T_LO, tc, T_HI)
 
     def load(points):
@@ -297,6 +329,18 @@ def main() -> None:
     vlo_rise = fit.threshold(tv, wv["v(vctrl)"], wv["v(vlo)"], vdd / 2, True, *down)
     t_tap, w_tap = read_wrdata(work / "ldo_tap.txt", ["v(vreg)"])
     tau = fit.settling_tau(t_tap, w_tap["v(vreg)"], 0.5e-6)
+
+    # control grid of the lock bands at the temperature ends; the search point is already read
+    def search_f(temp):
+        points = ring[temp]
+        kv = kvdd_bands(points)
+        return [None if ring_value(points, b) is None else ring_value(points, b) + kv[b] * (vreg_t[temp] - VRING)
+                for b in range(8)]
+
+    for temp, tag in ends:
+        bands = sorted({fit.search_band(search_f(temp), F_REF * n) for n in RATIOS})
+        grid = [p for p in ring_schedule(True, 0.0, bands, grid_only=True) if p["vc"] != V_SEARCH]
+        ring[temp] += run_ring(work, vdd, temp, grid, f"{tag}_grid", times)
 
     # ring fit at the corner's temperature
     pc = ring[tc]
@@ -360,7 +404,7 @@ def main() -> None:
                 "b2": (lock800["band"] >> 2) & 1, "nfine": lock800["fine"], "vc": lock800["vc"]}
 
     # delays against vdd and the rail
-    tw, settle_d = 13e-9, 3e-9
+    tw, settle_d = 24e-9, 3e-9          # two feedback periods or more after the settle
     ngspice(compose("model_delay.spice", {**codes800, "vrail": vreg, "dv": DV, "tstart": 15e-9, "tw": tw},
                     work), work, times)
     names = ["v(op3)", "v(on3)", "v(ck)", "v(clk_drv)", "v(clk_out)", "v(d1)", "v(fb)"]
@@ -380,17 +424,26 @@ def main() -> None:
 
     s_ck, s_drv, s_spine, s_div, s_ret = (sens(d) for d in (d_ck, d_drv, d_spine, d_div, d_ret))
 
+    # the ring's supply gain at the 800 MHz lock point: its first and third windows
+    kvdd_lock = fit.supply_gain(td, ring_x, wins[0], wins[2], DV)
+    f_lock = fit.window_frequency(td, ring_x, *wins[0])
+    if not kvdd_lock > 0:
+        raise MeasureError(f"the ring's supply gain at the lock point is {kvdd_lock / 1e6:.1f} MHz/V")
+
     # impulse sensitivity at the 800 MHz point
     period = 1 / 800e6
     t_first = 60e-9
     kicks = [t_first + (k * KICK_PERIODS + (k * GOLDEN) % 1.0) * period for k in range(KICKS)]
-    peak = 2 * KICK_Q / KICK_W
-    pts = ["0 0"] + [f"{tk - KICK_W / 2:.6g} 0 {tk:.6g} {peak:.6g} {tk + KICK_W / 2:.6g} 0" for tk in kicks]
+    # Gaussian kicks from a behavioural source: a pwl's corners put breakpoints on the ring's time
+    # grid, where the step collapsed at ss and ff
+    sigma = KICK_W / 4
+    peak = KICK_Q / (sigma * math.sqrt(math.pi))
+    terms = [f"exp(-((time-{tk:.9g})/{sigma:.6g})^2)" for tk in kicks]
     stop = kicks[-1] + (KICK_PERIODS + 1) * period
     (work / "model_isf_kicks.spice").write_text(
         "* charge kicks of the model bench\n"
         f".param tstop={stop:.6g}\n"
-        f"ikick op1 0 pwl({' '.join(pts)})\n")
+        f"bkick op1 0 i = {peak:.6g} * (\n+ " + "\n+ + ".join(terms) + ")\n")
     ngspice(compose("model_isf.spice", {**codes800, "vrail": vreg}, work), work, times)
     nodes = ["v(op1)", "v(op2)", "v(op3)", "v(on1)", "v(on2)", "v(on3)"]
     ti, wi = read_wrdata(work / "isf.txt", nodes)
@@ -402,6 +455,7 @@ def main() -> None:
     resid = [quiet[i + 3] - (quiet[i] + 3 * (quiet[i] - quiet[i - 2]) / 2) for i in range(2, quiet.size - 3)]
     isf_quiet_ps = float(np.sqrt(np.mean(np.square(resid)))) * 1e12
     coef = fit.fourier_fit(phase, h, 6)
+    isf_resid_pct = float(np.sqrt(np.mean((h - fit.fourier_eval(coef, phase)) ** 2) / np.mean(h ** 2))) * 100
     before = cross[cross < t_first - 0.1 * period]
     c0, c1 = before[-2], before[-1]
     bias_phase = np.arange(BIAS_POINTS) / BIAS_POINTS
@@ -448,6 +502,7 @@ def main() -> None:
     lw_delay = float(lck[0] - t4)
 
     # parameter file
+    c2_800 = c2_lpf + ring_cap(pc, lock800["band"], lock800["vc"]) + C_WIRE_VCTRL
     values = {
         "CORNER_TEMP_C": tc, "CORNER_VDD_V": vdd,
         **{f"RING_F_BAND{b}_MHZ": f_band[b] / 1e6 for b in range(8)},
@@ -459,7 +514,7 @@ def main() -> None:
         "VWIN_HYST_V": min(vhi_rise - vhi_fall, vlo_fall - vlo_rise), "VWIN_VMID_V": vmid,
         "CP_IUNIT_UA": icp[32] / 32 * 1e6, "CP_QNET_FC": qnet * 1e15, "CP_LEAK_NA": leak * 1e9,
         "CP_PRESET_R_KOHM": r_preset / 1e3,
-        "LPF_R_KOHM": r_lpf / 1e3, "LPF_C1_PF": c1_lpf * 1e12, "LPF_C2_PF": c2_lpf * 1e12,
+        "LPF_R_KOHM": r_lpf / 1e3, "LPF_C1_PF": c1_lpf * 1e12, "LPF_C2_PF": c2_800 * 1e12,
         "PFD_RESET_PS": reset * 1e12, "PFD_LW_DELAY_NS": lw_delay * 1e9,
         "DLY_D2S_PS": d_ck[0] * 1e12, "DLY_D2S_KVDD_PS_V": s_ck[0] * 1e12,
         "DLY_DIV2_PS": d_div[0] * 1e12, "DLY_DIV2_KVDD_PS_V": s_div[0] * 1e12,
@@ -474,38 +529,140 @@ def main() -> None:
         "RING_DRIFT_PCT_PER_C: mean over the bands at fine 3 and the search point, the rail at each"
         " temperature's own regulated level",
         "ldo and vwin (model_ldo.spice), loaded with the ring's current and slope",
-        "cp, lpf, pfd (model_pump.spice); d2s, div2, retime (model_delay.spice)"])
+        "cp, lpf, pfd (model_pump.spice); d2s, div2, retime (model_delay.spice)",
+        "LPF_C2_PF: the filter's C2 with the ring's vctrl pin at the 800 MHz lock point and the wire load"])
     print(f"model: parameter file {svh}")
 
-    # loop
+    # pump and filter at the temperature ends
+    pump_t = {tc: (icp, (r_lpf, c1_lpf, c2_lpf))}
+    for temp, tag in ends:
+        log = ngspice(compose("model_pumpt.spice", {"vm": vmid, "vrail": vreg_t[temp]}, work, temp,
+                              f"model_pumpt_{tag}.spice"), work, times)
+        icp_t = {n: float(np.mean(fit.echo_values(log, f"pump_icp{n}", 2))) for n in RATIOS}
+        lpf_t = fit.lpf_from_impedance(complex(*fit.echo_values(log, "lpf_z1k", 2)), 1e3,
+                                       complex(*fit.echo_values(log, "lpf_z10m", 2)), 1e7)
+        pump_t[temp] = (icp_t, lpf_t)
+
+    # loop at the lock points: the PFD samples, the continuous transfer printed beside it
+    def c2_with_ring(c2, band, vc):
+        return c2 + ring_cap(pc, band, vc) + C_WIRE_VCTRL
+
+    def judge(loop):
+        return dict(bw=budget.sampled_bandwidth(loop), peaking=budget.sampled_peaking_db(loop),
+                    bw_cont=budget.bandwidth(loop), peaking_cont=budget.peaking_db(loop))
+
     figures = {}
-    lpf = dict(r=r_lpf, c1=c1_lpf, c2=c2_lpf)
-    loops = {}
+    lpf = dict(r=r_lpf, c1=c1_lpf)
+    loops, cases, missing, open_cases = {}, [], [], []
     for n in RATIOS:
         if locks[n] is None:
+            missing.append(f"N = {n} at {tc:g} C: no lock point")
             continue
-        loops[n] = budget.Loop(icp=icp[n], kvco=locks[n]["kvco"], n=n, **lpf)
-        bw = budget.bandwidth(loops[n])
+        c2_eff = c2_with_ring(c2_lpf, locks[n]["band"], locks[n]["vc"])
+        loops[n] = budget.Loop(icp=icp[n], kvco=locks[n]["kvco"], n=n, c2=c2_eff, **lpf)
+        got = judge(loops[n])
         pm, fc = budget.phase_margin_deg(loops[n])
+        cases.append(dict(n=n, temp=tc, vc=locks[n]["vc"], band=locks[n]["band"], kvco=locks[n]["kvco"],
+                          c2=c2_eff, icp=icp[n], r=r_lpf, c1=c1_lpf, where="lock point", **got))
         print(f"model_n{n}_band = {locks[n]['band']}")
         print(f"model_n{n}_fine = {locks[n]['fine']}")
         print(f"model_n{n}_vctrl_v = {locks[n]['vc']:.4f}")
         print(f"model_n{n}_kvco_mhz_per_v = {locks[n]['kvco'] / 1e6:.1f}")
         print(f"model_n{n}_icp_ua = {icp[n] * 1e6:.3f}")
-        print(f"model_n{n}_bw_mhz = {bw / 1e6:.4f}")
-        print(f"model_n{n}_peaking_db = {budget.peaking_db(loops[n]):.3f}")
+        print(f"model_n{n}_c2_pf = {c2_eff * 1e12:.3f}")
+        print(f"model_n{n}_bw_mhz = {got['bw'] / 1e6:.4f}")
+        print(f"model_n{n}_peaking_db = {got['peaking']:.3f}")
+        print(f"model_n{n}_bw_cont_mhz = {got['bw_cont'] / 1e6:.4f}")
+        print(f"model_n{n}_peaking_cont_db = {got['peaking_cont']:.3f}")
         print(f"model_n{n}_phase_margin_deg = {pm:.2f}")
         print(f"model_n{n}_sampling_cost_deg = {budget.sampling_cost_deg(fc):.2f}")
-    if len(loops) == len(RATIOS):
-        figures["bw_min_mhz"] = min(budget.bandwidth(l) for l in loops.values()) / 1e6
-        figures["bw_max_mhz"] = max(budget.bandwidth(l) for l in loops.values()) / 1e6
-        figures["peaking_db"] = max(budget.peaking_db(l) for l in loops.values())
+
+    # loop over the window's ends and vmid, at the corner's temperature and both ends
+    print(f"model_ring_vctrl_cap_pf = {ring_cap(pc, lock800['band'], lock800['vc']) * 1e12:.4f}")
+    all_caps = [p["cap"] for p in pc if "cap" in p]
+    print(f"model_ring_vctrl_cap_min_pf = {min(all_caps) * 1e12:.4f}")
+    print(f"model_ring_vctrl_cap_max_pf = {max(all_caps) * 1e12:.4f}")
+    for temp in sorted(set(temps)):
+        points = ring[temp]
+        kv = kvdd_bands(points)
+        f_search = f_band if temp == tc else search_f(temp)
+        icp_t, (r_t, c1_t, c2_t) = pump_t[temp]
+        for n in RATIOS:
+            b = fit.search_band(f_search, F_REF * n)
+            vs, fs = band_curve(points, b, vreg_t[temp], kv[b])
+            for vc in (V_ENDS[0], vmid, V_ENDS[1]):
+                half = KVCO_HALF if vc == vmid else KVCO_END_HALF
+                try:
+                    kvco = fit.slope_near(vs, fs, vc, half)
+                except MeasureError as err:
+                    missing.append(f"N = {n}, band {b}, {vc:.3f} V, {temp:g} C: {err}")
+                    continue
+                c2_eff = c2_with_ring(c2_t, b, vc)
+                case = dict(n=n, temp=temp, vc=vc, band=b, kvco=kvco, c2=c2_eff, icp=icp_t[n], r=r_t,
+                            c1=c1_t, where="window")
+                if kvco > 0:
+                    loop = budget.Loop(icp=icp_t[n], r=r_t, c1=c1_t, c2=c2_eff, kvco=kvco, n=n)
+                    cases.append(dict(case, **judge(loop)))
+                else:
+                    open_cases.append(case)
+    print("model: loop cases (sampled loop; continuous transfer in brackets)", file=sys.stderr)
+    for c in cases:
+        print(f"model:   N {c['n']:2d}  {c['temp']:6.1f} C  band {c['band']}  vctrl {c['vc']:.3f} V  "
+              f"Kvco {c['kvco'] / 1e6:7.1f} MHz/V  C2 {c['c2'] * 1e12:.2f} pF  "
+              f"bw {c['bw'] / 1e6:6.3f} ({c['bw_cont'] / 1e6:6.3f}) MHz  "
+              f"peaking {c['peaking']:5.2f} ({c['peaking_cont']:5.2f}) dB  Icp {c['icp'] * 1e6:.3f} uA  "
+              f"R {c['r'] / 1e3:.2f} kOhm  C1 {c['c1'] * 1e12:.2f} pF  {c['where']}", file=sys.stderr)
+    for c in open_cases:
+        print(f"model:   N {c['n']:2d}  {c['temp']:6.1f} C  band {c['band']}  vctrl {c['vc']:.3f} V  "
+              f"Kvco {c['kvco'] / 1e6:7.1f} MHz/V: the loop does not close", file=sys.stderr)
+    used = {(c["temp"], c["band"]) for c in cases + open_cases}
+    grid = [(math.inf if p["drift"] is None else abs(p["drift"]), p["band"], p["vc"], temp)
+            for temp in ring for p in ring[temp]
+            if (temp, p["band"]) in used and p["fine"] == 3 and p["rail"] == 0.0]
+    drift_max = max(grid)
+    if math.isfinite(drift_max[0]):
+        print(f"model_ring_window_drift_max_pct = {drift_max[0] * 100:.3f}")
+    if drift_max[0] > DRIFT_MAX:
+        missing.append(f"the ring's frequency still moves {drift_max[0] * 100:.2f} % inside the window of "
+                       f"band {drift_max[1]} at {drift_max[2]:.3f} V, {drift_max[3]:g} C: its control "
+                       f"settles slower than the bench's {SETTLE * 1e9:g} ns, so Kvco is not read")
+    print(f"model_loop_cases = {len(cases) + len(open_cases)}")
+    print(f"model_loop_cases_open = {len(open_cases)}")
+    print(f"model_loop_cases_missing = {len(missing)}")
+    for text in missing:
+        print(f"model: loop case not judged: {text}", file=sys.stderr)
+    if cases and open_cases and not missing:
+        # no gain at a case: its bandwidth is zero, and its peaking is not defined
+        c = open_cases[0]
+        figures["bw_min_mhz"] = 0.0
+        figures["bw_max_mhz"] = max(k["bw"] for k in cases) / 1e6
+        print(f"model_bw_min_n = {c['n']}")
+        print(f"model_bw_min_temp_c = {c['temp']:g}")
+        print(f"model_bw_min_vctrl_v = {c['vc']:.3f}")
+        print(f"model_bw_min_kvco_mhz_per_v = {c['kvco'] / 1e6:.1f}")
+        print("model: peaking_db is not printed: the loop does not close at a case (Kvco <= 0)",
+              file=sys.stderr)
+    elif cases and not missing:
+        worst = budget.worst_cases(cases)
+        cont = budget.worst_cases([dict(c, bw=c["bw_cont"], peaking=c["peaking_cont"]) for c in cases])
+        for key, figure, value in (("bw_min", "bw_min_mhz", "bw"), ("bw_max", "bw_max_mhz", "bw"),
+                                   ("peaking", "peaking_db", "peaking")):
+            c = worst[key]
+            figures[figure] = c[value] / 1e6 if value == "bw" else c[value]
+            print(f"model_{key}_n = {c['n']}")
+            print(f"model_{key}_temp_c = {c['temp']:g}")
+            print(f"model_{key}_vctrl_v = {c['vc']:.3f}")
+            print(f"model_{key}_kvco_mhz_per_v = {c['kvco'] / 1e6:.1f}")
+            k = cont[key]
+            print(f"model_{key}_cont" + ("_mhz" if value == "bw" else "_db") + " = "
+                  + (f"{k['bw_cont'] / 1e6:.4f}" if value == "bw" else f"{k['peaking_cont']:.3f}"))
     else:
-        print("model: bw_min_mhz, bw_max_mhz and peaking_db are not printed: a ratio has no lock "
-              "point", file=sys.stderr)
+        print("model: bw_min_mhz, bw_max_mhz and peaking_db are not printed: a loop case has no lock "
+              "point or no Kvco", file=sys.stderr)
 
     # supply tones at 800 MHz
-    loop800 = loops.get(32) or budget.Loop(icp=icp[32], kvco=lock800["kvco"], n=32, **lpf)
+    loop800 = loops.get(32) or budget.Loop(icp=icp[32], kvco=lock800["kvco"], n=32,
+                                           c2=c2_with_ring(c2_lpf, lock800["band"], lock800["vc"]), **lpf)
     k_tc = 1
     fa, wa = fit.read_table(work / f"ldo_ac_{k_tc}.txt", "frequency", ["hm", "hp"])
     reg = budget.transfer(fa, wa["hm"], wa["hp"])
@@ -513,7 +670,7 @@ def main() -> None:
     reg_byp = budget.transfer(fb_, wb["hm"], wb["hp"])
     out_vdd, out_rail = s_drv[0] + s_spine[0], s_drv[1] + s_spine[1]
     fb_vdd, fb_rail = s_ck[0] + s_div[0] + s_ret[0], s_ck[1] + s_div[1] + s_ret[1]
-    k800 = kvdd[lock800["band"]]
+    k800 = kvdd_lock
     tone_sets = {}
     for mode, h_reg in (("reg", reg), ("byp", reg_byp)):
         tone_sets[mode] = [(f, budget.tone_phasor(f, TONE_MV / 1e3, h_reg, loop800, 800e6, k800,
@@ -571,6 +728,11 @@ def main() -> None:
     print(f"model_vreg_v = {vreg:.4f}")
     print(f"model_vmid_v = {vmid:.4f}")
     print(f"model_kvdd_mhz_per_v = {k800 / 1e6:.1f}")
+    print(f"model_kvdd_lock_f_mhz = {f_lock / 1e6:.2f}")
+    print(f"model_kvdd_vdd_mhz_per_v = {fit.supply_gain(td, ring_x, wins[0], wins[1], DV) / 1e6:.1f}")
+    print(f"model_kvdd_interp_mhz_per_v = {kvdd[lock800['band']] / 1e6:.1f}")
+    print(f"model_isf_kicks = {KICKS}")
+    print(f"model_isf_fit_resid_pct = {isf_resid_pct:.2f}")
     if lock800["band"] in drifts:
         print(f"model_ring_drift_pct = {drifts[lock800['band']] * (T_HI - T_LO):.2f}")
     print(f"model_isf_quiet_ps = {isf_quiet_ps:.4f}")

@@ -2,8 +2,8 @@
 * model_isf.spice: charge kicks on op1, for the ring's impulse sensitivity
 * ------------------------------------------------------------------------------------------------
 * The ring core at one code with its loads as in model_ring.spice. model_isf_kicks.spice, written
-* by the bench into its run folder, holds ikick (a train of small charge kicks into op1, each a few
-* periods after the last and later in the cycle by a fraction of a period) and tstop.
+* by the bench into its run folder, holds bkick (a train of small Gaussian charge kicks into op1,
+* each a few periods after the last and later in the cycle by a fraction of a period) and tstop.
 * Parameters: b0 b1 b2 nfine vc vrail.
 .include model_isf_kicks.spice
 vsup vdd 0 {vdd}
@@ -36,8 +36,8 @@ cw_d2 d2 0 20f
 istart op1 0 pulse(0 100u 0.2n 50p 50p 200p 1)
 * gear: with trap, the current of the vctrl source rang after a kick and the step collapsed (ss)
 .options method=gear klu
-* about 150 steps a cycle at 800 MHz: a kick moves an edge by a picosecond or two
-.tran 5p {tstop} 0 8p
+* 208 steps a cycle at 800 MHz: a kick moves an edge by a picosecond or two
+.tran 5p {tstop} 0 6p
 .control
 set num_threads=1
 set wr_singlescale

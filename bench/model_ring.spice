@@ -3,10 +3,11 @@
 * ------------------------------------------------------------------------------------------------
 * The ring core on a rail source with its loads as in the level: d2s, the spine, two div2 on ck.
 * model_ring_codes.spice, written by the bench into its run folder, steps band, fine, vctrl and
-* the rail (vrail), one window a point, and sets tstop.
+* the rail (vrail), one window a point, and sets tstop. vpin carries the ring's own vctrl current.
 .include model_ring_codes.spice
 vsup vdd 0 {vdd}
-xring vctrl band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
+vpin vctrl vcring 0
+xring vcring band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + op1 op2 op3 on1 on2 on3 vrail 0 ring_core
 xd2s op3 on3 ck clk_drv vrail vdd 0 d2s
 xspine clk_drv clk_out vdd 0 spine
@@ -32,6 +33,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 run
-wrdata ring.txt v(op3) v(on3) i(vr)
+wrdata ring.txt v(op3) v(on3) i(vr) i(vpin)
 .endc
 .end

@@ -52,22 +52,55 @@ class Loop:
         """1 - H = 1 / (1 + G): what the loop leaves of a disturbance at the oscillator."""
         return 1 / (1 + self.open_loop(f))
 
+    def sampled_open(self, f, f_ref: float = F_REF):
+        """L(z) on z = exp(j 2 pi f / f_ref): the PFD samples the phase error once a reference
+        period T and gives its charge, Icp T e / 2 pi, as an impulse; the feedback phase at the
+        next edges is the sampled impulse response of G,
 
-def bandwidth(loop: Loop, f_lo: float = 1e3, f_hi: float = 1e9) -> float:
-    """Highest frequency at which |H| falls through 1/sqrt(2), by bisection on a log grid."""
+            g(t) = A [ t + (tau2 - tau3) (1 - exp(-t / tau3)) ],   A = Icp Kvco / (N (C1 + C2)),
+            L(z) = T sum_{n >= 1} g(nT) z^-n
+                 = T A [ T z / (z - 1)^2 + (tau2 - tau3) (1 / (z - 1) - a / (z - a)) ],
+            tau2 = R C1,  tau3 = R Cs,  a = exp(-T / tau3).
+        """
+        f = np.asarray(f, dtype=float)
+        if not (math.isfinite(f_ref) and f_ref > 0):
+            raise MeasureError(f"the reference frequency must be positive, got {f_ref}")
+        if np.any(~np.isfinite(f)) or np.any(f <= 0) or np.any(f >= f_ref / 2):
+            raise MeasureError(f"the sampled loop is defined from 0 to f_ref / 2 = {f_ref / 2:.4g} Hz")
+        t = 1 / f_ref
+        ct = self.c1 + self.c2
+        gain = self.icp * self.kvco / (self.n * ct)
+        tau2 = self.r * self.c1
+        tau3 = self.r * self.c1 * self.c2 / ct
+        a = math.exp(-t / tau3)
+        z = np.exp(2j * math.pi * f * t)
+        return t * gain * (t * z / (z - 1) ** 2 + (tau2 - tau3) * (1 / (z - 1) - a / (z - a)))
+
+    def sampled_closed(self, f, f_ref: float = F_REF):
+        """H(z) = L / (1 + L): feedback edges over the reference's phase, sampled at its edges."""
+        lz = self.sampled_open(f, f_ref)
+        return lz / (1 + lz)
+
+
+def _minus_3db(closed, f_lo: float, f_hi: float, what: str) -> float:
+    """Highest frequency at which |closed(f)| falls through 1/sqrt(2), by bisection on a log grid."""
     f = np.logspace(math.log10(f_lo), math.log10(f_hi), 4001)
-    mag = np.abs(loop.closed(f))
-    above = np.flatnonzero(mag >= 1 / math.sqrt(2))
+    above = np.flatnonzero(np.abs(closed(f)) >= 1 / math.sqrt(2))
     if above.size == 0 or above[-1] == f.size - 1:
-        raise MeasureError("|H| does not fall through -3 dB inside the frequency grid")
+        raise MeasureError(f"{what} does not fall through -3 dB inside the frequency grid")
     a, b = f[above[-1]], f[above[-1] + 1]
     for _ in range(60):
         m = math.sqrt(a * b)
-        if abs(loop.closed(m)) >= 1 / math.sqrt(2):
+        if abs(closed(m)) >= 1 / math.sqrt(2):
             a = m
         else:
             b = m
     return math.sqrt(a * b)
+
+
+def bandwidth(loop: Loop, f_lo: float = 1e3, f_hi: float = 1e9) -> float:
+    """Highest frequency at which |H| falls through 1/sqrt(2)."""
+    return _minus_3db(loop.closed, f_lo, f_hi, "|H|")
 
 
 def peaking_db(loop: Loop) -> float:
@@ -85,6 +118,38 @@ def phase_margin_deg(loop: Loop) -> tuple[float, float]:
         raise MeasureError("|G| does not cross 1 inside the frequency grid")
     fc = float(f[k[0]])
     return 180 + math.degrees(np.angle(loop.open_loop(fc))), fc
+
+
+def sampled_bandwidth(loop: Loop, f_ref: float = F_REF, f_lo: float = 1e3) -> float:
+    """Highest frequency below f_ref / 2 at which the sampled |H| falls through 1/sqrt(2)."""
+    return _minus_3db(lambda f: loop.sampled_closed(f, f_ref), f_lo, f_ref / 2 * (1 - 1e-6),
+                      "the sampled |H|")
+
+
+def sampled_peaking_db(loop: Loop, f_ref: float = F_REF) -> float:
+    """Largest sampled |H| in dB below f_ref / 2 (0 when it never exceeds 1)."""
+    f = np.logspace(3, math.log10(f_ref / 2 * (1 - 1e-6)), 6001)
+    return max(0.0, float(20 * np.log10(np.max(np.abs(loop.sampled_closed(f, f_ref))))))
+
+
+def worst_cases(cases: list[dict]) -> dict[str, dict]:
+    """The cases (dicts with bw and peaking) of least and greatest bandwidth and of most peaking;
+    the first of equal values is kept."""
+    if not cases:
+        raise MeasureError("no loop case to judge")
+    for case in cases:
+        for key in ("bw", "peaking"):
+            if not math.isfinite(case.get(key, math.nan)):
+                raise MeasureError(f"a loop case without a finite {key}: {case}")
+    low, high, peak = cases[0], cases[0], cases[0]
+    for case in cases[1:]:
+        if case["bw"] < low["bw"]:
+            low = case
+        if case["bw"] > high["bw"]:
+            high = case
+        if case["peaking"] > peak["peaking"]:
+            peak = case
+    return {"bw_min": low, "bw_max": high, "peaking": peak}
 
 
 def sampling_cost_deg(fc: float, f_ref: float = F_REF) -> float:

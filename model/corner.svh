@@ -33,7 +33,8 @@
 //   CP_PRESET_R_KOHM       resistance from the filter to vmid with preset on (kOhm)
 //   LPF_R_KOHM             loop filter R, vctrl to c1 (kOhm)
 //   LPF_C1_PF              loop filter C1, c1 to vss (pF)
-//   LPF_C2_PF              loop filter C2, vctrl to vss (pF)
+//   LPF_C2_PF              capacitance on vctrl: loop filter C2, the ring's vctrl pin at the
+//                          800 MHz lock point and the wire load (pF)
 //   PFD_RESET_PS           both PFD outputs high at zero phase error (ps)
 //   PFD_LW_DELAY_NS        first input edge to the lw sample (ns)
 //   DLY_D2S_PS             ring edge to ck, d2s (ps)

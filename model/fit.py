@@ -87,6 +87,32 @@ def window_frequency(t, x, start: float, stop: float) -> float | None:
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def window_drift(t, x, start: float, stop: float) -> float:
+    """Frequency over the later half of a window's rising crossings against the earlier half, less
+    one (the middle crossing is shared when their count is odd): what is still settling."""
+    rise = edges(t, x, 0.0, rising=True)
+    inside = rise[(rise >= start) & (rise <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"fewer than three rising edges in [{start:.4g}, {stop:.4g}] s")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    if inside[0] - start > 2 * period or stop - inside[-1] > 2 * period:
+        raise MeasureError(f"the wave stops or starts inside [{start:.4g}, {stop:.4g}] s")
+    half = (inside.size + 1) // 2
+    early, late = inside[:half], inside[-half:]
+    return (early[-1] - early[0]) / (late[-1] - late[0]) - 1
+
+
+def supply_gain(t, x, nominal: tuple[float, float], stepped: tuple[float, float], dv: float) -> float:
+    """Frequency change of the wave x from the window `nominal` to the window `stepped`, over the
+    supply step dv between them (Hz/V)."""
+    if dv == 0 or not math.isfinite(dv):
+        raise MeasureError("a supply step of no voltage")
+    f0, f1 = window_frequency(t, x, *nominal), window_frequency(t, x, *stepped)
+    if f0 is None or f1 is None:
+        raise MeasureError("the wave has fewer than two rising edges in a supply window")
+    return (f1 - f0) / dv
+
+
 def edge_delays(source, target, start: float, stop: float) -> np.ndarray:
     """For each target edge in [start, stop], its time after the latest source edge before it."""
     source = np.asarray(source, dtype=float)
@@ -160,6 +186,38 @@ def slope_near(vs, fs, v0: float, half: float = 0.1) -> float:
     if np.count_nonzero(near) < 2:
         raise MeasureError(f"fewer than two control points within {half} V of {v0:.3f} V")
     return float(np.polyfit(vs[near], fs[near], 1)[0])
+
+
+def pin_capacitance(t, i, x, before: tuple[float, float], after: tuple[float, float],
+                    dv: float) -> float:
+    """Charge a pin takes for a step dv of its voltage, over dv (F). i is the current into the pin,
+    x a wave of the running ring; the charge is averaged over whole ring periods in a window
+    before and one after the step, and the mean current of those periods (leakage) taken out."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t.shape != i.shape or t.size < 3:
+        raise MeasureError("time and current must match, three samples or more")
+    if dv == 0 or not math.isfinite(dv):
+        raise MeasureError("a pin step of no voltage")
+    if not np.all(np.isfinite(i)):
+        raise MeasureError("the pin current is not finite")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)))
+    rise = edges(t, x, 0.0, rising=True)
+
+    def whole(a, b):
+        inside = rise[(rise >= a) & (rise <= b)]
+        if inside.size < 2:
+            raise MeasureError(f"fewer than two ring periods in [{a:.4g}, {b:.4g}] s")
+        ta, tb = inside[0], inside[-1]
+        grid = np.linspace(ta, tb, 2001)
+        q = np.interp(grid, t, charge)
+        mean_q = float(np.trapezoid(q, grid) / (tb - ta))
+        mean_i = float((np.interp(tb, t, charge) - np.interp(ta, t, charge)) / (tb - ta))
+        return (ta + tb) / 2, mean_q, mean_i
+
+    t0, q0, i0 = whole(*before)
+    t1, q1, i1 = whole(*after)
+    return (q1 - q0 - (i0 + i1) / 2 * (t1 - t0)) / dv
 
 
 def search_band(f_vmid: list[float | None], target: float) -> int:

@@ -144,3 +144,109 @@ def test_transfer_interpolates_and_refuses_outside():
     assert abs(h(1e5)) == pytest.approx(math.sqrt(0.001), rel=1e-9)
     with pytest.raises(MeasureError):
         h(1e7)
+
+
+# ---- sampled loop -------------------------------------------------------------------------------
+C3_LOOP = dict(icp=0.4e-6 * 32, r=19.9e3, c1=62.2e-12, c2=2.0e-12, kvco=1310e6, n=32)
+
+
+def pm_gain(loop, fm, amp=5e-12, f_ref=budget.F_REF):
+    """|feedback phase / reference phase| at fm from model/step.py driven by a reference whose
+    edges carry amp sin(2 pi fm t), read over whole modulation periods after 100 settling cycles."""
+    from model.step import step_response
+    t_ref = 1 / f_ref
+    settle = 100
+    periods = max(4, int(math.ceil(60 * fm * t_ref)))
+    count = settle + int(round(periods / (fm * t_ref))) + 2
+    k = np.arange(count)
+    ref = 16e-9 + k * t_ref + amp * np.sin(2 * math.pi * fm * k * t_ref)
+    _, fb = step_response(loop, ref, 16e-9, f_ref * loop.n, 0.7)
+    ideal = 16e-9 + np.arange(fb.size) * t_ref
+    shift = (fb - ideal)[settle:]
+    t = ideal[settle:]
+    keep = int(round(periods / (fm * t_ref)))
+    shift, t = shift[:keep], t[:keep]
+    phasor = 2 * np.mean(shift * np.exp(-2j * math.pi * fm * t))
+    return abs(phasor) / amp
+
+
+def pm_bandwidth(loop, lo, hi):
+    """The -3 dB point of pm_gain between lo and hi, by bisection on frequency."""
+    for _ in range(12):
+        mid = math.sqrt(lo * hi)
+        if pm_gain(loop, mid) >= 1 / math.sqrt(2):
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
+def test_a_slow_loop_samples_like_the_continuous_one():
+    # crossover near 100 kHz, under f_ref / 100
+    loop = budget.Loop(icp=0.8e-6, r=80e3, c1=62e-12, c2=2e-12, kvco=500e6, n=32)
+    _, fc = budget.phase_margin_deg(loop)
+    assert fc < budget.F_REF / 100
+    assert budget.sampled_bandwidth(loop) == pytest.approx(budget.bandwidth(loop), rel=0.02)
+    assert budget.sampled_peaking_db(loop) == pytest.approx(budget.peaking_db(loop), abs=0.05)
+    f = np.logspace(3, 6, 31)
+    assert np.allclose(loop.sampled_closed(f), loop.closed(f), rtol=0.02, atol=0.005)
+
+
+def test_the_review_loop_samples_wider_than_the_continuous_one():
+    loop = budget.Loop(**C3_LOOP)
+    assert budget.bandwidth(loop) == pytest.approx(2.35e6, rel=0.01)
+    assert budget.peaking_db(loop) == pytest.approx(0.61, abs=0.03)
+    bw = budget.sampled_bandwidth(loop)
+    assert bw == pytest.approx(2.53e6, rel=0.01)
+    assert budget.sampled_peaking_db(loop) == pytest.approx(0.63, abs=0.03)
+
+
+def test_the_z_transfer_agrees_with_the_event_model_on_a_modulated_reference():
+    loop = budget.Loop(**C3_LOOP)
+    bw = budget.sampled_bandwidth(loop)
+    assert pm_bandwidth(loop, 1.5e6, 4e6) == pytest.approx(bw, rel=0.02)
+    for fm in (0.5e6, 1.2e6, 4e6):
+        assert pm_gain(loop, fm) == pytest.approx(abs(loop.sampled_closed(fm)), rel=0.02)
+
+
+def test_the_event_model_tells_a_doubled_gain_apart():
+    loop = budget.Loop(**C3_LOOP)
+    double = budget.Loop(**{**C3_LOOP, "icp": 2 * C3_LOOP["icp"]})
+    assert budget.sampled_bandwidth(double) > 1.5 * budget.sampled_bandwidth(loop)
+    assert pm_gain(double, 4e6) > 1.3 * pm_gain(loop, 4e6)
+
+
+def test_the_sampled_loop_refuses_frequencies_outside_its_band():
+    loop = budget.Loop(**C3_LOOP)
+    for f in (0.0, -1e6, 12.5e6, 20e6, math.nan):
+        with pytest.raises(MeasureError):
+            loop.sampled_closed(f)
+    with pytest.raises(MeasureError):
+        loop.sampled_open(1e6, f_ref=0.0)
+
+
+def test_a_loop_too_fast_for_its_reference_has_no_sampled_bandwidth():
+    loop = budget.Loop(**{**C3_LOOP, "icp": 40 * C3_LOOP["icp"]})
+    with pytest.raises(MeasureError):
+        budget.sampled_bandwidth(loop)
+
+
+# ---- worst cases --------------------------------------------------------------------------------
+def test_worst_cases_in_both_orders():
+    a = dict(bw=0.9e6, peaking=1.7, where="a")
+    b = dict(bw=2.4e6, peaking=0.4, where="b")
+    c = dict(bw=1.5e6, peaking=0.9, where="c")
+    for cases in ([a, b, c], [c, b, a], [b, a, c]):
+        worst = budget.worst_cases(cases)
+        assert worst["bw_min"]["where"] == "a"
+        assert worst["bw_max"]["where"] == "b"
+        assert worst["peaking"]["where"] == "a"
+
+
+def test_worst_cases_refuse_missing_or_garbled_cases():
+    with pytest.raises(MeasureError):
+        budget.worst_cases([])
+    with pytest.raises(MeasureError):
+        budget.worst_cases([dict(bw=1e6)])
+    with pytest.raises(MeasureError):
+        budget.worst_cases([dict(bw=math.nan, peaking=1.0)])

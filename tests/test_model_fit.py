@@ -206,3 +206,79 @@ def test_overlap_of_two_pulses_in_both_orders():
     assert fit.overlap(t, b, a, 0.9, 1e-9, 5e-9) == pytest.approx(300e-12, abs=11e-12)
     with pytest.raises(MeasureError):
         fit.overlap(t, a, np.zeros_like(t), 0.9, 1e-9, 5e-9)
+
+
+# ---- pin capacitance ----------------------------------------------------------------------------
+def pin_wave(c_pin, dv, ripple=20e-6, leak=0.0, f_ring=800e6):
+    """A ring at f_ring whose control pin of c_pin is stepped by dv at 20 ns in 200 ps; the pin
+    current carries a ripple at the ring's frequency and a leakage."""
+    t = np.arange(0, 40e-9, 2e-12)
+    v = np.clip((t - 20e-9) / 200e-12, 0, 1) * dv
+    i = c_pin * np.gradient(v, t) + ripple * np.sin(2 * math.pi * f_ring * t + 0.3) + leak
+    x = np.sin(2 * math.pi * f_ring * t)
+    return t, i, x
+
+
+@pytest.mark.parametrize("dv", [0.05, -0.1])
+def test_pin_capacitance_known_answer_and_sign(dv):
+    t, i, x = pin_wave(0.6e-12, dv)
+    c = fit.pin_capacitance(t, i, x, (8e-9, 18e-9), (23e-9, 35e-9), dv)
+    assert c == pytest.approx(0.6e-12, rel=0.02)
+    t, i, x = pin_wave(1.2e-12, dv)
+    assert fit.pin_capacitance(t, i, x, (8e-9, 18e-9), (23e-9, 35e-9), dv) == pytest.approx(1.2e-12, rel=0.02)
+
+
+def test_pin_capacitance_takes_out_leakage():
+    t, i, x = pin_wave(0.6e-12, 0.1, leak=2e-6)
+    assert fit.pin_capacitance(t, i, x, (8e-9, 18e-9), (23e-9, 35e-9), 0.1) == pytest.approx(0.6e-12, rel=0.03)
+
+
+def test_pin_capacitance_refuses_bad_input():
+    t, i, x = pin_wave(0.6e-12, 0.1)
+    with pytest.raises(MeasureError):
+        fit.pin_capacitance(t, i, x, (8e-9, 18e-9), (23e-9, 35e-9), 0.0)
+    with pytest.raises(MeasureError):
+        fit.pin_capacitance(t, i, x, (8e-9, 8.5e-9), (23e-9, 35e-9), 0.1)
+    with pytest.raises(MeasureError):
+        fit.pin_capacitance(t, i[:-1], x, (8e-9, 18e-9), (23e-9, 35e-9), 0.1)
+    bad = i.copy()
+    bad[100] = math.nan
+    with pytest.raises(MeasureError):
+        fit.pin_capacitance(t, bad, x, (8e-9, 18e-9), (23e-9, 35e-9), 0.1)
+
+
+# ---- supply gain --------------------------------------------------------------------------------
+@pytest.mark.parametrize("gain", [700e6, -350e6])
+def test_supply_gain_known_answer_and_sign(gain):
+    dv = 0.05
+    t = np.arange(0, 30e-9, 2e-12)
+    f = np.where(t < 15e-9, 800e6, 800e6 + gain * dv)
+    x = np.sin(2 * math.pi * np.cumsum(f) * 2e-12)
+    assert fit.supply_gain(t, x, (3e-9, 14e-9), (18e-9, 29e-9), dv) == pytest.approx(gain, rel=0.02)
+
+
+def test_supply_gain_refuses_a_dead_window_or_no_step():
+    t = np.arange(0, 30e-9, 2e-12)
+    x = np.where(t < 15e-9, np.sin(2 * math.pi * 800e6 * t), 0.3)
+    with pytest.raises(MeasureError):
+        fit.supply_gain(t, x, (3e-9, 14e-9), (18e-9, 29e-9), 0.05)
+    with pytest.raises(MeasureError):
+        fit.supply_gain(t, np.sin(2 * math.pi * 800e6 * t), (3e-9, 14e-9), (18e-9, 29e-9), 0.0)
+
+
+# ---- window drift -------------------------------------------------------------------------------
+@pytest.mark.parametrize("rise", [0.02, -0.03])
+def test_window_drift_reads_a_frequency_step_and_its_sign(rise):
+    dt = 1e-12
+    t = np.arange(0, 20e-9, dt)
+    f = np.where(t < 10e-9, 800e6, 800e6 * (1 + rise))
+    x = np.sin(2 * math.pi * np.cumsum(f) * dt)
+    assert fit.window_drift(t, x, 0.0, 20e-9) == pytest.approx(rise, rel=0.1)
+    assert abs(fit.window_drift(t, x, 0.0, 9.9e-9)) < 1e-3
+
+
+def test_window_drift_refuses_a_dead_half():
+    t = np.arange(0, 20e-9, 1e-12)
+    x = np.where(t < 10e-9, np.sin(2 * math.pi * 800e6 * t), 0.2)
+    with pytest.raises(MeasureError):
+        fit.window_drift(t, x, 0.0, 20e-9)

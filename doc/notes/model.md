@@ -18,12 +18,13 @@ measured on its own; every block carries its next stage and the architecture's w
 
 | deck | blocks | read | temperatures |
 |---|---|---|---|
-| model_ring.spice | ring_core, d2s, spine, two div2 | frequency of each band at vctrl 0.40, 0.65, 0.75, 0.85 and 1.10 V (fine 3), fine 0 and 7 in bands 2 and 7, the rail 50 mV up in bands 2 and 7, rail current | corner: every point; -40 and 125 C: each band at the search point, and the rail step |
+| model_ring.spice | ring_core, d2s, spine, two div2 | frequency of each band at vctrl 0.50, 0.55, 0.625, 0.725, 0.825, 0.90 and 0.95 V (fine 3), fine 0 and 7 in bands 2 and 7, the rail 50 mV up in bands 2 and 7, rail current, the charge that the ring's vctrl pin takes at each control step | corner: every point; -40 and 125 C: each band at the search point and the rail step, then a second run with the control grid of the bands that the search picks there for 400, 600 and 800 MHz |
 | model_ldo.spice | ldo, vwin, the ring as a load (its current and slope) | rail, rejection (AC, 10 kHz-100 MHz), output noise, taps 0-2, bypass rail and rejection, window thresholds on a 22 mV/us ramp, settling of the tap step 2 to 3 | -40 C, corner, 125 C (rejection, noise); the rest at the corner |
-| model_delay.spice | ring_core, d2s, spine, three div2, retime, pfd as fb's load | ring to ck, ring to clk_drv, clk_drv to the spine end, ck to the first div2's q, that q to fb; with vdd and then the rail 50 mV up | corner |
-| model_isf.spice | ring_core with its loads at the 800 MHz lock point | 18 charge kicks of 3 fC (40 ps) into op1, one every four periods from 60 ns (the ring's bias settles first), at phases spread by the golden ratio | corner |
+| model_delay.spice | ring_core, d2s, spine, three div2, retime, pfd as fb's load, at the 800 MHz lock point | ring to ck, ring to clk_drv, clk_drv to the spine end, ck to the first div2's q, that q to fb, the ring's frequency; with vdd and then the rail 50 mV up | corner |
+| model_isf.spice | ring_core with its loads at the 800 MHz lock point | 32 Gaussian charge kicks of 3 fC (sigma 10 ps) into op1, one every four periods from 60 ns (the ring's bias settles first), at phases spread by the golden ratio; at most 6 ps a step (208 a cycle) | corner |
 | model_ringnoise.spice | ring_core, its six outputs held at 16 points of the running cycle | .noise of the current into op1 (1 kHz-1 GHz) | corner |
 | model_pump.spice | cp with lpf; lpf alone; pfd, cp and lpf locked | Icp at N = 16, 24, 32, leakage, the preset path's resistance, pump noise with both currents on, the filter's impedance and resistor noise, net charge and overlap of a locked cycle, lw delay | corner |
+| model_pumpt.spice | cp with lpf; lpf alone | Icp at N = 16, 24, 32 and the filter's impedance | -40 and 125 C where the corner is not there |
 
 ## 2. Fit
 
@@ -40,7 +41,7 @@ and 7.
 | RING_DRIFT_PCT_PER_C | (f(125 C) - f(-40 C)) / (165 f(corner)), mean over the bands that run at both ends, each temperature with its own regulated rail |
 | RING_KVDD_BAND0_MHZ_V, RING_KVDD_BAND7_MHZ_V | bands 0 and 7 with the rail at vdd against the deck's 1.45 V rail: the secant that bypass moves along (the budget's supply tones use the small rail step in the band that the search picks for 800 MHz) |
 | VWIN_* | the ramp's crossings at vdd/2; the hysteresis is the smaller of the two |
-| CP_*, LPF_* | Icp at N = 32 over 32; the locked cycle's net charge; the filter's R, C1 and C2 solved from its impedance at 1 kHz and 10 MHz |
+| CP_*, LPF_* | Icp at N = 32 over 32; the locked cycle's net charge; the filter's R, C1 and C2 solved from its impedance at 1 kHz and 10 MHz, with the ring's vctrl pin at the 800 MHz lock point and the 20 fF wire load added to C2 |
 | PFD_RESET_PS | up and dn both above vdd/2 at zero phase error (pfd outputs) |
 | DLY_* | mean stage delays and their change for 50 mV on vdd |
 | REG_* | rail at taps 3 and 0-2 (taps loaded with the ring as a resistor), bypass drop at the ring's current, time to 63% of the tap step |
@@ -59,14 +60,46 @@ window. With Kvco the curve's slope there,
     G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N,   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),
     H = G / (1 + G),  Cs = C1 C2 / (C1 + C2).
 
-The sampled PFD is not in H: each ratio prints `model_nN_sampling_cost_deg`, the phase of half a
-reference period of delay at the unity-gain frequency, beside its phase margin.
+C2 here holds the filter's own C2, the ring's vctrl pin and the wire load. The pin's capacitance
+is the charge that the pin takes over a control step of the ring run, averaged over whole ring
+periods on either side of the step, over the step: 0.33-0.78 pF at tt over the bands and the
+window, 0.58 pF at the 800 MHz lock point.
+
+The PFD samples the phase error once a reference period T. Taken as a charge Icp T e / 2 pi at
+each reference edge, the loop is exactly the discrete one
+
+    L(z) = T sum_{n >= 1} g(nT) z^-n = T A [ T z / (z - 1)^2 + (tau2 - tau3) (1 / (z - 1) - a / (z - a)) ],
+    g(t) = A [ t + (tau2 - tau3) (1 - exp(-t / tau3)) ],   A = Icp Kvco / (N (C1 + C2)),
+    tau2 = R C1,  tau3 = R Cs,  a = exp(-T / tau3),
+
+and the feedback edges follow the reference's phase as H(z) = L / (1 + L), on z = exp(j 2 pi f T)
+up to fref / 2. The rows bw_min_mhz, bw_max_mhz and peaking_db are the -3 dB point and the largest
+value of |H(z)|; the continuous transfer's figures are printed beside them (`_cont`). For the design
+review's loop of finding C3 (N = 32, 1310 MHz/V, 19.9 kOhm, 62.2 pF, 2.0 pF) the continuous transfer
+gives 2.35 MHz and 0.62 dB and H(z) 2.53 MHz and 0.63 dB; model/step.py driven by a 5 ps
+phase-modulated reference gives the same -3 dB point within 0.5 % (tests/test_model_budget.py).
+
+The rows are judged over these cases, and the worst of each is printed with its ratio,
+temperature, control voltage and Kvco (`model_bw_min_*`, `model_bw_max_*`, `model_peaking_*`):
+
+| case | band | Kvco | Icp, R, C1, C2 |
+|---|---|---|---|
+| each ratio's lock point at the corner's temperature | the search's, fine legs as needed | the curve's slope at the lock point | at the corner's temperature |
+| each ratio at 0.50 V, vmid and 0.95 V, at -40 C, the corner's temperature and 125 C | the band that the search picks at that temperature | least-squares slope over the grid points within 0.05 V of the window's ends and 0.125 V of vmid | Icp and the filter at that temperature (model_pumpt.spice); the pin's capacitance from the corner's temperature |
+
+A case whose Kvco is not positive does not close the loop. bw_min_mhz is then 0 and peaking_db is
+not printed; a case that cannot be read (a band that does not run at a grid point) leaves all
+three rows unprinted. So does a control window, in a band that a case uses, whose frequency over
+its later rising edges differs from that over its earlier ones by more than 1 %
+(`model_ring_window_drift_max_pct`): the ring's control has then not settled within the bench's
+2 ns, and Kvco read there is wrong.
 
 Supply tones of 10 mV at 100 kHz, 1 MHz and 10 MHz reach the output as TIE phasors
 
     TIE = -(2 pi Kvdd reg(f) a / (j 2 pi f)) (1 - H) / (2 pi f0) + tau_out - H tau_fb,
 
-with reg(f) the regulator's measured transfer (1 in bypass, the bypass AC), tau_out the change of
+with Kvdd the ring's supply gain from the rail step of the delay run, at the band, fine legs and
+control voltage of the 800 MHz lock point, reg(f) the regulator's measured transfer (1 in bypass, the bypass AC), tau_out the change of
 the output path's delay (d2s to the spine end) and tau_fb that of the feedback path (d2s to ck,
 the first div2, retime), each from vdd and the rail. The three tones, turned so that their peaks
 coincide, make an 800 MHz edge train over 25 us whose TIE (measure/tie.py) gives `tone_pp_ps`.
@@ -80,7 +113,9 @@ into a node at each bias point; the six outputs are taken alike. The regulator's
 enters through Kvdd, the filter resistor's through Kvco, both left by the loop as |1 - H|^2; the
 pump's noise with both currents on, scaled by the overlap's share of the reference period,
 enters as N^2 |H|^2 (2 pi / Icp)^2. PFD and divider noise are not included. The integral runs from
-10 kHz to 12.5 MHz at 800 MHz.
+10 kHz to 12.5 MHz at 800 MHz, and each source's part is printed beside the total
+(`model_rj_ring_ps`, `model_rj_regulator_ps`, `model_rj_filter_ps`, `model_rj_pump_ps`). The tone
+and noise transfers use the continuous H and 1 - H at the 800 MHz lock point.
 
 Figure 1 (doc/noise_tt.png, drawn by `doc/plot_noise.py` from the run's noise_tt.json) shows the
 output phase noise by source at tt.
@@ -101,40 +136,95 @@ on the measured curve inside the window at the corner's temperature therefore co
 
 ## 5. Results
 
-The whole sign-off run of 2026-12-22 (`signoff run signoff/chargetileclock.toml`, bench model at
-tt, ss and ff; schematic netlists with the third-round ring, the 0.50 / 0.725 / 0.95 V window and
+Development runs of 2026-12-23 (`signoff sim signoff/chargetileclock.toml model --corner C`, one
+corner a run; schematic netlists with the third-round ring, the 0.50 / 0.725 / 0.95 V window and
 the 19.6 kOhm / 62 pF filter) printed the figures below. Every figure is from the model fitted at
 that corner; random jitter is an estimate.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bw_min_mhz | 1.245 | 1.251 | 0.918 | >= 0.6 |
-| bw_max_mhz | 2.364 | 1.605 | 1.433 | <= 2.5 |
-| peaking_db | 0.93 | 0.78 | 1.42 | <= 2 |
-| tone_pp_ps | 35.6 | 72.3 | 29.3 | <= 100 |
-| tone_bypass_pp_ps | 3004 | 5868 | 3910 | printed |
-| rj_rms_ps (estimate) | 5.77 | 6.84 | 4.82 | <= 15 |
+| bw_min_mhz (sampled) | 0 | 0 | 0.135 | >= 0.6 |
+| bw_max_mhz (sampled) | 2.484 | 1.939 | 2.053 | <= 2.5 |
+| peaking_db (sampled) | not printed | not printed | 7.64 | <= 2 |
+| loop cases that do not close (Kvco <= 0) | 1 | 3 | 0 | |
+| tone_pp_ps | 41.1 | 79.6 | 31.0 | <= 100 |
+| tone_bypass_pp_ps | 3960 | 6783 | 4365 | printed |
+| rj_rms_ps (estimate) | 6.25 | 7.39 | 4.61 | <= 15 |
 | ramp_unlocks | 0 | 0 | 0 | 0 |
-| ramp_period_err_pct | 0.51 | 0.53 | 0.48 | <= 3 |
+| ramp_period_err_pct | 0.40 | 0.43 | 0.29 | <= 3 |
 | relock_us | 8.60 | 6.96 | 8.52 | <= 12 |
+
+The loop rows fail at the window's low end. The third-round ring's control characteristic is
+nearly flat from 0.50 to 0.625 V: Kvco there is 19-273 MHz/V at tt over the lock bands and the
+temperatures, and at -40 C it is -9.9 MHz/V in band 4 at tt and -3.4 and -23.4 MHz/V at 0.50 V
+and -161 MHz/V at 0.95 V in bands 4 and 5 at ss. The worst cases:
+
+| worst case | tt | ss | ff |
+|---|---|---|---|
+| least bandwidth: N, temperature, vctrl, Kvco | 32, -40 C, 0.50 V, -9.9 MHz/V | 24, -40 C, 0.50 V, -3.4 MHz/V | 16, -40 C, 0.50 V, 31.9 MHz/V |
+| greatest bandwidth: N, temperature, vctrl | 32, 27 C, lock point 0.796 V | 32, 125 C, lock point | 32, 125 C, 0.742 V |
+| most peaking: N, temperature, vctrl | | | 16, -40 C, 0.50 V (7.64 dB) |
 
 The lock points at N = 32:
 
 | at N = 32 | tt | ss | ff |
 |---|---|---|---|
 | band, fine legs | 3, 3 | 5, 3 | 2, 3 |
-| vctrl (V) | 0.796 | 0.682 | 0.846 |
-| Kvco (MHz/V) | 1310 | 722 | 798 |
-| bandwidth (MHz) | 2.36 | 1.25 | 1.40 |
-| ring supply gain (MHz/V) | 685 | 786 | 684 |
-| ring phase noise at 1 MHz, open loop (dBc/Hz) | -105.3 | -105.0 | -102.9 |
-| rj: ring, regulator, filter R, pump (ps) | 1.8, 2.1, 4.6, 2.2 | 2.4, 4.3, 4.3, 2.0 | 2.9, 2.0, 2.9, 1.5 |
-| drift of the band at fixed codes, -40 to 125 C, rail at its regulated level (%) | 15.4 | 4.7 | 13.1 |
+| vctrl (V) | 0.796 | 0.682 | 0.843 |
+| Kvco (MHz/V) | 1309 | 721 | 922 |
+| C2 with the ring's pin and the wire (pF) | 2.60 | 2.88 | 2.33 |
+| bandwidth, sampled (continuous) (MHz) | 2.484 (2.354) | 1.307 (1.278) | 1.774 (1.686) |
+| peaking, sampled (continuous) (dB) | 0.73 (0.70) | 0.84 (0.83) | 1.01 (0.99) |
+| ring supply gain at the lock point (interpolated between bands 2 and 7) (MHz/V) | 868 (684) | 872 (790) | 814 (684) |
+| rj: ring, regulator, filter R, pump (ps) | 1.7, 2.8, 4.8, 2.2 | 2.4, 5.0, 4.5, 2.0 | 1.7, 2.3, 3.2, 1.5 |
 
-Kvco at the lock points is over the architecture's 700 MHz/V at tt (signoff/pending, ring_kvco);
-the filter's R was lowered from 28 to 19.6 kOhm and C1 raised from 48 to 62 pF so that the
-bandwidth row holds with it. The output and feedback paths change their delay with vdd by nearly
-the same amount (-524 and -524 ps/V at tt), so the loop cancels their part of the low tones.
+The ring's vctrl pin holds 0.33-0.85 pF over the bands and the window at the three corners
+(0.58, 0.62 and 0.55 pF at the 800 MHz lock point). The supply gain read at the lock point is 10-27 %
+above the interpolated one, so the tone figure rose from 35.6 to 41.1 ps at tt and from 72.3 to
+79.6 ps at ss. The output and feedback paths change their delay with vdd by nearly the same
+amount (-524 and -524 ps/V at tt), so the loop cancels their part of the low tones.
 
-The bench took 237, 208 and 234 s at tt, ss and ff in the whole sign-off run, eight runs side by
-side on an 8-core machine (model_wall_s).
+The lpf_c1_units fault (C1 of 5 plates) was run once at tt on a copy: the lock points' sampled
+peaking rose from 0.98 / 0.75 / 0.73 dB to 5.73 / 4.83 / 4.67 dB at N = 16 / 24 / 32, and
+bw_max_mhz from 2.484 to 2.537 MHz; peaking_db itself is not printed at tt with this ring, clean or
+faulted, because a case does not close.
+
+### 5.1 Fourth-round ring
+
+With the fourth-round ring (control legs' gates on vcg, fed by a native V-to-I from vctrl) the
+same runs printed the figures below. The loop rows are not printed at any corner: the control
+windows' frequency still moves by 11.5, 10.3 and 7.7 % at tt, ss and ff, so the 2 ns after each
+control step does not settle the ring. A separate run at tt (band 3 at the lock point's fine
+code, vctrl stepped from 0.70 to 0.75 V) took the frequency from 834.8 to 872.2 MHz with 41 % of
+the change after 6 ns, 87 % after 15 ns and 99 % after 30 ns: the control path has a time
+constant near 8 ns (a pole near 20 MHz in the loop) besides a delay of about 2 ns. The vctrl pin
+itself holds only 0.9-1.1 fF.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bw_min_mhz, bw_max_mhz, peaking_db | not printed | not printed | not printed | |
+| model_ring_window_drift_max_pct | 11.5 | 10.3 | 7.7 | 1 |
+| tone_pp_ps | 50.7 | 92.4 | 35.0 | <= 100 |
+| Kvdd at the 800 MHz lock point (interpolated) (MHz/V) | 952 (904) | 950 (409) | 993 (1679) | |
+| rj_rms_ps (estimate) | 7.46 | 9.20 | 6.77 | <= 15 |
+| ramp_unlocks | 0 | 0 | 0 | 0 |
+| ramp_period_err_pct | 0.31 | 2.36 | 0.33 | <= 3 |
+| relock_us | 9.04 | 9.96 | 7.72 | <= 12 |
+
+The ring's curves, and so the lock points, Kvco and the fitted parameter file, come from windows
+that have not settled, so these figures are not final for this ring.
+
+A development copy of the bench with 40 ns after each control and code step (60 ns first)
+settles every window (largest drift 0.19 % at ss) but takes 706 s at ss, and did not finish at tt
+within the bench's 15 minutes. At ss it printed bw_min_mhz 0.398 (N = 32, 125 C, 0.50 V, Kvco
+224.5 MHz/V), bw_max_mhz 1.378 (N = 16, -40 C, 0.712 V, 791.1 MHz/V) and peaking_db 1.81 dB
+(N = 32, 125 C, 0.50 V), every case closed; tone_pp_ps 97.0 ps. Its tt ring run, read at 27 C,
+gives Kvco of 278-880 MHz/V over the lock bands and the window, and 0.51-1.63 MHz and at most
+1.85 dB with the present filter. The spread of bandwidth over the cases read so far is 3.2-3.5 to
+1, inside the rows' 4.2 to 1, so a larger R (near 1.5 times at ss) can centre it once every corner
+and temperature end is read on settled windows and the control pole is in the loop's transfer.
+
+The bench took 363-502 s at tt, 345 s at ss and 406 s at ff with two to four runs side by side
+(model_wall_s; 220 s at tt before this change): the two runs of the lock bands' control grid at the
+temperature ends (35-59 s), 16 more windows at the corner's temperature (about 25 s) and the 32
+kicks at 6 ps a step (75-100 s against 36 s).
