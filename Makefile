@@ -1,10 +1,12 @@
 # chargetileclock: everything that is built from source, and the two commands of the README.
 #   make netlists   xschem leaves -> build/xschem/CELL.spice
+#   make layout     layout/ring_core.tcl -> build/layout/ring_core.gds (Magic, the kit's device generators)
 #   make rtl        rtl/fbdiv.sv -> build/rtl/fbdiv.spice (kit standard cells, yosys write_spice);
 #                   pll_ctrl synthesised on the kit's cells, failing on any yosys warning
 #   make loop       the main job: the closed loop on transistors at the typical corner, its figures
 #   make test       pytest, then the whole sign-off run of each configuration, then what is still open
-#   make plots      doc/tuning_tt.png, doc/lock_tt.png and doc/noise_tt.png from fresh runs at tt (outside CI)
+#   make plots      doc/tuning_tt.png, doc/lock_tt.png and doc/noise_tt.png from fresh runs at tt, and
+#                   doc/ring_core_layout.png from the layout (outside CI)
 #   make model-params  model/corner_{tt,ss,ff}.svh from fresh model runs at each corner (outside CI)
 SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -12,8 +14,8 @@ CELLS := pfd cp lpf ring_core ldo d2s div2 retime vwin
 CONFIG := signoff/chargetileclock.toml
 CONFIGS := signoff/ring_core.toml $(CONFIG)
 
-.PHONY: all netlists rtl loop test pytest signoff pending plots model-params clean
-all: netlists rtl
+.PHONY: all netlists rtl layout loop test pytest signoff pending plots model-params clean
+all: netlists rtl layout
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -22,6 +24,16 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem gave no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Magic leaves a failed script at its prompt, so stdin is closed and the GDS must be new.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ring_core.gds
+
+build/layout/ring_core.gds: layout/ring_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
 
 rtl: build/rtl/fbdiv.spice build/rtl/pll_ctrl.stat
 
@@ -53,6 +65,7 @@ pending:
 test: pytest signoff pending
 
 plots: all
+	klayout -zz -rd gds=build/layout/ring_core.gds -rd png=doc/ring_core_layout.png -r doc/layout_png.py
 	signoff sim bench/dev/plots.toml tuning --corner tt
 	python3 doc/plots.py tuning build/signoff/plots.sim.tuning/spec/tuning/tt
 	signoff sim $(CONFIG) loop --corner tt

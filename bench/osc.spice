@@ -1,16 +1,6 @@
 * ------------------------------------------------------------------------------------------------
 * osc.spice: regulator, ring, d2s and spine; range, bands, fine steps
 * ------------------------------------------------------------------------------------------------
-* Point sequence (one transient; codes from sources through kit inverters), a block a band 0..7:
-*   corner run: i = 0..7 legs at vmid (0.725 V), 7 legs at 0.95 V (fmax in band 7), f_hi (3 legs,
-*     0.95 V), f_lo (3 legs, 0.50 V), no leg at 0.50 V (fmin in band 0); then a ninth block with
-*     byp = 1, band 7 at its 0.95 V, 7-leg point (bypass fmax) and band 0 at its last point
-*     (bypass fmin). The regulator does not restart after bypass (doc/failures.md): bypass is last.
-*   mismatch sample (MC_MM_SWITCH = 1): 0..7 legs at vmid
-* Each point: a settling time for the step before it, then a read of band k's length wk: three
-* periods of the band's slowest point at ss, -40 C (three rising edges always fall inside), and no
-* less than 12 ns, which the fine steps need; the bypass block reads wb, and wl at its band 0
-* points. Frequency at d2s's output; duty at the spine end.
 .param mm = {MC_MM_SWITCH}
 .param ms = {mm > 0 ? 1 : 0}
 .param tr = 100p
@@ -18,52 +8,74 @@
 .param vlw = 0.50
 .param vmd = 0.725
 .param vhw = 0.95
-* read windows: band 0..7, bypass block, its band 0 points
-.param w0 = 24n
-.param w1 = 20n
-.param w2 = 12n
-.param w3 = 12n
-.param w4 = 12n
-.param w5 = 12n
-.param w6 = 12n
-.param w7 = 12n
-.param wb = 12n
-.param wl = 24n
-* settling: band change, one leg, vctrl up, legs off, vctrl down, band change (sample)
-.param s0 = 12n
-.param sf = 5n
-.param sv = 6n
+* read windows by band, vmid and high (w) and low (l): 2.5 periods of the band's slowest such point
+* at 0.75 of its schematic frequency (an extracted ring: band 0 near 100 MHz), and no less than 6 ns.
+* The vmid reads take 10 ns at least: above about 1 GHz the 20 ps step beats with the period and
+* moves single periods by up to 0.4 %, which a 6 ns read does not average out.
+.param w0 = 21n
+.param w1 = 15n
+.param w2 = 10n
+.param w3 = 10n
+.param w4 = 10n
+.param w5 = 10n
+.param w6 = 10n
+.param w7 = 10n
+.param l0 = 25n
+.param l1 = 16n
+.param l2 = 11n
+.param l3 = 8n
+.param l4 = 6n
+.param l5 = 6n
+.param l6 = 6n
+.param l7 = 6n
+* fmax and bypass fmax: read where the control step leaves them at ss, -40 C (still rising); bypass fmin
+.param wm = 12n
+.param wy = 20n
+* At ss and -40 C the band legs' gates follow vctrl above about 0.8 V through their pfet alone, over
+* 60-90 ns (bench/dev/osc_settle.spice), so the high points of bands 1-7 are read while still rising.
+* settling: band change, one leg, vctrl up, vctrl down, legs 1-3 off, fmax, bypass on, bypass band 0
+.param sb = 14n
+.param sf = 2n
+.param sh = 16n
+.param sl = 10n
 .param s3 = 4n
-.param slo = 10n
-.param sb = 8n
-.param sa = {mm > 0 ? sb : s0}
-* in a block of read x: end of point 0 (qs), start of point 8's settling (q8), block length (lb),
-* legs 4..7 off (e4), legs 1..3 off (e1), control up (v8) and down (v10); a sample holds vmid and
-* ends after point 7 (steps inside the block's end, at no change)
-.func qs(x) {sa + x}
-.func q8(x) {sa + 8*x + 7*sf}
-.func lb(x) {q8(x) + (1 - ms)*(4*x + sv + 2*s3 + slo)}
-.func e4(x) {q8(x) + (1 - ms)*(x + sv)}
-.func e1(x) {q8(x) + (1 - ms)*(3*x + sv + s3 + slo)}
-.func v8(x) {q8(x) - ms*4*tr}
-.func v10(x) {q8(x) + (1 - ms)*(2*x + sv + s3) - ms*2*tr}
-* bypass block: reads wb to i = 9, wl at i = 10 and 11
-.param q10b = {q8(wb) + sv + wb + s3 + wb}
-.param q11b = {q10b + slo + wl}
-.param lbb = {q11b + s3 + wl}
-* first read at 150 ns (a sample at tt: 60 ns); the ring is started by .ic
-.param tst = {mm > 0 ? 60n - sb : 150n - s0}
-* block starts, then the bypass block
-.param t0 = {tst}
-.param t1 = {t0 + lb(w0)}
-.param t2 = {t1 + lb(w1)}
-.param t3 = {t2 + lb(w2)}
-.param t4 = {t3 + lb(w3)}
-.param t5 = {t4 + lb(w4)}
-.param t6 = {t5 + lb(w5)}
-.param t7 = {t6 + lb(w6)}
-.param t8 = {t7 + lb(w7)}
-.param tstop = {mm > 0 ? t8 : t8 + lbb}
+.param sv = 6n
+.param sy = 6n
+.param sz = 20n
+* block from t with read x: leg m on, vmid reads done
+.func fon(t, x, m) {t + sb + m*(x + sf) - sf}
+.func q(x) {sb + 8*x + 7*sf}
+* block lengths; a mismatch sample reads the vmid points alone
+.func lb(x, y) {q(x) + (1 - ms)*(sh + x + sl + y)}
+.param lb0 = {q(w0) + (1 - ms)*(sh + w0 + sl + l0 + s3 + l0)}
+.param qh7 = {q(w7) + sv + wm + s3}
+.param ql7 = {qh7 + w7 + sl}
+.param lb7 = {q(w7) + (1 - ms)*(ql7 + l7 - q(w7))}
+* bypass block: the rail, then band 7 at 7 legs, then band 0 at no leg
+.param qz = {sy + sv + wm + sz}
+.param lby = {qz + wy}
+* block starts; first read at 60 ns, the ring started by .ic
+.param t0 = {60n - sb}
+.param t1 = {t0 + lb0}
+.param t2 = {t1 + lb(w1, l1)}
+.param t3 = {t2 + lb(w2, l2)}
+.param t4 = {t3 + lb(w3, l3)}
+.param t5 = {t4 + lb(w4, l4)}
+.param t6 = {t5 + lb(w5, l5)}
+.param t7 = {t6 + lb(w6, l6)}
+.param t8 = {t7 + lb7}
+.param ty = {t8 + sy}
+.param tz = {ty + sv + wm}
+.param tstop = {t8 + (1 - ms)*lby}
+* legs off: 1-3 in blocks 0 and 7, 4-7 in a block and in block 7
+.param m10 = {t0 + q(w0) + (1 - ms)*(sh + w0 + sl + l0)}
+.param m17 = {ms > 0 ? t8 : tz}
+.func m4(t, x) {t + q(x)}
+.param m47 = {t7 + q(w7) + (1 - ms)*(sv + wm)}
+* vctrl up and down in a block; a sample holds vmid (steps at no change)
+.func vu(t, x) {t + q(x) - ms*4*tr}
+.func vd(t, x) {t + q(x) + (1 - ms)*(sh + x) - ms*2*tr}
+.param vd7 = {t7 + q(w7) + (1 - ms)*(ql7 - sl - q(w7)) - ms*2*tr}
 
 vsup vdd 0 dc {vdd}
 * the chip's bandgap pin: {vbg} behind 5 kOhm
@@ -74,91 +86,91 @@ rbgs vbgsrc vbg 5k
 ven  en_n  0 dc 0
 vss0 ss0_n 0 dc 0
 vss1 ss1_n 0 dc 0
-* byp: from block 8 on (corner runs)
+* byp: bypass block (corner runs), last: the regulator does not restart after bypass
 vbyp byp_n 0 pwl(0 {vdd} {t8} {vdd} {t8+tr} {mm > 0 ? vdd : 0})
 xien  en_n  0 0 vdd vdd en  sky130_fd_sc_hd__inv_2
 xiss0 ss0_n 0 0 vdd vdd ss0 sky130_fd_sc_hd__inv_2
 xiss1 ss1_n 0 0 vdd vdd ss1 sky130_fd_sc_hd__inv_2
 xibyp byp_n 0 0 vdd vdd byp sky130_fd_sc_hd__inv_2
-* band k in block k; in block 8 band 0, then band 7 from point 7 and band 0 from point 10
-.param t8a = {t8+q8(wb)-sf-wb}
-.param t8b = {t8+q10b}
+* band k in block k; band 7 in the bypass block until tz, then band 0
 vb0 b0_n 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd}
 + {t3} {vdd} {t3+tr} 0 {t4} 0 {t4+tr} {vdd} {t5} {vdd} {t5+tr} 0
-+ {t6} 0 {t6+tr} {vdd} {t7} {vdd} {t7+tr} 0 {t8} 0 {t8+tr} {vdd}
-+ {t8a} {vdd} {t8a+tr} 0 {t8b} 0 {t8b+tr} {vdd})
++ {t6} 0 {t6+tr} {vdd} {t7} {vdd} {t7+tr} 0 {tz} 0 {tz+tr} {vdd})
 vb1 b1_n 0 pwl(0 {vdd} {t2} {vdd} {t2+tr} 0 {t4} 0 {t4+tr} {vdd}
-+ {t6} {vdd} {t6+tr} 0 {t8} 0 {t8+tr} {vdd} {t8a} {vdd} {t8a+tr} 0
-+ {t8b} 0 {t8b+tr} {vdd})
-vb2 b2_n 0 pwl(0 {vdd} {t4} {vdd} {t4+tr} 0 {t8} 0 {t8+tr} {vdd} {t8a} {vdd}
-+ {t8a+tr} 0 {t8b} 0 {t8b+tr} {vdd})
++ {t6} {vdd} {t6+tr} 0 {tz} 0 {tz+tr} {vdd})
+vb2 b2_n 0 pwl(0 {vdd} {t4} {vdd} {t4+tr} 0 {tz} 0 {tz+tr} {vdd})
 xib0 b0_n 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_2
 xib1 b1_n 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_2
 xib2 b2_n 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_2
-* fine legs: leg m on from point m to the end of point 8 (m >= 4) or 10 (m <= 3) of each block
-vf1 f1_n 0 pwl(0 {vdd} {t0+qs(w0)+0*(sf+w0)} {vdd} {t0+qs(w0)+0*(sf+w0)+tr} 0 {t0+e1(w0)} 0 {t0+e1(w0)+tr} {vdd}
-+ {t1+qs(w1)+0*(sf+w1)} {vdd} {t1+qs(w1)+0*(sf+w1)+tr} 0 {t1+e1(w1)} 0 {t1+e1(w1)+tr} {vdd}
-+ {t2+qs(w2)+0*(sf+w2)} {vdd} {t2+qs(w2)+0*(sf+w2)+tr} 0 {t2+e1(w2)} 0 {t2+e1(w2)+tr} {vdd}
-+ {t3+qs(w3)+0*(sf+w3)} {vdd} {t3+qs(w3)+0*(sf+w3)+tr} 0 {t3+e1(w3)} 0 {t3+e1(w3)+tr} {vdd}
-+ {t4+qs(w4)+0*(sf+w4)} {vdd} {t4+qs(w4)+0*(sf+w4)+tr} 0 {t4+e1(w4)} 0 {t4+e1(w4)+tr} {vdd}
-+ {t5+qs(w5)+0*(sf+w5)} {vdd} {t5+qs(w5)+0*(sf+w5)+tr} 0 {t5+e1(w5)} 0 {t5+e1(w5)+tr} {vdd}
-+ {t6+qs(w6)+0*(sf+w6)} {vdd} {t6+qs(w6)+0*(sf+w6)+tr} 0 {t6+e1(w6)} 0 {t6+e1(w6)+tr} {vdd}
-+ {t7+qs(w7)+0*(sf+w7)} {vdd} {t7+qs(w7)+0*(sf+w7)+tr} 0 {t7+e1(w7)} 0 {t7+e1(w7)+tr} {vdd}
-+ {t8+qs(wb)+0*(sf+wb)} {vdd} {t8+qs(wb)+0*(sf+wb)+tr} 0 {t8+q11b} 0 {t8+q11b+tr} {vdd})
-vf2 f2_n 0 pwl(0 {vdd} {t0+qs(w0)+1*(sf+w0)} {vdd} {t0+qs(w0)+1*(sf+w0)+tr} 0 {t0+e1(w0)} 0 {t0+e1(w0)+tr} {vdd}
-+ {t1+qs(w1)+1*(sf+w1)} {vdd} {t1+qs(w1)+1*(sf+w1)+tr} 0 {t1+e1(w1)} 0 {t1+e1(w1)+tr} {vdd}
-+ {t2+qs(w2)+1*(sf+w2)} {vdd} {t2+qs(w2)+1*(sf+w2)+tr} 0 {t2+e1(w2)} 0 {t2+e1(w2)+tr} {vdd}
-+ {t3+qs(w3)+1*(sf+w3)} {vdd} {t3+qs(w3)+1*(sf+w3)+tr} 0 {t3+e1(w3)} 0 {t3+e1(w3)+tr} {vdd}
-+ {t4+qs(w4)+1*(sf+w4)} {vdd} {t4+qs(w4)+1*(sf+w4)+tr} 0 {t4+e1(w4)} 0 {t4+e1(w4)+tr} {vdd}
-+ {t5+qs(w5)+1*(sf+w5)} {vdd} {t5+qs(w5)+1*(sf+w5)+tr} 0 {t5+e1(w5)} 0 {t5+e1(w5)+tr} {vdd}
-+ {t6+qs(w6)+1*(sf+w6)} {vdd} {t6+qs(w6)+1*(sf+w6)+tr} 0 {t6+e1(w6)} 0 {t6+e1(w6)+tr} {vdd}
-+ {t7+qs(w7)+1*(sf+w7)} {vdd} {t7+qs(w7)+1*(sf+w7)+tr} 0 {t7+e1(w7)} 0 {t7+e1(w7)+tr} {vdd}
-+ {t8+qs(wb)+1*(sf+wb)} {vdd} {t8+qs(wb)+1*(sf+wb)+tr} 0 {t8+q11b} 0 {t8+q11b+tr} {vdd})
-vf3 f3_n 0 pwl(0 {vdd} {t0+qs(w0)+2*(sf+w0)} {vdd} {t0+qs(w0)+2*(sf+w0)+tr} 0 {t0+e1(w0)} 0 {t0+e1(w0)+tr} {vdd}
-+ {t1+qs(w1)+2*(sf+w1)} {vdd} {t1+qs(w1)+2*(sf+w1)+tr} 0 {t1+e1(w1)} 0 {t1+e1(w1)+tr} {vdd}
-+ {t2+qs(w2)+2*(sf+w2)} {vdd} {t2+qs(w2)+2*(sf+w2)+tr} 0 {t2+e1(w2)} 0 {t2+e1(w2)+tr} {vdd}
-+ {t3+qs(w3)+2*(sf+w3)} {vdd} {t3+qs(w3)+2*(sf+w3)+tr} 0 {t3+e1(w3)} 0 {t3+e1(w3)+tr} {vdd}
-+ {t4+qs(w4)+2*(sf+w4)} {vdd} {t4+qs(w4)+2*(sf+w4)+tr} 0 {t4+e1(w4)} 0 {t4+e1(w4)+tr} {vdd}
-+ {t5+qs(w5)+2*(sf+w5)} {vdd} {t5+qs(w5)+2*(sf+w5)+tr} 0 {t5+e1(w5)} 0 {t5+e1(w5)+tr} {vdd}
-+ {t6+qs(w6)+2*(sf+w6)} {vdd} {t6+qs(w6)+2*(sf+w6)+tr} 0 {t6+e1(w6)} 0 {t6+e1(w6)+tr} {vdd}
-+ {t7+qs(w7)+2*(sf+w7)} {vdd} {t7+qs(w7)+2*(sf+w7)+tr} 0 {t7+e1(w7)} 0 {t7+e1(w7)+tr} {vdd}
-+ {t8+qs(wb)+2*(sf+wb)} {vdd} {t8+qs(wb)+2*(sf+wb)+tr} 0 {t8+q11b} 0 {t8+q11b+tr} {vdd})
-vf4 f4_n 0 pwl(0 {vdd} {t0+qs(w0)+3*(sf+w0)} {vdd} {t0+qs(w0)+3*(sf+w0)+tr} 0 {t0+e4(w0)} 0 {t0+e4(w0)+tr} {vdd}
-+ {t1+qs(w1)+3*(sf+w1)} {vdd} {t1+qs(w1)+3*(sf+w1)+tr} 0 {t1+e4(w1)} 0 {t1+e4(w1)+tr} {vdd}
-+ {t2+qs(w2)+3*(sf+w2)} {vdd} {t2+qs(w2)+3*(sf+w2)+tr} 0 {t2+e4(w2)} 0 {t2+e4(w2)+tr} {vdd}
-+ {t3+qs(w3)+3*(sf+w3)} {vdd} {t3+qs(w3)+3*(sf+w3)+tr} 0 {t3+e4(w3)} 0 {t3+e4(w3)+tr} {vdd}
-+ {t4+qs(w4)+3*(sf+w4)} {vdd} {t4+qs(w4)+3*(sf+w4)+tr} 0 {t4+e4(w4)} 0 {t4+e4(w4)+tr} {vdd}
-+ {t5+qs(w5)+3*(sf+w5)} {vdd} {t5+qs(w5)+3*(sf+w5)+tr} 0 {t5+e4(w5)} 0 {t5+e4(w5)+tr} {vdd}
-+ {t6+qs(w6)+3*(sf+w6)} {vdd} {t6+qs(w6)+3*(sf+w6)+tr} 0 {t6+e4(w6)} 0 {t6+e4(w6)+tr} {vdd}
-+ {t7+qs(w7)+3*(sf+w7)} {vdd} {t7+qs(w7)+3*(sf+w7)+tr} 0 {t7+e4(w7)} 0 {t7+e4(w7)+tr} {vdd}
-+ {t8+qs(wb)+3*(sf+wb)} {vdd} {t8+qs(wb)+3*(sf+wb)+tr} 0 {t8+e4(wb)} 0 {t8+e4(wb)+tr} {vdd})
-vf5 f5_n 0 pwl(0 {vdd} {t0+qs(w0)+4*(sf+w0)} {vdd} {t0+qs(w0)+4*(sf+w0)+tr} 0 {t0+e4(w0)} 0 {t0+e4(w0)+tr} {vdd}
-+ {t1+qs(w1)+4*(sf+w1)} {vdd} {t1+qs(w1)+4*(sf+w1)+tr} 0 {t1+e4(w1)} 0 {t1+e4(w1)+tr} {vdd}
-+ {t2+qs(w2)+4*(sf+w2)} {vdd} {t2+qs(w2)+4*(sf+w2)+tr} 0 {t2+e4(w2)} 0 {t2+e4(w2)+tr} {vdd}
-+ {t3+qs(w3)+4*(sf+w3)} {vdd} {t3+qs(w3)+4*(sf+w3)+tr} 0 {t3+e4(w3)} 0 {t3+e4(w3)+tr} {vdd}
-+ {t4+qs(w4)+4*(sf+w4)} {vdd} {t4+qs(w4)+4*(sf+w4)+tr} 0 {t4+e4(w4)} 0 {t4+e4(w4)+tr} {vdd}
-+ {t5+qs(w5)+4*(sf+w5)} {vdd} {t5+qs(w5)+4*(sf+w5)+tr} 0 {t5+e4(w5)} 0 {t5+e4(w5)+tr} {vdd}
-+ {t6+qs(w6)+4*(sf+w6)} {vdd} {t6+qs(w6)+4*(sf+w6)+tr} 0 {t6+e4(w6)} 0 {t6+e4(w6)+tr} {vdd}
-+ {t7+qs(w7)+4*(sf+w7)} {vdd} {t7+qs(w7)+4*(sf+w7)+tr} 0 {t7+e4(w7)} 0 {t7+e4(w7)+tr} {vdd}
-+ {t8+qs(wb)+4*(sf+wb)} {vdd} {t8+qs(wb)+4*(sf+wb)+tr} 0 {t8+e4(wb)} 0 {t8+e4(wb)+tr} {vdd})
-vf6 f6_n 0 pwl(0 {vdd} {t0+qs(w0)+5*(sf+w0)} {vdd} {t0+qs(w0)+5*(sf+w0)+tr} 0 {t0+e4(w0)} 0 {t0+e4(w0)+tr} {vdd}
-+ {t1+qs(w1)+5*(sf+w1)} {vdd} {t1+qs(w1)+5*(sf+w1)+tr} 0 {t1+e4(w1)} 0 {t1+e4(w1)+tr} {vdd}
-+ {t2+qs(w2)+5*(sf+w2)} {vdd} {t2+qs(w2)+5*(sf+w2)+tr} 0 {t2+e4(w2)} 0 {t2+e4(w2)+tr} {vdd}
-+ {t3+qs(w3)+5*(sf+w3)} {vdd} {t3+qs(w3)+5*(sf+w3)+tr} 0 {t3+e4(w3)} 0 {t3+e4(w3)+tr} {vdd}
-+ {t4+qs(w4)+5*(sf+w4)} {vdd} {t4+qs(w4)+5*(sf+w4)+tr} 0 {t4+e4(w4)} 0 {t4+e4(w4)+tr} {vdd}
-+ {t5+qs(w5)+5*(sf+w5)} {vdd} {t5+qs(w5)+5*(sf+w5)+tr} 0 {t5+e4(w5)} 0 {t5+e4(w5)+tr} {vdd}
-+ {t6+qs(w6)+5*(sf+w6)} {vdd} {t6+qs(w6)+5*(sf+w6)+tr} 0 {t6+e4(w6)} 0 {t6+e4(w6)+tr} {vdd}
-+ {t7+qs(w7)+5*(sf+w7)} {vdd} {t7+qs(w7)+5*(sf+w7)+tr} 0 {t7+e4(w7)} 0 {t7+e4(w7)+tr} {vdd}
-+ {t8+qs(wb)+5*(sf+wb)} {vdd} {t8+qs(wb)+5*(sf+wb)+tr} 0 {t8+e4(wb)} 0 {t8+e4(wb)+tr} {vdd})
-vf7 f7_n 0 pwl(0 {vdd} {t0+qs(w0)+6*(sf+w0)} {vdd} {t0+qs(w0)+6*(sf+w0)+tr} 0 {t0+e4(w0)} 0 {t0+e4(w0)+tr} {vdd}
-+ {t1+qs(w1)+6*(sf+w1)} {vdd} {t1+qs(w1)+6*(sf+w1)+tr} 0 {t1+e4(w1)} 0 {t1+e4(w1)+tr} {vdd}
-+ {t2+qs(w2)+6*(sf+w2)} {vdd} {t2+qs(w2)+6*(sf+w2)+tr} 0 {t2+e4(w2)} 0 {t2+e4(w2)+tr} {vdd}
-+ {t3+qs(w3)+6*(sf+w3)} {vdd} {t3+qs(w3)+6*(sf+w3)+tr} 0 {t3+e4(w3)} 0 {t3+e4(w3)+tr} {vdd}
-+ {t4+qs(w4)+6*(sf+w4)} {vdd} {t4+qs(w4)+6*(sf+w4)+tr} 0 {t4+e4(w4)} 0 {t4+e4(w4)+tr} {vdd}
-+ {t5+qs(w5)+6*(sf+w5)} {vdd} {t5+qs(w5)+6*(sf+w5)+tr} 0 {t5+e4(w5)} 0 {t5+e4(w5)+tr} {vdd}
-+ {t6+qs(w6)+6*(sf+w6)} {vdd} {t6+qs(w6)+6*(sf+w6)+tr} 0 {t6+e4(w6)} 0 {t6+e4(w6)+tr} {vdd}
-+ {t7+qs(w7)+6*(sf+w7)} {vdd} {t7+qs(w7)+6*(sf+w7)+tr} 0 {t7+e4(w7)} 0 {t7+e4(w7)+tr} {vdd}
-+ {t8+qs(wb)+6*(sf+wb)} {vdd} {t8+qs(wb)+6*(sf+wb)+tr} 0 {t8+e4(wb)} 0 {t8+e4(wb)+tr} {vdd})
+* fine legs: leg m on from vmid read m of each block; 4-7 on again for bypass fmax
+vf1 f1_n 0 pwl(0 {vdd}
++ {fon(t0,w0,1)} {vdd} {fon(t0,w0,1)+tr} 0 {m10} 0 {m10+tr} {vdd}
++ {fon(t1,w1,1)} {vdd} {fon(t1,w1,1)+tr} 0 {t2} 0 {t2+tr} {vdd}
++ {fon(t2,w2,1)} {vdd} {fon(t2,w2,1)+tr} 0 {t3} 0 {t3+tr} {vdd}
++ {fon(t3,w3,1)} {vdd} {fon(t3,w3,1)+tr} 0 {t4} 0 {t4+tr} {vdd}
++ {fon(t4,w4,1)} {vdd} {fon(t4,w4,1)+tr} 0 {t5} 0 {t5+tr} {vdd}
++ {fon(t5,w5,1)} {vdd} {fon(t5,w5,1)+tr} 0 {t6} 0 {t6+tr} {vdd}
++ {fon(t6,w6,1)} {vdd} {fon(t6,w6,1)+tr} 0 {t7} 0 {t7+tr} {vdd}
++ {fon(t7,w7,1)} {vdd} {fon(t7,w7,1)+tr} 0 {m17} 0 {m17+tr} {vdd})
+vf2 f2_n 0 pwl(0 {vdd}
++ {fon(t0,w0,2)} {vdd} {fon(t0,w0,2)+tr} 0 {m10} 0 {m10+tr} {vdd}
++ {fon(t1,w1,2)} {vdd} {fon(t1,w1,2)+tr} 0 {t2} 0 {t2+tr} {vdd}
++ {fon(t2,w2,2)} {vdd} {fon(t2,w2,2)+tr} 0 {t3} 0 {t3+tr} {vdd}
++ {fon(t3,w3,2)} {vdd} {fon(t3,w3,2)+tr} 0 {t4} 0 {t4+tr} {vdd}
++ {fon(t4,w4,2)} {vdd} {fon(t4,w4,2)+tr} 0 {t5} 0 {t5+tr} {vdd}
++ {fon(t5,w5,2)} {vdd} {fon(t5,w5,2)+tr} 0 {t6} 0 {t6+tr} {vdd}
++ {fon(t6,w6,2)} {vdd} {fon(t6,w6,2)+tr} 0 {t7} 0 {t7+tr} {vdd}
++ {fon(t7,w7,2)} {vdd} {fon(t7,w7,2)+tr} 0 {m17} 0 {m17+tr} {vdd})
+vf3 f3_n 0 pwl(0 {vdd}
++ {fon(t0,w0,3)} {vdd} {fon(t0,w0,3)+tr} 0 {m10} 0 {m10+tr} {vdd}
++ {fon(t1,w1,3)} {vdd} {fon(t1,w1,3)+tr} 0 {t2} 0 {t2+tr} {vdd}
++ {fon(t2,w2,3)} {vdd} {fon(t2,w2,3)+tr} 0 {t3} 0 {t3+tr} {vdd}
++ {fon(t3,w3,3)} {vdd} {fon(t3,w3,3)+tr} 0 {t4} 0 {t4+tr} {vdd}
++ {fon(t4,w4,3)} {vdd} {fon(t4,w4,3)+tr} 0 {t5} 0 {t5+tr} {vdd}
++ {fon(t5,w5,3)} {vdd} {fon(t5,w5,3)+tr} 0 {t6} 0 {t6+tr} {vdd}
++ {fon(t6,w6,3)} {vdd} {fon(t6,w6,3)+tr} 0 {t7} 0 {t7+tr} {vdd}
++ {fon(t7,w7,3)} {vdd} {fon(t7,w7,3)+tr} 0 {m17} 0 {m17+tr} {vdd})
+vf4 f4_n 0 pwl(0 {vdd}
++ {fon(t0,w0,4)} {vdd} {fon(t0,w0,4)+tr} 0 {m4(t0,w0)} 0 {m4(t0,w0)+tr} {vdd}
++ {fon(t1,w1,4)} {vdd} {fon(t1,w1,4)+tr} 0 {m4(t1,w1)} 0 {m4(t1,w1)+tr} {vdd}
++ {fon(t2,w2,4)} {vdd} {fon(t2,w2,4)+tr} 0 {m4(t2,w2)} 0 {m4(t2,w2)+tr} {vdd}
++ {fon(t3,w3,4)} {vdd} {fon(t3,w3,4)+tr} 0 {m4(t3,w3)} 0 {m4(t3,w3)+tr} {vdd}
++ {fon(t4,w4,4)} {vdd} {fon(t4,w4,4)+tr} 0 {m4(t4,w4)} 0 {m4(t4,w4)+tr} {vdd}
++ {fon(t5,w5,4)} {vdd} {fon(t5,w5,4)+tr} 0 {m4(t5,w5)} 0 {m4(t5,w5)+tr} {vdd}
++ {fon(t6,w6,4)} {vdd} {fon(t6,w6,4)+tr} 0 {m4(t6,w6)} 0 {m4(t6,w6)+tr} {vdd}
++ {fon(t7,w7,4)} {vdd} {fon(t7,w7,4)+tr} 0 {m47} 0 {m47+tr} {vdd}
++ {ty} {vdd} {ty+tr} 0 {tz} 0 {tz+tr} {vdd})
+vf5 f5_n 0 pwl(0 {vdd}
++ {fon(t0,w0,5)} {vdd} {fon(t0,w0,5)+tr} 0 {m4(t0,w0)} 0 {m4(t0,w0)+tr} {vdd}
++ {fon(t1,w1,5)} {vdd} {fon(t1,w1,5)+tr} 0 {m4(t1,w1)} 0 {m4(t1,w1)+tr} {vdd}
++ {fon(t2,w2,5)} {vdd} {fon(t2,w2,5)+tr} 0 {m4(t2,w2)} 0 {m4(t2,w2)+tr} {vdd}
++ {fon(t3,w3,5)} {vdd} {fon(t3,w3,5)+tr} 0 {m4(t3,w3)} 0 {m4(t3,w3)+tr} {vdd}
++ {fon(t4,w4,5)} {vdd} {fon(t4,w4,5)+tr} 0 {m4(t4,w4)} 0 {m4(t4,w4)+tr} {vdd}
++ {fon(t5,w5,5)} {vdd} {fon(t5,w5,5)+tr} 0 {m4(t5,w5)} 0 {m4(t5,w5)+tr} {vdd}
++ {fon(t6,w6,5)} {vdd} {fon(t6,w6,5)+tr} 0 {m4(t6,w6)} 0 {m4(t6,w6)+tr} {vdd}
++ {fon(t7,w7,5)} {vdd} {fon(t7,w7,5)+tr} 0 {m47} 0 {m47+tr} {vdd}
++ {ty} {vdd} {ty+tr} 0 {tz} 0 {tz+tr} {vdd})
+vf6 f6_n 0 pwl(0 {vdd}
++ {fon(t0,w0,6)} {vdd} {fon(t0,w0,6)+tr} 0 {m4(t0,w0)} 0 {m4(t0,w0)+tr} {vdd}
++ {fon(t1,w1,6)} {vdd} {fon(t1,w1,6)+tr} 0 {m4(t1,w1)} 0 {m4(t1,w1)+tr} {vdd}
++ {fon(t2,w2,6)} {vdd} {fon(t2,w2,6)+tr} 0 {m4(t2,w2)} 0 {m4(t2,w2)+tr} {vdd}
++ {fon(t3,w3,6)} {vdd} {fon(t3,w3,6)+tr} 0 {m4(t3,w3)} 0 {m4(t3,w3)+tr} {vdd}
++ {fon(t4,w4,6)} {vdd} {fon(t4,w4,6)+tr} 0 {m4(t4,w4)} 0 {m4(t4,w4)+tr} {vdd}
++ {fon(t5,w5,6)} {vdd} {fon(t5,w5,6)+tr} 0 {m4(t5,w5)} 0 {m4(t5,w5)+tr} {vdd}
++ {fon(t6,w6,6)} {vdd} {fon(t6,w6,6)+tr} 0 {m4(t6,w6)} 0 {m4(t6,w6)+tr} {vdd}
++ {fon(t7,w7,6)} {vdd} {fon(t7,w7,6)+tr} 0 {m47} 0 {m47+tr} {vdd}
++ {ty} {vdd} {ty+tr} 0 {tz} 0 {tz+tr} {vdd})
+vf7 f7_n 0 pwl(0 {vdd}
++ {fon(t0,w0,7)} {vdd} {fon(t0,w0,7)+tr} 0 {m4(t0,w0)} 0 {m4(t0,w0)+tr} {vdd}
++ {fon(t1,w1,7)} {vdd} {fon(t1,w1,7)+tr} 0 {m4(t1,w1)} 0 {m4(t1,w1)+tr} {vdd}
++ {fon(t2,w2,7)} {vdd} {fon(t2,w2,7)+tr} 0 {m4(t2,w2)} 0 {m4(t2,w2)+tr} {vdd}
++ {fon(t3,w3,7)} {vdd} {fon(t3,w3,7)+tr} 0 {m4(t3,w3)} 0 {m4(t3,w3)+tr} {vdd}
++ {fon(t4,w4,7)} {vdd} {fon(t4,w4,7)+tr} 0 {m4(t4,w4)} 0 {m4(t4,w4)+tr} {vdd}
++ {fon(t5,w5,7)} {vdd} {fon(t5,w5,7)+tr} 0 {m4(t5,w5)} 0 {m4(t5,w5)+tr} {vdd}
++ {fon(t6,w6,7)} {vdd} {fon(t6,w6,7)+tr} 0 {m4(t6,w6)} 0 {m4(t6,w6)+tr} {vdd}
++ {fon(t7,w7,7)} {vdd} {fon(t7,w7,7)+tr} 0 {m47} 0 {m47+tr} {vdd}
++ {ty} {vdd} {ty+tr} 0 {tz} 0 {tz+tr} {vdd})
+
 xif1 f1_n 0 0 vdd vdd fine1 sky130_fd_sc_hd__inv_2
 xif2 f2_n 0 0 vdd vdd fine2 sky130_fd_sc_hd__inv_2
 xif3 f3_n 0 0 vdd vdd fine3 sky130_fd_sc_hd__inv_2
@@ -166,19 +178,19 @@ xif4 f4_n 0 0 vdd vdd fine4 sky130_fd_sc_hd__inv_2
 xif5 f5_n 0 0 vdd vdd fine5 sky130_fd_sc_hd__inv_2
 xif6 f6_n 0 0 vdd vdd fine6 sky130_fd_sc_hd__inv_2
 xif7 f7_n 0 0 vdd vdd fine7 sky130_fd_sc_hd__inv_2
-* control voltage in a block: vmid, the high threshold from point 8, the low one from point 10
+* control voltage: vmid, the high threshold after the vmid reads, the low one after the high reads
 .param vlo = {mm > 0 ? vmd : vlw}
 .param vhi = {mm > 0 ? vmd : vhw}
 vvc vctrl 0 pwl(0 {vmd}
-+ {t0+v8(w0)-tr} {vmd} {t0+v8(w0)} {vhi} {t0+v10(w0)-tr} {vhi} {t0+v10(w0)} {vlo} {t0+lb(w0)-tr} {vlo} {t0+lb(w0)} {vmd}
-+ {t1+v8(w1)-tr} {vmd} {t1+v8(w1)} {vhi} {t1+v10(w1)-tr} {vhi} {t1+v10(w1)} {vlo} {t1+lb(w1)-tr} {vlo} {t1+lb(w1)} {vmd}
-+ {t2+v8(w2)-tr} {vmd} {t2+v8(w2)} {vhi} {t2+v10(w2)-tr} {vhi} {t2+v10(w2)} {vlo} {t2+lb(w2)-tr} {vlo} {t2+lb(w2)} {vmd}
-+ {t3+v8(w3)-tr} {vmd} {t3+v8(w3)} {vhi} {t3+v10(w3)-tr} {vhi} {t3+v10(w3)} {vlo} {t3+lb(w3)-tr} {vlo} {t3+lb(w3)} {vmd}
-+ {t4+v8(w4)-tr} {vmd} {t4+v8(w4)} {vhi} {t4+v10(w4)-tr} {vhi} {t4+v10(w4)} {vlo} {t4+lb(w4)-tr} {vlo} {t4+lb(w4)} {vmd}
-+ {t5+v8(w5)-tr} {vmd} {t5+v8(w5)} {vhi} {t5+v10(w5)-tr} {vhi} {t5+v10(w5)} {vlo} {t5+lb(w5)-tr} {vlo} {t5+lb(w5)} {vmd}
-+ {t6+v8(w6)-tr} {vmd} {t6+v8(w6)} {vhi} {t6+v10(w6)-tr} {vhi} {t6+v10(w6)} {vlo} {t6+lb(w6)-tr} {vlo} {t6+lb(w6)} {vmd}
-+ {t7+v8(w7)-tr} {vmd} {t7+v8(w7)} {vhi} {t7+v10(w7)-tr} {vhi} {t7+v10(w7)} {vlo} {t7+lb(w7)-tr} {vlo} {t7+lb(w7)} {vmd}
-+ {t8+q8(wb)-tr} {vmd} {t8+q8(wb)} {vhi} {t8+q10b-tr} {vhi} {t8+q10b} {vlo} {t8+lbb-tr} {vlo} {t8+lbb} {vmd})
++ {vu(t0,w0)-tr} {vmd} {vu(t0,w0)} {vhi} {vd(t0,w0)-tr} {vhi} {vd(t0,w0)} {vlo} {t1-tr} {vlo} {t1} {vmd}
++ {vu(t1,w1)-tr} {vmd} {vu(t1,w1)} {vhi} {vd(t1,w1)-tr} {vhi} {vd(t1,w1)} {vlo} {t2-tr} {vlo} {t2} {vmd}
++ {vu(t2,w2)-tr} {vmd} {vu(t2,w2)} {vhi} {vd(t2,w2)-tr} {vhi} {vd(t2,w2)} {vlo} {t3-tr} {vlo} {t3} {vmd}
++ {vu(t3,w3)-tr} {vmd} {vu(t3,w3)} {vhi} {vd(t3,w3)-tr} {vhi} {vd(t3,w3)} {vlo} {t4-tr} {vlo} {t4} {vmd}
++ {vu(t4,w4)-tr} {vmd} {vu(t4,w4)} {vhi} {vd(t4,w4)-tr} {vhi} {vd(t4,w4)} {vlo} {t5-tr} {vlo} {t5} {vmd}
++ {vu(t5,w5)-tr} {vmd} {vu(t5,w5)} {vhi} {vd(t5,w5)-tr} {vhi} {vd(t5,w5)} {vlo} {t6-tr} {vlo} {t6} {vmd}
++ {vu(t6,w6)-tr} {vmd} {vu(t6,w6)} {vhi} {vd(t6,w6)-tr} {vhi} {vd(t6,w6)} {vlo} {t7-tr} {vlo} {t7} {vmd}
++ {vu(t7,w7)-tr} {vmd} {vu(t7,w7)} {vhi} {vd7-tr} {vhi} {vd7} {vlo} {ty-tr} {vlo} {ty} {vhi}
++ {tz-tr} {vhi} {tz} {vlo})
 * wire load: 20 fF on vctrl (a net between blocks)
 cwvc vctrl 0 20f
 
@@ -212,8 +224,15 @@ xsp clk clk_end vdd 0 spine
 .csparam rw5 = {w5}
 .csparam rw6 = {w6}
 .csparam rw7 = {w7}
-.csparam rwb = {wb}
-.csparam rwl = {wl}
+.csparam rl0 = {l0}
+.csparam rl1 = {l1}
+.csparam rl2 = {l2}
+.csparam rl3 = {l3}
+.csparam rl4 = {l4}
+.csparam rl5 = {l5}
+.csparam rl6 = {l6}
+.csparam rl7 = {l7}
+.csparam rwm = {wm}
 .csparam rt0 = {t0}
 .csparam rt1 = {t1}
 .csparam rt2 = {t2}
@@ -223,12 +242,15 @@ xsp clk clk_end vdd 0 spine
 .csparam rt6 = {t6}
 .csparam rt7 = {t7}
 .csparam rt8 = {t8}
-.csparam rs0 = {s0}
-.csparam rs3 = {s3}
-.csparam rslo = {slo}
-.csparam rsv = {sv}
-.csparam rsf = {sf}
 .csparam rsb = {sb}
+.csparam rsf = {sf}
+.csparam rsh = {sh}
+.csparam rsl = {sl}
+.csparam rs3 = {s3}
+.csparam rsv = {sv}
+.csparam rsy = {sy}
+.csparam rwy = {wy}
+.csparam rqz = {qz}
 * start the ring from one side of its first stage
 .ic v(op1)=1.4 v(on1)=0
 * 50 steps a cycle at 1 GHz
@@ -238,22 +260,13 @@ set num_threads=1
 save clk clk_end vreg vim#branch vdd
 run
 let vth = v(vdd)[0]/2
-* read windows [ws, ws + wp]: point i of block k at 12 k + i (corner run) or 8 k + i (sample)
-let nb = 12
-let np = 108
-let stl = vector(12)*0 + rsf
-let stl[0] = rs0
-let stl[8] = rsv
-let stl[9] = rs3
-let stl[10] = rslo
-let stl[11] = rs3
+* points: 8 k + m vmid reads (band k, m legs); 64 + k and 72 + k band k at 3 legs, high and low;
+* 80 fmin, 81 fmax, 82 bypass fmax, 83 bypass fmin
+let np = 84
 if mmrun > 0
-  let nb = 8
   let np = 64
-  let stl[0] = rsb
 end
-* read length of each point (band k's, the bypass block's), and block starts
-let wk = vector(9)*0
+let wk = vector(8)*0
 let wk[0] = rw0
 let wk[1] = rw1
 let wk[2] = rw2
@@ -262,7 +275,15 @@ let wk[4] = rw4
 let wk[5] = rw5
 let wk[6] = rw6
 let wk[7] = rw7
-let wk[8] = rwb
+let lk = vector(8)*0
+let lk[0] = rl0
+let lk[1] = rl1
+let lk[2] = rl2
+let lk[3] = rl3
+let lk[4] = rl4
+let lk[5] = rl5
+let lk[6] = rl6
+let lk[7] = rl7
 let bst = vector(9)*0
 let bst[0] = rt0
 let bst[1] = rt1
@@ -273,56 +294,86 @@ let bst[5] = rt5
 let bst[6] = rt6
 let bst[7] = rt7
 let bst[8] = rt8
-let wp = vector(np)*0
-let i = 0
-while i < np
-  let k = floor(i/nb)
-  let n = i - nb*k
-  let wp[i] = wk[k]
-  if k = 8 & n >= 10
-    let wp[i] = rwl
+let ws = vector(84)*0
+let wp = vector(84)*0
+let k = 0
+while k < 8
+  let x = wk[k]
+  let m = 0
+  while m < 8
+    let ws[8*k + m] = bst[k] + rsb + m*(x + rsf)
+    let wp[8*k + m] = x
+    let m = m + 1
   end
-  let i = i + 1
-end
-let ws = vector(np)*0
-let i = 0
-while i < np
-  let k = floor(i/nb)
-  let n = i - nb*k
-  let tq = bst[k]
-  let j = 0
-  while j < n
-    let tq = tq + stl[j] + wp[nb*k + j]
-    let j = j + 1
+  let tq = bst[k] + rsb + 8*x + 7*rsf
+  let th = tq + rsh
+  if k = 7
+    let th = tq + rsv + rwm + rs3
   end
-  let ws[i] = tq + stl[n]
-  let i = i + 1
+  let ws[64 + k] = th
+  let wp[64 + k] = x
+  let ws[72 + k] = th + x + rsl
+  let wp[72 + k] = lk[k]
+  let k = k + 1
 end
-* frequency of each point: rising edges of clk inside [ws, ws + wp], (n - 1) / (t_n - t_1), n >= 3
+let ws[80] = ws[72] + rl0 + rs3
+let wp[80] = rl0
+let ws[81] = bst[7] + rsb + 8*rw7 + 7*rsf + rsv
+let wp[81] = rwm
+let ws[82] = bst[8] + rsy + rsv
+let wp[82] = rwm
+let ws[83] = bst[8] + rqz
+let wp[83] = rwy
+* frequency of each point: the edges of clk inside [ws, ws + wp], rising and falling apart, and one
+* least-squares period through both; at least three edges of one kind (2.5 periods of window)
 let f = vector(np)*0
 let ok = vector(np)*0
 let i = 0
 while i < np
   let a = ws[i]
   let e = ws[i] + wp[i]
-  let ta = -1
-  meas tran ta when v(clk)=$&vth rise=1 from=$&a to=$&e
-  let n = 1
-  let tl = ta
-  let more = 1
-  while more = 1
-    let m = n + 1
-    let tb = -1
-    meas tran tb when v(clk)=$&vth rise=$&m from=$&a to=$&e
-    if tb > tl & tb <= e
-      let n = m
-      let tl = tb
-    else
-      let more = 0
+  let sxy = 0
+  let sxx = 0
+  let nmax = 0
+  foreach edge rise fall
+    let ta = -1
+    meas tran ta when v(clk)=$&vth $edge=1 from=$&a to=$&e
+    let n = 0
+    let sx = 0
+    let sy = 0
+    let sxt = 0
+    let sx2 = 0
+    if ta > 0
+      let n = 1
+      let tl = ta
+      let more = 1
+      while more = 1
+        let m = n + 1
+        let tb = -1
+        meas tran tb when v(clk)=$&vth $edge=$&m from=$&a to=$&e
+        if tb > tl & tb <= e
+          let y = tb - ta
+          let sx = sx + n
+          let sy = sy + y
+          let sxt = sxt + n*y
+          let sx2 = sx2 + n*n
+          let n = m
+          let tl = tb
+        else
+          let more = 0
+        end
+      end
+    end
+    if n >= 2
+      let sxy = sxy + sxt - sx*sy/n
+      let sxx = sxx + sx2 - sx*sx/n
+    end
+    if n > nmax
+      let nmax = n
     end
   end
-  if ta > 0 & n >= 3
-    let f[i] = (n - 1)/(tl - ta)/1e6
+  if nmax >= 3 & sxy > 0
+    let f[i] = sxx/sxy/1e6
     let ok[i] = 1
   end
   let i = i + 1
@@ -334,7 +385,7 @@ while i < np
   echo "point $&i ok $&oi f $&fi"
   let i = i + 1
 end
-* fine steps at vmid, every band and leg, in % of the lower count's frequency (fine m at i = m)
+* fine steps at vmid, every band and leg, in % of the lower count's frequency
 let allok = 1
 let smin = 1e9
 let smax = -1e9
@@ -342,7 +393,7 @@ let k = 0
 while k < 8
   let m = 1
   while m < 8
-    let a = nb*k + m
+    let a = 8*k + m
     if ok[a] = 0 | ok[a-1] = 0
       let allok = 0
     else
@@ -365,62 +416,61 @@ else
   echo "osc: a fine point has no frequency; fine steps not computed"
 end
 if mmrun = 0
-  * fmin (point 11), fmax (band 7, i = 8: point 92), bypass fmin (107) and fmax (104)
-  if ok[11] = 1
-    let x = f[11]
+  if ok[80] = 1
+    let x = f[80]
     echo "fmin_mhz = $&x"
   else
     echo "osc: no frequency at fmin's point"
   end
-  if ok[92] = 1
-    let x = f[92]
+  if ok[81] = 1
+    let x = f[81]
     echo "fmax_mhz = $&x"
   else
     echo "osc: no frequency at fmax's point"
   end
-  if ok[107] = 1
-    let x = f[107]
+  if ok[83] = 1
+    let x = f[83]
     echo "bypass_fmin_mhz = $&x"
   else
     echo "osc: no frequency at bypass fmin's point"
   end
-  if ok[104] = 1
-    let x = f[104]
+  if ok[82] = 1
+    let x = f[82]
     echo "bypass_fmax_mhz = $&x"
   else
     echo "osc: no frequency at bypass fmax's point"
   end
-  * search points: fine 3 at vmid (i = 3) in band 0 (point 3) and band 7 (point 87)
+  * search points: 3 legs at vmid in bands 0 and 7
   if ok[3] = 1
     let x = f[3]
     echo "search_b0_mhz = $&x"
   else
     echo "osc: no frequency at band 0's search point"
   end
-  if ok[87] = 1
-    let x = f[87]
+  if ok[59] = 1
+    let x = f[59]
     echo "search_b7_mhz = $&x"
   else
     echo "osc: no frequency at band 7's search point"
   end
-  * band overlap at 3 legs: least (f_hi(k) - f_lo(k+1)) / min(span k, span k+1); f_hi at i = 9, f_lo at i = 10
+  * band overlap at 3 legs: least (f_hi(k) - f_lo(k+1)) / min(span k, span k+1)
   let allok = 1
   let ovl = 1e9
   let k = 0
   while k < 7
-    let a = 12*k + 9
-    let b = 12*(k+1) + 9
-    if ok[a] = 0 | ok[a+1] = 0 | ok[b] = 0 | ok[b+1] = 0
+    let a = 64 + k
+    let b = 64 + k + 1
+    if ok[a] = 0 | ok[a+8] = 0 | ok[b] = 0 | ok[b+8] = 0
       let allok = 0
     else
-      let spa = f[a] - f[a+1]
-      let spb = f[b] - f[b+1]
+      let spa = f[a] - f[a+8]
+      let spb = f[b] - f[b+8]
       let spm = spa
       if spb < spa
         let spm = spb
       end
       if spm > 0
-        let o = 100*(f[a] - f[b+1])/spm
+        let o = 100*(f[a] - f[b+8])/spm
         if o < ovl
           let ovl = o
         end
@@ -438,44 +488,60 @@ if mmrun = 0
   * ring current and duty at the spine end: the vmid point nearest 800 MHz
   let best = -1
   let dbest = 1e9
-  let k = 0
-  while k < 8
-    let i = 0
-    while i < 8
-      let a = 12*k + i
-      if ok[a] = 1
-        let d = abs(f[a] - 800)
-        if d < dbest
-          let dbest = d
-          let best = a
-        end
+  let i = 0
+  while i < 64
+    if ok[i] = 1
+      let d = abs(f[i] - 800)
+      if d < dbest
+        let dbest = d
+        let best = i
       end
-      let i = i + 1
     end
-    let k = k + 1
+    let i = i + 1
   end
   if best >= 0
     let a = ws[best]
     let e = ws[best] + wp[best]
-    let ir = -1
-    meas tran ir avg i(vim) from=$&a to=$&e
     let fb = f[best]
     echo "osc: ring current and duty taken at point $&best, $&fb MHz"
-    if ir > 0
-      let x = ir*1000
-      echo "ring_ma = $&x"
-    else
-      echo "osc: ring current not measured"
-    end
+    * whole cycles at the spine end: first to last rising edge, high time of each
     let ta = -1
-    let tf = -1
     meas tran ta when v(clk_end)=$&vth rise=1 from=$&a to=$&e
-    meas tran tf when v(clk_end)=$&vth fall=1 from=$&ta to=$&e
-    if ta > 0 & tf > ta
-      let x = 100*(tf - ta)*fb*1e6
+    let n = 1
+    let tl = ta
+    let hi = 0
+    let more = 1
+    while more = 1 & ta > 0
+      let m = n + 1
+      let tb = -1
+      meas tran tb when v(clk_end)=$&vth rise=$&m from=$&a to=$&e
+      if tb > tl & tb <= e
+        let tf = -1
+        meas tran tf when v(clk_end)=$&vth fall=1 from=$&tl to=$&tb
+        if tf > tl & tf < tb
+          let hi = hi + tf - tl
+          let n = m
+          let tl = tb
+        else
+          let more = 0
+        end
+      else
+        let more = 0
+      end
+    end
+    if n >= 2
+      let ir = -1
+      meas tran ir avg i(vim) from=$&ta to=$&tl
+      if ir > 0
+        let x = ir*1000
+        echo "ring_ma = $&x"
+      else
+        echo "osc: ring current not measured"
+      end
+      let x = 100*hi/(tl - ta)
       echo "duty_pct = $&x"
     else
-      echo "osc: duty cycle not measured"
+      echo "osc: ring current and duty not measured: under one cycle at the spine end"
     end
   else
     echo "osc: no vmid point oscillates; ring_ma not measured"

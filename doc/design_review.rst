@@ -10,12 +10,13 @@ chargetileclock: design review table
 ========
 
 The plan was reviewed once before any circuit (findings D1-D12), the first closed loop was reviewed
-from its netlists, benches and runs (R1-R9), and a second reading of the plan added two cases of the
-sequencer (S1, S2). Each row gives the failing case in short, its severity, the fix or the reason
+from its netlists, benches and runs (R1-R9), a second reading of the plan added two cases of the
+sequencer (S1, S2), and the loop at the corners was reviewed with the logic and the model (C1-C15). Each row gives the failing case in short, its severity, the fix or the reason
 for none, and the test or run that covers it. State "exists" means that the test is in the tree and
 runs in CI; its result is that of the sign-off run, and signoff/pending lists what is still unmet.
 "Waits" names the part that is not built yet; those parts are listed in signoff/pending under keys
-with no colon. Every figure here is from schematic netlists (transistors) unless a row says model.
+with no colon. Figures up to section 4 are from schematic netlists (transistors) unless a row says model; section 5
+names the extracted ring core where its run used it.
 
 2. Review of the plan
 =====================
@@ -201,9 +202,11 @@ The following table holds the findings of the review of the first closed loop.
      - high
      - osc <= 5 minutes a run, loop <= 15 minutes a corner, CI <= 200 CPU-minutes.
      - Run times with each CI run (doc/run-times.md); the loop bench prints loop_wall_*_s.
-     - partly: loop 9-10 minutes a corner, model about 4 minutes a corner, cp_pfd about 3; the
-       osc bench takes 7.6-9.2 minutes a corner run and 4.3-4.9 a mismatch sample with eight
-       side by side, over its 5 minutes (doc/run-times.md)
+     - not met: the osc bench reads only the points its rows need (1525 ns a corner run, 5.8-6.9
+       minutes on the schematic), but on the extracted ring core it takes about 12-16 minutes a
+       corner run, the loop about 19 and the model 9-11; the clean-clone CI run took 52.9
+       minutes and 265.7 CPU-minutes on 8 cores (whole run of 2026-12-23; signoff/pending,
+       ci_cpu_time)
    * - R9
      - The loop closes with the PFD in the state the operating point left (DN on for 50 ns).
      - medium
@@ -251,3 +254,135 @@ The following table holds two cases of the sequencer found in a second reading o
      - fixed: case bypass_ff_n16 locks at 400 MHz in band 0 (4.7 us) on the fitted ff model,
        whose per-band supply gain (the secant of bands 0 and 7 to vdd) replaced the first cut's
        single figure; the end-band rule is in pll_ctrl
+
+5. Review of the corners
+========================
+
+The following table holds the findings of the review of the corners (schematic, the loop at tt,
+ss and ff, the logic and the model). C7-C9, C12 and C15 belong to the logic's flow and the model's
+time-domain tone run, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 22 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - C1
+     - step_mismatch_pct compared the model with the settling run, whose ring is the model's own
+       Kvco, so the transistors were never compared.
+     - high
+     - The comparison on the transistor run's own phase step, the model started from the same
+       vctrl and C1; the settling comparison kept as settle_step_mismatch_pct.
+     - Loop bench: row model_agreement (loop.step_mismatch_pct) on the transistor run, and its
+       numerical wander (row loop_transistor_wander, under a tenth of the 400 ps step).
+     - exists: 24.9 % at tt (unmet) and 10.4 % at ff on the transistor run; no figure at ss, where the loop has no lock point; the settling comparison 5.4 / 6.0 % (whole run of 2026-12-23, extracted ring core). The model has no pole for the ring's control chain (C4, ring_control_settling in signoff/pending)
+   * - C2
+     - The reference spur, a transistor row, was read on the behavioural ring (-73 dBc).
+     - high
+     - ref_spur_dbc from the transistor run; the settling figure kept as settle_ref_spur_dbc.
+     - Loop bench: row reference_spur from the 25 MHz ripple of vctrl and the rail in the
+       transistor run, through the level's measured Kvco and Kvdd (the bench prints the method).
+     - exists and holds where the loop locks: -46.5 dBc at tt, -42.9 dBc at ff; no figure at ss (whole run of 2026-12-23, extracted ring core); the settling figure -78.4 / -83.4 dBc
+   * - C3
+     - The bandwidth rows left out the PFD's sampling: 2.36 MHz continuous against 2.55 MHz
+       sampled at tt.
+     - high
+     - Bandwidth and peaking from the sampled loop's transfer H(z); the continuous figures
+       printed beside them.
+     - tests/test_model_budget.py (a slow loop within 2 % of the continuous transfer; the review's
+       loop, z-domain against model/step.py with a phase-modulated reference, within 2 %); rows
+       bandwidth_low, bandwidth_high and peaking.
+     - exists: the tests pass (z-domain within 0.5 % of model/step.py; the review's loop 2.53 MHz sampled against 2.35 continuous); the rows are not printed (whole run of 2026-12-23, extracted ring core), see C4
+   * - C4
+     - Kvco 164-217 MHz/V in the window's lower half at ss -40 C gives 0.30-0.34 MHz and up to
+       2.5 dB; the ring's vctrl capacitance was missing from the filter.
+     - high
+     - A control current that vctrl steers (ring core, fourth round: a native V-to-I, a mirror and
+       an lvt diode set the control gate vcg); the model bench judges each ratio at 0.50 V, vmid
+       and 0.95 V at the corner's temperature and both ends, with the ring's pin in C2.
+     - Model bench cases (model_*_bw_mhz, printed per case) and rows bandwidth_low,
+       bandwidth_high, peaking; Kvco by window half in doc/notes/ring.md, section 6.
+     - partly: Kvco at the lock bands 166-615 MHz/V over both halves at ss and ff (osc bench, schematic, 2026-12-23), 164-1142 before; the model bench judges every case, but the new control chain settles with a time constant near 8 ns, so its 2 ns windows drift 9-11 % and the rows are not printed (whole run of 2026-12-23, extracted ring core); on settled windows at tt (schematic) 0.32-1.12 MHz and up to 2.59 dB: the filter is not retuned. The ring's vctrl pin is now one native gate (about 1 fF)
+   * - C5
+     - The regulator bench drew 2.4 mA, a third of the ring's current; at the real load the
+       10 MHz rejection was 25.3 dB at ss.
+     - high
+     - Constant-gm bias, M10 on its own low-density gate line, native pass device at 150 fingers;
+       the bench loaded with 8 mA, above the ring's current at every corner.
+     - Rows ldo_rejection_100k, _1m and _10m_budget at 8 mA.
+     - fixed: 59.0 / 47.6 / 28.1 dB at 100 kHz / 1 MHz / 10 MHz at ss, the least of the three corners (whole run of 2026-12-23, extracted ring core); the 30 dB stretch row reads 28.1 dB at ss
+   * - C6
+     - With en = 0 the native pass device kept the rail at 0.45-0.54 V with the ring running.
+     - high
+     - Header MH in the native device's drain and clamp MPDR on the rail while en is low.
+     - Bench ldo_off (regulator, ring core, d2s and div2, en falling): row ldo_off_rail, at most
+       100 mV, at both temperature ends and both supply ends.
+     - fixed: at most 28.5 mV (ff 125 C, 1.89 V) over twelve corner, temperature and supply points, with the extracted ring core on the rail (whole run of 2026-12-23, extracted ring core)
+   * - C10
+     - The impulse sensitivity came from 18 kicks at about 150 steps a cycle.
+     - medium
+     - 32 kicks at 6 ps a step (208 a cycle), Gaussian charge kicks.
+     - Model bench: rj_rms_ps and its split by source at every corner.
+     - fixed: 32 kicks at 208 steps a cycle; rj_rms_ps 6.4 / 10.0 / 5.7 ps at tt / ss / ff with its split by source (model, estimate, whole run of 2026-12-23, extracted ring core)
+   * - C11
+     - Band 7 at the search point gave 912 MHz at ss -40 C on the schematic, 3.6 % over 880 MHz,
+       with no margin for the layout.
+     - high
+     - Band 7 at ss -40 C and vmid >= 1.0 GHz on the schematic; a compact layout.
+     - Rows search_band7 and range_high on the extracted ring core; the ring core's own row
+       ring_range_high.
+     - not met: band 7 at ss -40 C and vmid 986.9 MHz on the schematic (fourth round); the drawn core runs at 0.77-0.81 of it, so search_band7 reads 777.5 / 722.7 MHz, range_high 784.8 MHz at ss 125 C and ring_range_high 799.3 MHz (whole run of 2026-12-23, extracted ring core); three ring rounds recorded
+   * - C13
+     - Kvdd for the tone row was interpolated between bands at vmid.
+     - medium
+     - Kvdd from a rail step at the 800 MHz lock point (its band, fine code and vctrl).
+     - Model bench: row supply_tones at every corner.
+     - fixed: Kvdd from a rail step at the lock point; supply_tones 42.8 / 75.9 / 29.7 ps at tt / ss / ff (model, whole run of 2026-12-23, extracted ring core)
+   * - C14
+     - The ten cycles on transistors started with the ring's start pulling vctrl 33-50 mV, so the
+       phase error swung to +1.1 / +1.8 ns.
+     - high
+     - vctrl and C1 held by a bench switch of kit devices while the ring and the rail start, the
+       counter in reset and no reference edge; the PFD sees its first edges at the release.
+     - Loop bench: row loop_transistor_start (first cycle's error within 10 % of the intended
+       400 ps step), model_agreement on this run.
+     - fixed where the loop locks: first cycle within 0.01 % of the 400 ps step, wander 0.59-0.72 % of it, count and sign met at tt and ff; the hold switch's charge on vctrl is measured and printed; no run at ss (whole run of 2026-12-23, extracted ring core)
+   * - C7
+     - A reference burst of a few edges leaves ref_lost set for good: the clear acts only on its
+       request's rising edge.
+     - high
+     - Clear on any synchronised reference edge while the request is high.
+     - Logic cases with reference bursts of 1 to 7 edges at N = 16 and 32.
+     - waits: the logic's repairs with its flow
+   * - C8
+     - A write on the cycle after a bypass write loses enable = 0.
+     - high
+     - A write waits in the pending slot while another is applied.
+     - Logic case with writes on consecutive cycles in each state.
+     - waits: the logic's repairs with its flow
+   * - C9
+     - The logic rows run on parameter files that CI never makes.
+     - medium
+     - The model bench runs the corner-dependent cases on the file it has just fitted.
+     - The model bench's case failures at every corner; logic rows at tt.
+     - waits: the logic's repairs with its flow
+   * - C12
+     - div8 runs at 230 MHz in the fast bypass search, not the 150 MHz planned; the status word
+       carries an unsynchronised flag.
+     - medium
+     - The SDC times div8 at 4.3 ns with asynchronous groups; the status word from synchronised
+       flags.
+     - The flow's setup and hold rows at slow and fast.
+     - waits: the flow (signoff/pending, flow)
+   * - C15
+     - The supply-tone row is a phasor sum, not a run of the model.
+     - medium
+     - A time-domain run of the real-number model with the three tones on vdd, measured by
+       measure/tie.py; the phasor sum printed beside it.
+     - Row supply_tones and the bypass figure at every corner.
+     - waits: the model's time-domain tone run

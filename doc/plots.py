@@ -64,7 +64,7 @@ def lock(run: Path) -> None:
     fb = edges(t, w["v(fb)"], level)
     t_ref, err, _ = phase_errors(ref, fb)
     f = printed(run, ["loop_vpre_v", "loop_kvco_mhz_per_v", "model_icp_ua", "model_lpf_r_kohm",
-                      "model_lpf_c1_pf", "model_lpf_c2_pf", "step_mismatch_pct"])
+                      "model_lpf_c1_pf", "model_lpf_c2_pf", "settle_step_mismatch_pct"])
     loop = Loop(icp=f["model_icp_ua"] * 1e-6, r=f["model_lpf_r_kohm"] * 1e3, c1=f["model_lpf_c1_pf"] * 1e-12,
                 c2=f["model_lpf_c2_pf"] * 1e-12, kvco=f["loop_kvco_mhz_per_v"] * 1e6, n=32)
     ref_m, fb_m = step_response(loop, ref, float(fb[0]), 800e6, f["loop_vpre_v"], float(t[-1]))
@@ -73,10 +73,11 @@ def lock(run: Path) -> None:
     a1.plot(t * 1e6, w["v(vctrl)"], lw=0.6)
     a1.set_ylabel("vctrl (V)")
     a1.set_title("Phase step at tt, N = 32, reference 1 ns late (bench loop, settling run:\n"
-                 "regulator, pfd, pump, filter on transistors, schematic; ring behavioural)", fontsize=9)
+                 "regulator, pfd, pump, filter on transistors, schematic;\n"
+                 "ring behavioural, fitted to the extracted core)", fontsize=9)
     a1.grid(alpha=0.3)
     a2.plot(t_ref * 1e6, err * 1e12, marker=".", lw=0.8, label="settling run")
-    a2.plot(t_m * 1e6, err_m * 1e12, lw=0.8, ls="--", label=f"model (step mismatch {f['step_mismatch_pct']:.1f} %)")
+    a2.plot(t_m * 1e6, err_m * 1e12, lw=0.8, ls="--", label=f"model (step mismatch {f['settle_step_mismatch_pct']:.1f} %)")
     a2.axhspan(-100, 100, color="0.9", zorder=0)
     a2.set_ylabel("t_fb - t_ref at the PFD (ps)")
     a2.set_xlabel("time (us)")

@@ -12,11 +12,12 @@ counter of 2, 3 or 4, whose output is re-timed by the first divider. The logic, 
 the regulator, searches the band, closes the loop on a reference edge, detects lock and loss,
 tracks drift with the fine legs, watches the reference and sequences bypass.
 
-This release holds every analog block as a transistor schematic, the whole loop locking on
-transistors at the typical corner, the logic with its self-checking bench around a real-number
-model, and the model bench that fits that model at each corner and runs the loop budget. Nothing is
-drawn yet, and the logic's flow is not built; signoff/pending lists every unmet row and every part
-not built, each with its reason.
+This release holds every analog block on transistors, with the ring core drawn in Magic
+(layout/ring_core.tcl), extracted and simulated in every bench, the other blocks as schematics; the
+whole loop locking on transistors at the typical and fast corners; the logic with its self-checking
+bench around a real-number model; and the model bench that fits that model at each corner and runs
+the loop budget. The drawn ring misses its slow-corner range, and the logic's flow is not built;
+signoff/pending lists every unmet row and every part not built, each with its reason.
 
 ## Block diagram
 
@@ -35,71 +36,78 @@ not built, each with its reason.
 
 ## Results
 
-Every figure below is from transistors (schematic netlists with the architecture's wire-load
-estimates; nothing is drawn yet) or from the real-number model fitted to them at the corner, as the
-row says. All come from one whole run, `signoff run signoff/chargetileclock.toml` on this release
-(2026-12-22, 8 cores, about 30 minutes); the ring core's row from `signoff run
-signoff/ring_core.toml` the same day. Where a row is read at both temperature ends the cell gives
+The ring core is drawn; every osc, loop and model figure below comes from its extraction
+(parasitics "c") with the other blocks on their schematics, or from the real-number model fitted to
+those runs at the corner, as the row says. All come from one whole run on a clean clone,
+`.ci/run` (`signoff run signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`),
+2026-12-23, 8 cores, 52.9 minutes. Where a row is read at both temperature ends the cell gives
 -40 C / 125 C. A figure in **bold** misses its limit; "none" means the bench printed no figure
 there, and signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C;
 ff 1.89 V -40 C.
 
 | row | figure (run) | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_low | osc.fmin_mhz (schematic) | <= 400 MHz | 196 / 197 | 147 / 133 | 272 / 295 |
-| range_high | osc.fmax_mhz (schematic) | >= 800 MHz | 1391 / 1300 | 1063 / 1056 | 1773 / 1596 |
-| band_overlap | osc.band_overlap_pct (schematic) | >= 15 % | 25.1 / 24.4 | 23.6 / 28.1 | 23.7 / 20.6 |
-| fine_step_min | osc.fine_step_min_pct (schematic) | >= 0.5 % | **0.487** / 0.618 | 0.700 / 0.766 | 0.507 / **0.482** |
-| fine_step_max | osc.fine_step_max_pct (schematic) | <= 2 % | 1.17 / 1.27 | 1.54 / 1.92 | 0.87 / 0.89 |
-| fine_step_min_mismatch | 10 samples at tt (schematic) | >= 0.5 % | 0.564-0.642 | | |
-| fine_step_max_mismatch | 10 samples at tt (schematic) | <= 2 % | 1.20-1.23 | | |
-| bypass_range_low (printed) | osc.bypass_fmin_mhz (schematic) | | 252 / 255 | 185 / 171 | 362 / 384 |
-| bypass_range_high (printed) | osc.bypass_fmax_mhz (schematic) | | 1957 / 1708 | 1461 / 1369 | 2482 / 2105 |
-| search_band7 (project) | osc.search_b7_mhz at ss (schematic) | >= 880 MHz | | 912 / 909 | |
-| search_band0 (project) | osc.search_b0_mhz at ff (schematic) | <= 364 MHz | | | 317 / 359 |
-| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (schematic) | >= 800 MHz | 1408 / 1311 | 1108 / 1067 | 1776 / 1606 |
-| ldo_rejection_100k (project) | ldo.psrr_100k_db (schematic) | >= 46 dB | 50.6 | 50.4 | 50.2 |
-| ldo_rejection_1m (project) | ldo.psrr_1m_db (schematic) | >= 40 dB | 48.7 | 44.7 | 51.7 |
-| ldo_rejection_10m_budget (project) | ldo.psrr_10m_db (schematic) | >= 26 dB | 31.7 | 26.3 | 37.5 |
-| ldo_rejection_10m (stretch) | ldo.psrr_10m_db (schematic) | >= 30 dB | 31.7 | **26.3** | 37.5 |
+| range_low | osc.fmin_mhz (extracted ring) | <= 400 MHz | 170 / 160 | 126 / 103 | 239 / 251 |
+| range_high | osc.fmax_mhz (extracted ring) | >= 800 MHz | 1084 / 978 | 829 / **785** | 1378 / 1197 |
+| band_overlap | osc.band_overlap_pct (extracted ring) | >= 15 % | **9.9** / **-39.2** | **-2.9** / **-38.7** | **-3.3** / **-51.2** |
+| fine_step_min | osc.fine_step_min_pct (extracted ring) | >= 0.5 % | **0.379** / 0.524 | 0.640 / 0.650 | **0.470** / **0.436** |
+| fine_step_max | osc.fine_step_max_pct (extracted ring) | <= 2 % | **2.09** / **2.01** | **4.67** / **3.93** | 0.84 / 0.98 |
+| fine_step_min_mismatch | 10 samples at tt (extracted ring) | >= 0.5 % | 0.550-0.560 | | |
+| fine_step_max_mismatch | 10 samples at tt (extracted ring) | <= 2 % | 1.63-**2.47** | | |
+| bypass_range_low (printed) | osc.bypass_fmin_mhz (extracted ring) | | 210 / 204 | 150 / 128 | 313 / 324 |
+| bypass_range_high (printed) | osc.bypass_fmax_mhz (extracted ring) | | 1536 / 1282 | 1154 / 1013 | 1955 / 1576 |
+| search_band7 (project) | osc.search_b7_mhz at ss (extracted ring) | >= 880 MHz | | **777** / **723** | |
+| search_band0 (project) | osc.search_b0_mhz at ff (extracted ring) | <= 364 MHz | | | 297 / 287 |
+| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (extracted ring) | >= 800 MHz | 1093 / 990 | 847 / **799.3** | 1385 / 1206 |
+| ldo_rejection_100k (project) | ldo.psrr_100k_db, 8 mA (schematic) | >= 46 dB | 66.2 | 59.0 | 67.8 |
+| ldo_rejection_1m (project) | ldo.psrr_1m_db, 8 mA (schematic) | >= 40 dB | 52.5 | 47.6 | 55.3 |
+| ldo_rejection_10m_budget (project) | ldo.psrr_10m_db, 8 mA (schematic) | >= 26 dB | 33.4 | 28.1 | 36.8 |
+| ldo_rejection_10m (stretch) | ldo.psrr_10m_db, 8 mA (schematic) | >= 30 dB | 33.4 | **28.1** | 36.8 |
+| ldo_off_rail (project) | ldo_off.vreg_off_mv, worst of 1.71 / 1.89 V (extracted ring on the rail) | <= 100 mV | 0.17 / 3.64 | 0.22 / 0.90 | 0.13 / 28.5 |
 | static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.4 | 28.3 | 8.2 |
-| lock_typical, lock_corners | loop.lock_error_ps (settling run) | <= 100 ps | 3.51 | 3.23 | 1.12 |
-| model_agreement | loop.step_mismatch_pct (settling run against the model) | <= 20 % | 6.55 | 8.93 | 4.66 |
-| reference_spur | loop.ref_spur_dbc (settling run) | <= -32 dBc | -73.3 | -75.3 | -73.1 |
-| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +2.8 | +2.2 | +0.4 |
-| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.8 | 0.7 | 3.4 |
-| power | loop.power_mw (transistor run) | <= 30 mW | 16.0 | (12.9) | (19.9) |
-| bandwidth_low | model.bw_min_mhz (model) | >= 0.6 MHz | 1.25 | 1.25 | 0.92 |
-| bandwidth_high | model.bw_max_mhz (model) | <= 2.5 MHz | 2.36 | 1.61 | 1.43 |
-| peaking | model.peaking_db (model) | <= 2 dB | 0.93 | 0.78 | 1.42 |
-| supply_tones | model.tone_pp_ps (model) | <= 100 ps | 35.6 | 72.3 | 29.3 |
-| supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 3004 | 5868 | 3910 |
-| random_jitter | model.rj_rms_ps (model, estimate) | <= 15 ps | 5.8 | 6.8 | 4.8 |
+| lock_typical, lock_corners | loop.lock_error_ps (settling run) | <= 100 ps | 7.96 | **none** | 3.29 |
+| model_agreement | loop.step_mismatch_pct (transistor run against the model) | <= 20 % | **24.9** | **none** | 10.4 |
+| reference_spur | loop.ref_spur_dbc (transistor run, vctrl and rail ripple) | <= -32 dBc | -46.5 | **none** | -42.9 |
+| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +5.7 | none | +0.6 |
+| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | **none** | 0, 0 |
+| loop_transistor_start (project) | loop.tr_start_error_pct (transistor run) | <= 10 % | 0.01 | **none** | 0.00 |
+| loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.59 | **none** | 0.72 |
+| loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.8 | **none** | 3.3 |
+| power | loop.power_mw (transistor run) | <= 30 mW | 18.6 | | (23.1) |
+| bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model) | 0.6-2.5 MHz, 2 dB | **none** | **none** | **none** |
+| supply_tones | model.tone_pp_ps (model) | <= 100 ps | 42.8 | 75.9 | 29.7 |
+| supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 9320 | 17889 | 8161 |
+| random_jitter | model.rj_rms_ps (model, estimate) | <= 15 ps | 6.4 | 10.0 | 5.7 |
 | ramp_lock | model.ramp_unlocks (model) | 0 | 0 | 0 | 0 |
-| ramp_period | model.ramp_period_err_pct (model) | <= 3 % | 0.51 | 0.53 | 0.48 |
-| relock | model.relock_us (model) | <= 12 us | 8.60 | 6.96 | 8.52 |
+| ramp_period | model.ramp_period_err_pct (model) | <= 3 % | 0.19 | 0.25 | 0.77 |
+| relock | model.relock_us (model) | <= 12 us | 7.72 | 8.56 | 8.24 |
 | logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns (Icarus, model) | 0, >= 8, 0 | 0, 13, 0 | | |
 | flow rows | | | not built yet | | |
 
-The loop bench finds band 3, fine 7 and vctrl 0.768 V for 800 MHz at tt (Kvco 1270 MHz/V,
-ring 6.2 mA), and Kvco 753 / 1268 MHz/V with 5.1 / 7.6 mA at ss / ff (signoff/pending, ring_kvco
-and ring_current: over the architecture's 350-700 MHz/V and 6 mA; the filter's R of 19.6 kOhm
-holds the bandwidth row). Its lock figures come from the settling run (ring and dividers
-behavioural, fitted to the corner's characterisation; regulator, pfd, pump, filter and vwin on
-transistors; 5 us at N = 32 with the reference 1 ns late), step_mismatch_pct compares that run
-with the model (model/step.py) on the same reference edges, and count, sign and power come from ten
-reference cycles of the whole level on transistors started in lock. The model's parameter files
-(model/corner_*.svh) are those that the model bench fitted at each corner (`make model-params`).
-The logic bench runs thirteen cases; drift_step, drift_limit and cal_fail use a slow, drifting ring
-(tests/cases/logic/corner_ss_drift.svh, the first cut's slow corner), because the present ring
-drifts too little to leave its window and reaches 800 MHz at -40 C. The crossings of the corners
-(slow and cold, fast and hot at 1.71 V, passives against transistors) were run once outside CI for
-the blocks other than the ring: doc/notes/crossings.md.
+The drawn ring core measures 28947 um2 (ring_core.area_um2) with 2583 fF of extracted wiring
+(ring_core.wiring_fF); drc (Magic's full rules and the kit's KLayout deck) and lvs (254 devices,
+19 ports) pass, and the layout fault layout_mim_group is caught by lvs. The layout slows band 7 to
+0.77-0.81 of the schematic (doc/notes/ring.md, section 7; doc/notes/ring_layout.md), twice the
+margin that the fourth-round ring left, so the slow corner's range, search point and loop miss.
+The fourth round (a native V-to-I, a mirror and an lvt diode set the control gate) holds Kvco at
+the lock bands to 166-615 MHz/V over the whole window, against 164-1142 before, but its control
+settles with a time constant near 8 ns, which the model bench does not wait for, so the bandwidth
+rows are not printed, and band 0 no longer overlaps band 1. The loop bench finds band 5, fine 0
+and vctrl 0.759 V for 800 MHz at tt (Kvco 369 MHz/V, ring 7.5 mA) and band 3, fine 7, 0.764 V at ff
+(502 MHz/V, 9.2 mA); at ss no lock point exists. Its lock figures come from the settling run (ring
+and dividers behavioural, fitted to the corner's characterisation of the extracted core;
+regulator, pfd, pump, filter and vwin on transistors; 5 us at N = 32 with the reference 1 ns
+late); model agreement, spur, count, sign and power come from ten reference cycles of the whole
+level on transistors, which start in lock: vctrl and C1 are held by a bench switch of kit devices
+while the ring and the rail start, and the PFD sees its first edges with a 400 ps step. The
+regulator figures are at an 8 mA load, above the ring's current at every corner. The logic bench
+runs thirteen cases. The crossings of the corners (slow and cold, fast and hot at 1.71 V, passives
+against transistors) were run once outside CI for the blocks other than the ring:
+doc/notes/crossings.md.
 
 ## Set-up and the two commands
 
-The project needs, on the machine: ngspice 45, xschem, yosys (with read_slang), GNU make, Python 3
+The project needs, on the machine: ngspice 45, xschem, yosys (with read_slang), Magic, GNU make, Python 3
 with the packages of requirements.txt, the sky130A kit under $PDK_ROOT, and **signoff**, the
 project's sign-off tool (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
@@ -110,7 +118,8 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pendi
 
        python3 -m pip install -r requirements.txt && make loop
 
-   It also runs the model on the settling run's phase step and prints step_mismatch_pct.
+   It also runs the model on the transistor run's phase step and prints step_mismatch_pct, and
+   on the settling run's as settle_step_mismatch_pct.
 
 2. The tests: pytest (measurement code, the counter's netlist, the loop bench's own measures), then
    the whole sign-off run of each configuration (signoff/ring_core.toml, then
@@ -118,24 +127,28 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pendi
 
        python3 -m pip install -r requirements.txt && make test
 
-`make plots` redraws doc/tuning_tt.png, doc/lock_tt.png and doc/noise_tt.png from fresh runs (not part of CI).
+`make plots` redraws doc/tuning_tt.png, doc/lock_tt.png, doc/noise_tt.png and doc/ring_core_layout.png from fresh runs (not part of CI).
 CI (.ci/run) installs what is missing and runs `make test`.
 
 ## Plots
 
-- doc/tuning_tt.png: tuning curves at tt, fine 3, over the window (schematic; bench tuning of
-  bench/dev/plots.toml, the whole level with the pump off, 2026-12-23).
+- doc/tuning_tt.png: tuning curves at tt, fine 3, over the window (schematic, third-round ring;
+  bench tuning of bench/dev/plots.toml, the whole level with the pump off, 2026-12-23). It
+  predates the fourth round and the layout.
 - doc/lock_tt.png: the settling run's phase step at tt beside the model's on the same reference
-  edges (bench loop at tt in the whole sign-off run of 2026-12-22; regulator, pfd, pump, filter on
-  transistors, schematic; ring behavioural).
+  edges (bench loop at tt in the whole run of 2026-12-23; regulator, pfd, pump, filter on
+  transistors, schematic; ring behavioural, fitted to the extracted core).
 - doc/noise_tt.png: phase noise by source at tt (model, estimate; bench model at tt in the whole
-  sign-off run of 2026-12-22). `make plots` redraws all three.
+  run of 2026-12-23, extracted ring core).
+- doc/ring_core_layout.png: the drawn ring core (layout/ring_core.tcl, drawn by doc/layout_png.py
+  with KLayout). `make plots` redraws all four.
 
 ## Repository
 
 | folder | what |
 |---|---|
 | cells/ | xschem leaves: pfd, cp, lpf, ring_core, ldo, d2s, div2, retime, vwin |
+| layout/ | ring_core.tcl, the ring core's Magic script on the kit's device generators (`make layout`) |
 | spice/ | the hand-written level above them (chargetileclock.spice) and the clock spine |
 | rtl/ | pll_ctrl and its parts, one module a file; fbdiv.sv; their yosys scripts |
 | model/ | the real-number model (SystemVerilog blocks, per-corner parameter files), its fit and the loop budget (Python) |

@@ -32,6 +32,12 @@ the loop bench, at tt unless the line names another corner.
 - At ss, -40 C, 1.71 V the rejection was 15 dB at every frequency, noise 29.5 nV/rtHz, and the rail did not return from bypass within 2.9 us (crossings run, bench/dev/crossings_ldo.toml) / the op-amp's folded current was zero: the tail M0's 6 um fingers sat in another model bin from MB3's 2 um, its ratio rose to 13.4 (12.6 at tt) while M3's fell to 6.7 / M0 as twelve 2 um fingers (3.4 uA folded there, 7.6 uA at tt).
 - Wider folding sources M3/M4 (34, 36, 40 um) to restore the folded current / the bias (vdd - Vsg)/RB1 carries supply ripple into the folded current, so rejection at 100 kHz fell to 44.3 dB at ff, 125 C, 1.71 V (34 um) and 45.9 dB at ss (36 um) / dropped; M0's fingers changed instead.
 - The modes bench's en = 0 point at ss, -40 C read 2.73 mA / a false operating point, with the bias node behind the open enable switch at 262 V / the off state is read from a transient (bench/dev/cross_ldo_en.spice).
+- Rejection at 10 MHz was 23.0 dB at ss and 18.1 dB at ss -40 C with the ring's 8 mA load (design review C5) / M10 in triode (its gate at vdd - 89 mV) and the bias (vdd - Vsg)/R falling to 43 % / constant-gm bias, M10 on its own low-density gate line, the native pass device at 150 fingers.
+- The constant-gm cell's noise reached the rail through the tail (21 nV/rtHz at 1 MHz, ss) / its gate line was unfiltered / RNF and CNF on the tail gate.
+- With RS7 and RS8 at 20 kOhm, ss with low passives gave 37.9 dB of rejection at 1 MHz / the pole at node x moved above f1 / RS7 and RS8 to 11.9 kOhm.
+- With en = 0 and the header alone, the rail stayed at 0.50 V at ff 125 C (design review C6) / leakage of the header and the bypass switch kept the ring running / clamp MPDR pulls the rail down while en is low.
+- Gate filters of about 650 kOhm held M10 off through start-up: the rail overshot to 1.8 V and took 4.4-7.5 us / the filter's time constant against the soft start / 133 kOhm.
+- Each en edge kicked the filtered reference by 55 mV, which took 30 us to recover / the input pair's channel charge / MTU holds the tail at vdd while the regulator is off.
 
 ## pfd, retime, div2, vwin
 
@@ -100,6 +106,24 @@ the loop bench, at tt unless the line names another corner.
 - osc reads of 8 ns in bands 4-7: band 7's steps at ff -40 C read 0.51% among 0.80-0.93% / the shorter read / back to 12 ns from band 2.
 - fine_step_min at ff -40 C: 0.4955% with a 3 ns leg settle, 0.507% with 5 ns; steps in bands 6-7 vary 0.51-0.73% from leg to leg / not found / the design sits at the floor; the bench settles 5 ns a leg.
 - Fine legs of a 2.15 x 2.15 um MIM alone (current part and its wire loads removed), tried against fine_step_min 0.48 % at ff 125 C (osc bench, ss 125 C, 2026-12-22, schematic): fine_step_min 0.470 % and fine_step_max 2.01 % at ss 125 C (0.766 / 1.917 % with the current part) / at ss the current part carries much of the step in the high bands too, and the MIM alone steps unevenly over the bands / not adopted; the first try left the legs' 2 fF wire loads on nodes with nothing else, a singular matrix that stopped the ring at its operating point (removed with them).
+- osc vmid reads of 6 ns in bands 4-7 read band 7's 6-leg point at tt -40 C 0.35 % low / the 20 ps step beats with the 830 ps period and moves single periods by up to 0.4 % / reads of at least 10 ns.
+- osc high points read while still rising at ss -40 C / the band legs' gates follow vctrl above 0.8 V through the pfet pass device alone, over 60-90 ns (bench/dev/osc_settle.spice) / not mended in the bench, which can't wait 90 ns a band: the reads are low, so range_high and band_overlap are judged on the safe side.
+- duty_pct from the first cycle's high time differed by up to 0.15 points from the mean over whole cycles / single-cycle numerical noise / the mean over whole cycles.
+- Fourth round, control chain: the 60/0.35 lvt mirror passed 2.6 times its input at ff 125 C, pushing vcg to 0.92-1.08 V, Kvco to 217 / 130 MHz/V and band 0 to 500 MHz / the pair in weak inversion at 0.08 V Vsg / 8/1 and 11/1 (within 5 %), then 32/1 and 44/1.
+- Fourth round, osc bench: fine_step_max 9.35 % and band overlap 6.5 / -56.5 % at ss / vcg had not settled within 12 ns of a band change (band 2's first leg read 11 % over its no-leg point) / the chain at four times its current; the first leg still reads 3.95 % at ss -40 C (open).
+- Fourth round: a second lvt V-to-I beside the native one took vcg to 1.08-1.20 V and the ring saturated / too much control current / dropped.
+- Fourth round: no model for a native device at L 1 (the native bins end at 0.9), for pfet_01v8_lvt at L 0.25, and a fatal Pclm error for a 2 um-finger lvt at L 0.15 at ff 125 C / sizes outside the kit's bins / sizes moved into valid bins.
+- Fourth round: MCC 36 with MB 12 gave no frequency in 60 ns in band 0 at ss 125 C, 0.50 V / the latch wins against too weak a pull-down / dropped.
+- Fourth round: a plain diode (no RND) gave Kvco 167-459 MHz/V, band spans too small for the overlap, band 7 at ss -40 C 935 MHz / vcg's swing too small / RND widens it.
+- Fourth round, final sizes: band overlap -4.2 to -56.0 % at ss 125 C and ff (13.6 % at ss -40 C), fine_step_min 0.357 % at ff -40 C (osc bench, schematic) / the control current compresses Kvco (166-615 MHz/V), so the bands' spans shrink while the band steps stay, and band 0 to 1 no longer overlaps; the fine legs' share falls beside the stronger control legs / not mended (signoff/pending).
+
+## Ring core layout (layout/ring_core.tcl)
+
+- MB was drawn 12 um wide in place of 14 / Tcl's integer division (14 / 4 fingers = 3) / double(); lvs caught it.
+- The first drawing ran at 0.70 of the schematic / full-width ring tracks, the input track in channel 2 with long gate stubs, and a tap strip under the output track / short tracks cut to the devices' span and the input track just above the input devices (0.77).
+- The band MIMs over row 2 gave their floating bottom plates 18 fF to ground / the devices below / the MIMs over bare field at the sides' outer edge (9.5 fF; 0.78 of the schematic with the third round's sizes).
+- Port labels fell off the output tracks after a resize, leaving op and on in isolated pieces / labels at fixed places / the labels follow each track's span.
+- RV (res_high_po_0p35, L 0.50) failed Magic's poly.1a / the kit's generator draws 0.50 um with a 0.34 um body / L 0.51 in the schematic and the script.
 
 ## Closed loop (spice/chargetileclock.spice, bench/loop*.spice)
 
@@ -118,6 +142,14 @@ the loop bench, at tt unless the line names another corner.
 - A development reference came 2.1 ns early / `{tfb0+1.05n}` inside a B source's expression is pasted in as text without parentheses (`time - {a+b}` reads time - a + b) / a .param first (tedge0 in bench/loop_settle.spice).
 - The model's step response first ran away from the transistors' (-3.7 ns after ten cycles) / the model started with the PFD clear, so the first reference edge set UP for a whole period; in the settling run the feedback edge at tfb0 sets DN / the model's PFD takes the edge at t_fb0 as the transistors' does (DN on, or clearing an UP set less than half a period before); 6.6 / 8.9 / 4.7 % at tt / ss / ff.
 - bench/tuning.py (make plots) failed: it called window_frequencies without the window length, read v(clk_out), which bench/loop_vctrl.spice no longer writes, and 16 ns windows held two edges of band 0 / the loop bench's helpers changed under it, and it is not run in CI / window length passed, v(ck) read, 36 ns windows, the window 0.50-0.95 V.
+- A 1 um hold switch left vctrl 0.5 mV low at 40 ns (transistor run) / its 4 kOhm recovered slowly from the ring's start kick / 2 um.
+- A 4 um hold switch injected -0.57 mV on vctrl as it opened / the nfet's channel charge / 2 um with a 2 ns ramp (-0.30 mV), and the hold level offset by the measured injection.
+- With the hold opened at 56 ns step_mismatch_pct read 22 % / the switched band MIMs' bottom plates float once a band bit is set and settle over about 40 ns, pulling the held ring down about 0.5 MHz / the hold opens at 74 ns (14 %).
+- The model on the transistor run used the control sweep's secant Kvco (1270 MHz/V over 0.1 V), not the level's local 1430-1450 / the secant spans the curve / the held runs' own secant.
+- The ripple spur fitted over eight reference cycles read -83 dBc at ss against -44 dBc for its worst cycle / the cycles' ripple cancelled in one fit / read cycle by cycle, the worst kept.
+- At ss the first feedback edge came after 90 ns, past the short runs' end / the counter's release / the short runs end at 100 ns.
+- On the extracted ring core the loop bench stopped at ss in its band characterisation ("window 0 holds 4 edges") / band 0 runs at about 124 MHz there, 4 rising edges in the 30 ns window where 5 are needed / not mended: band 7 reaches only 784.8 MHz at ss 125 C, so 800 MHz has no lock point there in any case (signoff/pending, lock_corners).
+- step_mismatch_pct read 24.9 % at tt on the extracted core (10.4 % at ff; 11.8 % at tt on the fourth-round schematic) / the transistors' control chain adds a pole near 20 MHz that model/step.py does not have / not mended (signoff/pending, model_agreement, ring_control_settling).
 
 ## Sign-off run time
 
@@ -151,3 +183,8 @@ the loop bench, at tt unless the line names another corner.
 - `make model-params` stopped at every corner with 'fewer than two control points within 0.1 V of 0.727 V' / the control grid moved to the 0.50-0.95 V window put the points beside vmid 0.1 V and more away / grid 0.50 / 0.625 / 0.725 / 0.825 / 0.95 V and Kvco over the points within 0.125 V of vmid (KVCO_HALF).
 - `make model-params` copied nothing when a row missed / signoff sim exits non-zero on a missed row, which ended the recipe before the copy / the copy runs after the fitted files exist whatever the rows say; a missing file still fails it.
 - Bandwidth 3.11 MHz at tt (limit 2.5) with the third-round ring (model, make model-params, 2026-12-22) / Kvco at the 800 MHz lock point rose to 1310 MHz/V, and cutting the ring's control gain failed the band overlap (ring entries above) / the filter's R from 28 to 19.6 kOhm and C1 from 48 to 62 pF: 2.36 MHz at most, peaking 1.42 dB at most (whole sign-off run).
+- The charge-kick run of 32 kicks at 6 ps a step stopped with "Timestep too small" at ss and ff / the pwl kicks' corners put breakpoints on the time grid / Gaussian kicks from a behavioural source.
+- The delay run gave "fewer than two edge pairs" on the fourth-round ring at tt / a 10 ns window holds one feedback edge at 770 MHz / 24 ns windows.
+- With the third-round ring Kvco at 0.50 V is 19-273 MHz/V and at or below 0 at -40 C (ss: -161 MHz/V at 0.95 V), so the loop at the window's low end does not close and bw_min_mhz reads 0 (design review C4) / the lvt control devices near their threshold when cold / the ring's fourth round (section "Ring core").
+- The fourth-round ring's control (vcg, held by CVG) settles in about 8 ns, so every 2 ns control window of the model bench drifted 8-11 % and the Kvco read from it was wrong / a pole near 20 MHz in the control chain / the bench withholds the loop rows when a window drifts over 1 %; the ring's chain must settle faster.
+- Kvdd interpolated between bands 2 and 7 read 10-27 % low on the third-round ring (409 against 950 MHz/V at ss on the fourth) (design review C13) / the bands' supply gain is not linear in band / read from a rail step at the 800 MHz lock point.

@@ -22,6 +22,12 @@ machines of 2026-12-22, with six to eight runs side by side; the loop times are 
 | model | the same with the bypass points of bands 0 and 7, whole sign-off run of 2026-12-22 | 3.5-3.9 min | also run three times by the fault lpf_c1_units |
 | cp_pfd | one corner, 940 ns, three pfd, pump and filter copies | 2.8-4.2 min | |
 | logic | twelve cases and the reset test in Icarus | 4-6 s | |
+| osc | the shortened bench (84 points, windows by band, least-squares period; 1525 ns a corner run, 1038 ns a sample), schematic, development runs of 2026-12-23 with six to eight side by side | 5.8-6.9 min a corner run, 3.9-4.4 min a sample | over R8's 5 minutes |
+| osc | the same on the extracted ring core, whole run of 2026-12-23, eight side by side | 11.8-14.2 min a corner run, 7.1-9.6 min a sample | signoff/pending, osc_run_time |
+| ring | the extracted ring core alone, one corner and temperature | about 1 min | signoff/ring_core.toml |
+| ldo_off | the regulator with the ring core, d2s and div2 on the rail, en falling; twelve runs | 10-27 s a run | |
+| loop | the transistor run started in lock (three held runs, the supply-gain deck, then ten reference cycles), extracted ring core, whole run of 2026-12-23 | about 19 min a corner: char 110 s, fine 48-51 s, vctrl 34-37 s, settle 215 s, held runs 200-240 s, transistor 384-389 s | signoff/pending, loop_run_time |
+| model | sampled-loop cases at the window's ends and vmid at three temperatures, 32-kick ISF, Kvdd at the lock point; extracted ring core, whole run of 2026-12-23 | 540-674 s a corner | also three times by the fault lpf_c1_units; signoff/pending, model_run_time |
 
 What was done to fit: each osc point settles only as long as its step needs (12 ns after a band
 change, 3 ns after one fine leg) and reads 12 ns, counting rising edges, so a 250 MHz band 0 still
@@ -36,3 +42,5 @@ whole level on transistors, started in lock). Trials that were dropped are in do
 | 2026-12-22 | the split benches, first-cut ring | CI's machine (core count not printed) | 1035 s | not printed | passed |
 | 2026-12-22 | redesigned ring, logic, model and cp_pfd benches; clean-clone .ci/run | 8 cores | 25.0 min | 149.6 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0 |
 | 2026-12-23 | third-round ring, 0.50-0.95 V window, 19.6 kOhm / 62 pF filter, smooth settling reference, model step, two faults; clean-clone .ci/run | 8 cores | 27.8 min | 161.0 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0 |
+| 2026-12-23 | fourth-round ring drawn and extracted in every bench, regulator at 8 mA, transistor run started in lock, sampled-loop model; clean-clone .ci/run | 8 cores | 52.9 min | 265.7 min (user + sys) | SIGNOFF FAIL on both configurations (the failing rows were not yet listed in signoff/pending; they are now), exit 2 |
+| 2026-12-23 | the same sources with signoff/pending from the run above; clean-clone .ci/run | 8 cores | 54.3 min | 294.8 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 190 passed; over the 200 CPU-minutes (signoff/pending, ci_cpu_time) |

@@ -67,9 +67,72 @@ bad tables.
   that flows back into the supply is not consumption. A negative mean (wrong sign or vector) is
   refused.
 
+## The loop bench's transistor run
+
+The ten reference cycles on transistors (bench/loop.py, bench/loop_run.spice) start in lock. A bench
+switch (bench/loop_hold.spice: two transmission gates of nfet_01v8 and pfet_01v8, W 2 um, L 0.15 um)
+holds vctrl and C1 while the ring and the rail start; the counter is held in reset and the reference
+gives no edge, so the pfd sees nothing and stays clear. The counter is released at 60 ns and the
+switch opens at 74 ns on a 2 ns ramp, after the band's floating switched plates have settled. The
+first feedback edge then releases the pfd, and the reference follows 400 ps later (the intended
+step, feedback early). Its driver's delay is measured first by bench/loop_refdrv.spice.
+
+Three held runs of the same deck with no reference edge, 100 ns each, set the hold:
+
+| run | vctrl held at | gives |
+| --- | --- | --- |
+| held1 | the settling run's final vctrl | the held ring's frequency, the charge the opening leaves on vctrl |
+| held2 | one step along the characterised Kvco (at least 2 mV) | a second frequency, so the level's own Kvco by secant |
+| held3 | the secant's 800 MHz point, vctrl's source offset by the injection | the first feedback edge, the start frequency, the wander |
+
+The model (model/step.py) then runs on the transistor run's own reference edges from its first
+feedback edge, with the pump current and filter of bench/loop_pump.spice, the secant Kvco, and the
+frequency held3 measured, moved by the secant Kvco for the small change of vctrl at the opening. The
+ring's supply gain comes from bench/loop_kvdd.spice (ring, d2s and dividers on a rail stepped by
++-20 mV at the lock point).
+
+The bench prints these figures of the transistor run; the settling run's spur and model
+comparison keep names of their own (settle_ref_spur_dbc, settle_step_mismatch_pct).
+
+| figure | definition |
+| --- | --- |
+| tr_start_error_pct | first cycle's phase error against the intended -400 ps, in % of it |
+| tr_wander_pct | held3's peak-to-peak TIE of clk_out over its last 32 cycles before the opening, in % of the step |
+| step_mismatch_pct | largest difference of the run's and the model's phase errors over the ten cycles, in % of the step |
+| ref_spur_dbc | worst spur of the cycles centred on the final eight reference edges, from the 25 MHz ripple of vctrl and vreg through the secant Kvco and the measured Kvdd |
+| tr_count_errors | feedback periods that do not hold 32 output cycles |
+| tr_wrong_sign | 1 when vctrl moves against the mean phase error over the first two cycles |
+| power_mw | mean supply power over the ten cycles |
+
+## The transistor run's figures (measure.loop)
+
+The loop bench reads the transistor run with:
+
+- `start_error_pct(e0, step)`: 100 |e0 - step| / |step|, the first cycle's phase error against
+  the intended step (both signed, positive: feedback late). A zero step is refused.
+- `cycle_mean(t, v, clock, start, stop)`: the mean of v over the whole clock periods between the
+  first clock edge at or after start and the last at or before stop, trapezoidal, ends
+  interpolated, so that the ring's own ripple on vctrl averages out. The held and released levels
+  of vctrl and C1 and the rail's level are read so.
+- `ripple_spur_dbc(t, vctrl, vrail, kvco, kvdd, f_ref, centres, width)`: one reference period
+  centred on each given time is read on its own. The vector's net change over the period, taken
+  between means over `width` (the ring's period) centred on the period's two ends, is removed as
+  a ramp, so that the piece repeats without a jump; its fundamental is then
+  V = 2 f_ref x integral of v exp(-j 2 pi f_ref t) dt over the period. Repeated every cycle, the
+  oscillator moves by Kvco Vc + Kvdd Vr at f_ref, beta = |Kvco Vc + Kvdd Vr| / f_ref and the
+  spur is 20 log10(beta / 2) dBc. The worst cycle is taken, because a loop still correcting its
+  step turns its ripple over from cycle to cycle, and one fit over eight cycles let them cancel
+  (-83 dBc at ss against -44 dBc for its worst cycle). Fewer than 16 samples a cycle, data that
+  do not span a period, centres that do not increase, Kvco or f_ref not positive, and a beta
+  under 1e-9 rad are refused.
+
+The bench takes the held ring's numerical wander as the peak-to-peak of `tie` over its last 32
+cycles before the hold opens, and compares the run with `model/step.py` through
+`step_mismatch_pct` over its ten cycles (`least` = 10).
+
 ## Tests and what they catch
 
-Run here: `python3 -m pytest tests -q`, 47 passed (waves 22, tie 7, loop 18).
+Run here: `python3 -m pytest tests -q`, 172 passed on the whole suite (measure.loop 31).
 
 - PM tone, 800 MHz, beta = 0.02 rad at 25 MHz, 1 ps samples, 1 us: TIE peak beta/(2 pi f0) =
   3.98 ps within 2% (cosine modulation, whose peaks the line fit leaves alone); TIE equal to
@@ -80,6 +143,19 @@ Run here: `python3 -m pytest tests -q`, 47 passed (waves 22, tie 7, loop 18).
   75 ps), the worst picked of +300/-250 and -300/+250 in both orders, 25%- and 75%-duty pulse
   trains (a falling edge taken for a rising one reads 10 or 30 ns), fewer than 20 pairs, feedback
   at twice and half the rate.
+- Start error: -380 against -400 ps reads 5 %; twice the step reads 100 % and the step with
+  its sign swapped 200 %; a zero step and a nan error are refused.
+- Held means: 0.02 sin^2 of the 800 MHz ring on 0.74 V reads 0.75 V within 0.1 uV over a window
+  of 7.3 periods (the plain mean would not); a level change reads each side exactly; a window
+  shorter than a period, unequal lengths, a nan sample and falling clock edges are refused.
+- Ripple spur: 1 mV at 25 MHz on vctrl at 1.25 GHz/V (beta 0.05) reads -32.04 dBc within
+  0.02 dB beside a settling ramp and 5 mV of 800 MHz ripple, and 2 mV reads 6 dB higher; 1 mV on
+  the rail at 1 GHz/V reads -33.98 dBc; a rail tone in phase with vctrl's adds (beta 0.075) and
+  one in opposition subtracts (0.025); a staircase of 0.5 mV a cycle reads its sawtooth's
+  fundamental, 0.5 mV / pi; amplitudes 0.2, 0.5, 1 mV in either order give the 1 mV cycle, and
+  +1 mV turning to -1 mV reads 1 mV; random steps of 0.5-20 ps read the same; a window beyond the
+  data, unequal lengths, a negative Kvco, falling centres, 10 samples a cycle, an infinite sample
+  and a settling ramp with no ripple are refused.
 - Power: 10 mA for a tenth of each cycle, 1.8 mW exact over a window of 10.4 cycles (the whole
   window would read 4% low); 0.2 mA handed back gives 1.44 mW; a source that absorbs is refused.
 - Command line: a synthetic 1 us table in ngspice's layout gives 150.000, 150.000, -39.97 dBc,
@@ -94,3 +170,8 @@ Twelve single changes to the code were each tried on a copy of it, and each fail
 x2, TIE sign inverted, phase x1/2, spur beta instead of beta/2, rising and falling swapped, lock
 error as max e, static error as mean |e|, phase error sign inverted, power as vdd |i|, power over
 the whole window, power /2, first K cycles instead of last.
+
+Ten single changes to the new functions were each tried on a copy, and each failed the tests:
+the rail's term subtracted, beta x2, spur beta instead of beta/2, the least cycle taken, the
+first cycle taken, no ramp removed, the ramp's ends read at single samples (the ring's ripple
+enters), the fundamental x1/2, start error of magnitudes, held mean over the raw window.

@@ -1,15 +1,17 @@
 # ring_core, d2s and the spine: design notes
 
-All figures here are from schematics (no layout), simulated through `signoff sim bench/dev/ring.toml`.
-Each names its bench and corner.
+All figures in sections 1-6 are from schematics, simulated through `signoff sim bench/dev/ring.toml`
+with 2 fF on every net inside the leaf; section 7 sets the extracted core beside them. Each names
+its bench and corner.
 
 ## ring_core (cells/ring_core.sch)
 
 Three differential stages with no tail current, the stage family of "An 80 MHz PLL with 72.7 ps
 peak-to-peak jitter" (Wang et al.), section 2.3: NMOS input devices, a cross-coupled PMOS pull-up and
-NMOS control devices driven by vctrl. Stage 1 takes stage 3 crossed, the ring's one inversion. This
-third cut raises the control gain: each band leg has a part whose current follows vctrl, so the
-band's gain over its frequency no longer falls in the upper bands.
+NMOS control devices. Stage 1 takes stage 3 crossed, the ring's one inversion. Each band leg has a
+part whose current follows the control, so the band's gain over its frequency no longer falls in the
+upper bands. In the fourth cut vctrl drives no ring device: it sets a current, and the control devices'
+gates (vcg) come from a diode that carries a mirror of it (section 6).
 
 ### 1. Devices
 
@@ -18,17 +20,28 @@ Each side of each stage carries the devices below (six sides, the same sizes), e
 | device | size | role |
 |---|---|---|
 | MPL | pfet_01v8_lvt 24/0.35, nf 3 | latch, low-threshold part (its current falls with temperature); sets band 7's speed at ss, -40 C |
-| MPS | pfet_01v8 22/0.15, nf 2 | latch, standard part (its current rises with temperature); sets band 7's speed |
+| MPS | pfet_01v8 28/0.15, nf 2 | latch, standard part (its current rises with temperature); sets band 7's speed |
 | MB | nfet_01v8_lvt 14/0.15, nf 4 | base leg, always on: band 0 still starts against the latch at ss, 125 C, 0.50 V |
-| MCI + MCC | nfet_01v8_lvt 12/0.15 + nfet_01v8_lvt 27/0.3 | control leg: input device in series with the vctrl device |
-| MI0-2 + MS0-2 | nfet_01v8_lvt 3.4/0.15 + nfet_01v8 8.5/0.15, x1 x2 x4 | band legs, fixed current part (switch gate = bandK) |
+| MCI + MCC | nfet_01v8_lvt 18/0.15 + nfet_01v8_lvt 27/0.15, nf 9 | control leg: input device in series with the control device (gate vcg) |
+| MI0-2 + MS0-2 | nfet_01v8_lvt 4/0.15 + nfet_01v8 8.5/0.15, x1 x2 x4 | band legs, fixed current part (switch gate = bandK) |
 | MIC0-2 + MSC0-2 | nfet_01v8_lvt 2.7/0.15 + nfet_01v8_lvt 6.75/0.15, x1 x2 x4 | band legs, controlled part (gate vbK) |
 | CB0-2 + MBC0-2 | MIM 6.2 x 6.2 (about 85 fF) x1 x2 x4, nfet 0.8/0.15 a unit | band legs, capacitive part: grounded while the band bit is low |
 | MFI1-7 + MFW1-7 | nfet_01v8_lvt 0.42/0.5 + nfet_01v8 0.42/0.15 (stage 2 only) | fine legs, current part (switch gate = fineK) |
 | CF1-7 + MFS1-7 | MIM 2.0 x 2.0, nfet 1.5/0.15 (stage 2 only) | fine legs, capacitive part: grounded while fineK is low |
 
-Shared: MGN0-2 (nfet 1/0.15) and MGP0-2 (pfet 2/0.15) pass vctrl to vb0-2 while the band bit is high;
+Shared: MGN0-2 (nfet 1/0.15) and MGP0-2 (pfet 2/0.15) pass vcg to vb0-2 while the band bit is high;
 MGD0-2 (nfet 0.42/0.15) hold vb0-2 at 0 V while it is low. Inverters on vreg make bn0-2 and fn1-7.
+
+The control chain, once for the core:
+
+| device | size | role |
+|---|---|---|
+| MVI | nfet_03v3_nvt 1.26/0.9 | native V-to-I: gate vctrl, source on RV; still conducts at 0.50 V at ss, -40 C |
+| RV | res_high_po 0.35 x 0.5 | degeneration of MVI |
+| MPD, MPM | pfet_01v8_lvt 32/1, 44/1, nf 4 | mirror, gain 1.4, long so that both sit above weak inversion |
+| MND | nfet_01v8_lvt 36/0.15, nf 2 | diode whose gate is vcg |
+| RND | res_high_po 0.35 x 1.4 | in MND's source: widens vcg's swing over the window |
+| CVG | MIM 10 x 10 (about 0.2 pF) | holds vcg against the control legs' drain kicks |
 
 - Control gain. In the second cut every band leg was a fixed current, so the vctrl leg's share of the
   pull-down current, and with it Kvco/f, fell from band 0 to band 7 (0.3-0.9 /V in band 0, 0.1-0.2 /V
@@ -50,7 +63,7 @@ MGD0-2 (nfet 0.42/0.15) hold vb0-2 at 0 V while it is low. Inverters on vreg mak
   125 C, band 2, mean step over seven legs) the step went from 2.80% to 2.41% (current part on one
   stage) and 1.78% (MIM 2.0 x 2.0, switch 1.5); band 7 at ff, -40 C keeps 0.60%. Band 7 at ss, -40 C,
   no leg, gained 20 MHz.
-- Wire loads: 2 fF on every net inside the leaf.
+- Wire loads: the schematic carries none since the core was drawn (layout/ring_core.tcl); the benches simulate the extraction, and sections 2-6 were run with 2 fF on every net inside the leaf.
 
 ### 2. Oscillator bench, schematic
 
@@ -58,7 +71,7 @@ bench/osc.spice sets the control to the window 0.50 / 0.725 / 0.95 V (low thresh
 threshold) and reads each band for its own length: 24 and 20 ns in bands 0 and 1, 12 ns from band 2
 and in the bypass block (24 ns at its band 0 points); each fine leg settles 5 ns; the ring is
 started by .ic and the first read is at 150 ns. The point numbering is unchanged. Runs: `signoff
-sim bench/dev/ring.toml osc --corner X --at temp=T -j 1`, 2026-12-22, schematic as now drawn
+sim bench/dev/ring.toml osc --corner X --at temp=T -j 1`, 2026-12-22, schematic at the third round's sizes
 (section 1), three runs side by side with other work on the machine.
 
 | corner | temp (C) | fmin | fmax | search band 0 | search band 7 | fine step min / max | band overlap | ring (mA) | duty at spine end | wall (min) |
@@ -103,8 +116,8 @@ of the upper half's slope below vmid).
 ### 4. Ring core alone (bench/ring.spice)
 
 bench/ring.spice now holds the control at the window's high threshold, 0.95 V. `signoff sim
-signoff/ring_core.toml ring --corner ss,ff,tt --at temp=-40,125`, 2026-12-22, schematic as now
-drawn: band 7, seven legs, 0.95 V: 1108.2 / 1066.8 MHz at ss (-40 / 125 C), 1407.7 / 1310.5 at tt,
+signoff/ring_core.toml ring --corner ss,ff,tt --at temp=-40,125`, 2026-12-22, schematic at the third round's
+sizes: band 7, seven legs, 0.95 V: 1108.2 / 1066.8 MHz at ss (-40 / 125 C), 1407.7 / 1310.5 at tt,
 1776.0 / 1606.5 at ff. The row ring_range_high is met at every corner run.
 
 ### 5. Development decks
@@ -113,6 +126,110 @@ bench/dev/ring_pts.spice runs the ring core alone on the rail that the regulator
 (1.45 V x vbg / 1.2), with d2s and the 20 fF route on op3/on3, at a list of codes; it prints
 frequency and rail current a point. bench/dev/ring_osc.spice is the osc bench with a 24 ns read at
 every point.
+
+### 6. Fourth round: a control current
+
+The third cut's control devices took vctrl on their gates, so their current was a square law of
+vctrl against the lvt threshold: when slow and cold the lower half of the window (0.50-0.725 V)
+sat near that threshold and gave 164-217 MHz/V at the lock bands against 658-881 MHz/V above vmid
+(section 3). In the fourth cut vctrl drives only the native MVI; its current, mirrored by MPD/MPM
+into the diode MND over RND, sets vcg, and vcg drives every MCC and, through the band gates, MSC.
+The diode is an lvt device like the control devices, so vcg follows their threshold over process
+and temperature, and RND widens vcg's swing. The topology was frozen with this chain; the round
+then set only sizes.
+
+Trials on the ring alone (the circuit of bench/dev/ring_pts.spice: the regulator's rail at the
+corner, d2s and the 20 fF route; fine 3; one transient a point from .ic; development runs of
+2026-12-23 on copies of the schematic's netlist with the sizes as parameters), Kvco over the lower /
+upper half of the window in MHz/V.
+
+| trial | sizes (changes from the line above) | result |
+|---|---|---|
+| a | mirror 60/0.35, MVI 2/0.5, RV 2 um, MND 6/0.3, no RND | ss -40 C, band 7: 102 / 80; vcg swings 46 mV over the window |
+| b | MVI 1/0.5, RV 4 um, MND 8/0.3, RND 5 um | ss -40 C bands 2 / 5: 421 / 217, 371 / 150; ff -40 C bands 1 / 3: 343 / 168, 382 / 161; upper half compressed |
+| c | MVI 0.42/0.9, RV 0.5 um, RND 8 um | ss -40 C band 5: 425 / 268; ff -40 C band 3: 471 / 184 |
+| d | c with an lvt second V-to-I beside MVI (not drawn) | vcg to 1.08-1.20 V, upper half 182-322: the ring saturates; dropped |
+| e | c, MB 12, MCI 18, MCC and MND at L 0.15 | ss -40 C bands 2 / 5: 491 / 446, 526 / 315; ff -40 C band 3: 714 / 286; ff 125 C band 3: 217 / 130; band 0 at ff, vmid: 460 / 500 MHz (-40 / 125 C) |
+| f | plain diode at L 0.3 (RND 0.5 um, MND 1.5/0.3) | 167-459 at every corner, spans too small for the band overlap; band 7 at ss -40 C 935 MHz |
+| g | e, mirror 8/1 and 11/1, RND 6 um, MND 8/0.15, MI 4, MPS 28, CB 7 x 7, MB 14 | ss -40 C bands 2 / 5: 678 / 594, 483 / 333; ss 125 C band 5: 300 / 340; ff -40 C bands 1 / 3: 683 / 649, 1038 / 578; ff 125 C band 3: 623 / 543; band 7 at ss, vmid: 1003 / 906 MHz; band 0 at ff, vmid: 383 / 339 MHz |
+| h | g, MCC 36, MB 12 | band 0 at ss 125 C, 0.50 V: no frequency in 60 ns; dropped |
+
+Trial e failed at ff, 125 C because the 60/0.35 mirror ran at 0.08 V Vsg there and mirrored with a
+gain of 2.6 (vcg 0.92-1.08 V); the long 8/1 pair of trial g mirrors within 5% at every corner, and
+vcg then falls with temperature as the lvt threshold does (0.70-0.92 V at ss, -40 C, 0.65-0.84 V at
+ff, 125 C). Trial g on the oscillator bench (ss, -40 / 125 C) read fine_step_max 9.35% and band
+overlap 6.5 / -56.5%: vcg had not settled within the bench's 12 ns after a band change (band 2's
+first leg read 11% above its 0-leg point). The chain was then run at four times its current (MVI
+1.26/0.9, MPD 32/1, MPM 44/1, MND 36/0.15, RND 1.4 um, same vcg), which is the schematic's chain.
+
+Oscillator bench on the schematic's sizes (section 1): `signoff sim bench/dev/ring.toml osc --corner X
+--at temp=-40,125 -j 2`, 2026-12-23, schematic; each pair of corners took 9.0-9.3 min with other work
+on the machine. The band MIMs were 7 x 7 in the runs marked (b) and 6.2 x 6.2, as drawn, in the others.
+
+| corner | temp (C) | fmin | fmax | search band 0 | search band 7 | fine step min / max | band overlap | ring (mA) | duty at spine end |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | -40 | 141.0 | 1059.6 | 183.9 | 986.9 | 0.653 / 3.95 | 13.6 | 5.31 | 49.9 |
+| ss | 125 | 120.9 | 986.9 | 146.7 | 901.1 | 0.719 / 1.69 | -37.2 | 5.73 | 49.3 |
+| ff | -40 | 266.4 | 1713.2 | 332.8 | 1584.7 | 0.357 / 0.80 | -4.2 | 8.11 | 51.5 |
+| ff | 125 | 292.7 | 1486.8 | 335.8 | 1381.8 | 0.436 / 0.78 | -56.0 | 8.32 | 52.2 |
+| ss (b) | -40 | 123.3 | 1060.5 | 162.5 | 986.9 | 0.662 / 4.02 | 11.8 | 5.22 | 50.1 |
+| ss (b) | 125 | 107.5 | 986.6 | 131.1 | 901.0 | 0.694 / 2.38 | -45.1 | 5.58 | 49.4 |
+| ff (b) | -40 | 236.7 | 1712.6 | 297.8 | 1584.1 | 0.371 / 0.94 | -7.4 | 8.33 | 51.6 |
+| ff (b) | 125 | 265.8 | 1486.5 | 308.1 | 1381.5 | 0.444 / 1.00 | -64.6 | 8.05 | 52.1 |
+
+Kvco over each half of the window at 3 legs from the same runs (MIM 6.2 x 6.2), MHz/V, lower / upper
+half; * marks the band whose vmid point is nearest 400, 600 and 800 MHz.
+
+| corner, temp | band 0 | band 1 | band 2 | band 3 | band 4 | band 5 | band 6 | band 7 |
+|---|---|---|---|---|---|---|---|---|
+| ss -40 C | 176 / 239 | 305 / 360 | 442 / 428 * | 551 / 400 * | 426 / 300 * | 387 / 257 | 345 / 227 | 311 / 188 |
+| ss 125 C | 101 / 158 | 189 / 324 | 366 / 541 * | 397 / 446 * | 329 / 369 | 290 / 331 * | 272 / 306 | 255 / 289 |
+| ff -40 C | 268 / 337 * | 407 / 485 * | 571 / 615 * | 690 / 652 | 721 / 595 | 678 / 521 | 625 / 482 | 596 / 426 |
+| ff 125 C | 166 / 218 * | 257 / 342 * | 370 / 472 * | 432 / 499 | 423 / 462 | 394 / 420 | 366 / 389 | 346 / 363 |
+
+At the lock bands Kvco now lies within 166-615 MHz/V over both halves at these four corners, against
+164-1142 in the third round; the lower half at ss, -40 C gives 426-551 where it gave 164-217. tt was
+not run on these sizes.
+
+- Band overlap fails between bands 0 and 1 at every corner (band 0's span is the smallest, 33-89 MHz,
+  and the step to band 1 the largest, 1.5-1.7 x). ss, 125 C is worst: band 0 ends at 182 MHz and band
+  1 starts at 204 MHz.
+- fine_step_max 3.95% at ss, -40 C is the first leg of bands 2-4 (the other legs step 1.5-2.1%): the
+  first point after a band change is read 12 ns after the change, and vcg is then still rising by a
+  few mV with the ring's own settling (a step of vctrl from 0.50 to 0.725 V on the ring alone at
+  ss, -40 C: vcg 0.829 V 5 ns after it, 0.840 V after 10 ns, 0.845 V after 55 ns).
+- fine_step_min 0.357% (ff, -40 C, band 7): the fine legs did not change while the ring's fixed
+  current grew (MCI 18, MI 4, MPS 28).
+- Drift of band 7's search point at ss, -40 to 125 C: -8.7% (third round -0.3%).
+
+### 7. Extracted core against the schematic
+
+The core drawn by layout/ring_core.tcl (doc/notes/ring_layout.md) is what every bench now
+simulates. The table below sets the osc bench on the extracted core (whole sign-off run of
+2026-12-23, `signoff run signoff/chargetileclock.toml`, clean clone, d2s, regulator and the other
+blocks on their schematics) beside the same bench on the schematic with its 2 fF wire loads (tt:
+`signoff sim signoff/chargetileclock.toml osc --corner tt --schematic --at temp=-40,125`, 2026-12-23;
+ss and ff: section 6, on the bench before its runs were shortened). fmin is band 0 with no leg at
+0.50 V, fmax band 7 with seven legs at 0.95 V, the search points fine 3 at vmid, current the ring's
+at the point nearest 800 MHz; each cell gives schematic / extracted.
+
+| corner | temp (C) | fmin (MHz) | fmax (MHz) | search band 0 (MHz) | search band 7 (MHz) | band overlap (%) | ring (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 189.7 / 169.8 | 1408.3 / 1083.7 | 246.7 / 219.0 | 1292.0 / 1009.3 | 9.5 / 9.9 | 6.85 / 7.40 |
+| tt | 125 | 186.9 / 160.3 | 1258.2 / 978.1 | 222.3 / 189.5 | 1149.8 / 905.8 | -43.3 / -39.2 | 6.84 / 7.51 |
+| ss | -40 | 141.0 / 126.0 | 1059.6 / 829.4 | 183.9 / 162.1 | 986.9 / 777.5 | 13.6 / -2.9 | 5.31 / 5.59 |
+| ss | 125 | 120.9 / 103.2 | 986.9 / 784.8 | 146.7 / 124.6 | 901.1 / 722.7 | -37.2 / -38.7 | 5.73 / 6.15 |
+| ff | -40 | 266.4 / 238.5 | 1713.2 / 1378.2 | 332.8 / 297.1 | 1584.7 / 1282.3 | -4.2 / -3.3 | 8.11 / 9.09 |
+| ff | 125 | 292.7 / 251.0 | 1486.8 / 1196.7 | 335.8 / 286.7 | 1381.8 / 1116.6 | -56.0 / -51.2 | 8.32 / 8.95 |
+
+The drawn core runs at 0.77-0.81 of the schematic at band 7 and 0.85-0.90 at band 0, where the
+band MIMs' own capacitance already loads the outputs. The ring core alone (bench ring, band 7,
+seven legs, 0.95 V) gives 799.3 MHz at ss 125 C extracted (ring_range_high, 0.7 MHz short of
+800) and 847.0 at ss -40 C. Band 7's search point at ss falls to 777.5 / 722.7 MHz, under the
+880 MHz that the band search needs, as the review's finding C11 foresaw: the schematic's 986.9 MHz
+at ss -40 C left 10 % for a layout that takes 21 %. The fine steps on the extracted core read
+0.38-0.65 % (least) and 0.84-4.67 % (greatest) over the corners, 0.550-0.560 % and 1.63-2.47 % in
+the ten mismatch samples at tt.
 
 ## d2s (cells/d2s.sch)
 
@@ -133,13 +250,17 @@ output. The duty cycle at the spine end is 47.9-50.7% in the oscillator runs of 
 
 ## Open
 
-- Band 7's search point at ss is 912.5 / 909.3 MHz (-40 / 125 C) on the osc bench: over 880 MHz, but
-  under the 1.0 GHz at ss, -40 C that the layout needs.
-- Kvco at the lock points spreads about 1.8 to 1 from ff to ss, -40 C, and is convex at ss, -40 C
-  (section 3): the lvt control devices near threshold when slow and cold. A uniform cut of the
-  control gain fails the band overlap at ss, -40 C over the 0.45 V window (doc/failures.md).
-- Fine step min 0.507% at ff, -40 C (band 7), within the 0.5% by little, and 0.4955% with the 3 ns
-  settle; fine step max 1.92% at ss, 125 C (band 2).
-- Ring current 7.57 mA at ff, -40 C and 6.21 mA at tt, 125 C at the point nearest 800 MHz (limit 6),
-  up from 6.48 mA with the wider latch and base leg.
-- The osc bench takes 7.4-9.1 min a corner with three runs side by side (limit about 5).
+- The drawn core runs at 0.77-0.81 of the schematic in band 7 (section 7), so band 7's search point
+  at ss reads 777.5 / 722.7 MHz, range_high 784.8 MHz at ss 125 C and the ring core alone 799.3 MHz
+  there (whole run of 2026-12-23, extracted): the schematic needs band 7 at ss near 1.15 GHz for
+  this layout, or a layout with less capacitance on the outputs.
+- Band overlap fails between bands 0 and 1 at every corner (section 6): band 0's span is too small
+  beside the step to band 1 once Kvco is held to 166-615 MHz/V.
+- The control gate vcg settles with a time constant near 8 ns (a pole near 20 MHz), which the osc
+  bench's first leg after a band change (fine_step_max 3.9-4.7 % at ss, extracted) and the model
+  bench's 2 ns windows both see.
+- fine_step_min 0.38 % at tt -40 C and 0.44-0.47 % at ff on the extracted core: the fine legs were
+  not resized in the fourth round.
+- Ring current 7.5 mA at tt and 9.2 mA at ff at the 800 MHz lock point (loop bench, extracted;
+  limit 6).
+- The osc bench takes 11.8-14.2 min a corner run on the extracted core (limit about 5).
