@@ -32,6 +32,11 @@ set num_threads=1
 op
 let vreg_dc = v(vreg)
 echo "vreg_v = $&vreg_dc"
+* own supply current beside the load, and its power at the corner's vdd
+let own = (-i(vsup) - @iload_ring[dc])*1e6
+let pown = own*v(vdd)*1e-3
+echo "own_ua = $&own"
+echo "power_mw = $&pown"
 * supply rejection, one frequency an analysis, so each value comes from its own run
 ac lin 1 1e5 1e5
 let r100k = -db(v(vreg))
@@ -46,6 +51,14 @@ echo "psrr_10m_db = $&r10m"
 noise v(vreg) vsup lin 1 1e6 1e6
 let n1m = onoise_spectrum*1e9
 echo "noise_1m_nv = $&n1m"
+* output noise from 100 kHz to 10 MHz, ten points a decade: its value at 100 kHz and its largest
+noise v(vreg) vsup dec 10 1e5 1e7
+setplot previous
+let nsp = onoise_spectrum*1e9
+let n100k = nsp[0]
+let nmax = vecmax(nsp)
+echo "noise_100k_nv = $&n100k"
+echo "noise_max_nv = $&nmax"
 * bypass: byp = 1 at 8 mA
 alter vbyp dc = 0
 op

@@ -66,12 +66,12 @@ C {lab_pin.sym} 1140 -620 0 0 {name=lU10a lab=act}
 C {lab_pin.sym} 1140 -580 0 0 {name=lU10b lab=c0}
 C {lab_pin.sym} 1260 -600 0 1 {name=lU10y lab=sw3_b}
 T {XU10: MS3 on at code 0} 1180 -660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lMB1s lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=lMB1g lab=pb0}
 C {lab_pin.sym} 20 30 0 1 {name=lMB1d lab=pb0}
 C {lab_pin.sym} 20 0 0 1 {name=lMB1b lab=vdd}
-T {MB1: PMOS diode of the constant-gm cell; L = 1 for mirror accuracy} 40 -60 0 0 0.15 0.15 {}
+T {MB1: PMOS diode of the constant-gm cell; 8/2, the unit of M3/M4 at their length} 40 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 250 0 0 {name=RS L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 220 0 0 {name=lRSp lab=sk}
 C {lab_pin.sym} 0 280 0 0 {name=lRSm lab=nbr}
@@ -84,12 +84,13 @@ C {lab_pin.sym} -20 500 0 0 {name=lMBEg lab=act}
 C {lab_pin.sym} 20 530 0 1 {name=lMBEs lab=vss}
 C {lab_pin.sym} 20 500 0 1 {name=lMBEb lab=vss}
 T {MBE: bias enable, a few ohms against RS} 40 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 250 0 0 {name=RPF L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 250 0 0 {name=RPF L=12 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 220 0 0 {name=lRPFp lab=pb0}
 C {lab_pin.sym} 300 280 0 0 {name=lRPFm lab=pb}
 C {lab_pin.sym} 280 250 0 0 {name=lRPFb lab=vss}
-T {RPF, CPF: 258 kOhm at tt and about 1.7 pF from pb to vdd (about 360 kHz): the PMOS bias
-gate follows vdd above it, so the folded currents of M3 and M4 hold still} 330 200 0 0 0.15 0.15 {}
+T {RPF, CPF: about 90 kOhm at tt and 1.7 pF from pb to vdd, with M3/M4's 2 pF of gate (about 480 kHz): the PMOS bias
+gate follows vdd above it, so the folded currents of M3 and M4 hold still; 258 kOhm with the 60/2 sources left the rail
+at 0.1 V for 2.5 us after bypass} 330 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=CPF W=20 L=20 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=lCPFa lab=vdd}
 C {lab_pin.sym} 300 1030 0 0 {name=lCPFb lab=pb}
@@ -99,7 +100,7 @@ C {lab_pin.sym} 280 0 0 0 {name=lMPUg lab=act}
 C {lab_pin.sym} 320 30 0 1 {name=lMPUd lab=pb}
 C {lab_pin.sym} 320 0 0 1 {name=lMPUb lab=vdd}
 T {MPU: pb to vdd when off} 340 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MB2 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MB2 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=lMB2s lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=lMB2g lab=pb0}
 C {lab_pin.sym} 620 30 0 1 {name=lMB2d lab=nb}
@@ -117,17 +118,18 @@ C {lab_pin.sym} 280 500 0 0 {name=lMNBg lab=act_b}
 C {lab_pin.sym} 320 530 0 1 {name=lMNBs lab=vss}
 C {lab_pin.sym} 320 500 0 1 {name=lMNBb lab=vss}
 T {MNB: nb to vss when off} 340 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M3 W=30 L=1 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M3 W=60 L=2 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=lM3s lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=lM3g lab=pb}
 C {lab_pin.sym} 1220 30 0 1 {name=lM3d lab=f1}
 C {lab_pin.sym} 1220 0 0 1 {name=lM3b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4 W=30 L=1 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4 W=60 L=2 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=lM4s lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=lM4g lab=pb}
 C {lab_pin.sym} 1520 30 0 1 {name=lM4d lab=f2}
 C {lab_pin.sym} 1520 0 0 1 {name=lM4b lab=vdd}
-T {M3, M4: folding sources, 7.5 x MB1: 78 uA each at tt, 65 uA to the pair and 13 uA folded (8-21 uA over corners)} 1240 -60 0 0 0.15 0.15 {}
+T {M3, M4: folding sources, 7.5 x MB1: 78 uA each at tt, 65 uA to the pair and 13 uA folded (8-23 uA over corners);
+60/2 um: four times the former 30/1 area at the same W/L, so their flicker at vreg fell from 6.2 to 3.4 nV/rtHz at 100 kHz, ss} 1240 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=M5 W=10 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=lM5s lab=f1}
 C {lab_pin.sym} 1180 250 0 0 {name=lM5g lab=vss}
@@ -139,17 +141,18 @@ C {lab_pin.sym} 1480 250 0 0 {name=lM6g lab=vss}
 C {lab_pin.sym} 1520 280 0 1 {name=lM6d lab=o1}
 C {lab_pin.sym} 1520 250 0 1 {name=lM6b lab=vdd}
 T {M5, M6: folded cascodes, gates at vss: the PMOS Vsg (about 1.1-1.2 V) leaves M3/M4 about 0.6 V} 1240 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M1 W=200 L=2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 500 0 0 {name=M1 W=200 L=2 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=lM1d lab=f1}
 C {lab_pin.sym} 1180 500 0 0 {name=lM1g lab=fb}
 C {lab_pin.sym} 1220 530 0 1 {name=lM1s lab=tail}
 C {lab_pin.sym} 1220 500 0 1 {name=lM1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M2 W=200 L=2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 500 0 0 {name=M2 W=200 L=2 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=lM2d lab=f2}
 C {lab_pin.sym} 1480 500 0 0 {name=lM2g lab=vbgf}
 C {lab_pin.sym} 1520 530 0 1 {name=lM2s lab=tail}
 C {lab_pin.sym} 1520 500 0 1 {name=lM2b lab=vss}
-T {M1, M2: input pair, 65 uA each at tt in weak inversion for gm (thermal noise); W x L = 400 um2 for flicker (dominant below 1 MHz) and offset.
+T {M1, M2: input pair, 65 uA each at tt in weak inversion for gm (thermal noise); nfet_01v8_lvt, whose flicker is about an eighth of
+nfet_01v8's at the same 400 um2 (1.1 against 8.8 nV/rtHz each at vreg, 100 kHz, ss); 400/2 nfet_01v8 cost 13 degrees at ff.
 fb on M1 (diode side): fb up, x down, o1 up, gp down, vreg down} 1240 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 750 0 0 {name=M0 W=24 L=1 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 720 0 1 {name=lM0d lab=tail}
@@ -158,39 +161,45 @@ C {lab_pin.sym} 1370 780 0 1 {name=lM0s lab=vss}
 C {lab_pin.sym} 1370 750 0 1 {name=lM0b lab=vss}
 T {M0: tail, 12 x MB3 = 130 uA at tt, as twelve 2 um fingers like MB3, gate through RNF/CNF. With 6 um fingers (another model bin) the
 ratio rose to 13.4 at ss, -40 C and took the whole folded current (bench/dev/cross_ldo_op.spice)} 1390 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M7 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M7 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=lM7d lab=x}
 C {lab_pin.sym} 1180 1000 0 0 {name=lM7g lab=x}
 C {lab_pin.sym} 1220 1030 0 1 {name=lM7s lab=s7}
 C {lab_pin.sym} 1220 1000 0 1 {name=lM7b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M8 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M8 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 1 {name=lM8d lab=o1}
 C {lab_pin.sym} 1480 1000 0 0 {name=lM8g lab=x}
 C {lab_pin.sym} 1520 1030 0 1 {name=lM8s lab=s8}
 C {lab_pin.sym} 1520 1000 0 1 {name=lM8b lab=vss}
 T {M7, M8: vss-referenced mirror load, degenerated by RS7/RS8 (11.9 kOhm at tt): the pair's noise current is set by the
-resistors; at 21 uA (ss, low resistors) x still sits under f1 by M5's saturation voltage, which 20 kOhm did not leave} 1240 940 0 0 0.15 0.15 {}
+resistors; 8/2 so that at 23 uA (ss, low resistors) x sits under f1 by M5's saturation voltage (4/2 left M5 80 mV)} 1240 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M9 W=20 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=lM9d lab=gp}
 C {lab_pin.sym} 1780 500 0 0 {name=lM9g lab=o1}
 C {lab_pin.sym} 1820 530 0 1 {name=lM9s lab=vss}
 C {lab_pin.sym} 1820 500 0 1 {name=lM9b lab=vss}
 T {M9: second stage, common source on vss; with CC it holds the pass gate to vss at high frequency} 1840 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M10 W=240 L=1 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M10 W=120 L=1 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=lM10s lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=lM10g lab=pb10}
 C {lab_pin.sym} 1820 30 0 1 {name=lM10d lab=gp}
 C {lab_pin.sym} 1820 0 0 1 {name=lM10b lab=vdd}
-T {M10: second-stage load, 15 x MB5 (143 uA at ss), on its own gate line at a quarter of MB1's current density, so it
+T {M10: second-stage load, 7.5 x MB5 (63 uA at ss), on its own gate line at a quarter of MB1's current density, so it
 stays saturated with gp at vdd - 0.13 V at ss, -40 C, 1.71 V; in triode its gds put vdd ripple on the pass gate} 1840 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 250 0 0 {name=RZ L=1.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 220 0 0 {name=lRZp lab=gp}
 C {lab_pin.sym} 2100 280 0 0 {name=lRZm lab=cz}
 C {lab_pin.sym} 2080 250 0 0 {name=lRZb lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1000 0 0 {name=CC W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1000 0 0 {name=CC W=37 L=37 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2100 970 0 0 {name=lCCa lab=cz}
 C {lab_pin.sym} 2100 1030 0 0 {name=lCCb lab=o1}
-T {CC, RZ: Miller compensation, 2.05 pF and 2.06 kOhm (RZ > 1/gm9: a left-half-plane zero adds phase at the crossing; larger RZ pushes the crossing at ff, -40 C past the output pole)} 2130 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=CX W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 970 0 0 {name=lCXa lab=o1}
+C {lab_pin.sym} 1800 1030 0 0 {name=lCXb lab=vdd}
+T {CX: supply injection into o1, 0.53 pF, about a fifth of CC. Above the dominant pole the Miller stage turns its current
+into gp = -(CX/CC) x vdd, which cancels the follower's drain feedthrough gds/gm (1/5.5 to 1/8 over corners); both MIMs, so
+the ratio holds at every corner. 10 MHz rejection at 8 mA rose from 27-28 dB to 33-37 dB at ss. Top plate on o1} 1830 1060 0 0 0.15 0.15 {}
+T {CC, RZ: Miller compensation, 2.74 pF and 2.06 kOhm (RZ > 1/gm9: a left-half-plane zero adds phase at the crossing; larger RZ pushes the crossing at ff, -40 C past the output pole)} 2130 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=lMPDd lab=gp}
 C {lab_pin.sym} 2080 500 0 0 {name=lMPDg lab=act_b}
@@ -211,16 +220,16 @@ C {lab_pin.sym} 2420 30 0 1 {name=lMPd lab=vreg}
 C {lab_pin.sym} 2420 0 0 1 {name=lMPb lab=vdd}
 T {MP: bypass switch, 1200 um so vdd - vreg < 50 mV at 8 mA, ss, 125 C; off (gate at vdd) it adds only its
 drain junction to vreg} 2440 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 500 0 0 {name=RT L=4.44 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2700 500 0 0 {name=RT L=5.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 470 0 0 {name=lRTp lab=vreg}
 C {lab_pin.sym} 2700 530 0 0 {name=lRTm lab=fb}
 C {lab_pin.sym} 2680 500 0 0 {name=lRTb lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1000 0 0 {name=RBOT L=25.55 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1000 0 0 {name=RBOT L=30.66 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 970 0 0 {name=lRBOTp lab=fb}
 C {lab_pin.sym} 2700 1030 0 0 {name=lRBOTm lab=dbot}
 C {lab_pin.sym} 2680 1000 0 0 {name=lRBOTb lab=vss}
-T {RT, RBOT: feedback divider 1.28 k / 6.14 k (1.41 um wide for matching), 200 uA: low enough that
-RT's thermal noise (about 5 nV/rtHz at vreg, hot) fits the 16 nV/rtHz output budget} 2730 440 0 0 0.15 0.15 {}
+T {RT, RBOT: feedback divider 1.57 k / 7.36 k (1.41 um wide for matching), 163 uA: low enough that
+RT's thermal noise (about 6 nV/rtHz at vreg, hot) fits the 16 nV/rtHz output budget} 2730 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1000 0 0 {name=MFT W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=lMFTd lab=dbot}
 C {lab_pin.sym} 2980 1000 0 0 {name=lMFTg lab=act}
@@ -257,15 +266,15 @@ C {lab_pin.sym} 3900 530 0 0 {name=lRI3m lab=fb}
 C {lab_pin.sym} 3880 500 0 0 {name=lRI3b lab=vss}
 T {RI1-RI3: 2.07 kOhm each; with the tap held at 1.2 V each step injects (vdd - 1.2 V)/2.07 k = 290 uA and
 lowers vreg by RT x 290 uA = 0.36 V at vdd = 1.8 V (into the ring's load, during soft start only)} 3330 420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1000 0 0 {name=RF1 L=906 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1000 0 0 {name=RF1 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 970 0 0 {name=lRF1p lab=vbg}
 C {lab_pin.sym} 600 1030 0 0 {name=lRF1m lab=vbgf}
 C {lab_pin.sym} 580 1000 0 0 {name=lRF1b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1250 0 0 {name=CF1 W=30 L=30 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 1220 0 0 {name=lCF1a lab=vbgf}
 C {lab_pin.sym} 600 1280 0 0 {name=lCF1b lab=vss}
-T {RF1, CF1: vbg low-pass, 1 MOhm and 29 pF, corner about 5 kHz (<= 50 kHz): above 100 kHz the 5 kOhm source and
-RF1 itself give under 7 nV/rtHz at vbgf; the op-amp gate draws no DC from vbg} 630 950 0 0 0.15 0.15 {}
+T {RF1, CF1: vbg low-pass, about 4 MOhm (res_xhigh_po) and 29 pF, corner about 1.4 kHz (<= 50 kHz): RF1's noise above the corner
+falls as 1/(sqrt(R) C), 2 nV/rtHz at vreg at 100 kHz, ss (8.3 with 1 MOhm); the op-amp gate draws no DC from vbg} 630 950 0 0 0.15 0.15 {}
 T {Wire loads: 2 fF on each internal net} 0 1400 0 0 0.2 0.2 {}
 C {capa.sym} 0 1500 0 0 {name=CW1 m=1 value=2f}
 C {lab_pin.sym} 0 1470 0 0 {name=lCW1p lab=en_b}
