@@ -84,13 +84,13 @@ C {lab_pin.sym} -20 500 0 0 {name=lMBEg lab=act}
 C {lab_pin.sym} 20 530 0 1 {name=lMBEs lab=vss}
 C {lab_pin.sym} 20 500 0 1 {name=lMBEb lab=vss}
 T {MBE: bias enable, a few ohms against RS} 40 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 250 0 0 {name=RPF L=12 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 250 0 0 {name=RPF L=26 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 220 0 0 {name=lRPFp lab=pb0}
 C {lab_pin.sym} 300 280 0 0 {name=lRPFm lab=pb}
 C {lab_pin.sym} 280 250 0 0 {name=lRPFb lab=vss}
-T {RPF, CPF: about 90 kOhm at tt and 1.7 pF from pb to vdd, with M3/M4's 2 pF of gate (about 480 kHz): the PMOS bias
-gate follows vdd above it, so the folded currents of M3 and M4 hold still; 258 kOhm with the 60/2 sources left the rail
-at 0.1 V for 2.5 us after bypass} 330 200 0 0 0.15 0.15 {}
+T {RPF, CPF: about 190 kOhm at tt and 1.7 pF from pb to vdd, with M3/M4's 2 pF of gate (about 230 kHz): the PMOS bias
+gate follows vdd above it, so the folded currents of M3 and M4 hold still. 258 kOhm with the 60/2 sources left the rail
+at 0.1 V for 2.5 us after bypass; 90 kOhm let the sources start before the tail and the rail overshot to 1.79 V at ff} 330 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=CPF W=20 L=20 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=lCPFa lab=vdd}
 C {lab_pin.sym} 300 1030 0 0 {name=lCPFb lab=pb}
