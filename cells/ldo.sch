@@ -252,20 +252,20 @@ C {lab_pin.sym} 3280 0 0 0 {name=lMS3g lab=sw3_b}
 C {lab_pin.sym} 3320 30 0 1 {name=lMS3d lab=i3}
 C {lab_pin.sym} 3320 0 0 1 {name=lMS3b lab=vdd}
 T {MS1-MS3: soft-start switches, about 100 Ohm on, small beside RI} 2720 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3300 500 0 0 {name=RI1 L=1.34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 500 0 0 {name=RI1 L=2.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3300 470 0 0 {name=lRI1p lab=i1}
 C {lab_pin.sym} 3300 530 0 0 {name=lRI1m lab=fb}
 C {lab_pin.sym} 3280 500 0 0 {name=lRI1b lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 500 0 0 {name=RI2 L=1.34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 500 0 0 {name=RI2 L=2.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 470 0 0 {name=lRI2p lab=i2}
 C {lab_pin.sym} 3600 530 0 0 {name=lRI2m lab=fb}
 C {lab_pin.sym} 3580 500 0 0 {name=lRI2b lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3900 500 0 0 {name=RI3 L=1.34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3900 500 0 0 {name=RI3 L=2.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3900 470 0 0 {name=lRI3p lab=i3}
 C {lab_pin.sym} 3900 530 0 0 {name=lRI3m lab=fb}
 C {lab_pin.sym} 3880 500 0 0 {name=lRI3b lab=vss}
-T {RI1-RI3: 2.07 kOhm each; with the tap held at 1.2 V each step injects (vdd - 1.2 V)/2.07 k = 290 uA and
-lowers vreg by RT x 290 uA = 0.36 V at vdd = 1.8 V (into the ring's load, during soft start only)} 3330 420 0 0 0.15 0.15 {}
+T {RI1-RI3: about 2.5 kOhm each, in step with RT; with the tap held at 1.2 V each step injects current from vdd that
+lowers vreg by 0.23 V at tt, 1.8 V (1.219 / 0.986 / 0.754 V at codes 2 / 1 / 0; into the ring's load, during soft start only)} 3330 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1000 0 0 {name=RF1 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 970 0 0 {name=lRF1p lab=vbg}
 C {lab_pin.sym} 600 1030 0 0 {name=lRF1m lab=vbgf}

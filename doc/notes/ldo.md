@@ -41,8 +41,9 @@ PMOS pass device would pass vdd ripple at 10 MHz nearly whole.
   restored it slowly (rail +20 mV 17.5 us after en rose, at ff).
 - Divider RT/RBOT 1.57 k/7.36 k (res_high_po 1.41 um), 163 uA, CFF 5 pF across RT.
 - Modes: act = en & !byp. byp = 1: MP (1200/0.15 um) ties vreg to vdd, pass gate at vss.
-- Soft start ss1:ss0 injects current from vdd into the tap: code 3 = 1.45 V; 2, 1, 0 = 1.22, 0.99,
-  0.75 V (tt, 1.8 V, 5 mA; modes bench). These follow vdd; code 3 alone is regulated.
+- Soft start ss1:ss0 injects current from vdd into the tap through RI1-RI3 (about 2.5 kOhm each, grown with
+  RT): code 3 = 1.45 V; 2, 1, 0 = 1.22, 0.99, 0.75 V (tt, 1.8 V, 5 mA; modes bench). These follow vdd; code 3
+  alone is regulated.
 
 ## 2. Rail at full load
 
@@ -74,11 +75,29 @@ The crossings (`signoff sim bench/dev/crossings_ldo.toml ldo --corner C`, 2026-1
 | ss, low passives (ss_rlow) | 1.4206 | 57.9 | 50.9 | 45.9 | 13.26 | 609 |
 | ff, high passives (ff_rhigh) | 1.4815 | 69.0 | 56.4 | 34.4 | 11.90 | 312 |
 
-Rejection against load (development harness on the same netlist, 1 / 10 MHz in dB, 2026-12-23, schematic
-before the last RPF change, which moves none of these): ss -40 C 59.2/34.8 at 2 mA, 59.1/33.2 at 8 mA,
-54.0/30.8 at 9.5 mA; ss 125 C 56.9/39.2 to 56.5/36.1; tt 59.8/39.3 to 61.4/40.1; ff -40 C 57.9/37.7 to
-60.3/40.1. With the supply injection the 10 MHz figure is no longer worst at the highest load everywhere,
-but at 8 mA it is within 1.6 dB of the least over 2-9.5 mA.
+Rejection against load, 1 / 10 MHz in dB (`signoff sim signoff/chargetileclock.toml ldo --corner C --at
+temp=-40,125 --at iring=2m,4.6m,6.2m,9.5m -j 1`, 2026-12-23, schematic):
+
+| corner | 2 mA | 4.6 mA | 6.2 mA | 8 mA | 9.5 mA |
+|---|---|---|---|---|---|
+| tt 27 C | 59.7 / 39.7 | 60.8 / 40.8 | 61.0 / 40.8 | 61.1 / 40.8 | 61.2 / 40.8 |
+| ss -40 C | 59.2 / 37.2 | 63.5 / 38.5 | 62.2 / 37.5 | 56.3 / 34.2 | 51.5 / 30.5 |
+| ss 125 C | 59.7 / 41.6 | 59.8 / 40.9 | 59.8 / 40.5 | 59.5 / 39.5 | 58.4 / 38.0 |
+| ff -40 C | 57.8 / 37.6 | 59.4 / 39.3 | 59.9 / 39.9 | 60.1 / 40.1 | 60.2 / 40.1 |
+| ff 125 C | 63.7 / 43.3 | 64.5 / 44.5 | 64.5 / 44.4 | 64.4 / 44.2 | 64.4 / 43.9 |
+
+With the supply injection the 10 MHz figure is no longer worst at the highest load everywhere; at 8 mA
+it is within 2.1 dB of the least over 2-8 mA. At ss -40 C, 9.5 mA M10 runs out of headroom (30.5 dB); the
+ring draws 4.6 mA there.
+
+With device mismatch (row ldo_rejection_10m_mismatch of bench/dev/crossings_ldo.toml, 20 samples, `signoff sim
+bench/dev/crossings_ldo.toml ldo --corner C --samples 20 -j 1`, 2026-12-23, schematic) the 10 MHz rejection
+spans 34.9-41.4 dB at ss, 37.1-42.1 at tt, 30.5-36.0 at ss -40 C, 36.1-40.2 at ff 125 C 1.71 V, 43.3-48.8 at
+ss with low passives and 29.8-35.6 at ff with high passives: one sample of twenty under 30 there, a listed
+miss of that development row. The samples fall with the bias current (284.6 uA own current in the
+29.8 dB sample, 312.2 nominal): the constant-gm cell's small devices (MB3 2/1 um) set the pair's gm and
+the loop's gain at 10 MHz. Noise from 100 kHz at most 15.8 nV/rtHz (ss), 15.5 (ff 125 C 1.71 V); own current
+sigma 14.6 uA at tt (power 0.696-0.785 mW over the samples).
 
 Noise at ss 125 C, 100 kHz, by source (14.9 nV/rtHz): M1, M2 7.6 / 7.3 (thermal; flicker 1.1 each), RT 6.3,
 M4, M3 4.0 / 3.6, RBOT 2.9, M7/M8 2.1 each, RF1 2.0. At tt, 100 kHz the total is 12.8.
@@ -102,39 +121,37 @@ The least margin is 50.8 degrees, at ff, -40 C (0.5 mA). CC grew from 2.05 to 2.
 
 ## 4. Modes
 
-The table gives the mode figures (bench/dev/ldo_dev_modes.spice, bench/dev/cross_ldo_en.spice with a
-604 Ohm load, bench/dev/ldo_dev_bypexit.spice; 2026-12-23, schematic).
+The table gives the mode figures (bench/dev/ldo_dev_modes.spice with a 5 mA load; bench/dev/cross_ldo_en.spice
+with a 604 Ohm load, `signoff sim bench/dev/crossings_ldo.toml en --corner C`; bench/dev/ldo_dev_bypexit.spice,
+`signoff sim bench/dev/ldo.toml bypexit --corner C`; 2026-12-23, schematic, final netlist).
 
 | figure | tt | ss | ff | ss -40 C | ff 125 C 1.71 V |
 |---|---|---|---|---|---|
-| own current, code 3, 5 mA load (uA) | 519 | 507 | 540 | | |
-| soft-start taps, codes 2 / 1 / 0 (V) | 1.219 / 0.986 / 0.752 | 1.206 / 0.992 / 0.777 | 1.232 / 0.981 / 0.730 | | |
+| own current, code 3, 5 mA load (uA) | 423 | 412 | 443 | | |
+| soft-start taps, codes 2 / 1 / 0 (V) | 1.219 / 0.986 / 0.754 | 1.207 / 0.994 / 0.780 | 1.232 / 0.981 / 0.730 | | |
 | en = 0, no load: vreg (mV) / supply (uA) | 0.02 / 0.19 | 0.47 / 3.8 | 0.00 / 0.04 | | |
-| en rising, code 3: to 1.35 V (us) | 1.49 | 1.77 | 1.27 | 2.29 | 1.12 |
-| en rising: vreg 17.5 us later against its level (mV) | -3.5 | -3.3 | -3.5 | -2.3 | -4.9 |
-| en rising: peak above its level (mV) | 0.7 | 23.7 | 9.4 | 21.6 | 5.8 |
-| leaving bypass, code 3: to 1.35 V (us) | 1.60 | 1.70 | 1.32 | | |
+| en rising, code 3: to 1.35 V (us) | 1.54 | 1.89 | 1.26 | 2.35 | 1.24 |
+| en rising: vreg 17.5 us later against its level (mV) | -1.3 | -1.0 | -1.9 | -0.6 | -2.6 |
+| en rising: peak above its level (mV) | 7.8 | 60.2 | 1.8 | 41.1 | 7.5 |
+| leaving bypass, code 3: to 1.35 V (us) | 1.67 | 1.77 | 1.41 | | |
 
-Leaving bypass with the taps stepped every 2.5 us, as the sequencer steps them, the rail reads 0.728,
-0.966, 1.205 and 1.442 V at the ends of codes 0-3 at tt (0.755 / 0.972 / 1.191 / 1.410 V at ss, 0.705 /
-0.962 / 1.219 / 1.474 V at ff; a copy of bench/dev/ldo_dev_bypexit.spice with 2.5 us steps, held = 0).
-The last reading, 2.4 us after code 3, is 10 mV under the settled rail. Stepped every 0.5 us the rail
-reads 0.32, 0.26, 0.60 and 1.440 V at tt: the bias cell and its filters (about 350 kHz) take about 1 us to
-start, so the rail passes the first two taps before it rises. The former design followed 0.5 us steps
-(0.32, 0.68, 1.07, 1.453 V).
+The former design read 1.49 / 1.77 / 1.27 / 2.29 / 1.12 us to 1.35 V, peaks of 0.7 / 23.7 / 9.4 / 21.6 /
+5.8 mV, and 1.60 / 1.70 / 1.32 us out of bypass. RI1-RI3 grew with RT (section 1), so the taps are those of
+the former design.
 
-The regulator's own current (code 3, 5 mA load) is 519 uA at tt, 0.93 mW at 1.8 V, over the
-architecture's 0.8 mW: the constant-gm cell adds two branches, M10 and the folds run at 11.3 uA of
-bias instead of 7.5, and the divider takes 196 uA.
+Leaving bypass with the taps stepped every 2.5 us, as the sequencer steps them, the rail reads 0.730,
+0.966, 1.203 and 1.440 V at the ends of codes 0-3 at tt (0.761 / 0.976 / 1.193 / 1.410 V at ss, 0.704 /
+0.959 / 1.215 / 1.470 V at ff; a copy of bench/dev/ldo_dev_bypexit.spice with 2.5 us steps, held = 0,
+2026-12-23, schematic). Stepped every 0.5 us the rail reads 0.28, 0.23, 0.57 and 1.439 V at tt: the bias
+cell and its filters take about 1 us to start, so the rail passes the first two taps before it rises
+(0.32, 0.26, 0.60 and 1.440 V in the former design).
 
-
-After the changes of 2026-12-23 (final netlist, schematic): own current at code 3, 5 mA load, tt 422.7 uA
-(modes bench); soft-start taps at codes 2 / 1 / 0 1.175 / 0.898 / 0.621 V at tt (RT is now 1.57 k, so each
-step lowers the rail by more); en = 0: 0.02 mV, 0.19 uA. en rising, code 3 (`signoff sim
-bench/dev/crossings_ldo.toml en --corner C`): to 1.35 V in 1.54 / 1.89 / 1.26 / 2.35 / 1.24 us at tt / ss /
-ff / ss -40 C / ff 125 C 1.71 V, peaks 7.7 / 61 / 1.7 / 41 / 7.5 mV above the level. Leaving bypass, code 3
-held (`signoff sim bench/dev/ldo.toml bypexit --corner C`): back above 1.35 V in 1.67 / 1.77 / 1.41 us at
-tt / ss / ff. The table above is the former design's.
+Load step 0.5 -> 8 -> 0.5 mA with 1 ns edges and the bench's 5 pF (bench/dev/ldo_dev_step.spice, `signoff
+sim bench/dev/ldo.toml step --corner C --at temp=-40,125`, 2026-12-23, schematic): the rail dips 255 /
+319 / 203 mV at tt / ss / ff (212-311 mV at the other temperature ends), rises 203 / 224 / 175 mV when the
+load falls, and is back within 2 mV in 31 / 39 / 34 ns (27-52 ns). Load regulation under 0.1 mV. The
+former design, on the same deck: 229 / 288 / 181 mV and 18 / 28 / 13 ns. The ring's current does not
+step by 7.5 mA in 1 ns; the deck bounds the loop's recovery.
 
 ## 5. Rail with en = 0
 
@@ -143,28 +160,23 @@ the rail; en falls at 50 ns. It prints the largest |vreg| from 100 to 150 ns (ld
 the rail's fall time through 0.1 V, and the currents. The row ldo_off_rail (at most 100 mV) runs it at
 both temperature ends and both supply ends of every corner. The table gives vreg_off_mv and the supply
 current (`signoff sim signoff/chargetileclock.toml ldo_off --corner C --at temp=T --at vdd=V`,
-2026-12-23, schematic).
+2026-12-23, schematic, final netlist).
 
 | corner | -40 C, 1.71 V | -40 C, 1.89 V | 125 C, 1.71 V | 125 C, 1.89 V |
 |---|---|---|---|---|
-| tt: vreg_off_mv | 0.13 | 0.11 | 2.99 | 3.54 |
-| ss: vreg_off_mv | 0.18 | 0.10 | 0.78 | 0.74 |
-| ff: vreg_off_mv | 0.08 | 0.05 | 21.8 | 28.5 |
-| ff: supply (uA, 50-100 ns after en falls) | 15 | 16 | 228 | 295 |
+| tt: vreg_off_mv | 0.17 | 0.18 | 3.09 | 3.63 |
+| ss: vreg_off_mv | 0.23 | 0.23 | 0.94 | 0.86 |
+| ff: vreg_off_mv | 0.14 | 0.10 | 21.8 | 28.5 |
+| ff: supply (uA, 50-100 ns after en falls) | 15 | 15 | 245 | 295 |
 
-The rail falls through 0.1 V 3.9-6.3 ns after en. The supply current of the deck's window still
+The rail falls through 0.1 V 4.1-6.6 ns after en. The supply current of the deck's window still
 includes the op-amp's nodes settling; the static figure is that of the modes bench (en = 0 row above)
-and, at ff 125 C, the leakage of MH and MP into MPDR. A run takes 10-27 s (one ngspice at a time beside
+and, at ff 125 C, the leakage of MH and MP into MPDR. A run takes about 45 s (one ngspice at a time beside
 other work), 12 runs for the row.
 
 Before the header the rail stayed at 0.535 V with 91 uA at ff, 125 C, 1.71 V, the ring still running.
 With the header alone it stayed at 0.50 V with 60 uA: MH's and MP's off leakage at ff, 125 C
 (about 0.17 mA) ran into the ring, which kept running; MPDR takes that leakage.
-
-
-After the changes of 2026-12-23 two of the twelve runs were made (schematic): tt -40 C 1.71 V 0.17 mV;
-ff 125 C 1.89 V 28.5 mV, 294.6 uA (30 s a run). The header, clamp and bypass switch are unchanged; the
-other ten runs were not repeated.
 
 ## 6. Trials
 
@@ -210,10 +222,13 @@ other ten runs were not repeated.
 
 - The three targets of the former list are met at tt, ss and ff at both temperature ends (section 2):
   10 MHz rejection at least 34.2 dB, noise from 100 kHz to 10 MHz at most 14.9 nV/rtHz, power 0.761 mW
-  at tt. The 10 MHz figure now rests on CX/CC against MN's gds/gm; no mismatch or layout run checks it.
-- en rising at ss peaks 61 mV above the level (23.7 before); the soft-start taps at codes 2-0 sit lower.
-- ldo_off was rerun at two of its twelve points only.
-- Not run: a transient load step; the model bench with this cell.
+  at tt. The 10 MHz figure rests on CX/CC against MN's gds/gm; no layout run checks it.
+- With mismatch the 10 MHz rejection reaches 29.8 dB in one of twenty samples at ff with high passives
+  (30.5 at ss -40 C): the bias cell's mismatch moves the loop's gain. Larger bias devices (MB3, MBK and
+  the tail's finger geometry with them) are not tried.
+- en rising at ss peaks 60 mV above the level (23.7 before); the load step recovers in 27-52 ns
+  (13-28 before).
+- Not run: the model bench with this cell.
 
 ## 8. Model bench
 
