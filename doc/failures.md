@@ -44,6 +44,8 @@ the loop bench, at tt unless the line names another corner.
 - The first CX (12 x 12 um) left 36 degrees at ff, 0.5 mA / its capacitance at o1 lowers the second pole / CC 2.74 pF with CX 16 x 16 um: 50.8 degrees.
 - With M3/M4 60/2 the rail stayed at 0.1 V for 2.5 us after bypass, then with RPF at 90 kOhm overshot to 1.79 V at en rising, ff / the PMOS bias line's RC against the tail's / RPF 190 kOhm: 1.41-1.77 us and a peak of at most 61 mV (bypexit and en decks, 2026-12-23, schematic).
 - At ss with low passives the 60/2 sources left M5 at 80 mV of Vds and the noise at 100 kHz at 18.1 nV/rtHz / x too high under f1 at 23 uA of fold current / M7/M8 8/2: 13.3.
+- 10 MHz rejection 29.8 dB in one of twenty mismatch samples at ff with high passives (nominal 34.4; `signoff sim bench/dev/crossings_ldo.toml ldo --corner ff_rhigh --samples 20 -j 1`, 2026-12-23, schematic) / the bias cell's small devices (MB3 2/1 um) move the bias current by about 4 % sigma and the loop's gain with it / open: larger bias devices not tried.
+- The first soft-start taps after the divider change read 1.175 / 0.898 / 0.621 V at tt / the injected current's drop scales with RT / RI1-RI3 grown from 1.34 to 2.0 um: 1.219 / 0.986 / 0.754 V.
 
 ## pfd, retime, div2, vwin
 
