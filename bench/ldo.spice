@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------------------------
 * ldo.spice: regulated rail at full load; rejection, level, noise, bypass
 * ------------------------------------------------------------------------------------------------
-* Rail load: 8 mA, above the ring's current at its 800 MHz lock point at every corner (4.6 mA at
-* ss -40 C to 7.6 mA at ff), so one deck serves every corner; cring is an estimate.
+* Rail load: 8 mA, above the third-round ring's current at its 800 MHz lock point (4.6 mA at ss -40 C
+* to 7.6 mA at ff); the fourth round draws 7.5 mA at tt and 9.2 mA at ff, which --at iring=9.5m covers.
+* cring is an estimate.
 .param iring = 8m
 .param cring = 5p
 
