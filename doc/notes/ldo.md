@@ -228,9 +228,14 @@ With the header alone it stayed at 0.50 V with 60 uA: MH's and MP's off leakage 
   the tail's finger geometry with them) are not tried.
 - en rising at ss peaks 60 mV above the level (23.7 before); the load step recovers in 27-52 ns
   (13-28 before).
-- Not run: the model bench with this cell.
+- The model bench ran at tt only (section 8).
 
 ## 8. Model bench
 
-`signoff sim signoff/chargetileclock.toml model --corner tt` runs with this cell unchanged (2026-12-23,
-260 s): supply_tones 28.7 ps, random_jitter 5.70 ps (estimate), model_tone_reg_10mhz_pp_ps 17.3.
+`signoff sim signoff/chargetileclock.toml model --corner tt` with the former cell (2026-12-23, 260 s):
+supply_tones 28.7 ps, random_jitter 5.70 ps (estimate), model_tone_reg_10mhz_pp_ps 17.3.
+
+With this cell (`signoff sim signoff/chargetileclock.toml model --corner tt -j 1`, extracted ring core,
+2026-12-23, 629 s): supply_tones 20.8 ps, random_jitter 5.87 ps (estimate; model_rj_regulator_ps 4.04),
+model_tone_reg_10mhz_pp_ps 9.09, model_tone_reg_1mhz_pp_ps 9.42. The bandwidth rows print no value there
+(ring_control_settling), as before.
