@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.loop import (  # noqa: E402
     correction_pct, correction_sign, count_errors, cycle_mean, phase_errors, ripple_spur_dbc,
-    settling_figures, start_error_pct, step_mismatch_pct,
+    settling_figures, settling_residual, start_error_pct, step_mismatch_pct, step_settling,
 )
 from measure.tie import tie  # noqa: E402
 from measure.waves import MeasureError, edges, mean_power, read_wrdata  # noqa: E402
@@ -29,8 +29,14 @@ F_REF = 25e6
 N = 32
 T_START = 20e-9       # the ring starts from its operating point
 SETTLE = 6e-9         # skipped at the start of each window
-T_BAND = 36e-9        # band windows: five rising edges down to about 140 MHz
-T_SEG = 16e-9         # fine and control windows, near 800 MHz
+T_BAND = 36e-9        # tuning bench's windows: five rising edges down to about 140 MHz
+T_SEG = 16e-9         # fine windows, near 800 MHz
+MIN_EDGES = 5         # rising edges a window must hold
+T_BAND_READ = 30e-9   # band windows: the least read after SETTLE
+F_BAND_SLOW = (100e6, 160e6, 250e6, 350e6, 430e6, 500e6, 540e6, 580e6)  # 0.8 x ss 125 C, vmid, fine 3
+T_CTRL_SETTLE = 32e-9  # control windows: skipped after each step, 5 x the ring's tau_ctrl at ss (6 ns)
+T_CTRL_READ = 12e-9    # control windows: read, about ten cycles near 800 MHz
+CTRL_LEFT = 0.01       # control windows: the largest share of a step still unsettled in a read
 V0, DV = 0.55, 0.10   # control steps: 0.55 .. 0.95 V
 V_STEPS = [V0 + k * DV for k in range(5)]
 T_FB0 = 15e-9         # settling run: first feedback edge
@@ -44,6 +50,7 @@ T_READ = 20e-9        # transistor run: the held ring's frequency, read before T
 T_PRE = 100e-9        # transistor run: the short runs that find the first feedback edge
 TR_STEP = 20e-12      # transistor run: largest step, about 62 a cycle of 800 MHz
 TR_OFFSET = 400e-12   # transistor run: the reference this much after the first feedback edge
+PLACE_TOL = 0.01      # transistor run: the reference's first edge within 1 % of TR_OFFSET of its place
 TR_CYCLES = 10        # transistor run: reference cycles
 SPUR_CYCLES = 8       # transistor run: final reference cycles of the spur
 SIGN_CYCLES = 2       # transistor run: first reference cycles of the correction's sign
@@ -86,31 +93,66 @@ def ngspice(deck: Path, work: Path) -> float:
     return runner.ngspice(deck, work)[1]
 
 
-def window_frequencies(path: Path, vector: str, level: float, windows: int, t_seg: float,
-                       t_start: float = T_START) -> list[float]:
-    """Mean frequency of the rising edges inside each window [t_start + k t_seg + SETTLE, t_start + (k+1) t_seg]."""
+def bounds_frequencies(path: Path, vector: str, level: float, bounds: list[float],
+                       settle: float = SETTLE) -> list[float]:
+    """Mean frequency of the rising edges inside each window [bounds[k] + settle, bounds[k + 1]];
+    a window with fewer than MIN_EDGES edges is refused."""
+    if len(bounds) < 2 or any(b <= a + settle for a, b in zip(bounds, bounds[1:])):
+        raise MeasureError("each window must be longer than its settling time")
     t, waves = read_wrdata(path, [vector])
     rise = edges(t, waves[vector], level, rising=True)
     result = []
-    for k in range(windows):
-        a, b = t_start + k * t_seg, t_start + (k + 1) * t_seg
-        inside = rise[(rise >= a + SETTLE) & (rise <= b)]
-        if inside.size < 5:
-            raise MeasureError(f"{path.name}: window {k} holds {inside.size} edges: the ring does not run there")
+    for k, (a, b) in enumerate(zip(bounds, bounds[1:])):
+        inside = rise[(rise >= a + settle) & (rise <= b)]
+        if inside.size < MIN_EDGES:
+            raise MeasureError(f"{path.name}: window {k} holds {inside.size} edges, {MIN_EDGES} needed: "
+                               "the ring does not run there or runs slower than its window allows")
         result.append((inside.size - 1) / (inside[-1] - inside[0]))
     return result
 
 
-def window_means(path: Path, vector: str, windows: int, t_seg: float, t_start: float = T_START) -> list[float]:
+def window_frequencies(path: Path, vector: str, level: float, windows: int, t_seg: float,
+                       t_start: float = T_START, settle: float = SETTLE) -> list[float]:
+    """Mean frequency of the rising edges inside each window [t_start + k t_seg + settle, t_start + (k+1) t_seg]."""
+    return bounds_frequencies(path, vector, level, [t_start + k * t_seg for k in range(windows + 1)], settle)
+
+
+def band_bounds(t_start: float = T_START) -> list[float]:
+    """Band windows' edges tw0..tw8: each band read over T_BAND_READ, or longer where MIN_EDGES
+    periods of its slowest expected frequency need it, after SETTLE; whole nanoseconds, so that the
+    band code's steps fall where the fixed-length windows put them."""
+    bounds = [t_start]
+    for f in F_BAND_SLOW:
+        bounds.append(bounds[-1] + math.ceil((SETTLE + max(T_BAND_READ, MIN_EDGES / f)) * 1e9 - 1e-6) * 1e-9)
+    return bounds
+
+
+def window_means(path: Path, vector: str, windows: int, t_seg: float, t_start: float = T_START,
+                 settle: float = SETTLE) -> list[float]:
     """Mean of a vector over the settled part of each window."""
     t, waves = read_wrdata(path, [vector])
     result = []
     for k in range(windows):
-        a, b = t_start + k * t_seg + SETTLE, t_start + (k + 1) * t_seg
+        a, b = t_start + k * t_seg + settle, t_start + (k + 1) * t_seg
         inside = (t >= a) & (t <= b)
         if np.count_nonzero(inside) < 2:
             raise MeasureError(f"{path.name}: window {k} holds no samples of {vector}")
         result.append(float(np.trapezoid(waves[vector][inside], t[inside]) / (t[inside][-1] - t[inside][0])))
+    return result
+
+
+def control_settling(path: Path, vector: str, level: float, steps: int, t_seg: float, settle: float,
+                     t_start: float = T_START) -> list[tuple[float, float, float]]:
+    """The ring's first-order settling after each control step k = 1 .. steps - 1 (at t_start +
+    k t_seg, 1 ns ramp), fitted from 1.5 ns after the step to the window's end (step_settling):
+    (tau in s, amplitude in Hz, share of the step left in the window's read part)."""
+    t, waves = read_wrdata(path, [vector])
+    rise = edges(t, waves[vector], level, rising=True)
+    result = []
+    for k in range(1, steps):
+        a = t_start + k * t_seg
+        _, amp, tau = step_settling(rise, a, a + 1.5e-9, a + t_seg)
+        result.append((tau, amp, settling_residual(amp, tau, a, a + settle, a + t_seg)))
     return result
 
 
@@ -151,8 +193,9 @@ def main() -> None:
     times = {}
 
     # characterisation: ring, regulator and their loads on transistors
-    times["char"] = ngspice(compose("loop_char.spice", {"tstart": T_START, "tseg": T_BAND}, work), work)
-    bands = window_frequencies(work / "char.txt", "v(ck)", level, 8, T_BAND)
+    bounds = band_bounds()
+    times["char"] = ngspice(compose("loop_char.spice", {f"tw{k}": x for k, x in enumerate(bounds)}, work), work)
+    bands = bounds_frequencies(work / "char.txt", "v(ck)", level, bounds)
     band = nearest_index(bands, F_TARGET)
     for b, f in enumerate(bands):
         print(f"char_band{b}_vmid_mhz = {f / 1e6:.2f}")
@@ -164,14 +207,44 @@ def main() -> None:
     for n, f in enumerate(fines):
         print(f"char_fine{n}_vmid_mhz = {f / 1e6:.2f}")
     codes = {**bits, "nfine": nfine}
-
-    params = {"tstart": T_START, "tseg": T_SEG, "v0": V0, "dv": DV, **codes}
-    times["vctrl"] = ngspice(compose("loop_vctrl.spice", params, work), work)
-    freqs = window_frequencies(work / "vctrl.txt", "v(ck)", level, len(V_STEPS), T_SEG)
-    vpre, kvco = crossing(V_STEPS, freqs, F_TARGET)
-    ring_a = np.interp(vpre, V_STEPS, window_means(work / "vctrl.txt", "i(vim)", len(V_STEPS), T_SEG))
     print(f"loop_band = {band}")
     print(f"loop_fine = {nfine}")
+
+    # control sweep on windows that let the ring's control chain settle after each step
+    t_ctrl = T_CTRL_SETTLE + T_CTRL_READ
+    params = {"tstart": T_START, "tseg": t_ctrl, "v0": V0, "dv": DV, **codes}
+    times["vctrl"] = ngspice(compose("loop_vctrl.spice", params, work), work)
+    freqs = window_frequencies(work / "vctrl.txt", "v(ck)", level, len(V_STEPS), t_ctrl, settle=T_CTRL_SETTLE)
+    ring = window_means(work / "vctrl.txt", "i(vim)", len(V_STEPS), t_ctrl, settle=T_CTRL_SETTLE)
+    steps = control_settling(work / "vctrl.txt", "v(ck)", level, len(V_STEPS), t_ctrl, T_CTRL_SETTLE)
+    for v, f in zip(V_STEPS, freqs):
+        print(f"loop_vctrl_v{v * 100:03.0f}_mhz = {f / 1e6:.2f}")
+    for k, (tau, _, left) in enumerate(steps, 1):
+        print(f"loop_ring_tau_ctrl_step{k}_ns = {tau * 1e9:.2f}")
+        print(f"loop_ctrl_left_step{k}_pct = {left * 100:.3f}")
+    worst = max(left for _, _, left in steps)
+    if worst > CTRL_LEFT:
+        raise MeasureError(f"vctrl.txt: {worst * 100:.2f} % of a control step is left unsettled in its read "
+                           f"window ({CTRL_LEFT * 100:.0f} % at most): the windows are too short for the ring")
+    lockable = min(freqs) <= F_TARGET <= max(freqs)
+    k_lock = next((k for k in range(len(freqs) - 1) if freqs[k] <= F_TARGET <= freqs[k + 1]), len(freqs) - 2)
+    tau_ctrl = steps[k_lock][0]
+    print("loop: loop_ring_tau_ctrl_ns is the first-order time constant of the ring's frequency after the "
+          "control step into the segment that holds the lock point (the top segment where none does)")
+    print(f"loop_ring_tau_ctrl_ns = {tau_ctrl * 1e9:.2f}")
+    if not lockable:
+        top = (freqs[-1] - freqs[-2]) / DV
+        print(f"loop: no lock point at this corner: band {band} with {nfine} fine legs gives "
+              f"{min(freqs) / 1e6:.1f} to {max(freqs) / 1e6:.1f} MHz over vctrl {V_STEPS[0]:.2f} to "
+              f"{V_STEPS[-1]:.2f} V, and 800 MHz lies outside; the settling run, the transistor run and "
+              "their rows are not run")
+        print(f"loop_kvco_top_mhz_per_v = {top / 1e6:.1f}")
+        print(f"loop_ring_top_ma = {ring[-1] * 1e3:.3f}")
+        for name, seconds in times.items():
+            print(f"loop_wall_{name}_s = {seconds:.1f}")
+        return
+    vpre, kvco = crossing(V_STEPS, freqs, F_TARGET)
+    ring_a = np.interp(vpre, V_STEPS, ring)
     print(f"loop_vpre_v = {vpre:.4f}")
     print(f"loop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"loop_ring_ma = {ring_a * 1e3:.3f}")
@@ -208,6 +281,7 @@ def main() -> None:
     icp = float(np.mean(fit.echo_values(log, "pump_icp", 2)))
     r_lpf, c1_lpf, c2_lpf = fit.lpf_from_impedance(complex(*fit.echo_values(log, "lpf_z1k", 2)), 1e3,
                                                    complex(*fit.echo_values(log, "lpf_z10m", 2)), 1e7)
+    # tau_ctrl (s) joins budget.Loop here, once the model's loop has the ring's control pole
     model_loop = budget.Loop(icp=icp, r=r_lpf, c1=c1_lpf, c2=c2_lpf, kvco=kvco, n=N)
     ref_s, fb_s = edges(t, w["v(ref)"], level), edges(t, w["v(fb)"], level)
     ref_m, fb_m = step.step_response(model_loop, ref_s, float(fb_s[0]), F_TARGET, vpre, T_STOP)
@@ -231,46 +305,60 @@ def main() -> None:
     ref_delay = float(rise[0]) - 2e-9
     print(f"tr_ref_delay_ps = {ref_delay * 1e12:.2f}")
 
-    def held_run(vhold: float, vholdc: float, name: str) -> dict[str, float]:
-        """Operating point and a short run to the first feedback edge with no reference edge."""
-        held = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST, "topen": T_OPEN}
-        times[f"op_{name}"] = ngspice(compose("loop_op.spice", {**held, "tref0": 1.0}, work), work)
-        run = {**held, "tref0": 1.0, "tstep": TR_STEP, "tstop": T_PRE}
-        times[name] = ngspice(compose("loop_run.spice", run, work), work)
-        (work / "loop.txt").rename(work / f"{name}.txt")
-        t, w = read_wrdata(work / f"{name}.txt", ["v(fb)", "v(clk_out)", "v(vctrl)", "v(xpll.c1)", "v(vreg)"])
-        fb = edges(t, w["v(fb)"], level)
-        fb = fb[fb > T_RST]
-        if fb.size == 0:
-            raise MeasureError(f"{name}.txt: no feedback edge between the counter's release and "
-                               f"{T_PRE * 1e9:.0f} ns")
-        if fb[0] < T_OPEN + 4e-9:
-            raise MeasureError(f"{name}.txt: the first feedback edge ({fb[0] * 1e9:.2f} ns) comes before "
-                               "the hold has opened")
+    def held(path: Path, stop: float) -> tuple[np.ndarray, dict, np.ndarray, dict[str, float]]:
+        """The held ring's frequency, vctrl and C1 before the opening and the rail, from a run's
+        table that reaches at least stop."""
+        t, w = read_wrdata(path, ["v(fb)", "v(clk_out)", "v(vctrl)", "v(xpll.c1)", "v(vreg)"])
+        if t[-1] < stop:
+            raise MeasureError(f"{path.name} ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
         out = edges(t, w["v(clk_out)"], level)
         read = out[(out >= T_OPEN - T_READ) & (out <= T_OPEN)]
         if read.size < 8:
-            raise MeasureError(f"{name}.txt: the held ring gives {read.size} edges before the opening")
+            raise MeasureError(f"{path.name}: the held ring gives {read.size} edges before the opening")
         period = np.polyfit(np.arange(read.size), read, 1)[0]
         last = out[out <= T_OPEN][-N - 1:]
         before = (T_OPEN - 8e-9, T_OPEN)
-        after = (T_OPEN + 2.5e-9, float(fb[0]) - 0.5e-9)
-        return {
-            "fb0": float(fb[0]), "f": 1 / period, "wander": float(np.ptp(tie(last))),
+        return t, w, out, {
+            "f": 1 / period, "wander": float(np.ptp(tie(last))),
             "v_before": cycle_mean(t, w["v(vctrl)"], out, *before),
-            "v_after": cycle_mean(t, w["v(vctrl)"], out, *after),
             "c1_before": cycle_mean(t, w["v(xpll.c1)"], out, *before),
-            "c1_after": cycle_mean(t, w["v(xpll.c1)"], out, *after),
             "vreg": cycle_mean(t, w["v(vreg)"], out, T_OPEN - T_READ, T_OPEN),
         }
 
-    # three held runs: at the settled voltage, one step along Kvco, then along the secant of the two
-    first = held_run(vlock, vlock, "held1")
+    def opened(path: Path) -> dict[str, float]:
+        """held(), and the first feedback edge with vctrl and C1 between the opening and it."""
+        t, w, out, fig = held(path, T_OPEN)
+        fb = edges(t, w["v(fb)"], level)
+        fb = fb[fb > T_RST]
+        if fb.size == 0:
+            raise MeasureError(f"{path.name}: no feedback edge after the counter's release")
+        if fb[0] < T_OPEN + 4e-9:
+            raise MeasureError(f"{path.name}: the first feedback edge ({fb[0] * 1e9:.2f} ns) comes before "
+                               "the hold has opened")
+        after = (T_OPEN + 2.5e-9, float(fb[0]) - 0.5e-9)
+        return {**fig, "fb0": float(fb[0]),
+                "v_after": cycle_mean(t, w["v(vctrl)"], out, *after),
+                "c1_after": cycle_mean(t, w["v(xpll.c1)"], out, *after)}
+
+    def held_run(vhold: float, vholdc: float, name: str, tstop: float) -> None:
+        """Operating point, then the level with no reference edge until its first feedback edge
+        after the counter's release, or tstop."""
+        hold = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST, "topen": T_OPEN}
+        times[f"op_{name}"] = ngspice(compose("loop_op.spice", {**hold, "tref0": 1.0}, work), work)
+        run = {**hold, "tref0": 1.0, "tstep": TR_STEP, "tstop": tstop}
+        times[name] = ngspice(compose("loop_held.spice", run, work), work)
+        (work / "held.txt").rename(work / f"{name}.txt")
+
+    # two held runs: at the settled voltage (to its first feedback edge), then one step along Kvco
+    # (to the opening); the transistor run holds at the secant's 800 MHz point of the two
+    held_run(vlock, vlock, "held1", T_PRE)
+    first = opened(work / "held1.txt")
     inject = first["v_after"] - first["v_before"]
     vhold = first["v_before"] + (F_TARGET - first["f"]) / kvco
     if abs(vhold - first["v_before"]) < DV_SECANT:
         vhold = first["v_before"] + math.copysign(DV_SECANT, vhold - first["v_before"])
-    second = held_run(vhold, vhold - inject, "held2")
+    held_run(vhold, vhold - inject, "held2", T_OPEN + 1e-9)
+    second = held(work / "held2.txt", T_OPEN)[3]
     kvco_level = (second["f"] - first["f"]) / (second["v_before"] - first["v_before"])
     if not kvco_level > 0:
         raise MeasureError(f"the held ring's frequency does not rise with vctrl: {first['f'] / 1e6:.3f} MHz "
@@ -278,7 +366,17 @@ def main() -> None:
                            f"{second['v_before']:.5f} V")
     vhold = second["v_before"] + (F_TARGET - second["f"]) / kvco_level
     vholdc = vhold - inject
-    third = held_run(vhold, vholdc, "held3")
+
+    # transistor run: held at vhold to its first feedback edge, where the deck places the
+    # reference TR_OFFSET after it and runs TR_CYCLES reference cycles on
+    hold = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST, "topen": T_OPEN}
+    times["op"] = ngspice(compose("loop_op.spice", {**hold, "tref0": 1.0}, work), work)
+    t_tail = TR_OFFSET - ref_delay + (TR_CYCLES + 0.5) / F_REF + 2e-9
+    run = {**hold, "tref0": 1.0, "tstep": TR_STEP, "tstop": first["fb0"] + 20e-9 + t_tail,
+           "toff": TR_OFFSET - ref_delay, "ttail": t_tail}
+    times["transistor"] = ngspice(compose("loop_run.spice", run, work), work)
+    third = opened(work / "loop.txt")
+    tref0 = third["fb0"] + TR_OFFSET - ref_delay
     f0 = third["f"] + kvco_level * (third["v_after"] - third["v_before"])
     print("loop: tr_* are of the transistor run (the whole level on transistors: the filter held by a "
           "bench switch of kit devices while the ring and the rail start, the counter in reset and no "
@@ -308,16 +406,18 @@ def main() -> None:
     kvdd = (high - low) / (2 * DV_RAIL)
     print(f"tr_kvdd_mhz_per_v = {kvdd / 1e6:.1f}")
 
-    tref0 = third["fb0"] + TR_OFFSET - ref_delay
-    tstop = tref0 + (TR_CYCLES + 0.5) / F_REF + 2e-9
-    run = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST, "topen": T_OPEN, "tref0": tref0,
-           "tstep": TR_STEP, "tstop": tstop}
-    times["transistor"] = ngspice(compose("loop_run.spice", run, work), work)
     t, w = read_wrdata(work / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "i(vsup)", "v(vctrl)", "v(vreg)"])
     ref_e, fb_e, out_e = (edges(t, w[v], level) for v in ("v(ref)", "v(fb)", "v(clk_out)"))
     fb_e = fb_e[fb_e > T_RST]
     if fb_e.size == 0:
         raise MeasureError("loop.txt: no feedback edge after the counter's release")
+    if ref_e.size == 0:
+        raise MeasureError("loop.txt: no reference edge")
+    place = float(ref_e[0] - third["fb0"] - TR_OFFSET)
+    print(f"tr_ref_place_ps = {place * 1e12:.2f}")
+    if abs(place) > PLACE_TOL * TR_OFFSET:
+        raise MeasureError(f"loop.txt: the first reference edge lands {place * 1e12:.2f} ps off its place, "
+                           f"{TR_OFFSET * 1e12:.0f} ps after the first feedback edge")
     bad = count_errors(fb_e, out_e[out_e > fb_e[0] - 2e-9], N)
     pull, e0, e_end = correction_pct(ref_e, fb_e)
     t_paired, e, _ = phase_errors(ref_e, fb_e)
@@ -338,6 +438,7 @@ def main() -> None:
     print(f"power_mw = {power * 1e3:.4f}")
 
     # the model on the run's own edges, from its starting state
+    # tau_ctrl (s) joins budget.Loop here too
     level_loop = budget.Loop(icp=icp, r=r_lpf, c1=c1_lpf, c2=c2_lpf, kvco=kvco_level, n=N)
     ref_m, fb_m = step.step_response(level_loop, ref_e, float(fb_e[0]), f0, vhold, float(t[-1]))
     mismatch = step_mismatch_pct(ref_e, fb_e, ref_m, fb_m, TR_OFFSET, least=TR_CYCLES)

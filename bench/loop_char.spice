@@ -1,11 +1,12 @@
 * ------------------------------------------------------------------------------------------------
 * loop_char.spice: band sweep at fine 3 and vmid
 * ------------------------------------------------------------------------------------------------
-* band code counts 0..7 after tstart, one step each tseg
 .include loop_ring.spice
-vb0 band0 0 pulse(0 {vdd} {tstart+tseg} 100p 100p {tseg-100p} {2*tseg})
-vb1 band1 0 pulse(0 {vdd} {tstart+2*tseg} 100p 100p {2*tseg-100p} {4*tseg})
-vb2 band2 0 pulse(0 {vdd} {tstart+4*tseg} 100p 100p {4*tseg-100p} {8*tseg})
+* band code k from tw_k to tw_(k+1), tw0 = tstart
+vb0 band0 0 pwl(0 0 {tw1} 0 {tw1+100p} {vdd} {tw2} {vdd} {tw2+100p} 0 {tw3} 0 {tw3+100p} {vdd}
++ {tw4} {vdd} {tw4+100p} 0 {tw5} 0 {tw5+100p} {vdd} {tw6} {vdd} {tw6+100p} 0 {tw7} 0 {tw7+100p} {vdd})
+vb1 band1 0 pwl(0 0 {tw2} 0 {tw2+100p} {vdd} {tw4} {vdd} {tw4+100p} 0 {tw6} 0 {tw6+100p} {vdd})
+vb2 band2 0 pwl(0 0 {tw4} 0 {tw4+100p} {vdd})
 vf1 fine1 0 {vdd}
 vf2 fine2 0 {vdd}
 vf3 fine3 0 {vdd}
@@ -14,8 +15,9 @@ vf5 fine5 0 0
 vf6 fine6 0 0
 vf7 fine7 0 0
 vvc vctrl 0 0.75
+.save v(ck)
 * 50 steps a cycle at 1 GHz
-.tran 20p {tstart+8*tseg} 0 20p
+.tran 20p {tw8} 0 20p
 .control
 set num_threads=1
 set wr_singlescale

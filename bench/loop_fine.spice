@@ -14,6 +14,7 @@ vf5 fine5 0 pwl(0 0 {tstart+5*tseg} 0 {tstart+5*tseg+100p} {vdd})
 vf6 fine6 0 pwl(0 0 {tstart+6*tseg} 0 {tstart+6*tseg+100p} {vdd})
 vf7 fine7 0 pwl(0 0 {tstart+7*tseg} 0 {tstart+7*tseg+100p} {vdd})
 vvc vctrl 0 0.75
+.save v(ck)
 .tran 20p {tstart+8*tseg} 0 20p
 .control
 set num_threads=1

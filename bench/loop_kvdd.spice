@@ -35,6 +35,7 @@ cw_clk_drv clk_drv 0 20f
 cw_d1 d1 0 20f
 cw_d2 d2 0 20f
 .options method=trap klu
+.save v(ck)
 .tran 20p {tstart+2*tseg} 0 20p
 .control
 set num_threads=1

@@ -56,6 +56,7 @@ cw_vlo vlo 0 20f
 * filter at vpre, pfd clear, ring phase zero
 .ic v(vctrl)={vpre} v(c1)={vpre} v(dphi)=0 v(xpfd.uq)=0 v(xpfd.dq)=0
 .options method=trap klu
+.save v(ref) v(fb) v(phi) v(vctrl) v(c1)
 .tran {tstep} {tstop} 0 {tstep}
 .control
 set num_threads=1

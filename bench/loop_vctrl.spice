@@ -16,6 +16,7 @@ vf7 fine7 0 {nfine >= 7 ? vdd : 0}
 vvc vctrl 0 pwl(0 {v0} {tstart+tseg} {v0} {tstart+tseg+1n} {v0+dv} {tstart+2*tseg} {v0+dv}
 + {tstart+2*tseg+1n} {v0+2*dv} {tstart+3*tseg} {v0+2*dv} {tstart+3*tseg+1n} {v0+3*dv}
 + {tstart+4*tseg} {v0+3*dv} {tstart+4*tseg+1n} {v0+4*dv})
+.save v(ck) i(vim)
 .tran 20p {tstart+5*tseg} 0 20p
 .control
 set num_threads=1

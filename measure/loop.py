@@ -219,6 +219,67 @@ def cycle_mean(t, v, clock_edges, start: float, stop: float) -> float:
     return float(np.trapezoid(vv, tt) / (b - a))
 
 
+def step_settling(clock_edges, t_step: float, t_from: float, t_to: float,
+                  least: int = 8) -> tuple[float, float, float]:
+    """First-order settling of a clock's frequency after a step at t_step.
+
+    f_k = 2 / (t_(k+2) - t_k) at (t_k + t_(k+2)) / 2, over the rising edges in [t_from, t_to]
+    (two periods, so that an alternation of odd and even periods cancels), is fitted by least
+    squares to
+
+        f(t) = f_inf + a exp(-(t - t_step) / tau),
+
+    f_inf and a linear for each tau, tau searched on a log scale over 10 ps .. 1 us and refined.
+    Returns (f_inf in Hz, a in Hz, tau in s). Fewer than `least` samples, a window that starts
+    before the step, a tau at either end of the search and an |a| under 1e-4 f_inf (no step) are
+    refused.
+    """
+    e = _check_train(clock_edges, "clock")
+    if not (math.isfinite(t_step) and math.isfinite(t_from) and math.isfinite(t_to)):
+        raise MeasureError("the step and the window must be finite times")
+    if not t_step <= t_from < t_to:
+        raise MeasureError("the window must start at or after the step and end after it starts")
+    e = e[(e >= t_from) & (e <= t_to)]
+    if e.size < least + 2:
+        raise MeasureError(f"{e.size} edges in the settling window, {least + 2} needed")
+    tm = (e[2:] + e[:-2]) / 2 - t_step
+    f = 2 / (e[2:] - e[:-2])
+
+    def solve(tau):
+        basis = np.column_stack((np.ones_like(tm), np.exp(-tm / tau)))
+        coef, *_ = np.linalg.lstsq(basis, f, rcond=None)
+        return float(np.sum((basis @ coef - f) ** 2)), coef
+
+    grid = np.logspace(-11, -6, 251)
+    cost = [solve(x)[0] for x in grid]
+    k = int(np.argmin(cost))
+    if k == 0 or k == grid.size - 1:
+        raise MeasureError("the settling time constant lies at an end of the search (10 ps .. 1 us): "
+                           "no first-order settling in the window")
+    lo, hi = math.log(grid[k - 1]), math.log(grid[k + 1])
+    for _ in range(60):
+        a, b = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
+        if solve(math.exp(a))[0] <= solve(math.exp(b))[0]:
+            hi = b
+        else:
+            lo = a
+    tau = math.exp((lo + hi) / 2)
+    coef = solve(tau)[1]
+    if not abs(coef[1]) > 1e-4 * abs(coef[0]):
+        raise MeasureError("no step in the window: the frequency settles by under 1e-4 of itself")
+    return float(coef[0]), float(coef[1]), tau
+
+
+def settling_residual(amp: float, tau: float, t_step: float, t_from: float, t_to: float) -> float:
+    """Mean of a exp(-(t - t_step) / tau) over [t_from, t_to], as a share of |a|: what is left of
+    a first-order step in a window read from t_from."""
+    if not (math.isfinite(amp) and amp != 0 and math.isfinite(tau) and tau > 0):
+        raise MeasureError("the settling amplitude must be non-zero and tau positive")
+    if not t_step <= t_from < t_to:
+        raise MeasureError("the window must start at or after the step")
+    return tau / (t_to - t_from) * (math.exp(-(t_from - t_step) / tau) - math.exp(-(t_to - t_step) / tau))
+
+
 def _window_mean(t, v, a: float, b: float) -> float:
     keep = (t > a) & (t < b)
     tt = np.concatenate(([a], t[keep], [b]))

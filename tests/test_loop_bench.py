@@ -1,5 +1,6 @@
 """The loop bench's own measurements (bench/loop.py): window frequencies, code choice, vpre."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -107,3 +108,56 @@ def test_tuning_table_refuses_a_falling_curve():
         loop.tuning_table([0.55, 0.65, 0.75, 0.85, 0.95], [700e6, 750e6, 740e6, 840e6, 870e6])
     with pytest.raises(MeasureError):
         loop.tuning_table([0.55, 0.65], [700e6, 750e6])
+
+
+def edge_table(path, t_edges, t_stop, vdd=1.8, dt=5e-12):
+    """A wrdata table of v(ck) that rises at each given time (100 ps high pulses)."""
+    t = np.arange(0.0, t_stop, dt)
+    v = np.zeros_like(t)
+    for e in t_edges:
+        v[(t >= e) & (t < e + 100e-12)] = vdd
+    lines = ["time v(ck)"] + [f"{a:.10e} {b:.6e}" for a, b in zip(t, v)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_band_bounds_give_the_slow_bands_their_edges():
+    bounds = loop.band_bounds()
+    widths = np.diff(bounds)
+    assert len(bounds) == 9 and bounds[0] == loop.T_START
+    # band 0: five periods of 100 MHz after the settling time; the fast bands the least read
+    assert widths[0] == pytest.approx(loop.SETTLE + 50e-9)
+    assert widths[-1] == pytest.approx(loop.SETTLE + loop.T_BAND_READ)
+    for w, f in zip(widths, loop.F_BAND_SLOW):
+        assert (w - loop.SETTLE) * f >= loop.MIN_EDGES - 1e-9
+
+
+def test_bounds_frequencies_on_unequal_windows(tmp_path):
+    # 120 MHz in a 56 ns window (ss's band 0: four edges in the old 30 ns read), 800 MHz in a 36 ns one
+    bounds = [20e-9, 76e-9, 112e-9]
+    t_edges = list(np.arange(20.5e-9, 76e-9, 1 / 120e6)) + list(np.arange(76.3e-9, 112e-9, 1 / 800e6))
+    edge_table(tmp_path / "c.txt", t_edges, 113e-9)
+    got = loop.bounds_frequencies(tmp_path / "c.txt", "v(ck)", 0.9, bounds)
+    assert got == pytest.approx([120e6, 800e6], rel=2e-3)
+    with pytest.raises(MeasureError, match="window 0 holds 4 edges"):
+        loop.bounds_frequencies(tmp_path / "c.txt", "v(ck)", 0.9, [20e-9, 56e-9, 112e-9])
+    with pytest.raises(MeasureError):
+        loop.bounds_frequencies(tmp_path / "c.txt", "v(ck)", 0.9, [76e-9, 20e-9])
+
+
+def test_control_settling_reads_tau_and_what_is_left(tmp_path):
+    # one step of +40 MHz at 20 ns + 44 ns settling with 6 ns, then one of -30 MHz with 3 ns
+    t_seg, t0 = 44e-9, loop.T_START
+    dt = 1e-13
+    t = np.arange(0.0, t0 + 3 * t_seg, dt)
+    a, b = t0 + t_seg, t0 + 2 * t_seg
+    f = (700e6 + 40e6 * (1 - np.exp(-np.clip(t - a, 0, None) / 6e-9))
+         - 30e6 * (1 - np.exp(-np.clip(t - b, 0, None) / 3e-9)))
+    phase = np.cumsum(f) * dt
+    t_edges = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    edge_table(tmp_path / "v.txt", t_edges, t[-1])
+    got = loop.control_settling(tmp_path / "v.txt", "v(ck)", 0.9, 3, t_seg, 32e-9)
+    (tau1, amp1, left1), (tau2, amp2, left2) = got
+    assert tau1 == pytest.approx(6e-9, rel=0.05) and amp1 < 0
+    assert tau2 == pytest.approx(3e-9, rel=0.05) and amp2 > 0
+    assert left1 == pytest.approx(0.5 * (math.exp(-32 / 6) - math.exp(-44 / 6)), rel=0.1)
+    assert left2 < left1

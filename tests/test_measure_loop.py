@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from measure.loop import (
-    cycle_mean, lock_figures, main, phase_errors, ripple_spur_dbc, start_error_pct,
+    cycle_mean, lock_figures, main, phase_errors, ripple_spur_dbc, settling_residual, start_error_pct,
+    step_settling,
 )
 from measure.waves import MeasureError, edges
 
@@ -407,3 +408,52 @@ def test_ripple_spur_refuses_bad_input():
     ramp = 0.75 - 3e-3 * t / t[-1]
     with pytest.raises(MeasureError, match="beta = 0"):
         ripple_spur_dbc(t, ramp, np.full_like(t, 1.45), KVCO, 900e6, F_REF, centres(8), RING)
+
+
+def settling_edges(f0, df, tau, t_step, t_stop, dt=1e-13):
+    """Rising edges of a clock at f0 that steps by df at t_step and settles with tau."""
+    t = np.arange(0.0, t_stop, dt)
+    f = f0 + df * (1 - np.exp(-np.clip(t - t_step, 0, None) / tau))
+    phase = np.cumsum(f) * dt
+    return np.interp(np.arange(1, math.floor(phase[-1])), phase, t)
+
+
+@pytest.mark.parametrize("df", [60e6, -60e6])
+def test_step_settling_known_answer_both_signs(df):
+    e = settling_edges(700e6, df, 8e-9, 10e-9, 60e-9)
+    f_inf, amp, tau = step_settling(e, 10e-9, 11.5e-9, 60e-9)
+    assert tau == pytest.approx(8e-9, rel=0.02)
+    assert f_inf == pytest.approx(700e6 + df, rel=1e-4)
+    assert amp == pytest.approx(-df, rel=0.03)
+
+
+def test_step_settling_tells_fast_from_slow():
+    fast = step_settling(settling_edges(800e6, 40e6, 3e-9, 10e-9, 50e-9), 10e-9, 11.5e-9, 50e-9)[2]
+    slow = step_settling(settling_edges(800e6, 40e6, 6e-9, 10e-9, 50e-9), 10e-9, 11.5e-9, 50e-9)[2]
+    assert fast == pytest.approx(3e-9, rel=0.03) and slow == pytest.approx(6e-9, rel=0.03)
+
+
+def test_step_settling_refuses_bad_input():
+    e = settling_edges(700e6, 60e6, 8e-9, 10e-9, 60e-9)
+    with pytest.raises(MeasureError, match="edges"):
+        step_settling(e, 10e-9, 55e-9, 60e-9)
+    with pytest.raises(MeasureError, match="window"):
+        step_settling(e, 20e-9, 11.5e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        step_settling(e[::-1], 10e-9, 11.5e-9, 60e-9)
+    flat = settling_edges(700e6, 0.0, 8e-9, 10e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        step_settling(flat, 10e-9, 11.5e-9, 60e-9)
+
+
+def test_settling_residual_known_answer():
+    # tau 8 ns, read 32 .. 44 ns after the step: (8 / 12) (exp(-4) - exp(-5.5)) = 0.95 %
+    left = settling_residual(-60e6, 8e-9, 0.0, 32e-9, 44e-9)
+    assert left == pytest.approx(8 / 12 * (math.exp(-4) - math.exp(-5.5)), rel=1e-9)
+    assert settling_residual(60e6, 4e-9, 0.0, 32e-9, 44e-9) < left / 10
+    with pytest.raises(MeasureError):
+        settling_residual(0.0, 8e-9, 0.0, 32e-9, 44e-9)
+    with pytest.raises(MeasureError):
+        settling_residual(1e6, -8e-9, 0.0, 32e-9, 44e-9)
+    with pytest.raises(MeasureError):
+        settling_residual(1e6, 8e-9, 40e-9, 32e-9, 44e-9)

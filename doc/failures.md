@@ -188,3 +188,9 @@ the loop bench, at tt unless the line names another corner.
 - With the third-round ring Kvco at 0.50 V is 19-273 MHz/V and at or below 0 at -40 C (ss: -161 MHz/V at 0.95 V), so the loop at the window's low end does not close and bw_min_mhz reads 0 (design review C4) / the lvt control devices near their threshold when cold / the ring's fourth round (section "Ring core").
 - The fourth-round ring's control (vcg, held by CVG) settles in about 8 ns, so every 2 ns control window of the model bench drifted 8-11 % and the Kvco read from it was wrong / a pole near 20 MHz in the control chain / the bench withholds the loop rows when a window drifts over 1 %; the ring's chain must settle faster.
 - Kvdd interpolated between bands 2 and 7 read 10-27 % low on the third-round ring (409 against 950 MHz/V at ss on the fourth) (design review C13) / the bands' supply gain is not linear in band / read from a rail step at the 800 MHz lock point.
+
+## Loop bench windows and run time (bench/loop.py, extracted ring core)
+
+- The control sweep read Kvco over windows of 16 ns, 6 ns after each 0.1 V step / the ring's frequency settles after a control step with a first-order time constant of 4.5 ns at tt, 6.0 ns at ss and 3.3 ns at ff (step_settling on 60 ns windows, development runs of 2026-12-23), so each read still held part of its step / windows of 44 ns read over their last 12 ns, each step's tau fitted and printed, and a sweep refused where a step leaves over 1 % in its read: Kvco at the lock point 409.8 MHz/V at tt against 369 before (development run at tt).
+- At ss the band sweep stopped at band 0 (4 rising edges in 30 ns at 127 MHz) / one window length for every band / each band reads 30 ns or five periods of its slowest expected frequency, whichever is longer (band 0 50 ns, band 1 32 ns).
+- The first sweep with windows sized to the picosecond stopped at ss with 'Timestep too small' at 113.25 ns on vvc#branch, where band 1 steps to band 2 (signoff sim loop --corner ss, 2026-12-23) / not found; the old deck's steps fell on whole nanoseconds and ran / windows rounded up to whole nanoseconds: the same deck ran through at ss (development run).

@@ -77,13 +77,20 @@ switch opens at 74 ns on a 2 ns ramp, after the band's floating switched plates 
 first feedback edge then releases the pfd, and the reference follows 400 ps later (the intended
 step, feedback early). Its driver's delay is measured first by bench/loop_refdrv.spice.
 
-Three held runs of the same deck with no reference edge, 100 ns each, set the hold:
+Two held runs with no reference edge set the hold; the transistor run itself holds the third
+level and places its reference:
 
-| run | vctrl held at | gives |
-| --- | --- | --- |
-| held1 | the settling run's final vctrl | the held ring's frequency, the charge the opening leaves on vctrl |
-| held2 | one step along the characterised Kvco (at least 2 mV) | a second frequency, so the level's own Kvco by secant |
-| held3 | the secant's 800 MHz point, vctrl's source offset by the injection | the first feedback edge, the start frequency, the wander |
+| run | vctrl held at | gives | ends |
+| --- | --- | --- | --- |
+| held1 (bench/loop_held.spice) | the settling run's final vctrl | the held ring's frequency, the charge the opening leaves on vctrl | at its first feedback edge after the release |
+| held2 (bench/loop_held.spice) | one step along the characterised Kvco (at least 2 mV) | a second frequency, so the level's own Kvco by secant | at the opening (75 ns) |
+| transistor (bench/loop_run.spice) | the secant's 800 MHz point, vctrl's source offset by the injection | the first feedback edge, the start frequency, the wander, then the ten cycles | ten and a half reference cycles after the reference's first edge |
+
+The transistor run stops at its first feedback edge after the release (ngspice's `stop when`),
+reads that edge's time with `meas`, moves the reference source's first edge to it plus 400 ps less
+the driver's delay (`alter`), and resumes. Until that edge it is the same deck as the former third
+held run, which it replaces; the bench checks that the reference's first edge lands 400 ps after
+the feedback's within 1 ps.
 
 The model (model/step.py) then runs on the transistor run's own reference edges from its first
 feedback edge, with the pump current and filter of bench/loop_pump.spice, the secant Kvco, and the
@@ -103,6 +110,35 @@ comparison keep names of their own (settle_ref_spur_dbc, settle_step_mismatch_pc
 | tr_count_errors | feedback periods that do not hold 32 output cycles |
 | tr_wrong_sign | 1 when vctrl moves against the mean phase error over the first two cycles |
 | power_mw | mean supply power over the ten cycles |
+
+## The loop bench's characterisation windows
+
+- Band sweep (bench/loop_char.spice): band k runs from tw_k to tw_(k+1). Each window skips 6 ns
+  and reads 30 ns, or five periods of the band's slowest expected frequency where that is longer
+  (F_BAND_SLOW: 0.8 x the bands at ss 125 C, vmid, fine 3 on the extracted core, 100 to 580 MHz):
+  band 0 reads 50 ns, band 1 31 ns. A window that holds fewer than five rising edges is refused
+  with its number.
+- Control sweep (bench/loop_vctrl.spice): five steps of 0.1 V from 0.55 V, each window 44 ns, read
+  over its last 12 ns after 32 ns. The ring's control chain settles after a step with a first-order
+  time constant of 4.3 ns at tt, 6.0 ns at ss and 3.3 ns at ff (60 ns windows, extracted core,
+  2026-12-23), so 32 ns is about five of ss's.
+- `measure.loop.step_settling(edges, t_step, t_from, t_to)`: the frequency over two periods,
+  f_k = 2 / (t_(k+2) - t_k) at the pair's midpoint, fitted by least squares to
+  f_inf + a exp(-(t - t_step) / tau): f_inf and a linear for each tau, tau on a log grid from 10 ps
+  to 1 us, then refined by golden section. The bench fits from 1.5 ns after each control step
+  (its ramp is 1 ns) to the window's end and prints each step's tau
+  (loop_ring_tau_ctrl_stepK_ns) and loop_ring_tau_ctrl_ns, the step into the segment that holds
+  800 MHz (the top one where none does).
+- `measure.loop.settling_residual(a, tau, t_step, t_from, t_to)`: what the fit leaves of the step in
+  the read, (tau / w)(exp(-s / tau) - exp(-(s + w) / tau)) for a read of w from s after the step.
+  The bench prints it (loop_ctrl_left_stepK_pct) and refuses the sweep if any step leaves over 1 %:
+  its frequencies would not be settled.
+- Where 800 MHz lies outside the control sweep of the chosen band and fine code, the bench says so
+  on a line of its own, prints the characterisation, tau, the top segment's slope
+  (loop_kvco_top_mhz_per_v) and the ring's current there (loop_ring_top_ma) and its wall times, and
+  runs nothing more: the settling run's behavioural ring would have to extrapolate the tuning curve
+  past its last point, and the transistor run cannot start in lock. The rows of the loop are then
+  not printed, so signoff reads them as not measured.
 
 ## The transistor run's figures (measure.loop)
 
