@@ -89,8 +89,14 @@ level and places its reference:
 The transistor run stops at its first feedback edge after the release (ngspice's `stop when`),
 reads that edge's time with `meas`, moves the reference source's first edge to it plus 400 ps less
 the driver's delay (`alter`), and resumes. Until that edge it is the same deck as the former third
-held run, which it replaces; the bench checks that the reference's first edge lands 400 ps after
-the feedback's within 1 ps.
+held run, which it replaces. The altered source's edges get no breakpoints (ngspice set the
+pulse's first one at its original delay, 1 s), so the 20 ps step resolves them: the first reference
+edge landed 0.67 ps late at tt (tr_ref_place_ps; development run of 2026-12-23, extracted core),
+and the bench refuses a miss of over 1 % of the 400 ps step.
+
+The supply gain (bench/loop_kvdd.spice) still reads 6 to 16 ns after its rail step. At tt the
+frequency's slow part after that step is 4 % of the step with a 6.2 ns time constant
+(step_settling on the development run's kvdd.txt), so tr_kvdd_mhz_per_v reads about 0.8 % low.
 
 The model (model/step.py) then runs on the transistor run's own reference edges from its first
 feedback edge, with the pump current and filter of bench/loop_pump.spice, the secant Kvco, and the
@@ -116,8 +122,8 @@ comparison keep names of their own (settle_ref_spur_dbc, settle_step_mismatch_pc
 - Band sweep (bench/loop_char.spice): band k runs from tw_k to tw_(k+1). Each window skips 6 ns
   and reads 30 ns, or five periods of the band's slowest expected frequency where that is longer
   (F_BAND_SLOW: 0.8 x the bands at ss 125 C, vmid, fine 3 on the extracted core, 100 to 580 MHz):
-  band 0 reads 50 ns, band 1 31 ns. A window that holds fewer than five rising edges is refused
-  with its number.
+  band 0 reads 50 ns, band 1 32 ns (windows rounded up to whole nanoseconds). A window that
+  holds fewer than five rising edges is refused with its number.
 - Control sweep (bench/loop_vctrl.spice): five steps of 0.1 V from 0.55 V, each window 44 ns, read
   over its last 12 ns after 32 ns. The ring's control chain settles after a step with a first-order
   time constant of 4.3 ns at tt, 6.0 ns at ss and 3.3 ns at ff (60 ns windows, extracted core,
@@ -168,7 +174,7 @@ cycles before the hold opens, and compares the run with `model/step.py` through
 
 ## Tests and what they catch
 
-Run here: `python3 -m pytest tests -q`, 172 passed on the whole suite (measure.loop 31).
+Run here: `python3 -m pytest tests -q`, 198 passed on the whole suite (measure.loop 36, the loop bench 14).
 
 - PM tone, 800 MHz, beta = 0.02 rad at 25 MHz, 1 ps samples, 1 us: TIE peak beta/(2 pi f0) =
   3.98 ps within 2% (cosine modulation, whose peaks the line fit leaves alone); TIE equal to
@@ -199,6 +205,18 @@ Run here: `python3 -m pytest tests -q`, 172 passed on the whole suite (measure.l
   the vectors, a garbled number at line 50001, a missing vector name, too late a settling time and
   a missing option each exit non-zero with nothing on standard output.
 
+- Control settling: a clock at 700 MHz stepping by +-60 MHz with tau 8 ns reads tau within 2 %,
+  f_inf within 1e-4 and a of the opposite sign to the step within 3 %; 3 and 6 ns read apart within
+  3 %; a window with too few edges, one that starts before the step, falling edges and a clock with
+  no step are refused. The left share at tau 8 ns, read 32-44 ns after the step, is
+  (8 / 12)(exp(-4) - exp(-5.5)); at 4 ns it is under a tenth of that. In the bench's own sweep
+  table, a +40 MHz step with 6 ns and a -30 MHz step with 3 ns read back within 5 % with their
+  signs and left shares.
+- Band windows: band 0 gets 6 + 50 ns, the fast bands 6 + 30 ns, and every band at least five
+  periods of its slowest expected frequency; a 120 MHz clock in a 56 ns window reads within 0.2 %
+  beside 800 MHz in a 36 ns one, and the same clock in a 36 ns window is refused as window 0 with 4
+  edges.
+
 pytest.approx allows 1e-12 absolute by default, as much as a whole ps: every comparison in
 seconds or watts here sets abs.
 
@@ -206,6 +224,12 @@ Twelve single changes to the code were each tried on a copy of it, and each fail
 x2, TIE sign inverted, phase x1/2, spur beta instead of beta/2, rising and falling swapped, lock
 error as max e, static error as mean |e|, phase error sign inverted, power as vdd |i|, power over
 the whole window, power /2, first K cycles instead of last.
+
+Nine single changes to the settling fit and the band windows were each tried on a copy, and each
+failed the tests: the two-period frequency halved, tau doubled in the fit, the left share's
+tau / w inverted, the amplitude's sign swapped, the sample time taken at the pair's end, band
+windows one period short, the settling skip dropped, the left share read from the fit's start,
+three edges taken as enough.
 
 Ten single changes to the new functions were each tried on a copy, and each failed the tests:
 the rail's term subtracted, beta x2, spur beta instead of beta/2, the least cycle taken, the
