@@ -191,6 +191,8 @@ the loop bench, at tt unless the line names another corner.
 
 ## Loop bench windows and run time (bench/loop.py, extracted ring core)
 
-- The control sweep read Kvco over windows of 16 ns, 6 ns after each 0.1 V step / the ring's frequency settles after a control step with a first-order time constant of 4.5 ns at tt, 6.0 ns at ss and 3.3 ns at ff (step_settling on 60 ns windows, development runs of 2026-12-23), so each read still held part of its step / windows of 44 ns read over their last 12 ns, each step's tau fitted and printed, and a sweep refused where a step leaves over 1 % in its read: Kvco at the lock point 409.8 MHz/V at tt against 369 before (development run at tt).
+- The control sweep read Kvco over windows of 16 ns, 6 ns after each 0.1 V step / the ring's frequency settles after a control step with a first-order time constant of 4.5 ns at tt, 6.0 ns at ss and 3.3 ns at ff (step_settling on 60 ns windows, development runs of 2026-12-23), so each read still held part of its step / windows of 44 ns read over their last 12 ns, each step's tau fitted and printed, and a sweep refused where a step leaves over 1 % in its read: Kvco at the lock point 409.8 / 494.9 MHz/V at tt / ff against 369 / 502 before (signoff sim loop at tt and ff, 2026-12-23, extracted ring core); tau 4.53 / 5.74 / 2.55 ns at tt / ss / ff, at most 0.31 % of a step left in a read (ss).
 - At ss the band sweep stopped at band 0 (4 rising edges in 30 ns at 127 MHz) / one window length for every band / each band reads 30 ns or five periods of its slowest expected frequency, whichever is longer (band 0 50 ns, band 1 32 ns).
 - The first sweep with windows sized to the picosecond stopped at ss with 'Timestep too small' at 113.25 ns on vvc#branch, where band 1 steps to band 2 (signoff sim loop --corner ss, 2026-12-23) / not found; the old deck's steps fell on whole nanoseconds and ran / windows rounded up to whole nanoseconds: the same deck ran through at ss (development run).
+- The loop bench took about 19 minutes a corner / the third held run repeated the transistor run's first 90 ns, and the second ran 25 ns past the opening it does not read / the transistor run stops at its own first feedback edge, places the reference there (ngspice stop, meas, alter, resume) and goes on; the second held run ends at the opening: 1040 / 1067 s of CPU at tt / ff with the 44 ns control windows (signoff sim loop, 2026-12-23), still over 15 minutes (signoff/pending, loop_run_time). Coarser settling-run steps were not tried again: 200 ps moved its phase errors by up to 36 ps (entry above, "Sign-off run time").
+- A check that the transistor run's reference lands 400 ps after the feedback within 1 ps would have stopped the bench at ff: 1.04 ps late there, 0.67 ps at tt / the altered pulse's edges have no breakpoints (ngspice set the source's first at its original delay) and are resolved by the 20 ps step / the miss is printed (tr_ref_place_ps) and refused over 1 % of the step; tr_start_error_pct (limit 10 %) reads 0.17 / 0.26 %.

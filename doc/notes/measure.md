@@ -91,7 +91,8 @@ reads that edge's time with `meas`, moves the reference source's first edge to i
 the driver's delay (`alter`), and resumes. Until that edge it is the same deck as the former third
 held run, which it replaces. The altered source's edges get no breakpoints (ngspice set the
 pulse's first one at its original delay, 1 s), so the 20 ps step resolves them: the first reference
-edge landed 0.67 ps late at tt (tr_ref_place_ps; development run of 2026-12-23, extracted core),
+edge landed 0.67 ps late at tt and 1.04 ps at ff (tr_ref_place_ps; signoff sim loop, 2026-12-23,
+extracted ring core),
 and the bench refuses a miss of over 1 % of the 400 ps step.
 
 The supply gain (bench/loop_kvdd.spice) still reads 6 to 16 ns after its rail step. At tt the
@@ -127,7 +128,9 @@ comparison keep names of their own (settle_ref_spur_dbc, settle_step_mismatch_pc
 - Control sweep (bench/loop_vctrl.spice): five steps of 0.1 V from 0.55 V, each window 44 ns, read
   over its last 12 ns after 32 ns. The ring's control chain settles after a step with a first-order
   time constant of 4.3 ns at tt, 6.0 ns at ss and 3.3 ns at ff (60 ns windows, extracted core,
-  2026-12-23), so 32 ns is about five of ss's.
+  2026-12-23), so 32 ns is about five of ss's. In the bench's own sweeps at the lock band the
+  steps' tau is 4.40-4.62 ns at tt, 5.74-6.41 ns at ss and 2.53-2.75 ns at ff, and at most 0.31 %
+  of a step is left in a read (ss step 1; signoff sim loop at each corner, 2026-12-23).
 - `measure.loop.step_settling(edges, t_step, t_from, t_to)`: the frequency over two periods,
   f_k = 2 / (t_(k+2) - t_k) at the pair's midpoint, fitted by least squares to
   f_inf + a exp(-(t - t_step) / tau): f_inf and a linear for each tau, tau on a log grid from 10 ps
