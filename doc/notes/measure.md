@@ -77,13 +77,27 @@ switch opens at 74 ns on a 2 ns ramp, after the band's floating switched plates 
 first feedback edge then releases the pfd, and the reference follows 400 ps later (the intended
 step, feedback early). Its driver's delay is measured first by bench/loop_refdrv.spice.
 
-Three held runs of the same deck with no reference edge, 100 ns each, set the hold:
+Two held runs with no reference edge set the hold; the transistor run itself holds the third
+level and places its reference:
 
-| run | vctrl held at | gives |
-| --- | --- | --- |
-| held1 | the settling run's final vctrl | the held ring's frequency, the charge the opening leaves on vctrl |
-| held2 | one step along the characterised Kvco (at least 2 mV) | a second frequency, so the level's own Kvco by secant |
-| held3 | the secant's 800 MHz point, vctrl's source offset by the injection | the first feedback edge, the start frequency, the wander |
+| run | vctrl held at | gives | ends |
+| --- | --- | --- | --- |
+| held1 (bench/loop_held.spice) | the settling run's final vctrl | the held ring's frequency, the charge the opening leaves on vctrl | at its first feedback edge after the release |
+| held2 (bench/loop_held.spice) | one step along the characterised Kvco (at least 2 mV) | a second frequency, so the level's own Kvco by secant | at the opening (75 ns) |
+| transistor (bench/loop_run.spice) | the secant's 800 MHz point, vctrl's source offset by the injection | the first feedback edge, the start frequency, the wander, then the ten cycles | ten and a half reference cycles after the reference's first edge |
+
+The transistor run stops at its first feedback edge after the release (ngspice's `stop when`),
+reads that edge's time with `meas`, moves the reference source's first edge to it plus 400 ps less
+the driver's delay (`alter`), and resumes. Until that edge it is the same deck as the former third
+held run, which it replaces. The altered source's edges get no breakpoints (ngspice set the
+pulse's first one at its original delay, 1 s), so the 20 ps step resolves them: the first reference
+edge landed 0.67 ps late at tt and 1.04 ps at ff (tr_ref_place_ps; signoff sim loop, 2026-12-23,
+extracted ring core),
+and the bench refuses a miss of over 1 % of the 400 ps step.
+
+The supply gain (bench/loop_kvdd.spice) still reads 6 to 16 ns after its rail step. At tt the
+frequency's slow part after that step is 4 % of the step with a 6.2 ns time constant
+(step_settling on the development run's kvdd.txt), so tr_kvdd_mhz_per_v reads about 0.8 % low.
 
 The model (model/step.py) then runs on the transistor run's own reference edges from its first
 feedback edge, with the pump current and filter of bench/loop_pump.spice, the secant Kvco, and the
@@ -103,6 +117,37 @@ comparison keep names of their own (settle_ref_spur_dbc, settle_step_mismatch_pc
 | tr_count_errors | feedback periods that do not hold 32 output cycles |
 | tr_wrong_sign | 1 when vctrl moves against the mean phase error over the first two cycles |
 | power_mw | mean supply power over the ten cycles |
+
+## The loop bench's characterisation windows
+
+- Band sweep (bench/loop_char.spice): band k runs from tw_k to tw_(k+1). Each window skips 6 ns
+  and reads 30 ns, or five periods of the band's slowest expected frequency where that is longer
+  (F_BAND_SLOW: 0.8 x the bands at ss 125 C, vmid, fine 3 on the extracted core, 100 to 580 MHz):
+  band 0 reads 50 ns, band 1 32 ns (windows rounded up to whole nanoseconds). A window that
+  holds fewer than five rising edges is refused with its number.
+- Control sweep (bench/loop_vctrl.spice): five steps of 0.1 V from 0.55 V, each window 44 ns, read
+  over its last 12 ns after 32 ns. The ring's control chain settles after a step with a first-order
+  time constant of 4.3 ns at tt, 6.0 ns at ss and 3.3 ns at ff (60 ns windows, extracted core,
+  2026-12-23), so 32 ns is about five of ss's. In the bench's own sweeps at the lock band the
+  steps' tau is 4.40-4.62 ns at tt, 5.74-6.41 ns at ss and 2.53-2.75 ns at ff, and at most 0.31 %
+  of a step is left in a read (ss step 1; signoff sim loop at each corner, 2026-12-23).
+- `measure.loop.step_settling(edges, t_step, t_from, t_to)`: the frequency over two periods,
+  f_k = 2 / (t_(k+2) - t_k) at the pair's midpoint, fitted by least squares to
+  f_inf + a exp(-(t - t_step) / tau): f_inf and a linear for each tau, tau on a log grid from 10 ps
+  to 1 us, then refined by golden section. The bench fits from 1.5 ns after each control step
+  (its ramp is 1 ns) to the window's end and prints each step's tau
+  (loop_ring_tau_ctrl_stepK_ns) and loop_ring_tau_ctrl_ns, the step into the segment that holds
+  800 MHz (the top one where none does).
+- `measure.loop.settling_residual(a, tau, t_step, t_from, t_to)`: what the fit leaves of the step in
+  the read, (tau / w)(exp(-s / tau) - exp(-(s + w) / tau)) for a read of w from s after the step.
+  The bench prints it (loop_ctrl_left_stepK_pct) and refuses the sweep if any step leaves over 1 %:
+  its frequencies would not be settled.
+- Where 800 MHz lies outside the control sweep of the chosen band and fine code, the bench says so
+  on a line of its own, prints the characterisation, tau, the top segment's slope
+  (loop_kvco_top_mhz_per_v) and the ring's current there (loop_ring_top_ma) and its wall times, and
+  runs nothing more: the settling run's behavioural ring would have to extrapolate the tuning curve
+  past its last point, and the transistor run cannot start in lock. The rows of the loop are then
+  not printed, so signoff reads them as not measured.
 
 ## The transistor run's figures (measure.loop)
 
@@ -132,7 +177,7 @@ cycles before the hold opens, and compares the run with `model/step.py` through
 
 ## Tests and what they catch
 
-Run here: `python3 -m pytest tests -q`, 172 passed on the whole suite (measure.loop 31).
+Run here: `python3 -m pytest tests -q`, 198 passed on the whole suite (measure.loop 36, the loop bench 14).
 
 - PM tone, 800 MHz, beta = 0.02 rad at 25 MHz, 1 ps samples, 1 us: TIE peak beta/(2 pi f0) =
   3.98 ps within 2% (cosine modulation, whose peaks the line fit leaves alone); TIE equal to
@@ -163,6 +208,18 @@ Run here: `python3 -m pytest tests -q`, 172 passed on the whole suite (measure.l
   the vectors, a garbled number at line 50001, a missing vector name, too late a settling time and
   a missing option each exit non-zero with nothing on standard output.
 
+- Control settling: a clock at 700 MHz stepping by +-60 MHz with tau 8 ns reads tau within 2 %,
+  f_inf within 1e-4 and a of the opposite sign to the step within 3 %; 3 and 6 ns read apart within
+  3 %; a window with too few edges, one that starts before the step, falling edges and a clock with
+  no step are refused. The left share at tau 8 ns, read 32-44 ns after the step, is
+  (8 / 12)(exp(-4) - exp(-5.5)); at 4 ns it is under a tenth of that. In the bench's own sweep
+  table, a +40 MHz step with 6 ns and a -30 MHz step with 3 ns read back within 5 % with their
+  signs and left shares.
+- Band windows: band 0 gets 6 + 50 ns, the fast bands 6 + 30 ns, and every band at least five
+  periods of its slowest expected frequency; a 120 MHz clock in a 56 ns window reads within 0.2 %
+  beside 800 MHz in a 36 ns one, and the same clock in a 36 ns window is refused as window 0 with 4
+  edges.
+
 pytest.approx allows 1e-12 absolute by default, as much as a whole ps: every comparison in
 seconds or watts here sets abs.
 
@@ -170,6 +227,12 @@ Twelve single changes to the code were each tried on a copy of it, and each fail
 x2, TIE sign inverted, phase x1/2, spur beta instead of beta/2, rising and falling swapped, lock
 error as max e, static error as mean |e|, phase error sign inverted, power as vdd |i|, power over
 the whole window, power /2, first K cycles instead of last.
+
+Nine single changes to the settling fit and the band windows were each tried on a copy, and each
+failed the tests: the two-period frequency halved, tau doubled in the fit, the left share's
+tau / w inverted, the amplitude's sign swapped, the sample time taken at the pair's end, band
+windows one period short, the settling skip dropped, the left share read from the fit's start,
+three edges taken as enough.
 
 Ten single changes to the new functions were each tried on a copy, and each failed the tests:
 the rail's term subtracted, beta x2, spur beta instead of beta/2, the least cycle taken, the
