@@ -9,17 +9,25 @@
 .param vmd = 0.725
 .param vhw = 0.95
 * read windows by band, vmid and high (w) and low (l): 2.5 periods of the band's slowest such point
-* at 0.75 of its schematic frequency (an extracted ring: band 0 near 100 MHz), and no less than 6 ns.
-* The vmid reads take 10 ns at least: above about 1 GHz the 20 ps step beats with the period and
-* moves single periods by up to 0.4 %, which a 6 ns read does not average out.
-.param w0 = 21n
-.param w1 = 15n
-.param w2 = 10n
-.param w3 = 10n
-.param w4 = 10n
-.param w5 = 10n
-.param w6 = 10n
-.param w7 = 10n
+* (ss 125 C on the extracted core: band 0 at 122 MHz), and no less than 6 ns. A mismatch sample runs
+* at tt 27 C, where the same rule gives 14, 10 and 8 ns in bands 0-2 (band 0 near 200 MHz).
+.param w0 = {ms > 0 ? 14n : 21n}
+.param w1 = {ms > 0 ? 10n : 15n}
+.param w2 = {ms > 0 ? 8n : 10n}
+.param w3 = {ms > 0 ? 6n : 8n}
+.param w4 = 6n
+.param w5 = 6n
+.param w6 = 6n
+.param w7 = 6n
+* high reads: 10 ns at least, for the band overlap (at ss, -40 C read while still rising)
+.param h0 = 21n
+.param h1 = 15n
+.param h2 = 10n
+.param h3 = 10n
+.param h4 = 10n
+.param h5 = 10n
+.param h6 = 10n
+.param h7 = 10n
 .param l0 = 25n
 .param l1 = 16n
 .param l2 = 11n
@@ -33,8 +41,11 @@
 .param wy = 20n
 * At ss and -40 C the band legs' gates follow vctrl above about 0.8 V through their pfet alone, over
 * 60-90 ns (bench/dev/osc_settle.spice), so the high points of bands 1-7 are read while still rising.
-* settling: band change, one leg, vctrl up, vctrl down, legs 1-3 off, fmax, bypass on, bypass band 0
-.param sb = 14n
+* settling: band change, one leg, vctrl up, vctrl down, legs 1-3 off, fmax, bypass on, bypass band 0.
+* A band change kicks the control gate vcg, which recovers in 4-6 ns; with the control step of a
+* corner run, band 4's first vmid read is 0.23 % low after 30 ns at ss 125 C and 0.02 % after 44 ns;
+* a sample's band change alone at tt 27 C, 0.03 % after 30 ns (bench/dev/osc_first.spice).
+.param sb = {ms > 0 ? 30n : 44n}
 .param sf = 2n
 .param sh = 16n
 .param sl = 10n
@@ -46,10 +57,10 @@
 .func fon(t, x, m) {t + sb + m*(x + sf) - sf}
 .func q(x) {sb + 8*x + 7*sf}
 * block lengths; a mismatch sample reads the vmid points alone
-.func lb(x, y) {q(x) + (1 - ms)*(sh + x + sl + y)}
-.param lb0 = {q(w0) + (1 - ms)*(sh + w0 + sl + l0 + s3 + l0)}
+.func lb(x, h, y) {q(x) + (1 - ms)*(sh + h + sl + y)}
+.param lb0 = {q(w0) + (1 - ms)*(sh + h0 + sl + l0 + s3 + l0)}
 .param qh7 = {q(w7) + sv + wm + s3}
-.param ql7 = {qh7 + w7 + sl}
+.param ql7 = {qh7 + h7 + sl}
 .param lb7 = {q(w7) + (1 - ms)*(ql7 + l7 - q(w7))}
 * bypass block: the rail, then band 7 at 7 legs, then band 0 at no leg
 .param qz = {sy + sv + wm + sz}
@@ -57,24 +68,24 @@
 * block starts; first read at 60 ns, the ring started by .ic
 .param t0 = {60n - sb}
 .param t1 = {t0 + lb0}
-.param t2 = {t1 + lb(w1, l1)}
-.param t3 = {t2 + lb(w2, l2)}
-.param t4 = {t3 + lb(w3, l3)}
-.param t5 = {t4 + lb(w4, l4)}
-.param t6 = {t5 + lb(w5, l5)}
-.param t7 = {t6 + lb(w6, l6)}
+.param t2 = {t1 + lb(w1, h1, l1)}
+.param t3 = {t2 + lb(w2, h2, l2)}
+.param t4 = {t3 + lb(w3, h3, l3)}
+.param t5 = {t4 + lb(w4, h4, l4)}
+.param t6 = {t5 + lb(w5, h5, l5)}
+.param t7 = {t6 + lb(w6, h6, l6)}
 .param t8 = {t7 + lb7}
 .param ty = {t8 + sy}
 .param tz = {ty + sv + wm}
 .param tstop = {t8 + (1 - ms)*lby}
 * legs off: 1-3 in blocks 0 and 7, 4-7 in a block and in block 7
-.param m10 = {t0 + q(w0) + (1 - ms)*(sh + w0 + sl + l0)}
+.param m10 = {t0 + q(w0) + (1 - ms)*(sh + h0 + sl + l0)}
 .param m17 = {ms > 0 ? t8 : tz}
 .func m4(t, x) {t + q(x)}
 .param m47 = {t7 + q(w7) + (1 - ms)*(sv + wm)}
 * vctrl up and down in a block; a sample holds vmid (steps at no change)
 .func vu(t, x) {t + q(x) - ms*4*tr}
-.func vd(t, x) {t + q(x) + (1 - ms)*(sh + x) - ms*2*tr}
+.func vd(t, x, h) {t + q(x) + (1 - ms)*(sh + h) - ms*2*tr}
 .param vd7 = {t7 + q(w7) + (1 - ms)*(ql7 - sl - q(w7)) - ms*2*tr}
 
 vsup vdd 0 dc {vdd}
@@ -182,13 +193,13 @@ xif7 f7_n 0 0 vdd vdd fine7 sky130_fd_sc_hd__inv_2
 .param vlo = {mm > 0 ? vmd : vlw}
 .param vhi = {mm > 0 ? vmd : vhw}
 vvc vctrl 0 pwl(0 {vmd}
-+ {vu(t0,w0)-tr} {vmd} {vu(t0,w0)} {vhi} {vd(t0,w0)-tr} {vhi} {vd(t0,w0)} {vlo} {t1-tr} {vlo} {t1} {vmd}
-+ {vu(t1,w1)-tr} {vmd} {vu(t1,w1)} {vhi} {vd(t1,w1)-tr} {vhi} {vd(t1,w1)} {vlo} {t2-tr} {vlo} {t2} {vmd}
-+ {vu(t2,w2)-tr} {vmd} {vu(t2,w2)} {vhi} {vd(t2,w2)-tr} {vhi} {vd(t2,w2)} {vlo} {t3-tr} {vlo} {t3} {vmd}
-+ {vu(t3,w3)-tr} {vmd} {vu(t3,w3)} {vhi} {vd(t3,w3)-tr} {vhi} {vd(t3,w3)} {vlo} {t4-tr} {vlo} {t4} {vmd}
-+ {vu(t4,w4)-tr} {vmd} {vu(t4,w4)} {vhi} {vd(t4,w4)-tr} {vhi} {vd(t4,w4)} {vlo} {t5-tr} {vlo} {t5} {vmd}
-+ {vu(t5,w5)-tr} {vmd} {vu(t5,w5)} {vhi} {vd(t5,w5)-tr} {vhi} {vd(t5,w5)} {vlo} {t6-tr} {vlo} {t6} {vmd}
-+ {vu(t6,w6)-tr} {vmd} {vu(t6,w6)} {vhi} {vd(t6,w6)-tr} {vhi} {vd(t6,w6)} {vlo} {t7-tr} {vlo} {t7} {vmd}
++ {vu(t0,w0)-tr} {vmd} {vu(t0,w0)} {vhi} {vd(t0,w0,h0)-tr} {vhi} {vd(t0,w0,h0)} {vlo} {t1-tr} {vlo} {t1} {vmd}
++ {vu(t1,w1)-tr} {vmd} {vu(t1,w1)} {vhi} {vd(t1,w1,h1)-tr} {vhi} {vd(t1,w1,h1)} {vlo} {t2-tr} {vlo} {t2} {vmd}
++ {vu(t2,w2)-tr} {vmd} {vu(t2,w2)} {vhi} {vd(t2,w2,h2)-tr} {vhi} {vd(t2,w2,h2)} {vlo} {t3-tr} {vlo} {t3} {vmd}
++ {vu(t3,w3)-tr} {vmd} {vu(t3,w3)} {vhi} {vd(t3,w3,h3)-tr} {vhi} {vd(t3,w3,h3)} {vlo} {t4-tr} {vlo} {t4} {vmd}
++ {vu(t4,w4)-tr} {vmd} {vu(t4,w4)} {vhi} {vd(t4,w4,h4)-tr} {vhi} {vd(t4,w4,h4)} {vlo} {t5-tr} {vlo} {t5} {vmd}
++ {vu(t5,w5)-tr} {vmd} {vu(t5,w5)} {vhi} {vd(t5,w5,h5)-tr} {vhi} {vd(t5,w5,h5)} {vlo} {t6-tr} {vlo} {t6} {vmd}
++ {vu(t6,w6)-tr} {vmd} {vu(t6,w6)} {vhi} {vd(t6,w6,h6)-tr} {vhi} {vd(t6,w6,h6)} {vlo} {t7-tr} {vlo} {t7} {vmd}
 + {vu(t7,w7)-tr} {vmd} {vu(t7,w7)} {vhi} {vd7-tr} {vhi} {vd7} {vlo} {ty-tr} {vlo} {ty} {vhi}
 + {tz-tr} {vhi} {tz} {vlo})
 * wire load: 20 fF on vctrl (a net between blocks)
@@ -224,6 +235,14 @@ xsp clk clk_end vdd 0 spine
 .csparam rw5 = {w5}
 .csparam rw6 = {w6}
 .csparam rw7 = {w7}
+.csparam rh0 = {h0}
+.csparam rh1 = {h1}
+.csparam rh2 = {h2}
+.csparam rh3 = {h3}
+.csparam rh4 = {h4}
+.csparam rh5 = {h5}
+.csparam rh6 = {h6}
+.csparam rh7 = {h7}
 .csparam rl0 = {l0}
 .csparam rl1 = {l1}
 .csparam rl2 = {l2}
@@ -275,6 +294,15 @@ let wk[4] = rw4
 let wk[5] = rw5
 let wk[6] = rw6
 let wk[7] = rw7
+let hk = vector(8)*0
+let hk[0] = rh0
+let hk[1] = rh1
+let hk[2] = rh2
+let hk[3] = rh3
+let hk[4] = rh4
+let hk[5] = rh5
+let hk[6] = rh6
+let hk[7] = rh7
 let lk = vector(8)*0
 let lk[0] = rl0
 let lk[1] = rl1
@@ -311,8 +339,8 @@ while k < 8
     let th = tq + rsv + rwm + rs3
   end
   let ws[64 + k] = th
-  let wp[64 + k] = x
-  let ws[72 + k] = th + x + rsl
+  let wp[64 + k] = hk[k]
+  let ws[72 + k] = th + hk[k] + rsl
   let wp[72 + k] = lk[k]
   let k = k + 1
 end

@@ -188,3 +188,11 @@ the loop bench, at tt unless the line names another corner.
 - With the third-round ring Kvco at 0.50 V is 19-273 MHz/V and at or below 0 at -40 C (ss: -161 MHz/V at 0.95 V), so the loop at the window's low end does not close and bw_min_mhz reads 0 (design review C4) / the lvt control devices near their threshold when cold / the ring's fourth round (section "Ring core").
 - The fourth-round ring's control (vcg, held by CVG) settles in about 8 ns, so every 2 ns control window of the model bench drifted 8-11 % and the Kvco read from it was wrong / a pole near 20 MHz in the control chain / the bench withholds the loop rows when a window drifts over 1 %; the ring's chain must settle faster.
 - Kvdd interpolated between bands 2 and 7 read 10-27 % low on the third-round ring (409 against 950 MHz/V at ss on the fourth) (design review C13) / the bands' supply gain is not linear in band / read from a rail step at the 800 MHz lock point.
+
+## osc bench run time (bench/osc.spice, bench/dev/osc_*.spice)
+
+- The first vmid read after a band change came 14 ns after it and read 0.3-4 % low (band 4 at tt -40 C: 707.3 against 717.5 MHz settled), so fine_step_max read 2.09 % at tt -40 C and 3.93 % at ss 125 C against 0.78 / 1.05 % settled / vcg recovers from a band change in 4-6 ns and the second read, 26 ns after it, was still 0.3 % low at ss 125 C / 44 ns after a corner run's change, 30 ns after a sample's (bench/dev/osc_first.spice; doc/notes/osc.md, section 2); development runs of 2026-12-23, extracted core.
+- At ss -40 C no vmid read of bands 2 and 4 is settled: the frequency still rises 0.2-0.5 % in the last 30 ns of 110 ns after a band change, with or without a control step / the band gates follow vcg slowly when cold (ring_control_settling) / open; the bench reads 44 ns after the change there too.
+- A 40 ps step limit cut band 0's run by a third but put band 7's fine steps off by up to 0.33 points with 4626 rejected steps in 300 ns, and took longer / the ring's edges hold the step near 20 ps above about 800 MHz / the bench keeps 20 ps (doc/notes/osc.md, section 5).
+- reltol 2e-3, and abstol 1e-9 with vntol 1e-5, cut the Newton iterations by 2.5 and 2 % / 3.5-4.2 iterations a point are set by the edges, not the tolerances / dropped. bypass = 1 left the ring unstarted (the operating point failed) / dropped.
+- The osc bench stays over its run time: a corner run is 1591 ns of 20 ps steps (626-707 s CPU beside five to eight other runs), a sample 878 ns (378 s) / the settled first reads cost 30 ns a band more than the shorter windows save in a corner run / open (signoff/pending, osc_run_time).
