@@ -194,5 +194,6 @@ the loop bench, at tt unless the line names another corner.
 - The first vmid read after a band change came 14 ns after it and read 0.3-4 % low (band 4 at tt -40 C: 707.3 against 717.5 MHz settled), so fine_step_max read 2.09 % at tt -40 C and 3.93 % at ss 125 C against 0.78 / 1.05 % settled / vcg recovers from a band change in 4-6 ns and the second read, 26 ns after it, was still 0.3 % low at ss 125 C / 44 ns after a corner run's change, 30 ns after a sample's (bench/dev/osc_first.spice; doc/notes/osc.md, section 2); development runs of 2026-12-23, extracted core.
 - At ss -40 C no vmid read of bands 2 and 4 is settled: the frequency still rises 0.2-0.5 % in the last 30 ns of 110 ns after a band change, with or without a control step / the band gates follow vcg slowly when cold (ring_control_settling) / open; the bench reads 44 ns after the change there too.
 - A 40 ps step limit cut band 0's run by a third but put band 7's fine steps off by up to 0.33 points with 4626 rejected steps in 300 ns, and took longer / the ring's edges hold the step near 20 ps above about 800 MHz / the bench keeps 20 ps (doc/notes/osc.md, section 5).
+- At ff -40 C two fine steps of band 6 (1.2 GHz) moved by +0.071 / -0.067 points against the old bench, and with 10 ns reads in bands 6-7 two other points moved by -0.05 / -0.08 % / the 20 ps step beats with periods under 0.85 ns, and the reads start 30 ns later than before / open: the old bench carries the same error; 6 ns kept (development runs of 2026-12-23, extracted core).
 - reltol 2e-3, and abstol 1e-9 with vntol 1e-5, cut the Newton iterations by 2.5 and 2 % / 3.5-4.2 iterations a point are set by the edges, not the tolerances / dropped. bypass = 1 left the ring unstarted (the operating point failed) / dropped.
-- The osc bench stays over its run time: a corner run is 1591 ns of 20 ps steps (626-707 s CPU beside five to eight other runs), a sample 878 ns (378 s) / the settled first reads cost 30 ns a band more than the shorter windows save in a corner run / open (signoff/pending, osc_run_time).
+- The osc bench stays over its run time: a corner run is 1591 ns of 20 ps steps, a sample 878 ns (378 s CPU beside five to eight other runs) / the settled first reads cost 30 ns a band more than the shorter windows save in a corner run / open (signoff/pending, osc_run_time).
