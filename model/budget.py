@@ -23,6 +23,7 @@ class Loop:
     c2: float       # F
     kvco: float     # Hz/V
     n: int
+    tau_ctrl: float = 0.0   # s: the ring's control lag, vctrl to frequency
 
     def __post_init__(self):
         for name in ("icp", "r", "c1", "c2", "kvco"):
@@ -31,6 +32,8 @@ class Loop:
                 raise MeasureError(f"loop {name} must be positive, got {value}")
         if self.n < 1:
             raise MeasureError("N must be positive")
+        if not (math.isfinite(self.tau_ctrl) and self.tau_ctrl >= 0):
+            raise MeasureError(f"loop tau_ctrl must be finite and >= 0, got {self.tau_ctrl}")
 
     def filter_z(self, f):
         """Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)), Cs = C1 C2 / (C1 + C2)."""
@@ -39,9 +42,12 @@ class Loop:
         return (1 + s * self.r * self.c1) / (s * (self.c1 + self.c2) * (1 + s * self.r * cs))
 
     def open_loop(self, f):
-        """G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N, phase in rad at the PFD."""
+        """G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / (N (1 + s tau_ctrl)), phase in rad at the PFD."""
         s = 2j * math.pi * np.asarray(f, dtype=float)
-        return self.icp / (2 * math.pi) * self.filter_z(f) * 2 * math.pi * self.kvco / s / self.n
+        g = self.icp / (2 * math.pi) * self.filter_z(f) * 2 * math.pi * self.kvco / s / self.n
+        if self.tau_ctrl > 0:
+            g = g / (1 + s * self.tau_ctrl)
+        return g
 
     def closed(self, f):
         """H = G / (1 + G): output phase over N times the reference phase."""
@@ -61,20 +67,45 @@ class Loop:
             L(z) = T sum_{n >= 1} g(nT) z^-n
                  = T A [ T z / (z - 1)^2 + (tau2 - tau3) (1 / (z - 1) - a / (z - a)) ],
             tau2 = R C1,  tau3 = R Cs,  a = exp(-T / tau3).
+
+        With the control lag tau_c the frequency follows vctrl through 1 / (1 + s tau_c):
+
+            g(t) = A [ t - tau_c (1 - exp(-t / tau_c))
+                       + k (tau3 (1 - exp(-t / tau3)) - tau_c (1 - exp(-t / tau_c))) ],
+            k = (tau2 - tau3) / (tau3 - tau_c),   c = exp(-T / tau_c),
+            L(z) = T A [ T z / (z - 1)^2 - tau_c E(c) + k (tau3 E(a) - tau_c E(c)) ],
+            E(b) = 1 / (z - 1) - b / (z - b);
+        at tau_c = tau3, k (tau3 E(a) - tau_c E(c)) becomes (tau2 - tau3) (E(a) - T a z / (tau3 (z - a)^2)).
         """
         f = np.asarray(f, dtype=float)
         if not (math.isfinite(f_ref) and f_ref > 0):
             raise MeasureError(f"the reference frequency must be positive, got {f_ref}")
         if np.any(~np.isfinite(f)) or np.any(f <= 0) or np.any(f >= f_ref / 2):
             raise MeasureError(f"the sampled loop is defined from 0 to f_ref / 2 = {f_ref / 2:.4g} Hz")
+        return self.sampled_open_z(np.exp(2j * math.pi * f * (1 / f_ref)), f_ref)
+
+    def sampled_open_z(self, z, f_ref: float = F_REF):
+        """L(z) at any z off the poles (sampled_open on the unit circle)."""
         t = 1 / f_ref
         ct = self.c1 + self.c2
         gain = self.icp * self.kvco / (self.n * ct)
         tau2 = self.r * self.c1
         tau3 = self.r * self.c1 * self.c2 / ct
         a = math.exp(-t / tau3)
-        z = np.exp(2j * math.pi * f * t)
-        return t * gain * (t * z / (z - 1) ** 2 + (tau2 - tau3) * (1 / (z - 1) - a / (z - a)))
+        z = np.asarray(z, dtype=complex)
+        if self.tau_ctrl == 0:
+            return t * gain * (t * z / (z - 1) ** 2 + (tau2 - tau3) * (1 / (z - 1) - a / (z - a)))
+        tc = self.tau_ctrl
+        c = math.exp(-t / tc)
+
+        def e(b):
+            return 1 / (z - 1) - b / (z - b)
+
+        if abs(tc - tau3) <= 1e-9 * tau3:
+            zero = (tau2 - tau3) * (e(a) - t * a * z / (tau3 * (z - a) ** 2))
+        else:
+            zero = (tau2 - tau3) / (tau3 - tc) * (tau3 * e(a) - tc * e(c))
+        return t * gain * (t * z / (z - 1) ** 2 - tc * e(c) + zero)
 
     def sampled_closed(self, f, f_ref: float = F_REF):
         """H(z) = L / (1 + L): feedback edges over the reference's phase, sampled at its edges."""

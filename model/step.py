@@ -49,6 +49,46 @@ class Filter:
         return self.vinf + self.u
 
 
+class Lag:
+    """The oscillator's control w following the filter's v2 through dw/dt = (v2 - w) / tau_c.
+
+    Over a step of constant current, v2(t) = p + q t + g exp(-t / tau) (Filter), so
+        w(t) = p - q tau_c + q t + d exp(-t / tau) + e exp(-t / tau_c),
+        d = g tau / (tau - tau_c),   e = w(0) - (p - q tau_c) - d;
+    at tau = tau_c the middle term is g (t / tau) exp(-t / tau).
+    """
+
+    def __init__(self, filt: Filter, tau_c: float, w: float):
+        self.filt, self.tau_c, self.w = filt, tau_c, w
+
+    def _terms(self, i: float):
+        f = self.filt
+        us = f.us(i)
+        p, q, g = f.vinf + us, i / f.ct, f.u - us
+        same = abs(f.tau - self.tau_c) <= 1e-9 * f.tau
+        d = 0.0 if same else g * f.tau / (f.tau - self.tau_c)
+        e = self.w - (p - q * self.tau_c) - d
+        return p - q * self.tau_c, q, g if same else 0.0, d, e
+
+    def v2_integral(self, i: float, h: float) -> float:
+        """Integral of w over [0, h] with current i."""
+        a, q, g, d, e = self._terms(i)
+        tau, tc = self.filt.tau, self.tau_c
+        same = g * (tau * -math.expm1(-h / tau) - h * math.exp(-h / tau))
+        return (a * h + q * h * h / 2 + d * tau * -math.expm1(-h / tau)
+                + e * tc * -math.expm1(-h / tc) + same)
+
+    def v2_after(self, i: float, h: float) -> float:
+        a, q, g, d, e = self._terms(i)
+        tau, tc = self.filt.tau, self.tau_c
+        return (a + q * h + d * math.exp(-h / tau) + e * math.exp(-h / tc)
+                + g * h / tau * math.exp(-h / tau))
+
+    def advance(self, i: float, h: float) -> None:
+        self.w = self.v2_after(i, h)
+        self.filt.advance(i, h)
+
+
 def step_response(loop: Loop, ref_edges, t_fb0: float, f0: float, v0: float,
                   t_stop: float | None = None) -> tuple[np.ndarray, np.ndarray]:
     """Feedback edges of the loop from a feedback edge at t_fb0, the oscillator at f0 and the filter
@@ -57,7 +97,8 @@ def step_response(loop: Loop, ref_edges, t_fb0: float, f0: float, v0: float,
 
     Tri-state PFD: a reference edge sets UP unless DN is on, which it clears; a feedback edge the
     reverse. The pump gives +-Icp into the filter while UP or DN is on. The oscillator runs at
-    f0 + Kvco (v2 - v0); a feedback edge falls at every N of its cycles. Returns (ref, fb) edges up
+    f0 + Kvco (w - v0), w being v2 through the loop's control lag tau_ctrl (w = v2 when it is 0);
+    a feedback edge falls at every N of its cycles. Returns (ref, fb) edges up
     to t_stop (default: the last reference edge).
     """
     ref = np.asarray(ref_edges, dtype=float)
@@ -67,11 +108,12 @@ def step_response(loop: Loop, ref_edges, t_fb0: float, f0: float, v0: float,
         raise MeasureError("t_fb0, f0 and v0 must be finite, f0 positive")
     t_end = float(ref[-1] if t_stop is None else t_stop)
     filt = Filter(loop.r, loop.c1, loop.c2, v0, v0)
+    ctrl = Lag(filt, loop.tau_ctrl, v0) if loop.tau_ctrl > 0 else filt
     # the edge at t_fb0 clears UP set by a reference edge less than half a period before it, else
     # it sets DN
     before = ref[ref <= t_fb0]
     if before.size and t_fb0 - before[-1] < 0.5 * float(np.median(np.diff(ref))):
-        filt.advance(loop.icp, t_fb0 - before[-1])
+        ctrl.advance(loop.icp, t_fb0 - before[-1])
         state = 0
     else:
         state = -1
@@ -81,7 +123,7 @@ def step_response(loop: Loop, ref_edges, t_fb0: float, f0: float, v0: float,
     k = 0
 
     def phase_gain(i: float, h: float) -> float:
-        return (f0 - loop.kvco * v0) * h + loop.kvco * filt.v2_integral(i, h)
+        return (f0 - loop.kvco * v0) * h + loop.kvco * ctrl.v2_integral(i, h)
 
     while t < t_end:
         i = loop.icp * state
@@ -96,7 +138,7 @@ def step_response(loop: Loop, ref_edges, t_fb0: float, f0: float, v0: float,
                     hi = h
                 else:
                     lo = h
-                f = (f0 - loop.kvco * v0) + loop.kvco * filt.v2_after(i, h)
+                f = (f0 - loop.kvco * v0) + loop.kvco * ctrl.v2_after(i, h)
                 if f <= 0:
                     raise MeasureError("the oscillator's frequency fell to zero")
                 nxt = h - g / f
@@ -104,13 +146,13 @@ def step_response(loop: Loop, ref_edges, t_fb0: float, f0: float, v0: float,
                 if hi - lo < 1e-16:
                     break
             theta += phase_gain(i, h)
-            filt.advance(i, h)
+            ctrl.advance(i, h)
             t += h
             fb.append(t)
             state = 0 if state == 1 else -1
         else:
             theta += phase_gain(i, h_ref)
-            filt.advance(i, h_ref)
+            ctrl.advance(i, h_ref)
             t += h_ref
             if k >= ref.size:
                 break

@@ -250,3 +250,116 @@ def test_worst_cases_refuse_missing_or_garbled_cases():
         budget.worst_cases([dict(bw=1e6)])
     with pytest.raises(MeasureError):
         budget.worst_cases([dict(bw=math.nan, peaking=1.0)])
+
+
+# ---- the ring's control lag ---------------------------------------------------------------------
+TAU_20M = 1 / (2 * math.pi * 20e6)
+
+
+def test_no_lag_gives_the_loop_without_it():
+    loop = budget.Loop(**C3_LOOP)
+    same = budget.Loop(**C3_LOOP, tau_ctrl=0.0)
+    assert loop.tau_ctrl == 0.0
+    f = np.logspace(3, math.log10(12e6), 41)
+    s = 2j * math.pi * f
+    cs = loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    z = (1 + s * loop.r * loop.c1) / (s * (loop.c1 + loop.c2) * (1 + s * loop.r * cs))
+    g = loop.icp / (2 * math.pi) * z * 2 * math.pi * loop.kvco / s / loop.n
+    assert np.array_equal(same.open_loop(f), loop.open_loop(f))
+    assert np.allclose(same.open_loop(f), g, rtol=1e-12, atol=0)
+    assert np.array_equal(same.sampled_open(f), loop.sampled_open(f))
+    assert budget.sampled_bandwidth(same) == budget.sampled_bandwidth(loop)
+    assert budget.sampled_peaking_db(same) == budget.sampled_peaking_db(loop)
+
+
+def test_a_20_mhz_lag_turns_a_1_mhz_loop_by_atan_of_0_05():
+    # second-order loop whose |G| crosses 1 at 1 MHz (zeta 0.707: fc = 2.058 fn)
+    x = math.sqrt(2 * 0.707 ** 2 * 2 + math.sqrt((2 * 0.707 ** 2 * 2) ** 2 + 4)) / math.sqrt(2)
+    loop, _ = second_order(0.707, 1e6 / x)
+    lag = budget.Loop(**{**loop.__dict__, "tau_ctrl": TAU_20M})
+    turn = np.angle(lag.open_loop(1e6) / loop.open_loop(1e6))
+    assert turn == pytest.approx(-math.atan(0.05), abs=1e-12)
+    assert abs(lag.open_loop(1e6)) == pytest.approx(abs(loop.open_loop(1e6)) / math.sqrt(1.0025), rel=1e-12)
+    pm0, fc0 = budget.phase_margin_deg(loop)
+    pm1, _ = budget.phase_margin_deg(lag)
+    assert fc0 == pytest.approx(1e6, rel=3e-3)
+    assert pm0 - pm1 == pytest.approx(math.degrees(math.atan(0.05)), abs=0.06)
+
+
+def test_the_lag_narrows_the_margin_and_raises_the_peaking():
+    loop = budget.Loop(**C3_LOOP)
+    lag = budget.Loop(**C3_LOOP, tau_ctrl=16e-9)
+    pm0, fc0 = budget.phase_margin_deg(loop)
+    pm1, _ = budget.phase_margin_deg(lag)
+    assert pm0 - pm1 == pytest.approx(math.degrees(math.atan(2 * math.pi * fc0 * 16e-9)), abs=0.3)
+    assert budget.sampled_peaking_db(lag) > budget.sampled_peaking_db(loop) + 0.1
+    assert budget.peaking_db(lag) > budget.peaking_db(loop) + 0.1
+    assert budget.sampled_bandwidth(lag) > budget.sampled_bandwidth(loop)
+
+
+def test_the_sampled_lag_is_continuous_through_tau3():
+    loop = budget.Loop(**C3_LOOP)
+    cs = loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    tau3 = loop.r * cs
+    f = np.array([0.3e6, 2e6, 9e6])
+    at = budget.Loop(**C3_LOOP, tau_ctrl=tau3).sampled_open(f)
+    near = budget.Loop(**C3_LOOP, tau_ctrl=tau3 * (1 + 1e-5)).sampled_open(f)
+    assert np.allclose(at, near, rtol=1e-4)
+
+
+@pytest.mark.parametrize("tau_ctrl", [0.0, 6e-9, 40e-9])
+def test_the_sampled_loop_sums_its_impulse_response(tau_ctrl):
+    # |z| > 1 makes the defining sum L(z) = T sum g(nT) z^-n converge; g written out here
+    loop = budget.Loop(**C3_LOOP, tau_ctrl=tau_ctrl)
+    t = 1 / budget.F_REF
+    ct = loop.c1 + loop.c2
+    tau2, tau3, tc = loop.r * loop.c1, loop.r * loop.c1 * loop.c2 / ct, tau_ctrl
+    a_gain = loop.icp * loop.kvco / (loop.n * ct)
+    n = np.arange(1, 6000)
+    tn = n * t
+    # the filter's voltage after a unit charge, through the lag, integrated by hand on a fine grid
+    if tc == 0:
+        g = a_gain * (tn + (tau2 - tau3) * (1 - np.exp(-tn / tau3)))
+    else:
+        g = a_gain * (tn - tc * (1 - np.exp(-tn / tc))
+                      + (tau2 - tau3) / (tau3 - tc) * (tau3 * (1 - np.exp(-tn / tau3))
+                                                      - tc * (1 - np.exp(-tn / tc))))
+    for f in (0.2e6, 1e6, 7e6):
+        z = 1.01 * np.exp(2j * math.pi * f * t)
+        direct = t * np.sum(g * z ** (-n.astype(float)))
+        assert complex(loop.sampled_open_z(z)) == pytest.approx(direct, rel=1e-9)
+
+
+def test_the_lagged_impulse_response_is_the_filter_voltage_through_the_lag():
+    # g'(t) / A, the frequency after a unit charge, against the lag applied numerically to the
+    # filter's voltage 1 + (tau2 - tau3) / tau3 exp(-t / tau3)
+    tau2, tau3, tc = 1.2e-6, 40e-9, 8e-9
+    dt = 1e-12
+    t = np.arange(0, 400e-9, dt)
+    v = 1 + (tau2 - tau3) / tau3 * np.exp(-t / tau3)
+    w = np.zeros_like(v)
+    k = math.exp(-dt / tc)
+    s = np.diff(v) / dt
+    for i in range(1, t.size):
+        # exact for v linear over the step
+        w[i] = v[i] - s[i - 1] * tc + (w[i - 1] - v[i - 1] + s[i - 1] * tc) * k
+    phase = np.concatenate(([0.0], np.cumsum((w[1:] + w[:-1]) / 2 * dt)))
+    g = (t - tc * (1 - np.exp(-t / tc))
+         + (tau2 - tau3) / (tau3 - tc) * (tau3 * (1 - np.exp(-t / tau3)) - tc * (1 - np.exp(-t / tc))))
+    for at in (5e-9, 30e-9, 200e-9, 399e-9):
+        i = int(round(at / dt))
+        assert phase[i] == pytest.approx(g[i], rel=1e-4)
+
+
+def test_the_z_transfer_with_a_lag_agrees_with_the_event_model():
+    loop = budget.Loop(**C3_LOOP, tau_ctrl=16e-9)
+    for fm in (1.2e6, 4e6):
+        assert pm_gain(loop, fm) == pytest.approx(abs(loop.sampled_closed(fm)), rel=0.02)
+    plain = budget.Loop(**C3_LOOP)
+    assert pm_gain(loop, 1.2e6) > 1.05 * abs(plain.sampled_closed(1.2e6))
+
+
+@pytest.mark.parametrize("tau", [-1e-9, math.nan, math.inf])
+def test_a_negative_or_non_finite_lag_fails(tau):
+    with pytest.raises(MeasureError):
+        budget.Loop(**C3_LOOP, tau_ctrl=tau)

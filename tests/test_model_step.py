@@ -108,3 +108,64 @@ def test_mismatch_refuses_bad_input():
         step_mismatch_pct([], [], ra, fa, 1e-9)
     with pytest.raises(MeasureError):
         step_mismatch_pct(ra, fa[::-1], ra, fa, 1e-9)
+
+
+# ---- the ring's control lag
+def one_pulse_shift(tau_ctrl):
+    loop = Loop(icp=20e-6, r=1e-3, c1=40e-12, c2=4e-12, kvco=1e9, n=N, tau_ctrl=tau_ctrl)
+    t_fb0 = 15e-9
+    _, fb = step_response(loop, [t_fb0 + 1e-9, t_fb0 + 41e-9], t_fb0, F0, 0.7)
+    assert fb.size == 2
+    return (fb[1] - fb[0]) - N / F0
+
+
+def lagged_shift_by_hand(tau_ctrl, dt=1e-13):
+    """The same pulse on a fine grid: v2 falls by I t / Ct for 1 ns, the frequency follows it
+    through the lag; the time to N cycles less N / F0."""
+    t = np.arange(0, 45e-9, dt)
+    v = -20e-6 * np.minimum(t, 1e-9) / 44e-12
+    w = np.zeros_like(v)
+    k = math.exp(-dt / tau_ctrl)
+    s = np.diff(v) / dt
+    for i in range(1, t.size):
+        w[i] = v[i] - s[i - 1] * tau_ctrl + (w[i - 1] - v[i - 1] + s[i - 1] * tau_ctrl) * k
+    f = F0 + 1e9 * w
+    cycles = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * dt)))
+    return float(np.interp(N, cycles, t)) - N / F0
+
+
+def test_a_20_mhz_lag_delays_the_frequency_step_by_the_expected_amount():
+    tau = 1 / (2 * math.pi * 20e6)
+    plain = one_pulse_shift(0.0)
+    lagged = one_pulse_shift(tau)
+    assert lagged == pytest.approx(lagged_shift_by_hand(tau), rel=1e-3)
+    # the frequency moves only after the lag: the phase lost over 40 ns shrinks by about
+    # tau (1 - exp(-39.5 / 7.96)) / 39.5
+    assert lagged / plain == pytest.approx(1 - tau * (1 - math.exp(-39.5e-9 / tau)) / 39.5e-9, rel=0.01)
+
+
+def test_no_lag_steps_as_before():
+    loop = Loop(icp=12.8e-6, r=30e3, c1=48e-12, c2=2e-12, kvco=1e9, n=N)
+    lag0 = Loop(icp=12.8e-6, r=30e3, c1=48e-12, c2=2e-12, kvco=1e9, n=N, tau_ctrl=0.0)
+    _, fb = step_response(loop, ref_train(16e-9, 60), 15e-9, F0, 0.7)
+    _, fb0 = step_response(lag0, ref_train(16e-9, 60), 15e-9, F0, 0.7)
+    assert np.array_equal(fb, fb0)
+
+
+def test_the_lag_slows_the_settling_and_keeps_the_sign():
+    plain = Loop(icp=12.8e-6, r=30e3, c1=48e-12, c2=2e-12, kvco=1e9, n=N)
+    lagged = Loop(icp=12.8e-6, r=30e3, c1=48e-12, c2=2e-12, kvco=1e9, n=N, tau_ctrl=20e-9)
+    ref, fb = step_response(plain, ref_train(16e-9, 125), 15e-9, F0, 0.7)
+    ref2, fb2 = step_response(lagged, ref_train(16e-9, 125), 15e-9, F0, 0.7)
+    _, e, _ = phase_errors(ref, fb)
+    _, e2, _ = phase_errors(ref2, fb2)
+    assert e2[1] > e2[0] and abs(e2[-1]) < 5e-12
+    assert e2[1] < e[1]                       # the first correction is smaller through the lag
+
+
+def test_a_lag_equal_to_the_filter_pole_is_continuous():
+    base = dict(icp=12.8e-6, r=30e3, c1=48e-12, c2=2e-12, kvco=1e9, n=N)
+    tau3 = 30e3 * 48e-12 * 2e-12 / 50e-12
+    _, fb = step_response(Loop(**base, tau_ctrl=tau3), ref_train(16e-9, 40), 15e-9, F0, 0.7)
+    _, fb2 = step_response(Loop(**base, tau_ctrl=tau3 * (1 + 1e-6)), ref_train(16e-9, 40), 15e-9, F0, 0.7)
+    assert np.allclose(fb, fb2, rtol=0, atol=1e-15)
