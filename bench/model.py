@@ -36,7 +36,11 @@ V_SEARCH = 0.725              # the schedules' search point; the fit moves to vw
 LOW_BAND = 2                  # fine and rail steps in this band and band 7
 DV = 0.05                     # vdd and rail steps
 TR = 100e-12                  # code edges
-SETTLE_FIRST, SETTLE_CODE, SETTLE = 30e-9, 3e-9, 2e-9
+SETTLE_FIRST, SETTLE_MIN = 30e-9, 2e-9   # the ring's bias from the start; the least settling
+SETTLE_TOL = 0.002            # a window opens once each period is this near the settled frequency
+CAL_BAND, CAL_DV = 4, 0.1     # settling: vctrl V_SEARCH -> V_SEARCH - CAL_DV, then one band down
+CAL_WIN, CAL_TAIL = 50e-9, 8e-9
+TAU_DV = 0.05                 # vctrl step at the 800 MHz lock point for tau_ctrl
 READ = [20e-9, 14e-9, 10e-9, 8e-9, 8e-9, 6e-9, 6e-9, 6e-9]   # by band: three periods or more
 KICKS, KICK_PERIODS, KICK_Q, KICK_W = 32, 4, 3e-15, 40e-12
 GOLDEN = (math.sqrt(5) - 1) / 2      # kick phases spread evenly whatever the period
@@ -80,17 +84,14 @@ def pwl(values: list[float], starts: list[float], edge: float = TR) -> str:
 
 
 # ---- ring ---------------------------------------------------------------------------------------
-def ring_schedule(full: bool, bypass: float, bands=range(8), grid_only: bool = False) -> list[dict]:
-    """Windows of one ring run: the band grid (every control point at the corner's temperature,
-    the search point at the ends), fine 0 and 7 in LOW_BAND and band 7 (the corner's temperature),
-    the rail step in LOW_BAND and band 7, and bands 0 and 7 with the rail at vdd (bypass, rail
-    step `bypass`; the corner's temperature). grid_only: the control points of `bands` alone."""
+def ring_schedule(full: bool, bypass: float) -> list[dict]:
+    """Windows of a temperature's first ring run: every band at 0.625, V_SEARCH and 0.825 V (full)
+    or at V_SEARCH alone; with full, fine 0 and 7 in LOW_BAND and band 7; the rail step in
+    LOW_BAND and band 7; with full, bands 7 and 0 with the rail at vdd (rail step `bypass`)."""
     points = []
-    for k, b in enumerate(bands):
-        vs = (V_GRID if k % 2 == 0 else V_GRID[::-1]) if full else [V_SEARCH]
-        points += [dict(band=b, fine=3, vc=v, rail=0.0) for v in vs]
-    if grid_only:
-        return points
+    for b in range(8):
+        vs = [0.625, V_SEARCH, 0.825] if full else [V_SEARCH]
+        points += [dict(band=b, fine=3, vc=v, rail=0.0) for v in (vs if b % 2 == 0 else vs[::-1])]
     if full:
         points += [dict(band=b, fine=n, vc=V_SEARCH, rail=0.0) for b in (7, LOW_BAND) for n in (0, 7)]
     points += [dict(band=b, fine=3, vc=V_SEARCH, rail=DV) for b in (LOW_BAND, 7)]
@@ -99,21 +100,58 @@ def ring_schedule(full: bool, bypass: float, bands=range(8), grid_only: bool = F
     return points
 
 
+def grid_schedule(bands: list[int], skip: set[float]) -> list[dict]:
+    """The lock bands' control points not yet read (skip): the window's upper part band by band
+    from the highest band down, then the lower part back up; each step is one grid step but the
+    one across the skipped middle, and each band changes at one vctrl."""
+    high = [v for v in V_GRID if v >= V_SEARCH and v not in skip]
+    low = [v for v in V_GRID if v < V_SEARCH and v not in skip]
+    points, down = [], sorted(bands, reverse=True)
+    for k, b in enumerate(down):
+        vs = high[::-1] if (len(down) - 1 - k) % 2 == 0 else high
+        points += [dict(band=b, fine=3, vc=v, rail=0.0) for v in vs]
+    for k, b in enumerate(sorted(bands)):
+        points += [dict(band=b, fine=3, vc=v, rail=0.0) for v in (low[::-1] if k % 2 == 0 else low)]
+    return points
+
+
+class Settling:
+    """How long each window waits after its step: `code` after a band, fine or rail step, `ctrl`
+    after a vctrl step of `dv` and longer by tau ln(step / dv) after a larger one (a first-order
+    control lag); measured by calibrate()."""
+
+    def __init__(self, code: float, ctrl: float, tau: float, dv: float = CAL_DV):
+        self.code, self.ctrl, self.tau, self.dv = code, ctrl, tau, dv
+
+    def after(self, prev: dict | None, p: dict) -> float:
+        if prev is None:
+            return SETTLE_FIRST
+        wait = SETTLE_MIN
+        if any(p[n] != prev[n] for n in ("band", "fine", "rail")):
+            wait = max(wait, self.code)
+        step = abs(p["vc"] - prev["vc"])
+        if step > 1e-9:
+            wait = max(wait, self.ctrl + self.tau * math.log(max(1.0, step / self.dv)))
+        return wait
+
+
 def run_ring(work: Path, vdd: float, temp: float, points: list[dict], tag: str,
-             times: dict) -> list[dict]:
+             times: dict, settling: Settling | None) -> list[dict]:
     """Frequency and rail current of each window; each control step inside a band also gives the
-    capacitance of the ring's vctrl pin over that step (key "cap" of the later point)."""
+    capacitance of the ring's vctrl pin over that step (key "cap" of the later point). A point's
+    "window" fixes its length (its read is then its last READ); keys "start" and "stop" hold
+    each window's bounds."""
     starts, reads, t = [], [], 0.0
     for k, p in enumerate(points):
-        if k == 0:
-            settle = SETTLE_FIRST
-        elif (p["band"], p["fine"], p["rail"]) != tuple(points[k - 1][n] for n in ("band", "fine", "rail")):
-            settle = SETTLE_CODE
+        read = READ[p["band"]]
+        if "window" in p:
+            settle = p["window"] - read
         else:
-            settle = SETTLE
+            settle = settling.after(points[k - 1] if k else None, p) if settling else SETTLE_FIRST
         starts.append(t)
-        reads.append((t + settle, t + settle + READ[p["band"]]))
-        t += settle + READ[p["band"]]
+        reads.append((t + settle, t + settle + read))
+        p["start"], p["stop"] = t, t + settle + read
+        t += settle + read
     codes = ["* ring schedule of the model bench", f".param tstop={t:.6g}"]
     for bit in range(3):
         codes.append(f"vb{bit} band{bit} 0 " + pwl([vdd * ((p['band'] >> bit) & 1) for p in points], starts))
@@ -143,6 +181,24 @@ def run_ring(work: Path, vdd: float, temp: float, points: list[dict], tag: str,
     return points
 
 
+def calibrate(work: Path, vdd: float, temp: float, times: dict) -> Settling:
+    """The ring's settling at the corner's temperature: CAL_BAND at V_SEARCH, vctrl down by CAL_DV,
+    then one band down, each held CAL_WIN. `ctrl` and `code` are the times after which every
+    period stays within SETTLE_TOL of the settled frequency, tau the vctrl step's mean delay."""
+    points = [dict(band=CAL_BAND, fine=3, vc=V_SEARCH, rail=0.0),
+              dict(band=CAL_BAND, fine=3, vc=V_SEARCH - CAL_DV, rail=0.0, window=CAL_WIN),
+              dict(band=CAL_BAND - 1, fine=3, vc=V_SEARCH - CAL_DV, rail=0.0, window=CAL_WIN)]
+    run_ring(work, vdd, temp, points, "cal", times, None)
+    t, w = read_wrdata(work / "ring_cal.txt", ["v(op3)", "v(on3)"])
+    x = w["v(op3)"] - w["v(on3)"]
+    ctrl, code = (fit.settling_time(t, x, p["start"], p["stop"], CAL_TAIL, SETTLE_TOL) for p in points[1:])
+    tau = fit.control_lag(t, x, points[1]["start"], points[1]["stop"], READ[CAL_BAND], CAL_TAIL)[0]
+    print(f"model_ring_settle_ctrl_ns = {ctrl * 1e9:.2f}")
+    print(f"model_ring_settle_code_ns = {code * 1e9:.2f}")
+    print(f"model_ring_settle_tau_ns = {tau * 1e9:.2f}")
+    return Settling(max(code, SETTLE_MIN), max(ctrl, SETTLE_MIN), max(tau, 0.0))
+
+
 def ring_cap(points, band, vc) -> float:
     """The vctrl pin's capacitance in a band at vc: the mean over the measured steps that reach vc,
     else over the band's steps whose span holds it."""
@@ -155,6 +211,17 @@ def ring_cap(points, band, vc) -> float:
     if not at:
         raise MeasureError(f"no vctrl step in band {band} spans {vc:.3f} V")
     return float(np.mean(at))
+
+
+def fine_step_of(points) -> float:
+    """Mean fine step (%) of LOW_BAND and band 7 at the search point."""
+    steps = []
+    for b in (LOW_BAND, 7):
+        f0, f7, f3 = (ring_value(points, b, fine=n) for n in (0, 7, 3))
+        if None in (f0, f7, f3):
+            raise MeasureError(f"band {b} does not run at fine 0, 3 and 7")
+        steps.append((f7 - f0) / (7 * f3) * 100)
+    return float(np.mean(steps))
 
 
 def ring_value(points, band, fine=3, vc=V_SEARCH, rail=0.0, key="f"):
@@ -186,10 +253,12 @@ def kvdd_bands(points) -> list[float]:
 
 
 def band_curve(points, band, vreg, kvdd) -> tuple[list[float], list[float]]:
-    """Frequency against vctrl at fine 3, moved from the deck's rail to vreg along Kvdd."""
+    """Frequency against vctrl at fine 3 over the grid points read so far, moved from the deck's
+    rail to vreg along Kvdd."""
     vs, fs = [], []
+    read = {round(p["vc"], 9) for p in points if (p["band"], p["fine"], p["rail"]) == (band, 3, 0.0)}
     for v in V_GRID:
-        f = ring_value(points, band, vc=v)
+        f = ring_value(points, band, vc=v) if round(v, 9) in read else None
         if f is not None:
             vs.append(v)
             fs.append(f + kvdd * (vreg - VRING))
@@ -284,11 +353,12 @@ def main() -> None:
     times: dict[str, float] = {}
     wall0 = time.monotonic()
 
-    # ring at the corner's temperature and at the ends
-    ring = {tc: run_ring(work, vdd, tc, ring_schedule(True, vdd - VRING), "tc", times)}
+    # how long the ring's windows wait, then the ring at the corner's temperature and at the ends
+    settling = calibrate(work, vdd, tc, times)
+    ring = {tc: run_ring(work, vdd, tc, ring_schedule(True, vdd - VRING), "tc", times, settling)}
     ends = [(temp, tag) for temp, tag in ((T_LO, "lo"), (T_HI, "hi")) if temp != tc]
     for temp, tag in ends:
-        ring[temp] = run_ring(work, vdd, temp, ring_schedule(False, vdd - VRING), tag, times)
+        ring[temp] = run_ring(work, vdd, temp, ring_schedule(False, vdd - VRING), tag, times, settling)
     temps = (T_LO, tc, T_HI)
 
     def load(points):
@@ -330,17 +400,50 @@ def main() -> None:
     t_tap, w_tap = read_wrdata(work / "ldo_tap.txt", ["v(vreg)"])
     tau = fit.settling_tau(t_tap, w_tap["v(vreg)"], 0.5e-6)
 
-    # control grid of the lock bands at the temperature ends; the search point is already read
+    # control grid of the lock bands; at the corner's temperature it starts with a vctrl step at
+    # the 800 MHz lock point (tau_ctrl)
     def search_f(temp):
         points = ring[temp]
         kv = kvdd_bands(points)
         return [None if ring_value(points, b) is None else ring_value(points, b) + kv[b] * (vreg_t[temp] - VRING)
                 for b in range(8)]
 
+    def lock_point(curve, band, target, fine_step):
+        vs, fs = curve
+        for legs in [3, 2, 4, 1, 5, 0, 6, 7]:
+            scale = 1 + fine_step / 100 * (legs - 3)
+            hit = fit.crossing_vctrl(vs, [f * scale for f in fs], target)
+            if hit and vlo_rise <= hit[0] <= vhi_rise:
+                return dict(band=band, fine=legs, vc=hit[0], kvco=hit[1])
+        return None
+
+    kvdd_a = kvdd_bands(ring[tc])
+    f_a = search_f(tc)
+    b800 = fit.search_band(f_a, 800e6)
+    curve_a = band_curve(ring[tc], b800, vreg, kvdd_a[b800])
+    near = lock_point(curve_a, b800, 800e6, fine_step_of(ring[tc])) or dict(
+        band=b800, fine=3, vc=float(np.clip(np.interp(800e6, curve_a[1], curve_a[0]), V_GRID[0], V_GRID[-1])))
+    v_tau = near["vc"] + (TAU_DV if near["vc"] + TAU_DV <= V_GRID[-1] else -TAU_DV)
+    tau_points = [dict(band=b800, fine=near["fine"], vc=near["vc"], rail=0.0),
+                  dict(band=b800, fine=near["fine"], vc=v_tau, rail=0.0, window=CAL_WIN)]
+    bands = sorted({fit.search_band(f_a, F_REF * n) for n in RATIOS})
+    grid = tau_points + grid_schedule(bands, {0.625, V_SEARCH, 0.825})
+    ring[tc] += run_ring(work, vdd, tc, grid, "tc_grid", times, settling)
+    t_tau, w_tau = read_wrdata(work / "ring_tc_grid.txt", ["v(op3)", "v(on3)"])
+    x_tau = w_tau["v(op3)"] - w_tau["v(on3)"]
+    step = tau_points[1]
+    tau_ctrl, f_tau0, f_tau1 = fit.control_lag(t_tau, x_tau, step["start"], step["stop"],
+                                               tau_points[0]["stop"] - tau_points[0]["start"] - SETTLE_FIRST,
+                                               CAL_TAIL)
+    print(f"model_ring_tau_ctrl_ns = {tau_ctrl * 1e9:.3f}")
+    print(f"model_ring_tau_step_mhz = {(f_tau1 - f_tau0) / 1e6:.2f}")
+    print(f"model_ring_tau_vctrl_v = {near['vc']:.4f}")
+    if not tau_ctrl >= 0:
+        raise MeasureError(f"the ring's control lag reads {tau_ctrl * 1e9:.3f} ns")
     for temp, tag in ends:
         bands = sorted({fit.search_band(search_f(temp), F_REF * n) for n in RATIOS})
-        grid = [p for p in ring_schedule(True, 0.0, bands, grid_only=True) if p["vc"] != V_SEARCH]
-        ring[temp] += run_ring(work, vdd, temp, grid, f"{tag}_grid", times)
+        ring[temp] += run_ring(work, vdd, temp, grid_schedule(bands, {V_SEARCH}), f"{tag}_grid", times,
+                               settling)
 
     # ring fit at the corner's temperature
     pc = ring[tc]
@@ -352,13 +455,7 @@ def main() -> None:
             raise MeasureError(f"band {b} does not run across vmid at {tc:g} C")
         f_band.append(float(np.interp(vmid, vs, fs)))
         kvco_band.append(fit.slope_near(vs, fs, vmid, KVCO_HALF))
-    steps = []
-    for b in (LOW_BAND, 7):
-        f0, f7, f3 = (ring_value(pc, b, fine=n) for n in (0, 7, 3))
-        if None in (f0, f7, f3):
-            raise MeasureError(f"band {b} does not run at fine 0, 3 and 7")
-        steps.append((f7 - f0) / (7 * f3) * 100)
-    fine_step = float(np.mean(steps))
+    fine_step = fine_step_of(pc)
 
     def at_vreg(temp, b):
         points = ring[temp]
@@ -382,14 +479,7 @@ def main() -> None:
     for n in RATIOS:
         target = F_REF * n
         b = fit.search_band(f_band, target)
-        vs, fs = curves[b]
-        found = None
-        for legs in [3, 2, 4, 1, 5, 0, 6, 7]:
-            scale = 1 + fine_step / 100 * (legs - 3)
-            hit = fit.crossing_vctrl(vs, [f * scale for f in fs], target)
-            if hit and vlo_rise <= hit[0] <= vhi_rise:
-                found = dict(band=b, fine=legs, vc=hit[0], kvco=hit[1])
-                break
+        found = lock_point(curves[b], b, target, fine_step)
         locks[n] = found
         if found is None:
             print(f"model: no lock point for N = {n} ({target / 1e6:.0f} MHz) in band {b} within "
@@ -552,7 +642,7 @@ def main() -> None:
                     bw_cont=budget.bandwidth(loop), peaking_cont=budget.peaking_db(loop))
 
     figures = {}
-    lpf = dict(r=r_lpf, c1=c1_lpf)
+    lpf = dict(r=r_lpf, c1=c1_lpf, tau_ctrl=tau_ctrl)
     loops, cases, missing, open_cases = {}, [], [], []
     for n in RATIOS:
         if locks[n] is None:
@@ -601,7 +691,8 @@ def main() -> None:
                 case = dict(n=n, temp=temp, vc=vc, band=b, kvco=kvco, c2=c2_eff, icp=icp_t[n], r=r_t,
                             c1=c1_t, where="window")
                 if kvco > 0:
-                    loop = budget.Loop(icp=icp_t[n], r=r_t, c1=c1_t, c2=c2_eff, kvco=kvco, n=n)
+                    loop = budget.Loop(icp=icp_t[n], r=r_t, c1=c1_t, c2=c2_eff, kvco=kvco, n=n,
+                                       tau_ctrl=tau_ctrl)
                     cases.append(dict(case, **judge(loop)))
                 else:
                     open_cases.append(case)
@@ -625,7 +716,8 @@ def main() -> None:
     if drift_max[0] > DRIFT_MAX:
         missing.append(f"the ring's frequency still moves {drift_max[0] * 100:.2f} % inside the window of "
                        f"band {drift_max[1]} at {drift_max[2]:.3f} V, {drift_max[3]:g} C: its control "
-                       f"settles slower than the bench's {SETTLE * 1e9:g} ns, so Kvco is not read")
+                       f"settles slower than the bench's settling ({settling.ctrl * 1e9:.1f} ns after a "
+                       f"control step, {settling.code * 1e9:.1f} ns after a code step), so Kvco is not read")
     print(f"model_loop_cases = {len(cases) + len(open_cases)}")
     print(f"model_loop_cases_open = {len(open_cases)}")
     print(f"model_loop_cases_missing = {len(missing)}")

@@ -102,6 +102,50 @@ def window_drift(t, x, start: float, stop: float) -> float:
     return (early[-1] - early[0]) / (late[-1] - late[0]) - 1
 
 
+def control_lag(t, x, t_step: float, stop: float, before: float, tail: float):
+    """Mean delay of the frequency's response to a control step at t_step: with f0 the frequency
+    over [t_step - before, t_step] and f1 over [stop - tail, stop],
+
+        tau = integral from t_step to stop of (f1 - f(t)) dt / (f1 - f0),
+
+    the integral of f being the count of rising crossings (interpolated in between). A first-order
+    lag gives its time constant, a dead time its length. Returns (tau, f0, f1)."""
+    rise = edges(t, x, 0.0, rising=True)
+    f0 = window_frequency(t, x, t_step - before, t_step)
+    f1 = window_frequency(t, x, stop - tail, stop)
+    if f0 is None or f1 is None:
+        raise MeasureError(f"fewer than two rising edges before {t_step:.4g} s or before {stop:.4g} s")
+    k0 = np.searchsorted(rise, t_step)
+    inside = rise[(rise > t_step) & (rise <= stop)]
+    if k0 < 1 or inside.size < 3 or stop - inside[-1] > 2 / f1:
+        raise MeasureError(f"the wave stops or starts near the step at {t_step:.4g} s")
+    # cycles from t_step to the last edge: the part of the period that holds t_step, then whole ones
+    first = (rise[k0] - t_step) / (rise[k0] - rise[k0 - 1])
+    cycles = first + inside.size - 1
+    span = inside[-1] - t_step
+    if abs(f1 - f0) < 1e-3 * f1:
+        raise MeasureError(f"the step moves the frequency by only {abs(f1 - f0) / f1 * 100:.3f} %")
+    return float((f1 * span - cycles) / (f1 - f0)), float(f0), float(f1)
+
+
+def settling_time(t, x, t_step: float, stop: float, tail: float, tol: float) -> float:
+    """Time from t_step after which every period's frequency stays within tol (a fraction) of the
+    frequency over [stop - tail, stop]: how long a step of the ring's codes or control takes."""
+    rise = edges(t, x, 0.0, rising=True)
+    f1 = window_frequency(t, x, stop - tail, stop)
+    inside = rise[(rise > t_step) & (rise <= stop)]
+    if f1 is None or inside.size < 4 or stop - inside[-1] > 2 / f1:
+        raise MeasureError(f"the wave stops or starts after the step at {t_step:.4g} s")
+    before = window_frequency(t, x, stop - 2 * tail, stop - tail)
+    if before is None or abs(before / f1 - 1) > tol / 2:
+        raise MeasureError(f"the frequency still moves by {stop:.4g} s")
+    f = 1 / np.diff(inside)
+    out = np.flatnonzero(np.abs(f / f1 - 1) > tol)
+    if out.size and inside[out[-1] + 1] > stop - tail:
+        raise MeasureError(f"the frequency does not settle within {tol * 100:g} % by {stop:.4g} s")
+    return float(inside[out[-1] + 1] - t_step) if out.size else 0.0
+
+
 def supply_gain(t, x, nominal: tuple[float, float], stepped: tuple[float, float], dv: float) -> float:
     """Frequency change of the wave x from the window `nominal` to the window `stepped`, over the
     supply step dv between them (Hz/V)."""

@@ -26,6 +26,62 @@ def square(t, f, delay, vdd=1.8):
     return vdd / 2 * (1 + np.tanh(20 * np.sin(2 * math.pi * f * (t - delay))))
 
 
+def stepped_wave(f0, f1, t_step, tau=0.0, dead=0.0, stop=120e-9, dt=2e-12):
+    """sin of the phase of a frequency that steps from f0 to f1 at t_step + dead through a lag tau."""
+    t = np.arange(0, stop, dt)
+    u = np.clip(t - t_step - dead, 0, None)
+    f = f0 + (f1 - f0) * (1 - (np.exp(-u / tau) if tau > 0 else 0.0)) * (t >= t_step + dead)
+    phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * dt)))
+    return t, np.sin(2 * math.pi * phase + 0.4)
+
+
+@pytest.mark.parametrize("f0, f1", [(800e6, 840e6), (840e6, 800e6)])
+def test_control_lag_of_a_first_order_step(f0, f1):
+    t, x = stepped_wave(f0, f1, 30e-9, tau=8e-9)
+    tau, g0, g1 = fit.control_lag(t, x, 30e-9, 118e-9, 20e-9, 15e-9)
+    assert tau == pytest.approx(8e-9, rel=0.01)
+    assert g0 == pytest.approx(f0, rel=1e-5) and g1 == pytest.approx(f1, rel=1e-4)
+    t, x = stepped_wave(f0, f1, 30e-9, tau=2e-9)
+    assert fit.control_lag(t, x, 30e-9, 118e-9, 20e-9, 15e-9)[0] == pytest.approx(2e-9, rel=0.03)
+
+
+def test_control_lag_of_a_dead_time_and_a_lag():
+    t, x = stepped_wave(800e6, 770e6, 30e-9, tau=6e-9, dead=2e-9)
+    assert fit.control_lag(t, x, 30e-9, 118e-9, 20e-9, 15e-9)[0] == pytest.approx(8e-9, rel=0.01)
+
+
+def test_control_lag_refuses_no_step_and_a_stopped_wave():
+    t, x = stepped_wave(800e6, 800e6, 30e-9)
+    with pytest.raises(MeasureError):
+        fit.control_lag(t, x, 30e-9, 118e-9, 20e-9, 15e-9)
+    t, x = stepped_wave(800e6, 840e6, 30e-9, tau=8e-9)
+    x[t > 80e-9] = 0.3
+    with pytest.raises(MeasureError):
+        fit.control_lag(t, x, 30e-9, 118e-9, 20e-9, 15e-9)
+    with pytest.raises(MeasureError):
+        fit.control_lag(t, x, 1e-9, 60e-9, 20e-9, 15e-9)
+
+
+@pytest.mark.parametrize("f0, f1", [(800e6, 900e6), (900e6, 800e6)])
+def test_settling_time_of_a_first_order_step(f0, f1):
+    # |f - f1| / f1 = (|f1 - f0| / f1) exp(-t / tau) falls to 0.2 % at tau ln(step / 0.2 %)
+    t, x = stepped_wave(f0, f1, 30e-9, tau=5e-9, stop=150e-9)
+    got = fit.settling_time(t, x, 30e-9, 148e-9, 15e-9, 0.002)
+    expect = 5e-9 * math.log(abs(f1 - f0) / f1 / 0.002)
+    assert got == pytest.approx(expect, abs=1.6 / min(f0, f1))
+    assert fit.settling_time(t, x, 30e-9, 148e-9, 15e-9, 0.004) < got - 2e-9
+
+
+def test_settling_time_refuses_a_wave_that_has_not_settled():
+    t, x = stepped_wave(800e6, 900e6, 30e-9, tau=40e-9, stop=150e-9)
+    with pytest.raises(MeasureError):
+        fit.settling_time(t, x, 30e-9, 148e-9, 15e-9, 0.002)
+    t, x = stepped_wave(800e6, 900e6, 30e-9, tau=5e-9, stop=150e-9)
+    x[t > 100e-9] = 0.2
+    with pytest.raises(MeasureError):
+        fit.settling_time(t, x, 30e-9, 148e-9, 15e-9, 0.002)
+
+
 def test_stage_delay_reads_a_known_delay_and_its_change():
     t = np.arange(0, 60e-9, 2e-12)
     src = square(t, 800e6, 0.0) - 0.9
