@@ -116,19 +116,20 @@ def grid_schedule(bands: list[int], skip: set[float]) -> list[dict]:
 
 
 class Settling:
-    """How long each window waits after its step: `code` after a band, fine or rail step, `ctrl`
-    after a vctrl step of `dv` and longer by tau ln(step / dv) after a larger one (a first-order
-    control lag); measured by calibrate()."""
+    """How long each window waits after its step: `code` after a step of one band, of fine legs or
+    of the rail, longer by tau_code ln(k) after a step of k bands; `ctrl` after a vctrl step of
+    `dv`, longer by tau ln(step / dv) after a larger one (first-order lags); from calibrate()."""
 
-    def __init__(self, code: float, ctrl: float, tau: float, dv: float = CAL_DV):
-        self.code, self.ctrl, self.tau, self.dv = code, ctrl, tau, dv
+    def __init__(self, code: float, ctrl: float, tau: float, dv: float = CAL_DV, tau_code: float = 0.0):
+        self.code, self.ctrl, self.tau, self.dv, self.tau_code = code, ctrl, tau, dv, tau_code
 
     def after(self, prev: dict | None, p: dict) -> float:
         if prev is None:
             return SETTLE_FIRST
         wait = SETTLE_MIN
         if any(p[n] != prev[n] for n in ("band", "fine", "rail")):
-            wait = max(wait, self.code)
+            bands = max(1, abs(p["band"] - prev["band"]))
+            wait = max(wait, self.code + self.tau_code * math.log(bands))
         step = abs(p["vc"] - prev["vc"])
         if step > 1e-9:
             wait = max(wait, self.ctrl + self.tau * math.log(max(1.0, step / self.dv)))
@@ -184,7 +185,7 @@ def run_ring(work: Path, vdd: float, temp: float, points: list[dict], tag: str,
 def calibrate(work: Path, vdd: float, temp: float, times: dict) -> Settling:
     """The ring's settling at the corner's temperature: CAL_BAND at V_SEARCH, vctrl down by CAL_DV,
     then one band down, each held CAL_WIN. `ctrl` and `code` are the times after which every
-    period stays within SETTLE_TOL of the settled frequency, tau the vctrl step's mean delay."""
+    period stays within SETTLE_TOL of the settled frequency, tau and tau_code the steps' mean delays."""
     points = [dict(band=CAL_BAND, fine=3, vc=V_SEARCH, rail=0.0),
               dict(band=CAL_BAND, fine=3, vc=V_SEARCH - CAL_DV, rail=0.0, window=CAL_WIN),
               dict(band=CAL_BAND - 1, fine=3, vc=V_SEARCH - CAL_DV, rail=0.0, window=CAL_WIN)]
@@ -192,16 +193,18 @@ def calibrate(work: Path, vdd: float, temp: float, times: dict) -> Settling:
     t, w = read_wrdata(work / "ring_cal.txt", ["v(op3)", "v(on3)"])
     x = w["v(op3)"] - w["v(on3)"]
     ctrl, code = (fit.settling_time(t, x, p["start"], p["stop"], CAL_TAIL, SETTLE_TOL) for p in points[1:])
-    tau = fit.control_lag(t, x, points[1]["start"], points[1]["stop"], READ[CAL_BAND], CAL_TAIL)[0]
+    tau, tau_code = (fit.control_lag(t, x, p["start"], p["stop"], before, CAL_TAIL)[0]
+                     for p, before in zip(points[1:], (READ[CAL_BAND], CAL_TAIL)))
     print(f"model_ring_settle_ctrl_ns = {ctrl * 1e9:.2f}")
     print(f"model_ring_settle_code_ns = {code * 1e9:.2f}")
     print(f"model_ring_settle_tau_ns = {tau * 1e9:.2f}")
-    return Settling(max(code, SETTLE_MIN), max(ctrl, SETTLE_MIN), max(tau, 0.0))
+    print(f"model_ring_settle_tau_code_ns = {tau_code * 1e9:.2f}")
+    return Settling(max(code, SETTLE_MIN), max(ctrl, SETTLE_MIN), max(tau, 0.0), CAL_DV, max(tau_code, 0.0))
 
 
 def ring_cap(points, band, vc) -> float:
     """The vctrl pin's capacitance in a band at vc: the mean over the measured steps that reach vc,
-    else over the band's steps whose span holds it."""
+    else over the band's steps whose span holds it, else over those that end nearest to it."""
     steps = [p for p in points if "cap" in p and p["band"] == band and p["fine"] == 3 and p["rail"] == 0.0]
     if not steps:
         raise MeasureError(f"no vctrl step measured in band {band}")
@@ -209,7 +212,8 @@ def ring_cap(points, band, vc) -> float:
     if not at:
         at = [p["cap"] for p in steps if min(p["vc"], p["vc_from"]) <= vc <= max(p["vc"], p["vc_from"])]
     if not at:
-        raise MeasureError(f"no vctrl step in band {band} spans {vc:.3f} V")
+        gap = min(min(abs(p["vc"] - vc), abs(p["vc_from"] - vc)) for p in steps)
+        at = [p["cap"] for p in steps if min(abs(p["vc"] - vc), abs(p["vc_from"] - vc)) <= gap + 1e-9]
     return float(np.mean(at))
 
 

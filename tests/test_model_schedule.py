@@ -33,6 +33,12 @@ def test_settling_by_step():
     # a code and a control step together wait for the longer
     assert s.after(point(vc=0.5), point(band=4, vc=0.95)) == pytest.approx(16e-9 + 5e-9 * math.log(4.5))
     assert s.after(point(), point()) == mb.SETTLE_MIN
+    # bands two and four apart: the band step's own lag, ln 2 and ln 4 longer
+    b = mb.Settling(code=19e-9, ctrl=16e-9, tau=5e-9, dv=0.1, tau_code=7e-9)
+    assert b.after(point(band=4), point(band=3)) == pytest.approx(19e-9)
+    assert b.after(point(band=4), point(band=2)) == pytest.approx(19e-9 + 7e-9 * math.log(2))
+    assert b.after(point(band=2), point(band=6)) == pytest.approx(19e-9 + 7e-9 * math.log(4))
+    assert b.after(point(band=2), point(band=2, fine=7)) == pytest.approx(19e-9)
 
 
 def test_settling_never_under_the_least():

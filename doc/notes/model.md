@@ -13,12 +13,22 @@ when a simulation, a compile or a measurement fails. Development runs:
 
 Each deck below is one ngspice run at one temperature (`.temp` after the corner header), one
 thread, trap integration (gear for the kicks). The ring's first window allows 30 ns for its bias to
-settle, and each window reads three periods or more (20 ns in band 0, 6 ns from band 5 up). The ring decks feed the ring from a rail source so that the regulator is
-measured on its own; every block carries its next stage and the architecture's wire loads.
+settle, and each window reads three periods or more (20 ns in band 0, 6 ns from band 5 up). The
+ring decks feed the ring from a rail source so that the regulator is measured on its own; every
+block carries its next stage and the architecture's wire loads.
+
+Each later ring window waits as long as its step needs. A first ring run at the corner's
+temperature holds band 4 at 0.725 V, steps vctrl to 0.625 V and then the band to 3, each for
+50 ns, and reads for each step the time after which every period stays within 0.2 % of the
+settled frequency (`model_ring_settle_ctrl_ns`, `model_ring_settle_code_ns`) and the vctrl step's
+mean delay tau (`model_ring_settle_tau_ns`, below). A window after a band, fine or rail step waits
+the code time; one after a vctrl step of up to 0.1 V the control time, and one after a larger
+step tau ln(step / 0.1 V) longer, as a first-order lag needs. The drift gate of section 3 checks
+every window that a loop case uses.
 
 | deck | blocks | read | temperatures |
 |---|---|---|---|
-| model_ring.spice | ring_core, d2s, spine, two div2 | frequency of each band at vctrl 0.50, 0.55, 0.625, 0.725, 0.825, 0.90 and 0.95 V (fine 3), fine 0 and 7 in bands 2 and 7, the rail 50 mV up in bands 2 and 7, rail current, the charge that the ring's vctrl pin takes at each control step | corner: every point; -40 and 125 C: each band at the search point and the rail step, then a second run with the control grid of the bands that the search picks there for 400, 600 and 800 MHz |
+| model_ring.spice | ring_core, d2s, spine, two div2 | frequency of each band at vctrl 0.625, 0.725 and 0.825 V (fine 3), fine 0 and 7 in bands 2 and 7, the rail 50 mV up in bands 2 and 7, the rail at vdd in bands 0 and 7, rail current, the charge that the ring's vctrl pin takes at each control step; then a second run: a 50 mV vctrl step at the 800 MHz lock point held 50 ns (tau_ctrl), and the bands that the search picks for 400, 600 and 800 MHz at 0.50, 0.55, 0.90 and 0.95 V | corner: the settling run, then both runs; -40 and 125 C: each band at the search point and the rail step, then a second run with the control grid of the bands that the search picks there |
 | model_ldo.spice | ldo, vwin, the ring as a load (its current and slope) | rail, rejection (AC, 10 kHz-100 MHz), output noise, taps 0-2, bypass rail and rejection, window thresholds on a 22 mV/us ramp, settling of the tap step 2 to 3 | -40 C, corner, 125 C (rejection, noise); the rest at the corner |
 | model_delay.spice | ring_core, d2s, spine, three div2, retime, pfd as fb's load, at the 800 MHz lock point | ring to ck, ring to clk_drv, clk_drv to the spine end, ck to the first div2's q, that q to fb, the ring's frequency; with vdd and then the rail 50 mV up | corner |
 | model_isf.spice | ring_core with its loads at the 800 MHz lock point | 32 Gaussian charge kicks of 3 fC (sigma 10 ps) into op1, one every four periods from 60 ns (the ring's bias settles first), at phases spread by the golden ratio; at most 6 ps a step (208 a cycle) | corner |
@@ -57,8 +67,20 @@ For each ratio the lock point is the band that the search picks (nearest at fine
 the control voltage on the measured curve; fine legs are stepped when that voltage falls outside the
 window. With Kvco the curve's slope there,
 
-    G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N,   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),
-    H = G / (1 + G),  Cs = C1 C2 / (C1 + C2).
+    G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / (N (1 + s tau_c)),
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),   H = G / (1 + G),  Cs = C1 C2 / (C1 + C2).
+
+tau_c is the ring's control lag: vctrl drives the control gate vcg through a V-to-I chain, so the
+frequency follows vctrl late. The bench reads it on the second ring run at the corner's
+temperature: a 50 mV vctrl step at the 800 MHz lock point, held 50 ns, gives the frequency's mean
+delay
+
+    tau_c = integral (f1 - f(t)) dt / (f1 - f0)
+
+from the step, with f0 and f1 the frequency before and over the last 8 ns, the integral of f being
+the count of ring periods (`model_ring_tau_ctrl_ns`). A first-order lag of that time constant has
+the same phase as the measured response at frequencies well below 1 / tau_c, where the loop
+crosses over.
 
 C2 here holds the filter's own C2, the ring's vctrl pin and the wire load. The pin's capacitance
 is the charge that the pin takes over a control step of the ring run, averaged over whole ring
@@ -68,9 +90,16 @@ window, 0.58 pF at the 800 MHz lock point.
 The PFD samples the phase error once a reference period T. Taken as a charge Icp T e / 2 pi at
 each reference edge, the loop is exactly the discrete one
 
-    L(z) = T sum_{n >= 1} g(nT) z^-n = T A [ T z / (z - 1)^2 + (tau2 - tau3) (1 / (z - 1) - a / (z - a)) ],
-    g(t) = A [ t + (tau2 - tau3) (1 - exp(-t / tau3)) ],   A = Icp Kvco / (N (C1 + C2)),
-    tau2 = R C1,  tau3 = R Cs,  a = exp(-T / tau3),
+    L(z) = T sum_{n >= 1} g(nT) z^-n
+         = T A [ T z / (z - 1)^2 - tau_c E(c) + k (tau3 E(a) - tau_c E(c)) ],
+    g(t) = A [ t - tau_c (1 - exp(-t / tau_c)) + k (tau3 (1 - exp(-t / tau3)) - tau_c (1 - exp(-t / tau_c))) ],
+    A = Icp Kvco / (N (C1 + C2)),  tau2 = R C1,  tau3 = R Cs,  k = (tau2 - tau3) / (tau3 - tau_c),
+    E(b) = 1 / (z - 1) - b / (z - b),  a = exp(-T / tau3),  c = exp(-T / tau_c),
+
+which is T A [ T z / (z - 1)^2 + (tau2 - tau3) E(a) ] without the lag. model/step.py follows the
+same lag event by event (the oscillator runs at f0 + Kvco (w - v0), w being vctrl through the lag),
+and agrees with |H(z)| within 2 % with a 16 ns lag (tests/test_model_budget.py);
+a lag of 1 / (2 pi 20 MHz) takes atan(0.05) from a 1 MHz loop's phase margin.
 
 and the feedback edges follow the reference's phase as H(z) = L / (1 + L), on z = exp(j 2 pi f T)
 up to fref / 2. The rows bw_min_mhz, bw_max_mhz and peaking_db are the -3 dB point and the largest
@@ -85,7 +114,7 @@ temperature, control voltage and Kvco (`model_bw_min_*`, `model_bw_max_*`, `mode
 | case | band | Kvco | Icp, R, C1, C2 |
 |---|---|---|---|
 | each ratio's lock point at the corner's temperature | the search's, fine legs as needed | the curve's slope at the lock point | at the corner's temperature |
-| each ratio at 0.50 V, vmid and 0.95 V, at -40 C, the corner's temperature and 125 C | the band that the search picks at that temperature | least-squares slope over the grid points within 0.05 V of the window's ends and 0.125 V of vmid | Icp and the filter at that temperature (model_pumpt.spice); the pin's capacitance from the corner's temperature |
+| each ratio at 0.50 V, vmid and 0.95 V, at -40 C, the corner's temperature and 125 C | the band that the search picks at that temperature | least-squares slope over the grid points within 0.05 V of the window's ends and 0.125 V of vmid | Icp and the filter at that temperature (model_pumpt.spice); the pin's capacitance from the corner's temperature, at the band's step nearest to the control voltage |
 
 A case whose Kvco is not positive does not close the loop. bw_min_mhz is then 0 and peaking_db is
 not printed; a case that cannot be read (a band that does not run at a grid point) leaves all
