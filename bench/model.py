@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -52,9 +53,15 @@ RJ_BAND = (10e3, 12.5e6)
 
 # ---- decks --------------------------------------------------------------------------------------
 def compose(deck: str, params: dict[str, float], work: Path, temp: float | None = None,
-            name: str | None = None) -> Path:
-    """One runnable deck: corner header, cells, the spine, the temperature, parameters, bench."""
-    body = (ROOT / "bench" / deck).read_text().splitlines()
+            name: str | None = None, subs: dict[str, str] | None = None) -> Path:
+    """One runnable deck: corner header, cells, the spine, the temperature, parameters, bench;
+    subs renames the files that the bench reads and writes."""
+    body = (ROOT / "bench" / deck).read_text()
+    for old, new in (subs or {}).items():
+        if old not in body:
+            raise MeasureError(f"{deck} has no {old!r} to rename")
+        body = body.replace(old, new)
+    body = body.splitlines()
     lines = [f"* {deck} at corner {env('SIGNOFF_CORNER')}",
              f".include {env('SIGNOFF_HEADER')}",
              f".include {env('SIGNOFF_NETLIST')}",
@@ -160,9 +167,10 @@ def run_ring(work: Path, vdd: float, temp: float, points: list[dict], tag: str,
         codes.append(f"vf{leg} fine{leg} 0 " + pwl([vdd * (p['fine'] >= leg) for p in points], starts))
     codes.append("vvc vctrl 0 " + pwl([p["vc"] for p in points], starts, 2 * TR))
     codes.append("vr vrail 0 " + pwl([VRING + p["rail"] for p in points], starts, 2 * TR))
-    (work / "model_ring_codes.spice").write_text("\n".join(codes) + "\n")
-    ngspice(compose("model_ring.spice", {}, work, temp, f"model_ring_{tag}.spice"), work, times)
-    (work / "ring.txt").rename(work / f"ring_{tag}.txt")
+    (work / f"model_ring_codes_{tag}.spice").write_text("\n".join(codes) + "\n")
+    ngspice(compose("model_ring.spice", {}, work, temp, f"model_ring_{tag}.spice",
+                    {"model_ring_codes.spice": f"model_ring_codes_{tag}.spice",
+                     "wrdata ring.txt": f"wrdata ring_{tag}.txt"}), work, times)
     tt, w = read_wrdata(work / f"ring_{tag}.txt", ["v(op3)", "v(on3)", "i(vr)", "i(vpin)"])
     x = w["v(op3)"] - w["v(on3)"]
     for p, (a, b) in zip(points, reads):
@@ -182,10 +190,12 @@ def run_ring(work: Path, vdd: float, temp: float, points: list[dict], tag: str,
     return points
 
 
-def calibrate(work: Path, vdd: float, temp: float, times: dict) -> Settling:
+def calibrate(work: Path, vdd: float, temp: float, times: dict) -> tuple[Settling, list[dict]]:
     """The ring's settling at the corner's temperature: CAL_BAND at V_SEARCH, vctrl down by CAL_DV,
     then one band down, each held CAL_WIN. `ctrl` and `code` are the times after which every
-    period stays within SETTLE_TOL of the settled frequency, tau and tau_code the steps' mean delays."""
+    period stays within SETTLE_TOL of the settled frequency, tau the vctrl step's mean delay and
+    tau_code the band step's lag.
+    The three windows are read as ring points too."""
     points = [dict(band=CAL_BAND, fine=3, vc=V_SEARCH, rail=0.0),
               dict(band=CAL_BAND, fine=3, vc=V_SEARCH - CAL_DV, rail=0.0, window=CAL_WIN),
               dict(band=CAL_BAND - 1, fine=3, vc=V_SEARCH - CAL_DV, rail=0.0, window=CAL_WIN)]
@@ -193,13 +203,17 @@ def calibrate(work: Path, vdd: float, temp: float, times: dict) -> Settling:
     t, w = read_wrdata(work / "ring_cal.txt", ["v(op3)", "v(on3)"])
     x = w["v(op3)"] - w["v(on3)"]
     ctrl, code = (fit.settling_time(t, x, p["start"], p["stop"], CAL_TAIL, SETTLE_TOL) for p in points[1:])
-    tau, tau_code = (fit.control_lag(t, x, p["start"], p["stop"], before, CAL_TAIL)[0]
-                     for p, before in zip(points[1:], (READ[CAL_BAND], CAL_TAIL)))
+    tau = fit.control_lag(t, x, points[1]["start"], points[1]["stop"], READ[CAL_BAND], CAL_TAIL)[0]
+    # a band step moves fast and then creeps: its lag is taken as the exponential that reaches
+    # SETTLE_TOL of the step's frequency in the measured time
+    _, f0, f1 = fit.control_lag(t, x, points[2]["start"], points[2]["stop"], CAL_TAIL, CAL_TAIL)
+    tau_code = code / math.log(max(abs(f1 - f0) / f1 / SETTLE_TOL, math.e))
     print(f"model_ring_settle_ctrl_ns = {ctrl * 1e9:.2f}")
     print(f"model_ring_settle_code_ns = {code * 1e9:.2f}")
     print(f"model_ring_settle_tau_ns = {tau * 1e9:.2f}")
     print(f"model_ring_settle_tau_code_ns = {tau_code * 1e9:.2f}")
-    return Settling(max(code, SETTLE_MIN), max(ctrl, SETTLE_MIN), max(tau, 0.0), CAL_DV, max(tau_code, 0.0))
+    return Settling(max(code, SETTLE_MIN), max(ctrl, SETTLE_MIN), max(tau, 0.0), CAL_DV,
+                    max(tau_code, 0.0)), points
 
 
 def ring_cap(points, band, vc) -> float:
@@ -358,11 +372,19 @@ def main() -> None:
     wall0 = time.monotonic()
 
     # how long the ring's windows wait, then the ring at the corner's temperature and at the ends
-    settling = calibrate(work, vdd, tc, times)
-    ring = {tc: run_ring(work, vdd, tc, ring_schedule(True, vdd - VRING), "tc", times, settling)}
+    settling, cal = calibrate(work, vdd, tc, times)
+    def code(p):
+        return p["band"], p["fine"], round(p["vc"], 9), p["rail"]
+
+    read = {code(p) for p in cal}
+    first = [p for p in ring_schedule(True, vdd - VRING) if code(p) not in read]
     ends = [(temp, tag) for temp, tag in ((T_LO, "lo"), (T_HI, "hi")) if temp != tc]
-    for temp, tag in ends:
-        ring[temp] = run_ring(work, vdd, temp, ring_schedule(False, vdd - VRING), tag, times, settling)
+    # a second worker beside this thread: two ngspice runs at most at once
+    side = ThreadPoolExecutor(max_workers=1)
+    at_ends = side.submit(lambda: {temp: run_ring(work, vdd, temp, ring_schedule(False, vdd - VRING), tag, times,
+                                                  settling) for temp, tag in ends})
+    ring = {tc: cal + run_ring(work, vdd, tc, first, "tc", times, settling)}
+    ring.update(at_ends.result())
     temps = (T_LO, tc, T_HI)
 
     def load(points):
@@ -432,6 +454,21 @@ def main() -> None:
                   dict(band=b800, fine=near["fine"], vc=v_tau, rail=0.0, window=CAL_WIN)]
     bands = sorted({fit.search_band(f_a, F_REF * n) for n in RATIOS})
     grid = tau_points + grid_schedule(bands, {0.625, V_SEARCH, 0.825})
+
+    def beside():
+        """The temperature ends' grids, then pump and filter, on the second worker."""
+        got = {}
+        for temp, tag in ends:
+            lock_bands = sorted({fit.search_band(search_f(temp), F_REF * n) for n in RATIOS})
+            got[temp] = run_ring(work, vdd, temp, grid_schedule(lock_bands, {V_SEARCH}), f"{tag}_grid", times,
+                                 settling)
+        logs = {"pump": ngspice(compose("model_pump.spice", {"vm": vmid, "vrail": vreg}, work), work, times)}
+        for temp, tag in ends:
+            logs[temp] = ngspice(compose("model_pumpt.spice", {"vm": vmid, "vrail": vreg_t[temp]}, work, temp,
+                                         f"model_pumpt_{tag}.spice"), work, times)
+        return got, logs
+
+    later = side.submit(beside)
     ring[tc] += run_ring(work, vdd, tc, grid, "tc_grid", times, settling)
     t_tau, w_tau = read_wrdata(work / "ring_tc_grid.txt", ["v(op3)", "v(on3)"])
     x_tau = w_tau["v(op3)"] - w_tau["v(on3)"]
@@ -444,10 +481,6 @@ def main() -> None:
     print(f"model_ring_tau_vctrl_v = {near['vc']:.4f}")
     if not tau_ctrl >= 0:
         raise MeasureError(f"the ring's control lag reads {tau_ctrl * 1e9:.3f} ns")
-    for temp, tag in ends:
-        bands = sorted({fit.search_band(search_f(temp), F_REF * n) for n in RATIOS})
-        ring[temp] += run_ring(work, vdd, temp, grid_schedule(bands, {V_SEARCH}), f"{tag}_grid", times,
-                               settling)
 
     # ring fit at the corner's temperature
     pc = ring[tc]
@@ -574,7 +607,11 @@ def main() -> None:
     h_bias = fit.fourier_eval(coef, bias_phase)
 
     # pump, filter, locked pfd
-    log = ngspice(compose("model_pump.spice", {"vm": vmid, "vrail": vreg}, work), work, times)
+    end_grids, side_logs = later.result()
+    side.shutdown()
+    for temp in end_grids:
+        ring[temp] += end_grids[temp]
+    log = side_logs["pump"]
     icp = {n: float(np.mean(fit.echo_values(log, f"pump_icp{n}", 2))) for n in RATIOS}
     leak = fit.echo_values(log, "pump_leak", 1)[0]
     r_preset = (fit.echo_values(log, "pump_preset1", 1)[0] - fit.echo_values(log, "pump_preset0", 1)[0]) / 1e-6
@@ -630,8 +667,7 @@ def main() -> None:
     # pump and filter at the temperature ends
     pump_t = {tc: (icp, (r_lpf, c1_lpf, c2_lpf))}
     for temp, tag in ends:
-        log = ngspice(compose("model_pumpt.spice", {"vm": vmid, "vrail": vreg_t[temp]}, work, temp,
-                              f"model_pumpt_{tag}.spice"), work, times)
+        log = side_logs[temp]
         icp_t = {n: float(np.mean(fit.echo_values(log, f"pump_icp{n}", 2))) for n in RATIOS}
         lpf_t = fit.lpf_from_impedance(complex(*fit.echo_values(log, "lpf_z1k", 2)), 1e3,
                                        complex(*fit.echo_values(log, "lpf_z10m", 2)), 1e7)

@@ -22,9 +22,13 @@ temperature holds band 4 at 0.725 V, steps vctrl to 0.625 V and then the band to
 50 ns, and reads for each step the time after which every period stays within 0.2 % of the
 settled frequency (`model_ring_settle_ctrl_ns`, `model_ring_settle_code_ns`) and the vctrl step's
 mean delay tau (`model_ring_settle_tau_ns`, below). A window after a band, fine or rail step waits
-the code time; one after a vctrl step of up to 0.1 V the control time, and one after a larger
-step tau ln(step / 0.1 V) longer, as a first-order lag needs. The drift gate of section 3 checks
-every window that a loop case uses.
+the code time, and one after a step of k bands tau_code ln k longer, tau_code being the
+exponential that reaches 0.2 % of the band step's frequency in the code time
+(`model_ring_settle_tau_code_ns`; the band step moves fast and then creeps, so its mean delay would
+be too short); one after a vctrl step of up to 0.1 V waits the control time, and one after a larger
+step tau ln(step / 0.1 V) longer, as a first-order lag needs. The three windows of the first run
+are read as ring points too. The drift gate of section 3 checks every window that a loop case
+uses.
 
 | deck | blocks | read | temperatures |
 |---|---|---|---|
@@ -120,8 +124,8 @@ A case whose Kvco is not positive does not close the loop. bw_min_mhz is then 0 
 not printed; a case that cannot be read (a band that does not run at a grid point) leaves all
 three rows unprinted. So does a control window, in a band that a case uses, whose frequency over
 its later rising edges differs from that over its earlier ones by more than 1 %
-(`model_ring_window_drift_max_pct`): the ring's control has then not settled within the bench's
-2 ns, and Kvco read there is wrong.
+(`model_ring_window_drift_max_pct`): the ring has then not settled within the window's wait
+(section 1), and Kvco read there is wrong.
 
 Supply tones of 10 mV at 100 kHz, 1 MHz and 10 MHz reach the output as TIE phasors
 
