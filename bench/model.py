@@ -447,8 +447,14 @@ def main() -> None:
     f_a = search_f(tc)
     b800 = fit.search_band(f_a, 800e6)
     curve_a = band_curve(ring[tc], b800, vreg, kvdd_a[b800])
-    near = lock_point(curve_a, b800, 800e6, fine_step_of(ring[tc])) or dict(
-        band=b800, fine=3, vc=float(np.clip(np.interp(800e6, curve_a[1], curve_a[0]), V_GRID[0], V_GRID[-1])))
+    near = lock_point(curve_a, b800, 800e6, fine_step_of(ring[tc]))
+    if near is None:
+        # 800 MHz lies beyond the three points read so far: along the nearer pair's slope
+        vs, fs = curve_a
+        k = 0 if abs(800e6 - fs[0]) < abs(800e6 - fs[-1]) else len(vs) - 2
+        slope = (fs[k + 1] - fs[k]) / (vs[k + 1] - vs[k])
+        v_out = vs[k] + (800e6 - fs[k]) / slope if slope > 0 else V_SEARCH
+        near = dict(band=b800, fine=3, vc=round(float(np.clip(v_out, V_GRID[0], V_GRID[-1])), 4))
     v_tau = near["vc"] + (TAU_DV if near["vc"] + TAU_DV <= V_GRID[-1] else -TAU_DV)
     tau_points = [dict(band=b800, fine=near["fine"], vc=near["vc"], rail=0.0),
                   dict(band=b800, fine=near["fine"], vc=v_tau, rail=0.0, window=CAL_WIN)]

@@ -188,3 +188,6 @@ the loop bench, at tt unless the line names another corner.
 - With the third-round ring Kvco at 0.50 V is 19-273 MHz/V and at or below 0 at -40 C (ss: -161 MHz/V at 0.95 V), so the loop at the window's low end does not close and bw_min_mhz reads 0 (design review C4) / the lvt control devices near their threshold when cold / the ring's fourth round (section "Ring core").
 - The fourth-round ring's control (vcg, held by CVG) settles in about 8 ns, so every 2 ns control window of the model bench drifted 8-11 % and the Kvco read from it was wrong / a pole near 20 MHz in the control chain / the bench withholds the loop rows when a window drifts over 1 %; the ring's chain must settle faster.
 - Kvdd interpolated between bands 2 and 7 read 10-27 % low on the third-round ring (409 against 950 MHz/V at ss on the fourth) (design review C13) / the bands' supply gain is not linear in band / read from a rail step at the 800 MHz lock point.
+- The first settled model runs stopped with "no ring window at band 5, fine 3, 0.5 V" / the tuning curve was read over every grid point while the first ring run now holds three of them in each band / the curve takes the points read so far (development runs of 2026-12-23, extracted ring core, tt and ss).
+- With a 26.6 ns wait after every band step, the window of band 2 at 0.95 V, -40 C, ss came after a step of two bands (662 to 415 MHz) and still drifted 0.70 %; it read Kvco 12.9 MHz/V there / the calibration step is one band, and a larger step takes longer / a step of k bands waits tau_code ln k longer (model bench, ss, 2026-12-23). The curve there is flat all the same: 399, 414 and about 413 MHz at 0.825, 0.90 and 0.95 V.
+- The model bench on settled windows took 20 min at tt and more than 15 min at ff with its runs one after another (extracted ring core, 2026-12-23), so signoff stopped it at its 15 minutes and no row was printed / each of about 100 ring windows waits 15-27 ns for the ring's control and bands to settle, and the kick (about 3 min), delay and pump runs take about 5 min of their own / the temperature ends' runs and the pump and filter runs go on a second worker beside the corner's own runs (two ngspice runs at most), and the first run's windows are read as points; the CPU time stays far over the 5 minutes (signoff/pending, model_run_time).

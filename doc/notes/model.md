@@ -6,8 +6,10 @@ fits the real-number model's parameter file from those runs (`model/fit.py`), ru
 (`model/budget.py`) and then the real-number model around pll_ctrl for the ramp and relock rows. It
 works in `$SIGNOFF_DIR`, writes the fitted `corner_CORNER.svh` and `noise_CORNER.json` there and
 never into the repository, shares no result with another bench, and ends with a non-zero status
-when a simulation, a compile or a measurement fails. Development runs:
-`signoff sim bench/dev/model.toml model --corner tt,ss,ff -j 2`.
+when a simulation, a compile or a measurement fails. It runs two ngspice runs at once: the
+temperature ends' ring runs, then their control grids and the pump and filter runs, go on a second
+worker beside the corner's own ring, delay, kick and noise runs. Development runs, one corner at a
+time: `signoff sim bench/dev/model.toml model --corner tt`.
 
 ## 1. Characterisation runs
 
@@ -261,3 +263,14 @@ The bench took 363-502 s at tt, 345 s at ss and 406 s at ff with two to four run
 (model_wall_s; 220 s at tt before this change): the two runs of the lock bands' control grid at the
 temperature ends (35-59 s), 16 more windows at the corner's temperature (about 25 s) and the 32
 kicks at 6 ps a step (75-100 s against 36 s).
+
+### 5.2 Settled windows, the control lag and the 43.7 kOhm / 50 pF filter
+
+Runs of 2026-12-23 on the extracted ring core (fourth round), the other blocks from their
+schematics: `signoff sim signoff/chargetileclock.toml model --corner C`, one corner at a time, each
+window settled as in section 1, the control lag in the loop (section 3) and the filter of
+cells/lpf.sch at R 43.7 kOhm (res_high_po 0.35 x 43.0 um) and C1 50 pF (28 plates). Every figure is
+from the model fitted at that corner; random jitter is an estimate.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
