@@ -191,3 +191,4 @@ the loop bench, at tt unless the line names another corner.
 - The first settled model runs stopped with "no ring window at band 5, fine 3, 0.5 V" / the tuning curve was read over every grid point while the first ring run now holds three of them in each band / the curve takes the points read so far (development runs of 2026-12-23, extracted ring core, tt and ss).
 - With a 26.6 ns wait after every band step, the window of band 2 at 0.95 V, -40 C, ss came after a step of two bands (662 to 415 MHz) and still drifted 0.70 %; it read Kvco 12.9 MHz/V there / the calibration step is one band, and a larger step takes longer / a step of k bands waits tau_code ln k longer (model bench, ss, 2026-12-23). The curve there is flat all the same: 399, 414 and about 413 MHz at 0.825, 0.90 and 0.95 V.
 - The model bench on settled windows took 20 min at tt and more than 15 min at ff with its runs one after another (extracted ring core, 2026-12-23), so signoff stopped it at its 15 minutes and no row was printed / each of about 100 ring windows waits 15-27 ns for the ring's control and bands to settle, and the kick (about 3 min), delay and pump runs take about 5 min of their own / the temperature ends' runs and the pump and filter runs go on a second worker beside the corner's own runs (two ngspice runs at most), and the first run's windows are read as points; the CPU time stays far over the 5 minutes (signoff/pending, model_run_time).
+- With the filter at 43.7 kOhm and 50 pF (28 plates) the real-number model at ss never locked N = 16 in the ramp and did not relock within 60 us (ramp_unlocks 1, relock_us not printed; model bench, ss, extracted ring core, 2026-12-23), where 23.2 kOhm and 69.8 pF locked / the zero at 73 kHz slowed the pull-in past the lock wait; the ring also reaches 800 MHz at ss only at 1.018 V, above the window / C1 of 22 plates (39 pF): the same fitted ss file with C1 44.9 pF relocks in 9.4 us and locks the ramp (Icarus runs of model_relock_tb and model_ramp_tb with the fitted file's LPF values replaced).

@@ -274,3 +274,21 @@ from the model fitted at that corner; random jitter is an estimate.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
+| bw_min_mhz (sampled, with the lag) | 0.803 | 0.125 | 0.671 | >= 0.6 |
+| bw_max_mhz | 1.800 | 1.707 | 2.020 | <= 2.5 |
+| peaking_db | 1.18 | 3.33 | 1.20 | <= 2 |
+| model_ring_window_drift_max_pct | 0.17 | 0.60 | 0.21 | 1 |
+| model_ring_tau_ctrl_ns | 5.24 | 6.30 | 3.22 | |
+| settling after a vctrl / band step (ns) | 15.9 / 19.8 | 20.1 / 26.6 | 11.1 / 14.7 | |
+| tone_pp_ps | 42.2 | 73.5 | 26.6 | <= 100 |
+| rj_rms_ps (estimate) | 5.51 | 7.40 | 4.39 | <= 15 |
+| ramp_unlocks | 0 | 1 | 0 | 0 |
+| relock_us | 7.72 | not printed | 8.08 | <= 12 |
+| CPU time user + sys (s), wall (min) | 1279, 12.1 | 935, 10.8 | 924, 11.6 | 300 |
+
+tt is the 22-plate filter; ss and ff were run with 28 plates (50 pF) and not rerun on 22. At ss the
+least bandwidth and the most peaking are at N = 16, -40 C, 0.95 V, where the ring's curve is flat
+(Kvco 26.8 MHz/V): no filter holds both bandwidth rows there. At ss 800 MHz needs 1.018 V, above the
+window, so relock_us is not printed and ramp_unlocks counts that ratio. With the kit's filter
+spread (R +16.7 / -14.2 % with Icp x R held, C +-12.4 %) the tt cases re-judged on the model give
+0.79-1.89 MHz and at most 1.64 dB (22 plates).
