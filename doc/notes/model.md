@@ -6,19 +6,35 @@ fits the real-number model's parameter file from those runs (`model/fit.py`), ru
 (`model/budget.py`) and then the real-number model around pll_ctrl for the ramp and relock rows. It
 works in `$SIGNOFF_DIR`, writes the fitted `corner_CORNER.svh` and `noise_CORNER.json` there and
 never into the repository, shares no result with another bench, and ends with a non-zero status
-when a simulation, a compile or a measurement fails. Development runs:
-`signoff sim bench/dev/model.toml model --corner tt,ss,ff -j 2`.
+when a simulation, a compile or a measurement fails. It runs two ngspice runs at once: the
+temperature ends' ring runs, then their control grids and the pump and filter runs, go on a second
+worker beside the corner's own ring, delay, kick and noise runs. Development runs, one corner at a
+time: `signoff sim bench/dev/model.toml model --corner tt`.
 
 ## 1. Characterisation runs
 
 Each deck below is one ngspice run at one temperature (`.temp` after the corner header), one
 thread, trap integration (gear for the kicks). The ring's first window allows 30 ns for its bias to
-settle, and each window reads three periods or more (20 ns in band 0, 6 ns from band 5 up). The ring decks feed the ring from a rail source so that the regulator is
-measured on its own; every block carries its next stage and the architecture's wire loads.
+settle, and each window reads three periods or more (20 ns in band 0, 6 ns from band 5 up). The
+ring decks feed the ring from a rail source so that the regulator is measured on its own; every
+block carries its next stage and the architecture's wire loads.
+
+Each later ring window waits as long as its step needs. A first ring run at the corner's
+temperature holds band 4 at 0.725 V, steps vctrl to 0.625 V and then the band to 3, each for
+50 ns, and reads for each step the time after which every period stays within 0.2 % of the
+settled frequency (`model_ring_settle_ctrl_ns`, `model_ring_settle_code_ns`) and the vctrl step's
+mean delay tau (`model_ring_settle_tau_ns`, below). A window after a band, fine or rail step waits
+the code time, and one after a step of k bands tau_code ln k longer, tau_code being the
+exponential that reaches 0.2 % of the band step's frequency in the code time
+(`model_ring_settle_tau_code_ns`; the band step moves fast and then creeps, so its mean delay would
+be too short); one after a vctrl step of up to 0.1 V waits the control time, and one after a larger
+step tau ln(step / 0.1 V) longer, as a first-order lag needs. The three windows of the first run
+are read as ring points too. The drift gate of section 3 checks every window that a loop case
+uses.
 
 | deck | blocks | read | temperatures |
 |---|---|---|---|
-| model_ring.spice | ring_core, d2s, spine, two div2 | frequency of each band at vctrl 0.50, 0.55, 0.625, 0.725, 0.825, 0.90 and 0.95 V (fine 3), fine 0 and 7 in bands 2 and 7, the rail 50 mV up in bands 2 and 7, rail current, the charge that the ring's vctrl pin takes at each control step | corner: every point; -40 and 125 C: each band at the search point and the rail step, then a second run with the control grid of the bands that the search picks there for 400, 600 and 800 MHz |
+| model_ring.spice | ring_core, d2s, spine, two div2 | frequency of each band at vctrl 0.625, 0.725 and 0.825 V (fine 3), fine 0 and 7 in bands 2 and 7, the rail 50 mV up in bands 2 and 7, the rail at vdd in bands 0 and 7, rail current, the charge that the ring's vctrl pin takes at each control step; then a second run: a 50 mV vctrl step at the 800 MHz lock point held 50 ns (tau_ctrl), and the bands that the search picks for 400, 600 and 800 MHz at 0.50, 0.55, 0.90 and 0.95 V | corner: the settling run, then both runs; -40 and 125 C: each band at the search point and the rail step, then a second run with the control grid of the bands that the search picks there |
 | model_ldo.spice | ldo, vwin, the ring as a load (its current and slope) | rail, rejection (AC, 10 kHz-100 MHz), output noise, taps 0-2, bypass rail and rejection, window thresholds on a 22 mV/us ramp, settling of the tap step 2 to 3 | -40 C, corner, 125 C (rejection, noise); the rest at the corner |
 | model_delay.spice | ring_core, d2s, spine, three div2, retime, pfd as fb's load, at the 800 MHz lock point | ring to ck, ring to clk_drv, clk_drv to the spine end, ck to the first div2's q, that q to fb, the ring's frequency; with vdd and then the rail 50 mV up | corner |
 | model_isf.spice | ring_core with its loads at the 800 MHz lock point | 32 Gaussian charge kicks of 3 fC (sigma 10 ps) into op1, one every four periods from 60 ns (the ring's bias settles first), at phases spread by the golden ratio; at most 6 ps a step (208 a cycle) | corner |
@@ -57,8 +73,20 @@ For each ratio the lock point is the band that the search picks (nearest at fine
 the control voltage on the measured curve; fine legs are stepped when that voltage falls outside the
 window. With Kvco the curve's slope there,
 
-    G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N,   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),
-    H = G / (1 + G),  Cs = C1 C2 / (C1 + C2).
+    G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / (N (1 + s tau_c)),
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),   H = G / (1 + G),  Cs = C1 C2 / (C1 + C2).
+
+tau_c is the ring's control lag: vctrl drives the control gate vcg through a V-to-I chain, so the
+frequency follows vctrl late. The bench reads it on the second ring run at the corner's
+temperature: a 50 mV vctrl step at the 800 MHz lock point, held 50 ns, gives the frequency's mean
+delay
+
+    tau_c = integral (f1 - f(t)) dt / (f1 - f0)
+
+from the step, with f0 and f1 the frequency before and over the last 8 ns, the integral of f being
+the count of ring periods (`model_ring_tau_ctrl_ns`). A first-order lag of that time constant has
+the same phase as the measured response at frequencies well below 1 / tau_c, where the loop
+crosses over.
 
 C2 here holds the filter's own C2, the ring's vctrl pin and the wire load. The pin's capacitance
 is the charge that the pin takes over a control step of the ring run, averaged over whole ring
@@ -68,9 +96,16 @@ window, 0.58 pF at the 800 MHz lock point.
 The PFD samples the phase error once a reference period T. Taken as a charge Icp T e / 2 pi at
 each reference edge, the loop is exactly the discrete one
 
-    L(z) = T sum_{n >= 1} g(nT) z^-n = T A [ T z / (z - 1)^2 + (tau2 - tau3) (1 / (z - 1) - a / (z - a)) ],
-    g(t) = A [ t + (tau2 - tau3) (1 - exp(-t / tau3)) ],   A = Icp Kvco / (N (C1 + C2)),
-    tau2 = R C1,  tau3 = R Cs,  a = exp(-T / tau3),
+    L(z) = T sum_{n >= 1} g(nT) z^-n
+         = T A [ T z / (z - 1)^2 - tau_c E(c) + k (tau3 E(a) - tau_c E(c)) ],
+    g(t) = A [ t - tau_c (1 - exp(-t / tau_c)) + k (tau3 (1 - exp(-t / tau3)) - tau_c (1 - exp(-t / tau_c))) ],
+    A = Icp Kvco / (N (C1 + C2)),  tau2 = R C1,  tau3 = R Cs,  k = (tau2 - tau3) / (tau3 - tau_c),
+    E(b) = 1 / (z - 1) - b / (z - b),  a = exp(-T / tau3),  c = exp(-T / tau_c),
+
+which is T A [ T z / (z - 1)^2 + (tau2 - tau3) E(a) ] without the lag. model/step.py follows the
+same lag event by event (the oscillator runs at f0 + Kvco (w - v0), w being vctrl through the lag),
+and agrees with |H(z)| within 2 % with a 16 ns lag (tests/test_model_budget.py);
+a lag of 1 / (2 pi 20 MHz) takes atan(0.05) from a 1 MHz loop's phase margin.
 
 and the feedback edges follow the reference's phase as H(z) = L / (1 + L), on z = exp(j 2 pi f T)
 up to fref / 2. The rows bw_min_mhz, bw_max_mhz and peaking_db are the -3 dB point and the largest
@@ -85,14 +120,14 @@ temperature, control voltage and Kvco (`model_bw_min_*`, `model_bw_max_*`, `mode
 | case | band | Kvco | Icp, R, C1, C2 |
 |---|---|---|---|
 | each ratio's lock point at the corner's temperature | the search's, fine legs as needed | the curve's slope at the lock point | at the corner's temperature |
-| each ratio at 0.50 V, vmid and 0.95 V, at -40 C, the corner's temperature and 125 C | the band that the search picks at that temperature | least-squares slope over the grid points within 0.05 V of the window's ends and 0.125 V of vmid | Icp and the filter at that temperature (model_pumpt.spice); the pin's capacitance from the corner's temperature |
+| each ratio at 0.50 V, vmid and 0.95 V, at -40 C, the corner's temperature and 125 C | the band that the search picks at that temperature | least-squares slope over the grid points within 0.05 V of the window's ends and 0.125 V of vmid | Icp and the filter at that temperature (model_pumpt.spice); the pin's capacitance from the corner's temperature, at the band's step nearest to the control voltage |
 
 A case whose Kvco is not positive does not close the loop. bw_min_mhz is then 0 and peaking_db is
 not printed; a case that cannot be read (a band that does not run at a grid point) leaves all
 three rows unprinted. So does a control window, in a band that a case uses, whose frequency over
 its later rising edges differs from that over its earlier ones by more than 1 %
-(`model_ring_window_drift_max_pct`): the ring's control has then not settled within the bench's
-2 ns, and Kvco read there is wrong.
+(`model_ring_window_drift_max_pct`): the ring has then not settled within the window's wait
+(section 1), and Kvco read there is wrong.
 
 Supply tones of 10 mV at 100 kHz, 1 MHz and 10 MHz reach the output as TIE phasors
 
@@ -228,3 +263,32 @@ The bench took 363-502 s at tt, 345 s at ss and 406 s at ff with two to four run
 (model_wall_s; 220 s at tt before this change): the two runs of the lock bands' control grid at the
 temperature ends (35-59 s), 16 more windows at the corner's temperature (about 25 s) and the 32
 kicks at 6 ps a step (75-100 s against 36 s).
+
+### 5.2 Settled windows, the control lag and the 43.7 kOhm / 50 pF filter
+
+Runs of 2026-12-23 on the extracted ring core (fourth round), the other blocks from their
+schematics: `signoff sim signoff/chargetileclock.toml model --corner C`, one corner at a time, each
+window settled as in section 1, the control lag in the loop (section 3) and the filter of
+cells/lpf.sch at R 43.7 kOhm (res_high_po 0.35 x 43.0 um) and C1 50 pF (28 plates). Every figure is
+from the model fitted at that corner; random jitter is an estimate.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bw_min_mhz (sampled, with the lag) | 0.803 | 0.125 | 0.671 | >= 0.6 |
+| bw_max_mhz | 1.800 | 1.707 | 2.020 | <= 2.5 |
+| peaking_db | 1.18 | 3.33 | 1.20 | <= 2 |
+| model_ring_window_drift_max_pct | 0.17 | 0.60 | 0.21 | 1 |
+| model_ring_tau_ctrl_ns | 5.24 | 6.30 | 3.22 | |
+| settling after a vctrl / band step (ns) | 15.9 / 19.8 | 20.1 / 26.6 | 11.1 / 14.7 | |
+| tone_pp_ps | 42.2 | 73.5 | 26.6 | <= 100 |
+| rj_rms_ps (estimate) | 5.51 | 7.40 | 4.39 | <= 15 |
+| ramp_unlocks | 0 | 1 | 0 | 0 |
+| relock_us | 7.72 | not printed | 8.08 | <= 12 |
+| CPU time user + sys (s), wall (min) | 1279, 12.1 | 935, 10.8 | 924, 11.6 | 300 |
+
+tt is the 22-plate filter; ss and ff were run with 28 plates (50 pF) and not rerun on 22. At ss the
+least bandwidth and the most peaking are at N = 16, -40 C, 0.95 V, where the ring's curve is flat
+(Kvco 26.8 MHz/V): no filter holds both bandwidth rows there. At ss 800 MHz needs 1.018 V, above the
+window, so relock_us is not printed and ramp_unlocks counts that ratio. With the kit's filter
+spread (R +16.7 / -14.2 % with Icp x R held, C +-12.4 %) the tt cases re-judged on the model give
+0.79-1.89 MHz and at most 1.64 dB (22 plates).
