@@ -58,6 +58,10 @@ proc V3 {x y} {
     R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
     R metal4 [expr {$x-0.21}] [expr {$y-0.21}] [expr {$x+0.21}] [expr {$y+0.21}]
 }
+proc V4 {x y} {
+    R via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    R metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+}
 proc M2 {x y1 y2} { R metal2 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2 }
 proc track {y x1 x2} { R metal3 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}] }
 
@@ -202,6 +206,8 @@ foreach d [list $MS $MSC $MBC $MCC] { set r2top [expr {max($r2top, $Y(r2) + [fw 
 set c1 [up1 [expr {$r2top + 0.4}]]
 set ch1 {bn2 bn1 bn0 vb2 vb1 vb0 band2 band1 band0 vcg sc vss out}
 for {set i 0} {$i < [llength $ch1]} {incr i} { set T([lindex $ch1 $i]) [expr {$c1 + 0.7 * $i}] }
+# out kept a track's width clear of vss
+set T(out) [expr {$T(vss) + 1.4}]
 set Y(r1) [expr {$T(out) + 1.0}]
 set r1top 0
 foreach d [list $MB $MCI $MI $MIC] { set r1top [expr {max($r1top, $Y(r1) + [fw $d] + 0.39)}] }
@@ -209,8 +215,8 @@ set ptop 0
 foreach d [list $MPL $MPS] { set ptop [expr {max($ptop, $Y(r1) + [fw $d] + 0.435)}] }
 set T(in)   [up1 [expr {$r1top + 0.6}]]
 set T(out2) [up1 [expr {max($ptop + 1.3, $T(in) + 0.7)}]]
-set T(xo)   [expr {$T(out2) + 0.7}]
-set T(vreg) [expr {$T(xo) + 0.7}]
+set T(xo)   [expr {$T(out2) + 1.0}]
+set T(vreg) [expr {$T(xo) + 1.0}]
 set YLONG   [up1 [expr {($T(out) + $T(in)) / 2.0}]]
 
 # MIMs by band group (g2 x4, g1 x2, g0 x1): bottom plates joined in a group, 1.3 um between
@@ -322,26 +328,17 @@ proc side {} {
     R metal3 [expr {[lindex $MIMX 0] - $h}] [expr {$Y(mim) - $MIMPH}] [expr {[lindex $MIMX 3] + $h}] [expr {$Y(mim) + $MIMPH}]
     R metal3 [expr {[lindex $MIMX 4] - $h}] [expr {$Y(mim) - $MIMPH}] [expr {[lindex $MIMX 5] + $h}] [expr {$Y(mim) + $MIMPH}]
 
-    # top plates to out: tabs, a bar along the side's outer edge, away from the vss rail, and
-    # straps up over the top plates to channel 1
-    set yb2 [expr {$Y(mim) - $MIMPH - 0.25}]
-    set yb1 [expr {$yb2 - 0.5}]
-    set cw [lindex $CB 0]
-    foreach x0 $MIMX {
-        R metal4 [expr {$x0 - 1.35}] $yb1 [expr {$x0 - 0.15}] [expr {$Y(mim) - [lindex $CB 1] / 2.0 + 0.6}]
-    }
-    R metal4 [expr {[lindex $MIMX 0] - $cw / 2.0 + 0.1}] $yb1 [expr {[lindex $MIMX end] + $cw / 2.0 - 1.6}] $yb2
-    # straps over the middle of the tabs that lie under channel 1's out track
+    # top plates to out: a metal5 bar over the plates, one metal4 strap up to channel 1
+    set xv [lmap x0 $MIMX {expr {$x0 - 0.73}}]
+    foreach x $xv { V4 $x $Y(mim) }
+    R metal5 [expr {[lindex $xv 0] - 0.8}] [expr {$Y(mim) - 0.8}] [expr {[lindex $xv end] + 0.8}] [expr {$Y(mim) + 0.8}]
     lassign $SPAN(out) o1 o2
-    set ns 0
-    foreach x0 $MIMX {
-        set x [expr {$x0 - 0.75}]
-        if {$x < $o1 + 0.5 || $x > $o2 - 0.5} continue
-        R metal4 [expr {$x - 0.25}] $yb1 [expr {$x + 0.25}] $T(out)
-        V3 $x $T(out)
-        incr ns
-    }
-    if {!$ns} { error "ring_side: no MIM tab under the out track" }
+    set xs {}
+    foreach x $xv { if {$x > $o1 + 0.5 && $x < $o2 - 0.5} { lappend xs $x } }
+    if {![llength $xs]} { error "ring_side: no MIM under the out track" }
+    set x [lindex $xs end]
+    R metal4 [expr {$x - 0.25}] $Y(mim) [expr {$x + 0.25}] $T(out)
+    V3 $x $T(out)
 
     # substrate taps inside the input row, at both ends of the band legs
     foreach xt [list [expr {$X(legs) - 1.3}] [expr {$X(tap) + 0.25}]] {
@@ -373,7 +370,7 @@ proc side {} {
         set d [set ::$name]
         set st {}
         for {set i 0} {$i <= [lindex $d 3]} {incr i} { lappend st [expr {$i % 2 ? $T(out2) : $T(vreg)}] }
-        mos $name $d $X([string tolower $name]) $Y(r1) $T(xo) $st
+        mos $name $d $X([string tolower $name]) [expr {$ytop - 0.435 - [fw $d]}] $T(xo) $st
     }
 
     # out in both channels
