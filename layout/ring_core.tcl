@@ -441,7 +441,7 @@ proc fine {} {
         mos MFI$k $MFI $xi $Y(r1) $T(in) [list $T(out) $yf]
         # capacitive part: switch under its MIM's bottom-plate contact
         mos MFS$k $MFS $xs $Y(r2) $T(fn$k) [list $Y(rail) $Y(cf)]
-        R metal4 [expr {$x0 - $cw / 2.0 + 0.1}] [expr {$Y(cf) + [lindex $CF 1] / 2.0 - 0.5}] [expr {$x0 + $cw / 2.0 - 1.6}] [expr {$Y(cf) + $CFPH + 0.75}]
+        V4 [expr {$x0 - 0.73}] $Y(cf)
         # substrate tap for the input device
         if {$k % 2} {
             set xt [expr {$xb + 1.2}]
@@ -451,12 +451,12 @@ proc fine {} {
             V2 $xt $T(vss)
         }
     }
-    R metal4 [expr {$CFX0 - $cw / 2.0 + 0.1}] [expr {$Y(cf) + $CFPH + 0.25}] [expr {$CFX0 + 6 * $CFP + $cw / 2.0 - 1.6}] [expr {$Y(cf) + $CFPH + 0.75}]
-    foreach k {1 4 7} {
-        set x [expr {$CFX0 + ($k - 1) * $CFP - $cw / 2.0 + 0.6}]
-        R metal4 [expr {$x - 0.25}] [expr {$Y(cf) + $CFPH + 0.25}] [expr {$x + 0.25}] $T(out)
-        V3 $x $T(out)
-    }
+    # top plates to out: a metal5 bar over the plates, one metal4 strap from the middle one
+    set x1 [expr {$CFX0 - 0.73}]
+    R metal5 [expr {$x1 - 0.8}] [expr {$Y(cf) - 0.8}] [expr {$x1 + 6 * $CFP + 0.8}] [expr {$Y(cf) + 0.8}]
+    set x [expr {$x1 + 3 * $CFP}]
+    R metal4 [expr {$x - 0.25}] $Y(cf) [expr {$x + 0.25}] $T(out)
+    V3 $x $T(out)
 
     for {set k 1} {$k <= 7} {incr k} {
         track $T(fn$k) 0 [expr {$FINEW - 0.5}]
