@@ -186,6 +186,9 @@ proc alt {a b nf} {
     for {set i 0} {$i <= $nf} {incr i} { lappend l [expr {$i % 2 ? $b : $a}] }
     return $l
 }
+# drawn finger counts: odd counts get one finger more, so that every out strip is an inner one
+proc drawn {spec} { lassign $spec t w l nf; return [list $t $w $l [expr {$nf + $nf % 2}]] }
+foreach d {MPL MPS MB MCI} { set D($d) [drawn [set $d]] }
 # a band leg of n units as one device of n fingers
 proc legspec {spec n} { return [list [lindex $spec 0] [expr {[lindex $spec 1] * $n}] [lindex $spec 2] $n] }
 
@@ -210,9 +213,9 @@ for {set i 0} {$i < [llength $ch1]} {incr i} { set T([lindex $ch1 $i]) [expr {$c
 set T(out) [expr {$T(vss) + 1.4}]
 set Y(r1) [expr {$T(out) + 1.0}]
 set r1top 0
-foreach d [list $MB $MCI $MI $MIC] { set r1top [expr {max($r1top, $Y(r1) + [fw $d] + 0.39)}] }
+foreach d [list $D(MB) $D(MCI) $MI $MIC] { set r1top [expr {max($r1top, $Y(r1) + [fw $d] + 0.39)}] }
 set ptop 0
-foreach d [list $MPL $MPS] { set ptop [expr {max($ptop, $Y(r1) + [fw $d] + 0.435)}] }
+foreach d [list $D(MPL) $D(MPS)] { set ptop [expr {max($ptop, $Y(r1) + [fw $d] + 0.435)}] }
 set T(in)   [up1 [expr {$r1top + 0.6}]]
 set T(out2) [up1 [expr {max($ptop + 1.3, $T(in) + 0.7)}]]
 set T(xo)   [expr {$T(out2) + 1.0}]
@@ -267,12 +270,12 @@ foreach k {0 1 2} n {1 2 4} {
 set X(legs) [lindex $LEGS 0 4]
 set X(tap)  [expr {$x - 0.4}]
 set X(mb)   [expr {$X(tap) + 0.5 + 0.75}]
-set X(mci)  [expr {$X(mb) + [span $MB] + 0.9}]
-set X(link) [expr {$X(mci) + [span $MCI] + 0.66}]
+set X(mci)  [expr {$X(mb) + [span $D(MB)] + 0.9}]
+set X(link) [expr {$X(mci) + [span $D(MCI)] + 0.66}]
 set X(nw)   [expr {$X(link) + 0.7}]
 set X(mpl)  [expr {$X(nw) + 1.3}]
-set X(mps)  [expr {$X(mpl) + [span $MPL] + 0.9}]
-set X(nwr)  [expr {$X(mps) + [span $MPS] + 1.1}]
+set X(mps)  [expr {$X(mpl) + [span $D(MPL)] + 0.9}]
+set X(nwr)  [expr {$X(mps) + [span $D(MPS)] + 1.1}]
 set J1      [expr {$X(nwr) + 0.4}]
 set J2      [expr {$J1 + 1.0}]
 set SIDEW   [up1 [expr {max($mimright + 0.3, $J2 + 0.8)}]]
@@ -287,14 +290,11 @@ set SPAN(in)   [list [expr {$X(legs) - 0.63}] [expr {$X(mci) - 0.23}]]
 # stage side: latch, input and control legs, band legs, taps
 # ================================================================================================
 proc side {} {
-    global Y T X J1 J2 MIMX MIMG MIMPW MIMPH MIMSPOT SIDEW SPAN LEGS
+    global Y T X J1 J2 MIMX MIMG MIMPW MIMPH MIMSPOT SIDEW SPAN LEGS D
     global MPL MPS MB MCI MCC MI MS MIC MSC MBC CB
     cellname create ring_side
     pushstack ring_side
-    set ys [viay $Y(r2) [fw $MS] 1]
-    set yc [viay $Y(r2) [fw $MSC] 1]
-    set y1 [viay $Y(r1) [fw $MI] 0]
-    set ::rails [list $Y(rail) $ys $yc $y1]
+    set ::rails [list $Y(rail)]
     set ::m1rails [list $Y(rail)]
 
     # vss rail and its tie to channel 1
@@ -311,8 +311,7 @@ proc side {} {
     # band legs: switch below, input device above on the same strips
     foreach l $LEGS {
         lassign $l sname iname sw in x gate n
-        set yv [expr {[string match MSC* $sname] ? $yc : $ys}]
-        leg $sname $iname [set ::$sw] [set ::$in] $x $yv $T($gate) $n
+        leg $sname $iname [set ::$sw] [set ::$in] $x $T($gate) $n
     }
 
     # capacitive band legs: one switch under each MIM's bottom-plate contact
@@ -351,13 +350,13 @@ proc side {} {
     # base leg and control leg's input device, out on the inner strips
     set sb {}
     set sc {}
-    for {set i 0} {$i <= [lindex $MB 3]} {incr i} { lappend sb [expr {$i % 2 ? $T(out) : $T(vss)}] }
-    for {set i 0} {$i <= [lindex $MCI 3]} {incr i} { lappend sc [expr {$i % 2 ? $T(out) : $T(sc)}] }
-    mos MB $MB $X(mb) $Y(r1) $T(in) $sb
-    mos MCI $MCI $X(mci) $Y(r1) $T(in) $sc
+    for {set i 0} {$i <= [lindex $D(MB) 3]} {incr i} { lappend sb [expr {$i % 2 ? $T(out) : $T(vss)}] }
+    for {set i 0} {$i <= [lindex $D(MCI) 3]} {incr i} { lappend sc [expr {$i % 2 ? $T(out) : $T(sc)}] }
+    mos MB $D(MB) $X(mb) $Y(r1) $T(in) $sb
+    mos MCI $D(MCI) $X(mci) $Y(r1) $T(in) $sc
 
     # latch in its well, inside an n-tap guard ring tied to vreg at one corner
-    set ytop [expr {$Y(r1) + max([fw $MPL], [fw $MPS]) + 0.435}]
+    set ytop [expr {$Y(r1) + max([fw $D(MPL)], [fw $D(MPS)]) + 0.435}]
     R nwell $X(nw) [expr {$Y(r1) - 1.5}] $X(nwr) [expr {$ytop + 1.0}]
     nring [expr {$X(nw) + 0.2}] [expr {$Y(r1) - 1.3}] [expr {$X(nwr) - 0.2}] [expr {$ytop + 0.8}] 0.45
     set xn [expr {$X(nw) + 0.425}]
@@ -367,7 +366,7 @@ proc side {} {
     M2 $xn $yn $T(vreg)
     V2 $xn $T(vreg)
     foreach name {MPL MPS} {
-        set d [set ::$name]
+        set d $D($name)
         set st {}
         for {set i 0} {$i <= [lindex $d 3]} {incr i} { lappend st [expr {$i % 2 ? $T(out2) : $T(vreg)}] }
         mos $name $d $X([string tolower $name]) [expr {$ytop - 0.435 - [fw $d]}] $T(xo) $st
@@ -381,23 +380,28 @@ proc side {} {
     # channel tracks: shared nets run edge to edge, the side's own stop short of it
     foreach n {bn2 bn1 bn0 vb2 vb1 vb0 band2 band1 band0 vcg vss vreg} { track $T($n) 0 $SIDEW }
     foreach n {out out2 xo in} { track $T($n) {*}$SPAN($n) }
-    track $T(sc) [expr {$X(mcc) + [pitch $MCC] - 0.2}] [expr {$X(mci) + [span $MCI] + 0.2}]
+    track $T(sc) [expr {$X(mcc) + [pitch $MCC] - 0.2}] [expr {$X(mci) + [span $D(MCI)] + 0.2}]
     popstack
 }
 
 # one band leg: switch in row 2, its input device in row 1 on the same strips
-proc leg {sname iname sspec ispec x yv gate n} {
+proc leg {sname iname sspec ispec x gate n} {
     global Y T
+    set sd [legspec $sspec $n]
+    set id [legspec $ispec $n]
+    set yv [viay $Y(r2) [fw $sd] 1]
+    set y1 [viay $Y(r1) [fw $id] 0]
+    lappend ::rails $yv $y1
     set rs {}
     set ri {}
-    for {set i 0} {$i <= $n} {incr i} {
-        if {$n == 1} { set s [expr {$i == 1}] } else { set s [expr {$i % 2 == 0}] }
-        lappend rs [expr {$s ? [viay $Y(r1) [fw $ispec] 0] : $Y(rail)}]
+    for {set i 0} {$i <= [lindex $id 3]} {incr i} {
+        set s [expr {$i % 2 == 0}]
+        lappend rs [expr {$s ? $y1 : $Y(rail)}]
         lappend ri [expr {$s ? $yv : $T(out)}]
     }
-    set r [mos $sname [legspec $sspec $n] $x $Y(r2) $gate $rs]
-    mos $iname [legspec $ispec $n] $x $Y(r1) $T(in) $ri
-    if {$n > 1} { join2 $x [lindex $r 1] $yv }
+    set r [mos $sname $sd $x $Y(r2) $gate $rs]
+    mos $iname $id $x $Y(r1) $T(in) $ri
+    join2 $x [lindex $r 1] $yv
 }
 
 # ================================================================================================
@@ -412,6 +416,8 @@ set CFPW  [expr {[lindex $CF 0] + 1.86}]
 set CFP   [expr {$CFPW + 1.3}]
 set CFX0  [expr {1.0 + $CFPW / 2.0}]
 set Y(cf) [expr {0.3 + $CFPH}]
+# the fine MIMs' top plates reach metal5 beside the caps, clear of their contacts
+set Y(cfv) [expr {$Y(cf) + $CFPH + 0.9}]
 set FINEW [up1 [expr {$CFX0 + 6 * $CFP + $CFPW / 2.0 + 0.4}]]
 
 proc fine {} {
@@ -441,7 +447,8 @@ proc fine {} {
         mos MFI$k $MFI $xi $Y(r1) $T(in) [list $T(out) $yf]
         # capacitive part: switch under its MIM's bottom-plate contact
         mos MFS$k $MFS $xs $Y(r2) $T(fn$k) [list $Y(rail) $Y(cf)]
-        V4 [expr {$x0 - 0.73}] $Y(cf)
+        R metal4 [expr {$x0 - 1.32}] $Y(cf) [expr {$x0 - 0.14}] $Y(cfv)
+        V4 [expr {$x0 - 0.73}] $Y(cfv)
         # substrate tap for the input device
         if {$k % 2} {
             set xt [expr {$xb + 1.2}]
@@ -451,11 +458,11 @@ proc fine {} {
             V2 $xt $T(vss)
         }
     }
-    # top plates to out: a metal5 bar over the plates, one metal4 strap from the middle one
+    # top plates to out: a metal5 bar above the plates, one metal4 strap from the middle one
     set x1 [expr {$CFX0 - 0.73}]
-    R metal5 [expr {$x1 - 0.8}] [expr {$Y(cf) - 0.8}] [expr {$x1 + 6 * $CFP + 0.8}] [expr {$Y(cf) + 0.8}]
+    R metal5 [expr {$x1 - 0.8}] [expr {$Y(cfv) - 0.8}] [expr {$x1 + 6 * $CFP + 0.8}] [expr {$Y(cfv) + 0.8}]
     set x [expr {$x1 + 3 * $CFP}]
-    R metal4 [expr {$x - 0.25}] $Y(cf) [expr {$x + 0.25}] $T(out)
+    R metal4 [expr {$x - 0.25}] $Y(cfv) [expr {$x + 0.25}] $T(out)
     V3 $x $T(out)
 
     for {set k 1} {$k <= 7} {incr k} {
