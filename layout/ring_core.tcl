@@ -255,7 +255,7 @@ proc free2 {x sp} {
     return $x
 }
 
-# x plan: control device, band legs, substrate tap, base and control legs, out link, latch
+# x plan: control device, band legs, substrate tap, base and control legs, latch
 set X(mcc) [free2 1.2 [span $MCC]]
 set x [expr {$X(mcc) + [span $MCC] + 0.9}]
 set LEGS {}
@@ -271,8 +271,7 @@ set X(legs) [lindex $LEGS 0 4]
 set X(tap)  [expr {$x - 0.4}]
 set X(mb)   [expr {$X(tap) + 0.5 + 0.75}]
 set X(mci)  [expr {$X(mb) + [span $D(MB)] + 0.9}]
-set X(link) [expr {$X(mci) + [span $D(MCI)] + 0.66}]
-set X(nw)   [expr {$X(link) + 0.7}]
+set X(nw)   [expr {$X(mci) + [span $D(MCI)] + 1.36}]
 set X(mpl)  [expr {$X(nw) + 1.3}]
 set X(mps)  [expr {$X(mpl) + [span $D(MPL)] + 0.9}]
 set X(nwr)  [expr {$X(mps) + [span $D(MPS)] + 1.1}]
@@ -281,8 +280,11 @@ set J2      [expr {$J1 + 1.0}]
 set SIDEW   [up1 [expr {max($mimright + 0.3, $J2 + 0.8)}]]
 # the side's own ring tracks are kept short: out in channel 1 over the input row, out and the
 # latch gate in channel 2 beside the latch, in over the input devices
-set SPAN(out)  [list [expr {$X(legs) - 0.2}] [expr {$X(link) + 0.3}]]
-set SPAN(out2) [list [expr {$X(link) - 0.2}] [expr {$J2 + 0.3}]]
+# the taller latch device stands on row 1: its out strips reach channel 1 at their foot
+set LLOW [expr {[fw $D(MPS)] >= [fw $D(MPL)] ? "MPS" : "MPL"}]
+set XLOW [expr {$X([string tolower $LLOW]) + ([lindex $D($LLOW) 3] - 1) * [pitch $D($LLOW)]}]
+set SPAN(out)  [list [expr {$X(legs) - 0.2}] [expr {$XLOW + 0.3}]]
+set SPAN(out2) [list [expr {$X(mpl) + [pitch $D(MPL)] - 0.3}] [expr {$J2 + 0.3}]]
 set SPAN(xo)   [list [expr {$X(mpl) - 0.63}] [expr {$J2 + 0.3}]]
 set SPAN(in)   [list [expr {$X(legs) - 0.63}] [expr {$X(mci) - 0.23}]]
 
@@ -290,7 +292,7 @@ set SPAN(in)   [list [expr {$X(legs) - 0.63}] [expr {$X(mci) - 0.23}]]
 # stage side: latch, input and control legs, band legs, taps
 # ================================================================================================
 proc side {} {
-    global Y T X J1 J2 MIMX MIMG MIMPW MIMPH MIMSPOT SIDEW SPAN LEGS D
+    global Y T X J1 J2 MIMX MIMG MIMPW MIMPH MIMSPOT SIDEW SPAN LEGS D LLOW
     global MPL MPS MB MCI MCC MI MS MIC MSC MBC CB
     cellname create ring_side
     pushstack ring_side
@@ -372,10 +374,15 @@ proc side {} {
         mos $name $d $X([string tolower $name]) [expr {$ytop - 0.435 - [fw $d]}] $T(xo) $st
     }
 
-    # out in both channels
-    M2 $X(link) $T(out) $T(out2)
-    V2 $X(link) $T(out)
-    V2 $X(link) $T(out2)
+    # out in both channels, through the latch's out strips
+    set d $D($LLOW)
+    set yb [expr {$ytop - 0.435 - [fw $d]}]
+    for {set i 1} {$i <= [lindex $d 3]} {incr i 2} {
+        set x [expr {$X([string tolower $LLOW]) + $i * [pitch $d]}]
+        V1 $x [expr {$yb + 0.26}]
+        M2 $x [expr {$yb + 0.26}] $T(out)
+        V2 $x $T(out)
+    }
 
     # channel tracks: shared nets run edge to edge, the side's own stop short of it
     foreach n {bn2 bn1 bn0 vb2 vb1 vb0 band2 band1 band0 vcg vss vreg} { track $T($n) 0 $SIDEW }
