@@ -765,7 +765,6 @@ proc top {} {
     set g [expr {$XU(2) + $SIDEW}]
     set p1 [expr {$g + 0.6}]
     set p2 [expr {$g + 1.5}]
-    set p3 [expr {$g + 2.4}]
     track [mir $T(in)] $HI(2,in) [expr {$p2 + 0.2}]
     track [mir $T(xo)] [expr {$p2 - 0.2}] $LO(1,xo)
     riser $p2 [mir $T(in)] [mir $T(xo)]
@@ -773,23 +772,22 @@ proc top {} {
     track $T(xo) [expr {$p2 - 0.2}] $LO(1,xo)
     riser $p2 $T(xo) $T(in)
 
-    # stage 2 to stage 3, over stage 1: op2 (B2 out) between channel 1 and in, on2 (A2 out) at
-    # the mirror
+    # stage 2 to stage 3, over stage 1, from stage 2's latch gate tracks: B2's xo carries on2 to
+    # B3 in, A2's xo carries op2 to A3 in, each in its own half
     set h [expr {$XU(1) + $SIDEW}]
     set q1 [expr {$h + 0.6}]
     set q2 [expr {$h + 1.5}]
     set q3 [expr {$h + 2.4}]
-    track $T(out2) $HI(2,out2) [expr {$p1 + 0.2}]
-    riser $p1 $YLONG $T(out2) 0
-    track [mir $T(out2)] $HI(2,out2) [expr {$p3 + 0.2}]
-    riser $p3 [mir $YLONG] [mir $T(out2)] 0
-    R metal4 [expr {$p1 - 0.21}] [expr {$YLONG - 0.21}] [expr {$q3 + 0.21}] [expr {$YLONG + 0.21}]
-    R metal4 [expr {$p3 - 0.21}] [mir [expr {$YLONG + 0.21}]] [expr {$q2 + 0.21}] [mir [expr {$YLONG - 0.21}]]
-    # A3 in = op2, B3 in = on2
-    track [mir $T(in)] [expr {$q3 - 0.2}] $LO(3,in)
-    riser $q3 $YLONG [mir $T(in)] 0
+    track $T(xo) $HI(2,xo) [expr {$p1 + 0.2}]
+    riser $p1 $YLONG $T(xo) 0
+    R metal4 [expr {$p1 - 0.21}] [expr {$YLONG - 0.21}] [expr {$q2 + 0.21}] [expr {$YLONG + 0.21}]
+    riser $q2 $YLONG $T(in) 0
     track $T(in) [expr {$q2 - 0.2}] $LO(3,in)
-    riser $q2 [mir $YLONG] $T(in) 0
+    track [mir $T(xo)] $HI(2,xo) [expr {$p1 + 0.2}]
+    riser $p1 [mir $YLONG] [mir $T(xo)] 0
+    R metal4 [expr {$p1 - 0.21}] [mir [expr {$YLONG + 0.21}]] [expr {$q3 + 0.21}] [mir [expr {$YLONG - 0.21}]]
+    riser $q3 [mir $YLONG] [mir $T(in)] 0
+    track [mir $T(in)] [expr {$q3 - 0.2}] $LO(3,in)
 
     # stage 3 to stage 1 (gap 1|3): A1 in = on3 (A3 out), B1 in = op3 (B3 out)
     track [mir $T(in)] $HI(1,in) [expr {$q1 + 0.2}]
