@@ -219,7 +219,7 @@ foreach d [list $D(MPL) $D(MPS)] { set ptop [expr {max($ptop, $Y(r1) + [fw $d] +
 set T(in)   [up1 [expr {$r1top + 0.6}]]
 set T(out2) [up1 [expr {max($ptop + 1.3, $T(in) + 0.7)}]]
 set T(xo)   [expr {$T(out2) + 1.0}]
-set T(vreg) [expr {$T(xo) + 1.0}]
+set T(vreg) [expr {$T(xo) + 1.7}]
 set YLONG   [up1 [expr {($T(out) + $T(in)) / 2.0}]]
 
 # MIMs by band group (g2 x4, g1 x2, g0 x1): bottom plates joined in a group, 1.3 um between
