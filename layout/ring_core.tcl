@@ -58,10 +58,6 @@ proc V3 {x y} {
     R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
     R metal4 [expr {$x-0.21}] [expr {$y-0.21}] [expr {$x+0.21}] [expr {$y+0.21}]
 }
-proc V4 {x y} {
-    R via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
-    R metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
-}
 proc M2 {x y1 y2} { R metal2 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2 }
 proc track {y x1 x2} { R metal3 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}] }
 
@@ -329,16 +325,24 @@ proc side {} {
     R metal3 [expr {[lindex $MIMX 0] - $h}] [expr {$Y(mim) - $MIMPH}] [expr {[lindex $MIMX 3] + $h}] [expr {$Y(mim) + $MIMPH}]
     R metal3 [expr {[lindex $MIMX 4] - $h}] [expr {$Y(mim) - $MIMPH}] [expr {[lindex $MIMX 5] + $h}] [expr {$Y(mim) + $MIMPH}]
 
-    # top plates to out: a metal5 bar over the plates, one metal4 strap up to channel 1
-    set xv [lmap x0 $MIMX {expr {$x0 - 0.73}}]
-    foreach x $xv { V4 $x $Y(mim) }
-    R metal5 [expr {[lindex $xv 0] - 0.8}] [expr {$Y(mim) - 0.8}] [expr {[lindex $xv end] + 0.8}] [expr {$Y(mim) + 0.8}]
+    # top plates to out: tabs, a metal4 bar along the side's outer edge, and one strap up over a
+    # top plate to channel 1's out track
+    set yb2 [expr {$Y(mim) - $MIMPH - 0.25}]
+    set yb1 [expr {$yb2 - 0.5}]
+    set cw [lindex $CB 0]
+    foreach x0 $MIMX {
+        R metal4 [expr {$x0 - 1.35}] $yb1 [expr {$x0 - 0.15}] [expr {$Y(mim) - [lindex $CB 1] / 2.0 + 0.6}]
+    }
+    R metal4 [expr {[lindex $MIMX 0] - $cw / 2.0 + 0.1}] $yb1 [expr {[lindex $MIMX end] + $cw / 2.0 - 1.6}] $yb2
     lassign $SPAN(out) o1 o2
     set xs {}
-    foreach x $xv { if {$x > $o1 + 0.5 && $x < $o2 - 0.5} { lappend xs $x } }
+    foreach x0 $MIMX {
+        set x [expr {$x0 - 0.75}]
+        if {$x > $o1 + 0.5 && $x < $o2 - 0.5} { lappend xs $x }
+    }
     if {![llength $xs]} { error "ring_side: no MIM under the out track" }
     set x [lindex $xs end]
-    R metal4 [expr {$x - 0.25}] $Y(mim) [expr {$x + 0.25}] $T(out)
+    R metal4 [expr {$x - 0.25}] $yb1 [expr {$x + 0.25}] $T(out)
     V3 $x $T(out)
 
     # substrate taps inside the input row, at both ends of the band legs
@@ -423,8 +427,6 @@ set CFPW  [expr {[lindex $CF 0] + 1.86}]
 set CFP   [expr {$CFPW + 1.3}]
 set CFX0  [expr {1.0 + $CFPW / 2.0}]
 set Y(cf) [expr {0.3 + $CFPH}]
-# the fine MIMs' top plates reach metal5 beside the caps, clear of their contacts
-set Y(cfv) [expr {$Y(cf) + $CFPH + 0.9}]
 set FINEW [up1 [expr {$CFX0 + 6 * $CFP + $CFPW / 2.0 + 0.4}]]
 
 proc fine {} {
@@ -454,8 +456,7 @@ proc fine {} {
         mos MFI$k $MFI $xi $Y(r1) $T(in) [list $T(out) $yf]
         # capacitive part: switch under its MIM's bottom-plate contact
         mos MFS$k $MFS $xs $Y(r2) $T(fn$k) [list $Y(rail) $Y(cf)]
-        R metal4 [expr {$x0 - 1.32}] $Y(cf) [expr {$x0 - 0.14}] $Y(cfv)
-        V4 [expr {$x0 - 0.73}] $Y(cfv)
+        R metal4 [expr {$x0 - $cw / 2.0 + 0.1}] [expr {$Y(cf) + [lindex $CF 1] / 2.0 - 0.5}] [expr {$x0 + $cw / 2.0 - 1.6}] [expr {$Y(cf) + $CFPH + 0.75}]
         # substrate tap for the input device
         if {$k % 2} {
             set xt [expr {$xb + 1.2}]
@@ -465,11 +466,10 @@ proc fine {} {
             V2 $xt $T(vss)
         }
     }
-    # top plates to out: a metal5 bar above the plates, one metal4 strap from the middle one
-    set x1 [expr {$CFX0 - 0.73}]
-    R metal5 [expr {$x1 - 0.8}] [expr {$Y(cfv) - 0.8}] [expr {$x1 + 6 * $CFP + 0.8}] [expr {$Y(cfv) + 0.8}]
-    set x [expr {$x1 + 3 * $CFP}]
-    R metal4 [expr {$x - 0.25}] $Y(cfv) [expr {$x + 0.25}] $T(out)
+    # top plates to out: tabs, a metal4 bar above the caps, one strap from its middle
+    R metal4 [expr {$CFX0 - $cw / 2.0 + 0.1}] [expr {$Y(cf) + $CFPH + 0.25}] [expr {$CFX0 + 6 * $CFP + $cw / 2.0 - 1.6}] [expr {$Y(cf) + $CFPH + 0.75}]
+    set x [expr {$CFX0 + 3 * $CFP - $cw / 2.0 + 0.6}]
+    R metal4 [expr {$x - 0.25}] [expr {$Y(cf) + $CFPH + 0.25}] [expr {$x + 0.25}] $T(out)
     V3 $x $T(out)
 
     for {set k 1} {$k <= 7} {incr k} {
