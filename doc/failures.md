@@ -188,3 +188,10 @@ the loop bench, at tt unless the line names another corner.
 - With the third-round ring Kvco at 0.50 V is 19-273 MHz/V and at or below 0 at -40 C (ss: -161 MHz/V at 0.95 V), so the loop at the window's low end does not close and bw_min_mhz reads 0 (design review C4) / the lvt control devices near their threshold when cold / the ring's fourth round (section "Ring core").
 - The fourth-round ring's control (vcg, held by CVG) settles in about 8 ns, so every 2 ns control window of the model bench drifted 8-11 % and the Kvco read from it was wrong / a pole near 20 MHz in the control chain / the bench withholds the loop rows when a window drifts over 1 %; the ring's chain must settle faster.
 - Kvdd interpolated between bands 2 and 7 read 10-27 % low on the third-round ring (409 against 950 MHz/V at ss on the fourth) (design review C13) / the bands' supply gain is not linear in band / read from a rail step at the 800 MHz lock point.
+
+## Ring core layout, wiring on the fast nodes (layout/ring_core.tcl)
+
+- Band 7 at 0.86 of the schematic not reached: 0.79-0.82 against today's schematic (`signoff sim signoff/ring_core.toml ring`, extracted and --schematic, tt / ss / ff at -40 and 125 C, 2026-12-23) / most of what is left lies in the kit's generated devices (each drain strip sees 0.153 fF per um from each source strip beside it, most of it metal1 to metal1) and under the band MIMs (their bottom plates' 16.4 fF a side to ground behind the open switches) / open (doc/notes/ring_layout.md, sections 3 and 5); the strips keep full metal1, since a bare local-interconnect strip's resistance, which the capacitance-only extraction does not see, would take the gain back.
+- The band MIMs' top plates on a metal5 bar over the caps with one strap gave each output 2 fF more to vss than metal4 tabs and a bar with one strap (6.4 against 4.4 fF for the plates' network alone, ablation on a copy, 2026-12-23) / the bar's fringe reaches the substrate in the gaps between caps and at its ends / metal4 tabs and bar kept, with one strap instead of three.
+- The fine MIMs' via4 on their 2 x 2 um top plates failed Magic's 'MiM cap contact width < 0.32 um' in 84 places / the via4 cut the MIM contact under it into slivers / the fine MIMs keep their metal4 bar (one strap).
+- The band-0 legs drawn as two half-width fingers, so that their out strip is an inner one, ran at 1120.0 MHz against 1124.3 with one finger (ring bench, extracted, tt -40 C, 2026-12-23) / the second finger's strips and stubs added more wiring than the shared drain saved / one finger kept.

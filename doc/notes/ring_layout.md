@@ -5,9 +5,9 @@ generators (`magic::gencell_makecell` of sky130_fd_pr__nfet_01v8, nfet_01v8_lvt,
 pfet_01v8, pfet_01v8_lvt, res_high_po_0p35 and cap_mim_m3_1, placed with `getcell`). `make layout`
 writes build/layout/ring_core.gds and the .mag views beside it. The device sizes stand as named
 variables at the top of the script, and the floor plan is computed from them, so a resize is a
-one-line change. Figures below name their run; "schematic" is cells/ring_core.sch with its 2 fF
-wire loads, "extracted" is the drawn core through `signoff extract signoff/ring_core.toml
-ring_core` (parasitics "c").
+one-line change. Figures below name their run; "schematic" is cells/ring_core.sch, which carries
+no wire loads since the core was drawn, "extracted" is the drawn core through `signoff extract
+signoff/ring_core.toml ring_core` (parasitics "c").
 
 ## 1. Floor plan
 
@@ -24,25 +24,41 @@ The rows of one side are listed below, from its outer edge to the shared vreg tr
 
 | row | contents |
 |-----|----------|
-| MIMs | CB0-2 at the outer edge over bare field: seven 6.2 x 6.2 MIMs, bottom plates joined by band group, top plates joined by a metal4 bar along the edge |
+| MIMs | CB0-2 at the outer edge over bare field: seven 6.2 x 6.2 MIMs, bottom plates joined by band group, top plates joined by a metal4 bar along the edge, one strap up to channel 1 |
 | rail | substrate tap with metal1 along the whole side (vss) |
 | row 2 | MCC, MS0-2 and MSC0-2 (a leg of n units is one device of n fingers), one MBC beside each band MIM's bottom-plate contact |
-| channel 1 | metal3 tracks bn2-0, vb2-0, band2-0, vcg, sc, vss, out |
-| row 1 | MI0-2 and MIC0-2 above their switches on shared strips, a substrate tap, MB, MCI, the latch (MPL, MPS) in an n-tap guard ring |
+| channel 1 | metal3 tracks bn2-0, vb2-0, band2-0, vcg, sc, vss, then out one track further on |
+| row 1 | MI0-2 and MIC0-2 above their switches on shared strips, a substrate tap, MB, MCI, the latch (MPL, MPS, tops aligned) in an n-tap guard ring |
 | in | metal3 track just above the input devices |
-| channel 2 | out and xo (the latch gate), then vreg, shared with the mirrored side |
+| channel 2 | out and xo (the latch gate) 1.0 um apart, then vreg 1.7 um above xo, shared with the mirrored side |
 
 Nothing is drawn under the MIMs. At band 7 a band's bottom plate floats behind its open switch, in
 series with the MIM, so what the plate sees to ground loads the ring directly; over row 2 the
 plates of the four-unit group saw 18 fF, over bare field 9.5 fF. Devices are wired in metal1,
-stubs run vertically in metal2, tracks horizontally in metal3, and
-metal4 carries the MIM top plates, the latch cross between sides A and B, and the ring's crossings
-between stages. The switch and input device of a band leg share their strips, so each internal
-source (s0-2, sc0-2) is one straight metal2 stub. The side's own ring tracks (out, xo, in) are cut
-to the span of the devices that use them and lengthened only where a ring connection needs them.
+stubs run vertically in metal2, tracks horizontally in metal3, and metal4 carries the MIM top
+plates, the latch cross between sides A and B, and the ring's crossings between stages. The
+switch and input device of a band leg share their strips, so each internal source (s0-2, sc0-2)
+is one straight metal2 stub. The side's own ring tracks (out, xo, in) are cut to the span of the
+devices that use them and lengthened only where a ring connection needs them.
 
-The block measures 28605 um2 (figure ring_core.area_um2 of `signoff run signoff/ring_core.toml
---only drc,lvs,pex`, 2026-12-23, the fourth round's final sizes).
+The wiring on the fast nodes is kept down as follows.
+
+- A device with an odd finger count in the size block is drawn with one finger more (MPL: 4 x 6 um
+  for 3 x 8 um), so that every out strip of MPL, MPS, MB and MCI is an inner, shared drain. Lvs
+  merges the fingers. The band-0 legs keep their one finger (section 3).
+- The taller latch device stands on row 1, and its out strips take out down to channel 1 at their
+  foot and up to channel 2 at their head; no separate link joins the two channels. The shorter
+  one is raised so that both tops align and the stubs up to channel 2 stay short.
+- Channel 1's out track keeps one free track between itself and vss; channel 2 keeps 1.0 um
+  between out and xo and 1.7 um between xo and vreg, where the ring's xo runs continue to the gaps.
+- The band MIMs' top plates reach out through one strap; the fine MIMs' bar likewise has one
+  strap, from its middle.
+- Stage 2 reaches stage 3 from its own latch gate tracks: B2's xo carries on2 and A2's xo carries
+  op2, each along its own half over stage 1 (metal4 between channel 1 and in) to stage 3's input,
+  so no riser crosses the middle of the block.
+
+The block measures 30221 um2 (figure ring_core.area_um2 of `signoff run signoff/ring_core.toml
+--only drc,lvs,pex`, 2026-12-23, after the changes above; 28947 um2 before them).
 doc/ring_core_layout.png shows it, drawn by doc/layout_png.py with KLayout.
 
 ## 2. Checks
@@ -55,69 +71,87 @@ the schematic without its wire-load capacitors, which the layout replaces.
 | drc, KLayout deck | no violation |
 | drc, Magic full rules | no violation (with RV at L = 0.51 um, below) |
 | lvs | 254 devices and 19 ports match |
-| pex | 2583 fF of wiring capacitance in all (figure ring_core.wiring_fF) |
+| pex | 2533 fF of wiring capacitance in all (figure ring_core.wiring_fF; 2583 fF before section 1's changes) |
+
+The extracted netlist (build/extracted/ring_core.spice, `signoff extract signoff/ring_core.toml
+ring_core`) holds 489 devices and 1554 capacitors.
 
 RV is res_high_po_0p35 at L = 0.50 um, the kit's minimum. The kit's generator draws that length as
 a 0.34 um body between its contacts, which Magic's full rules flag as narrower than 0.35 um
 (P+ poly.1a); the kit's KLayout deck passes it. Drawn at L = 0.51 um the body passes, but lvs then
 refuses L = 0.51 against the schematic's 0.50, so the schematic and the script both give RV 0.51 um;
-Magic's rules then pass too (`signoff run signoff/ring_core.toml --only drc,lvs,pex`, 2026-12-23;
-the whole run of that day gives the same, with 28947 um2 of area).
+Magic's rules then pass too.
 
 ## 3. Extracted ring
 
 The table below compares `signoff sim signoff/ring_core.toml ring --corner X -j 1` (band 7, seven legs,
-control at 0.95 V, d2s as the load) on the extracted core with the same bench on the schematic,
-2026-12-23, the fourth round's final sizes. The row ring_range_high asks for 800 MHz.
+control at 0.95 V, d2s as the load) on the extracted core with `--schematic`, all run on
+2026-12-23 with the fourth round's sizes. "Before" is the layout before section 1's changes
+(its tt runs repeated here: 1092.7 and 990.2 MHz; ss and ff from the earlier table of this
+section). The row ring_range_high asks for 800 MHz.
 
-| corner | temp (C) | schematic (MHz) | extracted (MHz) | extracted / schematic |
-|--------|----------|-----------------|-----------------|-----------------------|
-| tt | -40 | 1377.9 | 1092.9 | 0.793 |
-| tt | 125 | 1233.4 | 990.5 | 0.803 |
-| ss | -40 | 1084.7 | 847.2 | 0.781 |
-| ss | 125 | 1002.4 | 799.6 | 0.798 |
-| ff | -40 | 1723.8 | 1385.0 | 0.803 |
-| ff | 125 | 1497.6 | 1206.2 | 0.805 |
+| corner | temp (C) | schematic (MHz) | extracted before (MHz) | extracted (MHz) | extracted / schematic |
+|--------|----------|-----------------|------------------------|-----------------|-----------------------|
+| tt | -40 | 1425.6 | 1092.9 | 1143.2 | 0.802 |
+| tt | 125 | 1271.1 | 990.5 | 1033.3 | 0.813 |
+| ss | -40 | 1123.4 | 847.2 | 886.9 | 0.789 |
+| ss | 125 | 1033.7 | 799.6 | 834.5 | 0.807 |
+| ff | -40 | 1780.9 | 1385.0 | 1447.5 | 0.813 |
+| ff | 125 | 1542.4 | 1206.2 | 1258.0 | 0.816 |
 
-The layout slows the ring by 20-22%, most at ss and -40 C, against the 12% that the architecture
-leaves for it. The extracted core misses ring_range_high at ss and 125 C by 0.4 MHz. On the same
-layout with the third round's sizes it met the row everywhere, at 832.0 MHz and up. Each run of
-the bench takes about 52 s on the extracted core (one process, shared machine). The wiring on each ring output, from the same extraction, is
-listed below; stage 2 carries its fine legs and the one long ring connection, to stage 3.
+The extracted core now meets ring_range_high at every corner, 834.5 MHz at its worst (ss, 125 C),
+and runs 4.3-4.7 % faster than before. It runs at 0.79-0.82 of the schematic, not the 0.86 aimed
+at. The schematic figures lie 3.0-3.6 % above those that this section gave before (1377.9 MHz
+at tt -40 C then), which were taken with the schematic's former 2 fF wire loads; every ratio here
+is taken against the schematic as it now stands, without them. Against the former figures, on
+which the earlier ratios of 0.78-0.81 were taken, the extracted core now runs at 0.82-0.84. Each run of the bench (one corner, both temperatures) took
+82-100 s on the extracted core and 32-36 s on the schematic (one process, shared machine).
 
-| node | wiring (fF) | to vss | to the band MIMs' bottom plates | to vreg | to the other output |
-|------|-------------|--------|---------------------------------|---------|---------------------|
-| op1, on1 | 130 | 35 | 33 | 22 | 8 |
-| op2, on2 | 151-152 | 45 | 33 | 20 | 10 |
-| op3, on3 | 119 | 28 | 33 | 20 | 7 |
+The wiring on each ring output (which is also a latch gate of the other half and the input of
+the next stage) is listed below, before and after, from the same extraction. The bottom-plate
+column is coupling in series with the MIMs, which at band 7 leaves mostly the plates' own
+capacitance to ground: 16.4 fF a side after, 16.6 before.
 
-The coupling to the band MIMs' bottom plates lies in series with the open band switches at band 7,
-so the fastest code sees mostly the bottom plates' own capacitance to the substrate. Development
-runs at tt, -40 C (2026-12-23, third-round sizes) give the steps that led here. The first drawing,
-with full-width ring tracks, in on channel 2 and a tap strip under channel 1's out track, loaded the
-outputs with 147-177 fF and ran at 0.70 of the schematic. Short ring tracks and in just above the
-input devices gave 110-141 fF and 0.77. The MIMs moved off row 2 to bare field gave 0.78. The
-extraction before that move ran at 1087.5 MHz; with every capacitor on the bottom plates taken out
-of its netlist it ran at 1158.0 MHz, and with no wiring capacitance at all at 1590.7 MHz, 13% above
-the schematic, whose own wire loads are 2 fF a net. Most of the wiring capacitance lies inside the
-kit's generated devices, between their source and drain strips and gates. Drawn with local
-interconnect alone on the strips (metal1 only at the vias), one side's out net falls from 78.5 to
-68.0 fF (side cell alone, same date); the strips keep their full metal1 all the same, because the
-bare strips' resistance, which a capacitance-only extraction does not see, would take part of that
-gain back.
+| node | wiring before (fF) | wiring after (fF) | to vss | to the band MIMs' bottom plates | to vreg | to the other output |
+|------|--------------------|-------------------|--------|---------------------------------|---------|---------------------|
+| op1, on1 | 129.4-129.5 | 116.8 | 35.1 / 32.4-32.5 | 33.1 / 32.9 | 21.6-21.7 / 17.9-18.0 | 7.7 / 4.4 |
+| op2, on2 | 151.0-152.4 | 129.2-129.3 | 44.7-45.4 / 36.6 | 33.0 / 32.8 | 19.5 / 17.2-17.3 | 9.6 / 4.4 |
+| op3, on3 | 118.7 | 107.4 | 28.0 / 25.8 | 33.1 / 32.9 | 19.9 / 17.4 | 7.3 / 4.7 |
+
+(before / after in each of the last four columns.) Outside the bottom-plate coupling the six
+outputs carry 510 fF, against 601 fF before.
+
+What is left is mostly not routing. In the kit's generated pfet of 2 x 14 um (Magic alone,
+2026-12-23) each drain strip sees 2.15 fF from each neighbouring source strip: 0.153 fF per um of
+strip, most of it between the two strips' metal1, about W in all for every device on an output.
+The same device gives 1.03 fF with metal1 on only one of the two strips and 0.86 fF with none;
+the strips keep their full metal1, because the bare local-interconnect strip's resistance, which a
+capacitance-only extraction does not see, would take the gain back. Taking out op3's band-MIM strap
+lowered its capacitance to vss from 27.8 to 19.9 fF, and taking out the stage 3 to stage 1
+connection to 14.4 fF (ablation runs on copies, 2026-12-23): the MIM top plates' network, the
+ring connections and the next stage's gates make most of what op3 sees of vss. Two sensitivity
+runs on the first extraction (tt, -40 C, its capacitors edited in a copy of the bench deck)
+bound what layout can still do: every output's wiring outside the bottom plates scaled by 0.7
+gave 1181.2 MHz against 1092.7 (+8.1 %), and the bottom plates' capacitance to vss taken out gave
+1133.3 MHz (+3.7 %). Reaching 0.86 at ss -40 C needs 9 % more from here, close to taking out
+another third of what is left, most of it inside the devices and under the MIMs. Section 1's
+changes were each kept for a lower figure at tt and a drc, lvs and pex pass.
 
 ## 4. Layout fault
 
 Fault layout_mim_group (tests/faults/layout_mim_group.patch, [[fault]] in signoff/ring_core.toml)
 lists the fourth band MIM of each side under band 1 in the script's group table, so its switch is
-drawn with gate bn1 where the schematic has bn2. `make layout` rebuilds the copy and lvs fails
-(`signoff run signoff/ring_core.toml --only lvs` on a patched copy, 2026-12-23).
+drawn with gate bn1 where the schematic has bn2. The patch was remade for the script's new line
+numbers. Applied to a copy of the worktree, `make layout` rebuilds the copy and `signoff run
+signoff/ring_core.toml --only lvs` fails there: 27 MIMs in the layout against 33 in the schematic
+(parallel ones as one), and op1-op3 each lack a MIM top plate (2026-12-23).
 
 ## 5. Open
 
-- ring_range_high at ss and 125 C: 799.6 MHz on the extracted core, section 3 (799.3 MHz in the
-  whole run of 2026-12-23, with RV at 0.51 um).
+- Band 7 at 0.86 of the schematic: 0.79-0.82 on the extracted core against today's schematic,
+  0.82-0.84 against the former one with 2 fF wire loads (section 3). ring_range_high
+  itself is met at every corner (834.5 MHz at ss and 125 C).
 - The PLL's configuration (signoff/chargetileclock.toml) names the layout, so its osc, loop and
-  model benches simulate this extraction (doc/notes/ring.md, section 7).
+  model benches simulate this extraction (doc/notes/ring.md, section 7); they were not rerun here.
 - The latch has an n-tap guard ring; the NMOS rows have a substrate rail below row 2 and two taps in
   the input row, not a closed ring.
