@@ -188,16 +188,18 @@ foreach d {MPL MPS MB MCI} { set D($d) [drawn [set $d]] }
 # a band leg of n units as one device of n fingers
 proc legspec {spec n} { return [list [lindex $spec 0] [expr {[lindex $spec 1] * $n}] [lindex $spec 2] $n] }
 
-# rows (um): band MIMs at the outer edge over bare field, vss rail, row 2 (switch devices),
-# channel 1, row 1 (input devices and latch, in just above the input devices), channel 2 (out
-# and the latch gate, vreg at the top edge). Nothing is drawn under the MIMs: a band's bottom
-# plate floats behind its open switch at band 7, and what it sees to ground loads the ring.
+# rows (um): band MIMs in two rows at the outer edge over bare field, vss rail, row 2 (switch
+# devices), channel 1, row 1 (input devices and latch, in just above the input devices), channel 2
+# (out and the latch gate, vreg at the top edge). Nothing but the outer row's switch stubs runs
+# under the MIMs: a band's bottom plate floats behind its open switch at band 7, and what it sees
+# to ground loads the ring.
 set MIMPW [expr {[lindex $CB 0] + 1.86}]
 set MIMPH [expr {[lindex $CB 1] / 2.0 + 0.2}]
 set CFPH  [expr {[lindex $CF 1] / 2.0 + 0.2}]
-set mimtop [expr {0.3 + 2 * max($MIMPH, $CFPH)}]
-set Y(mim)  [expr {0.3 + $MIMPH}]
-set Y(bx)   [expr {0.3 + 2 * $MIMPH - 0.6}]
+set MIMGAP 1.3
+set mimtop [expr {0.3 + max(4 * $MIMPH + $MIMGAP, 2 * $CFPH)}]
+set Y(mimo) [expr {0.3 + $MIMPH}]
+set Y(mimi) [expr {$Y(mimo) + 2 * $MIMPH + $MIMGAP}]
 set Y(rail) [up1 [expr {$mimtop + 1.05}]]
 set Y(r2)   [expr {$Y(rail) + 1.05}]
 set r2top 0
@@ -218,26 +220,46 @@ set T(xo)   [expr {$T(out2) + 1.0}]
 set T(vreg) [expr {$T(xo) + 1.7}]
 set YLONG   [up1 [expr {($T(out) + $T(in)) / 2.0}]]
 
-# MIMs by band group (g2 x4, g1 x2, g0 x1): bottom plates joined in a group, 1.3 um between
-# groups; each MIM's bottom plate is reached beside its cap, at x0 + MIMPW/2 - 1.03
+# MIMs by band group (g2 x4, g1 x2, g0 x1): band 2 in the row by the rail, the others in the
+# outer row with 1.3 um between groups, the inner row on the outer row's columns. Bottom plates
+# joined in a group; each plate is reached beside its cap, at x0 + MIMPW/2 - 1.03
 set MIMG {2 2 2 2 1 1 0}
-set MIMX {}
+set COLX {}
 set x [expr {1.5 + $MIMPW / 2.0}]
-set g0 2
+set g0 -1
 foreach g $MIMG {
-    if {$g != $g0} { set x [expr {$x + 1.3}]; set g0 $g }
-    lappend MIMX $x
+    if {$g == 2} continue
+    if {$g0 >= 0 && $g != $g0} { set x [expr {$x + 1.3}] }
+    set g0 $g
+    lappend COLX $x
     set x [expr {$x + $MIMPW}]
 }
-set mimright [expr {$x - $MIMPW / 2.0}]
+set MIMX {}
+set MIMY {}
+set ni 0
+set no 0
+foreach g $MIMG {
+    if {$g == 2} {
+        set k [expr {min($ni, [llength $COLX] - 1)}]
+        lappend MIMX [expr {[lindex $COLX $k] + ($ni - $k) * $MIMPW}]
+        lappend MIMY $Y(mimi)
+        incr ni
+    } else {
+        lappend MIMX [lindex $COLX $no]
+        lappend MIMY $Y(mimo)
+        incr no
+    }
+}
+set mimright 0
+foreach x0 $MIMX { set mimright [expr {max($mimright, $x0 + $MIMPW / 2.0)}] }
 set MIMSPOT [expr {$MIMPW / 2.0 - 1.03}]
 
-# row 2 is kept clear where each MIM's switch sits
+# each MIM's switch in row 2: under the plate's contact for the inner row, one lane to the left
+# for the outer row, whose stub jogs between the rows; row 2 is kept clear there
+set MBCX {}
+foreach x0 $MIMX y $MIMY { lappend MBCX [expr {$x0 + $MIMSPOT - ($y > $Y(mimo) ? 0 : 1.6)}] }
 set BUSY {}
-foreach x0 $MIMX {
-    set xb [expr {$x0 + $MIMSPOT}]
-    lappend BUSY [list [expr {$xb - [span $MBC] - 0.45}] [expr {$xb + 0.45}]]
-}
+foreach xb $MBCX { lappend BUSY [list [expr {$xb - [span $MBC] - 0.45}] [expr {$xb + 0.45}]] }
 # first x at or after x where a device of this span keeps clear of every MIM switch
 proc free2 {x sp} {
     set moved 1
@@ -288,7 +310,7 @@ set SPAN(in)   [list [expr {$X(legs) - 0.63}] [expr {$X(mci) - 0.23}]]
 # stage side: latch, input and control legs, band legs, taps
 # ================================================================================================
 proc side {} {
-    global Y T X J1 J2 MIMX MIMG MIMPW MIMPH MIMSPOT SIDEW SPAN LEGS D LLOW
+    global Y T X J1 J2 MIMX MIMY MIMG MBCX MIMGAP MIMPW MIMPH MIMSPOT SIDEW SPAN LEGS D LLOW
     global MPL MPS MB MCI MCC MI MS MIC MSC MBC CB
     cellname create ring_side
     pushstack ring_side
@@ -312,37 +334,44 @@ proc side {} {
         leg $sname $iname [set ::$sw] [set ::$in] $x $T($gate) $n
     }
 
-    # capacitive band legs: one switch under each MIM's bottom-plate contact
+    # capacitive band legs: one switch for each MIM, reached by a metal2 stub
+    set jog [expr {$Y(mimo) + $MIMPH + $MIMGAP / 2.0}]
+    lappend ::rails $jog
     set j 0
-    foreach x0 $MIMX g $MIMG {
-        mim CB$j $CB $x0 $Y(mim)
-        set xb [expr {$x0 + $MIMSPOT}]
-        mos MBC$j $MBC [expr {$xb - [span $MBC]}] $Y(r2) $T(bn$g) [list $Y(rail) $Y(bx)]
+    foreach x0 $MIMX y $MIMY g $MIMG xb $MBCX {
+        mim CB$j $CB $x0 $y
+        set xc [expr {$x0 + $MIMSPOT}]
+        set yc [expr {$y + $MIMPH - 0.6}]
+        if {$y > $Y(mimo)} {
+            mos MBC$j $MBC [expr {$xb - [span $MBC]}] $Y(r2) $T(bn$g) [list $Y(rail) $yc]
+        } else {
+            mos MBC$j $MBC [expr {$xb - [span $MBC]}] $Y(r2) $T(bn$g) [list $Y(rail) $jog]
+            R metal2 [expr {$xb - 0.13}] [expr {$jog - 0.13}] [expr {$xc + 0.13}] [expr {$jog + 0.13}]
+            M2 $xc $yc $jog
+            V2 $xc $yc
+        }
         incr j
     }
     # MIM groups share their bottom plate
-    set h [expr {$MIMPW / 2.0}]
-    R metal3 [expr {[lindex $MIMX 0] - $h}] [expr {$Y(mim) - $MIMPH}] [expr {[lindex $MIMX 3] + $h}] [expr {$Y(mim) + $MIMPH}]
-    R metal3 [expr {[lindex $MIMX 4] - $h}] [expr {$Y(mim) - $MIMPH}] [expr {[lindex $MIMX 5] + $h}] [expr {$Y(mim) + $MIMPH}]
-
-    # top plates to out: tabs, a metal4 bar along the side's outer edge, and one strap up over a
-    # top plate to channel 1's out track
-    set yb2 [expr {$Y(mim) - $MIMPH - 0.25}]
-    set yb1 [expr {$yb2 - 0.5}]
-    set cw [lindex $CB 0]
-    foreach x0 $MIMX {
-        R metal4 [expr {$x0 - 1.35}] $yb1 [expr {$x0 - 0.15}] [expr {$Y(mim) - [lindex $CB 1] / 2.0 + 0.6}]
+    for {set j 1} {$j < [llength $MIMX]} {incr j} {
+        if {[lindex $MIMG $j] != [lindex $MIMG $j-1] || [lindex $MIMY $j] != [lindex $MIMY $j-1]} continue
+        set y [lindex $MIMY $j]
+        R metal3 [lindex $MIMX $j-1] [expr {$y - 0.3}] [lindex $MIMX $j] [expr {$y + 0.3}]
     }
-    R metal4 [expr {[lindex $MIMX 0] - $cw / 2.0 + 0.1}] $yb1 [expr {[lindex $MIMX end] + $cw / 2.0 - 1.6}] $yb2
+
+    # top plates to out: a bar along the side's outer edge, one metal4 strap a column up over both
+    # rows' top plates, and one strap on to channel 1's out track
+    set yb2 [expr {$Y(mimo) - $MIMPH - 0.25}]
+    set yb1 [expr {$yb2 - 0.5}]
+    set cols [lsort -real -unique [lmap x0 $MIMX {expr {$x0 - 0.75}}]]
+    foreach x $cols { R metal4 [expr {$x - 0.25}] $yb1 [expr {$x + 0.25}] $Y(mimi) }
+    R metal4 [expr {[lindex $cols 0] - 0.25}] $yb1 [expr {[lindex $cols end] + 0.25}] $yb2
     lassign $SPAN(out) o1 o2
     set xs {}
-    foreach x0 $MIMX {
-        set x [expr {$x0 - 0.75}]
-        if {$x > $o1 + 0.5 && $x < $o2 - 0.5} { lappend xs $x }
-    }
+    foreach x $cols { if {$x > $o1 + 0.5 && $x < $o2 - 0.5} { lappend xs $x } }
     if {![llength $xs]} { error "ring_side: no MIM under the out track" }
     set x [lindex $xs end]
-    R metal4 [expr {$x - 0.25}] $yb1 [expr {$x + 0.25}] $T(out)
+    R metal4 [expr {$x - 0.25}] $Y(mimi) [expr {$x + 0.25}] $T(out)
     V3 $x $T(out)
 
     # substrate taps inside the input row, at both ends of the band legs
@@ -426,7 +455,7 @@ for {set k 1} {$k <= 7} {incr k} {
 set CFPW  [expr {[lindex $CF 0] + 1.86}]
 set CFP   [expr {$CFPW + 1.3}]
 set CFX0  [expr {1.0 + $CFPW / 2.0}]
-set Y(cf) [expr {0.3 + $CFPH}]
+set Y(cf) [expr {$mimtop - $CFPH - 1.5}]
 set FINEW [up1 [expr {$CFX0 + 6 * $CFP + $CFPW / 2.0 + 0.4}]]
 
 proc fine {} {
