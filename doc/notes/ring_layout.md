@@ -24,7 +24,7 @@ The rows of one side are listed below, from its outer edge to the shared vreg tr
 
 | row | contents |
 |-----|----------|
-| MIMs | CB0-2 at the outer edge over bare field: seven 6.2 x 6.2 MIMs, bottom plates joined by band group, top plates joined by a metal4 bar along the edge, one strap up to channel 1 |
+| MIMs | CB0-2 at the outer edge over bare field in two rows (band 2's four by the rail, bands 1 and 0 outside), bottom plates joined by band group, top plates joined by one metal4 strap a column from a bar along the edge, one strap up to channel 1 |
 | rail | substrate tap with metal1 along the whole side (vss) |
 | row 2 | MCC, MS0-2 and MSC0-2 (a leg of n units is one device of n fingers), one MBC beside each band MIM's bottom-plate contact |
 | channel 1 | metal3 tracks bn2-0, vb2-0, band2-0, vcg, sc, vss, then out one track further on |
@@ -51,13 +51,15 @@ The wiring on the fast nodes is kept down as follows.
   one is raised so that both tops align and the stubs up to channel 2 stay short.
 - Channel 1's out track keeps one free track between itself and vss; channel 2 keeps 1.0 um
   between out and xo and 1.7 um between xo and vreg, where the ring's xo runs continue to the gaps.
+- The band MIMs stand in two rows, which narrows the side from 60.9 to 45.7 um and shortens every
+  ring connection; the outer row's switch stubs jog between the rows and pass under the inner row.
 - The band MIMs' top plates reach out through one strap; the fine MIMs' bar likewise has one
   strap, from its middle.
 - Stage 2 reaches stage 3 from its own latch gate tracks: B2's xo carries on2 and A2's xo carries
   op2, each along its own half over stage 1 (metal4 between channel 1 and in) to stage 3's input,
   so no riser crosses the middle of the block.
 
-The block measures 30221 um2 (figure ring_core.area_um2 of `signoff run signoff/ring_core.toml
+The block measures 30204 um2 (figure ring_core.area_um2 of `signoff run signoff/ring_core.toml
 --only drc,lvs,pex`, 2026-12-23, after the changes above; 28947 um2 before them).
 doc/ring_core_layout.png shows it, drawn by doc/layout_png.py with KLayout.
 
@@ -71,7 +73,7 @@ the schematic without its wire-load capacitors, which the layout replaces.
 | drc, KLayout deck | no violation |
 | drc, Magic full rules | no violation (with RV at L = 0.51 um, below) |
 | lvs | 254 devices and 19 ports match |
-| pex | 2533 fF of wiring capacitance in all (figure ring_core.wiring_fF; 2583 fF before section 1's changes) |
+| pex | 2435 fF of wiring capacitance in all (figure ring_core.wiring_fF; 2583 fF before section 1's changes) |
 
 The extracted netlist (build/extracted/ring_core.spice, `signoff extract signoff/ring_core.toml
 ring_core`) holds 489 devices and 1554 capacitors.
@@ -92,34 +94,34 @@ section). The row ring_range_high asks for 800 MHz.
 
 | corner | temp (C) | schematic (MHz) | extracted before (MHz) | extracted (MHz) | extracted / schematic |
 |--------|----------|-----------------|------------------------|-----------------|-----------------------|
-| tt | -40 | 1425.6 | 1092.9 | 1143.2 | 0.802 |
-| tt | 125 | 1271.1 | 990.5 | 1033.3 | 0.813 |
-| ss | -40 | 1123.4 | 847.2 | 886.9 | 0.789 |
-| ss | 125 | 1033.7 | 799.6 | 834.5 | 0.807 |
-| ff | -40 | 1780.9 | 1385.0 | 1447.5 | 0.813 |
-| ff | 125 | 1542.4 | 1206.2 | 1258.0 | 0.816 |
+| tt | -40 | 1425.6 | 1092.9 | 1146.7 | 0.804 |
+| tt | 125 | 1271.1 | 990.5 | 1036.3 | 0.815 |
+| ss | -40 | 1123.4 | 847.2 | 889.6 | 0.792 |
+| ss | 125 | 1033.7 | 799.6 | 837.0 | 0.810 |
+| ff | -40 | 1780.9 | 1385.0 | 1451.8 | 0.815 |
+| ff | 125 | 1542.4 | 1206.2 | 1261.7 | 0.818 |
 
-The extracted core now meets ring_range_high at every corner, 834.5 MHz at its worst (ss, 125 C),
-and runs 4.3-4.7 % faster than before. It runs at 0.79-0.82 of the schematic, not the 0.86 aimed
+The extracted core now meets ring_range_high at every corner, 837.0 MHz at its worst (ss, 125 C),
+and runs 4.6-5.0 % faster than before. It runs at 0.79-0.82 of the schematic, not the 0.86 aimed
 at. The schematic figures lie 3.0-3.6 % above those that this section gave before (1377.9 MHz
 at tt -40 C then), which were taken with the schematic's former 2 fF wire loads; every ratio here
 is taken against the schematic as it now stands, without them. Against the former figures, on
 which the earlier ratios of 0.78-0.81 were taken, the extracted core now runs at 0.82-0.84. Each run of the bench (one corner, both temperatures) took
-82-100 s on the extracted core and 32-36 s on the schematic (one process, shared machine).
+94-105 s on the extracted core and 32-36 s on the schematic (one process, shared machine).
 
 The wiring on each ring output (which is also a latch gate of the other half and the input of
 the next stage) is listed below, before and after, from the same extraction. The bottom-plate
 column is coupling in series with the MIMs, which at band 7 leaves mostly the plates' own
-capacitance to ground: 16.4 fF a side after, 16.6 before.
+capacitance to ground: 16.9 fF a side after, 16.6 before.
 
 | node | wiring before (fF) | wiring after (fF) | to vss | to the band MIMs' bottom plates | to vreg | to the other output |
 |------|--------------------|-------------------|--------|---------------------------------|---------|---------------------|
-| op1, on1 | 129.4-129.5 | 116.8 | 35.1 / 32.4-32.5 | 33.1 / 32.9 | 21.6-21.7 / 17.9-18.0 | 7.7 / 4.4 |
-| op2, on2 | 151.0-152.4 | 129.2-129.3 | 44.7-45.4 / 36.6 | 33.0 / 32.8 | 19.5 / 17.2-17.3 | 9.6 / 4.4 |
-| op3, on3 | 118.7 | 107.4 | 28.0 / 25.8 | 33.1 / 32.9 | 19.9 / 17.4 | 7.3 / 4.7 |
+| op1, on1 | 129.4-129.5 | 114.7 | 35.1 / 31.1-31.2 | 33.1 / 31.5 | 21.6-21.7 / 18.2 | 7.7 / 4.4 |
+| op2, on2 | 151.0-152.4 | 125.2 | 44.7-45.4 / 34.3 | 33.0 / 31.5 | 19.5 / 16.4-16.5 | 9.6 / 4.6 |
+| op3, on3 | 118.7 | 105.0-105.1 | 28.0 / 24.1-24.2 | 33.1 / 31.5 | 19.9 / 17.7 | 7.3 / 4.7 |
 
 (before / after in each of the last four columns.) Outside the bottom-plate coupling the six
-outputs carry 510 fF, against 601 fF before.
+outputs carry 501 fF, against 601 fF before.
 
 What is left is mostly not routing. In the kit's generated pfet of 2 x 14 um (Magic alone,
 2026-12-23) each drain strip sees 2.15 fF from each neighbouring source strip: 0.153 fF per um of
@@ -150,7 +152,7 @@ signoff/ring_core.toml --only lvs` fails there: 27 MIMs in the layout against 33
 
 - Band 7 at 0.86 of the schematic: 0.79-0.82 on the extracted core against today's schematic,
   0.82-0.84 against the former one with 2 fF wire loads (section 3). ring_range_high
-  itself is met at every corner (834.5 MHz at ss and 125 C).
+  itself is met at every corner (837.0 MHz at ss and 125 C).
 - The PLL's configuration (signoff/chargetileclock.toml) names the layout, so its osc, loop and
   model benches simulate this extraction (doc/notes/ring.md, section 7); they were not rerun here.
 - The latch has an n-tap guard ring; the NMOS rows have a substrate rail below row 2 and two taps in
