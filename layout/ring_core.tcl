@@ -182,19 +182,24 @@ proc alt {a b nf} {
     for {set i 0} {$i <= $nf} {incr i} { lappend l [expr {$i % 2 ? $b : $a}] }
     return $l
 }
+# drawn finger counts: odd counts get one finger more, so that every out strip is an inner one
+proc drawn {spec} { lassign $spec t w l nf; return [list $t $w $l [expr {$nf + $nf % 2}]] }
+foreach d {MPL MPS MB MCI} { set D($d) [drawn [set $d]] }
 # a band leg of n units as one device of n fingers
 proc legspec {spec n} { return [list [lindex $spec 0] [expr {[lindex $spec 1] * $n}] [lindex $spec 2] $n] }
 
-# rows (um): band MIMs at the outer edge over bare field, vss rail, row 2 (switch devices),
-# channel 1, row 1 (input devices and latch, in just above the input devices), channel 2 (out
-# and the latch gate, vreg at the top edge). Nothing is drawn under the MIMs: a band's bottom
-# plate floats behind its open switch at band 7, and what it sees to ground loads the ring.
+# rows (um): band MIMs in two rows at the outer edge over bare field, vss rail, row 2 (switch
+# devices), channel 1, row 1 (input devices and latch, in just above the input devices), channel 2
+# (out and the latch gate, vreg at the top edge). Nothing but the outer row's switch stubs runs
+# under the MIMs: a band's bottom plate floats behind its open switch at band 7, and what it sees
+# to ground loads the ring.
 set MIMPW [expr {[lindex $CB 0] + 1.86}]
 set MIMPH [expr {[lindex $CB 1] / 2.0 + 0.2}]
 set CFPH  [expr {[lindex $CF 1] / 2.0 + 0.2}]
-set mimtop [expr {0.3 + 2 * max($MIMPH, $CFPH)}]
-set Y(mim)  [expr {0.3 + $MIMPH}]
-set Y(bx)   [expr {0.3 + 2 * $MIMPH - 0.6}]
+set MIMGAP 1.3
+set mimtop [expr {0.3 + max(4 * $MIMPH + $MIMGAP, 2 * $CFPH)}]
+set Y(mimo) [expr {0.3 + $MIMPH}]
+set Y(mimi) [expr {$Y(mimo) + 2 * $MIMPH + $MIMGAP}]
 set Y(rail) [up1 [expr {$mimtop + 1.05}]]
 set Y(r2)   [expr {$Y(rail) + 1.05}]
 set r2top 0
@@ -202,37 +207,59 @@ foreach d [list $MS $MSC $MBC $MCC] { set r2top [expr {max($r2top, $Y(r2) + [fw 
 set c1 [up1 [expr {$r2top + 0.4}]]
 set ch1 {bn2 bn1 bn0 vb2 vb1 vb0 band2 band1 band0 vcg sc vss out}
 for {set i 0} {$i < [llength $ch1]} {incr i} { set T([lindex $ch1 $i]) [expr {$c1 + 0.7 * $i}] }
+# out kept a track's width clear of vss
+set T(out) [expr {$T(vss) + 1.4}]
 set Y(r1) [expr {$T(out) + 1.0}]
 set r1top 0
-foreach d [list $MB $MCI $MI $MIC] { set r1top [expr {max($r1top, $Y(r1) + [fw $d] + 0.39)}] }
+foreach d [list $D(MB) $D(MCI) $MI $MIC] { set r1top [expr {max($r1top, $Y(r1) + [fw $d] + 0.39)}] }
 set ptop 0
-foreach d [list $MPL $MPS] { set ptop [expr {max($ptop, $Y(r1) + [fw $d] + 0.435)}] }
+foreach d [list $D(MPL) $D(MPS)] { set ptop [expr {max($ptop, $Y(r1) + [fw $d] + 0.435)}] }
 set T(in)   [up1 [expr {$r1top + 0.6}]]
 set T(out2) [up1 [expr {max($ptop + 1.3, $T(in) + 0.7)}]]
-set T(xo)   [expr {$T(out2) + 0.7}]
-set T(vreg) [expr {$T(xo) + 0.7}]
+set T(xo)   [expr {$T(out2) + 1.0}]
+set T(vreg) [expr {$T(xo) + 1.7}]
 set YLONG   [up1 [expr {($T(out) + $T(in)) / 2.0}]]
 
-# MIMs by band group (g2 x4, g1 x2, g0 x1): bottom plates joined in a group, 1.3 um between
-# groups; each MIM's bottom plate is reached beside its cap, at x0 + MIMPW/2 - 1.03
+# MIMs by band group (g2 x4, g1 x2, g0 x1): band 2 in the row by the rail, the others in the
+# outer row with 1.3 um between groups, the inner row on the outer row's columns. Bottom plates
+# joined in a group; each plate is reached beside its cap, at x0 + MIMPW/2 - 1.03
 set MIMG {2 2 2 2 1 1 0}
-set MIMX {}
+set COLX {}
 set x [expr {1.5 + $MIMPW / 2.0}]
-set g0 2
+set g0 -1
 foreach g $MIMG {
-    if {$g != $g0} { set x [expr {$x + 1.3}]; set g0 $g }
-    lappend MIMX $x
+    if {$g == 2} continue
+    if {$g0 >= 0 && $g != $g0} { set x [expr {$x + 1.3}] }
+    set g0 $g
+    lappend COLX $x
     set x [expr {$x + $MIMPW}]
 }
-set mimright [expr {$x - $MIMPW / 2.0}]
+set MIMX {}
+set MIMY {}
+set ni 0
+set no 0
+foreach g $MIMG {
+    if {$g == 2} {
+        set k [expr {min($ni, [llength $COLX] - 1)}]
+        lappend MIMX [expr {[lindex $COLX $k] + ($ni - $k) * $MIMPW}]
+        lappend MIMY $Y(mimi)
+        incr ni
+    } else {
+        lappend MIMX [lindex $COLX $no]
+        lappend MIMY $Y(mimo)
+        incr no
+    }
+}
+set mimright 0
+foreach x0 $MIMX { set mimright [expr {max($mimright, $x0 + $MIMPW / 2.0)}] }
 set MIMSPOT [expr {$MIMPW / 2.0 - 1.03}]
 
-# row 2 is kept clear where each MIM's switch sits
+# each MIM's switch in row 2: under the plate's contact for the inner row, one lane to the left
+# for the outer row, whose stub jogs between the rows; row 2 is kept clear there
+set MBCX {}
+foreach x0 $MIMX y $MIMY { lappend MBCX [expr {$x0 + $MIMSPOT - ($y > $Y(mimo) ? 0 : 1.6)}] }
 set BUSY {}
-foreach x0 $MIMX {
-    set xb [expr {$x0 + $MIMSPOT}]
-    lappend BUSY [list [expr {$xb - [span $MBC] - 0.45}] [expr {$xb + 0.45}]]
-}
+foreach xb $MBCX { lappend BUSY [list [expr {$xb - [span $MBC] - 0.45}] [expr {$xb + 0.45}]] }
 # first x at or after x where a device of this span keeps clear of every MIM switch
 proc free2 {x sp} {
     set moved 1
@@ -246,7 +273,7 @@ proc free2 {x sp} {
     return $x
 }
 
-# x plan: control device, band legs, substrate tap, base and control legs, out link, latch
+# x plan: control device, band legs, substrate tap, base and control legs, latch
 set X(mcc) [free2 1.2 [span $MCC]]
 set x [expr {$X(mcc) + [span $MCC] + 0.9}]
 set LEGS {}
@@ -261,19 +288,21 @@ foreach k {0 1 2} n {1 2 4} {
 set X(legs) [lindex $LEGS 0 4]
 set X(tap)  [expr {$x - 0.4}]
 set X(mb)   [expr {$X(tap) + 0.5 + 0.75}]
-set X(mci)  [expr {$X(mb) + [span $MB] + 0.9}]
-set X(link) [expr {$X(mci) + [span $MCI] + 0.66}]
-set X(nw)   [expr {$X(link) + 0.7}]
+set X(mci)  [expr {$X(mb) + [span $D(MB)] + 0.9}]
+set X(nw)   [expr {$X(mci) + [span $D(MCI)] + 1.36}]
 set X(mpl)  [expr {$X(nw) + 1.3}]
-set X(mps)  [expr {$X(mpl) + [span $MPL] + 0.9}]
-set X(nwr)  [expr {$X(mps) + [span $MPS] + 1.1}]
+set X(mps)  [expr {$X(mpl) + [span $D(MPL)] + 0.9}]
+set X(nwr)  [expr {$X(mps) + [span $D(MPS)] + 1.1}]
 set J1      [expr {$X(nwr) + 0.4}]
 set J2      [expr {$J1 + 1.0}]
 set SIDEW   [up1 [expr {max($mimright + 0.3, $J2 + 0.8)}]]
 # the side's own ring tracks are kept short: out in channel 1 over the input row, out and the
 # latch gate in channel 2 beside the latch, in over the input devices
-set SPAN(out)  [list [expr {$X(legs) - 0.2}] [expr {$X(link) + 0.3}]]
-set SPAN(out2) [list [expr {$X(link) - 0.2}] [expr {$J2 + 0.3}]]
+# the taller latch device stands on row 1: its out strips reach channel 1 at their foot
+set LLOW [expr {[fw $D(MPS)] >= [fw $D(MPL)] ? "MPS" : "MPL"}]
+set XLOW [expr {$X([string tolower $LLOW]) + ([lindex $D($LLOW) 3] - 1) * [pitch $D($LLOW)]}]
+set SPAN(out)  [list [expr {$X(legs) - 0.2}] [expr {$XLOW + 0.3}]]
+set SPAN(out2) [list [expr {$X(mpl) + [pitch $D(MPL)] - 0.3}] [expr {$J2 + 0.3}]]
 set SPAN(xo)   [list [expr {$X(mpl) - 0.63}] [expr {$J2 + 0.3}]]
 set SPAN(in)   [list [expr {$X(legs) - 0.63}] [expr {$X(mci) - 0.23}]]
 
@@ -281,14 +310,11 @@ set SPAN(in)   [list [expr {$X(legs) - 0.63}] [expr {$X(mci) - 0.23}]]
 # stage side: latch, input and control legs, band legs, taps
 # ================================================================================================
 proc side {} {
-    global Y T X J1 J2 MIMX MIMG MIMPW MIMPH MIMSPOT SIDEW SPAN LEGS
+    global Y T X J1 J2 MIMX MIMY MIMG MBCX MIMGAP MIMPW MIMPH MIMSPOT SIDEW SPAN LEGS D LLOW
     global MPL MPS MB MCI MCC MI MS MIC MSC MBC CB
     cellname create ring_side
     pushstack ring_side
-    set ys [viay $Y(r2) [fw $MS] 1]
-    set yc [viay $Y(r2) [fw $MSC] 1]
-    set y1 [viay $Y(r1) [fw $MI] 0]
-    set ::rails [list $Y(rail) $ys $yc $y1]
+    set ::rails [list $Y(rail)]
     set ::m1rails [list $Y(rail)]
 
     # vss rail and its tie to channel 1
@@ -305,43 +331,48 @@ proc side {} {
     # band legs: switch below, input device above on the same strips
     foreach l $LEGS {
         lassign $l sname iname sw in x gate n
-        set yv [expr {[string match MSC* $sname] ? $yc : $ys}]
-        leg $sname $iname [set ::$sw] [set ::$in] $x $yv $T($gate) $n
+        leg $sname $iname [set ::$sw] [set ::$in] $x $T($gate) $n
     }
 
-    # capacitive band legs: one switch under each MIM's bottom-plate contact
+    # capacitive band legs: one switch for each MIM, reached by a metal2 stub
+    set jog [expr {$Y(mimo) + $MIMPH + $MIMGAP / 2.0}]
+    lappend ::rails $jog
     set j 0
-    foreach x0 $MIMX g $MIMG {
-        mim CB$j $CB $x0 $Y(mim)
-        set xb [expr {$x0 + $MIMSPOT}]
-        mos MBC$j $MBC [expr {$xb - [span $MBC]}] $Y(r2) $T(bn$g) [list $Y(rail) $Y(bx)]
+    foreach x0 $MIMX y $MIMY g $MIMG xb $MBCX {
+        mim CB$j $CB $x0 $y
+        set xc [expr {$x0 + $MIMSPOT}]
+        set yc [expr {$y + $MIMPH - 0.6}]
+        if {$y > $Y(mimo)} {
+            mos MBC$j $MBC [expr {$xb - [span $MBC]}] $Y(r2) $T(bn$g) [list $Y(rail) $yc]
+        } else {
+            mos MBC$j $MBC [expr {$xb - [span $MBC]}] $Y(r2) $T(bn$g) [list $Y(rail) $jog]
+            R metal2 [expr {$xb - 0.13}] [expr {$jog - 0.13}] [expr {$xc + 0.13}] [expr {$jog + 0.13}]
+            M2 $xc $yc $jog
+            V2 $xc $yc
+        }
         incr j
     }
     # MIM groups share their bottom plate
-    set h [expr {$MIMPW / 2.0}]
-    R metal3 [expr {[lindex $MIMX 0] - $h}] [expr {$Y(mim) - $MIMPH}] [expr {[lindex $MIMX 3] + $h}] [expr {$Y(mim) + $MIMPH}]
-    R metal3 [expr {[lindex $MIMX 4] - $h}] [expr {$Y(mim) - $MIMPH}] [expr {[lindex $MIMX 5] + $h}] [expr {$Y(mim) + $MIMPH}]
+    for {set j 1} {$j < [llength $MIMX]} {incr j} {
+        if {[lindex $MIMG $j] != [lindex $MIMG $j-1] || [lindex $MIMY $j] != [lindex $MIMY $j-1]} continue
+        set y [lindex $MIMY $j]
+        R metal3 [lindex $MIMX $j-1] [expr {$y - 0.3}] [lindex $MIMX $j] [expr {$y + 0.3}]
+    }
 
-    # top plates to out: tabs, a bar along the side's outer edge, away from the vss rail, and
-    # straps up over the top plates to channel 1
-    set yb2 [expr {$Y(mim) - $MIMPH - 0.25}]
+    # top plates to out: a bar along the side's outer edge, one metal4 strap a column up over both
+    # rows' top plates, and one strap on to channel 1's out track
+    set yb2 [expr {$Y(mimo) - $MIMPH - 0.25}]
     set yb1 [expr {$yb2 - 0.5}]
-    set cw [lindex $CB 0]
-    foreach x0 $MIMX {
-        R metal4 [expr {$x0 - 1.35}] $yb1 [expr {$x0 - 0.15}] [expr {$Y(mim) - [lindex $CB 1] / 2.0 + 0.6}]
-    }
-    R metal4 [expr {[lindex $MIMX 0] - $cw / 2.0 + 0.1}] $yb1 [expr {[lindex $MIMX end] + $cw / 2.0 - 1.6}] $yb2
-    # straps over the middle of the tabs that lie under channel 1's out track
+    set cols [lsort -real -unique [lmap x0 $MIMX {expr {$x0 - 0.75}}]]
+    foreach x $cols { R metal4 [expr {$x - 0.25}] $yb1 [expr {$x + 0.25}] $Y(mimi) }
+    R metal4 [expr {[lindex $cols 0] - 0.25}] $yb1 [expr {[lindex $cols end] + 0.25}] $yb2
     lassign $SPAN(out) o1 o2
-    set ns 0
-    foreach x0 $MIMX {
-        set x [expr {$x0 - 0.75}]
-        if {$x < $o1 + 0.5 || $x > $o2 - 0.5} continue
-        R metal4 [expr {$x - 0.25}] $yb1 [expr {$x + 0.25}] $T(out)
-        V3 $x $T(out)
-        incr ns
-    }
-    if {!$ns} { error "ring_side: no MIM tab under the out track" }
+    set xs {}
+    foreach x $cols { if {$x > $o1 + 0.5 && $x < $o2 - 0.5} { lappend xs $x } }
+    if {![llength $xs]} { error "ring_side: no MIM under the out track" }
+    set x [lindex $xs end]
+    R metal4 [expr {$x - 0.25}] $Y(mimi) [expr {$x + 0.25}] $T(out)
+    V3 $x $T(out)
 
     # substrate taps inside the input row, at both ends of the band legs
     foreach xt [list [expr {$X(legs) - 1.3}] [expr {$X(tap) + 0.25}]] {
@@ -354,13 +385,13 @@ proc side {} {
     # base leg and control leg's input device, out on the inner strips
     set sb {}
     set sc {}
-    for {set i 0} {$i <= [lindex $MB 3]} {incr i} { lappend sb [expr {$i % 2 ? $T(out) : $T(vss)}] }
-    for {set i 0} {$i <= [lindex $MCI 3]} {incr i} { lappend sc [expr {$i % 2 ? $T(out) : $T(sc)}] }
-    mos MB $MB $X(mb) $Y(r1) $T(in) $sb
-    mos MCI $MCI $X(mci) $Y(r1) $T(in) $sc
+    for {set i 0} {$i <= [lindex $D(MB) 3]} {incr i} { lappend sb [expr {$i % 2 ? $T(out) : $T(vss)}] }
+    for {set i 0} {$i <= [lindex $D(MCI) 3]} {incr i} { lappend sc [expr {$i % 2 ? $T(out) : $T(sc)}] }
+    mos MB $D(MB) $X(mb) $Y(r1) $T(in) $sb
+    mos MCI $D(MCI) $X(mci) $Y(r1) $T(in) $sc
 
     # latch in its well, inside an n-tap guard ring tied to vreg at one corner
-    set ytop [expr {$Y(r1) + max([fw $MPL], [fw $MPS]) + 0.435}]
+    set ytop [expr {$Y(r1) + max([fw $D(MPL)], [fw $D(MPS)]) + 0.435}]
     R nwell $X(nw) [expr {$Y(r1) - 1.5}] $X(nwr) [expr {$ytop + 1.0}]
     nring [expr {$X(nw) + 0.2}] [expr {$Y(r1) - 1.3}] [expr {$X(nwr) - 0.2}] [expr {$ytop + 0.8}] 0.45
     set xn [expr {$X(nw) + 0.425}]
@@ -370,37 +401,47 @@ proc side {} {
     M2 $xn $yn $T(vreg)
     V2 $xn $T(vreg)
     foreach name {MPL MPS} {
-        set d [set ::$name]
+        set d $D($name)
         set st {}
         for {set i 0} {$i <= [lindex $d 3]} {incr i} { lappend st [expr {$i % 2 ? $T(out2) : $T(vreg)}] }
-        mos $name $d $X([string tolower $name]) $Y(r1) $T(xo) $st
+        mos $name $d $X([string tolower $name]) [expr {$ytop - 0.435 - [fw $d]}] $T(xo) $st
     }
 
-    # out in both channels
-    M2 $X(link) $T(out) $T(out2)
-    V2 $X(link) $T(out)
-    V2 $X(link) $T(out2)
+    # out in both channels, through the latch's out strips
+    set d $D($LLOW)
+    set yb [expr {$ytop - 0.435 - [fw $d]}]
+    for {set i 1} {$i <= [lindex $d 3]} {incr i 2} {
+        set x [expr {$X([string tolower $LLOW]) + $i * [pitch $d]}]
+        V1 $x [expr {$yb + 0.26}]
+        M2 $x [expr {$yb + 0.26}] $T(out)
+        V2 $x $T(out)
+    }
 
     # channel tracks: shared nets run edge to edge, the side's own stop short of it
     foreach n {bn2 bn1 bn0 vb2 vb1 vb0 band2 band1 band0 vcg vss vreg} { track $T($n) 0 $SIDEW }
     foreach n {out out2 xo in} { track $T($n) {*}$SPAN($n) }
-    track $T(sc) [expr {$X(mcc) + [pitch $MCC] - 0.2}] [expr {$X(mci) + [span $MCI] + 0.2}]
+    track $T(sc) [expr {$X(mcc) + [pitch $MCC] - 0.2}] [expr {$X(mci) + [span $D(MCI)] + 0.2}]
     popstack
 }
 
 # one band leg: switch in row 2, its input device in row 1 on the same strips
-proc leg {sname iname sspec ispec x yv gate n} {
+proc leg {sname iname sspec ispec x gate n} {
     global Y T
+    set sd [legspec $sspec $n]
+    set id [legspec $ispec $n]
+    set yv [viay $Y(r2) [fw $sd] 1]
+    set y1 [viay $Y(r1) [fw $id] 0]
+    lappend ::rails $yv $y1
     set rs {}
     set ri {}
-    for {set i 0} {$i <= $n} {incr i} {
-        if {$n == 1} { set s [expr {$i == 1}] } else { set s [expr {$i % 2 == 0}] }
-        lappend rs [expr {$s ? [viay $Y(r1) [fw $ispec] 0] : $Y(rail)}]
+    for {set i 0} {$i <= [lindex $id 3]} {incr i} {
+        set s [expr {$i % 2 == 0}]
+        lappend rs [expr {$s ? $y1 : $Y(rail)}]
         lappend ri [expr {$s ? $yv : $T(out)}]
     }
-    set r [mos $sname [legspec $sspec $n] $x $Y(r2) $gate $rs]
-    mos $iname [legspec $ispec $n] $x $Y(r1) $T(in) $ri
-    if {$n > 1} { join2 $x [lindex $r 1] $yv }
+    set r [mos $sname $sd $x $Y(r2) $gate $rs]
+    mos $iname $id $x $Y(r1) $T(in) $ri
+    join2 $x [lindex $r 1] $yv
 }
 
 # ================================================================================================
@@ -414,7 +455,7 @@ for {set k 1} {$k <= 7} {incr k} {
 set CFPW  [expr {[lindex $CF 0] + 1.86}]
 set CFP   [expr {$CFPW + 1.3}]
 set CFX0  [expr {1.0 + $CFPW / 2.0}]
-set Y(cf) [expr {0.3 + $CFPH}]
+set Y(cf) [expr {$mimtop - $CFPH - 1.5}]
 set FINEW [up1 [expr {$CFX0 + 6 * $CFP + $CFPW / 2.0 + 0.4}]]
 
 proc fine {} {
@@ -454,12 +495,11 @@ proc fine {} {
             V2 $xt $T(vss)
         }
     }
+    # top plates to out: tabs, a metal4 bar above the caps, one strap from its middle
     R metal4 [expr {$CFX0 - $cw / 2.0 + 0.1}] [expr {$Y(cf) + $CFPH + 0.25}] [expr {$CFX0 + 6 * $CFP + $cw / 2.0 - 1.6}] [expr {$Y(cf) + $CFPH + 0.75}]
-    foreach k {1 4 7} {
-        set x [expr {$CFX0 + ($k - 1) * $CFP - $cw / 2.0 + 0.6}]
-        R metal4 [expr {$x - 0.25}] [expr {$Y(cf) + $CFPH + 0.25}] [expr {$x + 0.25}] $T(out)
-        V3 $x $T(out)
-    }
+    set x [expr {$CFX0 + 3 * $CFP - $cw / 2.0 + 0.6}]
+    R metal4 [expr {$x - 0.25}] [expr {$Y(cf) + $CFPH + 0.25}] [expr {$x + 0.25}] $T(out)
+    V3 $x $T(out)
 
     for {set k 1} {$k <= 7} {incr k} {
         track $T(fn$k) 0 [expr {$FINEW - 0.5}]
@@ -754,7 +794,6 @@ proc top {} {
     set g [expr {$XU(2) + $SIDEW}]
     set p1 [expr {$g + 0.6}]
     set p2 [expr {$g + 1.5}]
-    set p3 [expr {$g + 2.4}]
     track [mir $T(in)] $HI(2,in) [expr {$p2 + 0.2}]
     track [mir $T(xo)] [expr {$p2 - 0.2}] $LO(1,xo)
     riser $p2 [mir $T(in)] [mir $T(xo)]
@@ -762,23 +801,22 @@ proc top {} {
     track $T(xo) [expr {$p2 - 0.2}] $LO(1,xo)
     riser $p2 $T(xo) $T(in)
 
-    # stage 2 to stage 3, over stage 1: op2 (B2 out) between channel 1 and in, on2 (A2 out) at
-    # the mirror
+    # stage 2 to stage 3, over stage 1, from stage 2's latch gate tracks: B2's xo carries on2 to
+    # B3 in, A2's xo carries op2 to A3 in, each in its own half
     set h [expr {$XU(1) + $SIDEW}]
     set q1 [expr {$h + 0.6}]
     set q2 [expr {$h + 1.5}]
     set q3 [expr {$h + 2.4}]
-    track $T(out2) $HI(2,out2) [expr {$p1 + 0.2}]
-    riser $p1 $YLONG $T(out2) 0
-    track [mir $T(out2)] $HI(2,out2) [expr {$p3 + 0.2}]
-    riser $p3 [mir $YLONG] [mir $T(out2)] 0
-    R metal4 [expr {$p1 - 0.21}] [expr {$YLONG - 0.21}] [expr {$q3 + 0.21}] [expr {$YLONG + 0.21}]
-    R metal4 [expr {$p3 - 0.21}] [mir [expr {$YLONG + 0.21}]] [expr {$q2 + 0.21}] [mir [expr {$YLONG - 0.21}]]
-    # A3 in = op2, B3 in = on2
-    track [mir $T(in)] [expr {$q3 - 0.2}] $LO(3,in)
-    riser $q3 $YLONG [mir $T(in)] 0
+    track $T(xo) $HI(2,xo) [expr {$p1 + 0.2}]
+    riser $p1 $YLONG $T(xo) 0
+    R metal4 [expr {$p1 - 0.21}] [expr {$YLONG - 0.21}] [expr {$q2 + 0.21}] [expr {$YLONG + 0.21}]
+    riser $q2 $YLONG $T(in) 0
     track $T(in) [expr {$q2 - 0.2}] $LO(3,in)
-    riser $q2 [mir $YLONG] $T(in) 0
+    track [mir $T(xo)] $HI(2,xo) [expr {$p1 + 0.2}]
+    riser $p1 [mir $YLONG] [mir $T(xo)] 0
+    R metal4 [expr {$p1 - 0.21}] [mir [expr {$YLONG + 0.21}]] [expr {$q3 + 0.21}] [mir [expr {$YLONG - 0.21}]]
+    riser $q3 [mir $YLONG] [mir $T(in)] 0
+    track [mir $T(in)] [expr {$q3 - 0.2}] $LO(3,in)
 
     # stage 3 to stage 1 (gap 1|3): A1 in = on3 (A3 out), B1 in = op3 (B3 out)
     track [mir $T(in)] $HI(1,in) [expr {$q1 + 0.2}]

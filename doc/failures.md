@@ -216,3 +216,9 @@ the loop bench, at tt unless the line names another corner.
 - With a 26.6 ns wait after every band step, the window of band 2 at 0.95 V, -40 C, ss came after a step of two bands (662 to 415 MHz) and still drifted 0.70 %; it read Kvco 12.9 MHz/V there / the calibration step is one band, and a larger step takes longer / a step of k bands waits tau_code ln k longer (model bench, ss, 2026-12-23). The curve there is flat all the same: 399, 414 and about 413 MHz at 0.825, 0.90 and 0.95 V.
 - The model bench on settled windows took 20 min at tt and more than 15 min at ff with its runs one after another (extracted ring core, 2026-12-23), so signoff stopped it at its 15 minutes and no row was printed / each of about 100 ring windows waits 15-27 ns for the ring's control and bands to settle, and the kick (about 3 min), delay and pump runs take about 5 min of their own / the temperature ends' runs and the pump and filter runs go on a second worker beside the corner's own runs (two ngspice runs at most), and the first run's windows are read as points; the CPU time stays far over the 5 minutes (signoff/pending, model_run_time).
 - With the filter at 43.7 kOhm and 50 pF (28 plates) the real-number model at ss never locked N = 16 in the ramp and did not relock within 60 us (ramp_unlocks 1, relock_us not printed; model bench, ss, extracted ring core, 2026-12-23), where 23.2 kOhm and 69.8 pF locked / the zero at 73 kHz slowed the pull-in past the lock wait; the ring also reaches 800 MHz at ss only at 1.018 V, above the window / C1 of 22 plates (39 pF): the same fitted ss file with C1 44.9 pF relocks in 9.4 us and locks the ramp (Icarus runs of model_relock_tb and model_ramp_tb with the fitted file's LPF values replaced).
+## Ring core layout, wiring on the fast nodes (layout/ring_core.tcl)
+
+- Band 7 at 0.86 of the schematic not reached: 0.79-0.82 against today's schematic (`signoff sim signoff/ring_core.toml ring`, extracted and --schematic, tt / ss / ff at -40 and 125 C, 2026-12-23) / most of what is left lies in the kit's generated devices (each drain strip sees 0.153 fF per um from each source strip beside it, most of it metal1 to metal1) and under the band MIMs (their bottom plates' 16.4 fF a side to ground behind the open switches) / open (doc/notes/ring_layout.md, sections 3 and 5); the strips keep full metal1, since a bare local-interconnect strip's resistance, which the capacitance-only extraction does not see, would take the gain back.
+- The band MIMs' top plates on a metal5 bar over the caps with one strap gave each output 2 fF more to vss than metal4 tabs and a bar with one strap (6.4 against 4.4 fF for the plates' network alone, ablation on a copy, 2026-12-23) / the bar's fringe reaches the substrate in the gaps between caps and at its ends / metal4 tabs and bar kept, with one strap instead of three.
+- The fine MIMs' via4 on their 2 x 2 um top plates failed Magic's 'MiM cap contact width < 0.32 um' in 84 places / the via4 cut the MIM contact under it into slivers / the fine MIMs keep their metal4 bar (one strap).
+- The band-0 legs drawn as two half-width fingers, so that their out strip is an inner one, ran at 1120.0 MHz against 1124.3 with one finger (ring bench, extracted, tt -40 C, 2026-12-23) / the second finger's strips and stubs added more wiring than the shared drain saved / one finger kept.
