@@ -281,7 +281,7 @@ def main() -> None:
     icp = float(np.mean(fit.echo_values(log, "pump_icp", 2)))
     r_lpf, c1_lpf, c2_lpf = fit.lpf_from_impedance(complex(*fit.echo_values(log, "lpf_z1k", 2)), 1e3,
                                                    complex(*fit.echo_values(log, "lpf_z10m", 2)), 1e7)
-    # tau_ctrl (s) joins budget.Loop here, once the model's loop has the ring's control pole
+    # the settling run's ring is behavioural, with no control lag
     model_loop = budget.Loop(icp=icp, r=r_lpf, c1=c1_lpf, c2=c2_lpf, kvco=kvco, n=N)
     ref_s, fb_s = edges(t, w["v(ref)"], level), edges(t, w["v(fb)"], level)
     ref_m, fb_m = step.step_response(model_loop, ref_s, float(fb_s[0]), F_TARGET, vpre, T_STOP)
@@ -438,8 +438,9 @@ def main() -> None:
     print(f"power_mw = {power * 1e3:.4f}")
 
     # the model on the run's own edges, from its starting state
-    # tau_ctrl (s) joins budget.Loop here too
-    level_loop = budget.Loop(icp=icp, r=r_lpf, c1=c1_lpf, c2=c2_lpf, kvco=kvco_level, n=N)
+    # the transistor ring's control lag, measured above
+    level_loop = budget.Loop(icp=icp, r=r_lpf, c1=c1_lpf, c2=c2_lpf, kvco=kvco_level, n=N,
+                             tau_ctrl=tau_ctrl)
     ref_m, fb_m = step.step_response(level_loop, ref_e, float(fb_e[0]), f0, vhold, float(t[-1]))
     mismatch = step_mismatch_pct(ref_e, fb_e, ref_m, fb_m, TR_OFFSET, least=TR_CYCLES)
     _, e_m, _ = phase_errors(ref_m, fb_m)
