@@ -222,3 +222,16 @@ the loop bench, at tt unless the line names another corner.
 - The band MIMs' top plates on a metal5 bar over the caps with one strap gave each output 2 fF more to vss than metal4 tabs and a bar with one strap (6.4 against 4.4 fF for the plates' network alone, ablation on a copy, 2026-12-23) / the bar's fringe reaches the substrate in the gaps between caps and at its ends / metal4 tabs and bar kept, with one strap instead of three.
 - The fine MIMs' via4 on their 2 x 2 um top plates failed Magic's 'MiM cap contact width < 0.32 um' in 84 places / the via4 cut the MIM contact under it into slivers / the fine MIMs keep their metal4 bar (one strap).
 - The band-0 legs drawn as two half-width fingers, so that their out strip is an inner one, ran at 1120.0 MHz against 1124.3 with one finger (ring bench, extracted, tt -40 C, 2026-12-23) / the second finger's strips and stubs added more wiring than the shared drain saved / one finger kept.
+
+## Ring core, fifth round of sizes (cells/ring_core.sch)
+
+Ring alone on bench/dev/ring_vcg.spice, ring_band.spice and ring_lo.spice, copies of the schematic's netlist with the sizes changed, and the osc bench on the schematic (`signoff sim signoff/chargetileclock.toml osc --corner ss|ff --schematic --at temp=-40,125`), 2026-12-23; doc/notes/ring.md, section 8.
+
+- vcg's time constant 3.0-5.0 ns after a vctrl step (fourth round, ring alone, ss and ff at both ends) / CVG 10 x 10 and the 32/1 and 44/1 mirror, whose gate node was a second pole / CVG 2 x 2, mirror at L 0.5, the chain at three times its current (MVI 3.78, MND 108, RND 0.51): 1.2-1.8 ns.
+- Band 7 at ss would not reach 1.1 GHz on the schematic (880 MHz over the extracted core's 0.80): wider latch, base leg, band units or all stage devices x1.3 gave at most 1066 / 1036 MHz on the ring alone at ss -40 / 125 C (1.3x the current for the last) / the ring loads itself; above about 1.05 GHz the latch and the input devices' own gates set the period / only MS 12 (band switches) and the chain's vcg were kept; sizes alone do not give the margin (doc/notes/ring.md, section 8).
+- A narrower lvt latch (MPL 16 or 12) lifted band 7 at ss 125 C and lost 4-10 % at ss -40 C, where the lvt part carries the latch / kept 24/0.35. MPL at L 0.15 or 0.25: no model (pfet_01v8_lvt starts at L 0.35).
+- Smaller band units with a 7 x 7 band MIM (MI 2.5, MIC 1.6, MSC 4, CB 7 x 7, CF 2.4 x 2.4) met the overlap at ss on the osc bench (45.1 / 42.0 %) but band 1 stepped 5-9 % a fine leg at ss 125 C (fine_step_max 9.03 %) / band 1 became very steep (span 3.1x over the window on the ring alone) / dropped; the units stay 4 / 2.7 / 6.75 um.
+- CB 8.2 x 8.2: band 0 did not start at 0.50 V at ss 125 C and read 594 MHz at 0.95 V, faster than with smaller MIMs / the ring leaves its first mode with that much switched capacitance / dropped.
+- MB 10 or 12: band 0 does not start at 0.50 V at ss 125 C / MB stays 14.
+- Chain at three times the current with MCI 27 / MCC 40.5 (osc bench, schematic, ss and ff): overlap 38.0 / 41.2 % (ss), 35.9 / 22.5 % (ff), but search_band0 442.3 / 439.7 MHz at ff -40 / 125 C (at most 364; fourth round 332.8 / 335.8) and fine_step_max 3.11 % at ss -40 C (first leg of band 4) / vcg 50 mV higher than the fourth round's at ff and the wider control legs / the mirror's gain to 1.25 (MPM 60) and MCI 22 / MCC 33: band 0 at ff 125 C on the ring alone 406.5 against 466.7 MHz.
+- The fifth round's sizes (doc/notes/ring.md, section 8, trial G4) were not adopted: they met band_overlap at ss and ff on the schematic but put search_band0 at 442 MHz at ff (at most 364) / the wider control legs and the faster chain lift band 0 at ff / the fourth round's sizes stand; a change of topology is open (ring_layout_margin).

@@ -231,6 +231,50 @@ at ss -40 C left 10 % for a layout that takes 21 %. The fine steps on the extrac
 0.38-0.65 % (least) and 0.84-4.67 % (greatest) over the corners, 0.550-0.560 % and 1.63-2.47 % in
 the ten mismatch samples at tt.
 
+### 8. Fifth round: a fast control gate, band 7 and the band overlap
+
+The round changed sizes only. Trials on the ring alone at the corner's regulated rail with d2s and
+the 20 fF route (bench/dev/ring_vcg.spice: band 7, fine 3, vctrl 0.50 to 0.725 V at 30 ns and back
+at 60 ns, vcg's time constant as the time to 63 % of each step, its ripple peak to peak at vmid, and
+band 7 at vmid; bench/dev/ring_band.spice and ring_lo.spice: band edges at fine 3 and 0.50 / 0.95 V,
+fine 2 to 3 in bands 0-2 and 7), development runs of 2026-12-23 on copies of the schematic's netlist
+with the sizes changed, schematic with no wire load. Each line changes the one above unless it names
+its base; tau is up / down in ns, band 7 at vmid in MHz.
+
+| trial | sizes | result |
+|---|---|---|
+| t0 | fourth round (section 1) | tau 2.99 / 2.95 (ss -40 C), 4.62 / 4.98 (ss 125 C), 3.03 / 3.19 (ff -40 C), 3.84 / 4.00 (ff 125 C); ripple 2.9-5.6 mV; band 7 1025.1 / 926.8 MHz at ss -40 / 125 C; overlap of bands 0-1 -35.6 % at ss 125 C |
+| t1 | CVG 2 x 2, mirror L 0.5 (16/0.5, 22/0.5) | ss 125 C: tau 2.45 / 2.66, ripple 7.8 mV |
+| t2 | t1, chain current x2: MVI 2.52, mirror 32/0.5 and 44/0.5, MND 72 (nf 4), RND 0.7 | ss 125 C: tau 1.81 / 1.85; ss -40 C 0.98 / 1.02; vcg 0.04 V higher; band 7 1037.7 / 967.8 |
+| s1-s6 | t2 and one change: MPS 40; MPL 16; MI 6 with MS 12; MIC 4 with MSC 10; MCI 27 and MCC 40.5; MB 20 | band 7 at ss -40 / 125 C: 1048 / 957; 991 / 983; 1038 / 999; 1005 / 954; 1008 / 944; 1056 / 1006 |
+| c1-c3 | t2, MB 20, MI 6, MS 12 and MPL 16; and MPS 22; MPL 12 instead | 969 / 1006; 922 / 958; 921 / 994: the smaller latch loses -40 C |
+| g1 | t2, every stage device x1.3 | 1066 / 993 for 1.3x the current (7.2 / 8.0 mA) |
+| g2-g4 | t2 and RND 1.0; MB 20, MI 6 and MS 12; MS 12 | 1056 / 999; 1042 / 1018; 1052 / 988 |
+| h1, h4 | g3 and RND 1.0; and MB 24, MI 8, MS 16 | 1052 / 1036; 1018 / 1028: band 7 saturates near 1.05 GHz on the ring alone at ss |
+| h2, h3 | MPL at L 0.15 / 0.25 | no model below L 0.35 for pfet_01v8_lvt; dropped |
+| k3, m1-m4 | smaller band units (MI 2.5-3, MIC 1.6-2, MSC 4-5), RND 0.7-1.0, MB 12 | overlap of bands 0-1 at ss 125 C up to 26 %, band 7 951-1010; MB 12: band 0 does not start at 0.50 V at ss 125 C |
+| q1 | MI 2.5, MIC 1.6, MSC 4, MS 12, CB 7 x 7, CF 2.4 x 2.4, chain t2 with RND 1.0 | osc bench, schematic, ss: overlap 45.1 / 42.0 %, band 7 1041.5 / 955.9 MHz, but fine_step_max 4.95 / 9.03 %: band 1 steps 5-9 % a leg (ring alone: 357 to 578 MHz over seven legs, 1.1 % a leg in t0); dropped |
+| v1-v3 | t2 with RND 0.5; MPM 36; MND 96 and RND 0.6 | vcg back to the fourth round's levels with RND 0.5: tau at most 1.75 at the four corners (v1) |
+| w0-w3, x1-x4, y1-y4 | v1 with MS 12; band units, CB 3.6-5.4, MCI 22 / MCC 33, RND 0.8-1.2 | overlap of bands 0-1 at ss 125 C from -36 % (w0) to 25 % (y2: CB 4.6, RND 1.0, MCI 22, MCC 33); fine steps in bands 1-2 0.9-1.5 % |
+| y2, z1 | y2; CB 5.4 | band 0 at vmid at ff on the ring alone 584 / 531 MHz (fourth round 387): over what search_band0 allows |
+| r1, r2 | y2 with CB 8.2 x 8.2; and MCI 27, MCC 40.5 | band 0 does not start at 0.50 V at ss 125 C and reads 594 MHz at 0.95 V: not the ring's first mode; dropped |
+| F1, F2 | v1, MS 12, MCI 22, MCC 33, CB 6.2; RND 0.5 / 0.8 | ring_band, ss 125 C: overlap -6.6 / 17.7 %, band 7 961 / 996; ff 125 C: -22.1 / -1.7 % |
+| F4 | F2, MCI 27 (nf 6), MCC 40.5 | ff 125 C: overlap of bands 0-1 18.8 %; tau 2.16 / 2.21 at ss 125 C |
+| G3 | F4, chain x1.5: MVI 3.78, mirror 48/0.5 and 66/0.5, MND 108 (nf 6), RND 0.5 | tau 1.16 / 1.14 (ss -40 C), 1.91 / 1.99 (ss 125 C), 1.38 / 1.45 (ff -40 C), 1.68 / 1.75 (ff 125 C); ripple 5.5-8.3 mV; band 7 1034.8 / 989.3 |
+| G4 | G3, RND 0.51 (0.50 fails poly.1a in the kit's generator) | the round's final sizes, not adopted (below) |
+
+G4 on the osc bench (schematic, ss and ff at both temperature ends, development runs of
+2026-12-23): band overlap 38.0 / 41.2 % at ss and 35.9 / 22.5 % at ff (-40 / 125 C), but
+search_band0 442.3 / 439.7 MHz at ff against at most 364 (fourth round 332.8 / 335.8), and
+fine_step_max 3.11 % at ss -40 C. A trial with the mirror's gain at 1.25 (MPM 60) and MCI 22 / MCC
+33 brought band 0 at ff 125 C on the ring alone from 466.7 to 406.5 MHz, still over the search
+point's bound; it was not run on the osc bench. Band 7 on the ring alone saturates near 1.05 GHz at
+ss whatever the sizes (trials s, g, h), so sizes alone do not give the 1.1 GHz that the drawn
+core's 0.79-0.82 needs. The schematic and the layout keep the fourth round's sizes (section 1):
+G4 would trade a met row (search_band0) for a missed one (band_overlap). This round is the fourth
+recorded attempt at ring_layout_margin; what remains is a change of topology (a latch whose
+pull-up follows the band, or fewer devices on the outputs), not sizes.
+
 ## d2s (cells/d2s.sch)
 
 Input inverters on vreg (0.7/0.15 N, 1.3/0.15 P; about the dummy's gate area) with a weak
