@@ -28,6 +28,11 @@ machines of 2026-12-22, with six to eight runs side by side; the loop times are 
 | ldo_off | the regulator with the ring core, d2s and div2 on the rail, en falling; twelve runs | 10-27 s a run | |
 | loop | the transistor run started in lock (three held runs, the supply-gain deck, then ten reference cycles), extracted ring core, whole run of 2026-12-23 | about 19 min a corner: char 110 s, fine 48-51 s, vctrl 34-37 s, settle 215 s, held runs 200-240 s, transistor 384-389 s | signoff/pending, loop_run_time |
 | model | sampled-loop cases at the window's ends and vmid at three temperatures, 32-kick ISF, Kvdd at the lock point; extracted ring core, whole run of 2026-12-23 | 540-674 s a corner | also three times by the fault lpf_c1_units; signoff/pending, model_run_time |
+| osc | settled first reads (44 ns after a band change, 30 in a sample), vmid reads by period; 1591 ns a corner run, 878 ns a sample; extracted core, development runs of 2026-12-23 beside five to eight other runs (doc/notes/osc.md, section 4) | 626-759 s CPU a corner run, 378-403 s a sample | signoff/pending, osc_run_time |
+| ring | the extracted ring core alone, the compacted layout, one corner and temperature | 94-105 s wall (32-36 s on the schematic) | signoff/ring_core.toml |
+| loop | band windows by band, settled control windows (44 ns), two held runs; extracted core, development runs of 2026-12-23 at a load of 9-11 on 8 cores | 1040 / 1067 s CPU at tt / ff; 295 s at ss, which stops after its sweeps (no lock point); tt wall: char 94 s, fine 48 s, vctrl 78 s, settle 208 s, held runs 166 s, transistor 421 s | signoff/pending, loop_run_time |
+| model | settled ring windows (a calibration run, then waits by step), the temperature ends and the pump and filter runs on a second worker; extracted core, development runs of 2026-12-23 | 924-1279 s CPU, 10.8-12.1 min wall a corner | signoff/pending, model_run_time |
+| ldo | one corner, the new regulator | about 2 s | |
 
 What was done to fit: each osc point settles only as long as its step needs (12 ns after a band
 change, 3 ns after one fine leg) and reads 12 ns, counting rising edges, so a 250 MHz band 0 still
