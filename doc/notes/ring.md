@@ -263,6 +263,14 @@ its base; tau is up / down in ns, band 7 at vmid in MHz.
 | G3 | F4, chain x1.5: MVI 3.78, mirror 48/0.5 and 66/0.5, MND 108 (nf 6), RND 0.5 | tau 1.16 / 1.14 (ss -40 C), 1.91 / 1.99 (ss 125 C), 1.38 / 1.45 (ff -40 C), 1.68 / 1.75 (ff 125 C); ripple 5.5-8.3 mV; band 7 1034.8 / 989.3 |
 | G4 | G3, RND 0.51 (0.50 fails poly.1a in the kit's generator) | the round's final sizes, not adopted (below) |
 
+E1 (G4 with MCI 22, MCC 33 and the mirror's gain 1.25, MPM 60) was drawn with the compacted layout (drc, lvs
+and pex pass, 30971 um2) and run on the osc bench on the extracted core at ss (both ends) and ff
+125 C (development runs of 2026-12-23): search_band7 786.7 / 761.8 MHz (fourth round 777.5 /
+722.7), range_high 836.3 / 824.7 MHz (met), band overlap 12.2 / 13.1 % at ss and -1.72 % at ff 125 C,
+fine_step_min 0.399 % at ff 125 C, fine_step_max 3.89 % at ss -40 C, search_band0 331.5 MHz at ff
+125 C (met), ring 9.37 mA at ff 125 C; tt and ff -40 C were not run. It met no row that the fourth
+round misses on the same layout but range_high, and was not adopted either.
+
 G4 on the osc bench (schematic, ss and ff at both temperature ends, development runs of
 2026-12-23): band overlap 38.0 / 41.2 % at ss and 35.9 / 22.5 % at ff (-40 / 125 C), but
 search_band0 442.3 / 439.7 MHz at ff against at most 364 (fourth round 332.8 / 335.8), and
