@@ -268,8 +268,9 @@ and pex pass, 30971 um2) and run on the osc bench on the extracted core at ss (b
 125 C (development runs of 2026-12-23): search_band7 786.7 / 761.8 MHz (fourth round 777.5 /
 722.7), range_high 836.3 / 824.7 MHz (met), band overlap 12.2 / 13.1 % at ss and -1.72 % at ff 125 C,
 fine_step_min 0.399 % at ff 125 C, fine_step_max 3.89 % at ss -40 C, search_band0 331.5 MHz at ff
-125 C (met), ring 9.37 mA at ff 125 C; tt and ff -40 C were not run. It met no row that the fourth
-round misses on the same layout but range_high, and was not adopted either.
+125 C (met), ring 9.37 mA at ff 125 C; tt and ff -40 C were not run. Of the rows that the fourth
+round missed on the first layout it met only range_high at ss, and it lost fine_step_min at ff
+125 C; it was not adopted either.
 
 G4 on the osc bench (schematic, ss and ff at both temperature ends, development runs of
 2026-12-23): band overlap 38.0 / 41.2 % at ss and 35.9 / 22.5 % at ff (-40 / 125 C), but
