@@ -280,14 +280,14 @@ time-domain tone run, which are not built yet.
        vctrl and C1; the settling comparison kept as settle_step_mismatch_pct.
      - Loop bench: row model_agreement (loop.step_mismatch_pct) on the transistor run, and its
        numerical wander (row loop_transistor_wander, under a tenth of the 400 ps step).
-     - exists: 24.9 % at tt (unmet) and 10.4 % at ff on the transistor run; no figure at ss, where the loop has no lock point; the settling comparison 5.4 / 6.0 % (whole run of 2026-12-23, extracted ring core). The model has no pole for the ring's control chain (C4, ring_control_settling in signoff/pending)
+     - exists: 25.4 % at tt (unmet) and 13.3 % at ff on the transistor run, Kvco read on settled windows (loop bench, development runs of 2026-12-23, extracted ring core); no figure at ss, where 800 MHz has no lock point; the model now carries the ring's control lag (model/budget.py, model/step.py, tau_ctrl 4.5 / 2.6 ns at tt / ff)
    * - C2
      - The reference spur, a transistor row, was read on the behavioural ring (-73 dBc).
      - high
      - ref_spur_dbc from the transistor run; the settling figure kept as settle_ref_spur_dbc.
      - Loop bench: row reference_spur from the 25 MHz ripple of vctrl and the rail in the
        transistor run, through the level's measured Kvco and Kvdd (the bench prints the method).
-     - exists and holds where the loop locks: -46.5 dBc at tt, -42.9 dBc at ff; no figure at ss (whole run of 2026-12-23, extracted ring core); the settling figure -78.4 / -83.4 dBc
+     - exists and holds where the loop locks: -46.8 dBc at tt, -42.9 dBc at ff; no figure at ss (loop bench, development runs of 2026-12-23, extracted ring core)
    * - C3
      - The bandwidth rows left out the PFD's sampling: 2.36 MHz continuous against 2.55 MHz
        sampled at tt.
@@ -297,7 +297,7 @@ time-domain tone run, which are not built yet.
      - tests/test_model_budget.py (a slow loop within 2 % of the continuous transfer; the review's
        loop, z-domain against model/step.py with a phase-modulated reference, within 2 %); rows
        bandwidth_low, bandwidth_high and peaking.
-     - exists: the tests pass (z-domain within 0.5 % of model/step.py; the review's loop 2.53 MHz sampled against 2.35 continuous); the rows are not printed (whole run of 2026-12-23, extracted ring core), see C4
+     - exists: the tests pass (z-domain within 0.5 % of model/step.py, with and without the control lag); the rows are printed again on settled windows (model bench, development runs of 2026-12-23, extracted ring core: bw_min 0.803 / 0.125 / 0.671 MHz, bw_max 1.80 / 1.71 / 2.02 MHz, peaking 1.18 / 3.33 / 1.20 dB at tt / ss / ff; ss and ff on the 28-plate filter), see C4
    * - C4
      - Kvco 164-217 MHz/V in the window's lower half at ss -40 C gives 0.30-0.34 MHz and up to
        2.5 dB; the ring's vctrl capacitance was missing from the filter.
@@ -307,7 +307,7 @@ time-domain tone run, which are not built yet.
        and 0.95 V at the corner's temperature and both ends, with the ring's pin in C2.
      - Model bench cases (model_*_bw_mhz, printed per case) and rows bandwidth_low,
        bandwidth_high, peaking; Kvco by window half in doc/notes/ring.md, section 6.
-     - partly: Kvco at the lock bands 166-615 MHz/V over both halves at ss and ff (osc bench, schematic, 2026-12-23), 164-1142 before; the model bench judges every case, but the new control chain settles with a time constant near 8 ns, so its 2 ns windows drift 9-11 % and the rows are not printed (whole run of 2026-12-23, extracted ring core); on settled windows at tt (schematic) 0.32-1.12 MHz and up to 2.59 dB: the filter is not retuned. The ring's vctrl pin is now one native gate (about 1 fF)
+     - partly: Kvco at the lock bands 166-615 MHz/V over both halves at ss and ff (osc bench, schematic, 2026-12-23), 164-1142 before; the model bench now waits for the ring's control (drift at most 0.6 %) and prints every case; the filter is retuned (43.7 kOhm, C1 39 pF); at ss, N = 16, -40 C, 0.95 V the ring's curve is flat (26.8 MHz/V) and bandwidth_low (0.125 MHz) and peaking (3.33 dB) miss there (signoff/pending)
    * - C5
      - The regulator bench drew 2.4 mA, a third of the ring's current; at the real load the
        10 MHz rejection was 25.3 dB at ss.
@@ -315,7 +315,7 @@ time-domain tone run, which are not built yet.
      - Constant-gm bias, M10 on its own low-density gate line, native pass device at 150 fingers;
        the bench loaded with 8 mA, above the ring's current at every corner.
      - Rows ldo_rejection_100k, _1m and _10m_budget at 8 mA.
-     - fixed: 59.0 / 47.6 / 28.1 dB at 100 kHz / 1 MHz / 10 MHz at ss, the least of the three corners (whole run of 2026-12-23, extracted ring core); the 30 dB stretch row reads 28.1 dB at ss
+     - fixed: at ss, the least of the three corners, 66.1 / 56.3 / 34.2 dB at 100 kHz / 1 MHz / 10 MHz at -40 C (bench ldo, schematic, development runs of 2026-12-23, the regulator with supply injection into its Miller node); the 30 dB stretch row is met at every corner
    * - C6
      - With en = 0 the native pass device kept the rail at 0.45-0.54 V with the ring running.
      - high
@@ -336,7 +336,7 @@ time-domain tone run, which are not built yet.
      - Band 7 at ss -40 C and vmid >= 1.0 GHz on the schematic; a compact layout.
      - Rows search_band7 and range_high on the extracted ring core; the ring core's own row
        ring_range_high.
-     - not met: band 7 at ss -40 C and vmid 986.9 MHz on the schematic (fourth round); the drawn core runs at 0.77-0.81 of it, so search_band7 reads 777.5 / 722.7 MHz, range_high 784.8 MHz at ss 125 C and ring_range_high 799.3 MHz (whole run of 2026-12-23, extracted ring core); three ring rounds recorded
+     - partly: the compacted layout runs at 0.79-0.82 of the schematic; range_high 822.1 MHz at ss 125 C and ring_range_high 837.0 MHz are met; search_band7 reads 814.9 / 755.9 MHz at ss -40 / 125 C (clean-clone CI run of 2026-12-23, extracted ring core); band 7 on the ring alone saturates near 1.05 GHz at ss whatever the sizes (fifth round, doc/notes/ring.md, section 8): four rounds recorded, a change of topology open
    * - C13
      - Kvdd for the tone row was interpolated between bands at vmid.
      - medium

@@ -40,29 +40,30 @@ The ring core is drawn; every osc, loop and model figure below comes from its ex
 (parasitics "c") with the other blocks on their schematics, or from the real-number model fitted to
 those runs at the corner, as the row says. All come from one whole run on a clean clone,
 `.ci/run` (`signoff run signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`),
-2026-12-23, 8 cores, 52.9 minutes. Where a row is read at both temperature ends the cell gives
+2026-12-23, 8 cores, for the osc and ring rows; the regulator rows come from bench ldo's development
+runs of 2026-12-23 and the rest from the whole run before (52.9 minutes) unless doc/notes says more. Where a row is read at both temperature ends the cell gives
 -40 C / 125 C. A figure in **bold** misses its limit; "none" means the bench printed no figure
 there, and signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C;
 ff 1.89 V -40 C.
 
 | row | figure (run) | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_low | osc.fmin_mhz (extracted ring) | <= 400 MHz | 170 / 160 | 126 / 103 | 239 / 251 |
-| range_high | osc.fmax_mhz (extracted ring) | >= 800 MHz | 1084 / 978 | 829 / **785** | 1378 / 1197 |
-| band_overlap | osc.band_overlap_pct (extracted ring) | >= 15 % | **9.9** / **-39.2** | **-2.9** / **-38.7** | **-3.3** / **-51.2** |
-| fine_step_min | osc.fine_step_min_pct (extracted ring) | >= 0.5 % | **0.379** / 0.524 | 0.640 / 0.650 | **0.470** / **0.436** |
-| fine_step_max | osc.fine_step_max_pct (extracted ring) | <= 2 % | **2.09** / **2.01** | **4.67** / **3.93** | 0.84 / 0.98 |
-| fine_step_min_mismatch | 10 samples at tt (extracted ring) | >= 0.5 % | 0.550-0.560 | | |
-| fine_step_max_mismatch | 10 samples at tt (extracted ring) | <= 2 % | 1.63-**2.47** | | |
+| range_low | osc.fmin_mhz (extracted ring) | <= 400 MHz | 175 / 165 | 129 / 106 | 246 / 259 |
+| range_high | osc.fmax_mhz (extracted ring) | >= 800 MHz | 1135 / 1024 | 870 / 822 | 1445 / 1252 |
+| band_overlap | osc.band_overlap_pct (extracted ring) | >= 15 % | **9.7** / **-39.7** | **-3.5** / **-38.9** | **-3.5** / **-51.9** |
+| fine_step_min | osc.fine_step_min_pct (extracted ring) | >= 0.5 % | 0.541 / 0.534 | 0.644 / 0.670 | **0.457** / **0.448** |
+| fine_step_max | osc.fine_step_max_pct (extracted ring) | <= 2 % | 0.83 / 0.86 | 1.45 / 1.14 | 0.67 / 0.67 |
+| fine_step_min_mismatch | 10 samples at tt (extracted ring) | >= 0.5 % | 0.509-0.577 | | |
+| fine_step_max_mismatch | 10 samples at tt (extracted ring) | <= 2 % | 0.830-0.874 | | |
 | bypass_range_low (printed) | osc.bypass_fmin_mhz (extracted ring) | | 210 / 204 | 150 / 128 | 313 / 324 |
 | bypass_range_high (printed) | osc.bypass_fmax_mhz (extracted ring) | | 1536 / 1282 | 1154 / 1013 | 1955 / 1576 |
-| search_band7 (project) | osc.search_b7_mhz at ss (extracted ring) | >= 880 MHz | | **777** / **723** | |
-| search_band0 (project) | osc.search_b0_mhz at ff (extracted ring) | <= 364 MHz | | | 297 / 287 |
-| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (extracted ring) | >= 800 MHz | 1093 / 990 | 847 / **799.3** | 1385 / 1206 |
-| ldo_rejection_100k (project) | ldo.psrr_100k_db, 8 mA (schematic) | >= 46 dB | 66.2 | 59.0 | 67.8 |
-| ldo_rejection_1m (project) | ldo.psrr_1m_db, 8 mA (schematic) | >= 40 dB | 52.5 | 47.6 | 55.3 |
-| ldo_rejection_10m_budget (project) | ldo.psrr_10m_db, 8 mA (schematic) | >= 26 dB | 33.4 | 28.1 | 36.8 |
-| ldo_rejection_10m (stretch) | ldo.psrr_10m_db, 8 mA (schematic) | >= 30 dB | 33.4 | **28.1** | 36.8 |
+| search_band7 (project) | osc.search_b7_mhz at ss (extracted ring) | >= 880 MHz | | **815** / **756** | |
+| search_band0 (project) | osc.search_b0_mhz at ff (extracted ring) | <= 364 MHz | | | 306 / 296 |
+| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (extracted ring) | >= 800 MHz | 1147 / 1036 | 890 / 837.0 | 1452 / 1262 |
+| ldo_rejection_100k (project) | ldo.psrr_100k_db, 8 mA (schematic) | >= 46 dB | 68.7 | 63.4 | 68.8 |
+| ldo_rejection_1m (project) | ldo.psrr_1m_db, 8 mA (schematic) | >= 40 dB | 61.1 | 59.5 | 60.1 |
+| ldo_rejection_10m_budget (project) | ldo.psrr_10m_db, 8 mA (schematic) | >= 26 dB | 40.8 | 39.5 | 40.1 |
+| ldo_rejection_10m (stretch) | ldo.psrr_10m_db, 8 mA (schematic) | >= 30 dB | 40.8 | 39.5 | 40.1 |
 | ldo_off_rail (project) | ldo_off.vreg_off_mv, worst of 1.71 / 1.89 V (extracted ring on the rail) | <= 100 mV | 0.17 / 3.64 | 0.22 / 0.90 | 0.13 / 28.5 |
 | static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.4 | 28.3 | 8.2 |
 | lock_typical, lock_corners | loop.lock_error_ps (settling run) | <= 100 ps | 7.96 | **none** | 3.29 |
@@ -74,7 +75,7 @@ ff 1.89 V -40 C.
 | loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.59 | **none** | 0.72 |
 | loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.8 | **none** | 3.3 |
 | power | loop.power_mw (transistor run) | <= 30 mW | 18.6 | | (23.1) |
-| bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model) | 0.6-2.5 MHz, 2 dB | **none** | **none** | **none** |
+| bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model, development runs of 2026-12-23; ss and ff on the 28-plate filter) | 0.6-2.5 MHz, 2 dB | 0.80-1.80, 1.18 | **0.125**-1.71, **3.33** | 0.67-2.02, 1.20 |
 | supply_tones | model.tone_pp_ps (model) | <= 100 ps | 42.8 | 75.9 | 29.7 |
 | supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 9320 | 17889 | 8161 |
 | random_jitter | model.rj_rms_ps (model, estimate) | <= 15 ps | 6.4 | 10.0 | 5.7 |
@@ -84,11 +85,12 @@ ff 1.89 V -40 C.
 | logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns (Icarus, model) | 0, >= 8, 0 | 0, 13, 0 | | |
 | flow rows | | | not built yet | | |
 
-The drawn ring core measures 28947 um2 (ring_core.area_um2) with 2583 fF of extracted wiring
+The drawn ring core measures 30204 um2 (ring_core.area_um2) with 2434 fF of extracted wiring
 (ring_core.wiring_fF); drc (Magic's full rules and the kit's KLayout deck) and lvs (254 devices,
-19 ports) pass, and the layout fault layout_mim_group is caught by lvs. The layout slows band 7 to
-0.77-0.81 of the schematic (doc/notes/ring.md, section 7; doc/notes/ring_layout.md), twice the
-margin that the fourth-round ring left, so the slow corner's range, search point and loop miss.
+19 ports) pass, and the layout fault layout_mim_group is caught by lvs. The compacted layout (even
+finger counts with inner output drains, band MIMs in two rows, spaced channels) slows band 7 to
+0.79-0.82 of the schematic (doc/notes/ring_layout.md, section 3), against 0.77-0.81 before, so
+range_high and ring_range_high are met at every corner and band 7's search point at ss still misses.
 The fourth round (a native V-to-I, a mirror and an lvt diode set the control gate) holds Kvco at
 the lock bands to 166-615 MHz/V over the whole window, against 164-1142 before, but its control
 settles with a time constant near 8 ns, which the model bench does not wait for, so the bandwidth
