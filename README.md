@@ -66,22 +66,22 @@ ff 1.89 V -40 C.
 | ldo_rejection_10m (stretch) | ldo.psrr_10m_db, 8 mA (schematic) | >= 30 dB | 40.8 | 39.5 | 40.1 |
 | ldo_off_rail (project) | ldo_off.vreg_off_mv, worst of 1.71 / 1.89 V (extracted ring on the rail) | <= 100 mV | 0.17 / 3.64 | 0.22 / 0.90 | 0.13 / 28.5 |
 | static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.4 | 28.3 | 8.2 |
-| lock_typical, lock_corners | loop.lock_error_ps (settling run) | <= 100 ps | 7.96 | **none** | 3.29 |
-| model_agreement | loop.step_mismatch_pct (transistor run against the model) | <= 20 % | **24.9** | **none** | 10.4 |
-| reference_spur | loop.ref_spur_dbc (transistor run, vctrl and rail ripple) | <= -32 dBc | -46.5 | **none** | -42.9 |
+| lock_typical, lock_corners | loop.lock_error_ps (settling run, clean-clone CI run of 2026-12-23) | <= 100 ps | 6.16 | 10.6 | 4.62 |
+| model_agreement | loop.step_mismatch_pct (transistor run against the model with the control lag) | <= 20 % | see signoff/pending | **44.85** | see signoff/pending |
+| reference_spur | loop.ref_spur_dbc (transistor run, vctrl and rail ripple) | <= -32 dBc | -46.8 (development run) | -54.4 | -42.9 (development run) |
 | static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +5.7 | none | +0.6 |
 | loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | **none** | 0, 0 |
 | loop_transistor_start (project) | loop.tr_start_error_pct (transistor run) | <= 10 % | 0.01 | **none** | 0.00 |
 | loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.59 | **none** | 0.72 |
 | loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.8 | **none** | 3.3 |
 | power | loop.power_mw (transistor run) | <= 30 mW | 18.6 | | (23.1) |
-| bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model, development runs of 2026-12-23; ss and ff on the 28-plate filter) | 0.6-2.5 MHz, 2 dB | 0.80-1.80, 1.18 | **0.125**-1.71, **3.33** | 0.67-2.02, 1.20 |
-| supply_tones | model.tone_pp_ps (model) | <= 100 ps | 42.8 | 75.9 | 29.7 |
+| bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model, clean-clone CI run of 2026-12-23) | 0.6-2.5 MHz, 2 dB | 0.87-1.94, 1.26 | **0.183**-1.44, **3.05** | 0.72-2.14, 1.44 |
+| supply_tones | model.tone_pp_ps (model, clean-clone CI run of 2026-12-23) | <= 100 ps | 19.8 | 39.2 | 10.6 |
 | supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 9320 | 17889 | 8161 |
-| random_jitter | model.rj_rms_ps (model, estimate) | <= 15 ps | 6.4 | 10.0 | 5.7 |
+| random_jitter | model.rj_rms_ps (model, estimate, clean-clone CI run of 2026-12-23) | <= 15 ps | 5.1 | 6.3 | 4.2 |
 | ramp_lock | model.ramp_unlocks (model) | 0 | 0 | 0 | 0 |
 | ramp_period | model.ramp_period_err_pct (model) | <= 3 % | 0.19 | 0.25 | 0.77 |
-| relock | model.relock_us (model) | <= 12 us | 7.72 | 8.56 | 8.24 |
+| relock | model.relock_us (model, clean-clone CI run of 2026-12-23) | <= 12 us | 8.92 | 8.80 | 6.96 |
 | logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns (Icarus, model) | 0, >= 8, 0 | 0, 13, 0 | | |
 | flow rows | | | not built yet | | |
 
