@@ -69,11 +69,11 @@ ff 1.89 V -40 C.
 | lock_typical, lock_corners | loop.lock_error_ps (settling run, clean-clone CI run of 2026-12-23) | <= 100 ps | 6.16 | 10.6 | 4.62 |
 | model_agreement | loop.step_mismatch_pct (transistor run against the model with the control lag) | <= 20 % | see signoff/pending | **44.85** | see signoff/pending |
 | reference_spur | loop.ref_spur_dbc (transistor run, vctrl and rail ripple) | <= -32 dBc | -46.8 (development run) | -54.4 | -42.9 (development run) |
-| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +5.7 | none | +0.6 |
-| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | **none** | 0, 0 |
-| loop_transistor_start (project) | loop.tr_start_error_pct (transistor run) | <= 10 % | 0.01 | **none** | 0.00 |
-| loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.59 | **none** | 0.72 |
-| loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.8 | **none** | 3.3 |
+| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +5.8 (development run) | +8.3 | +1.6 (development run) |
+| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 (development run) | 0, 0 | 0, 0 (development run) |
+| loop_transistor_start (project) | loop.tr_start_error_pct (transistor run) | <= 10 % | 0.17 (development run) | 0.30 | 0.26 (development run) |
+| loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.63 (development run) | 1.07 | 0.60 (development run) |
+| loop_start_drift (project) | loop.settle_start_drift_mv (settling run, clean-clone CI run) | <= 20 mV | 1.9 | 0.8 | 3.3 |
 | power | loop.power_mw (transistor run) | <= 30 mW | 18.6 | | (23.1) |
 | bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model, clean-clone CI run of 2026-12-23) | 0.6-2.5 MHz, 2 dB | 0.87-1.94, 1.26 | **0.183**-1.44, **3.05** | 0.72-2.14, 1.44 |
 | supply_tones | model.tone_pp_ps (model, clean-clone CI run of 2026-12-23) | <= 100 ps | 19.8 | 39.2 | 10.6 |
