@@ -280,14 +280,14 @@ time-domain tone run, which are not built yet.
        vctrl and C1; the settling comparison kept as settle_step_mismatch_pct.
      - Loop bench: row model_agreement (loop.step_mismatch_pct) on the transistor run, and its
        numerical wander (row loop_transistor_wander, under a tenth of the 400 ps step).
-     - exists: 25.4 % at tt (unmet) and 13.3 % at ff on the transistor run, Kvco read on settled windows (loop bench, development runs of 2026-12-23, extracted ring core); no figure at ss, where 800 MHz has no lock point; the model now carries the ring's control lag (model/budget.py, model/step.py, tau_ctrl 4.5 / 2.6 ns at tt / ff)
+     - partly: 17.05 % at tt and 15.63 % at ff on the transistor run, the model with the ring's control lag (tau_ctrl 3.74 / 2.47 ns); 44.85 % at ss (unmet), where the compacted layout now gives 800 MHz a lock point and the transistors correct the step faster than the model (clean-clone CI run of 2026-12-23, extracted ring core)
    * - C2
      - The reference spur, a transistor row, was read on the behavioural ring (-73 dBc).
      - high
      - ref_spur_dbc from the transistor run; the settling figure kept as settle_ref_spur_dbc.
      - Loop bench: row reference_spur from the 25 MHz ripple of vctrl and the rail in the
        transistor run, through the level's measured Kvco and Kvdd (the bench prints the method).
-     - exists and holds where the loop locks: -46.8 dBc at tt, -42.9 dBc at ff; no figure at ss (loop bench, development runs of 2026-12-23, extracted ring core)
+     - fixed: -48.4 / -54.4 / -47.3 dBc at tt / ss / ff from the transistor run (clean-clone CI run of 2026-12-23, extracted ring core)
    * - C3
      - The bandwidth rows left out the PFD's sampling: 2.36 MHz continuous against 2.55 MHz
        sampled at tt.
@@ -351,7 +351,7 @@ time-domain tone run, which are not built yet.
        counter in reset and no reference edge; the PFD sees its first edges at the release.
      - Loop bench: row loop_transistor_start (first cycle's error within 10 % of the intended
        400 ps step), model_agreement on this run.
-     - fixed where the loop locks: first cycle within 0.01 % of the 400 ps step, wander 0.59-0.72 % of it, count and sign met at tt and ff; the hold switch's charge on vctrl is measured and printed; no run at ss (whole run of 2026-12-23, extracted ring core)
+     - fixed: first cycle within 0.27-0.34 % of the 400 ps step, wander 0.68-1.07 % of it, count and sign met at tt, ss and ff (clean-clone CI run of 2026-12-23, extracted ring core)
    * - C7
      - A reference burst of a few edges leaves ref_lost set for good: the clear acts only on its
        request's rising edge.

@@ -67,14 +67,14 @@ ff 1.89 V -40 C.
 | ldo_off_rail (project) | ldo_off.vreg_off_mv, worst of 1.71 / 1.89 V (extracted ring on the rail) | <= 100 mV | 0.17 / 3.64 | 0.22 / 0.90 | 0.13 / 28.5 |
 | static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.4 | 28.3 | 8.2 |
 | lock_typical, lock_corners | loop.lock_error_ps (settling run, clean-clone CI run of 2026-12-23) | <= 100 ps | 6.16 | 10.6 | 4.62 |
-| model_agreement | loop.step_mismatch_pct (transistor run against the model with the control lag) | <= 20 % | see signoff/pending | **44.85** | see signoff/pending |
-| reference_spur | loop.ref_spur_dbc (transistor run, vctrl and rail ripple) | <= -32 dBc | -46.8 (development run) | -54.4 | -42.9 (development run) |
-| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +5.8 (development run) | +8.3 | +1.6 (development run) |
-| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 (development run) | 0, 0 | 0, 0 (development run) |
-| loop_transistor_start (project) | loop.tr_start_error_pct (transistor run) | <= 10 % | 0.17 (development run) | 0.30 | 0.26 (development run) |
-| loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.63 (development run) | 1.07 | 0.60 (development run) |
+| model_agreement | loop.step_mismatch_pct (transistor run against the model with the control lag) | <= 20 % | 17.05 | **44.85** | 15.63 |
+| reference_spur | loop.ref_spur_dbc (transistor run, vctrl and rail ripple) | <= -32 dBc | -48.4 | -54.4 | -47.3 |
+| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +5.0 | +8.3 | +1.7 |
+| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| loop_transistor_start (project) | loop.tr_start_error_pct (transistor run) | <= 10 % | 0.34 | 0.30 | 0.27 |
+| loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.75 | 1.07 | 0.68 |
 | loop_start_drift (project) | loop.settle_start_drift_mv (settling run, clean-clone CI run) | <= 20 mV | 1.9 | 0.8 | 3.3 |
-| power | loop.power_mw (transistor run) | <= 30 mW | 18.6 | | (23.1) |
+| power | loop.power_mw (transistor run) | <= 30 mW | 18.4 | | (22.7) |
 | bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model, clean-clone CI run of 2026-12-23) | 0.6-2.5 MHz, 2 dB | 0.87-1.94, 1.26 | **0.183**-1.44, **3.05** | 0.72-2.14, 1.44 |
 | supply_tones | model.tone_pp_ps (model, clean-clone CI run of 2026-12-23) | <= 100 ps | 19.8 | 39.2 | 10.6 |
 | supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 9320 | 17889 | 8161 |
