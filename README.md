@@ -92,11 +92,11 @@ finger counts with inner output drains, band MIMs in two rows, spaced channels) 
 0.79-0.82 of the schematic (doc/notes/ring_layout.md, section 3), against 0.77-0.81 before, so
 range_high and ring_range_high are met at every corner and band 7's search point at ss still misses.
 The fourth round (a native V-to-I, a mirror and an lvt diode set the control gate) holds Kvco at
-the lock bands to 166-615 MHz/V over the whole window, against 164-1142 before, but its control
-settles with a time constant near 8 ns, which the model bench does not wait for, so the bandwidth
-rows are not printed, and band 0 no longer overlaps band 1. The loop bench finds band 5, fine 0
-and vctrl 0.759 V for 800 MHz at tt (Kvco 369 MHz/V, ring 7.5 mA) and band 3, fine 7, 0.764 V at ff
-(502 MHz/V, 9.2 mA); at ss no lock point exists. Its lock figures come from the settling run (ring
+the lock bands to 166-615 MHz/V over the whole window, against 164-1142 before; its control
+settles with a time constant of 2.5-6.3 ns, which the osc, loop and model benches now wait for and
+the model carries as a lag (tau_ctrl), and band 0 no longer overlaps band 1. The loop bench locks
+800 MHz at tt, ss and ff on the extracted core (clean-clone CI run of 2026-12-23; at ss Kvco
+248.4 MHz/V at the lock point). Its lock figures come from the settling run (ring
 and dividers behavioural, fitted to the corner's characterisation of the extracted core;
 regulator, pfd, pump, filter and vwin on transistors; 5 us at N = 32 with the reference 1 ns
 late); model agreement, spur, count, sign and power come from ten reference cycles of the whole
