@@ -49,4 +49,4 @@ whole level on transistors, started in lock). Trials that were dropped are in do
 | 2026-12-23 | third-round ring, 0.50-0.95 V window, 19.6 kOhm / 62 pF filter, smooth settling reference, model step, two faults; clean-clone .ci/run | 8 cores | 27.8 min | 161.0 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0 |
 | 2026-12-23 | fourth-round ring drawn and extracted in every bench, regulator at 8 mA, transistor run started in lock, sampled-loop model; clean-clone .ci/run | 8 cores | 52.9 min | 265.7 min (user + sys) | SIGNOFF FAIL on both configurations (the failing rows were not yet listed in signoff/pending; they are now), exit 2 |
 | 2026-12-23 | the same sources with signoff/pending from the run above; clean-clone .ci/run | 8 cores | 54.3 min | 294.8 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 190 passed; over the 200 CPU-minutes (signoff/pending, ci_cpu_time) |
-| 2026-12-23 | compacted ring layout, settled osc, loop and model benches, the model's control lag, new regulator and filter; clean-clone .ci/run | 8 cores | over 41 min (at its faults check, the fault lpf_c1_units's three model runs, when this table was written) | not printed yet | spec FAIL on ten pending rows under which nothing failed any more (range_high, fine_step_max, fine_step_max_mismatch, lock_corners, reference_spur and the five loop_transistor and loop_start_drift rows), removed from signoff/pending after the run; the run with that list is still to be made |
+| 2026-12-23 | compacted ring layout, settled osc, loop and model benches, the model's control lag, new regulator and filter; clean-clone .ci/run | 8 cores | 45.7 min | 271.1 min (user + sys) | SIGNOFF OPEN on ring_core; SIGNOFF FAIL on chargetileclock, exit 2, only on ten pending rows under which nothing failed any more (range_high, fine_step_max, fine_step_max_mismatch, lock_corners, reference_spur and the five loop_transistor and loop_start_drift rows), removed from signoff/pending after the run; every other failing item has its row; faults open (lpf_c1_units); the run with the new list is still to be made; over the 200 CPU-minutes (ci_cpu_time) |
