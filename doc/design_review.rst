@@ -297,7 +297,7 @@ time-domain tone run, which are not built yet.
      - tests/test_model_budget.py (a slow loop within 2 % of the continuous transfer; the review's
        loop, z-domain against model/step.py with a phase-modulated reference, within 2 %); rows
        bandwidth_low, bandwidth_high and peaking.
-     - exists: the tests pass (z-domain within 0.5 % of model/step.py, with and without the control lag); the rows are printed again on settled windows (model bench, development runs of 2026-12-23, extracted ring core: bw_min 0.803 / 0.125 / 0.671 MHz, bw_max 1.80 / 1.71 / 2.02 MHz, peaking 1.18 / 3.33 / 1.20 dB at tt / ss / ff; ss and ff on the 28-plate filter), see C4
+     - exists: the tests pass (z-domain within 0.5 % of model/step.py, with and without the control lag); the rows are printed again on settled windows (clean-clone CI run of 2026-12-23, model on the extracted ring core: bw_min 0.865 / 0.183 / 0.725 MHz, bw_max 1.94 / 1.44 / 2.14 MHz, peaking 1.26 / 3.05 / 1.44 dB at tt / ss / ff), see C4
    * - C4
      - Kvco 164-217 MHz/V in the window's lower half at ss -40 C gives 0.30-0.34 MHz and up to
        2.5 dB; the ring's vctrl capacitance was missing from the filter.
@@ -307,7 +307,7 @@ time-domain tone run, which are not built yet.
        and 0.95 V at the corner's temperature and both ends, with the ring's pin in C2.
      - Model bench cases (model_*_bw_mhz, printed per case) and rows bandwidth_low,
        bandwidth_high, peaking; Kvco by window half in doc/notes/ring.md, section 6.
-     - partly: Kvco at the lock bands 166-615 MHz/V over both halves at ss and ff (osc bench, schematic, 2026-12-23), 164-1142 before; the model bench now waits for the ring's control (drift at most 0.6 %) and prints every case; the filter is retuned (43.7 kOhm, C1 39 pF); at ss, N = 16, -40 C, 0.95 V the ring's curve is flat (26.8 MHz/V) and bandwidth_low (0.125 MHz) and peaking (3.33 dB) miss there (signoff/pending)
+     - partly: Kvco at the lock bands 166-615 MHz/V over both halves at ss and ff (osc bench, schematic, 2026-12-23), 164-1142 before; the model bench now waits for the ring's control (drift at most 0.6 %) and prints every case; the filter is retuned (43.7 kOhm, C1 39 pF); at ss, N = 16, -40 C, 0.95 V the ring's curve is flat (26.8 MHz/V) and bandwidth_low (0.183 MHz) and peaking (3.05 dB) miss there (clean-clone CI run of 2026-12-23; signoff/pending)
    * - C5
      - The regulator bench drew 2.4 mA, a third of the ring's current; at the real load the
        10 MHz rejection was 25.3 dB at ss.
