@@ -752,6 +752,13 @@ def main() -> None:
     for c in open_cases:
         print(f"model:   N {c['n']:2d}  {c['temp']:6.1f} C  band {c['band']}  vctrl {c['vc']:.3f} V  "
               f"Kvco {c['kvco'] / 1e6:7.1f} MHz/V: the loop does not close", file=sys.stderr)
+    # the cases with the filter taken out, for bench/lpf_budget.py
+    (work / "loop_cases.json").write_text(json.dumps({
+        "run": f"bench/model.py at {corner}, {tc:g} C", "corner": corner, "temp_c": tc, "tau_ctrl_s": tau_ctrl,
+        "cases": [dict({k: c[k] for k in ("n", "temp", "vc", "band", "kvco", "icp", "r", "c1", "where")},
+                       c2_ring=c["c2"] - pump_t[c["temp"]][1][2], c2=c["c2"], bw=c["bw"], peaking=c["peaking"])
+                  for c in cases],
+        "open_cases": len(open_cases), "missing": missing}, indent=1))
     used = {(c["temp"], c["band"]) for c in cases + open_cases}
     grid = [(math.inf if p["drift"] is None else abs(p["drift"]), p["band"], p["vc"], temp)
             for temp in ring for p in ring[temp]
