@@ -14,7 +14,7 @@ CELLS := pfd cp lpf ring_core ldo d2s div2 retime vwin
 CONFIG := signoff/chargetileclock.toml
 CONFIGS := signoff/ring_core.toml $(CONFIG)
 
-.PHONY: all netlists rtl layout loop test pytest signoff pending plots model-params clean
+.PHONY: all netlists rtl layout loop test pytest signoff pending plots model-params lpf-cases clean
 all: netlists rtl layout
 
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -80,6 +80,11 @@ model-params: all
 	  sed '3a // Copied to model/ by make model-params from signoff sim $(CONFIG) model --corner '$$c \
 	    build/model-params/spec/model/$$c/corner_$$c.svh > model/corner_$$c.svh || exit 1; \
 	done
+
+# the typical corner's loop cases that bench/lpf_budget.py puts the built filter into (outside CI)
+lpf-cases: all
+	signoff sim $(CONFIG) model --corner tt --out build/lpf-cases
+	python3 bench/lpf_budget.py --take build/lpf-cases/spec/model/tt/loop_cases.json --date "$$(date -u +%F)"
 
 clean:
 	rm -rf build
