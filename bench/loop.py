@@ -44,10 +44,13 @@ T_REF_LATE = 1e-9     # settling run: the phase step, the reference this much af
 T_STOP = 5.0e-6       # settling run: at least 5 us
 T_STEP = 40e-12       # settling run: largest step (10 ps gives the same errors within 3 ps)
 LAST = 20             # final reference cycles of the lock figures
-T_RST = 60e-9         # transistor run: counter released, first feedback edge 2 to 3 div8 periods later
-T_OPEN = 74e-9        # transistor run: the hold opens (2 ns ramp); the band's floating plates settle by 60 ns
-T_READ = 20e-9        # transistor run: the held ring's frequency, read before T_OPEN
-T_PRE = 100e-9        # transistor run: held1 ends at its first feedback edge, by this at the latest
+T_RST = 60e-9         # held1: counter released, first feedback edge 2 to 3 div8 periods later
+T_OPEN = 74e-9        # held1: the hold opens (2 ns ramp); held1 and held2 read the secant before it
+T_READ = 20e-9        # held runs: the held ring's frequency, read over this before an opening
+T_PRE = 100e-9        # held1 ends at its first feedback edge, by this at the latest
+T_OPEN_RUN = 164e-9   # held2 and the transistor run: read and opened here; after the band code at 2 ns
+                      # the held ring at ss falls 0.45 MHz from 64 ns, within 40 kHz of settled by 154
+T_RST_RUN = T_OPEN_RUN - (T_OPEN - T_RST)
 TR_STEP = 20e-12      # transistor run: largest step, about 62 a cycle of 800 MHz
 TR_OFFSET = 400e-12   # transistor run: the reference this much after the first feedback edge
 PLACE_TOL = 0.01      # transistor run: the reference's first edge within 1 % of TR_OFFSET of its place
@@ -186,6 +189,26 @@ def tuning_table(xs: list[float], ys: list[float]) -> dict[str, float]:
     return {**{f"va{k}": v for k, v in enumerate(va)}, **{f"fa{k}": f for k, f in enumerate(fa)}}
 
 
+def edge_frequency(rise: np.ndarray, start: float, stop: float, least: int = 8) -> float:
+    """Frequency of the rising edges inside [start, stop]: the slope of a line through their
+    times against their count; fewer than `least` edges is refused."""
+    rise = np.asarray(rise, dtype=float)
+    if rise.ndim != 1 or not np.all(np.isfinite(rise)):
+        raise MeasureError("the edges must be a 1-D array of finite times")
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise MeasureError("the read window must end after it starts")
+    inside = rise[(rise >= start) & (rise <= stop)]
+    if inside.size < least:
+        raise MeasureError(f"{inside.size} edges in {start * 1e9:.2f}..{stop * 1e9:.2f} ns, {least} needed")
+    return 1 / np.polyfit(np.arange(inside.size), inside, 1)[0]
+
+
+def held_drift(rise: np.ndarray, start: float, stop: float) -> float:
+    """The held ring's drift over a read: frequency of its second half less that of its first."""
+    mid = 0.5 * (start + stop)
+    return edge_frequency(rise, mid, stop, 4) - edge_frequency(rise, start, mid, 4)
+
+
 def main() -> None:
     work = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
@@ -305,77 +328,81 @@ def main() -> None:
     ref_delay = float(rise[0]) - 2e-9
     print(f"tr_ref_delay_ps = {ref_delay * 1e12:.2f}")
 
-    def held(path: Path, stop: float) -> tuple[np.ndarray, dict, np.ndarray, dict[str, float]]:
-        """The held ring's frequency, vctrl and C1 before the opening and the rail, from a run's
-        table that reaches at least stop."""
+    def held(path: Path, stop: float, t_open: float) -> tuple[np.ndarray, dict, np.ndarray, dict[str, float]]:
+        """The held ring's frequency, its drift, vctrl and C1 before t_open and the rail, from a
+        run's table that reaches at least stop."""
         t, w = read_wrdata(path, ["v(fb)", "v(clk_out)", "v(vctrl)", "v(xpll.c1)", "v(vreg)"])
         if t[-1] < stop:
             raise MeasureError(f"{path.name} ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
         out = edges(t, w["v(clk_out)"], level)
-        read = out[(out >= T_OPEN - T_READ) & (out <= T_OPEN)]
-        if read.size < 8:
-            raise MeasureError(f"{path.name}: the held ring gives {read.size} edges before the opening")
-        period = np.polyfit(np.arange(read.size), read, 1)[0]
-        last = out[out <= T_OPEN][-N - 1:]
-        before = (T_OPEN - 8e-9, T_OPEN)
+        try:
+            f = edge_frequency(out, t_open - T_READ, t_open)
+        except MeasureError as err:
+            raise MeasureError(f"{path.name}: the held ring before the opening: {err}") from None
+        last = out[out <= t_open][-N - 1:]
+        before = (t_open - 8e-9, t_open)
         return t, w, out, {
-            "f": 1 / period, "wander": float(np.ptp(tie(last))),
+            "f": f, "drift": held_drift(out, t_open - T_READ, t_open),
+            "wander": float(np.ptp(tie(last))),
             "v_before": cycle_mean(t, w["v(vctrl)"], out, *before),
             "c1_before": cycle_mean(t, w["v(xpll.c1)"], out, *before),
-            "vreg": cycle_mean(t, w["v(vreg)"], out, T_OPEN - T_READ, T_OPEN),
+            "vreg": cycle_mean(t, w["v(vreg)"], out, t_open - T_READ, t_open),
         }
 
-    def opened(path: Path) -> dict[str, float]:
+    def opened(path: Path, t_open: float, t_rst: float) -> dict[str, float]:
         """held(), and the first feedback edge with vctrl and C1 between the opening and it."""
-        t, w, out, fig = held(path, T_OPEN)
+        t, w, out, fig = held(path, t_open, t_open)
         fb = edges(t, w["v(fb)"], level)
-        fb = fb[fb > T_RST]
+        fb = fb[fb > t_rst]
         if fb.size == 0:
             raise MeasureError(f"{path.name}: no feedback edge after the counter's release")
-        if fb[0] < T_OPEN + 4e-9:
+        if fb[0] < t_open + 4e-9:
             raise MeasureError(f"{path.name}: the first feedback edge ({fb[0] * 1e9:.2f} ns) comes before "
                                "the hold has opened")
-        after = (T_OPEN + 2.5e-9, float(fb[0]) - 0.5e-9)
+        after = (t_open + 2.5e-9, float(fb[0]) - 0.5e-9)
         return {**fig, "fb0": float(fb[0]),
                 "v_after": cycle_mean(t, w["v(vctrl)"], out, *after),
                 "c1_after": cycle_mean(t, w["v(xpll.c1)"], out, *after)}
 
-    def held_run(vhold: float, vholdc: float, name: str, tstop: float) -> None:
+    def held_run(vhold: float, vholdc: float, name: str, tstop: float, t_rst: float, t_open: float) -> None:
         """Operating point, then the level with no reference edge until its first feedback edge
         after the counter's release, or tstop."""
-        hold = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST, "topen": T_OPEN}
+        hold = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": t_rst, "topen": t_open}
         times[f"op_{name}"] = ngspice(compose("loop_op.spice", {**hold, "tref0": 1.0}, work), work)
         run = {**hold, "tref0": 1.0, "tstep": TR_STEP, "tstop": tstop}
         times[name] = ngspice(compose("loop_held.spice", run, work), work)
         (work / "held.txt").rename(work / f"{name}.txt")
 
     # two held runs: at the settled voltage (to its first feedback edge), then one step along Kvco
-    # (to the opening); the transistor run holds at the secant's 800 MHz point of the two
-    held_run(vlock, vlock, "held1", T_PRE)
-    first = opened(work / "held1.txt")
+    # (held to T_OPEN_RUN); the secant is read at T_OPEN in both, on one start, and the transistor
+    # run holds at its 800 MHz point from held2's settled read at T_OPEN_RUN
+    held_run(vlock, vlock, "held1", T_PRE, T_RST, T_OPEN)
+    first = opened(work / "held1.txt", T_OPEN, T_RST)
     inject = first["v_after"] - first["v_before"]
     vhold = first["v_before"] + (F_TARGET - first["f"]) / kvco
     if abs(vhold - first["v_before"]) < DV_SECANT:
         vhold = first["v_before"] + math.copysign(DV_SECANT, vhold - first["v_before"])
-    held_run(vhold, vhold - inject, "held2", T_OPEN + 1e-9)
-    second = held(work / "held2.txt", T_OPEN)[3]
+    held_run(vhold, vhold - inject, "held2", T_OPEN_RUN + 1e-9, T_RST_RUN, T_OPEN_RUN)
+    second = held(work / "held2.txt", T_OPEN_RUN, T_OPEN)[3]
+    settled = held(work / "held2.txt", T_OPEN_RUN, T_OPEN_RUN)[3]
     kvco_level = (second["f"] - first["f"]) / (second["v_before"] - first["v_before"])
     if not kvco_level > 0:
         raise MeasureError(f"the held ring's frequency does not rise with vctrl: {first['f'] / 1e6:.3f} MHz "
                            f"at {first['v_before']:.5f} V, {second['f'] / 1e6:.3f} MHz at "
                            f"{second['v_before']:.5f} V")
-    vhold = second["v_before"] + (F_TARGET - second["f"]) / kvco_level
+    vhold = settled["v_before"] + (F_TARGET - settled["f"]) / kvco_level
     vholdc = vhold - inject
 
     # transistor run: held at vhold to its first feedback edge, where the deck places the
     # reference TR_OFFSET after it and runs TR_CYCLES reference cycles on
-    hold = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST, "topen": T_OPEN}
+    hold = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST_RUN, "topen": T_OPEN_RUN}
     times["op"] = ngspice(compose("loop_op.spice", {**hold, "tref0": 1.0}, work), work)
     t_tail = TR_OFFSET - ref_delay + (TR_CYCLES + 0.5) / F_REF + 2e-9
-    run = {**hold, "tref0": 1.0, "tstep": TR_STEP, "tstop": first["fb0"] + 20e-9 + t_tail,
+    run = {**hold, "tref0": 1.0, "tstep": TR_STEP,
+           "tstop": first["fb0"] + (T_RST_RUN - T_RST) + 20e-9 + t_tail,
            "toff": TR_OFFSET - ref_delay, "ttail": t_tail}
     times["transistor"] = ngspice(compose("loop_run.spice", run, work), work)
-    third = opened(work / "loop.txt")
+    third = opened(work / "loop.txt", T_OPEN_RUN, T_RST_RUN)
     tref0 = third["fb0"] + TR_OFFSET - ref_delay
     f0 = third["f"] + kvco_level * (third["v_after"] - third["v_before"])
     print("loop: tr_* are of the transistor run (the whole level on transistors: the filter held by a "
@@ -389,8 +416,10 @@ def main() -> None:
     print(f"tr_vhold_v = {vhold:.5f}")
     print(f"tr_vholdc_v = {vholdc:.5f}")
     print(f"tr_held2_mhz = {second['f'] / 1e6:.4f}")
+    print(f"tr_held2_settled_mhz = {settled['f'] / 1e6:.4f}")
     print(f"tr_kvco_mhz_per_v = {kvco_level / 1e6:.1f}")
     print(f"tr_held_mhz = {third['f'] / 1e6:.4f}")
+    print(f"tr_held_drift_khz = {third['drift'] / 1e3:.2f}")
     print(f"tr_start_vctrl_v = {third['v_after']:.5f}")
     print(f"tr_start_c1_v = {third['c1_after']:.5f}")
     print(f"tr_start_mhz = {f0 / 1e6:.4f}")
@@ -408,7 +437,7 @@ def main() -> None:
 
     t, w = read_wrdata(work / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "i(vsup)", "v(vctrl)", "v(vreg)"])
     ref_e, fb_e, out_e = (edges(t, w[v], level) for v in ("v(ref)", "v(fb)", "v(clk_out)"))
-    fb_e = fb_e[fb_e > T_RST]
+    fb_e = fb_e[fb_e > T_RST_RUN]
     if fb_e.size == 0:
         raise MeasureError("loop.txt: no feedback edge after the counter's release")
     if ref_e.size == 0:

@@ -161,3 +161,48 @@ def test_control_settling_reads_tau_and_what_is_left(tmp_path):
     assert tau2 == pytest.approx(3e-9, rel=0.05) and amp2 > 0
     assert left1 == pytest.approx(0.5 * (math.exp(-32 / 6) - math.exp(-44 / 6)), rel=0.1)
     assert left2 < left1
+
+
+def chirp_edges(f_start, f_stop, t0, t1):
+    """Rising edges of a clock whose frequency runs linearly from f_start at t0 to f_stop at t1."""
+    t = np.linspace(t0, t1, 200001)
+    f = f_start + (f_stop - f_start) * (t - t0) / (t1 - t0)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+def test_edge_frequency_known_answer():
+    rise = 1e-9 + np.arange(40) / 800e6
+    assert loop.edge_frequency(rise, 0, 1e-6) == pytest.approx(800e6, rel=1e-9)
+    # only the edges inside the window: a slower train before it is left out
+    rise = np.concatenate([np.arange(10) / 400e6, 30e-9 + np.arange(20) / 800e6])
+    assert loop.edge_frequency(rise, 29e-9, 60e-9) == pytest.approx(800e6, rel=1e-9)
+
+
+def test_edge_frequency_refuses_few_edges_and_bad_input():
+    rise = np.arange(5) / 800e6
+    with pytest.raises(MeasureError, match="5 edges"):
+        loop.edge_frequency(rise, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        loop.edge_frequency(np.arange(20) / 800e6, 20e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        loop.edge_frequency(np.array([0.0, np.nan] * 10), 0, 1e-6)
+
+
+def test_held_drift_reads_both_signs():
+    # 799 -> 801 MHz over 20 ns: the halves' means are 799.5 and 800.5 MHz
+    up = chirp_edges(799e6, 801e6, 134e-9, 164e-9)
+    down = chirp_edges(801e6, 799e6, 134e-9, 164e-9)
+    start, stop = 139e-9, 159e-9
+    assert loop.held_drift(up, start, stop) == pytest.approx(2e6 * 10 / 30, rel=0.02)
+    assert loop.held_drift(down, start, stop) == pytest.approx(-2e6 * 10 / 30, rel=0.02)
+    flat = 134e-9 + np.arange(30) / 800e6
+    assert abs(loop.held_drift(flat, start, stop)) < 1.0
+
+
+def test_the_transistor_run_opens_after_the_held_ring_settles():
+    # the held ring at ss settles within 40 kHz by 154 ns after its start (doc/notes/loop.md):
+    # its read ends at the opening, after the held1 secant's
+    assert loop.T_OPEN_RUN - loop.T_READ >= 140e-9
+    assert loop.T_OPEN_RUN > loop.T_OPEN
+    assert loop.T_RST_RUN - loop.T_RST == pytest.approx(loop.T_OPEN_RUN - loop.T_OPEN)
