@@ -235,3 +235,8 @@ Ring alone on bench/dev/ring_vcg.spice, ring_band.spice and ring_lo.spice, copie
 - MB 10 or 12: band 0 does not start at 0.50 V at ss 125 C / MB stays 14.
 - Chain at three times the current with MCI 27 / MCC 40.5 (osc bench, schematic, ss and ff): overlap 38.0 / 41.2 % (ss), 35.9 / 22.5 % (ff), but search_band0 442.3 / 439.7 MHz at ff -40 / 125 C (at most 364; fourth round 332.8 / 335.8) and fine_step_max 3.11 % at ss -40 C (first leg of band 4) / vcg 50 mV higher than the fourth round's at ff and the wider control legs / the mirror's gain to 1.25 (MPM 60) and MCI 22 / MCC 33: band 0 at ff 125 C on the ring alone 406.5 against 466.7 MHz.
 - The fifth round's sizes (doc/notes/ring.md, section 8, trial G4) were not adopted: they met band_overlap at ss and ff on the schematic but put search_band0 at 442 MHz at ff (at most 364) / the wider control legs and the faster chain lift band 0 at ff / the fourth round's sizes stand; a change of topology is open (ring_layout_margin).
+
+## Loop bench: the transistor run's start at ss (bench/loop.py, extracted ring core)
+
+- step_mismatch_pct read 44.85 % at ss (CI run of 2026-12-23): the transistors' error +121 ps after nine cycles, the model's -58 ps / the model started at the held ring's frequency read at 54-74 ns, while the held ring was still falling after the band code's step at 2 ns (0.45 MHz more at ss, within 40 kHz of settled by about 150 ns; 0.08 MHz at tt), so the ring in the run ran 0.53 MHz under the model's start; Kvco, pump current, filter and lag were right (the model on that run's edges at the settled 799.46 MHz: 6.96 %) / held2 and the transistor run are held to 164 ns, vhold placed and the model's start read from a read at 144-164 ns, the secant still read at 74 ns in both held runs: 9.93 % at ss, 10.23 % at tt (signoff sim loop, 2026-12-23, doc/notes/loop.md, section 2); the two longer runs cost about 100 s of CPU.
+- The loop bench was to come down to 700 s of CPU a corner and did not: 1144 / 1142 s at tt / ss with the later opening / the settling run (5 us at 40 ps, about 246 s) and the ten transistor cycles (about 422 ns at 20 ps) are set by the lock and spur figures, and the sweeps keep the 20 ps the ring's edges need; shorter band windows were not tried, since the tt band choice rests on 4 MHz (band 4 at 743.7 against band 5 at 860.2 MHz) / open (signoff/pending, loop_run_time; doc/notes/loop.md, section 3).

@@ -1,0 +1,99 @@
+# loop bench: the transistor run's start, model agreement, run time
+
+The loop bench (bench/loop.py) on the extracted ring core (build/extracted/ring_core.spice), the
+other blocks on their schematics. "Old" is the bench of commit 97387f1, "new" the bench of this
+note. Runs named "sim" are `signoff sim signoff/chargetileclock.toml loop --corner C -j 1` of
+2026-12-23, two of them side by side on the 8-core machine beside the other work on it, CPU
+time by /usr/bin/time (user + sys) over the whole command. "CI" is the clean-clone sign-off run of
+2026-12-23 (about ten runs side by side).
+
+## 1. Runs
+
+| run | what | simulated | largest step |
+|---|---|---|---|
+| char | band sweep, fine 3, vctrl 0.75 V | 20 ns + 8 windows of 36-56 ns | 20 ps |
+| fine | fine sweep at the chosen band | 20 ns + 8 x 16 ns | 20 ps |
+| vctrl | control sweep, 0.55-0.95 V | 20 ns + 5 x 44 ns | 20 ps |
+| settle | settling run, ring and dividers behavioural | 5 us | 40 ps |
+| held1 | whole level held at vlock, opened at 74 ns, to its first feedback edge | about 100 ns | 20 ps |
+| held2 | whole level held one secant step away | old: to 75 ns; new: to 165 ns | 20 ps |
+| transistor | whole level held at vhold, opened, ten reference cycles | old: about 90 + 422 ns; new: about 180 + 422 ns | 20 ps |
+| kvdd | ring on a stepped rail | 20 ns + 2 x 16 ns | 20 ps |
+
+## 2. The transistor run's start
+
+At ss the old bench read step_mismatch_pct 44.85 % (CI): the transistors' error after nine
+cycles +121 ps, the model's -58 ps. Read from the CI run's own tables (loop.txt at ss), per
+feedback period:
+
+- Kvco is right. The ring's frequency against the mean vctrl of each period, between periods 3
+  and 9, has a slope of 249 MHz/V against tr_kvco_mhz_per_v 248.4. The pump current, the filter and the lag
+  were left as the bench read them.
+- The start frequency is not. With f - Kvco (vctrl - vhold) the ring on its own runs at
+  799.70, 799.57, 799.50 MHz over the first three periods and at 799.45-799.47 MHz from the
+  fourth, where the model starts at tr_start_mhz 799.99 MHz, read over 54-74 ns, before the
+  opening.
+- The held ring is still falling when it is read. In the same run, held at vhold, the ring
+  gives 800.41, 800.21, 800.05, 799.90, 799.77 MHz over 10 ns windows from 40 to 90 ns.
+
+A development run held the ss level at 0.8126 V (bench/loop_op.spice and bench/loop_held.spice
+with the hold never opened, 320 ns, extracted core, 2026-12-23):
+
+| ns from the start | 40 | 60 | 80 | 100 | 120 | 140 | 160 | 180 | 200 | 240 | 280 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| frequency, MHz (10 ns) | 800.45 | 800.06 | 799.85 | 799.73 | 799.66 | 799.63 | 799.60 | 799.59 | 799.58 | 799.57 | 799.57 |
+| band plate bx21a, mean mV | 188 | 207 | 220 | 231 | 239 | 246 | 252 | 257 | 262 | 270 | 277 |
+
+The band code steps from 0 to the lock band at 2 ns (the level's operating point converges from
+band 0); the ring's frequency then settles within 40 kHz of its end by about 150 ns at ss, while
+the switched MIMs' floating bottom plates go on rising; which node sets the drift was not isolated.
+
+The model on the CI run's own edges with only its start frequency moved (the rest as the bench
+read it, tau_ctrl 5.62 ns):
+
+| f0, MHz | 799.993 (bench) | 799.743 | 799.493 | 799.463 | 799.393 |
+|---|---|---|---|---|---|
+| step_mismatch_pct | 44.87 | 27.82 | 9.19 | 6.96 | 4.54 |
+
+The fix is in the bench: held2 and the transistor run stay held to 164 ns (T_OPEN_RUN); the
+secant's Kvco is still read at 74 ns in both held runs, on the same start, and vhold is placed
+from held2's read at 144-164 ns; the transistor run reads the frequency that it gives the model
+over the same window. tr_held2_settled_mhz and tr_held_drift_khz (second half of that read less
+its first) are printed.
+
+| figure | tt old (CI) | tt new (sim) | ss old (CI) | ss new (sim) |
+|---|---|---|---|---|
+| step_mismatch_pct | 17.05 | 10.23 | 44.85 | 9.93 |
+| tr_held2_mhz (74 ns) | 800.158 | 800.130 | 800.089 | 800.075 |
+| tr_held2_settled_mhz (164 ns) | | 800.046 | | 799.629 |
+| tr_held_mhz | 800.157 | 800.151 | 800.054 | 800.035 |
+| tr_held_drift_khz | | -28.9 | | -13.7 |
+| tr_kvco_mhz_per_v | 435.5 | 449.0 | 248.4 | 252.8 |
+| tr_error9_ps / tr_model_error9_ps | 128.0 / 63.5 | 107.4 / 69.3 | 121.4 / -58.0 | -8.2 / -48.0 |
+| tr_correction_pct | 69.38 | 74.44 | 70.55 | 97.46 |
+| lock_error_ps | 6.157 | 6.157 | 10.615 | 10.615 |
+| static_phase_error_ps | 4.975 | 4.975 | 8.278 | 8.278 |
+| ref_spur_dbc | -48.42 | -47.17 | -54.41 | -52.64 |
+| power_mw | 18.3822 | 18.3833 | 14.9805 | 14.9860 |
+
+The settling run is unchanged (the same figures). At tt the counter's release at 150 ns lies
+inside the read, as it lay inside the old one at 60 ns, and moves the held ring by about
++0.1 MHz; tr_held_drift_khz carries it.
+
+## 3. Run time
+
+| run | tt old | tt new | ss old | ss new |
+|---|---|---|---|---|
+| char, fine, vctrl (wall, s) | OLDTT_SWEEP | 127 + 57 + 109 | OLDSS_SWEEP | 111 + 57 + 89 |
+| settle (wall, s) | OLDTT_SETTLE | 246 | OLDSS_SETTLE | 248 |
+| held1, held2 and their operating points (wall, s) | OLDTT_HELD | 214 | OLDSS_HELD | 226 |
+| operating point and transistor run (wall, s) | OLDTT_TR | 369 | OLDSS_TR | 388 |
+| whole bench, CPU (user + sys, s) | OLDTT_CPU | 1144 | OLDSS_CPU | 1142 |
+
+The later opening costs about 90 ns of the whole level in two runs, near 100 s. The bench is over
+the 700 s a corner it was to be cut to, and over the architecture's 15 minutes. What cannot move
+without moving the lock, spur and phase error figures: the settling run (5 us, design review;
+its step, doc/failures.md) and the ten reference cycles at 20 ps (about 422 ns of the 600 ns
+transistor run) take 500 s of it; the sweeps at the 20 ps that the ring's edges need (doc/notes/
+osc.md, section 5) take about 260-290 s; the tt band choice rests on 4 MHz of 800 (band 4 at
+743.7 MHz against band 5 at 860.2), so the band windows were not shortened.
