@@ -238,5 +238,5 @@ Ring alone on bench/dev/ring_vcg.spice, ring_band.spice and ring_lo.spice, copie
 
 ## Loop bench: the transistor run's start at ss (bench/loop.py, extracted ring core)
 
-- step_mismatch_pct read 44.85 % at ss (CI run of 2026-12-23): the transistors' error +121 ps after nine cycles, the model's -58 ps / the model started at the held ring's frequency read at 54-74 ns, while the held ring was still falling after the band code's step at 2 ns (0.45 MHz more at ss, within 40 kHz of settled by about 150 ns; 0.08 MHz at tt), so the ring in the run ran 0.53 MHz under the model's start; Kvco, pump current, filter and lag were right (the model on that run's edges at the settled 799.46 MHz: 6.96 %) / held2 and the transistor run are held to 164 ns, vhold placed and the model's start read from a read at 144-164 ns, the secant still read at 74 ns in both held runs: 9.93 % at ss, 10.23 % at tt (signoff sim loop, 2026-12-23, doc/notes/loop.md, section 2); the two longer runs cost about 100 s of CPU.
-- The loop bench was to come down to 700 s of CPU a corner and did not: 1144 / 1142 s at tt / ss with the later opening / the settling run (5 us at 40 ps, about 246 s) and the ten transistor cycles (about 422 ns at 20 ps) are set by the lock and spur figures, and the sweeps keep the 20 ps the ring's edges need; shorter band windows were not tried, since the tt band choice rests on 4 MHz (band 4 at 743.7 against band 5 at 860.2 MHz) / open (signoff/pending, loop_run_time; doc/notes/loop.md, section 3).
+- step_mismatch_pct read 44.85 % at ss (CI run of 2026-12-23): the transistors' error +121 ps after nine cycles, the model's -58 ps / the model started at the held ring's frequency read at 54-74 ns, while the held ring was still falling after the band code's step at 2 ns (0.45 MHz more at ss, within 40 kHz of settled by about 150 ns; 0.08 MHz at tt), so the ring in the run ran 0.53 MHz under the model's start; Kvco, pump current, filter and lag were right (the model on that run's edges at the settled 799.46 MHz: 6.96 %) / held2 and the transistor run are held to 164 ns, vhold placed and the model's start read from a read at 144-164 ns, the secant still read at 74 ns in both held runs: 9.93 % at ss, 10.23 % at tt (signoff sim loop, 2026-12-23, doc/notes/loop.md, section 2); the two longer runs cost 110 s of CPU at tt and 63 s at ss.
+- The loop bench was to come down to 700 s of CPU a corner and did not: 1144 / 1142 s at tt / ss with the later opening, 1035 / 1080 s for the old bench in the same conditions (signoff sim loop, 2026-12-23) / the settling run (5 us at 40 ps, about 246 s) and the ten transistor cycles (about 422 ns at 20 ps) are set by the lock and spur figures, and the sweeps keep the 20 ps the ring's edges need; shorter band windows were not tried, since the tt band choice rests on 4 MHz (band 4 at 743.7 against band 5 at 860.2 MHz) / open (signoff/pending, loop_run_time; doc/notes/loop.md, section 3).

@@ -82,18 +82,22 @@ inside the read, as it lay inside the old one at 60 ns, and moves the held ring 
 
 ## 3. Run time
 
-| run | tt old | tt new | ss old | ss new |
+| run (sim) | tt old | tt new | ss old | ss new |
 |---|---|---|---|---|
-| char, fine, vctrl (wall, s) | OLDTT_SWEEP | 127 + 57 + 109 | OLDSS_SWEEP | 111 + 57 + 89 |
-| settle (wall, s) | OLDTT_SETTLE | 246 | OLDSS_SETTLE | 248 |
-| held1, held2 and their operating points (wall, s) | OLDTT_HELD | 214 | OLDSS_HELD | 226 |
-| operating point and transistor run (wall, s) | OLDTT_TR | 369 | OLDSS_TR | 388 |
-| whole bench, CPU (user + sys, s) | OLDTT_CPU | 1144 | OLDSS_CPU | 1142 |
+| char, fine, vctrl (wall, s) | 130 + 57 + 107 | 127 + 57 + 109 | 116 + 57 + 95 | 111 + 57 + 89 |
+| settle (wall, s) | 239 | 246 | 257 | 248 |
+| held1, held2 and their operating points (wall, s) | 138 | 214 | 159 | 226 |
+| operating point and transistor run (wall, s) | 341 | 369 | 370 | 388 |
+| whole bench, CPU (user + sys, s) | 1035 | 1144 | 1080 | 1142 |
 
-The later opening costs about 90 ns of the whole level in two runs, near 100 s. The bench is over
-the 700 s a corner it was to be cut to, and over the architecture's 15 minutes. What cannot move
-without moving the lock, spur and phase error figures: the settling run (5 us, design review;
-its step, doc/failures.md) and the ten reference cycles at 20 ps (about 422 ns of the 600 ns
-transistor run) take 500 s of it; the sweeps at the 20 ps that the ring's edges need (doc/notes/
-osc.md, section 5) take about 260-290 s; the tt band choice rests on 4 MHz of 800 (band 4 at
-743.7 MHz against band 5 at 860.2), so the band windows were not shortened.
+The old bench's sim runs give the CI run's step_mismatch_pct, lock, phase error, spur, power and
+tr_held_mhz figures (section 2) unchanged. Walls of one run move by up to 8 % with the machine's
+load (settle 239-257 s with the same deck). The later opening costs about 90 ns of the whole level
+in two runs: 110 s of CPU at tt, 63 s at ss.
+
+The bench stays over the architecture's 15 minutes (signoff/pending, loop_run_time). The settling
+run (at least 5 us: design review of the plan, "Lesser remarks"; its 40 ps step: doc/failures.md)
+and the ten reference cycles at 20 ps (about 422 ns of the 600 ns transistor run) take about 500 s
+and set the lock, spur and phase error figures; the sweeps keep the 20 ps that the ring's edges
+need (doc/notes/osc.md, section 5) and take 260-295 s; the tt band choice rests on 4 MHz (band 4
+at 743.7 MHz against band 5 at 860.2), so the band windows were not shortened.
