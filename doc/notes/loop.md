@@ -101,3 +101,6 @@ and the ten reference cycles at 20 ps (about 422 ns of the 600 ns transistor run
 and set the lock, spur and phase error figures; the sweeps keep the 20 ps that the ring's edges
 need (doc/notes/osc.md, section 5) and take 260-295 s; the tt band choice rests on 4 MHz (band 4
 at 743.7 MHz against band 5 at 860.2), so the band windows were not shortened.
+
+At ff the new bench gives step_mismatch_pct 13.00 % (15.63 in CI), lock_error_ps 4.615, ref_spur_dbc
+-46.87 (-47.27), power_mw 22.7057 (22.7050), 1097 s of CPU (sim, ff, 2026-12-23, one run beside others).
