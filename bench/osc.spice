@@ -10,7 +10,8 @@
 .param vhw = 0.95
 * read windows by band, vmid and high (w) and low (l): 2.5 periods of the band's slowest such point
 * (ss 125 C on the extracted core: band 0 at 122 MHz), and no less than 6 ns. A mismatch sample runs
-* at tt 27 C, where the same rule gives 14, 10 and 8 ns in bands 0-2 (band 0 near 200 MHz).
+* at tt 27 C, where the same rule gives 14, 10 and 8 ns in bands 0-2 (band 0 near 200 MHz). Reads of
+* 4-5 ns in bands 3-7 moved a sample's fine steps by up to 0.09 points (numerical noise of the edges).
 .param w0 = {ms > 0 ? 14n : 21n}
 .param w1 = {ms > 0 ? 10n : 15n}
 .param w2 = {ms > 0 ? 8n : 10n}
@@ -46,7 +47,7 @@
 * corner run, band 4's first vmid read is 0.23 % low after 30 ns at ss 125 C and 0.02 % after 44 ns;
 * a sample's band change alone at tt 27 C, 0.03 % after 30 ns (bench/dev/osc_first.spice).
 .param sb = {ms > 0 ? 30n : 44n}
-.param sf = 2n
+.param sf = 1n
 .param sh = 16n
 .param sl = 10n
 .param s3 = 4n
@@ -65,8 +66,8 @@
 * bypass block: the rail, then band 7 at 7 legs, then band 0 at no leg
 .param qz = {sy + sv + wm + sz}
 .param lby = {qz + wy}
-* block starts; first read at 60 ns, the ring started by .ic
-.param t0 = {60n - sb}
+* block starts; first read at 40 ns, the ring started by .ic (band 0 settles within 30 ns)
+.param t0 = {40n - sb}
 .param t1 = {t0 + lb0}
 .param t2 = {t1 + lb(w1, h1, l1)}
 .param t3 = {t2 + lb(w2, h2, l2)}
@@ -225,7 +226,8 @@ cwq q 0 20f
 xsp clk clk_end vdd 0 spine
 .include ../spice/spine.spice
 
-.option method=trap
+* KLU: the same figures as the default solver, 5 % less CPU
+.option method=trap klu
 .csparam mmrun = {mm}
 .csparam rw0 = {w0}
 .csparam rw1 = {w1}
