@@ -235,3 +235,11 @@ Ring alone on bench/dev/ring_vcg.spice, ring_band.spice and ring_lo.spice, copie
 - MB 10 or 12: band 0 does not start at 0.50 V at ss 125 C / MB stays 14.
 - Chain at three times the current with MCI 27 / MCC 40.5 (osc bench, schematic, ss and ff): overlap 38.0 / 41.2 % (ss), 35.9 / 22.5 % (ff), but search_band0 442.3 / 439.7 MHz at ff -40 / 125 C (at most 364; fourth round 332.8 / 335.8) and fine_step_max 3.11 % at ss -40 C (first leg of band 4) / vcg 50 mV higher than the fourth round's at ff and the wider control legs / the mirror's gain to 1.25 (MPM 60) and MCI 22 / MCC 33: band 0 at ff 125 C on the ring alone 406.5 against 466.7 MHz.
 - The fifth round's sizes (doc/notes/ring.md, section 8, trial G4) were not adopted: they met band_overlap at ss and ff on the schematic but put search_band0 at 442 MHz at ff (at most 364) / the wider control legs and the faster chain lift band 0 at ff / the fourth round's sizes stand; a change of topology is open (ring_layout_margin).
+
+## osc bench, second run-time cut (bench/osc.spice, extracted ring core)
+
+Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corner C --at temp=T --samples 0` against bench/dev/osc_base.spice, and the tt sample 1 deck by ngspice; doc/notes/osc.md, section 6.
+
+- Reads of 5 ns in band 3 and 4 ns in bands 4-7 in the samples cut a sample to 256 s but moved fine_step_min_pct from 0.5648 to 0.5141 (-0.051 points) and one step of band 7 by -0.091 points / the edges' numerical noise, which a new schedule's trajectory brings in afresh (the same windows on the old waveform moved steps by 0.043 at most) / 6 ns kept.
+- bypass = 1 cut a sample to 235 s but read bands 3-7 2.0-2.8 % fast and band 0 0.1-0.2 % / skipped device evaluations change the ring's period / dropped.
+- The cut reaches 420-496 s a corner run and 323 s a sample, not 450 and 220 / a corner run is only 5 % shorter in simulated time; the band changes' settling (30-44 ns) and the reads the noise holds are what remains / open (signoff/pending, osc_run_time).

@@ -126,3 +126,72 @@ are not reached.
 The ring's edges hold the step near 20 ps in the upper bands whatever the limit, and the Newton
 iterations (3.5-4.2 a point) do not fall with looser tolerances. A larger step would serve bands 0-2
 only, in a second transient of its own with its own start, for about 10 % of a run.
+
+## 6. Second cut: first read at 40 ns, 1 ns after a fine leg, KLU
+
+"Old" is the bench of commit 97387f1, kept as bench/dev/osc_base.spice (`signoff sim
+bench/dev/osc_base.toml osc_base`); "new" is the present bench (`signoff sim bench/dev/osc_time.toml
+osc`), both `--corner C --at temp=T --samples 0` on the same extracted netlist (build/extracted/
+ring_core.spice of 2026-12-23). Sample: the run deck that signoff writes for the tt sample 1 (27 C,
+MC_MM_SWITCH = 1, seed 1) with the old and new bodies, run by ngspice with signoff's .spiceinit.
+Development runs of 2026-12-23, extracted layout, two osc runs side by side beside the other work on
+the machine (load 3-7 on 8 cores).
+
+| change | corner run | sample |
+|---|---|---|
+| first read at 40 ns, not 60 (band 0 from .ic settles within 30 ns: period 4962 +- 1.5 ps from 25 ns on, vreg within 0.1 mV from 30 ns, tt 27 C) | -20 ns | -20 ns |
+| a fine leg switched 1 ns before its read, not 2 | -56 ns | -56 ns |
+| `.option klu` (the same figures to the last digit on a sample; 363 against 382 s) | -5 % CPU | -5 % CPU |
+| simulated time | 1515 ns (1591) | 802 ns (878) |
+
+| figure | tt -40 C old | new | ss 125 C old | new | ff 125 C old | new |
+|---|---|---|---|---|---|---|
+| fmin_mhz | 174.6 | 174.6 (+0.002 %) | 106.2 | 106.2 (+0.002 %) | 258.9 | 258.9 (+0.001 %) |
+| fmax_mhz | 1135 | 1135 (-0.048 %) | 822.1 | 822 (-0.012 %) | 1252 | 1252 (+0.010 %) |
+| bypass_fmin_mhz | 215.4 | 215.4 (-0.006 %) | 131.4 | 131.4 (+0.007 %) | 334.5 | 334.5 (-0.000 %) |
+| bypass_fmax_mhz | 1614 | 1615 (+0.071 %) | 1062 | 1062 (-0.011 %) | 1649 | 1649 (+0.017 %) |
+| search_b0_mhz | 225.3 | 225.3 (-0.003 %) | 128.3 | 128.3 (+0.002 %) | 296.1 | 296.1 (-0.001 %) |
+| search_b7_mhz | 1056 | 1055 (-0.013 %) | 755.9 | 755.8 (-0.005 %) | 1167 | 1167 (-0.003 %) |
+| band_overlap_pct | 9.655 | 9.596 (-0.059) | -38.93 | -39.19 (-0.256) | -51.91 | -51.95 (-0.037) |
+| fine_step_min_pct | 0.5413 | 0.534 (-0.007) | 0.6702 | 0.6436 (-0.027) | 0.448 | 0.4377 (-0.010) |
+| fine_step_max_pct | 0.8297 | 0.8442 (+0.015) | 1.142 | 1.172 (+0.030) | 0.6711 | 0.654 (-0.017) |
+| ring_ma | 7.338 | 7.341 (+0.043 %) | 6.137 | 6.134 (-0.058 %) | 8.629 | 8.629 (-0.003 %) |
+| duty_pct | 51.1 | 50.98 (-0.119) | 48.71 | 48.7 (-0.010) | 51.63 | 51.65 (+0.020) |
+
+Sample, tt 27 C: fine_step_min_pct 0.5648 old, 0.5587 new (-0.006 points); fine_step_max_pct 0.8389
+old, 0.8735 new (+0.035 points). With 2 ns kept after a fine leg (the rest as new): 0.5359 and
+0.8475 (-0.029 / +0.009 points).
+
+Every printed frequency is within 0.3 % of the old bench and both fine-step figures within 0.05
+points. Single points and steps that are no figure move more: up to 0.12 / 0.22 % (the low
+reads of bands 4 and 3 at tt -40 / ss 125 C) and 0.087 points (one step of band 5 or 4), since any change
+of the schedule gives the ring another numerical trajectory. band_overlap_pct rests on those low
+reads over band 0's small span: -0.06 points at tt -40 C, -0.26 at ss 125 C.
+
+Tried and dropped:
+
+- Reads of 5 ns in bands 3 and 4 ns in bands 4-7 for the samples (730 ns, 256 s): fine_step_min_pct
+  0.5141 against 0.5648 (-0.051 points), one step of band 7 -0.091 points. Read offline on the old
+  run's waveform the same windows moved the steps by 0.043 points at most; a new run's own trajectory
+  adds as much again. 6 ns kept.
+- Shorter first reads per band change (sample, tt 27 C, read on the old run's waveform): 0 to 1 and
+  2 to 3 settle to 0.02 % in 18 ns, 3 to 4 needs 30 ns (-0.049 % at 26 ns), the others 26 ns; the
+  gain, 32 ns a sample, was left for a run that checks it.
+- bypass = 1 now starts the ring and cuts a sample to 235 s (323 s with the new bench as it is), but
+  reads every point fast, by 0.1-0.2 % in band 0 and 2.0-2.8 % in bands 3-7 (fine_step_max_pct
+  0.8881 against 0.8389 old): the skipped device evaluations change the ring's period. Dropped.
+
+CPU time (user + sys, /usr/bin/time):
+
+| run | old | new |
+|---|---|---|
+| corner, tt -40 C | 754 s | 496 s |
+| corner, ss 125 C | 607 s | 420 s |
+| corner, ff 125 C | 660 s | 492 s |
+| sample, tt 27 C (ngspice alone) | 382 s | 323 s |
+
+The old and new runs did not run side by side with the same neighbours; the load of the machine
+moves these figures by 10-20 %, more than the 5 % of simulated time that was cut from a corner run.
+The 450 s a corner run and 220 s a sample are not reached: the reads that are left (496 ns of 802 in a
+sample, 8 ns and more a band in a corner run's bands 0-3) are held by the numerical noise of the
+edges, and the band changes (30-44 ns each, ring_control_settling) by the circuit.
