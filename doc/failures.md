@@ -240,3 +240,10 @@ Ring alone on bench/dev/ring_vcg.spice, ring_band.spice and ring_lo.spice, copie
 
 - step_mismatch_pct read 44.85 % at ss (CI run of 2026-12-23): the transistors' error +121 ps after nine cycles, the model's -58 ps / the model started at the held ring's frequency read at 54-74 ns, while the held ring was still falling after the band code's step at 2 ns (0.45 MHz more at ss, within 40 kHz of settled by about 150 ns; 0.08 MHz at tt), so the ring in the run ran 0.53 MHz under the model's start; Kvco, pump current, filter and lag were right (the model on that run's edges at the settled 799.46 MHz: 6.96 %) / held2 and the transistor run are held to 164 ns, vhold placed and the model's start read from a read at 144-164 ns, the secant still read at 74 ns in both held runs: 9.93 % at ss, 10.23 % at tt (signoff sim loop, 2026-12-23, doc/notes/loop.md, section 2); the two longer runs cost 110 s of CPU at tt and 63 s at ss.
 - The loop bench was to come down to 700 s of CPU a corner and did not: 1144 / 1142 s at tt / ss with the later opening, 1035 / 1080 s for the old bench in the same conditions (signoff sim loop, 2026-12-23) / the settling run (5 us at 40 ps, about 246 s) and the ten transistor cycles (about 422 ns at 20 ps) are set by the lock and spur figures, and the sweeps keep the 20 ps the ring's edges need; shorter band windows were not tried, since the tt band choice rests on 4 MHz (band 4 at 743.7 against band 5 at 860.2 MHz) / open (signoff/pending, loop_run_time; doc/notes/loop.md, section 3).
+## osc bench, second run-time cut (bench/osc.spice, extracted ring core)
+
+Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corner C --at temp=T --samples 0` against bench/dev/osc_base.spice, and the tt sample 1 deck by ngspice; doc/notes/osc.md, section 6.
+
+- Reads of 5 ns in band 3 and 4 ns in bands 4-7 in the samples cut a sample to 256 s but moved fine_step_min_pct from 0.5648 to 0.5141 (-0.051 points) and one step of band 7 by -0.091 points / the edges' numerical noise, which a new schedule's trajectory brings in afresh (the same windows on the old waveform moved steps by 0.043 at most) / 6 ns kept.
+- bypass = 1 cut a sample to 235 s but read bands 3-7 2.0-2.8 % fast and band 0 0.1-0.2 % / skipped device evaluations change the ring's period / dropped.
+- The cut reaches 420-496 s a corner run and 323 s a sample, not 450 and 220 / a corner run is only 5 % shorter in simulated time; the band changes' settling (30-44 ns) and the reads the noise holds are what remains / open (signoff/pending, osc_run_time).
