@@ -125,8 +125,7 @@ def grid_schedule(bands: list[int], skip: set[float]) -> list[dict]:
 class Settling:
     """How long each window waits after its step: `code` after a step of one band, of fine legs or
     of the rail, longer by tau_code ln(k) after a step of k bands; `ctrl` after a vctrl step of
-    `dv`, longer by tau ln(step / dv) after a larger one and shorter by as much after a smaller
-    one (first-order lags: the rest falls to the same 0.2 %); from calibrate()."""
+    `dv`, longer by tau ln(step / dv) after a larger one (first-order lags); from calibrate()."""
 
     def __init__(self, code: float, ctrl: float, tau: float, dv: float = CAL_DV, tau_code: float = 0.0):
         self.code, self.ctrl, self.tau, self.dv, self.tau_code = code, ctrl, tau, dv, tau_code
@@ -140,7 +139,7 @@ class Settling:
             wait = max(wait, self.code + self.tau_code * math.log(bands))
         step = abs(p["vc"] - prev["vc"])
         if step > 1e-9:
-            wait = max(wait, self.ctrl + self.tau * math.log(step / self.dv))
+            wait = max(wait, self.ctrl + self.tau * math.log(max(1.0, step / self.dv)))
         return wait
 
 
