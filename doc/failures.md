@@ -235,3 +235,13 @@ Ring alone on bench/dev/ring_vcg.spice, ring_band.spice and ring_lo.spice, copie
 - MB 10 or 12: band 0 does not start at 0.50 V at ss 125 C / MB stays 14.
 - Chain at three times the current with MCI 27 / MCC 40.5 (osc bench, schematic, ss and ff): overlap 38.0 / 41.2 % (ss), 35.9 / 22.5 % (ff), but search_band0 442.3 / 439.7 MHz at ff -40 / 125 C (at most 364; fourth round 332.8 / 335.8) and fine_step_max 3.11 % at ss -40 C (first leg of band 4) / vcg 50 mV higher than the fourth round's at ff and the wider control legs / the mirror's gain to 1.25 (MPM 60) and MCI 22 / MCC 33: band 0 at ff 125 C on the ring alone 406.5 against 466.7 MHz.
 - The fifth round's sizes (doc/notes/ring.md, section 8, trial G4) were not adopted: they met band_overlap at ss and ff on the schematic but put search_band0 at 442 MHz at ff (at most 364) / the wider control legs and the faster chain lift band 0 at ff / the fourth round's sizes stand; a change of topology is open (ring_layout_margin).
+
+## Model bench CPU time (bench/model.py, extracted ring core)
+
+`signoff sim signoff/chargetileclock.toml model --corner tt|ss` under /usr/bin/time, one corner at a time, 2026-12-23; the old bench measured at tt the same way: 1091 s CPU (user + sys).
+
+- Device bypass (`.options bypass=1`) in the kick and delay decks: the kick run's Fourier fit residual went from 4.1 to 10.1 % and the output path's delay moved by 5 ps (clk_drv, 1 %), its supply sensitivity by 1.3-1.8 % (tt, decks rerun on the CI run's netlists) / bypass skips devices whose terminals moved less than the tolerances, which bends the picosecond edge shifts these decks read / bypass is kept in the ring decks only, where frequency and rail current stay within 0.02 %; there it cut a 120 ns stretch of the tt ring run by 12 % (17.8 against 20.3 s).
+- The kick run at 201 steps a cycle (6.2 ps) instead of 6 ps saved 3 % of its time but moved the fit residual from 4.09 to 4.79 % and rj_ring from 2.09 to 2.19 ps at tt / the fit residual follows the step closely at 200 steps a cycle / the kick run keeps 6 ps (208 a cycle).
+- A vctrl step under the calibration step of 0.1 V waiting tau ln(step / 0.1 V) less (first-order lag) opened a loop case at ss: band 6 at -40 C, 0.95 V read Kvco -39.1 MHz/V against 117.0, and band 6's Kvco at vmid 316.6 against 383.6 MHz/V, so bw_min_mhz fell to 0 and peaking_db was not printed (tt: every row within 1.2 %; CPU 1031 s at tt, 796 s at ss) / the waits are calibrated at the corner's own temperature, and at ss -40 C the ring settles more slowly than at 125 C, where the calibration runs; the full control time had hidden it / reverted: every control step waits at least the control time.
+- Tolerances: reltol 2e-3 or vntol 1e-4 changed the Newton iterations of a 60 ns ring run by under 4 % / the edges set the iterations / dropped.
+- The ramp's period error is not continuous in the fitted file: with the old tt parameter file and only the bands' Kvco (each within 0.7 %), or only the fine step, drift and supply gains (within 0.4 %), taken from a new run, model_ramp_tb at N = 16 read 0.76 % instead of 0.25 % (Icarus runs of bench/model_ramp_tb.sv) / open: ramp_period_err_pct moves by a factor of three on changes far below the fit's accuracy (limit 3 %).

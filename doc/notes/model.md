@@ -292,3 +292,18 @@ least bandwidth and the most peaking are at N = 16, -40 C, 0.95 V, where the rin
 window, so relock_us is not printed and ramp_unlocks counts that ratio. With the kit's filter
 spread (R +16.7 / -14.2 % with Icp x R held, C +-12.4 %) the tt cases re-judged on the model give
 0.79-1.89 MHz and at most 1.64 dB (22 plates).
+
+### 5.3 Run time: device bypass in the ring decks
+
+`signoff sim signoff/chargetileclock.toml model --corner tt` under /usr/bin/time, extracted ring core, 2026-12-23: the old bench (1091 s CPU, user + sys, 635 s wall) and the bench with `bypass=1` in model_ring.spice (932 s CPU, 544 s wall). Model figures, tt:
+
+| figure | old | bypass |
+|---|---|---|
+| bw_min_mhz / bw_max_mhz | 0.8651 / 1.9388 | 0.8666 / 1.9435 |
+| peaking_db | 1.257 | 1.264 |
+| model_ring_tau_ctrl_ns | 5.124 | 5.162 |
+| tone_pp_ps / rj_rms_ps (estimate) | 19.85 / 5.137 | 19.77 / 5.162 |
+| relock_us / ramp_period_err_pct | 8.92 / 0.620 | 8.52 / 0.758 |
+| model_ring_window_drift_max_pct | 0.133 | 0.190 |
+
+ramp_period_err_pct is not continuous in the fitted file (doc/failures.md). ss was not rerun with this version; the bench stays over its 5 minutes (signoff/pending, model_run_time).
