@@ -24,10 +24,7 @@ cw_d2 d2 0 20f
 * start: one 100 uA, 200 ps kick on op1 (the balanced operating point is slow to leave when cold);
 * the first window allows 30 ns for the ring's bias to settle
 ikick op1 0 pulse(0 100u 0.2n 50p 50p 200p 1)
-* bypass: a device whose terminals moved less than the tolerances keeps its last evaluation; the
-* frequency and rail current within 0.02 % of full evaluation (tt, 60 ns at band 4), a quarter
-* less run time; not in model_isf.spice or model_delay.spice, where it bends edges
-.options method=trap klu bypass=1
+.options method=trap klu
 * 50 steps a cycle at 1 GHz
 .tran 20p {tstop} 0 20p
 .control

@@ -252,6 +252,7 @@ Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corne
 `signoff sim signoff/chargetileclock.toml model --corner tt|ss` under /usr/bin/time, one corner at a time, 2026-12-23; the old bench measured at tt the same way: 1091 s CPU (user + sys).
 
 - Device bypass (`.options bypass=1`) in the kick and delay decks: the kick run's Fourier fit residual went from 4.1 to 10.1 % and the output path's delay moved by 5 ps (clk_drv, 1 %), its supply sensitivity by 1.3-1.8 % (tt, decks rerun on the CI run's netlists) / bypass skips devices whose terminals moved less than the tolerances, which bends the picosecond edge shifts these decks read / bypass is kept in the ring decks only, where frequency and rail current stay within 0.02 %; there it cut a 120 ns stretch of the tt ring run by 12 % (17.8 against 20.3 s).
+- Device bypass in the ring decks: 932 s CPU at tt against 1091 s, with the loop rows within 0.6 % at tt, but the osc bench's trial of the same option read bands 3-7 of the extracted ring 2.0-2.8 % fast (doc/notes/osc.md, section 6) / bypass keeps a device's last evaluation when its terminals move less than the tolerances, and a ring's fast edges are where that errs / not adopted: model_ring.spice keeps full evaluation (model_run_time stays open).
 - The kick run at 201 steps a cycle (6.2 ps) instead of 6 ps saved 3 % of its time but moved the fit residual from 4.09 to 4.79 % and rj_ring from 2.09 to 2.19 ps at tt / the fit residual follows the step closely at 200 steps a cycle / the kick run keeps 6 ps (208 a cycle).
 - A vctrl step under the calibration step of 0.1 V waiting tau ln(step / 0.1 V) less (first-order lag) opened a loop case at ss: band 6 at -40 C, 0.95 V read Kvco -39.1 MHz/V against 117.0, and band 6's Kvco at vmid 316.6 against 383.6 MHz/V, so bw_min_mhz fell to 0 and peaking_db was not printed (tt: every row within 1.2 %; CPU 1031 s at tt, 796 s at ss) / the waits are calibrated at the corner's own temperature, and at ss -40 C the ring settles more slowly than at 125 C, where the calibration runs; the full control time had hidden it / reverted: every control step waits at least the control time.
 - Tolerances: reltol 2e-3 or vntol 1e-4 changed the Newton iterations of a 60 ns ring run by under 4 % / the edges set the iterations / dropped.

@@ -306,4 +306,4 @@ spread (R +16.7 / -14.2 % with Icp x R held, C +-12.4 %) the tt cases re-judged 
 | relock_us / ramp_period_err_pct | 8.92 / 0.620 | 8.52 / 0.758 |
 | model_ring_window_drift_max_pct | 0.133 | 0.190 |
 
-ramp_period_err_pct is not continuous in the fitted file (doc/failures.md). ss was not rerun with this version; the bench stays over its 5 minutes (signoff/pending, model_run_time).
+ramp_period_err_pct is not continuous in the fitted file (doc/failures.md). ss was not rerun with this version. Bypass was not adopted: the osc bench's trial of the same option read bands 3-7 of the extracted ring 2.0-2.8 % fast (doc/notes/osc.md, section 6), which the 60 ns check at band 4 above does not rule out for the model's windows; model_ring.spice keeps full evaluation, and the bench stays over its 5 minutes (signoff/pending, model_run_time).
