@@ -33,6 +33,11 @@ machines of 2026-12-22, with six to eight runs side by side; the loop times are 
 | loop | band windows by band, settled control windows (44 ns), two held runs; extracted core, development runs of 2026-12-23 at a load of 9-11 on 8 cores | 1040 / 1067 s CPU at tt / ff; 295 s at ss, which stops after its sweeps (no lock point); tt wall: char 94 s, fine 48 s, vctrl 78 s, settle 208 s, held runs 166 s, transistor 421 s | signoff/pending, loop_run_time |
 | model | settled ring windows (a calibration run, then waits by step), the temperature ends and the pump and filter runs on a second worker; extracted core, development runs of 2026-12-23 | 924-1279 s CPU, 10.8-12.1 min wall a corner | signoff/pending, model_run_time |
 | ldo | one corner, the new regulator | about 2 s | |
+| osc | first read at 40 ns, a fine leg 1 ns before its read, KLU; 1515 ns a corner run, 802 ns a sample; extracted core, development runs of 2026-12-23, two side by side beside other work (doc/notes/osc.md, section 6) | 420-496 s CPU a corner run (607-754 s before), 323 s a sample (382 s before) | signoff/pending, osc_run_time |
+| loop | the transistor run and held2 opened at 164 ns, once the held ring has settled; extracted core, development runs of 2026-12-23, two side by side (doc/notes/loop.md, section 3) | 1144 / 1142 / 1097 s CPU at tt / ss / ff (1035 / 1080 s before) | signoff/pending, loop_run_time |
+| model | unchanged bench, timed alone at tt; extracted core, 2026-12-23 (doc/notes/model.md, section 5.3) | 1091 s CPU, 635 s wall (bypass in the ring decks: 932 s, not adopted) | signoff/pending, model_run_time |
+| lpf_budget | the built filter at -40, 27 and 125 C in the 30 loop cases of tests/cases/model/loop_cases_tt.json; the fault lpf_c1_units runs it in place of three model runs | 12 s | |
+| ring_core | whole `signoff run signoff/ring_core.toml -j 2` (drc, lvs, pex, ring_range_high at six corner runs, the layout fault), 2026-12-23 | 153 s wall, 297 s CPU | |
 
 What was done to fit: each osc point settles only as long as its step needs (12 ns after a band
 change, 3 ns after one fine leg) and reads 12 ns, counting rising edges, so a 250 MHz band 0 still
