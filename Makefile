@@ -27,13 +27,22 @@ build/xschem/%.spice: cells/%.sch
 
 # Magic leaves a failed script at its prompt, so stdin is closed and the GDS must be new.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/ring_core.gds
+layout: build/layout/ring_core.gds build/layout/ring_core.spice
 
 build/layout/ring_core.gds: layout/ring_core.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# the benches' netlist of the drawn core: its ports must be the schematic's, in its order; a merged
+# device carries mult as well as M, since the kit's models scale its mismatch by 1 / sqrt(l w mult)
+build/layout/ring_core.spice: build/layout/ring_core.gds layout/ring_core_pex.tcl build/xschem/ring_core.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core_pex.tcl < /dev/null > $(@D)/pex.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/pex.log; echo "magic wrote no $@"; exit 1; }
+	sed -i -E 's/ M=([0-9]+)$$/ M=\1 mult=\1/' $@
+	@python3 -c 'import re, sys; ports = lambda f: re.search(r"^\**\.subckt ring_core (.*(?:\n\+.*)*)", open(f).read(), re.M).group(1).replace("\n+", " ").split(); a, b = ports(sys.argv[1]), ports(sys.argv[2]); sys.exit(0 if a == b else f"ports {a} against the schematic {b}")' $@ build/xschem/ring_core.spice || { rm -f $@; exit 1; }
 
 rtl: build/rtl/fbdiv.spice build/rtl/pll_ctrl.stat
 

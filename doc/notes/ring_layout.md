@@ -75,8 +75,9 @@ the schematic without its wire-load capacitors, which the layout replaces.
 | lvs | 254 devices and 19 ports match |
 | pex | 2435 fF of wiring capacitance in all (figure ring_core.wiring_fF; 2583 fF before section 1's changes) |
 
-The extracted netlist (build/extracted/ring_core.spice, `signoff extract signoff/ring_core.toml
-ring_core`) holds 489 devices and 1554 capacitors.
+The sign-off tool's own extraction (build/extracted/ring_core.spice, `signoff extract
+signoff/ring_core.toml ring_core`) holds 489 devices, one a gate finger, and 1554 capacitors. The
+benches simulate the project's extraction of the same GDS instead (section 3.1).
 
 RV is res_high_po_0p35 at L = 0.50 um, the kit's minimum. The kit's generator draws that length as
 a 0.34 um body between its contacts, which Magic's full rules flag as narrower than 0.35 um
@@ -138,6 +139,33 @@ gave 1181.2 MHz against 1092.7 (+8.1 %), and the bottom plates' capacitance to v
 1133.3 MHz (+3.7 %). Reaching 0.86 at ss -40 C needs 9 % more from here, close to taking out
 another third of what is left, most of it inside the devices and under the MIMs. Section 1's
 changes were each kept for a lower figure at tt and a drc, lvs and pex pass.
+
+### 3.1 The benches' netlist: fingers merged
+
+layout/ring_core_pex.tcl (`make layout`) reads back the GDS, flattens it and extracts it with
+Magic as the sign-off tool does (capacitance only, no threshold), with one setting more:
+`ext2spice merge conservative`, which writes equal parallel fingers (same nets, W and L) as one
+device with M. Each merged device also carries mult = M, the factor by which the kit's models
+divide its mismatch (1 / sqrt(l w mult)), so its threshold spreads as its fingers' mean would.
+Both configurations name the file (extracted = "build/layout/ring_core.spice"); signoff's pex
+check matches it against the schematic and its capacitance against Magic's own extraction.
+
+| | sign-off tool's extraction | build/layout/ring_core.spice |
+|---|---|---|
+| devices | 489 | 254 (the schematic's count) |
+| capacitors, total (fF) | 1723, 2434.469 | 1723, 2434.469 |
+| ring bench, ss 125 C, band 7, seven legs, 0.95 V (MHz) | 836.958 | 836.943 |
+| that run alone, CPU (s) | 53.9 | 21.7 |
+| osc bench, one corner run (tt 125 C), two side by side, CPU (s) | 578 | 370 |
+
+(Runs of 2026-12-23: the ring deck of the clean-clone sign-off run with its cells file swapped;
+the osc deck of that run and of `signoff sim signoff/chargetileclock.toml osc --corner tt`.)
+
+The osc bench's 70 points at tt and -40 C move by -0.04 to +0.06 % between the two netlists, and
+its fine steps by up to 0.05 points: that is the read's own numerical noise (6 ns windows in bands
+3-7; doc/notes/osc.md). fine_step_min at tt and -40 C came out 0.498 % on the merged netlist
+(band 6, 1043.46 to 1048.66 MHz) against 0.551 % there on the other (1043.27 to 1049.02 MHz);
+the tt row rests within that noise of its 0.5 % limit.
 
 ## 4. Layout fault
 
