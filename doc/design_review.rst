@@ -280,14 +280,14 @@ time-domain tone run, which are not built yet.
        vctrl and C1; the settling comparison kept as settle_step_mismatch_pct.
      - Loop bench: row model_agreement (loop.step_mismatch_pct) on the transistor run, and its
        numerical wander (row loop_transistor_wander, under a tenth of the 400 ps step).
-     - partly: 17.05 % at tt and 15.63 % at ff on the transistor run, the model with the ring's control lag (tau_ctrl 3.74 / 2.47 ns); 44.85 % at ss (unmet), where the compacted layout now gives 800 MHz a lock point and the transistors correct the step faster than the model (clean-clone CI run of 2026-12-23, extracted ring core)
+     - fixed: 9.36 / 11.25 / 13.66 % at tt / ss / ff on the transistor run, the model with the ring's control lag, both started from the frequency the held ring reaches once settled (the transistor run and held2 opened at 164 ns; doc/notes/loop.md, section 2); numerical wander 0.26 / 0.10 / 0.51 % of the step (clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core)
    * - C2
      - The reference spur, a transistor row, was read on the behavioural ring (-73 dBc).
      - high
      - ref_spur_dbc from the transistor run; the settling figure kept as settle_ref_spur_dbc.
      - Loop bench: row reference_spur from the 25 MHz ripple of vctrl and the rail in the
        transistor run, through the level's measured Kvco and Kvdd (the bench prints the method).
-     - fixed: -48.4 / -54.4 / -47.3 dBc at tt / ss / ff from the transistor run (clean-clone CI run of 2026-12-23, extracted ring core)
+     - fixed: -47.1 / -52.6 / -47.0 dBc at tt / ss / ff from the transistor run (clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core)
    * - C3
      - The bandwidth rows left out the PFD's sampling: 2.36 MHz continuous against 2.55 MHz
        sampled at tt.
@@ -297,7 +297,7 @@ time-domain tone run, which are not built yet.
      - tests/test_model_budget.py (a slow loop within 2 % of the continuous transfer; the review's
        loop, z-domain against model/step.py with a phase-modulated reference, within 2 %); rows
        bandwidth_low, bandwidth_high and peaking.
-     - exists: the tests pass (z-domain within 0.5 % of model/step.py, with and without the control lag); the rows are printed again on settled windows (clean-clone CI run of 2026-12-23, model on the extracted ring core: bw_min 0.865 / 0.183 / 0.725 MHz, bw_max 1.94 / 1.44 / 2.14 MHz, peaking 1.26 / 3.05 / 1.44 dB at tt / ss / ff), see C4
+     - exists: the tests pass (z-domain within 0.5 % of model/step.py, with and without the control lag); the rows are printed on settled windows (clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core, model: bw_min 0.865 / 0.184 / 0.724 MHz, bw_max 1.94 / 1.44 / 2.14 MHz, peaking 1.26 / 3.04 / 1.44 dB at tt / ss / ff), see C4
    * - C4
      - Kvco 164-217 MHz/V in the window's lower half at ss -40 C gives 0.30-0.34 MHz and up to
        2.5 dB; the ring's vctrl capacitance was missing from the filter.
@@ -307,7 +307,7 @@ time-domain tone run, which are not built yet.
        and 0.95 V at the corner's temperature and both ends, with the ring's pin in C2.
      - Model bench cases (model_*_bw_mhz, printed per case) and rows bandwidth_low,
        bandwidth_high, peaking; Kvco by window half in doc/notes/ring.md, section 6.
-     - partly: Kvco at the lock bands 166-615 MHz/V over both halves at ss and ff (osc bench, schematic, 2026-12-23), 164-1142 before; the model bench now waits for the ring's control (drift at most 0.6 %) and prints every case; the filter is retuned (43.7 kOhm, C1 39 pF); at ss, N = 16, -40 C, 0.95 V the ring's curve is flat (26.8 MHz/V) and bandwidth_low (0.183 MHz) and peaking (3.05 dB) miss there (clean-clone CI run of 2026-12-23; signoff/pending)
+     - partly: Kvco at the lock bands 166-615 MHz/V over both halves at ss and ff (osc bench, schematic, 2026-12-23), 164-1142 before; the model bench now waits for the ring's control (drift at most 0.6 %) and prints every case; the filter is retuned (43.7 kOhm, C1 39 pF); at ss, N = 16, -40 C, 0.95 V the ring's curve is flat (26.8 MHz/V) and bandwidth_low (0.184 MHz) and peaking (3.04 dB) miss there (clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core; signoff/pending); the built filter is held to the same cases at tt by bench/lpf_budget.py (fault lpf_c1_units)
    * - C5
      - The regulator bench drew 2.4 mA, a third of the ring's current; at the real load the
        10 MHz rejection was 25.3 dB at ss.
@@ -315,20 +315,20 @@ time-domain tone run, which are not built yet.
      - Constant-gm bias, M10 on its own low-density gate line, native pass device at 150 fingers;
        the bench loaded with 8 mA, above the ring's current at every corner.
      - Rows ldo_rejection_100k, _1m and _10m_budget at 8 mA.
-     - fixed: at ss, the least of the three corners, 66.1 / 56.3 / 34.2 dB at 100 kHz / 1 MHz / 10 MHz at -40 C (bench ldo, schematic, development runs of 2026-12-23, the regulator with supply injection into its Miller node); the 30 dB stretch row is met at every corner
+     - fixed: at ss, the least of the three corners, 63.4 / 59.5 / 39.5 dB at 100 kHz / 1 MHz / 10 MHz at 8 mA (bench ldo, schematic, clean-clone CI run of 2026-12-23, 21:56 UTC); 66.1 / 56.3 / 34.2 dB at ss and -40 C (development runs of 2026-12-23); the 30 dB stretch row is met at every corner
    * - C6
      - With en = 0 the native pass device kept the rail at 0.45-0.54 V with the ring running.
      - high
      - Header MH in the native device's drain and clamp MPDR on the rail while en is low.
      - Bench ldo_off (regulator, ring core, d2s and div2, en falling): row ldo_off_rail, at most
        100 mV, at both temperature ends and both supply ends.
-     - fixed: at most 28.5 mV (ff 125 C, 1.89 V) over twelve corner, temperature and supply points, with the extracted ring core on the rail (whole run of 2026-12-23, extracted ring core)
+     - fixed: at most 28.5 mV (ff 125 C, 1.89 V) over twelve corner, temperature and supply points, with the extracted ring core on the rail (clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core)
    * - C10
      - The impulse sensitivity came from 18 kicks at about 150 steps a cycle.
      - medium
      - 32 kicks at 6 ps a step (208 a cycle), Gaussian charge kicks.
      - Model bench: rj_rms_ps and its split by source at every corner.
-     - fixed: 32 kicks at 208 steps a cycle; rj_rms_ps 6.4 / 10.0 / 5.7 ps at tt / ss / ff with its split by source (model, estimate, whole run of 2026-12-23, extracted ring core)
+     - fixed: 32 kicks at 208 steps a cycle; rj_rms_ps 5.1 / 6.3 / 4.3 ps at tt / ss / ff with its split by source (model, estimate, clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core)
    * - C11
      - Band 7 at the search point gave 912 MHz at ss -40 C on the schematic, 3.6 % over 880 MHz,
        with no margin for the layout.
@@ -336,13 +336,13 @@ time-domain tone run, which are not built yet.
      - Band 7 at ss -40 C and vmid >= 1.0 GHz on the schematic; a compact layout.
      - Rows search_band7 and range_high on the extracted ring core; the ring core's own row
        ring_range_high.
-     - partly: the compacted layout runs at 0.79-0.82 of the schematic; range_high 822.1 MHz at ss 125 C and ring_range_high 837.0 MHz are met; search_band7 reads 814.9 / 755.9 MHz at ss -40 / 125 C (clean-clone CI run of 2026-12-23, extracted ring core); band 7 on the ring alone saturates near 1.05 GHz at ss whatever the sizes (fifth round, doc/notes/ring.md, section 8): four rounds recorded, a change of topology open
+     - partly: the compacted layout runs at 0.79-0.82 of the schematic; range_high 821.7 MHz at ss 125 C and ring_range_high 836.9 MHz are met; search_band7 reads 814.7 / 756.0 MHz at ss -40 / 125 C (clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core); band 7 on the ring alone saturates near 1.05 GHz at ss whatever the sizes (fifth round, doc/notes/ring.md, section 8): four rounds recorded, a change of topology open
    * - C13
      - Kvdd for the tone row was interpolated between bands at vmid.
      - medium
      - Kvdd from a rail step at the 800 MHz lock point (its band, fine code and vctrl).
      - Model bench: row supply_tones at every corner.
-     - fixed: Kvdd from a rail step at the lock point; supply_tones 42.8 / 75.9 / 29.7 ps at tt / ss / ff (model, whole run of 2026-12-23, extracted ring core)
+     - fixed: Kvdd from a rail step at the lock point; supply_tones 19.9 / 39.2 / 10.6 ps at tt / ss / ff (model, clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core)
    * - C14
      - The ten cycles on transistors started with the ring's start pulling vctrl 33-50 mV, so the
        phase error swung to +1.1 / +1.8 ns.
@@ -351,7 +351,7 @@ time-domain tone run, which are not built yet.
        counter in reset and no reference edge; the PFD sees its first edges at the release.
      - Loop bench: row loop_transistor_start (first cycle's error within 10 % of the intended
        400 ps step), model_agreement on this run.
-     - fixed: first cycle within 0.27-0.34 % of the 400 ps step, wander 0.68-1.07 % of it, count and sign met at tt, ss and ff (clean-clone CI run of 2026-12-23, extracted ring core)
+     - fixed: first cycle within 0.26-0.39 % of the 400 ps step, wander 0.10-0.51 % of it, count and sign met at tt, ss and ff (clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core)
    * - C7
      - A reference burst of a few edges leaves ref_lost set for good: the clear acts only on its
        request's rising edge.

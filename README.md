@@ -14,10 +14,12 @@ tracks drift with the fine legs, watches the reference and sequences bypass.
 
 This release holds every analog block on transistors, with the ring core drawn in Magic
 (layout/ring_core.tcl), extracted and simulated in every bench, the other blocks as schematics; the
-whole loop locking on transistors at the typical and fast corners; the logic with its self-checking
-bench around a real-number model; and the model bench that fits that model at each corner and runs
-the loop budget. The drawn ring misses its slow-corner range, and the logic's flow is not built;
-signoff/pending lists every unmet row and every part not built, each with its reason.
+whole loop locking on transistors at the typical, slow and fast corners; the logic with its
+self-checking bench around a real-number model; and the model bench that fits that model at each
+corner and runs the loop budget. The drawn ring misses its band-7 search point at the slow corner,
+its band overlap and, at the fast corner, its smallest fine step; the slow corner's bandwidth and
+peaking miss at one case; the logic's flow is not built. signoff/pending lists every unmet row and
+every part not built, each with its reason.
 
 ## Block diagram
 
@@ -37,51 +39,50 @@ signoff/pending lists every unmet row and every part not built, each with its re
 ## Results
 
 The ring core is drawn; every osc, loop and model figure below comes from its extraction
-(parasitics "c") with the other blocks on their schematics, or from the real-number model fitted to
-those runs at the corner, as the row says. All come from one whole run on a clean clone,
-`.ci/run` (`signoff run signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`),
-2026-12-23, 8 cores, for the osc and ring rows; the regulator rows come from bench ldo's development
-runs of 2026-12-23 and the rest from the whole run before (52.9 minutes) unless doc/notes says more. Where a row is read at both temperature ends the cell gives
--40 C / 125 C. A figure in **bold** misses its limit; "none" means the bench printed no figure
-there, and signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C;
-ff 1.89 V -40 C.
+(capacitance only, by Magic, equal parallel fingers merged: layout/ring_core_pex.tcl) with the
+other blocks on their schematics, or from the real-number model fitted to those runs at the
+corner, as the row says. All come from one whole run on a clean clone, `.ci/run` (`signoff run
+signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`), 2026-12-23, 8 cores,
+36.1 minutes and 199.4 CPU-minutes (doc/run-times.md). Where a row is read at both temperature
+ends the cell gives -40 C / 125 C. A figure in **bold** misses its limit, and signoff/pending
+gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
 
 | row | figure (run) | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_low | osc.fmin_mhz (extracted ring) | <= 400 MHz | 175 / 165 | 129 / 106 | 246 / 259 |
-| range_high | osc.fmax_mhz (extracted ring) | >= 800 MHz | 1135 / 1024 | 870 / 822 | 1445 / 1252 |
-| band_overlap | osc.band_overlap_pct (extracted ring) | >= 15 % | **9.7** / **-39.7** | **-3.5** / **-38.9** | **-3.5** / **-51.9** |
-| fine_step_min | osc.fine_step_min_pct (extracted ring) | >= 0.5 % | 0.541 / 0.534 | 0.644 / 0.670 | **0.457** / **0.448** |
-| fine_step_max | osc.fine_step_max_pct (extracted ring) | <= 2 % | 0.83 / 0.86 | 1.45 / 1.14 | 0.67 / 0.67 |
-| fine_step_min_mismatch | 10 samples at tt (extracted ring) | >= 0.5 % | 0.509-0.577 | | |
-| fine_step_max_mismatch | 10 samples at tt (extracted ring) | <= 2 % | 0.830-0.874 | | |
-| bypass_range_low (printed) | osc.bypass_fmin_mhz (extracted ring) | | 210 / 204 | 150 / 128 | 313 / 324 |
-| bypass_range_high (printed) | osc.bypass_fmax_mhz (extracted ring) | | 1536 / 1282 | 1154 / 1013 | 1955 / 1576 |
+| range_low | osc.fmin_mhz (extracted ring) | <= 400 MHz | 175 / 165 | 130 / 106 | 246 / 259 |
+| range_high | osc.fmax_mhz (extracted ring) | >= 800 MHz | 1135 / 1023 | 870 / 822 | 1444 / 1252 |
+| band_overlap | osc.band_overlap_pct (extracted ring) | >= 15 % | **9.8** / **-39.9** | **-3.1** / **-39.3** | **-3.4** / **-52.0** |
+| fine_step_min | osc.fine_step_min_pct (extracted ring) | >= 0.5 % | 0.538 / 0.531 | 0.638 / 0.662 | **0.445** / **0.429** |
+| fine_step_max | osc.fine_step_max_pct (extracted ring) | <= 2 % | 0.82 / 0.86 | 1.32 / 1.20 | 0.67 / 0.67 |
+| fine_step_min_mismatch | 10 samples at tt (extracted ring) | >= 0.5 % | 0.508-0.584 | | |
+| fine_step_max_mismatch | 10 samples at tt (extracted ring) | <= 2 % | 0.830-0.876 | | |
+| bypass_range_low (printed) | osc.bypass_fmin_mhz (extracted ring) | | 216 / 210 | 154 / 132 | 322 / 335 |
+| bypass_range_high (printed) | osc.bypass_fmax_mhz (extracted ring) | | 1615 / 1343 | 1211 / 1062 | 2046 / 1649 |
 | search_band7 (project) | osc.search_b7_mhz at ss (extracted ring) | >= 880 MHz | | **815** / **756** | |
 | search_band0 (project) | osc.search_b0_mhz at ff (extracted ring) | <= 364 MHz | | | 306 / 296 |
-| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (extracted ring) | >= 800 MHz | 1147 / 1036 | 890 / 837.0 | 1452 / 1262 |
+| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (extracted ring) | >= 800 MHz | 1147 / 1036 | 890 / 837 | 1452 / 1262 |
 | ldo_rejection_100k (project) | ldo.psrr_100k_db, 8 mA (schematic) | >= 46 dB | 68.7 | 63.4 | 68.8 |
 | ldo_rejection_1m (project) | ldo.psrr_1m_db, 8 mA (schematic) | >= 40 dB | 61.1 | 59.5 | 60.1 |
 | ldo_rejection_10m_budget (project) | ldo.psrr_10m_db, 8 mA (schematic) | >= 26 dB | 40.8 | 39.5 | 40.1 |
 | ldo_rejection_10m (stretch) | ldo.psrr_10m_db, 8 mA (schematic) | >= 30 dB | 40.8 | 39.5 | 40.1 |
-| ldo_off_rail (project) | ldo_off.vreg_off_mv, worst of 1.71 / 1.89 V (extracted ring on the rail) | <= 100 mV | 0.17 / 3.64 | 0.22 / 0.90 | 0.13 / 28.5 |
-| static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.4 | 28.3 | 8.2 |
-| lock_typical, lock_corners | loop.lock_error_ps (settling run, clean-clone CI run of 2026-12-23) | <= 100 ps | 6.16 | 10.6 | 4.62 |
-| model_agreement | loop.step_mismatch_pct (transistor run against the model with the control lag) | <= 20 % | 17.05 | **44.85** | 15.63 |
-| reference_spur | loop.ref_spur_dbc (transistor run, vctrl and rail ripple) | <= -32 dBc | -48.4 | -54.4 | -47.3 |
-| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +5.0 | +8.3 | +1.7 |
+| ldo_off_rail (project) | ldo_off.vreg_off_mv, worst of 1.71 / 1.89 V (extracted ring on the rail) | <= 100 mV | 0.15 / 3.65 | 0.23 / 0.93 | 0.13 / 28.5 |
+| static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.6 | 28.1 | 8.5 |
+| lock_typical, lock_corners | loop.lock_error_ps (settling run) | <= 100 ps | 6.13 | 10.4 | 4.43 |
+| model_agreement | loop.step_mismatch_pct (transistor run against the model with the control lag) | <= 20 % | 9.36 | 11.25 | 13.66 |
+| reference_spur | loop.ref_spur_dbc (transistor run, vctrl and rail ripple) | <= -32 dBc | -47.1 | -52.6 | -47.0 |
+| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +5.0 | +8.2 | +1.9 |
 | loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| loop_transistor_start (project) | loop.tr_start_error_pct (transistor run) | <= 10 % | 0.34 | 0.30 | 0.27 |
-| loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.75 | 1.07 | 0.68 |
-| loop_start_drift (project) | loop.settle_start_drift_mv (settling run, clean-clone CI run) | <= 20 mV | 1.9 | 0.8 | 3.3 |
-| power | loop.power_mw (transistor run) | <= 30 mW | 18.4 | | (22.7) |
-| bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model, clean-clone CI run of 2026-12-23) | 0.6-2.5 MHz, 2 dB | 0.87-1.94, 1.26 | **0.183**-1.44, **3.05** | 0.72-2.14, 1.44 |
-| supply_tones | model.tone_pp_ps (model, clean-clone CI run of 2026-12-23) | <= 100 ps | 19.8 | 39.2 | 10.6 |
-| supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 9320 | 17889 | 8161 |
-| random_jitter | model.rj_rms_ps (model, estimate, clean-clone CI run of 2026-12-23) | <= 15 ps | 5.1 | 6.3 | 4.2 |
+| loop_transistor_start (project) | loop.tr_start_error_pct (transistor run) | <= 10 % | 0.26 | 0.39 | 0.26 |
+| loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.26 | 0.10 | 0.51 |
+| loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.9 | 0.8 | 3.3 |
+| power | loop.power_mw (transistor run) | <= 30 mW | 18.4 | (15.0) | (22.7) |
+| bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model, sampled loop) | 0.6-2.5 MHz, 2 dB | 0.87-1.94, 1.26 | **0.184**-1.44, **3.04** | 0.72-2.14, 1.44 |
+| supply_tones | model.tone_pp_ps (model) | <= 100 ps | 19.9 | 39.2 | 10.6 |
+| supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 7130 | 9954 | 5297 |
+| random_jitter | model.rj_rms_ps (model, estimate) | <= 15 ps | 5.1 | 6.3 | 4.3 |
 | ramp_lock | model.ramp_unlocks (model) | 0 | 0 | 0 | 0 |
-| ramp_period | model.ramp_period_err_pct (model) | <= 3 % | 0.19 | 0.25 | 0.77 |
-| relock | model.relock_us (model, clean-clone CI run of 2026-12-23) | <= 12 us | 8.92 | 8.80 | 6.96 |
+| ramp_period | model.ramp_period_err_pct (model) | <= 3 % | 0.62 | 0.78 | 0.22 |
+| relock | model.relock_us (model) | <= 12 us | 8.92 | 8.76 | 7.72 |
 | logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns (Icarus, model) | 0, >= 8, 0 | 0, 13, 0 | | |
 | flow rows | | | not built yet | | |
 
@@ -89,23 +90,30 @@ The drawn ring core measures 30204 um2 (ring_core.area_um2) with 2434 fF of extr
 (ring_core.wiring_fF); drc (Magic's full rules and the kit's KLayout deck) and lvs (254 devices,
 19 ports) pass, and the layout fault layout_mim_group is caught by lvs. The compacted layout (even
 finger counts with inner output drains, band MIMs in two rows, spaced channels) slows band 7 to
-0.79-0.82 of the schematic (doc/notes/ring_layout.md, section 3), against 0.77-0.81 before, so
-range_high and ring_range_high are met at every corner and band 7's search point at ss still misses.
+0.79-0.82 of the schematic (doc/notes/ring_layout.md, section 3), so range_high and
+ring_range_high are met at every corner and band 7's search point at ss still misses. The benches
+simulate the drawn core as Magic extracts it with equal parallel fingers written as one device
+with M (and the kit's mult for its mismatch): the sign-off tool's own extraction of the same GDS
+holds 489 devices against these 254, with the same 2434 fF, and runs the ring 2.5 times slower at
+the same frequency (doc/notes/ring_layout.md, section 3.1).
 The fourth round (a native V-to-I, a mirror and an lvt diode set the control gate) holds Kvco at
 the lock bands to 166-615 MHz/V over the whole window, against 164-1142 before; its control
-settles with a time constant of 2.5-6.3 ns, which the osc, loop and model benches now wait for and
-the model carries as a lag (tau_ctrl), and band 0 no longer overlaps band 1. The loop bench locks
-800 MHz at tt, ss and ff on the extracted core (clean-clone CI run of 2026-12-23; at ss Kvco
-248.4 MHz/V at the lock point). Its lock figures come from the settling run (ring
-and dividers behavioural, fitted to the corner's characterisation of the extracted core;
-regulator, pfd, pump, filter and vwin on transistors; 5 us at N = 32 with the reference 1 ns
-late); model agreement, spur, count, sign and power come from ten reference cycles of the whole
-level on transistors, which start in lock: vctrl and C1 are held by a bench switch of kit devices
-while the ring and the rail start, and the PFD sees its first edges with a 400 ps step. The
-regulator figures are at an 8 mA load, above the ring's current at every corner. The logic bench
-runs thirteen cases. The crossings of the corners (slow and cold, fast and hot at 1.71 V, passives
-against transistors) were run once outside CI for the blocks other than the ring:
-doc/notes/crossings.md.
+settles with a time constant of 2.4-6.2 ns, which the osc, loop and model benches wait for and
+the model carries as a lag (tau_ctrl). The loop bench locks 800 MHz at tt, ss and ff on the
+extracted core (Kvco at the lock point in the held level 453 / 251 / 538 MHz/V; the ring draws
+7.5 / 6.3 / 9.1 mA there). Its lock figures come from the settling run (ring and dividers
+behavioural, fitted to the corner's characterisation of the extracted core; regulator, pfd, pump,
+filter and vwin on transistors; 5 us at N = 32 with the reference 1 ns late); model agreement,
+spur, count, sign and power come from ten reference cycles of the whole level on transistors,
+which start in lock: vctrl and C1 are held by a bench switch of kit devices while the ring and
+the rail run for 164 ns, and the PFD sees its first edges with a 400 ps step. Bandwidth and
+peaking are those of the sampled loop at the window's ends and vmid, at the corner's temperature
+and both ends, with the ring's vctrl capacitance in the filter; the filter as built is held to
+the same loop cases by bench/lpf_budget.py, which catches the circuit fault lpf_c1_units (C1 of
+five plates: peaking 4.53 dB). The regulator figures are at an 8 mA load, above the ring's
+current at every corner. The logic bench runs thirteen cases. The crossings of the corners (slow
+and cold, fast and hot at 1.71 V, passives against transistors) were run once outside CI for the
+blocks other than the ring: doc/notes/crossings.md.
 
 ## Set-up and the two commands
 

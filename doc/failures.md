@@ -82,6 +82,7 @@ the loop bench, at tt unless the line names another corner.
 - The preset buffer sensing c1 raised cp_pfd by 10 ps at 0.95 V at tt / its 850 fF gate on c1 gave charge back to the filter after preset / sense the buffer's own output; not adopted (next line).
 - The preset buffer's 2-7 mV offset raised cp_pfd to 64.7 ps at ss -40 C / out and c1 start apart after preset, so the dump node starts off and slews by up to 13.7 mV / not built: it needs an offset well under 1 mV (pending cp_preset_settle).
 - Steering drivers inside the pump on vreg (design review R4): the pulse was lost in the delay chain at the smallest sizes, and larger sizes left +81 ps at 0.95 V at tt / gates on the 1.45 V rail are slow when cold, and the NMOS switches get about 0.5 V of gate drive at out = 0.95 V / not built; the pfd's skewed drivers stay (pending cp_static_cold). Smaller steering switches did worse (+100 ps at ss -40 C); an ideal dump follower alone left 54 ps there.
+- cp_pfd with a larger step to cut its 3.5 minutes a corner (tt, the bench's deck rerun by ngspice with the transient's largest step changed, 2026-12-23): 50 ps read static_max_ps 13.3 ps with every sign reversed and 100 ps 19.2 ps, against 15.6 ps at 20 ps and 5.5 ps at 10 ps / the net charge over 20 cycles is a small difference of large pulse charges, and the step's truncation error in each pulse does not cancel / kept 20 ps; the figure's dependence on the step stays open (doc/notes/cp.md, Open; signoff/pending, cp_pfd_step).
 
 ## Ring core, d2s, spine and the osc bench
 
@@ -171,6 +172,7 @@ the loop bench, at tt unless the line names another corner.
 - osc mismatch sample 5 read fine_step_max 1.82% (others 1.28-1.33%) at the first point of the run, read 40 ns after the start / the ring and regulator were not settled from the operating point / the first read starts at 60 ns.
 - Loop settling run with a pulse source of 6 ps period to force steps over the final 20 cycles: ngspice kept 40 ps steps (126,700 points over 5 us) / the breakpoints did not reduce the step / dropped; the first 1.5 us at 10, 40 and 200 ps maximum step gave phase errors within 2.6 ps (10 against 40 ps) and up to 36 ps (200 ps), so the run keeps 40 ps.
 - Loop transistor run read a correction of only 0.9% over ten cycles (-373 ps to -369 ps) / the ring in the whole level runs about 0.25% faster at the same vctrl than in the characterisation deck (vpre 0.7406 V against 0.7445 V), and the feedback drifts early by some 100 ps a cycle while the pump pulls it back / the sign of the correction is read from vctrl (it falls while the feedback is early: tr_wrong_sign), and the size is printed only.
+- The clean-clone CI run of 2026-12-23 (19:19 UTC, the sources of commit 9b4b949) took 45.3 minutes on 8 cores and 265.5 CPU-minutes (user + sys), over the 200 / the osc, loop and model benches simulate the drawn core as the sign-off tool extracts it, 489 devices (one a gate finger, twice the schematic's 254) with 1723 capacitors, and the benches together are close to 1000 ring-core windows long / the benches now simulate layout/ring_core_pex.tcl's extraction of the same GDS, equal parallel fingers merged with M and mult (doc/notes/ring_layout.md, section 3.1): the same devices, nets and capacitance, a ring run alone 2.5 times faster, an osc corner run 36 % faster; the loop bench gained nothing (1118 s CPU at tt against 1144): in the whole level the other blocks set the cost. The clean-clone run with the merged extraction (21:56 UTC) took 36.1 minutes and 199.4 CPU-minutes, 0.6 under the 200 (signoff/pending, ci_cpu_time).
 
 ## Logic (rtl/pll_*.sv, bench/logic.py)
 

@@ -38,6 +38,11 @@ machines of 2026-12-22, with six to eight runs side by side; the loop times are 
 | model | unchanged bench, timed alone at tt; extracted core, 2026-12-23 (doc/notes/model.md, section 5.3) | 1091 s CPU, 635 s wall (bypass in the ring decks: 932 s, not adopted) | signoff/pending, model_run_time |
 | lpf_budget | the built filter at -40, 27 and 125 C in the 30 loop cases of tests/cases/model/loop_cases_tt.json; the fault lpf_c1_units runs it in place of three model runs | 12 s | |
 | ring_core | whole `signoff run signoff/ring_core.toml -j 2` (drc, lvs, pex, ring_range_high at six corner runs, the layout fault), 2026-12-23 | 153 s wall, 297 s CPU | |
+| ring (merged) | the ring core's extraction with equal parallel fingers merged (layout/ring_core_pex.tcl), ss 125 C, the ring deck alone by ngspice, 2026-12-23 | 21.7 s CPU (53.9 s on the unmerged extraction) | doc/notes/ring_layout.md, section 3.1 |
+| osc (merged) | `signoff sim signoff/chargetileclock.toml osc --corner tt -j 8` (two corner runs, ten samples), merged extraction, 2026-12-23 | 3315 s CPU, 513 s wall in all; one corner run (tt 125 C) 370 s CPU against 578 s unmerged, two side by side | signoff/pending, osc_run_time |
+| model (merged) | `signoff sim signoff/chargetileclock.toml model --corner tt`, merged extraction, beside the loop bench, 2026-12-23 | 826 s CPU, 467 s wall (1091 s CPU unmerged) | signoff/pending, model_run_time |
+| loop (merged) | `signoff sim signoff/chargetileclock.toml loop --corner tt`, merged extraction, beside the model bench, 2026-12-23 | 1119 s CPU, 1116 s wall (1144 s CPU unmerged): char 87 s, fine 42 s, vctrl 54 s, settle 258 s, held runs 230 s, transistor 423 s | signoff/pending, loop_run_time |
+| cp_pfd | `signoff sim signoff/chargetileclock.toml cp_pfd --corner tt`, 2026-12-23 | 215 s CPU | |
 
 What was done to fit: each osc point settles only as long as its step needs (12 ns after a band
 change, 3 ns after one fine leg) and reads 12 ns, counting rising edges, so a 250 MHz band 0 still
@@ -55,3 +60,5 @@ whole level on transistors, started in lock). Trials that were dropped are in do
 | 2026-12-23 | fourth-round ring drawn and extracted in every bench, regulator at 8 mA, transistor run started in lock, sampled-loop model; clean-clone .ci/run | 8 cores | 52.9 min | 265.7 min (user + sys) | SIGNOFF FAIL on both configurations (the failing rows were not yet listed in signoff/pending; they are now), exit 2 |
 | 2026-12-23 | the same sources with signoff/pending from the run above; clean-clone .ci/run | 8 cores | 54.3 min | 294.8 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 190 passed; over the 200 CPU-minutes (signoff/pending, ci_cpu_time) |
 | 2026-12-23 | compacted ring layout, settled osc, loop and model benches, the model's control lag, new regulator and filter; clean-clone .ci/run | 8 cores | 45.7 min | 271.1 min (user + sys) | SIGNOFF OPEN on ring_core; SIGNOFF FAIL on chargetileclock, exit 2, only on ten pending rows under which nothing failed any more (range_high, fine_step_max, fine_step_max_mismatch, lock_corners, reference_spur and the five loop_transistor and loop_start_drift rows), removed from signoff/pending after the run; every other failing item has its row; faults open (lpf_c1_units); the run with the new list is still to be made; over the 200 CPU-minutes (ci_cpu_time) |
+| 2026-12-23 | the same sources with the filter's loop budget (bench/lpf_budget.py) in the fault lpf_c1_units, the transistor run opened at 164 ns, the osc bench's second cut; clean-clone .ci/run | 8 cores | 45.3 min | 265.5 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults 1 of 1 and 2 of 2 caught; over the 200 CPU-minutes (ci_cpu_time) |
+| 2026-12-23 | the ring core's merged extraction (layout/ring_core_pex.tcl) in every bench; clean-clone .ci/run | 8 cores | 36.1 min | 199.4 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults 1 of 1 and 2 of 2 caught; under the 200 CPU-minutes by 0.6 (signoff/pending, ci_cpu_time) |

@@ -282,6 +282,14 @@ start 2-6 mV off). The pump as found is in `cells/cp.sch`; the buffer needs an o
 
 ## Open
 
+- **The static figure and the time step.** The cp_pfd deck of `signoff sim
+  signoff/chargetileclock.toml cp_pfd --corner tt` (2026-12-23, schematic), run with ngspice with
+  only the transient's largest step changed, gives static_lo / mid / hi_ps of +5.5 / +4.5 / +2.0
+  at 10 ps, +10.1 / +9.1 / +15.6 at 20 ps (the bench), -6.6 / -8.7 / -13.3 at 50 ps and
+  +16.4 / +9.7 / +19.2 at 100 ps (CPU 362, 213, 98 and 55 s). The charge integral over 20 cycles
+  is not converged at 20 ps: the row's figure carries about 10 ps of the step's error. Icp does
+  not move (12.90 / 12.89 / 12.88 uA at every step). A run at 5 ps, or the charge read from the
+  filter's voltage in place of the pump's current, is not made yet.
 - **Static error when cold.** bench/cp_pfd.spice holds 40 ps at the vwin block's window (0.50,
   0.725 and 0.95 V) at tt, ss and ff (15.5, 28.3 and 8.3 ps) and at ff, 125 C, 1.71 V; not at ss
   and -40 C (59.9 ps; 53.8 ps with the first cut's pfd; the trials above did not hold it either).

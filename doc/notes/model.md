@@ -224,6 +224,17 @@ peaking rose from 0.98 / 0.75 / 0.73 dB to 5.73 / 4.83 / 4.67 dB at N = 16 / 24 
 bw_max_mhz from 2.484 to 2.537 MHz; peaking_db itself is not printed at tt with this ring, clean or
 faulted, because a case does not close.
 
+The fault is now judged by bench/lpf_budget.py (`make lpf-cases` writes its case file), not by
+the model bench: the filter as built (build/xschem/lpf.spice, ngspice .ac at each case's
+temperature with the kit's tt models) stands in for the fitted R, C1 and C2 in the 30 loop cases
+of tests/cases/model/loop_cases_tt.json (the model bench's cases at tt, with the ring's own
+capacitance on vctrl, from `signoff sim signoff/chargetileclock.toml model --corner tt`,
+2026-12-23), and the sampled loop is judged against the rows' limits. Clean, it prints
+lpf_budget: met (peaking at most 1.257 dB); with the fault's five plates, peaking 4.53 dB and
+lpf_budget failed: peaking. The whole sign-off run caught the configuration's two faults
+(logic_lw_blank and this one) in 26 s (clean-clone CI run of 2026-12-23), where the fault's three
+model bench runs took about 15 minutes each before.
+
 ### 5.1 Fourth-round ring
 
 With the fourth-round ring (control legs' gates on vcg, fed by a native V-to-I from vctrl) the

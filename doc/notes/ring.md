@@ -231,6 +231,16 @@ at ss -40 C left 10 % for a layout that takes 21 %. The fine steps on the extrac
 0.38-0.65 % (least) and 0.84-4.67 % (greatest) over the corners, 0.550-0.560 % and 1.63-2.47 % in
 the ten mismatch samples at tt.
 
+On the compacted layout (doc/notes/ring_layout.md, sections 1 and 3) and the merged extraction
+(section 3.1 there), the clean-clone CI run of 2026-12-23 (21:56 UTC) reads, extracted, -40 C /
+125 C:
+
+| corner | fmin (MHz) | fmax (MHz) | search band 0 (MHz) | search band 7 (MHz) | band overlap (%) | ring at the 800 MHz lock point (mA) |
+|---|---|---|---|---|---|---|
+| tt | 174.6 / 165.1 | 1135.3 / 1023.5 | | | 9.8 / -39.9 | 7.52 (27 C) |
+| ss | 129.5 / 106.2 | 869.7 / 821.7 | | 814.7 / 756.0 | -3.1 / -39.3 | 6.28 (125 C) |
+| ff | 245.5 / 259.0 | 1444.1 / 1251.6 | 306.1 / 296.2 | | -3.4 / -52.0 | 9.15 (-40 C) |
+
 ### 8. Fifth round: a fast control gate, band 7 and the band overlap
 
 The round changed sizes only. Trials on the ring alone at the corner's regulated rail with d2s and
