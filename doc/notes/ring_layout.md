@@ -167,6 +167,13 @@ its fine steps by up to 0.05 points: that is the read's own numerical noise (6 n
 (band 6, 1043.46 to 1048.66 MHz) against 0.551 % there on the other (1043.27 to 1049.02 MHz);
 the tt row rests within that noise of its 0.5 % limit.
 
+Magic does not write the capacitors in the same order from one run to the next (the same
+devices, nets and values; the GDS differs only in its timestamp), and ngspice's sums then round
+differently. Two clean-clone CI runs of 2026-12-23 on the same sources (21:56 and 22:38 UTC) read
+fine_step_min 0.538 / 0.570 % at tt -40 C and 0.445 / 0.488 % at ff -40 C, step_mismatch_pct
+9.36 / 10.02, 11.25 / 10.64 and 13.66 / 15.46 % at tt / ss / ff, lock_error_ps 6.13 / 6.03 at tt,
+and range_high within 0.1 %: the size of the benches' numerical noise on the ring.
+
 ## 4. Layout fault
 
 Fault layout_mim_group (tests/faults/layout_mim_group.patch, [[fault]] in signoff/ring_core.toml)
