@@ -36,12 +36,15 @@ build/layout/ring_core.gds: layout/ring_core.tcl
 	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
 
 # the benches' netlist of the drawn core: its ports must be the schematic's, in its order; a merged
-# device carries mult as well as M, since the kit's models scale its mismatch by 1 / sqrt(l w mult)
+# device carries mult as well as M, since the kit's models scale its mismatch by 1 / sqrt(l w mult);
+# capacitors sorted, since Magic writes them in a new order each run and ngspice's sums then round apart
 build/layout/ring_core.spice: build/layout/ring_core.gds layout/ring_core_pex.tcl build/xschem/ring_core.spice
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core_pex.tcl < /dev/null > $(@D)/pex.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/pex.log; echo "magic wrote no $@"; exit 1; }
 	sed -i -E 's/ M=([0-9]+)$$/ M=\1 mult=\1/' $@
+	{ grep -v -e '^C' -e '^\.ends' $@; grep '^C' $@ | cut -d' ' -f2- | LC_ALL=C sort | awk '{print "C" NR - 1, $$0}'; echo .ends; } > $@.tmp
+	mv $@.tmp $@
 	@python3 -c 'import re, sys; ports = lambda f: re.search(r"^\**\.subckt ring_core (.*(?:\n\+.*)*)", open(f).read(), re.M).group(1).replace("\n+", " ").split(); a, b = ports(sys.argv[1]), ports(sys.argv[2]); sys.exit(0 if a == b else f"ports {a} against the schematic {b}")' $@ build/xschem/ring_core.spice || { rm -f $@; exit 1; }
 
 rtl: build/rtl/fbdiv.spice build/rtl/pll_ctrl.stat

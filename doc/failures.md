@@ -173,6 +173,7 @@ the loop bench, at tt unless the line names another corner.
 - Loop settling run with a pulse source of 6 ps period to force steps over the final 20 cycles: ngspice kept 40 ps steps (126,700 points over 5 us) / the breakpoints did not reduce the step / dropped; the first 1.5 us at 10, 40 and 200 ps maximum step gave phase errors within 2.6 ps (10 against 40 ps) and up to 36 ps (200 ps), so the run keeps 40 ps.
 - Loop transistor run read a correction of only 0.9% over ten cycles (-373 ps to -369 ps) / the ring in the whole level runs about 0.25% faster at the same vctrl than in the characterisation deck (vpre 0.7406 V against 0.7445 V), and the feedback drifts early by some 100 ps a cycle while the pump pulls it back / the sign of the correction is read from vctrl (it falls while the feedback is early: tr_wrong_sign), and the size is printed only.
 - The clean-clone CI run of 2026-12-23 (19:19 UTC, the sources of commit 9b4b949) took 45.3 minutes on 8 cores and 265.5 CPU-minutes (user + sys), over the 200 / the osc, loop and model benches simulate the drawn core as the sign-off tool extracts it, 489 devices (one a gate finger, twice the schematic's 254) with 1723 capacitors, and the benches together are close to 1000 ring-core windows long / the benches now simulate layout/ring_core_pex.tcl's extraction of the same GDS, equal parallel fingers merged with M and mult (doc/notes/ring_layout.md, section 3.1): the same devices, nets and capacitance, a ring run alone 2.5 times faster, an osc corner run 36 % faster; the loop bench gained nothing (1118 s CPU at tt against 1144): in the whole level the other blocks set the cost. The clean-clone run with the merged extraction (21:56 UTC) took 36.1 minutes and 199.4 CPU-minutes, 0.6 under the 200 (signoff/pending, ci_cpu_time).
+- Two clean-clone CI runs of the same sources (2026-12-23, 21:56 and 22:38 UTC) read fine_step_min 0.445 / 0.488 % at ff -40 C and step_mismatch_pct 13.66 / 15.46 % at ff / Magic wrote the ring core's capacitors in a different order each time (the same devices, nets and values), and ngspice's sums rounded apart into the ring's numerical noise / `make layout` sorts the capacitors and numbers them in that order, so every build gives the same netlist (doc/notes/ring_layout.md, section 3.1).
 
 ## Logic (rtl/pll_*.sv, bench/logic.py)
 

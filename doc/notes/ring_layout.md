@@ -172,7 +172,10 @@ devices, nets and values; the GDS differs only in its timestamp), and ngspice's 
 differently. Two clean-clone CI runs of 2026-12-23 on the same sources (21:56 and 22:38 UTC) read
 fine_step_min 0.538 / 0.570 % at tt -40 C and 0.445 / 0.488 % at ff -40 C, step_mismatch_pct
 9.36 / 10.02, 11.25 / 10.64 and 13.66 / 15.46 % at tt / ss / ff, lock_error_ps 6.13 / 6.03 at tt,
-and range_high within 0.1 %: the size of the benches' numerical noise on the ring.
+and range_high within 0.1 %: the size of the benches' numerical noise on the ring. `make layout`
+now writes the capacitors sorted by their nets and value and numbered in that order, so the
+netlist is the same file on every build (two builds, and both runs' netlists sorted the same way,
+compared byte for byte).
 
 ## 4. Layout fault
 
