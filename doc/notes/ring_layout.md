@@ -191,7 +191,8 @@ signoff/ring_core.toml --only lvs` fails there: 27 MIMs in the layout against 33
 - Band 7 at 0.86 of the schematic: 0.79-0.82 on the extracted core against today's schematic,
   0.82-0.84 against the former one with 2 fF wire loads (section 3). ring_range_high
   itself is met at every corner (837.0 MHz at ss and 125 C).
-- The PLL's configuration (signoff/chargetileclock.toml) names the layout, so its osc, loop and
-  model benches simulate this extraction (doc/notes/ring.md, section 7); they were not rerun here.
+- The PLL's configuration (signoff/chargetileclock.toml) names the merged extraction (section
+  3.1), so its osc, loop and model benches simulate it; their figures on it are in
+  doc/notes/ring.md, section 7, and the README's results.
 - The latch has an n-tap guard ring; the NMOS rows have a substrate rail below row 2 and two taps in
   the input row, not a closed ring.
