@@ -63,3 +63,4 @@ whole level on transistors, started in lock). Trials that were dropped are in do
 | 2026-12-23 | the same sources with the filter's loop budget (bench/lpf_budget.py) in the fault lpf_c1_units, the transistor run opened at 164 ns, the osc bench's second cut; clean-clone .ci/run | 8 cores | 45.3 min | 265.5 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults 1 of 1 and 2 of 2 caught; over the 200 CPU-minutes (ci_cpu_time) |
 | 2026-12-23 | the ring core's merged extraction (layout/ring_core_pex.tcl) in every bench; clean-clone .ci/run | 8 cores | 36.1 min | 199.4 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults 1 of 1 and 2 of 2 caught; under the 200 CPU-minutes by 0.6 (signoff/pending, ci_cpu_time) |
 | 2026-12-23 | the same sources with the results, review table and pending from the run above (commit b9f058e); clean-clone .ci/run | 8 cores | 30.6 min | 182.4 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults caught; the figures differ from the run above by the ring's numerical noise, since Magic wrote the capacitors in another order (doc/failures.md, Sign-off run time) |
+| 2026-12-23 | the extraction's capacitors sorted, so every build gives the same netlist (commit 3e8efec); clean-clone .ci/run | 8 cores | 33.6 min | 185.4 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults caught; the same failing items as the runs above |
