@@ -33,7 +33,11 @@ CASES = {
     "ref_loss":      ("tt", 200.0),
     "bypass_both":   ("tt", 200.0),
     "bypass_ff_n16": ("ff", 200.0),    # design review S2
-    "div8_edge":     ("tt", 200.0),
+    "div8_edge":     ("tt", 200.0),    # a regression run: zero-delay RTL can't fail it (design
+                                       # review D10's cover is the flow's max-delay on the frozen count)
+    "ref_burst_n16": ("tt", 900.0),    # design review C7
+    "ref_burst_n32": ("tt", 900.0),
+    "write_pairs":   ("tt", 600.0),    # design review C8
 }
 
 CHECK = re.compile(r"^CHECK (\S+) (\S+) (PASS|FAIL)(?: (.*))?$")

@@ -170,6 +170,7 @@ endtask
 // loss and return of the reference
 task automatic case_ref_loss();
   real took, t_stop, t_lost, v0;
+  logic [7:0] st;
   start();
   wait_lock(60.0, took);
   check("locks", took > 0.0, "");
@@ -197,9 +198,13 @@ task automatic case_ref_loss();
   #400;
   check("search_on_return", dut.u_ctrl.preset === 1'b1 && dut.u_ctrl.u_seq.st == dut.u_ctrl.u_seq.S_SETTLE,
         "");
+  read(2'd1, st);
+  check("status_ref_lost", st[3] === 1'b1 && st[0] === 1'b0, $sformatf("status %02h in the search", st));
   wait_lock(30.0, took);
   check("relocks", took > 0.0, $sformatf("%.1f us", took));
   check("ref_lost_clears", ref_lost === 1'b0, "");
+  read(2'd1, st);
+  check("status_clears", st[3] === 1'b0 && st[0] === 1'b1, $sformatf("status %02h locked", st));
   // lost again during a search (loop open): the watchdog's open limit, 31 div8 periods
   write(2'd0, ctrl(1, 0, 2'd0));
   #2000;
@@ -297,6 +302,114 @@ task automatic case_div8_edge();
   check("no_ref_lost", ref_lost === 1'b0, "");
 endtask
 
+// reference bursts, each k from reset: locked, the reference stops, a burst of k edges, stops
+// again, then returns
+task automatic case_ref_burst(input logic [1:0] ratio);
+  real took;
+  bit  lost, lost_again;
+  for (int k = 1; k <= 7; k++) begin
+    start();
+    if (ratio != 2'd2) begin
+      #2000;
+      write(2'd0, ctrl(1, 0, ratio));
+    end
+    wait_lock(60.0, took);
+    check($sformatf("burst%0d_locks", k), took > 0.0, $sformatf("%.1f us from reset", took));
+    #3000;
+    @(posedge ref_clk);
+    ref_run = 1'b0;
+    #2000;
+    lost = ref_lost === 1'b1 && dut.u_ctrl.pump_en === 1'b0 && lock === 1'b0;
+    check($sformatf("burst%0d_lost", k), lost, "ref_lost set, pump off, lock off");
+    ref_run = 1'b1;
+    repeat (k) @(posedge ref_clk);
+    ref_run = 1'b0;
+    #3000;
+    lost_again = ref_lost === 1'b1 && dut.u_ctrl.pump_en === 1'b0 && lock === 1'b0;
+    check($sformatf("burst%0d_lost_again", k), lost_again,
+          $sformatf("3 us after a burst of %0d edges: ref_lost %b, pump %b, lock %b", k, ref_lost,
+                    dut.u_ctrl.pump_en, lock));
+    ref_run = 1'b1;
+    wait_lock(40.0, took);
+    check($sformatf("burst%0d_relocks", k), took > 0.0 && ref_lost === 1'b0,
+          $sformatf("lock %.1f us after the reference returns, ref_lost %b", took, ref_lost));
+  end
+endtask
+
+// two writes on consecutive cycles in each state: the second one read back, driving its codes
+task automatic check_regs(input string tag, input logic [7:0] want);
+  logic [7:0] d;
+  bit ok;
+  read(2'd0, d);
+  ok = d == want && dut.u_ctrl.ldo_en === d[0] && (d[0] === 1'b0 || dut.u_ctrl.byp === d[1])
+       && dut.u_ctrl.ratio === d[3:2] && dut.u_ctrl.n24 === (d[3:2] == 2'd1)
+       && dut.u_ctrl.n32 === (d[3:2] == 2'd2) && {dut.u_ctrl.trim1, dut.u_ctrl.trim0} === d[5:4];
+  check({tag, "_regs_drive"}, ok,
+        $sformatf("control %02h (written %02h): ldo_en %b byp %b ratio %0d n24 %b n32 %b trim %b%b",
+                  d, want, dut.u_ctrl.ldo_en, dut.u_ctrl.byp, dut.u_ctrl.ratio, dut.u_ctrl.n24,
+                  dut.u_ctrl.n32, dut.u_ctrl.trim1, dut.u_ctrl.trim0));
+endtask
+
+task automatic write_pair(input string tag, input logic [3:0] in_state, input logic [7:0] d1,
+                          input logic [7:0] d2);
+  logic [3:0] st1, st2;
+  @(negedge ref_clk);
+  addr = 2'd0; wdata = d1; wr = 1'b1;
+  @(posedge ref_clk) st1 = dut.u_ctrl.u_seq.st;
+  @(negedge ref_clk);
+  wdata = d2;
+  @(posedge ref_clk) st2 = dut.u_ctrl.u_seq.st;
+  @(negedge ref_clk);
+  wr = 1'b0;
+  check({tag, "_state"}, st1 == in_state, $sformatf("state %0d, then %0d, at the two writes (%0d wanted)",
+        st1, st2, in_state));
+endtask
+
+task automatic settle_locked(input string tag, input logic [7:0] want);
+  real took;
+  wait_lock(60.0, took);
+  check({tag, "_locks"}, took > 0.0 && cal_fail === 1'b0, $sformatf("%.1f us", took));
+  #1000;
+  check_regs(tag, want);
+endtask
+
+task automatic case_write_pairs();
+  start();
+  #1000;
+  write_pair("soft_start", dut.u_ctrl.u_seq.S_SS, ctrl(1, 0, 2'd1), ctrl(1, 0, 2'd0, 2'd1));
+  settle_locked("soft_start", ctrl(1, 0, 2'd0, 2'd1));
+  write(2'd0, ctrl(1, 0, 2'd2, 2'd1));
+  wait (dut.u_ctrl.u_seq.st == dut.u_ctrl.u_seq.S_SEARCH);
+  write_pair("search", dut.u_ctrl.u_seq.S_SEARCH, ctrl(1, 0, 2'd1), ctrl(1, 0, 2'd2, 2'd2));
+  settle_locked("search", ctrl(1, 0, 2'd2, 2'd2));
+  write(2'd0, ctrl(1, 0, 2'd0, 2'd2));
+  wait (dut.u_ctrl.u_seq.st == dut.u_ctrl.u_seq.S_LOCKWAIT);
+  write_pair("lock_wait", dut.u_ctrl.u_seq.S_LOCKWAIT, ctrl(1, 0, 2'd2), ctrl(1, 0, 2'd1));
+  settle_locked("lock_wait", ctrl(1, 0, 2'd1));
+  write_pair("locked_ratio", dut.u_ctrl.u_seq.S_LOCKED, ctrl(1, 0, 2'd2), ctrl(1, 0, 2'd0, 2'd3));
+  settle_locked("locked_ratio", ctrl(1, 0, 2'd0, 2'd3));
+  // locked: bypass, then enable 0
+  write_pair("bypass_enable0", dut.u_ctrl.u_seq.S_LOCKED, ctrl(1, 1, 2'd0, 2'd3), ctrl(0, 1, 2'd0, 2'd3));
+  #30000;
+  check("bypass_enable0_off", dut.u_ctrl.ldo_en === 1'b0 && lock === 1'b0
+        && dut.u_ctrl.pump_en === 1'b0, $sformatf("30 us later: ldo_en %b lock %b",
+        dut.u_ctrl.ldo_en, lock));
+  check_regs("bypass_enable0", ctrl(0, 1, 2'd0, 2'd3));
+  // off: on, then into bypass
+  write_pair("off", dut.u_ctrl.u_seq.S_OFF, ctrl(1, 0, 2'd2), ctrl(1, 1, 2'd2, 2'd1));
+  wait (dut.u_ctrl.u_seq.st == dut.u_ctrl.u_seq.S_BYPW);
+  write_pair("bypass_wait", dut.u_ctrl.u_seq.S_BYPW, ctrl(1, 1, 2'd2, 2'd1), ctrl(1, 1, 2'd2, 2'd0));
+  settle_locked("bypass_wait", ctrl(1, 1, 2'd2, 2'd0));
+  // locked in bypass: out, then in again
+  write_pair("bypass_out_in", dut.u_ctrl.u_seq.S_LOCKED, ctrl(1, 0, 2'd2), ctrl(1, 1, 2'd2));
+  settle_locked("bypass_out_in", ctrl(1, 1, 2'd2));
+  // leaving bypass: the pair in its soft start
+  write(2'd0, ctrl(1, 0, 2'd2));
+  wait (dut.u_ctrl.u_seq.st == dut.u_ctrl.u_seq.S_SS);
+  write_pair("bypass_soft_start", dut.u_ctrl.u_seq.S_SS, ctrl(0, 0, 2'd2), ctrl(1, 0, 2'd2, 2'd1));
+  settle_locked("bypass_soft_start", ctrl(1, 0, 2'd2, 2'd1));
+endtask
+
 task automatic run_case();
   if      (cname == "lock_n16")      case_lock(2'd0, 400.0);
   else if (cname == "lock_n24")      case_lock(2'd1, 600.0);
@@ -311,6 +424,9 @@ task automatic run_case();
   else if (cname == "bypass_both")   case_bypass(2'd2, 800.0, 1'b1);
   else if (cname == "bypass_ff_n16") case_bypass(2'd0, 400.0, 1'b0);
   else if (cname == "div8_edge")     case_div8_edge();
+  else if (cname == "ref_burst_n16") case_ref_burst(2'd0);
+  else if (cname == "ref_burst_n32") case_ref_burst(2'd2);
+  else if (cname == "write_pairs")   case_write_pairs();
   else $display("CASE %s ERROR unknown case", cname);
   finish_case();
 endtask

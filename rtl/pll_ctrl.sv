@@ -49,7 +49,8 @@ module pll_ctrl (
   logic [2:0] fine_cnt;
   logic       lock_q, cal_fail_q, ref_lost_st;
   logic [7:0] status;
-  assign status = {1'b0, band, ref_lost, track_limit, cal_fail, lock};
+  assign status = {1'b0, band, ref_lost_s | ref_lost_st, track_limit, cal_fail,   // ref_clk flags
+                   lock_q & ~ref_lost_s};
 
   pll_regs u_regs (
     .clk(ref_clk), .rst_n(rst_r_n), .wr, .addr, .wdata, .rdata, .busy, .status, .fine_cnt,

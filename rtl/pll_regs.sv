@@ -1,8 +1,9 @@
 // ---------------------------------------------------------------------------------------------
 // pll_regs: register block
 // ---------------------------------------------------------------------------------------------
-// A write whose ratio is 3 is refused whole. While busy (reset, soft start, a bypass change) a
-// write waits in one pending slot, a later one replacing it, and is applied when busy ends.
+// A write whose ratio is 3 is refused whole. While busy (reset, soft start, a bypass change), and
+// on the cycle after a write took effect (the sequencer acts on it then; its busy follows a cycle
+// later), a write waits in one pending slot, a later one replacing it, and is applied when both end.
 module pll_regs (
   input  logic       clk,
   input  logic       rst_n,
@@ -28,7 +29,7 @@ module pll_regs (
   assign cur   = {trim, ratio, bypass, enable};
 
   logic apply;
-  assign apply    = !busy && (wr_ok || pend);
+  assign apply    = !busy && !applied && (wr_ok || pend);
   assign new_data = wr_ok ? wdata[5:0] : pend_data;
 
   always_ff @(posedge clk or negedge rst_n)

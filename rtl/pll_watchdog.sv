@@ -16,7 +16,7 @@ module pll_watchdog (
   input  logic       clr,        // from ref_clk: the sequencer has seen ref_lost
   output logic       ref_lost
 );
-  logic ref_s, ref_d, clr_s, clr_d, closed_s;
+  logic ref_s, ref_d, clr_s, closed_s, ref_edge;
   pll_sync u_ref (.clk(div8), .rst_n(rst_n), .d(ref_tog), .q(ref_s));
   pll_sync u_clr (.clk(div8), .rst_n(rst_n), .d(clr),     .q(clr_s));
   pll_sync u_cls (.clk(div8), .rst_n(rst_n), .d(closed),  .q(closed_s));
@@ -25,19 +25,18 @@ module pll_watchdog (
   logic [4:0] limit, cnt;
   assign lim3  = {count_last, 1'b0} + {2'b00, count_last} + 10'd31;
   assign limit = closed_s ? lim3[9:5] : 5'h1f;
+  assign ref_edge = ref_s != ref_d;             // synchronised reference edge
 
   always_ff @(posedge div8 or negedge rst_n)
     if (!rst_n) begin
       ref_d    <= 1'b0;
-      clr_d    <= 1'b0;
       cnt      <= 5'd0;
       ref_lost <= 1'b0;
     end else begin
       ref_d <= ref_s;
-      clr_d <= clr_s;
-      if (ref_s != ref_d)   cnt <= 5'd0;          // synchronised reference edge
+      if (ref_edge)          cnt <= 5'd0;
       else if (cnt != 5'h1f) cnt <= cnt + 5'd1;
-      if (clr_s && !clr_d)   ref_lost <= 1'b0;   // once a request
+      if (clr_s && ref_edge) ref_lost <= 1'b0;   // each edge while the request stands
       else if (cnt >= limit) ref_lost <= 1'b1;
     end
 endmodule
