@@ -140,7 +140,7 @@ def run(cmd: list[str], cwd: Path, log: Path) -> str:
     return done.stdout
 
 
-# parameter files that are test inputs, not a corner of the design
+# typed-in parameter files, not a fit of one of the design's corners
 STRESS = {"ss_drift": ROOT / "tests" / "cases" / "logic" / "corner_ss_drift.svh"}
 
 
@@ -161,8 +161,8 @@ def compile_corner(corner: str, corner_dir: Path, work: Path, params: Path | Non
 def main() -> int:
     ap = argparse.ArgumentParser(description="logic bench: pll_ctrl around the real-number model")
     where = ap.add_mutually_exclusive_group()
-    where.add_argument("--corners", default=str(ROOT / "model"),
-                    help="folder of corner_tt.svh, corner_ss.svh, corner_ff.svh (default model/)")
+    where.add_argument("--corners", default=str(ROOT / "tests" / "cases" / "logic"),
+                    help="folder of corner_tt.svh, corner_ss.svh, corner_ff.svh (default tests/cases/logic/)")
     where.add_argument("--params", type=Path,
                     help="run every selected case on this one parameter file instead of its corner's")
     ap.add_argument("--jobs", type=int, default=2, help="simulations side by side (at most 2)")

@@ -5,7 +5,8 @@
 // an optional trailing // comment; lines starting with // are comments. The unit is the last
 // part of each name. Every name listed here is required; the model reads no other.
 // The model loads one file through model/corner.svh: iverilog +incdir+model
-// -DPLL_CORNER='"DIR/corner_X.svh"' (default corner_tt.svh, found on the include path).
+// -DPLL_CORNER='"DIR/corner_X.svh"'. PLL_CORNER is required: without it the include below
+// names a file that does not exist, and the compile stops.
 //
 //   CORNER_TEMP_C          temperature of this corner (C)
 //   CORNER_VDD_V           tile supply (V)
@@ -51,7 +52,7 @@
 `ifndef PLL_CORNER_LOADED
 `define PLL_CORNER_LOADED
 `ifndef PLL_CORNER
-`define PLL_CORNER "corner_tt.svh"
+`define PLL_CORNER "PLL_CORNER_not_defined.svh"
 `endif
 `include `PLL_CORNER
 `endif

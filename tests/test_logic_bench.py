@@ -72,7 +72,7 @@ def test_missing_parameter_file_exits_nonzero(tmp_path):
 
 
 def test_compile_error_exits_nonzero(tmp_path):
-    good = (ROOT / "model" / "corner_tt.svh").read_text()
+    good = (CASES / "corner_tt.svh").read_text()
     (tmp_path / "corner_tt.svh").write_text(good.replace("`define LPF_R_KOHM", "`define LPF_R_KOHMX"))
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "logic.py"), "--corners", str(tmp_path),
                            "--case", "lock_n32"], cwd=ROOT, capture_output=True, text=True,
@@ -89,7 +89,7 @@ def bench(*args, tmp_path):
 
 def test_params_runs_every_case_on_that_file(tmp_path):
     params = tmp_path / "any_name.svh"
-    params.write_text((ROOT / "model" / "corner_ss.svh").read_text())
+    params.write_text((CASES / "corner_ss.svh").read_text())
     done = bench("--params", str(params), "--case", "lock_n16", "--case", "bypass_both", tmp_path=tmp_path)
     assert done.returncode == 0, done.stderr
     assert "case lock_n16: " in done.stdout and "case bypass_both: " in done.stdout
@@ -100,7 +100,7 @@ def test_params_runs_every_case_on_that_file(tmp_path):
 
 def test_params_broken_file_exits_nonzero(tmp_path):
     params = tmp_path / "corner_tt.svh"
-    params.write_text((ROOT / "model" / "corner_tt.svh").read_text()
+    params.write_text((CASES / "corner_tt.svh").read_text()
                       .replace("`define LPF_R_KOHM", "`define LPF_R_KOHMX"))
     done = bench("--params", str(params), "--case", "lock_n16", tmp_path=tmp_path)
     assert done.returncode != 0
@@ -114,7 +114,14 @@ def test_params_missing_file_exits_nonzero(tmp_path):
 
 
 def test_params_with_corners_is_refused(tmp_path):
-    done = bench("--params", str(ROOT / "model" / "corner_tt.svh"), "--corners", str(ROOT / "model"),
+    done = bench("--params", str(CASES / "corner_tt.svh"), "--corners", str(CASES),
                  "--case", "lock_n16", tmp_path=tmp_path)
     assert done.returncode == 2
     assert "failures =" not in done.stdout
+
+
+def test_default_folder_is_the_test_inputs(tmp_path):
+    done = bench("--case", "lock_n16", tmp_path=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "case lock_n16: 7 checks, 0 failed, model tt" in done.stdout
+    assert not list((ROOT / "model").glob("corner_*.svh"))

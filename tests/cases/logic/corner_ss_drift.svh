@@ -4,7 +4,7 @@
 // The first cut's slow corner (ss 125 C 1.71 V), typed in from its schematic runs: band 7 at
 // 690.6 MHz, drift 0.124 %/C. It locks near vhi at N = 32 and can't reach 800 MHz at -40 C, so the
 // logic bench's cases drift_step, drift_limit and cal_fail run the tracking and the failed search on
-// it. The present design's slow corner is model/corner_ss.svh (fitted by the model bench).
+// it. The present design's slow corner is tests/cases/logic/corner_ss.svh (the model bench's fit).
 //   ring  osc bench, ss 125 C 1.71 V: bands 0 and 7; bands 1-6 placed between them in the tt shape;
 //         Kvco: the tt figures scaled by each band's frequency; drift from the search point of band
 //         7 (549 MHz at -40 C); fine step: middle of 1.27-1.72%; supply gain: the tt figure
