@@ -356,15 +356,27 @@ time-domain tone run, which are not built yet.
      - A reference burst of a few edges leaves ref_lost set for good: the clear acts only on its
        request's rising edge.
      - high
-     - Clear on any synchronised reference edge while the request is high.
-     - Logic cases with reference bursts of 1 to 7 edges at N = 16 and 32.
-     - waits: the logic's repairs with its flow
+     - pll_watchdog clears ref_lost on each synchronised reference edge while the request is
+       high; the status word reads ref_lost from ref_clk's synchronised flags.
+     - Logic cases ref_burst_n16 and ref_burst_n32: for k = 1 to 7, from reset, locked, the
+       reference stops, a burst of k edges, stops again (ref_lost set, pump and lock off), then
+       returns for good: lock and ref_lost clear within 40 us.
+     - exists: both cases pass, 28 checks each (python3 bench/logic.py, 2026-12-24, model tt);
+       run once on the old watchdog they failed burst3_relocks at N = 32 and burst3_relocks and
+       burst4_relocks at N = 16 (ref_lost stuck at 1, no lock)
    * - C8
      - A write on the cycle after a bypass write loses enable = 0.
      - high
-     - A write waits in the pending slot while another is applied.
-     - Logic case with writes on consecutive cycles in each state.
-     - waits: the logic's repairs with its flow
+     - pll_regs applies no write on the cycle after an applied one (the sequencer acts on it
+       then, and its busy follows a cycle later): the second write waits in the pending slot.
+     - Logic case write_pairs: two writes on consecutive cycles in soft start, search, lock wait,
+       locked, off, the bypass wait, locked in bypass and the soft start on leaving bypass,
+       including bypass = 1 then enable = 0 while locked; each ends with the control register
+       read back equal to the last write and to the codes it drives (ldo_en, byp, ratio, n24,
+       n32, trim).
+     - exists: the case passes, 25 checks (python3 bench/logic.py, 2026-12-24, model tt); run
+       once on the old register block it failed bypass_enable0_off and bypass_enable0_regs_drive
+       (30 us later ldo_en 1 and lock 1 with enable reading 0)
    * - C9
      - The logic rows run on parameter files that CI never makes.
      - medium

@@ -182,6 +182,8 @@ the loop bench, at tt unless the line names another corner.
 - The search restarted over and over after enable went 0 then 1 / the watchdog's 1.5-period limit still came from the N = 16 lock count while band 4 ran at 730 MHz / the 1.5-period limit holds only while the loop is closed; while it is open the limit is 31 div8 periods.
 - Case bypass_ff_n16 (design review S2) ends in cal_fail: band 0 is kept and the loop closed as the end-band rule says (count 99 against 32), but the pull-in from 1243 MHz takes about 7 us in the model and the 8-window lock wait (6.08 us) times out twice / the ff parameters are typed in from the first-cut ring, whose band 0 runs far above 400 MHz in bypass, and the model's Kvco is linear up to the bypass vmid / still open (listed: signoff/pending, logic_bench); a 15-window wait locked in 13.7 us in a trial, but the wait stays at the sequencer's 8 windows.
 - With the fitted ss file the cases drift_step, drift_limit and cal_fail failed their set-up checks (no fine step, no cal_fail) / the fitted slow ring drifts 0.046 %/C and locks within tens of mV of vmid, and it reaches 800 MHz at -40 C, so no ramp or cold start drives the tracking or a failed search / those cases run on the first cut's slow corner kept as a test input (tests/cases/logic/corner_ss_drift.svh); a lock case on the fitted ss file was added.
+- Cases ref_burst_n16 and ref_burst_n32 (design review C7): after a burst of 3 reference edges (N = 32; 3 or 4 at N = 16) between two stops, ref_lost stayed set and the loop never relocked when the reference came back / the watchdog cleared ref_lost only on the rising edge of the clear request; the request rose after the burst ended, the cleared flag set again, and the request then stayed high with no further rising edge / ref_lost clears on each synchronised reference edge while the request is high.
+- Case write_pairs (design review C8): bypass = 1 then enable = 0 on the next cycle while locked left ldo_en 1 and lock 1 with enable reading 0 / the second write was applied while busy was still computed from the locked state, and its applied pulse fell while the sequencer was busy with the first / no write is applied on the cycle after an applied one: it waits in the pending slot until busy ends.
 
 ## Model bench (bench/model.py, model/fit.py, model/budget.py)
 

@@ -2,8 +2,8 @@
 
 Sources rtl/pll_ctrl.sv (top) with rtl/pll_seq.sv, pll_search.sv, pll_window.sv, pll_count.sv,
 pll_lockdet.sv, pll_track.sv, pll_watchdog.sv, pll_regs.sv, pll_sync.sv and pll_rstsync.sv;
-synthesis check rtl/pll_ctrl.ys. Real-number model model/*.sv with one parameter file a corner
-(model/corner_tt.svh, corner_ss.svh, corner_ff.svh). Bench bench/logic_tb.sv with its cases in
+synthesis check rtl/pll_ctrl.ys. Real-number model model/*.sv with one parameter file a corner,
+test inputs of the bench (tests/cases/logic/corner_tt.svh, corner_ss.svh, corner_ff.svh). Bench bench/logic_tb.sv with its cases in
 bench/logic_cases.sv, reset test bench/logic_reset_tb.sv, command bench/logic.py, development
 configuration bench/dev/logic.toml, parser tests tests/test_logic_bench.py. The modes are those of
 chargetileclock: architecture, "Modes and sequencer (pll_ctrl)".
@@ -34,18 +34,21 @@ ref_clk cycle after the release.
 | addr | access | bits |
 |---|---|---|
 | 0 | read, write | [0] enable (reset 1), [1] bypass (0), [3:2] ratio (2: N = 32), [5:4] trim (0: x1; 1: x0.75; 2: x1.25) |
-| 1 | read | [0] lock, [1] cal_fail, [2] track_limit, [3] ref_lost, [6:4] band |
+| 1 | read | [0] lock, [1] cal_fail, [2] track_limit, [3] ref_lost, [6:4] band (ref_clk flags only) |
 | 2 | read | [2:0] fine legs on |
 | 3 | read | 0 |
 
 - A write to address 0 with ratio 3 is refused whole: the register keeps its value.
-- While reset has just been released, during soft start and during a bypass change, a write waits
-  in one pending slot (a later write replaces it) and takes effect when that ends. Writes while
-  rst_n is low are lost (the flops are held).
+- While reset has just been released, during soft start and during a bypass change, and on the
+  cycle after a write took effect (the sequencer acts on it in that cycle; its busy follows a
+  cycle later), a write waits in one pending slot (a later write replaces it) and takes effect
+  when that ends. Writes while rst_n is low are lost (the flops are held).
 - Effects: enable 0 turns the regulator off and opens the loop; enable 1 starts soft start (or
   the 1 us wait in bypass); a bypass change runs the bypass sequence; a ratio change starts a
   search; any write leaves CAL_FAIL with a search; trim acts at once.
-- ref_lost reads 1 from the watchdog's detection until the next lock.
+- ref_lost reads 1 from the watchdog's detection, as ref_clk sees it through two flops once the
+  reference returns, until the next lock; lock reads 0 from that moment. The status word holds
+  no flop of the div8 domain (the ref_lost and lock pins do: the watchdog drops them at once).
 
 ## Sequencer (ref_clk cycles of 40 ns)
 
@@ -93,13 +96,17 @@ synchronised change is compared with a limit:
   against that count: 31 div8 periods.
 
 At the limit ref_lost is set, which drops pump_en and lock at once. ref_clk sees it through two
-flops when the reference returns, starts a search and asks the watchdog to clear it.
+flops when the reference returns, starts a search and asks the watchdog to clear it; the request
+stands while ref_clk sees ref_lost, and each synchronised reference edge while it stands clears the
+flag. A burst of a few edges that ends before the request reaches div8 leaves the flag set; one that
+ends after it clears the flag, which the watchdog sets again at its limit; either way the edges of
+the reference's return clear it (cases ref_burst_n16, ref_burst_n32).
 
 ## Synthesis
 
 rtl/pll_ctrl.ys reads the sources with read_slang and maps them to sky130_fd_sc_hd (tt Liberty,
-lpflow, probe and delay cells left out). Run of 2026-12-22: 778 cells, 7473 um2, of which 137
-dfrtp_1 and 18 dfstp_1 (3901 um2). The log holds no warning outside ABC's two notes (the network
+lpflow, probe and delay cells left out). Run of 2026-12-24 (make rtl): 773 cells, 7453 um2, of
+which 136 dfrtp_1 and 18 dfstp_1. The log holds no warning outside ABC's two notes (the network
 is combinational; nine multi-output cells such as fa_1), which do not bear on the netlist.
 
 ## Real-number model
@@ -118,9 +125,11 @@ One block a file around pll_ctrl (model/pll_model.sv: pll_ctrl with model/pll_an
 | reserve_rn.sv | assertion | tracking reserve at each ratio against 1.2 x the drift from -40 to 125 C (design review D1) |
 
 The parameter file is chosen at compile time: iverilog -I model -DPLL_CORNER='"DIR/corner_X.svh"'.
-model/corner.svh names every parameter with its unit; the committed files model/corner_tt.svh,
-corner_ss.svh and corner_ff.svh are those that the model bench fitted at each corner (`make
-model-params`, 2026-12-22, schematic). tests/cases/logic/corner_ss_drift.svh keeps the first cut's
+model/corner.svh names every parameter with its unit and stops the compile when PLL_CORNER is not
+given; the committed files tests/cases/logic/corner_tt.svh, corner_ss.svh and corner_ff.svh are
+those that the model bench fitted at each corner (`make model-params`, 2026-12-22, schematic), test
+inputs of this bench. The model bench runs the corner-dependent cases on the file it has just
+fitted with `bench/logic.py --params FILE`, which runs every selected case on that one file. tests/cases/logic/corner_ss_drift.svh keeps the first cut's
 slow corner, typed in, for the cases that need a ring that drifts out of its window or can't reach
 800 MHz. Cost: a -40 to 125 C ramp in 2 ms at N = 32 and tt (2.03 ms simulated, lock held, no fine
 step needed) took 9.3 s in Icarus.
@@ -134,10 +143,11 @@ regulated rail to vdd, exact in bypass and at vreg, interpolated between.
 
 ## Cases
 
-`python3 bench/logic.py` (as the configuration's bench logic runs it), 2026-12-23, the fitted
-parameter files of model/ and the stress file tests/cases/logic/corner_ss_drift.svh, Icarus 13:
-failures = 0, cases = 13, reset_unknowns = 0 (180 output bits tested in reset with div8 stopped,
-after the release, and with div8 running). Wall time about 3 s on two simulations side by side.
+`python3 bench/logic.py` (as the configuration's bench logic runs it), 2026-12-24, the parameter
+files of tests/cases/logic/ (the fitted tt, ss and ff files and the stress file corner_ss_drift.svh),
+Icarus 13: failures = 0, cases = 16, reset_unknowns = 0 (180 output bits tested in reset with div8
+stopped, after the release, and with div8 running). Wall time about 6 s on two simulations side by
+side; `signoff sim signoff/chargetileclock.toml logic --corner tt` gives the same three figures.
 
 | case | model | what is checked | result |
 |---|---|---|---|
@@ -150,10 +160,13 @@ after the release, and with div8 running). Wall time about 3 s on two simulation
 | drift_step | ss_drift | from 125 to 80 C in 0.6 ms at N = 32 (lock point 1.045 V, near vhi): fine steps while locked, each step's transient sets lw inside the blanking for 8 cycles running, no loss, no track_limit | pass: 3 steps, phase error peak 2.71 ns (design review S1) |
 | drift_limit | ss_drift | 125 to 40 C in 20 us (faster than the tile sees, so vhi stays set): steps 64 cycles apart, then track_limit at 7 legs | pass: 4 steps 2.60 us apart |
 | cal_fail | ss_drift | at -40 C band 7 can't reach 800 MHz within the rail: no lock, cal_fail after the retry, pump off and preset on for 20 us, a write starts a search | pass |
-| ref_loss | tt | reference stopped while locked: ref_lost, pump_en and lock drop; held; search on return; relock; ref_lost clears; stopped again during a search (loop open) | pass: 108 ns after the last edge (closed), 312 ns (open) |
+| ref_loss | tt | reference stopped while locked: ref_lost, pump_en and lock drop; held; search on return, status reading ref_lost 1 and lock 0; relock; ref_lost clears in the pin and the status; stopped again during a search (loop open) | pass: 108 ns after the last edge (closed), 312 ns (open) |
 | bypass_both | tt | pump off and preset on before byp rises; loop closed; lock in bypass; pump off before byp falls; soft start; lock regulated | pass: band 2 in bypass (count 65), lock 2.4 us after the search |
 | bypass_ff_n16 | ff | bypass at N = 16 (design review S2): band 0 too fast at the search point, kept, loop closed, lock | pass: band 0 (count 40 against 32), lock 4.7 us after the search |
-| div8_edge | tt | feedback delay swept so that div8 rises 0-0.5 ns before each reference edge while locked at N = 32: lock held, no ref_lost | pass |
+| div8_edge | tt | feedback delay swept so that div8 rises 0-0.5 ns before each reference edge while locked at N = 32: lock held, no ref_lost | pass; a regression run only: zero-delay RTL can't fail it, the frozen count's timing is the flow's max-delay (design review D10) |
+| ref_burst_n16 | tt | design review C7, at N = 16, for k = 1 to 7 from reset: locked; reference stopped (ref_lost, pump and lock off); a burst of k edges; stopped 3 us (ref_lost set, pump and lock off); reference back: lock, ref_lost clear | pass: relock 9.2-9.6 us; on the old watchdog burst3 and burst4 failed |
+| ref_burst_n32 | tt | the same at N = 32 | pass: relock 8.5-8.7 us; on the old watchdog burst3 failed |
+| write_pairs | tt | design review C8: two writes on consecutive cycles in soft start, search, lock wait, locked (two ratios; bypass 1 then enable 0), off, the bypass wait, locked in bypass (out, then in) and the soft start on leaving bypass; each state checked at the first write; after each pair the control register reads the second write and equals ldo_en, byp (when enabled), ratio, n24, n32 and trim | pass; on the old register block bypass 1 then enable 0 left ldo_en 1 and lock 1 30 us later |
 
 drift_step, drift_limit and cal_fail run on the stress file: the fitted slow corner drifts
 0.046 %/C and locks within a few tens of mV of vmid, so no ramp the tile sees moves it out of its
@@ -162,7 +175,8 @@ window, and it reaches 800 MHz at -40 C. bypass_ff_n16 failed on the first cut's
 band 0 about 500 MHz at the search point there (count 40 against 32), and the case passes.
 
 Not exercised by a case of its own: loss by the count test alone (in drift_limit the count and lw
-tests fire together), and a trim write.
+tests fire together). A trim write is checked only as the codes it drives (write_pairs), not its
+effect on the pump.
 
 ## Fault
 
