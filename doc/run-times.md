@@ -43,6 +43,7 @@ machines of 2026-12-22, with six to eight runs side by side; the loop times are 
 | model (merged) | `signoff sim signoff/chargetileclock.toml model --corner tt`, merged extraction, beside the loop bench, 2026-12-23 | 826 s CPU, 467 s wall (1091 s CPU unmerged) | signoff/pending, model_run_time |
 | loop (merged) | `signoff sim signoff/chargetileclock.toml loop --corner tt`, merged extraction, beside the model bench, 2026-12-23 | 1119 s CPU, 1116 s wall (1144 s CPU unmerged): char 87 s, fine 42 s, vctrl 54 s, settle 258 s, held runs 230 s, transistor 423 s | signoff/pending, loop_run_time |
 | cp_pfd | `signoff sim signoff/chargetileclock.toml cp_pfd --corner tt`, 2026-12-23 | 215 s CPU | |
+| faults | `signoff run signoff/chargetileclock.toml --only faults -j 2` (the three faults of this configuration), no layout built in the tree, 2026-12-24 | 685 s wall, 709 s CPU (user + sys); the fault ldo_cx_mirror_side's own copy (patch, make netlists, ldo bench at tt, ss and ff) 6.6 s wall | 3 of 3 caught; with spec left out of the run, the check ran the clean tree's spec itself with an empty item list, all 40 rows: cp_pfd's three corners took the time, and the rows on the ring core stopped at once with no build/layout; a whole run was not timed here |
 
 What was done to fit: each osc point settles only as long as its step needs (12 ns after a band
 change, 3 ns after one fine leg) and reads 12 ns, counting rising edges, so a 250 MHz band 0 still
