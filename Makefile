@@ -85,6 +85,11 @@ plots: all
 	signoff sim $(CONFIG) model --corner tt
 	python3 doc/plot_noise.py build/signoff/chargetileclock.sim.model/spec/model/tt/noise_tt.json doc/noise_tt.png --run "signoff sim $(CONFIG) model --corner tt, $$(date -u +%F)"
 
+# pll_logic through the kit's stock OpenROAD flow, timed at the slow and fast views (bench flow)
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
 model-params: all
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 --out build/model-params || \
 	  echo 'model-params: a model row missed (above); the fitted files are copied all the same'
