@@ -17,6 +17,8 @@ export VERILOG_FILES = $(addprefix $(RTL_DIR)/, pll_sync.sv pll_rstsync.sv pll_r
 export SDC_FILE = $(FLOW_DIR)/pll_logic.sdc
 # abc maps on the typical view: div8's 4.3 ns over the slow view's 1.7 times its delays
 export ABC_CLOCK_PERIOD_IN_PS = 2500
+# abc's own adders: the kit's half-adder chain was the slow view's longest div8 path
+export ADDER_MAP_FILE :=
 
 # The kit has no view at 1.71 V: the slow corner takes 1.60 V, and its cold view, which is the
 # slower of the two (temperature inversion).
@@ -32,7 +34,7 @@ export PLACE_DENSITY = 0.45
 
 # repair
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.3
 export TNS_END_PERCENT    = 100
 
 # two threads at most beside the other benches

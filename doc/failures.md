@@ -260,3 +260,12 @@ Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corne
 - A vctrl step under the calibration step of 0.1 V waiting tau ln(step / 0.1 V) less (first-order lag) opened a loop case at ss: band 6 at -40 C, 0.95 V read Kvco -39.1 MHz/V against 117.0, and band 6's Kvco at vmid 316.6 against 383.6 MHz/V, so bw_min_mhz fell to 0 and peaking_db was not printed (tt: every row within 1.2 %; CPU 1031 s at tt, 796 s at ss) / the waits are calibrated at the corner's own temperature, and at ss -40 C the ring settles more slowly than at 125 C, where the calibration runs; the full control time had hidden it / reverted: every control step waits at least the control time.
 - Tolerances: reltol 2e-3 or vntol 1e-4 changed the Newton iterations of a 60 ns ring run by under 4 % / the edges set the iterations / dropped.
 - The ramp's period error is not continuous in the fitted file: with the old tt parameter file and only the bands' Kvco (each within 0.7 %), or only the fine step, drift and supply gains (within 0.4 %), taken from a new run, model_ramp_tb at N = 16 read 0.76 % instead of 0.25 % (Icarus runs of bench/model_ramp_tb.sv) / open: ramp_period_err_pct moves by a factor of three on changes far below the fit's accuracy (limit 3 %).
+
+## Logic flow (flow/, rtl/pll_logic.sv)
+
+- The count read's max-delay (design review D10) timed no path / in OpenSTA an asynchronous clock group cuts every path between its clocks, max-delays included / the group keeps its paths (-allow_paths), each crossing has a max-delay and a hold release, and a crossing not named is timed edge to edge and fails.
+- rst_n's crossing read -5.5 ns / the port's 10 ns input delay counted inside the 4.3 ns bound / the asynchronous inputs have no input delay, so the bound is the wire from the port.
+- The timing check listed 36 drivers without parasitics / the unused sums of half adders and wdata[7:6] have no wire to extract / only drivers of loaded nets count.
+- Setup failed at both views on rdata[0] and rdata[3] (-13.2 / -11.0 ns) / the status word reads lock and ref_lost from the div8 watchdog without a synchroniser (design review C12) / open, in rtl/pll_ctrl.sv: ref_lost_s in the status word met the fast view in a trial copy.
+- Setup failed at the slow view on the watchdog's ref_lost (9.4 ns in a 4.3 ns period) / the limit, 3 x count_last + 31 over 32, and the compare ran in one div8 period / open, in rtl/pll_watchdog.sv; trial copies: the limit registered, -0.97 ns (the limit's own arithmetic, 5.65 ns); 3 x count_last in a register of its own as well, -0.26 ns (the count's increment).
+- The count's increment then missed the slow view by 0.26 ns / ORFS maps adders to the kit's half adders, a ripple of ha cells / ADDER_MAP_FILE left empty, so abc builds them; with a setup margin of 0.3 ns the trial copy met all five rows.
