@@ -160,7 +160,9 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, SIGNOFF_DIR=str(work))
-    make = subprocess.run(["make", "-f", str(ROOT / "flow" / "Makefile")], cwd=ROOT, env=env)
+    # every run starts from synthesis: ORFS does not follow its configuration's changes
+    make = subprocess.run(["make", "-f", str(ROOT / "flow" / "Makefile"), "clean", "all"],
+                          cwd=ROOT, env=env)
     if make.returncode != 0:
         print(f"flow failed: make exited with {make.returncode}", file=sys.stderr)
         return 1

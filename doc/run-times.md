@@ -43,7 +43,7 @@ machines of 2026-12-22, with six to eight runs side by side; the loop times are 
 | model (merged) | `signoff sim signoff/chargetileclock.toml model --corner tt`, merged extraction, beside the loop bench, 2026-12-23 | 826 s CPU, 467 s wall (1091 s CPU unmerged) | signoff/pending, model_run_time |
 | loop (merged) | `signoff sim signoff/chargetileclock.toml loop --corner tt`, merged extraction, beside the model bench, 2026-12-23 | 1119 s CPU, 1116 s wall (1144 s CPU unmerged): char 87 s, fine 42 s, vctrl 54 s, settle 258 s, held runs 230 s, transistor 423 s | signoff/pending, loop_run_time |
 | cp_pfd | `signoff sim signoff/chargetileclock.toml cp_pfd --corner tt`, 2026-12-23 | 215 s CPU | |
-| flow | pll_logic through the stock OpenROAD flow (synthesis to the routed, filled layout and its extraction), then timed at the slow and fast views; `signoff sim signoff/chargetileclock.toml flow`, 2026-12-24, beside a second flow run | 278 s wall, 290 s CPU (user + sys) | pin access about 1 min of CPU in global and again in detailed routing (doc/notes/flow.md) |
+| flow | pll_logic through the stock OpenROAD flow (synthesis to the routed, filled layout and its extraction), then timed at the slow and fast views; `signoff sim signoff/chargetileclock.toml flow`, 2026-12-24, twice | 206-278 s wall, 290-298 s CPU (user + sys) | pin access about 1 min of CPU in global and again in detailed routing (doc/notes/flow.md) |
 
 What was done to fit: each osc point settles only as long as its step needs (12 ns after a band
 change, 3 ns after one fine leg) and reads 12 ns, counting rising edges, so a 250 MHz band 0 still

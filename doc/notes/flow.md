@@ -30,7 +30,9 @@ The run folder is $SIGNOFF_DIR under signoff, build/flow otherwise (ORFS's WORK_
 | pump_en, lock, ref_lost | out | ref_clk, and div8 by the watchdog | as above; 20 ns from div8 |
 | fb | out | div8 | 2.15 ns outside (half a div8 period), 0 min |
 
-Inputs are driven by sky130_fd_sc_hd__buf_2; every output carries 20 fF.
+Inputs are driven by sky130_fd_sc_hd__buf_2; every output carries 20 fF. The fb budget is this
+flow's own choice; where retime samples fb is set by the ring and the dividers on transistors,
+which the loop bench simulates with fbdiv's unplaced gate netlist.
 
 ## Clocks and crossings
 
@@ -40,6 +42,9 @@ in OpenSTA a plain asynchronous group cuts every path between the clocks, max-de
 the count read below would go untimed. With the paths kept, each crossing carries a max-delay
 without clock latency and a hold release, and a crossing not named in the SDC is timed edge to
 edge, which fails. Each crossing's register pattern must match a pin, or the SDC stops the run.
+On the routed layout at the slow view (OpenROAD report_checks from and to each crossing's ends,
+2026-12-24) every crossing below holds setup paths and no hold check, and the only paths between
+the clocks outside them are the status word's, rdata[0] and rdata[3] (Results).
 
 | crossing | from | to | max-delay |
 |---|---|---|---|
@@ -65,7 +70,7 @@ zero-delay RTL bench this case cannot fail.
 | setting | value | reason |
 |---|---|---|
 | CORNERS | slow fast | the flow repairs both views |
-| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_n40C_1v60.lib | the kit has no 1.71 V view; of the two 1.60 V views the cold one is the slower (the watchdog path: 8.1 against 7.0 ns, synthesised netlist) |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_n40C_1v60.lib | the kit has no 1.71 V view; of the two 1.60 V views the cold one is the slower (the watchdog path of a first synthesis, unplaced: 8.1 against 7.0 ns) |
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | the fastest view |
 | derate | early 0.95, late 1.05 | in the SDC and again in flow/timing.tcl |
 | uncertainty | 0.10 ns setup, 0.05 ns hold | |
@@ -124,6 +129,7 @@ thin: the integrator's rerun after the RTL changes decides the row.
 | run | CPU (user + sys) | wall |
 |---|---|---|
 | `signoff sim signoff/chargetileclock.toml flow`, this branch, beside a second flow run | 290 s | 278 s |
+| the same, again (the same five figures to the last digit) | 298 s | 206 s |
 | `python3 flow/run.py`, trial copy, beside the run above | 304 s | 284 s |
 
 Pin access takes about a minute of CPU in global routing and again in detailed routing; the
