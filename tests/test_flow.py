@@ -1,16 +1,16 @@
 """The flow bench's report reading (flow/run.py): routing DRC and the timing of one corner."""
 
+import importlib.util
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
-sys.path.insert(0, str(ROOT / "flow"))
-
-import run  # noqa: E402
+SPEC = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run)
 
 
 def text(name):
