@@ -140,8 +140,8 @@ def run(cmd: list[str], cwd: Path, log: Path) -> str:
 STRESS = {"ss_drift": ROOT / "tests" / "cases" / "logic" / "corner_ss_drift.svh"}
 
 
-def compile_corner(corner: str, corner_dir: Path, work: Path) -> Path:
-    svh = (STRESS.get(corner) or corner_dir / f"corner_{corner}.svh").resolve()
+def compile_corner(corner: str, corner_dir: Path, work: Path, params: Path | None = None) -> Path:
+    svh = (params or STRESS.get(corner) or corner_dir / f"corner_{corner}.svh").resolve()
     if not svh.is_file():
         raise BenchError(f"no parameter file {svh}")
     out = work / f"logic_tb_{corner}.vvp"
@@ -156,8 +156,11 @@ def compile_corner(corner: str, corner_dir: Path, work: Path) -> Path:
 
 def main() -> int:
     ap = argparse.ArgumentParser(description="logic bench: pll_ctrl around the real-number model")
-    ap.add_argument("--corners", default=str(ROOT / "model"),
+    where = ap.add_mutually_exclusive_group()
+    where.add_argument("--corners", default=str(ROOT / "model"),
                     help="folder of corner_tt.svh, corner_ss.svh, corner_ff.svh (default model/)")
+    where.add_argument("--params", type=Path,
+                    help="run every selected case on this one parameter file instead of its corner's")
     ap.add_argument("--jobs", type=int, default=2, help="simulations side by side (at most 2)")
     ap.add_argument("--case", action="append", help="run only this case (repeatable)")
     ap.add_argument("--strict", action="store_true",
@@ -172,8 +175,14 @@ def main() -> int:
         raise BenchError(f"unknown cases: {', '.join(unknown)}")
     start = time.monotonic()
 
-    images = {c: compile_corner(c, Path(args.corners), work)
-              for c in sorted({CASES[k][0] for k in cases})}
+    if args.params:
+        image = compile_corner("params", Path(args.corners), work, args.params)
+        images = {CASES[k][0]: image for k in cases}
+        label = {k: "params" for k in cases}
+    else:
+        images = {c: compile_corner(c, Path(args.corners), work)
+                  for c in sorted({CASES[k][0] for k in cases})}
+        label = {k: CASES[k][0] for k in cases}
     reset_img = work / "logic_reset_tb.vvp"
     run(["iverilog", "-g2012", "-o", str(reset_img), "-s", "logic_reset_tb"]
         + [str(ROOT / "rtl" / f"{m}.sv") for m in RTL if m != "fbdiv"]
@@ -191,7 +200,7 @@ def main() -> int:
 
     failures = sum(len(r.failed) for r in results)
     for r in results:
-        print(f"case {r.name}: {r.checks} checks, {len(r.failed)} failed, model {CASES[r.name][0]}")
+        print(f"case {r.name}: {r.checks} checks, {len(r.failed)} failed, model {label[r.name]}")
     for r in results:
         for name in r.failed:
             print(f"failed check: {name}")

@@ -79,3 +79,42 @@ def test_compile_error_exits_nonzero(tmp_path):
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
     assert done.returncode != 0
     assert "failures =" not in done.stdout
+
+
+def bench(*args, tmp_path):
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "logic.py"), *args], cwd=ROOT,
+                          capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
+
+
+def test_params_runs_every_case_on_that_file(tmp_path):
+    params = tmp_path / "any_name.svh"
+    params.write_text((ROOT / "model" / "corner_ss.svh").read_text())
+    done = bench("--params", str(params), "--case", "lock_n16", "--case", "bypass_both", tmp_path=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "case lock_n16: " in done.stdout and "case bypass_both: " in done.stdout
+    assert done.stdout.count(", model params") == 2
+    assert "cases = 2" in done.stdout
+    assert sorted(p.name for p in (tmp_path / "run").glob("logic_tb_*.vvp")) == ["logic_tb_params.vvp"]
+
+
+def test_params_broken_file_exits_nonzero(tmp_path):
+    params = tmp_path / "corner_tt.svh"
+    params.write_text((ROOT / "model" / "corner_tt.svh").read_text()
+                      .replace("`define LPF_R_KOHM", "`define LPF_R_KOHMX"))
+    done = bench("--params", str(params), "--case", "lock_n16", tmp_path=tmp_path)
+    assert done.returncode != 0
+    assert "failures =" not in done.stdout
+
+
+def test_params_missing_file_exits_nonzero(tmp_path):
+    done = bench("--params", str(tmp_path / "none.svh"), "--case", "lock_n16", tmp_path=tmp_path)
+    assert done.returncode != 0
+    assert "failures =" not in done.stdout
+
+
+def test_params_with_corners_is_refused(tmp_path):
+    done = bench("--params", str(ROOT / "model" / "corner_tt.svh"), "--corners", str(ROOT / "model"),
+                 "--case", "lock_n16", tmp_path=tmp_path)
+    assert done.returncode == 2
+    assert "failures =" not in done.stdout
