@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -17,6 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.tie import tie  # noqa: E402
 from measure.waves import MeasureError, edges, read_wrdata  # noqa: E402
 from model import budget, fit  # noqa: E402
 import runner  # noqa: E402
@@ -48,6 +50,10 @@ GOLDEN = (math.sqrt(5) - 1) / 2      # kick phases spread evenly whatever the pe
 BIAS_POINTS = 16
 TONE_MV = 10.0
 TONES = (100e3, 1e6, 10e6)
+TONE_FROM, TONE_SPAN = 40e-6, 20e-6   # the model's spine end read over two periods of 100 kHz
+TONE_SETTLE = 10e-6                   # locked this long before the read
+TONE_ALIGN_LOSS = 0.01                # a second run when the peaks' misalignment costs more of p-p
+LOGIC_CASES = ("lock_n16", "lock_n24", "lock_n32", "relock_16_32", "bypass_both")
 RJ_BAND = (10e3, 12.5e6)
 
 
@@ -360,6 +366,99 @@ def run_logic(work: Path, svh: Path, times: dict, unreachable: list[int]) -> dic
     else:
         print("model: relock_us is not printed: the model did not relock within 60 us", file=sys.stderr)
     return figures
+
+
+TONE = re.compile(r"^TONE locked=([01]) lock_us=(\S+) drops=(\d+) fine_moves=(\d+) band=(\d+) "
+                  r"tones=(\d+) edges=(\d+)$")
+
+
+def run_tones(work: Path, svh: Path, times: dict, kvdd: float, plans: dict[str, list], delays: dict[str, float]
+              ) -> dict[str, tuple[float, np.ndarray, np.ndarray]]:
+    """The model locked at N = 32 with the tones on vdd, regulated and in bypass: TIE (s) of the
+    spine end's edges over the read, by measure.tie; a second run turns the tones by their
+    measured TIE phases when their peaks' misalignment costs more than TONE_ALIGN_LOSS of p-p."""
+    image = work / "model_tone_tb.vvp"
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    run_tool(["iverilog", "-g2012", "-o", str(image), "-I", str(ROOT / "model"), "-I", str(ROOT / "bench"),
+              f'-DPLL_CORNER="{svh}"', f"-DTONE_KVDD_MHZ_V={kvdd / 1e6:.6g}", "-s", "model_tone_tb",
+              *map(str, sources), str(ROOT / "bench" / "model_tone_tb.sv")], work, "model_tone_compile", times)
+    t_peak = TONE_FROM + TONE_SPAN / 2
+    got = {}
+    for mode, plan in plans.items():
+        for attempt in (1, 2):
+            tones, edge_file = work / f"tones_{mode}.txt", work / f"tone_edges_{mode}.txt"
+            tones.write_text("".join(" ".join(f"{x:.9g}" for x in row) + "\n" for row in plan))
+            out = run_tool(["vvp", "-n", str(image), f"+tones={tones}", f"+edges={edge_file}",
+                            f"+bypass={int(mode == 'byp')}", f"+t_peak_ns={t_peak * 1e9:.3f}",
+                            f"+t_from_ns={TONE_FROM * 1e9:.3f}", f"+t_to_ns={(TONE_FROM + TONE_SPAN) * 1e9:.3f}",
+                            *(f"+{k}={v:.6g}" for k, v in delays.items())], work, f"model_tone_{mode}_{attempt}", times)
+            found = [m for m in (TONE.match(line.strip()) for line in out.splitlines()) if m]
+            if len(found) != 1:
+                raise MeasureError(f"model_tone_tb ({mode}) printed no TONE line")
+            locked, lock_us, drops, moves, band, n_tones, n_edges = found[0].groups()
+            if int(n_tones) != len(plan):
+                raise MeasureError(f"model_tone_tb ({mode}) read {n_tones} tones of {len(plan)}")
+            first = float(lock_us) * 1e-6
+            if not 0 < first <= TONE_FROM - TONE_SETTLE:
+                print(f"model: tones ({mode}): the model did not lock at N = 32 {TONE_SETTLE * 1e6:g} us "
+                      f"before the read (first lock {lock_us} us)", file=sys.stderr)
+                break
+            try:
+                t = budget.read_edges(edge_file)
+                if abs(t.size - TONE_SPAN * 800e6) > 2 or t.size != int(n_edges):
+                    raise MeasureError(f"{edge_file.name}: {t.size} edges over {TONE_SPAN * 1e6:g} us at 800 MHz")
+                err = tie(t, 800e6)
+            except MeasureError as exc:
+                print(f"model: tones ({mode}): the spine end's TIE is not read: {exc}", file=sys.stderr)
+                break
+            pp = float(np.max(err) - np.min(err))
+            fits = budget.tone_fit(t, err, [row[0] for row in plan], t_peak)
+            off = [math.remainder(theta, 2 * math.pi) for _, theta in fits]
+            # what the peaks' misalignment takes from the sum of the tones' peaks to peak
+            loss = sum(2 * amp * (1 - math.cos(x)) for (amp, _), x in zip(fits, off))
+            if attempt == 1 and loss > TONE_ALIGN_LOSS * pp:
+                plan = [(f, a, p - x, ar, pr - x) for (f, a, p, ar, pr), x in zip(plan, off)]
+                continue
+            print(f"model_tone_{mode}_lock_us = {float(lock_us):.3f}")
+            print(f"model_tone_{mode}_band = {band}")
+            print(f"model_tone_{mode}_lock_drops = {drops}")
+            print(f"model_tone_{mode}_fine_moves = {moves}")
+            if locked != "1" or int(drops):
+                print(f"model: tones ({mode}): the lock flag fell {drops} times in the read and is "
+                      f"{locked} at its end", file=sys.stderr)
+            for (f, *_), (amp, _), x in zip(plan, fits, off):
+                print(f"model_tone_{mode}_{f / 1e6:g}mhz_run_pp_ps = {2 * amp * 1e12:.3f}")
+                print(f"model_tone_{mode}_{f / 1e6:g}mhz_run_peak_deg = {math.degrees(x):.2f}")
+            print(f"model_tone_{mode}_align_loss_ps = {loss * 1e12:.4f}")
+            print(f"model_tone_{mode}_runs = {attempt}")
+            got[mode] = (pp, t, err)
+            break
+    return got
+
+
+def run_logic_cases(work: Path, svh: Path, times: dict) -> int | None:
+    """The corner-dependent logic cases on this run's parameter file: the number of failed checks,
+    each named on stderr; None when the logic bench could not run."""
+    sub = work / "logic_cases"
+    sub.mkdir(exist_ok=True)
+    cmd = [sys.executable, str(ROOT / "bench" / "logic.py"), "--params", str(svh)]
+    for case in LOGIC_CASES:
+        cmd += ["--case", case]
+    start = time.monotonic()
+    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(sub)})
+    times["logic_cases"] = time.monotonic() - start
+    (sub / "logic.log").write_text(done.stdout + done.stderr)
+    count = re.findall(r"^failures = (\d+)$", done.stdout, re.M)
+    cases = re.findall(r"^case (\S+): (\d+) checks, (\d+) failed", done.stdout, re.M)
+    failed = re.findall(r"^failed check: (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or len(count) != 1 or sorted(c[0] for c in cases) != sorted(LOGIC_CASES) \
+            or int(count[0]) != len(failed) or int(count[0]) != sum(int(c[2]) for c in cases):
+        print(f"model: the logic cases did not run (exit {done.returncode}): "
+              f"{(done.stderr or done.stdout).strip()[-300:]}", file=sys.stderr)
+        return None
+    for name in failed:
+        print(f"model: logic case failed: {name}", file=sys.stderr)
+    return int(count[0])
 
 
 # ---- main ---------------------------------------------------------------------------------------
@@ -824,8 +923,23 @@ def main() -> None:
             print(f"model_tone_{mode}_{f / 1e6:g}mhz_pp_ps = {2 * abs(p) * 1e12:.3f}")
     at800 = locks[32] is not None
     if at800:
-        figures["tone_pp_ps"] = budget.tone_tie(tone_sets["reg"], 800e6)[0] * 1e12
-        figures["tone_bypass_pp_ps"] = budget.tone_tie(tone_sets["byp"], 800e6)[0] * 1e12
+        phasor = {mode: budget.tone_tie(tone_sets[mode], 800e6)[0] for mode in tone_sets}
+        plans = {mode: budget.tone_plan(tone_sets[mode], TONE_MV / 1e3, h_reg)
+                 for mode, h_reg in (("reg", reg), ("byp", reg_byp))}
+        delays = {"out_ps": (d_drv[0] + d_spine[0]) * 1e12, "out_kvdd_ps_v": out_vdd * 1e12,
+                  "out_krail_ps_v": out_rail * 1e12, "fb_krail_ps_v": fb_rail * 1e12}
+        runs = run_tones(work, svh, times, k800, plans, delays)
+        for mode, figure, name in (("reg", "tone_pp_ps", "tone"), ("byp", "tone_bypass_pp_ps", "tone_bypass")):
+            print(f"model_{name}_phasor_pp_ps = {phasor[mode] * 1e12:.3f}")
+            if mode in runs:
+                figures[figure] = runs[mode][0] * 1e12
+                print(f"model_{name}_run_over_phasor = {runs[mode][0] / phasor[mode]:.4f}")
+            else:
+                print(f"model: {figure} is not printed: the model did not lock for the tones' read",
+                      file=sys.stderr)
+        if "reg" in runs:
+            t, e = runs["reg"][1:]
+            np.savez_compressed(work / f"tone_tie_{corner}.npz", t=t, tie=e)
     else:
         print(f"model: tone_pp_ps, tone_bypass_pp_ps and rj_rms_ps are not printed: the ring has "
               f"no lock point at 800 MHz (band {b800} at {lock800['vc']:.3f} V stands in for the "
@@ -868,6 +982,10 @@ def main() -> None:
 
     # ramp and relock: the real-number model around pll_ctrl, with this run's parameter file
     figures.update(run_logic(work, svh, times, [n for n in RATIOS if locks[n] is None]))
+    # the logic bench's corner-dependent cases on this run's parameter file
+    case_failures = run_logic_cases(work, svh, times)
+    if case_failures is not None:
+        print(f"model_logic_case_failures = {case_failures}")
 
     # characterisation figures
     print(f"model_vreg_v = {vreg:.4f}")
@@ -892,6 +1010,8 @@ def main() -> None:
     for name, seconds in times.items():
         print(f"model_wall_{name.replace('model_', '')}_s = {seconds:.1f}")
     print(f"model_wall_s = {time.monotonic() - wall0:.1f}")
+    if case_failures is None:
+        raise MeasureError("the logic cases on this run's parameter file did not run")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -246,6 +247,57 @@ def tone_tie(tones, f0: float, span: float = 25e-6) -> tuple[float, np.ndarray]:
         err += abs(p) * np.cos(2 * math.pi * f * t)
     e = tie(t + err, f0)
     return float(np.max(e) - np.min(e)), e
+
+
+def tone_plan(tones, amplitude: float, reg) -> list[tuple[float, float, float, float, float]]:
+    """Each tone of `tones` ((f, TIE phasor) pairs) as (f, vdd amplitude, vdd phase, rail
+    amplitude, rail phase): cosines about the peak time, turned by -arg(TIE) so that every tone's
+    TIE peaks there; the rail is vdd through reg(f)."""
+    rows = []
+    for f, p in tones:
+        h = complex(reg(f))
+        turn = -np.angle(p)
+        rows.append((f, amplitude, float(turn), amplitude * abs(h), float(turn + np.angle(h))))
+    return rows
+
+
+def read_edges(path) -> np.ndarray:
+    """Edge times (s) from a file of one time in ns a line; at least 3, finite and rising."""
+    times = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as err:
+        raise MeasureError(f"no edge file: {err}") from None
+    for k, line in enumerate(lines, 1):
+        try:
+            times.append(float(line) * 1e-9)
+        except ValueError:
+            raise MeasureError(f"{path}: line {k} is not a time: {line.strip()[:40]!r}") from None
+    t = np.asarray(times)
+    if t.size < 3 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path}: {t.size} edges, or not finite and rising")
+    return t
+
+
+def tone_fit(edges, err, freqs, t_peak: float) -> list[tuple[float, float]]:
+    """Peak amplitude (s) and phase (rad) of each tone in a TIE record, by least squares on
+    err = c0 + c1 (t - t_peak) + sum A cos(2 pi f (t - t_peak) + theta); theta = 0: that tone's
+    TIE peaks at t_peak. The record must span a period of the slowest tone."""
+    t = np.asarray(edges, dtype=float)
+    e = np.asarray(err, dtype=float)
+    if t.ndim != 1 or t.shape != e.shape or t.size < 2 * len(freqs) + 3:
+        raise MeasureError("edges and TIE must be of one length, more than twice the tones")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e)) and math.isfinite(t_peak)):
+        raise MeasureError("an edge, TIE value or the peak time is not finite")
+    if not freqs or min(freqs) <= 0 or (t[-1] - t[0]) * min(freqs) < 1:
+        raise MeasureError("the record spans less than a period of the slowest tone")
+    x = t - t_peak
+    cols = [np.ones_like(x), x]
+    for f in freqs:
+        cols += [np.cos(2 * math.pi * f * x), np.sin(2 * math.pi * f * x)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), e, rcond=None)
+    return [(math.hypot(coef[2 + 2 * i], coef[3 + 2 * i]), math.atan2(-coef[3 + 2 * i], coef[2 + 2 * i]))
+            for i in range(len(freqs))]
 
 
 def tone_phasor(f: float, amplitude: float, reg, loop: Loop, f0: float, kvdd: float,

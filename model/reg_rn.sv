@@ -1,8 +1,10 @@
 // ---------------------------------------------------------------------------------------------
 // reg_rn: regulator rail, soft-start taps and bypass
 // ---------------------------------------------------------------------------------------------
-// Target: 0 with en low; vdd - drop in bypass; else the tap of ss (taps 0-2 follow vdd, tap 3
-// is regulated). The rail follows its target with REG_TAU_NS.
+// rail = level + ripple (ripple only while enabled)
+// level: 0 with en low; vdd - drop in bypass; else the tap of ss (taps 0-2 follow vdd, tap 3 is
+//        regulated); it follows its target with REG_TAU_NS
+// ripple: a tone on vdd through the regulator's transfer at that tone (V), set by a bench; 0 else
 `include "corner.svh"
 `timescale 1ns/1ps
 module reg_rn #(
@@ -15,7 +17,7 @@ module reg_rn #(
   input  real  vdd,
   output real  rail
 );
-  real target, k;
+  real target, k, level, ripple;
   always_comb begin
     if (!en)      target = 0.0;
     else if (byp) target = vdd - `REG_BYP_DROP_MV / 1000.0;
@@ -28,13 +30,23 @@ module reg_rn #(
       endcase
   end
 
+  task automatic out();
+    real v;
+    v = en ? level + ripple : level;
+    if (v != rail) rail = v;
+  endtask
+
   initial begin
-    rail = 0.0;
-    k    = $exp(-TICK_NS / `REG_TAU_NS);
+    rail   = 0.0;
+    level  = 0.0;
+    ripple = 0.0;
+    k      = $exp(-TICK_NS / `REG_TAU_NS);
   end
   always begin
     #(TICK_NS);
-    if (rail - target > 1e-5 || target - rail > 1e-5) rail = target + (rail - target) * k;
-    else if (rail != target) rail = target;
+    if (level - target > 1e-5 || target - level > 1e-5) level = target + (level - target) * k;
+    else level = target;
+    out();
   end
+  always @(ripple) out();
 endmodule

@@ -3,11 +3,13 @@
 // ---------------------------------------------------------------------------------------------
 // f = (F(band) (1 + step (fine - 3)) + Kvco(band) (vctrl - vmid)) (1 + drift (T - T0))
 //     + Kvdd(band) (rail - vreg)
-// Kvdd(band) = Kvdd0 + (Kvdd7 - Kvdd0) (F(band) - F(0)) / (F(7) - F(0))
+// Kvdd(band) = Kvdd0 + (Kvdd7 - Kvdd0) (F(band) - F(0)) / (F(7) - F(0)),
+//             or KVDD_MHZ_V in every band when it is set (a bench held at one lock point)
 `include "corner.svh"
 `timescale 1ns/1ps
 module ring_rn #(
-  parameter real RAIL_MIN_V = 0.5      // below this the ring is taken as stopped
+  parameter real RAIL_MIN_V = 0.5,     // below this the ring is taken as stopped
+  parameter real KVDD_MHZ_V = 0.0      // > 0: the supply gain at a lock point, every band
 ) (
   input  logic [2:0] band,
   input  logic [7:1] fine,
@@ -28,6 +30,7 @@ module ring_rn #(
   end
 
   function automatic real kvdd(input logic [2:0] b);
+    if (KVDD_MHZ_V > 0.0) return KVDD_MHZ_V;
     kvdd = `RING_KVDD_BAND0_MHZ_V
            + (`RING_KVDD_BAND7_MHZ_V - `RING_KVDD_BAND0_MHZ_V) * (F[b] - F[0]) / (F[7] - F[0]);
   endfunction
