@@ -2,6 +2,8 @@
 # test_model_tone.py: the tone run's plan, edge file and tone fit
 # ------------------------------------------------------------------------------------------------
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -98,3 +100,52 @@ def test_edge_file_refuses_a_short_garbled_or_unordered_file(tmp_path, text):
 def test_missing_edge_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         budget.read_edges(tmp_path / "none.txt")
+
+
+# ---- the tone bench on the model: a tone that moves only the output path's delay
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def tone_tb(tmp_path_factory):
+    work = tmp_path_factory.mktemp("tone_tb")
+    image = work / "tone.vvp"
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    svh = ROOT / "tests" / "cases" / "model" / "corner_tone.svh"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-I", str(ROOT / "model"),
+                           "-I", str(ROOT / "bench"), f'-DPLL_CORNER="{svh}"', "-DTONE_KVDD_MHZ_V=1e-6",
+                           "-s", "model_tone_tb", *map(str, sources), str(ROOT / "bench" / "model_tone_tb.sv")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+    def run(tones, out_kvdd, out_krail):
+        (work / "edges.txt").unlink(missing_ok=True)
+        (work / "tones.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in tones))
+        out = subprocess.run(["vvp", "-n", str(image), f"+tones={work / 'tones.txt'}",
+                              f"+edges={work / 'edges.txt'}", "+bypass=0", "+t_peak_ns=32500",
+                              "+t_from_ns=30000", "+t_to_ns=35000", "+out_ps=500",
+                              f"+out_kvdd_ps_v={out_kvdd}", f"+out_krail_ps_v={out_krail}", "+fb_krail_ps_v=0"],
+                             capture_output=True, text=True).stdout
+        return out, work / "edges.txt"
+
+    return run
+
+
+def test_tone_bench_moves_the_output_by_its_vdd_and_rail_gains(tone_tb):
+    # 10 mV on vdd x -400 ps/V and 2 mV on the rail, 0.5 rad later, x 1000 ps/V:
+    # TIE = -4 ps cos(x) + 2 ps cos(x + 0.5), |.| = 2.441 ps at 156.9 degrees
+    out, edges = tone_tb([(1e6, 0.01, 0.0, 0.002, 0.5)], -400, 1000)
+    assert "TONE locked=1" in out and "tones=1 edges=4000" in out
+    t = budget.read_edges(edges)
+    assert t.size == 4000
+    amp, theta = budget.tone_fit(t, tie(t, F0), [1e6], 32.5e-6)[0]
+    want = -4e-12 + 2e-12 * np.exp(0.5j)
+    assert amp == pytest.approx(abs(want), rel=0.03)
+    assert math.degrees(theta) == pytest.approx(math.degrees(np.angle(want)), abs=3)
+
+
+def test_tone_bench_refuses_a_garbled_tone_file(tone_tb):
+    out, edges = tone_tb([(1e6, 0.01, 0.0)], -400, 1000)
+    assert "ERROR" in out and "TONE" not in out
+    with pytest.raises(MeasureError):
+        budget.read_edges(edges)

@@ -260,3 +260,8 @@ Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corne
 - A vctrl step under the calibration step of 0.1 V waiting tau ln(step / 0.1 V) less (first-order lag) opened a loop case at ss: band 6 at -40 C, 0.95 V read Kvco -39.1 MHz/V against 117.0, and band 6's Kvco at vmid 316.6 against 383.6 MHz/V, so bw_min_mhz fell to 0 and peaking_db was not printed (tt: every row within 1.2 %; CPU 1031 s at tt, 796 s at ss) / the waits are calibrated at the corner's own temperature, and at ss -40 C the ring settles more slowly than at 125 C, where the calibration runs; the full control time had hidden it / reverted: every control step waits at least the control time.
 - Tolerances: reltol 2e-3 or vntol 1e-4 changed the Newton iterations of a 60 ns ring run by under 4 % / the edges set the iterations / dropped.
 - The ramp's period error is not continuous in the fitted file: with the old tt parameter file and only the bands' Kvco (each within 0.7 %), or only the fine step, drift and supply gains (within 0.4 %), taken from a new run, model_ramp_tb at N = 16 read 0.76 % instead of 0.25 % (Icarus runs of bench/model_ramp_tb.sv) / open: ramp_period_err_pct moves by a factor of three on changes far below the fit's accuracy (limit 3 %).
+
+## Model bench: supply tones on the real-number model (bench/model_tone_tb.sv, bench/model.py)
+
+- A second tone run whenever a tone's TIE peak missed by over 1 degree ran twice at tt, and the 100 kHz tone read +1.7 and then -6.6 degrees / that tone is 1.35 ps p-p in the run, and the run's TIE holds about 1 ps p-p besides the tones (spread over multiples of 100 kHz), which moves its fitted phase by degrees / the second run is decided by what the misalignment costs the figure, sum 2 A (1 - cos theta), over 1 % of p-p (0.03 ps at tt: one run).
+- In bypass the tones' run lost the lock flag six times in the read at tt (TIE 7.3 ns p-p) / the rail carries 0.97 of each tone and the feedback edge leaves the lock detector's 2.18 ns window / open: bypass has no supply rejection, and its tone figure is a printed row; the bench states the falls.
