@@ -369,8 +369,10 @@ time-domain tone run, which are not built yet.
      - The logic rows run on parameter files that CI never makes.
      - medium
      - The model bench runs the corner-dependent cases on the file it has just fitted.
-     - The model bench's case failures at every corner; logic rows at tt.
-     - waits: the logic's repairs with its flow
+     - The model bench's case failures at every corner (model_logic_case_failures, each failed
+       check named on stderr: lock_n16, lock_n24, lock_n32, relock_16_32, bypass_both through
+       bench/logic.py --params); logic rows at tt.
+     - exists (model side): model_logic_case_failures = 0 at tt, 36 checks (signoff sim signoff/chargetileclock.toml model --corner tt, 2026-12-24, extracted ring core); 0 at ss, 36 checks (the same, --corner ss); ff not run; a figure, not a row
    * - C12
      - div8 runs at 230 MHz in the fast bypass search, not the 150 MHz planned; the status word
        carries an unsynchronised flag.
@@ -382,7 +384,10 @@ time-domain tone run, which are not built yet.
    * - C15
      - The supply-tone row is a phasor sum, not a run of the model.
      - medium
-     - A time-domain run of the real-number model with the three tones on vdd, measured by
-       measure/tie.py; the phasor sum printed beside it.
-     - Row supply_tones and the bypass figure at every corner.
-     - waits: the model's time-domain tone run
+     - A time-domain run of the real-number model at N = 32 (bench/model_tone_tb.sv) with the
+       three tones on vdd: the rail through the regulator's measured transfer, the ring's Kvdd at
+       the lock point, the output and feedback delays by their vdd and rail gains, the TIE peaks
+       set to coincide; 20 us of the spine end's edges measured by measure/tie.py; the phasor sum
+       printed beside it with the ratio.
+     - Row supply_tones and the bypass figure at every corner; tests/test_model_tone.py.
+     - exists: tone_pp_ps 19.69 ps, phasor 19.85 ps (0.992); bypass 7341 ps, phasor 7130 ps (1.030), the lock flag falling six times in the bypass read (model, signoff sim signoff/chargetileclock.toml model --corner tt, 2026-12-24, extracted ring core); at ss 38.90 ps, phasor 39.16 ps (0.993), bypass 8227 ps against 9954 ps (0.827: in bypass the model locks in band 3 at 367.6 MHz/V where the phasor keeps the regulated lock point's band 7 at 255.5 MHz/V, doc/notes/model.md, section 5.4) (--corner ss, same day); ff not run

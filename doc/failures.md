@@ -264,4 +264,4 @@ Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corne
 ## Model bench: supply tones on the real-number model (bench/model_tone_tb.sv, bench/model.py)
 
 - A second tone run whenever a tone's TIE peak missed by over 1 degree ran twice at tt, and the 100 kHz tone read +1.7 and then -6.6 degrees / that tone is 1.35 ps p-p in the run, and the run's TIE holds about 1 ps p-p besides the tones (spread over multiples of 100 kHz), which moves its fitted phase by degrees / the second run is decided by what the misalignment costs the figure, sum 2 A (1 - cos theta), over 1 % of p-p (0.03 ps at tt: one run).
-- In bypass the tones' run lost the lock flag six times in the read at tt (TIE 7.3 ns p-p) / the rail carries 0.97 of each tone and the feedback edge leaves the lock detector's 2.18 ns window / open: bypass has no supply rejection, and its tone figure is a printed row; the bench states the falls.
+- In bypass the tones' run lost the lock flag six times in the read at tt and four at ss (TIE 7.3 and 8.2 ns p-p) / the rail carries 0.97 of each tone, and the TIE swings beyond the lock detector's lw sample (2.2 ns at tt) / open: bypass has no supply rejection, and its tone figure is a printed row; the bench states the falls.

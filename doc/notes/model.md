@@ -3,7 +3,8 @@
 The model bench (`bench/model.py`, bench `model`, a command bench with every block in `cell`)
 measures the blocks on transistors at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`,
 fits the real-number model's parameter file from those runs (`model/fit.py`), runs the loop budget
-(`model/budget.py`) and then the real-number model around pll_ctrl for the ramp and relock rows. It
+(`model/budget.py`) and then the real-number model around pll_ctrl for the tone, ramp and relock
+rows and the logic bench's corner-dependent cases. It
 works in `$SIGNOFF_DIR`, writes the fitted `corner_CORNER.svh` and `noise_CORNER.json` there and
 never into the repository, shares no result with another bench, and ends with a non-zero status
 when a simulation, a compile or a measurement fails. It runs two ngspice runs at once: the
@@ -63,9 +64,10 @@ and 7.
 | REG_* | rail at taps 3 and 0-2 (taps loaded with the ring as a resistor), bypass drop at the ring's current, time to 63% of the tap step |
 
 The format has no place for the delay of the output path (d2s to the spine end), for the delay's
-change with the rail, for the regulator's rejection against frequency, or for the curvature of the
-ring's tuning towards the window's ends. The budget below uses them; the real-number model does
-not.
+change with the rail, for the regulator's rejection against frequency, for the ring's supply gain at
+the lock point, or for the curvature of the ring's tuning towards the window's ends. The tone run
+of section 3 takes the first four from the bench on its command line; the curvature is in no model
+run.
 
 ## 3. Loop budget
 
@@ -129,15 +131,45 @@ its later rising edges differs from that over its earlier ones by more than 1 %
 (`model_ring_window_drift_max_pct`): the ring has then not settled within the window's wait
 (section 1), and Kvco read there is wrong.
 
-Supply tones of 10 mV at 100 kHz, 1 MHz and 10 MHz reach the output as TIE phasors
+Supply tones of 10 mV at 100 kHz, 1 MHz and 10 MHz are run on the real-number model
+(`bench/model_tone_tb.sv`, Icarus, the run's own parameter file): pll_ctrl and the model from
+reset at N = 32, regulated and then in bypass (the bypass bit written during soft start), read over
+40-60 us, the loop's first lock 10 us or more before the read. Each tone enters as
+
+    vdd tone  v(t) = a cos(2 pi f (t - t_pk) + phi)
+    rail      reg_rn: rail = level + ripple,  ripple = a |reg(f)| cos(2 pi f (t - t_pk) + phi + arg reg(f))
+    ring      ring_rn: f = ... + Kvdd (rail - vreg),  Kvdd at the 800 MHz lock point (KVDD_MHZ_V)
+    feedback  div_rn's delay + fb_extra_ns,  fb_extra_ns = k_fb,vdd v + k_fb,rail ripple
+    output    t_out = t_ring + d_out + k_out,vdd v + k_out,rail ripple
+
+with a = 10 mV, reg(f) the regulator's measured transfer (regulated: tap 3 at the corner's
+temperature; bypass: the bypass AC), Kvdd the rail step of the delay run at the band, fine legs and
+control voltage of the 800 MHz lock point (`model_kvdd_mhz_per_v`), k_fb the sums of d2s-to-ck,
+div2 and retime and k_out those of ring-to-clk_drv and the spine, each against vdd and the rail
+(model_delay.spice). The rail ripple is set every 1 ns at the step's midpoint; the model's vdd input
+stays at the corner's supply, so that reg_rn's own bypass path does not carry the tone a second
+time. The spine end's rising edges are the ring's whole cycles, integrated exactly over each
+interval of constant frequency, moved by the output delay; the 16000 edges of 40-60 us go to
+`tone_edges_reg.txt` and `tone_edges_byp.txt` and measure/tie.py gives their TIE (ideal 800 MHz
+clock, mean removed); `tone_pp_ps` and `tone_bypass_pp_ps` are its peak to peak.
+
+Each tone's phase phi is -arg of its TIE phasor (below), so that the three TIE peaks fall together
+at t_pk = 50 us, the read's middle. A least-squares fit of the three tones to the run's TIE prints
+each tone's peak to peak and where its peak falls (`model_tone_reg_1mhz_run_pp_ps`,
+`_run_peak_deg`), and the peak to peak that the misalignment costs, sum 2 A (1 - cos theta)
+(`model_tone_reg_align_loss_ps`); when that exceeds 1 % of the figure, a second run turns each tone
+by its measured phase (`model_tone_reg_runs`). The lock flag's falls and the fine bank's moves in
+the read are printed (`model_tone_reg_lock_drops`, `_fine_moves`), and a fall is stated on stderr.
+
+The phasor sum stays beside the run as a cross-check (`model_tone_phasor_pp_ps`,
+`model_tone_bypass_phasor_pp_ps`, and the run over it, `model_tone_run_over_phasor`,
+`model_tone_bypass_run_over_phasor`): each tone's TIE phasor
 
     TIE = -(2 pi Kvdd reg(f) a / (j 2 pi f)) (1 - H) / (2 pi f0) + tau_out - H tau_fb,
 
-with Kvdd the ring's supply gain from the rail step of the delay run, at the band, fine legs and
-control voltage of the 800 MHz lock point, reg(f) the regulator's measured transfer (1 in bypass, the bypass AC), tau_out the change of
-the output path's delay (d2s to the spine end) and tau_fb that of the feedback path (d2s to ck,
-the first div2, retime), each from vdd and the rail. The three tones, turned so that their peaks
-coincide, make an 800 MHz edge train over 25 us whose TIE (measure/tie.py) gives `tone_pp_ps`.
+with H the continuous transfer at the 800 MHz lock point, tau_out and tau_fb the output and
+feedback paths' delay changes, the three turned so that their peaks coincide, make an 800 MHz edge
+train over 25 us whose TIE (measure/tie.py) is the phasor figure.
 
 Random jitter is an estimate. The ring's phase density is
 
@@ -155,7 +187,7 @@ and noise transfers use the continuous H and 1 - H at the 800 MHz lock point.
 Figure 1 (doc/noise_tt.png, drawn by `doc/plot_noise.py` from the run's noise_tt.json) shows the
 output phase noise by source at tt.
 
-## 4. Ramp and relock
+## 4. Ramp, relock and the logic cases
 
 `bench/model_ramp_tb.sv` starts the model at -40 C with the ratio written, waits for the lock flag
 and ramps to 125 C in 2 ms. It counts falls of the flag, slips (reference and feedback edge counts
@@ -168,6 +200,14 @@ so the model can reach a target that the transistors cannot. A ratio whose targe
 on the measured curve inside the window at the corner's temperature therefore counts once more in
 `ramp_unlocks` (the ramp passes through that temperature), and `relock_us` is not printed when
 800 MHz is such a target.
+
+The logic bench's corner-dependent cases run on the parameter file that the bench has just
+written: `python3 bench/logic.py --params corner_CORNER.svh` with lock_n16, lock_n24, lock_n32,
+relock_16_32 and bypass_both, in the work folder's `logic_cases/`. The bench prints
+`model_logic_case_failures` and names each failed check on stderr (`model: logic case failed:
+CASE/CHECK`); a failed check does not end the bench, while a logic bench that cannot run (an exit,
+a missing case or count) leaves the figure out and ends the bench with a non-zero status after its
+figures.
 
 ## 5. Results
 
@@ -318,3 +358,56 @@ spread (R +16.7 / -14.2 % with Icp x R held, C +-12.4 %) the tt cases re-judged 
 | model_ring_window_drift_max_pct | 0.133 | 0.190 |
 
 ramp_period_err_pct is not continuous in the fitted file (doc/failures.md). ss was not rerun with this version. Bypass was not adopted: the osc bench's trial of the same option read bands 3-7 of the extracted ring 2.0-2.8 % fast (doc/notes/osc.md, section 6), which the 60 ns check at band 4 above does not rule out for the model's windows; model_ring.spice keeps full evaluation, and the bench stays over its 5 minutes (signoff/pending, model_run_time).
+
+### 5.4 Supply tones on the real-number model; the logic cases on the fitted file
+
+`signoff sim signoff/chargetileclock.toml model --corner C` under `time`, 2026-12-24, extracted ring
+core, the other blocks from their schematics. The tone figures are from the real-number model
+fitted in the same run (section 3), the phasor figures from the budget; both are model figures.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| tone_pp_ps (run) | 19.685 | 38.895 | <= 100 |
+| model_tone_phasor_pp_ps | 19.847 | 39.160 | |
+| model_tone_run_over_phasor | 0.992 | 0.993 | |
+| tones' peak to peak in the run, 0.1 / 1 / 10 MHz (ps) | 1.35 / 9.12 / 9.13 | 4.53 / 19.20 / 15.68 | |
+| phasor, 0.1 / 1 / 10 MHz (ps) | 1.40 / 9.59 / 9.12 | 4.58 / 19.48 / 15.67 | |
+| peaks' misalignment: where each falls (deg), its cost (ps) | 1.8 / 3.5 / -2.6, 0.03 | -1.1 / 0.7 / -3.5, 0.03 | |
+| tone_bypass_pp_ps (run) | 7341 | 8227 | printed |
+| model_tone_bypass_phasor_pp_ps | 7130 | 9954 | |
+| model_tone_bypass_run_over_phasor | 1.030 | 0.827 | |
+| lock flag's falls in the read, regulated / bypass | 0 / 6 | 0 / 4 | |
+| model_logic_case_failures | 0 | 0 | |
+| Kvdd at the lock point (MHz/V) | 1006.4 | 958.7 | |
+| CPU of the bench, user + sys (s); the tone runs and the logic cases (s) | 849; 7.5 and 0.8 | 712; 10.6 and 0.8 | |
+
+Regulated, the run and the phasor sum agree within 1 % at tt and ss, inside the 10 % that the
+cross-check allows; in bypass within 3 % at tt, but the run reads 17 % under the phasor at ss. Tone
+by tone the run reads 3 % under the phasor at 100 kHz, 5 % under at 1 MHz and the same at 10 MHz
+(tt). The two loops differ: the model locks in band 4 on the band's line (Kvco 452 MHz/V, no control
+lag, the PFD sampling), the budget at the measured lock point in band 5 at 0.597 V (421 MHz/V, the
+5.1 ns lag, continuous H). With those values |1 - H| at 1 MHz is 1.019 (the model's loop, sampled)
+against 1.086 (the budget's), 6 % less, and the ring's path carries most of the 1 MHz tone. The
+tones' TIE peaks fell within 3.5 degrees of each other on the first run, which costs 0.03 ps of the
+sum, so one run a mode was enough. After the three tones are fitted out, 1.07 ps p-p (0.18 ps rms)
+of the run's TIE is left at tt (0.67 ps at ss), spread over multiples of 100 kHz below 2 MHz (at
+most 0.10 ps each); with the tones off the same run reads 0.18 ps p-p. That remainder was not
+separated further.
+
+The bypass phasor keeps the regulated lock point's loop, while the model in bypass locks where its
+ring meets 800 MHz on the higher rail. At ss that is band 3 on the band's line (Kvco 367.6 MHz/V, no
+lag) against band 7 at 0.879 V (255.5 MHz/V, the 6.2 ns lag) in the budget: with those values the
+sampled |1 - H| at 100 kHz is 0.0895 against 0.1317 (0.68) and at 1 MHz 1.262 against 1.315 (0.96),
+and the run's tones read 0.675 and 0.963 of their phasors (3310 against 4901 ps, 4704 against 4883
+ps). At tt bypass locks in band 2 (393.1 MHz/V), whose |1 - H| at 100 kHz is 1.075 times the
+budget's; the run reads 1.065 times. The run is the loop that bypass has; the phasor's bypass figure
+is not. At ss the bypass tones' first run missed alignment by more than 1 % of p-p and a second run
+turned them (model_tone_byp_runs = 2; its peaks then fell within 0.01 degree).
+
+In bypass the rail carries each tone at 0.97 of vdd (tt), the output's TIE swings by 2.8 ns p-p at
+100 kHz and 4.2 ns at 1 MHz (tt), beyond the lock detector's lw sample at 2.2 ns (PFD_LW_DELAY_NS):
+the lock flag fell six times in the read at tt and four at ss, and the bench states it on stderr.
+The figure is the TIE of those edges all the same (printed row, no limit).
+
+The logic cases lock_n16, lock_n24, lock_n32, relock_16_32 and bypass_both passed every check (36)
+on the tt and on the ss file of the same runs. ff was not run.
