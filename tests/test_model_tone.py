@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------------------------
 # test_model_tone.py: the tone run's plan, edge file and tone fit
 # ------------------------------------------------------------------------------------------------
+import importlib.util
 import math
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -149,3 +151,31 @@ def test_tone_bench_refuses_a_garbled_tone_file(tone_tb):
     assert "ERROR" in out and "TONE" not in out
     with pytest.raises(MeasureError):
         budget.read_edges(edges)
+
+
+# ---- the logic cases on a fitted file (bench/model.py)
+def bench():
+    sys.path.insert(0, str(ROOT / "bench"))
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    mb = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mb)
+    return mb
+
+
+def test_logic_cases_count_and_name_each_failed_check(tmp_path, capsys):
+    # the drifting slow file: 800 MHz out of reach at N = 32, so the lock, relock and bypass
+    # cases at 32 fail; lock_n16 and lock_n24 pass
+    svh = ROOT / "tests" / "cases" / "logic" / "corner_ss_drift.svh"
+    times = {}
+    failures = bench().run_logic_cases(tmp_path, svh, times)
+    err = capsys.readouterr().err
+    named = [line for line in err.splitlines() if line.startswith("model: logic case failed: ")]
+    assert failures == len(named) > 0
+    assert all(name.split(": ")[-1].split("/")[0] in ("lock_n32", "relock_16_32", "bypass_both")
+               for name in named)
+    assert "logic_cases" in times
+
+
+def test_logic_cases_without_a_parameter_file_do_not_count(tmp_path, capsys):
+    assert bench().run_logic_cases(tmp_path, tmp_path / "none.svh", {}) is None
+    assert "did not run" in capsys.readouterr().err
