@@ -373,7 +373,7 @@ TONE = re.compile(r"^TONE locked=([01]) lock_us=(\S+) drops=(\d+) fine_moves=(\d
 
 
 def run_tones(work: Path, svh: Path, times: dict, kvdd: float, plans: dict[str, list], delays: dict[str, float]
-              ) -> dict[str, tuple[float, np.ndarray, np.ndarray]]:
+              ) -> dict[str, float]:
     """The model locked at N = 32 with the tones on vdd, regulated and in bypass: TIE (s) of the
     spine end's edges over the read, by measure.tie; a second run turns the tones by their
     measured TIE phases when their peaks' misalignment costs more than TONE_ALIGN_LOSS of p-p."""
@@ -431,7 +431,7 @@ def run_tones(work: Path, svh: Path, times: dict, kvdd: float, plans: dict[str, 
                 print(f"model_tone_{mode}_{f / 1e6:g}mhz_run_peak_deg = {math.degrees(x):.2f}")
             print(f"model_tone_{mode}_align_loss_ps = {loss * 1e12:.4f}")
             print(f"model_tone_{mode}_runs = {attempt}")
-            got[mode] = (pp, t, err)
+            got[mode] = pp
             break
     return got
 
@@ -932,14 +932,10 @@ def main() -> None:
         for mode, figure, name in (("reg", "tone_pp_ps", "tone"), ("byp", "tone_bypass_pp_ps", "tone_bypass")):
             print(f"model_{name}_phasor_pp_ps = {phasor[mode] * 1e12:.3f}")
             if mode in runs:
-                figures[figure] = runs[mode][0] * 1e12
-                print(f"model_{name}_run_over_phasor = {runs[mode][0] / phasor[mode]:.4f}")
+                figures[figure] = runs[mode] * 1e12
+                print(f"model_{name}_run_over_phasor = {runs[mode] / phasor[mode]:.4f}")
             else:
-                print(f"model: {figure} is not printed: the model did not lock for the tones' read",
-                      file=sys.stderr)
-        if "reg" in runs:
-            t, e = runs["reg"][1:]
-            np.savez_compressed(work / f"tone_tie_{corner}.npz", t=t, tie=e)
+                print(f"model: {figure} is not printed: its tone run is not read (above)", file=sys.stderr)
     else:
         print(f"model: tone_pp_ps, tone_bypass_pp_ps and rj_rms_ps are not printed: the ring has "
               f"no lock point at 800 MHz (band {b800} at {lock800['vc']:.3f} V stands in for the "
