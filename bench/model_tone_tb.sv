@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------------------------
 // +tones=FILE: a line a tone, "f_hz vdd_v vdd_rad rail_v rail_rad" (cosines about t_peak)
 // +edges=FILE: the spine end's rising edges (ns) from t_from to t_to
-// Prints "TONE locked=L lock_us=A drops=D fine_moves=M band=B edges=E".
+// Prints "TONE locked=L lock_us=A drops=D fine_moves=M band=B tones=T edges=E".
 `timescale 1ns/1ps
 module model_tone_tb;
   `include "pll_harness.svh"
