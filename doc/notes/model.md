@@ -410,4 +410,6 @@ the lock flag fell six times in the read at tt and four at ss, and the bench sta
 The figure is the TIE of those edges all the same (printed row, no limit).
 
 The logic cases lock_n16, lock_n24, lock_n32, relock_16_32 and bypass_both passed every check (36)
-on the tt and on the ss file of the same runs. ff was not run.
+on the tt and on the ss file of the same runs. ff was not run. A second tt run of the same bench,
+after its tone code was tidied, printed the same tone and logic figures to the last digit (889 s
+CPU beside other runs).
