@@ -271,3 +271,7 @@ Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corne
 - Setup failed at both views on rdata[0] and rdata[3] (-13.2 / -11.0 ns) / the status word reads lock and ref_lost from the div8 watchdog without a synchroniser (design review C12) / open, in rtl/pll_ctrl.sv: ref_lost_s in the status word met the fast view in a trial copy.
 - Setup failed at the slow view on the watchdog's ref_lost (9.4 ns in a 4.3 ns period) / the limit, 3 x count_last + 31 over 32, and the compare ran in one div8 period / open, in rtl/pll_watchdog.sv; trial copies: the limit registered, -0.97 ns (the limit's own arithmetic, 5.65 ns); 3 x count_last in a register of its own as well, -0.26 ns (the count's increment).
 - The count's increment then missed the slow view by 0.26 ns / ORFS maps adders to the kit's half adders, a ripple of ha cells / ADDER_MAP_FILE left empty, so abc builds them; with a setup margin of 0.3 ns the trial copy met all five rows.
+## Model bench: supply tones on the real-number model (bench/model_tone_tb.sv, bench/model.py)
+
+- A second tone run whenever a tone's TIE peak missed by over 1 degree ran twice at tt, and the 100 kHz tone read +1.7 and then -6.6 degrees / that tone is 1.35 ps p-p in the run, and the run's TIE holds about 1 ps p-p besides the tones (spread over multiples of 100 kHz), which moves its fitted phase by degrees / the second run is decided by what the misalignment costs the figure, sum 2 A (1 - cos theta), over 1 % of p-p (0.03 ps at tt: one run).
+- In bypass the tones' run lost the lock flag six times in the read at tt and four at ss (TIE 7.3 and 8.2 ns p-p) / the rail carries 0.97 of each tone, and the TIE swings beyond the lock detector's lw sample (2.2 ns at tt) / open: bypass has no supply rejection, and its tone figure is a printed row; the bench states the falls.
