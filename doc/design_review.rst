@@ -101,7 +101,9 @@ The following table holds the serious findings of the review of the plan.
      - high
      - Count in the div8 domain in a synchronised window, frozen, read two cycles later.
      - Logic case with div8 edges 0-0.5 ns before ref; crossings in the flow's SDC.
-     - logic case div8_edge passes (edges swept 0.10 after to 0.49 ns before ref); the flow waits
+     - logic case div8_edge passes (edges swept 0.10 after to 0.49 ns before ref), though it
+       cannot fail in zero-delay RTL; the cover is the SDC's max-delay on the frozen count
+       (20 ns, flow/pll_logic.sdc), met in bench flow (2026-12-24)
    * - D11
      - The osc bench as separate runs costs 10-17 CPU-hours.
      - high
@@ -259,8 +261,8 @@ The following table holds two cases of the sequencer found in a second reading o
 ========================
 
 The following table holds the findings of the review of the corners (schematic, the loop at tt,
-ss and ff, the logic and the model). C7-C9, C12 and C15 belong to the logic's flow and the model's
-time-domain tone run, which are not built yet.
+ss and ff, the logic and the model). C7-C9 and C12 are covered by the logic bench, the model bench and
+the logic's flow, C15 by the model's time-domain tone run.
 
 .. list-table::
    :header-rows: 1
@@ -384,15 +386,18 @@ time-domain tone run, which are not built yet.
      - The model bench's case failures at every corner (model_logic_case_failures, each failed
        check named on stderr: lock_n16, lock_n24, lock_n32, relock_16_32, bypass_both through
        bench/logic.py --params); logic rows at tt.
-     - exists (model side): model_logic_case_failures = 0 at tt, 36 checks (signoff sim signoff/chargetileclock.toml model --corner tt, 2026-12-24, extracted ring core); 0 at ss, 36 checks (the same, --corner ss); ff not run; a figure, not a row
+     - exists (model side): model_logic_case_failures = 0 at tt, 36 checks (signoff sim signoff/chargetileclock.toml model --corner tt, 2026-12-24, extracted ring core); 0 at ss, 36 checks (the same, --corner ss); ff not run here; row model_logic_cases (max 0, every corner) in signoff/chargetileclock.toml; the logic bench's parameter files are test inputs in tests/cases/logic/, each saying what made it
    * - C12
      - div8 runs at 230 MHz in the fast bypass search, not the 150 MHz planned; the status word
        carries an unsynchronised flag.
      - medium
      - The SDC times div8 at 4.3 ns with asynchronous groups; the status word from synchronised
        flags.
-     - The flow's setup and hold rows at slow and fast.
-     - waits: the flow (signoff/pending, flow)
+     - The flow's setup and hold rows at slow and fast (bench flow, flow/pll_logic.sdc); the
+       logic case ref_loss reads ref_lost and lock through the status word.
+     - exists: drc 0, setup +0.141 / +1.433 ns, hold +0.431 / +0.136 ns at slow / fast (bench
+       flow, signoff sim, 2026-12-24, routed layout); the watchdog's limit and count registered
+       to meet 4.3 ns (doc/failures.md, Logic flow)
    * - C15
      - The supply-tone row is a phasor sum, not a run of the model.
      - medium

@@ -268,8 +268,9 @@ Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corne
 - The count read's max-delay (design review D10) timed no path / in OpenSTA an asynchronous clock group cuts every path between its clocks, max-delays included / the group keeps its paths (-allow_paths), each crossing has a max-delay and a hold release, and a crossing not named is timed edge to edge and fails.
 - rst_n's crossing read -5.5 ns / the port's 10 ns input delay counted inside the 4.3 ns bound / the asynchronous inputs have no input delay, so the bound is the wire from the port.
 - The timing check listed 36 drivers without parasitics / the unused sums of half adders and wdata[7:6] have no wire to extract / only drivers of loaded nets count.
-- Setup failed at both views on rdata[0] and rdata[3] (-13.2 / -11.0 ns) / the status word reads lock and ref_lost from the div8 watchdog without a synchroniser (design review C12) / open, in rtl/pll_ctrl.sv: ref_lost_s in the status word met the fast view in a trial copy.
+- Setup failed at both views on rdata[0] and rdata[3] (-13.2 / -11.0 ns) / the status word reads lock and ref_lost from the div8 watchdog without a synchroniser (design review C12) / fixed in rtl/pll_ctrl.sv: the status word reads ref_lost_s and lock_q & ~ref_lost_s (+1.43 ns at the fast view, bench flow, signoff sim, 2026-12-24).
 - Setup failed at the slow view on the watchdog's ref_lost (9.4 ns in a 4.3 ns period) / the limit, 3 x count_last + 31 over 32, and the compare ran in one div8 period / open, in rtl/pll_watchdog.sv; trial copies: the limit registered, -0.97 ns (the limit's own arithmetic, 5.65 ns); 3 x count_last in a register of its own as well, -0.26 ns (the count's increment).
+- The watchdog's ref_lost still missed the slow view by 1.28 ns with the limit in two registers (bench flow, signoff sim, 2026-12-24) / the 5-bit compare cnt >= limit mapped to three maj3 cells of 0.93 ns each behind a set flop's 1.34 ns clock to output / fixed in rtl/pll_watchdog.sv: 3 x count_last and the limit each in a register, and a down-count of the periods left, loaded with the limit at each reference edge, whose zero sets ref_lost (the same count of periods); all five flow rows met, setup +0.141 ns at the slow view (same bench, 2026-12-24); logic bench 16 cases, 0 failures.
 - The count's increment then missed the slow view by 0.26 ns / ORFS maps adders to the kit's half adders, a ripple of ha cells / ADDER_MAP_FILE left empty, so abc builds them; with a setup margin of 0.3 ns the trial copy met all five rows.
 ## Model bench: supply tones on the real-number model (bench/model_tone_tb.sv, bench/model.py)
 
