@@ -1,8 +1,6 @@
-// fbdiv_tb: Icarus bench of rtl/fbdiv.sv (iverilog -g2012). It checks, for ratio 0, 1, 2 and 3,
-// that fb rises every 2, 3, 4 and 4 div8 periods and stays high one period; that fb holds low,
-// with no X, from the reset's release until the first terminal count; that a ratio change takes
-// effect at a period boundary (no period shorter than the old or the new division); and that
-// rst_n asserts asynchronously. It prints "fbdiv_tb failures = N" and exits 1 when N > 0.
+// ---------------------------------------------------------------------------------------------
+// fbdiv_tb: the feedback counter in Icarus
+// ---------------------------------------------------------------------------------------------
 `timescale 1ns/1ps
 module fbdiv_tb;
   logic clk = 1'b0, rst_n = 1'b0;

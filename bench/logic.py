@@ -27,17 +27,17 @@ CASES = {
     "lock_ss_n32":   ("ss", 200.0),
     "relock_16_32":  ("tt", 200.0),
     "ss_write":      ("tt", 200.0),
-    "drift_step":    ("ss_drift", 1000.0),   # design review S1: locks near vhi at N = 32
+    "drift_step":    ("ss_drift", 1000.0),   # locks near vhi at N = 32
     "drift_limit":   ("ss_drift", 200.0),    # a fast ramp on to the end of the fine bank
     "cal_fail":      ("ss_drift", 400.0),    # at -40 C band 7 can't reach 800 MHz inside the rail
     "ref_loss":      ("tt", 200.0),
     "bypass_both":   ("tt", 200.0),
-    "bypass_ff_n16": ("ff", 200.0),    # design review S2
-    "div8_edge":     ("tt", 200.0),    # a regression run: zero-delay RTL can't fail it (design
-                                       # review D10's cover is the flow's max-delay on the frozen count)
-    "ref_burst_n16": ("tt", 900.0),    # design review C7
+    "bypass_ff_n16": ("ff", 200.0),    # band 0 above 400 MHz: the end band kept
+    "div8_edge":     ("tt", 200.0),    # zero-delay RTL can't fail it: the frozen count's
+                                       # cover is the flow's max-delay (flow/pll_logic.sdc)
+    "ref_burst_n16": ("tt", 900.0),    # bursts of 1-7 edges
     "ref_burst_n32": ("tt", 900.0),
-    "write_pairs":   ("tt", 600.0),    # design review C8
+    "write_pairs":   ("tt", 600.0),    # writes on consecutive cycles
 }
 
 CHECK = re.compile(r"^CHECK (\S+) (\S+) (PASS|FAIL)(?: (.*))?$")

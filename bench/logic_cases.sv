@@ -102,7 +102,7 @@ task automatic case_ss_write();
   check("relocks_after_enable", took > 10.0, $sformatf("%.1f us (soft start 10 us first)", took));
 endtask
 
-// drift ramp near a window threshold: fine steps while locked, no loss (design review S1)
+// drift ramp near a window threshold: fine steps while locked, no loss
 task automatic case_drift(input real t_from, input real t_to, input real ramp_us);
   real took;
   start(t_from);

@@ -1,4 +1,7 @@
-"""Phase error between reference and feedback, lock figures, and the closed-loop command line.
+# ---------------------------------------------------------------------------------------------
+# loop.py: phase error, lock figures and their command line
+# ---------------------------------------------------------------------------------------------
+"""Command line:
 
     python3 -m measure.loop DATAFILE --ref NAME --fb NAME --out NAME --isup NAME \\
         --vdd 1.8 --vlevel 0.9 --fref 25e6 --last 20 --settle-from SECONDS

@@ -1,6 +1,7 @@
-"""Time-interval error of an edge train, and the reference spur it carries.
-
-Sign: an edge later than the ideal clock has a positive TIE. A clock whose phase leads,
+# ---------------------------------------------------------------------------------------------
+# tie.py: time-interval error and the reference spur
+# ---------------------------------------------------------------------------------------------
+"""Sign: an edge later than the ideal clock has a positive TIE. A clock whose phase leads,
 v = sq(2 pi f0 t + phi(t)), crosses earlier: TIE = -phi / (2 pi f0).
 """
 

@@ -1,6 +1,7 @@
-"""Waveform tables written by ngspice, edge times and mean supply power.
-
-The table is what ngspice 45 `wrdata FILE vec1 vec2 ...` writes with `set wr_singlescale` and
+# ---------------------------------------------------------------------------------------------
+# waves.py: ngspice tables, edge times, supply power
+# ---------------------------------------------------------------------------------------------
+"""The table is what ngspice 45 `wrdata FILE vec1 vec2 ...` writes with `set wr_singlescale` and
 `set wr_vecnames`: a first line of names (`time`, then one name a vector, e.g. `v(ref)`,
 `i(vsupply)`), then one line a time point of whitespace-separated numbers (`0.00000000e+00 ...`),
 one time column then one column a vector. Without wr_singlescale ngspice repeats the time column
