@@ -1,13 +1,6 @@
-# chargetileclock: everything that is built from source, and the two commands of the README.
-#   make netlists   xschem leaves -> build/xschem/CELL.spice
-#   make layout     layout/ring_core.tcl -> build/layout/ring_core.gds (Magic, the kit's device generators)
-#   make rtl        rtl/fbdiv.sv -> build/rtl/fbdiv.spice (kit standard cells, yosys write_spice);
-#                   pll_ctrl synthesised on the kit's cells, failing on any yosys warning
-#   make loop       the main job: the closed loop on transistors at the typical corner, its figures
-#   make test       pytest, then the whole sign-off run of each configuration, then what is still open
-#   make plots      doc/tuning_tt.png, doc/lock_tt.png and doc/noise_tt.png from fresh runs at tt, and
-#                   doc/ring_core_layout.png from the layout (outside CI)
-#   make model-params  model/corner_{tt,ss,ff}.svh from fresh model runs at each corner (outside CI)
+# ------------------------------------------------------------------------------------------------
+# Makefile: chargetileclock's builds, main job and tests
+# ------------------------------------------------------------------------------------------------
 SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pfd cp lpf ring_core ldo d2s div2 retime vwin
@@ -61,8 +54,14 @@ build/rtl/pll_ctrl.stat: $(wildcard rtl/pll_*.sv) rtl/pll_ctrl.ys
 	TMPDIR=/tmp yosys -q -l $(@D)/pll_ctrl.log -s rtl/pll_ctrl.ys
 	@! grep -v '^ABC: ' $(@D)/pll_ctrl.log | grep 'Warning:'
 
+# signoff sim writes a command bench's output to its run folder and prints only the figures at the
+# end, so the bench also appends a line to $BENCH_PROGRESS as each ngspice run ends, and the target
+# follows that file
 loop: all
-	signoff sim $(CONFIG) loop --corner tt
+	@: > build/loop.progress
+	@tail -s 0.2 -n +1 -f --pid=$$$$ build/loop.progress & follow=$$!; \
+	  BENCH_PROGRESS=$(abspath build/loop.progress) signoff sim $(CONFIG) loop --corner tt; status=$$?; \
+	  sleep 0.5; kill $$follow; exit $$status
 
 pytest: all
 	python3 -m pytest tests -q

@@ -91,9 +91,9 @@ def compose(deck: str, params: dict[str, float], work: Path) -> Path:
     return path
 
 
-def ngspice(deck: Path, work: Path) -> float:
-    """Run one deck in work; return its wall time."""
-    return runner.ngspice(deck, work)[1]
+def ngspice(deck: Path, work: Path, name: str | None = None) -> float:
+    """Run one deck in work; return its wall time. With a name, a progress line follows the run."""
+    return runner.ngspice(deck, work, f"loop {name}" if name else None)[1]
 
 
 def bounds_frequencies(path: Path, vector: str, level: float, bounds: list[float],
@@ -217,14 +217,16 @@ def main() -> None:
 
     # characterisation: ring, regulator and their loads on transistors
     bounds = band_bounds()
-    times["char"] = ngspice(compose("loop_char.spice", {f"tw{k}": x for k, x in enumerate(bounds)}, work), work)
+    times["char"] = ngspice(compose("loop_char.spice", {f"tw{k}": x for k, x in enumerate(bounds)}, work), work,
+                            "char")
     bands = bounds_frequencies(work / "char.txt", "v(ck)", level, bounds)
     band = nearest_index(bands, F_TARGET)
     for b, f in enumerate(bands):
         print(f"char_band{b}_vmid_mhz = {f / 1e6:.2f}")
     bits = {"b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
 
-    times["fine"] = ngspice(compose("loop_fine.spice", {"tstart": T_START, "tseg": T_SEG, **bits}, work), work)
+    times["fine"] = ngspice(compose("loop_fine.spice", {"tstart": T_START, "tseg": T_SEG, **bits}, work), work,
+                            "fine")
     fines = window_frequencies(work / "fine.txt", "v(ck)", level, 8, T_SEG)
     nfine = nearest_index(fines, F_TARGET)
     for n, f in enumerate(fines):
@@ -236,7 +238,7 @@ def main() -> None:
     # control sweep on windows that let the ring's control chain settle after each step
     t_ctrl = T_CTRL_SETTLE + T_CTRL_READ
     params = {"tstart": T_START, "tseg": t_ctrl, "v0": V0, "dv": DV, **codes}
-    times["vctrl"] = ngspice(compose("loop_vctrl.spice", params, work), work)
+    times["vctrl"] = ngspice(compose("loop_vctrl.spice", params, work), work, "vctrl")
     freqs = window_frequencies(work / "vctrl.txt", "v(ck)", level, len(V_STEPS), t_ctrl, settle=T_CTRL_SETTLE)
     ring = window_means(work / "vctrl.txt", "i(vim)", len(V_STEPS), t_ctrl, settle=T_CTRL_SETTLE)
     steps = control_settling(work / "vctrl.txt", "v(ck)", level, len(V_STEPS), t_ctrl, T_CTRL_SETTLE)
@@ -278,7 +280,7 @@ def main() -> None:
     settle = {"vpre": vpre, "iring": ring_a, "ftgt": F_TARGET, "tfb0": T_FB0, "tlate": T_REF_LATE,
               "tstop": T_STOP, "tstep": T_STEP,
               **tuning_table(V_STEPS, freqs)}
-    times["settle"] = ngspice(compose("loop_settle.spice", settle, work), work)
+    times["settle"] = ngspice(compose("loop_settle.spice", settle, work), work, "settle")
     t, w = read_wrdata(work / "settle.txt", ["v(ref)", "v(fb)", "v(phi)", "v(vctrl)", "v(c1)"])
     first_ref = edges(t, w["v(ref)"], level)
     if first_ref.size == 0:
@@ -300,7 +302,8 @@ def main() -> None:
     print(f"settle_vctrl_v = {vlock:.4f}")
 
     # the model on the same phase step: pump and filter at vpre, the ring's slope there
-    log, times["pump"] = runner.ngspice(compose("loop_pump.spice", {"vpre": vpre, "iring": ring_a}, work), work)
+    log, times["pump"] = runner.ngspice(compose("loop_pump.spice", {"vpre": vpre, "iring": ring_a}, work), work,
+                                       "loop pump")
     icp = float(np.mean(fit.echo_values(log, "pump_icp", 2)))
     r_lpf, c1_lpf, c2_lpf = fit.lpf_from_impedance(complex(*fit.echo_values(log, "lpf_z1k", 2)), 1e3,
                                                    complex(*fit.echo_values(log, "lpf_z10m", 2)), 1e7)
@@ -320,7 +323,8 @@ def main() -> None:
 
     # transistor run: the whole level, the filter held at vhold while the ring and the rail start,
     # the counter in reset and no reference edge, so that the pfd stays clear until the release
-    log, times["refdrv"] = runner.ngspice(compose("loop_refdrv.spice", {"tref0": 2e-9}, work), work)
+    log, times["refdrv"] = runner.ngspice(compose("loop_refdrv.spice", {"tref0": 2e-9}, work), work,
+                                         "loop refdrv")
     t, w = read_wrdata(work / "refdrv.txt", ["v(ref)"])
     rise = edges(t, w["v(ref)"], level)
     if rise.size != 1:
@@ -368,9 +372,10 @@ def main() -> None:
         """Operating point, then the level with no reference edge until its first feedback edge
         after the counter's release, or tstop."""
         hold = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": t_rst, "topen": t_open}
-        times[f"op_{name}"] = ngspice(compose("loop_op.spice", {**hold, "tref0": 1.0}, work), work)
+        times[f"op_{name}"] = ngspice(compose("loop_op.spice", {**hold, "tref0": 1.0}, work), work,
+                                      f"op_{name}")
         run = {**hold, "tref0": 1.0, "tstep": TR_STEP, "tstop": tstop}
-        times[name] = ngspice(compose("loop_held.spice", run, work), work)
+        times[name] = ngspice(compose("loop_held.spice", run, work), work, name)
         (work / "held.txt").rename(work / f"{name}.txt")
 
     # two held runs: at the settled voltage (to its first feedback edge), then one step along Kvco
@@ -396,12 +401,12 @@ def main() -> None:
     # transistor run: held at vhold to its first feedback edge, where the deck places the
     # reference TR_OFFSET after it and runs TR_CYCLES reference cycles on
     hold = {**codes, "vhold": vhold, "vholdc": vholdc, "trst": T_RST_RUN, "topen": T_OPEN_RUN}
-    times["op"] = ngspice(compose("loop_op.spice", {**hold, "tref0": 1.0}, work), work)
+    times["op"] = ngspice(compose("loop_op.spice", {**hold, "tref0": 1.0}, work), work, "op")
     t_tail = TR_OFFSET - ref_delay + (TR_CYCLES + 0.5) / F_REF + 2e-9
     run = {**hold, "tref0": 1.0, "tstep": TR_STEP,
            "tstop": first["fb0"] + (T_RST_RUN - T_RST) + 20e-9 + t_tail,
            "toff": TR_OFFSET - ref_delay, "ttail": t_tail}
-    times["transistor"] = ngspice(compose("loop_run.spice", run, work), work)
+    times["transistor"] = ngspice(compose("loop_run.spice", run, work), work, "transistor")
     third = opened(work / "loop.txt", T_OPEN_RUN, T_RST_RUN)
     tref0 = third["fb0"] + TR_OFFSET - ref_delay
     f0 = third["f"] + kvco_level * (third["v_after"] - third["v_before"])
@@ -430,7 +435,7 @@ def main() -> None:
     # supply gain at the lock point: ring, d2s and dividers on a stepped rail
     kv = {**codes, "tstart": T_START, "tseg": T_SEG, "vlock": third["v_after"], "vrail": third["vreg"],
           "dvr": DV_RAIL}
-    times["kvdd"] = ngspice(compose("loop_kvdd.spice", kv, work), work)
+    times["kvdd"] = ngspice(compose("loop_kvdd.spice", kv, work), work, "kvdd")
     low, high = window_frequencies(work / "kvdd.txt", "v(ck)", level, 2, T_SEG)
     kvdd = (high - low) / (2 * DV_RAIL)
     print(f"tr_kvdd_mhz_per_v = {kvdd / 1e6:.1f}")
