@@ -1,21 +1,13 @@
-// fbdiv: the feedback counter of chargetileclock (architecture, "Blocks and budgets").
-// clk is div8, the ring divided by 8 (100 MHz at 800 MHz out, at most about 150 MHz in bypass).
-// The counter divides div8 by 2, 3 or 4 (ratio 0, 1, 2: N = 16, 24, 32 overall); ratio 3 is
-// refused by pll_ctrl and divides by 4 here. fb is a flop's output, high for one div8 period
-// once every output period; its rising edge (re-timed) is what the PFD compares.
-//
-// rst_n comes asynchronously from ref_clk's domain: two flops give an asynchronous assert and a
-// release synchronous to div8. ratio comes from ref_clk's register: two flops re-sample it in the
-// div8 domain, and the counter reads it only at the terminal count, so a change takes effect at a
-// period boundary. While both ratio bits change (2 -> 1 is 10 -> 01) one period may divide by the
-// code of a half-caught pair (2 or 4); pll_ctrl changes ratio with the pump off, before a search.
+// ---------------------------------------------------------------------------------------------
+// fbdiv: feedback counter of 2, 3 or 4 on div8
+// ---------------------------------------------------------------------------------------------
 module fbdiv (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [1:0] ratio,
   output logic       fb
 );
-  // Reset synchroniser: cleared at once by rst_n, released two div8 edges after rst_n rises.
+  // reset: asynchronous assert, release on the second div8 edge
   logic [1:0] rst_sync;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
@@ -24,8 +16,9 @@ module fbdiv (
   logic rst_i_n;
   assign rst_i_n = rst_sync[1];
 
-  // ratio re-sampled in the div8 domain. Cleared by rst_n itself (not the synchronised reset),
-  // so that the sampled code is already valid at the first terminal count after the release.
+  // ratio into div8. Cleared by rst_n itself, not the synchronised reset, so that the code is
+  // valid at the first terminal count after the release. While both bits change (2 -> 1 is
+  // 10 -> 01) one period may divide by 2 or 4; pll_ctrl changes ratio only with the pump off.
   logic [1:0] ratio_s1, ratio_s2;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -36,8 +29,7 @@ module fbdiv (
       ratio_s2 <= ratio_s1;
     end
 
-  // Down counter: at the terminal count (0) it loads the division minus one, read from the
-  // sampled ratio: 0 -> 1 (/2), 1 -> 2 (/3), 2 and 3 -> 3 (/4).
+  // down counter, loaded at 0 with the division less one: /2, /3, /4, /4
   logic [1:0] cnt, load;
   logic       tc;
   assign tc   = (cnt == 2'd0);
@@ -49,6 +41,6 @@ module fbdiv (
       fb  <= 1'b0;
     end else begin
       cnt <= tc ? load : cnt - 2'd1;
-      fb  <= tc;  // high in the div8 period after the terminal count: one rise per output period
+      fb  <= tc;  // one div8 period high per output period
     end
 endmodule

@@ -1,13 +1,6 @@
-* chargetileclock: the PLL above its leaves (hand-written level).
-* Blocks and ports are those of the architecture ("Block diagram", "Blocks and budgets"); every
-* leaf is an xschem schematic in cells/ (netlisted to build/xschem/), fbdiv is the synthesised
-* counter as kit cells (build/rtl/fbdiv.spice) and spine is spice/spine.spice.
-* Every net between blocks carries the architecture's 20 fF wire-load estimate (cw_*), until the
-* blocks are drawn.
-*
-* Ports: ref (25 MHz, 1.8 V CMOS), vbg (bandgap pin, driven through 5 kOhm outside),
-* codes at 1.8 V levels (band0-2, fine1-7, n24, n32, trim0-1, pump_en, preset, en, byp, ss0-1,
-* rst_n, ratio0-1), outputs clk_out (spine end), lw, vhi, vlo; observation: vctrl, vreg, fb, div8.
+* ------------------------------------------------------------------------------------------------
+* chargetileclock.spice: the PLL above its leaves
+* ------------------------------------------------------------------------------------------------
 .include spine.spice
 
 .subckt chargetileclock ref vbg
@@ -32,11 +25,11 @@ xdiv1 ck d1 d1b vdd vss div2
 xdiv2 d1 d2 d2b vdd vss div2
 xdiv3 d2 div8 div8b vdd vss div2
 xfbdiv div8 rst_n ratio0 ratio1 fbraw vdd vss fbdiv
-* fb re-timed by the first divider's output (design review D7)
+* fb re-timed by the first divider's output, so that one vdd-sensitive delay stays in the loop
 xret fbraw d1 fb vdd vss retime
 * window comparator on vctrl, and vmid
 xvwin vctrl vhi vlo vmid en vreg vdd vss vwin
-* wire loads between blocks (architecture: 20 fF on each net between blocks)
+* wire loads between blocks: 20 fF a net, an estimate until the blocks are drawn
 cw_up up vss 20f
 cw_upb upb vss 20f
 cw_dn dn vss 20f

@@ -21,29 +21,17 @@ its band overlap and, at the fast corner, its smallest fine step; the slow corne
 peaking miss at one case; the logic's flow is not built. signoff/pending lists every unmet row and
 every part not built, each with its reason.
 
-## Block diagram
-
-```
- vbg --5k--> [ldo] --vreg 1.45 V--+------------------+---------------+
- vdd ------> [ldo] (byp: PMOS     |                  |               |
-                    vreg = vdd)   v                  v               v
- ref 25M --> [pfd] --up/dn--> [cp]--+--> vctrl --> [ring_core] --op/on--> [d2s] --clk_out--> spine
-   lw <--------'  Icp = 0.4 uA*N*trim  [lpf] ^       ^ band[2:0]             |
-               ^       preset ^    vmid -+    |       | fine[7:1]             ck (1.8 V)
-               |              +--------------[vwin] --vhi,vlo--+             v
-          [retime] <-- fb -- [fbdiv /2,3,4] <--div8-- [div2] x3 <------------+
-               ^ clocked by the first div2          (TSPC, /8)
-                          [pll_ctrl: regs, seq, search, lock, drift, watchdog] <-- bus
-```
+The datasheet, doc/datasheet.md, gives the block diagram, the pins and registers, the modes and
+the sequencer's timing, the results at each corner with their runs, the plots, and what is not met.
 
 ## Results
 
 The ring core is drawn; every osc, loop and model figure below comes from its extraction
 (capacitance only, by Magic, equal parallel fingers merged: layout/ring_core_pex.tcl) with the
 other blocks on their schematics, or from the real-number model fitted to those runs at the
-corner, as the row says. All come from one whole run on a clean clone, `.ci/run` (`signoff run
-signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`), 2026-12-23, 8 cores,
-36.1 minutes and 199.4 CPU-minutes (doc/run-times.md). Where a row is read at both temperature
+corner, as the row says. All come from one whole run on a clean clone of commit 3f678bb,
+`.ci/run` (`signoff run signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`),
+2026-12-23, 21:56 UTC, 8 cores, 36.1 minutes and 199.4 CPU-minutes (doc/run-times.md). Where a row is read at both temperature
 ends the cell gives -40 C / 125 C. A figure in **bold** misses its limit, and signoff/pending
 gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
 
@@ -122,9 +110,9 @@ with the packages of requirements.txt, the sky130A kit under $PDK_ROOT, and **si
 project's sign-off tool (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-1. The main job, the closed loop on transistors at the typical corner, which prints its figures
-   (band, fine code and control voltage found for 800 MHz, lock error, static phase error,
-   reference spur, power, and each step's wall time):
+1. The main job, the closed loop on transistors at the typical corner, which prints a line as
+   each of its ngspice runs ends, then its figures (band, fine code and control voltage found for
+   800 MHz, lock error, static phase error, reference spur, power, and each step's wall time):
 
        python3 -m pip install -r requirements.txt && make loop
 
@@ -137,21 +125,9 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pendi
 
        python3 -m pip install -r requirements.txt && make test
 
-`make plots` redraws doc/tuning_tt.png, doc/lock_tt.png, doc/noise_tt.png and doc/ring_core_layout.png from fresh runs (not part of CI).
+`make plots` redraws the datasheet's four plots (doc/tuning_tt.png, doc/lock_tt.png,
+doc/noise_tt.png, doc/ring_core_layout.png) from fresh runs at tt, outside CI.
 CI (.ci/run) installs what is missing and runs `make test`.
-
-## Plots
-
-- doc/tuning_tt.png: tuning curves at tt, fine 3, over the window (schematic, third-round ring;
-  bench tuning of bench/dev/plots.toml, the whole level with the pump off, 2026-12-23). It
-  predates the fourth round and the layout.
-- doc/lock_tt.png: the settling run's phase step at tt beside the model's on the same reference
-  edges (bench loop at tt in the whole run of 2026-12-23; regulator, pfd, pump, filter on
-  transistors, schematic; ring behavioural, fitted to the extracted core).
-- doc/noise_tt.png: phase noise by source at tt (model, estimate; bench model at tt in the whole
-  run of 2026-12-23, extracted ring core).
-- doc/ring_core_layout.png: the drawn ring core (layout/ring_core.tcl, drawn by doc/layout_png.py
-  with KLayout). `make plots` redraws all four.
 
 ## Repository
 
@@ -166,4 +142,4 @@ CI (.ci/run) installs what is missing and runs `make test`.
 | measure/ | measurement code: wrdata reader, edges, phase error, TIE, reference spur, power |
 | signoff/ | chargetileclock.toml (the PLL's configuration), ring_core.toml (the ring core's own), the locked limits, pending |
 | tests/ | pytest; cases/ (inputs written here); faults/ (deliberate test bugs) |
-| doc/ | block notes (doc/notes/), design rules, failures, review table (design_review.rst), run times, plots |
+| doc/ | datasheet (datasheet.md) and its plots, block notes (doc/notes/), design rules, failures, review table (design_review.rst), run times |

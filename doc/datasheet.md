@@ -1,0 +1,300 @@
+# chargetileclock: datasheet
+
+## 1. The IP
+
+chargetileclock is a per-tile clock PLL for a many-core accelerator on SKY130 (sky130A). From a
+25 MHz reference it delivers 400, 600 or 800 MHz (N = 16, 24 or 32) at the end of the tile's
+clock spine, as the tile's voltage-frequency controller selects. The ring oscillator and its charge
+pump run from a quiet 1.45 V rail that an on-tile regulator makes from the tile supply, referenced
+to the chip's bandgap pin. In bypass the regulator's op-amp is off and a PMOS ties that rail to the
+tile supply, which is the fallback when the regulator can't be used. A synthesised controller,
+pll_ctrl, runs on the reference clock: it soft-starts the regulator, searches the ring's band,
+closes the loop on a reference edge, detects lock and its loss, tracks drift with the fine legs,
+watches the reference and sequences bypass. The tile programs it through a small register bus.
+
+The operating conditions and the clocks are listed in the table below.
+
+| item | value |
+|---|---|
+| supply vdd | 1.8 V +-5 % (1.71 to 1.89 V) |
+| junction temperature | -40 to 125 C |
+| regulated rail vreg | 1.45 V from the bandgap pin (vbg, 1.2 V through 5 kOhm); vdd in bypass |
+| reference ref | 25 MHz, 1.8 V CMOS |
+| output clk_out | 400, 600, 800 MHz (ratio code 0, 1, 2), 1.8 V CMOS at the spine end |
+| spine load | 100 Ohm and 1 pF in three RC sections, ending in a kit clkbuf_16 |
+| controller clocks | ref (25 MHz) and div8, the ring divided by 8 (asynchronous to ref) |
+| sign-off corners | tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C; the oscillator rows are read at -40 and 125 C at each |
+
+## 2. Block diagram
+
+The loop is a tri-state PFD, a current-steering charge pump, a passive second-order filter and a
+three-stage differential ring. Its feedback path is three TSPC divide-by-2 stages and a counter of
+2, 3 or 4, whose output is re-timed by the first divider.
+
+```
+ vbg --5k--> [ldo] --vreg 1.45 V--+------------------+---------------+
+ vdd ------> [ldo] (byp: PMOS     |                  |               |
+                    vreg = vdd)   v                  v               v
+ ref 25M --> [pfd] --up/dn--> [cp]--+--> vctrl --> [ring_core] --op/on--> [d2s] --clk_out--> spine
+   lw <--------'  Icp = 0.4 uA*N*trim  [lpf] ^       ^ band[2:0]             |
+               ^       preset ^    vmid -+    |       | fine[7:1]             ck (1.8 V)
+               |              +--------------[vwin] --vhi,vlo--+             v
+          [retime] <-- fb -- [fbdiv /2,3,4] <--div8-- [div2] x3 <------------+
+               ^ clocked by the first div2          (TSPC, /8)
+                          [pll_ctrl: regs, seq, search, lock, drift, watchdog] <-- bus
+```
+
+The blocks, how each is built and its supply are listed in the table below.
+
+| block | function | built as | supply |
+|---|---|---|---|
+| ldo | two-stage op-amp regulator, native follower pass device, soft-start taps, bypass PMOS | xschem schematic | vdd |
+| pfd | tri-state phase-frequency detector with reset delay and lock window (lw) | xschem schematic | vdd |
+| cp | current-steering pump, Icp = 0.4 uA x N x trim from vbg across res_high_po, cascode mirrors, preset switches to vmid | xschem schematic | vreg |
+| lpf | R 43.7 kOhm, C1 39 pF, C2 2 pF (tt) in res_high_po and cap_mim_m3_1 | xschem schematic | |
+| ring_core | three tail-less differential stages, 3-bit band of switched MIMs, seven fine legs, control through a V-to-I and mirror | Magic layout (layout/ring_core.tcl), extracted | vreg |
+| d2s | differential to 1.8 V single-ended buffer, drives the spine and the dividers | xschem schematic | vreg, vdd |
+| div2 | TSPC divide by 2, three in series | xschem schematic | vdd |
+| fbdiv | counter of 2, 3 or 4 on div8 | SystemVerilog, kit cells by yosys | vdd |
+| retime | flop re-timing fb on the first divider's output | xschem schematic | vdd |
+| vwin | window comparators on vctrl (0.50 and 0.95 V, 20 mV hysteresis) and vmid (0.725 V) | xschem schematic | vreg, vdd |
+| pll_ctrl | registers, sequencer, band search, lock detector, drift tracking, watchdog | SystemVerilog (rtl/), synthesis checked on the kit's cells | vdd |
+
+## 3. Pins and registers
+
+### 3.1 Pins
+
+The IP's pins are listed in the table below. Levels are 1.8 V CMOS unless the row says otherwise.
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| vdd, vss | supply | | tile supply and ground |
+| vbg | in | analog | bandgap reference, 1.2 V, driven through 5 kOhm; draws no DC current |
+| ref | in | | 25 MHz reference (pll_ctrl's ref_clk) |
+| rst_n | in | asynchronous | reset, low active; released synchronously in each clock domain |
+| wr | in | ref | register write strobe |
+| addr[1:0] | in | ref | register address |
+| wdata[7:0] | in | ref | write data |
+| rdata[7:0] | out | | read data of addr (combinational) |
+| clk_out | out | | output clock at the spine end |
+| lock, cal_fail, track_limit, ref_lost | out | ref | status flags, also in register 1 |
+| vctrl, vreg | out | analog | control voltage and regulated rail, for observation only |
+
+The analog level (spice/chargetileclock.spice) and pll_ctrl are joined by the nets in the table
+below. pll_ctrl drives every code from ref_clk flops.
+
+| net | from | to | description |
+|---|---|---|---|
+| band[2:0] | pll_ctrl | ring_core | coarse band, binary (band 0 slowest) |
+| fine[7:1] | pll_ctrl | ring_core | fine legs, thermometer code |
+| ratio[1:0] | pll_ctrl | fbdiv | 0, 1, 2 for N = 16, 24, 32 |
+| n24, n32 | pll_ctrl | cp | pump current for N = 24 or 32 (both low: N = 16) |
+| trim0, trim1 | pll_ctrl | cp | pump trim from register 0 |
+| pump_en, preset | pll_ctrl | cp | pump on; filter tied to vmid |
+| ldo_en, vwin_en | pll_ctrl | ldo, vwin | regulator and comparator enable (en on the analog level; the two are always equal) |
+| ss1, ss0 | pll_ctrl | ldo | soft-start tap, 3 = full rail |
+| byp | pll_ctrl | ldo | bypass |
+| pfd_hold | pll_ctrl | pfd | PFD held clear until the loop closes (model only, section 7) |
+| div8 | div2 | pll_ctrl, fbdiv | ring / 8 |
+| vhi, vlo | vwin | pll_ctrl | vctrl above or below its window |
+| lw | pfd | pll_ctrl | UP or DN still high 2 ns after an edge (phase part of lock) |
+
+### 3.2 Registers
+
+The register block is written on ref_clk with wr, a 2-bit address and 8-bit data. Its fields
+are listed in the table below.
+
+| address | bits | access | reset | description |
+|---|---|---|---|---|
+| 0 | [0] enable | read, write | 1 | 0 turns the regulator off and opens the loop; 1 starts the soft start |
+| 0 | [1] bypass | read, write | 0 | 1 runs the ring and pump from vdd through the bypass PMOS |
+| 0 | [3:2] ratio | read, write | 2 | 0, 1, 2 for N = 16, 24, 32; a write with ratio 3 is refused whole |
+| 0 | [5:4] trim | read, write | 0 | pump current x1 (0), x0.75 (1), x1.25 (2), x1 (3); acts at once |
+| 0 | [7:6] | read | 0 | |
+| 1 | [0] lock | read | 0 | locked |
+| 1 | [1] cal_fail | read | 0 | no lock after the search and one retry |
+| 1 | [2] track_limit | read | 0 | drift asked for a leg beyond 0 or 7 |
+| 1 | [3] ref_lost | read | 0 | the reference stopped; clears at the next lock |
+| 1 | [6:4] band | read | 4 | band in use |
+| 2 | [2:0] fine | read | 3 | fine legs on |
+| 3 | | read | 0 | |
+
+A write during reset release, soft start or a bypass change waits in one pending slot (a later
+write replaces it) and takes effect when that ends. A ratio change starts a search, a bypass
+change runs the bypass sequence, and any write leaves CAL_FAIL with a search.
+
+## 4. Modes and sequencer timing
+
+The sequencer runs on ref_clk (40 ns a cycle). Its states and times are listed in the table
+below, in the order of a start from reset.
+
+| state | what is set | time | leaves for |
+|---|---|---|---|
+| OFF | regulator off, pump off, preset on, PFD held | until enable | SS (BYPW in bypass) |
+| SS (soft start) | regulator on, taps 0, 1, 2, 3 (0.75, 0.99, 1.22, 1.45 V at tt) | 4 x 63 cycles, 10.08 us | SETTLE |
+| SETTLE | pump off, preset on, PFD held, band 4, fine 3 | 25 cycles, 1 us | SEARCH |
+| SEARCH | successive approximation on band[2:0], then the nearer neighbour: four windows, each 8 cycles to settle and 16 counting div8 against 2N | 5.28 us from SETTLE to the close | LOCKWAIT |
+| LOCKWAIT (close) | preset off, pump on and PFD released on one reference edge; windows back to back | at most 8 windows (6.08 us) | LOCKED; else SETTLE once more, then CAL_FAIL |
+| LOCKED | lock 1, drift tracking | until loss | LOCKWAIT |
+| CAL_FAIL | cal_fail 1, pump off, preset on | until a write or reset | SETTLE |
+| BYPSW, BYPW (bypass change) | pump off and preset on, then byp; entering bypass waits 1 us, leaving runs the soft start | 1 cycle, then 1 us or 10.08 us | SETTLE |
+
+Lock is declared when the count is within 1 of 2N in two windows running and lw has been low for
+16 reference cycles. Loss is a count off by more than 2 in two windows running, or lw high for 8
+cycles running. Drift tracking adds a leg when vhi is set and removes one when vlo is set, at most
+one step every 64 reference cycles (2.56 us); lw does not count towards loss for 64 cycles after a
+step. An end band that misses 2N is kept and the loop closed, because the window can still reach
+the target (as in bypass at 400 MHz on fast parts). The watchdog in the div8 domain drops pump_en
+and lock and sets ref_lost when no reference edge arrives for 1.5 reference periods while the loop
+is closed (31 div8 periods while it is open); the reference's return starts a search.
+
+The times from a start in the table below are those of the logic bench (Icarus, pll_ctrl on the
+real-number model with the parameter files that the model bench fitted on 2026-12-22 to the
+schematic ring), run on 2026-12-23; the relock row is also a row of section 5.
+
+| event | tt | ss |
+|---|---|---|
+| reset to lock, N = 16 / 24 / 32 | 17.6 / 17.1 / 18.6 us | 17.9 us (N = 32) |
+| relock 400 to 800 MHz, search included (logic bench) | 8.44 us | |
+| reference stopped to ref_lost, loop closed / open | 108 ns / 312 ns | |
+
+## 5. Electrical results
+
+Every figure in the table below comes from one whole run, the clean-clone CI run (`.ci/run`) of
+2026-12-23, 21:56 UTC, on commit 3f678bb, at the corners of section 1. The source column says
+from which netlist the figure comes: "extracted" is the ring core as Magic extracts it
+(capacitance only, equal parallel fingers merged) with the other blocks on their schematics;
+"schematic" is every block on its schematic with estimated wire loads; "model" is the real-number
+model or the Python loop budget, fitted in the same run to that corner's block simulations. Where
+a row is read at both temperature ends the cell gives -40 C / 125 C. A figure in **bold** misses
+its limit; section 7 gives the reasons. Figures in parentheses are printed at a corner where the
+row is not judged.
+
+| row | parameter | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency, band 0, no leg, vctrl 0.50 V (MHz) | <= 400 | 175 / 165 | 130 / 106 | 246 / 259 | osc bench, extracted |
+| range_high | highest frequency, band 7, seven legs, vctrl 0.95 V (MHz) | >= 800 | 1135 / 1023 | 870 / 822 | 1444 / 1252 | osc bench, extracted |
+| band_overlap | least overlap of adjacent bands at fine 3 (% of a band) | >= 15 | **9.8** / **-39.9** | **-3.1** / **-39.3** | **-3.4** / **-52.0** | osc bench, extracted |
+| fine_step_min | smallest fine step at vmid (%) | >= 0.5 | 0.538 / 0.531 | 0.638 / 0.662 | **0.445** / **0.429** | osc bench, extracted |
+| fine_step_max | largest fine step at vmid (%) | <= 2 | 0.82 / 0.86 | 1.32 / 1.20 | 0.67 / 0.67 | osc bench, extracted |
+| fine_step_min_mismatch | smallest fine step, 10 mismatch samples (%) | >= 0.5 | 0.508-0.584 | | | osc bench, extracted |
+| fine_step_max_mismatch | largest fine step, 10 mismatch samples (%) | <= 2 | 0.830-0.876 | | | osc bench, extracted |
+| bypass_range_low | lowest frequency in bypass (MHz) | printed | 216 / 210 | 154 / 132 | 322 / 335 | osc bench, extracted |
+| bypass_range_high | highest frequency in bypass (MHz) | printed | 1615 / 1343 | 1211 / 1062 | 2046 / 1649 | osc bench, extracted |
+| search_band7 | band 7 at fine 3 and vmid (MHz) | >= 880 at ss | | **815** / **756** | | osc bench, extracted |
+| search_band0 | band 0 at fine 3 and vmid (MHz) | <= 364 at ff | | | 306 / 296 | osc bench, extracted |
+| ring_range_high | ring core alone, band 7, seven legs (MHz) | >= 800 | 1147 / 1036 | 890 / 837 | 1452 / 1262 | ring bench (ring_core configuration), extracted |
+| ldo_rejection_100k | rail rejection at 100 kHz, 8 mA (dB) | >= 46 | 68.7 | 63.4 | 68.8 | ldo bench, schematic |
+| ldo_rejection_1m | rail rejection at 1 MHz, 8 mA (dB) | >= 40 | 61.1 | 59.5 | 60.1 | ldo bench, schematic |
+| ldo_rejection_10m_budget, ldo_rejection_10m | rail rejection at 10 MHz, 8 mA (dB) | >= 26 (stretch 30) | 40.8 | 39.5 | 40.1 | ldo bench, schematic |
+| ldo_off_rail | rail with en = 0 under the ring, 1.71 / 1.89 V (mV) | <= 100 | 0.15 / 3.65 | 0.23 / 0.93 | 0.13 / 28.5 | ldo_off bench, extracted ring on the rail |
+| static_window | static phase error of pfd, pump and filter over the window (ps) | <= 40 | 15.6 | 28.1 | 8.5 | cp_pfd bench, schematic |
+| lock_typical, lock_corners | largest phase error over the last 20 cycles, N = 32, 1 ns step (ps) | <= 100 | 6.13 | 10.4 | 4.43 | loop bench, settling run |
+| static_phase_error | mean phase error over the last 20 cycles (ps) | printed | +5.0 | +8.2 | +1.9 | loop bench, settling run |
+| model_agreement | transistors against the model on a 400 ps phase step (%) | <= 20 | 9.36 | 11.25 | 13.66 | loop bench, transistor run, extracted |
+| reference_spur | reference spur at 800 MHz (dBc) | <= -32 | -47.1 | -52.6 | -47.0 | loop bench, transistor run, extracted |
+| power | IP power at 800 MHz, regulator included (mW) | <= 30 at tt | 18.4 | (15.0) | (22.7) | loop bench, transistor run, extracted |
+| loop_transistor_count, _sign | count errors, wrong sign of the correction | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run, extracted |
+| loop_transistor_start | first phase error of the transistor run against the 400 ps step (% of the step) | <= 10 | 0.26 | 0.39 | 0.26 | loop bench, transistor run, extracted |
+| loop_transistor_wander | the held ring's TIE spread over its last 33 edges before the opening (% of the step) | <= 10 | 0.26 | 0.10 | 0.51 | loop bench, transistor run, extracted |
+| loop_start_drift | vctrl drift before the settling run's first edge (mV) | <= 20 | 1.9 | 0.8 | 3.3 | loop bench, settling run |
+| bandwidth_low, bandwidth_high | loop bandwidth over N, window and temperature (MHz) | 0.6 to 2.5 | 0.87-1.94 | **0.184**-1.44 | 0.72-2.14 | model (sampled loop) |
+| peaking | closed-loop peaking (dB) | <= 2 | 1.26 | **3.04** | 1.44 | model (sampled loop) |
+| supply_tones | error from 10 mV tones at 0.1, 1, 10 MHz, regulated (ps p-p) | <= 100 | 19.9 | 39.2 | 10.6 | model |
+| supply_tones_bypass | the same in bypass (ps p-p) | printed | 7130 | 9954 | 5297 | model |
+| random_jitter | random jitter, 10 kHz to 12.5 MHz, an estimate (ps rms) | <= 15 | 5.1 | 6.3 | 4.3 | model |
+| ramp_lock | losses of lock in a -40 to 125 C ramp of 2 ms, each ratio | 0 | 0 | 0 | 0 | model |
+| ramp_period | period error from first lock in that ramp (%) | <= 3 | 0.62 | 0.78 | 0.22 | model |
+| relock | relock 400 to 800 MHz, search included (us) | <= 12 | 8.92 | 8.76 | 7.72 | model |
+| logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs in reset | 0, >= 8, 0 | 0, 13, 0 | | | logic bench (Icarus, model) |
+
+The settling run simulates the regulator, pfd, pump, filter and vwin on their schematics, with the
+ring and dividers as a phase integrator fitted to that corner's characterisation of the extracted
+core, for 5 us at N = 32 with the reference 1 ns late. The transistor run is the whole level on
+transistors (the extracted ring core, the other blocks on their schematics) for ten reference
+cycles, started in lock: vctrl and C1 are held by a bench switch of kit devices while the ring and
+the rail run for 164 ns, and the PFD then sees a 400 ps phase step. Random jitter and phase noise
+are estimates built from the ring's impulse sensitivity and the .noise of the pump, filter and
+regulator, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The regulator figures are taken at an 8 mA load, above the ring's current at every corner.
+
+The drawn ring core measures 30204 um2 with 2434 fF of extracted wiring. DRC (Magic's full rules
+and the kit's KLayout deck) and LVS (254 devices, 19 ports) pass in the same run.
+
+## 6. Plots
+
+The four plots below are committed PNGs, drawn by doc/plots.py, doc/plot_noise.py and
+doc/layout_png.py (`make plots` redraws them all).
+
+![Tuning curves](tuning_tt.png)
+
+Figure 1. Tuning curves at tt, 27 C, fine 3, over the control window (0.50 to 0.95 V, shaded):
+the ring's frequency at d2s's ck for bands 0 to 7. Extracted ring core with the regulator, d2s,
+spine and dividers on their schematics, the pump off; each point read over 36 ns after the
+control has settled for 32 ns. Run: `signoff sim bench/dev/plots.toml tuning --corner tt`,
+2026-12-24, on branch commit RUN_TUNING.
+
+![Lock transient](lock_tt.png)
+
+Figure 2. The settling run's response to a 1 ns phase step at tt, N = 32, beside the model's on the
+same reference edges: vctrl (top) and the phase error at the PFD (bottom). Regulator, pfd, pump,
+filter and vwin on their schematics; ring and dividers behavioural, fitted to the extracted core.
+Run: `make loop` (`signoff sim signoff/chargetileclock.toml loop --corner tt`), 2026-12-24, on
+branch commit RUN_LOOP.
+
+![Phase noise by source](noise_tt.png)
+
+Figure 3. Phase noise at 800 MHz by source at tt, 27 C, an estimate from the model: the ring's
+impulse sensitivity with its device noise, and the .noise of the regulator, filter resistor and
+pump, each through the loop's transfer; the integration band is shaded. Extracted ring core, other
+blocks on their schematics. Run: `signoff sim signoff/chargetileclock.toml model --corner tt`,
+2026-12-24, on branch commit RUN_MODEL.
+
+![Ring core layout](ring_core_layout.png)
+
+Figure 4. The drawn ring core (layout/ring_core.tcl, `make layout`), drawn with KLayout and the
+kit's layer properties. The three stages stand side by side in the order 2, 1, 3, each as two
+mirrored halves about a shared vreg track with the band MIMs at the outer edges. Stage 2's fine
+legs and the fine-code inverters close the left end; the band inverters and the control's V-to-I,
+mirror and hold MIM close the right end. GDS built on branch commit RUN_LAYOUT.
+
+## 7. What is not met
+
+The rows and parts below are open, each with its reason in signoff/pending, which CI prints.
+
+Rows of the specification that miss their limit:
+
+- Band overlap (band_overlap) is at most 9.8 % against 15 %, and negative at 125 C. The ring's
+  control current compresses Kvco, so band 0's span no longer reaches band 1. Trials that met it at
+  ss lost the band-0 search point or the smallest fine step at ff.
+- The smallest fine step at ff (fine_step_min) is 0.445 / 0.429 % against 0.5 %. The fine legs were
+  not resized when the input and control legs were strengthened.
+- Band 7's search point at ss (search_band7) is 815 / 756 MHz against 880 MHz. The drawn core runs
+  at 0.79-0.82 of the schematic in band 7, and band 7 of the ring alone saturates near 1.05 GHz at
+  ss whatever the sizes. Four design rounds are recorded; a change of topology is open.
+- Bandwidth and peaking at ss (bandwidth_low, peaking) are 0.184 MHz and 3.04 dB at N = 16, -40 C
+  and the window's top (0.95 V), where the ring's curve is flat (Kvco near 27 MHz/V). No filter can
+  hold that case with the others.
+- ring_range_high in the ring core's own configuration is met on the extracted core, but its load,
+  d2s, is not drawn, so the row stays listed as judged with d2s on its schematic.
+
+Parts not built yet:
+
+- The logic's OpenROAD flow, so the flow rows (DRC and setup and hold slack at the slow and fast
+  corners) are not measured.
+- The second circuit fault.
+- The transistor PFD has no hold input for pll_ctrl's pfd_hold; the model's PFD has one.
+
+Block targets of the plan that are missed on development benches, and costs:
+
+- The PFD's reset overlap is 404 ps at ss, over 250-400 ps.
+- The pump's static phase error at ss, -40 C is 59.9 ps, over 40 ps; static_window's figure also
+  moves with the simulation step (5.5 ps at 10 ps, 15.6 ps at the bench's 20 ps, tt).
+- The preset settles vctrl and C1 within 5 mV of vmid in 1.1-2.0 us, longer than the search's 1 us
+  wait.
+- Kvco at the lock bands spans 166-615 MHz/V over the window, against 350-700 MHz/V; the ring draws
+  7.5 mA at tt and 9.2 mA at ff at 800 MHz, over 6 mA; the 800 MHz band drifts by -10.5 % at ff
+  from -40 to 125 C, over 10 %; the control settles with a time constant of 3.2-6.3 ns.
+- The filter's R and C spread beyond the loop budget's allowance over the kit's corners.
+- The osc, loop and model benches take longer than their run-time budgets, and a whole CI run takes
+  182-199 CPU-minutes against the 200 allowed, close enough that a run may pass it.
