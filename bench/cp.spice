@@ -1,10 +1,9 @@
-* cp: charge pump currents, up/down matching, leakage, power and the charge of locked reset pulses
-* DC part: out held by a source and swept 0.35-1.15 V (the window plus margin) with UP alone and DN alone,
-* N = 32, trim 00. Dynamic part: UP and DN pulses together, each cycle of 40 ns, into the real lpf.
-* vreg is the regulated rail's nominal 1.45 V from a source here (the ldo is benched on its own).
+* ------------------------------------------------------------------------------------------------
+* cp.spice: pump currents, matching, leakage and reset-pulse charge
+* ------------------------------------------------------------------------------------------------
 .options method=trap
 
-* supplies and references
+* supplies and references; vreg at its nominal 1.45 V, the ldo benched on its own
 vdd vdd 0 {vdd}
 vreg vreg 0 1.45
 vbgs vbgsrc 0 {vbg}
@@ -20,9 +19,9 @@ vt1 trim1 0 0
 ven pump_en 0 1.8
 vpre preset 0 0
 
-* out held by one source for the DC part, swept 0.35-1.15 V: pump A with UP on, pump B with DN on, pump I
-* idle, each through a 0 V current probe, so that one sweep gives both currents on the same points.
-* Each has its own lpf (c1 follows out through R) and its own 5 kOhm to the 0.75 V vmid source.
+* DC part: out held by one source, swept 0.35-1.15 V (the window plus margin); pump A with UP on, B
+* with DN on, I idle, each through a 0 V probe, so that one sweep gives both currents on the same
+* points. Each has its own lpf (c1 follows out through R) and its own 5 kOhm to vmid.
 vout vo 0 0.75
 vpa vo outa 0
 vpb vo outb 0
@@ -54,7 +53,7 @@ xfb outb c1b 0 lpf
 xfi outi c1i 0 lpf
 rmidb vmidsrc vmidb 5k
 rmidi vmidsrc vmidi 5k
-* wire loads of the nets between blocks (chargetileclock: design rules, "Leaves")
+* wire loads
 cwoa outa 0 20f
 cwob outb 0 20f
 cwoi outi 0 20f

@@ -1,11 +1,9 @@
-* cp_preset: the preset holds the filter at vmid during band search (design review D12)
-* The lpf starts at 0.2 V (pump A) and at 1.3 V (pump B); pump_en is low; preset rises at 10 ns through a
-* kit inverter; vmid is 0.725 V (the window's centre) through 5 kOhm (the most the vwin block may
-* have). preset_settle_ns is the time from the preset edge until vctrl and c1 both stay within 5 mV
-* of 0.725 V, the worse of the two runs.
-* vreg is the regulated rail's nominal 1.45 V from a source here (the ldo is benched on its own).
+* ------------------------------------------------------------------------------------------------
+* cp_preset.spice: preset settling of the filter to vmid
+* ------------------------------------------------------------------------------------------------
 .options method=trap
 
+* vreg at its nominal 1.45 V, the ldo benched on its own
 vdd vdd 0 {vdd}
 vreg vreg 0 1.45
 vbgs vbgsrc 0 {vbg}
@@ -28,6 +26,7 @@ vt0 trim0 0 0
 vt1 trim1 0 0
 ven pump_en 0 0
 
+* vmid 0.725 V through 5 kOhm, the most that vwin may have
 * pump A: filter from 0.2 V
 vmsa vmsa 0 0.725
 rma vmsa vmida 5k
@@ -38,7 +37,7 @@ vmsb vmsb 0 0.725
 rmb vmsb vmidb 5k
 xcpb up upb dn dnb n24 n32 trim0 trim1 pump_en preset vmidb vbg vctrlb c1b vreg 0 cp
 xfb vctrlb c1b 0 lpf
-* wire loads of the nets between blocks (chargetileclock: design rules, "Leaves")
+* wire loads
 cwva vctrla 0 20f
 cwca c1a 0 20f
 cwma vmida 0 20f
@@ -50,7 +49,8 @@ cwp preset 0 20f
 
 .control
 set num_threads=1
-* crossings of the 5 mV band, last of each node (a crossing not found leaves the value 1)
+* settled: vctrl and c1 both within 5 mV of vmid from the preset edge on, the worse of A and B;
+* a crossing not found leaves the value 1
 let tset_vctrl_lo = 1
 let tset_c1_lo = 1
 let tset_vctrl_hi = 1

@@ -1,17 +1,13 @@
-* div2 bench: three div2 in series (the divide-by-8) and retime clocked by the first div2.
-* The input clock steps through ten 40 ns segments in one transient (1.0 to 3.4 GHz). A segment
-* passes when the third output's period, over two periods starting 8 ns into the segment, is
-* exactly 8 input periods (within 1%). div2_fmax_ghz is the highest segment frequency below which
-* every segment passes. retime_clk_q_ps: first div2's q rising (50%) to retime's q (50%), the
-* larger of the rising and falling q, with the clock at 1.0 GHz in (q1 at 500 MHz).
-* Clock: a phase ramp (turns, PWL, continuous at segment ends) shaped by tanh(sin), then a kit
-* inverter sky130_fd_sc_hd__inv_2 gives the real edge into div2 (the stand-in for d2s's output).
+* ------------------------------------------------------------------------------------------------
+* div2.spice: divide-by-8 top speed and retime's delay
+* ------------------------------------------------------------------------------------------------
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* phase in turns: segment k runs 40 ns at f_k, so it adds 40*f_k[GHz] turns
+* clock: ten 40 ns segments, 1.0 to 3.4 GHz; phase in turns, segment k adds 40*f_k[GHz]
 Vph ph 0 PWL(0 0 40n 40 80n 88 120n 144 160n 208 200n 280 240n 360 280n 448 320n 552 360n 672 400n 808)
+* phase ramp shaped by tanh(sin), then a kit inverter as the real edge (d2s's stand-in)
 Bsh cin 0 V = v(vdd)*0.5*(1+tanh(4*sin(6.2831853*v(ph))))
 Xdrv cin vss vss vdd vdd ck sky130_fd_sc_hd__inv_2
 Cwck ck 0 20f
@@ -52,6 +48,7 @@ let vh = 0.5*v(vdd)[0]
 let k = 0
 let fmax = 0
 let allok = 1
+* a segment passes when q3's period, two periods from 8 ns in, is 8 input periods within 1 %
 while k < 10
   let ts = k*40e-9 + 8e-9
   let fk = flist[k]

@@ -1,10 +1,7 @@
-* fbdiv: the feedback counter's gate netlist (kit cells, build/rtl/fbdiv.spice) at div8 = 100 MHz
-* (800 MHz out). Reset released after three div8 periods; ratio stepped 2 -> 1 -> 0 by sources.
-* Each input comes through a kit inverter (sky130_fd_sc_hd__inv_2), so the sources are inverted
-* levels. fb is loaded by its next stage's input (a kit flop's D, standing in for retime) and each
-* net between blocks carries its 20 fF wire load.
-* Prints fb_period_n4_ns, fb_period_n3_ns, fb_period_n2_ns (mean of four periods in each code's
-* window; 40, 30 and 20 ns when the counter divides by 4, 3 and 2) and fb_high_ns.
+* ------------------------------------------------------------------------------------------------
+* fbdiv.spice: the counter's gate netlist at div8 = 100 MHz
+* ------------------------------------------------------------------------------------------------
+* inputs through kit inverters: the sources are inverted levels
 vsup vdd 0 {vdd}
 
 * div8: 100 MHz, 100 ps source edges, through a kit inverter (rises at 5 ns + k * 10 ns)
@@ -48,6 +45,7 @@ let t2a = -1
 let t2b = -1
 let th0 = -1
 let th1 = -1
+* periods: mean of four in each code's window (40, 30, 20 ns at /4, /3, /2)
 * ratio 2 (/4): five rises from 200 ns (the first rises at about 45 ns)
 meas tran t4a when v(fb)=vth rise=1 td=200n
 meas tran t4b when v(fb)=vth rise=5 td=200n

@@ -1,9 +1,8 @@
 * ------------------------------------------------------------------------------------------------
 * ldo.spice: regulated rail at full load; rejection, level, noise, bypass
 * ------------------------------------------------------------------------------------------------
-* Rail load: 8 mA, above the third-round ring's current at its 800 MHz lock point (4.6 mA at ss -40 C
-* to 7.6 mA at ff); the fourth round draws 7.5 mA at tt and 9.2 mA at ff, which --at iring=9.5m covers.
-* cring is an estimate.
+* rail load: 8 mA; the ring draws 7.5 mA at tt and 9.1 mA at ff at 800 MHz, which --at iring=9.5m
+* covers; cring an estimate
 .param iring = 8m
 .param cring = 5p
 

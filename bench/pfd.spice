@@ -1,23 +1,13 @@
-* pfd bench: ref (25 MHz) and fb through kit inverters; ten reference cycles, each with its own
-* phase error e = t(fb) - t(ref) (positive: ref early, up must be wider):
-*   cycle k:  0   1   2      3      4    5    6    7    8    9
-*   e:        0   0   +100p  -100p  +1n  -1n  +3n  -3n  -1n  +1n
-* Each output is loaded with its next stage: a charge-pump switch gate (kit transistor, about
-* 10 fF) and 20 fF of wire; lw with a kit cell input and 20 fF.
-* Pulse widths and the reset are read on the flops' outputs (uq, dq): the output drivers are
-* skewed on purpose, so that each steering pair in the pump makes before it breaks.
-* Printed: reset_ps (uq and dq both high, 50% crossings, at zero error, cycle 1), pfd_dead_zone
-* (0 when upb and dn are both full pulses at zero error, 1 otherwise), up/dn widths at +-100 ps
-* and +-1 ns, net_*_ps = up - dn width (must follow e in sign and size), lw after each cycle:
-* lw_1ns = the largest of lw after the +-1 ns cycles (4, 5, 8, 9; must be 0, and cycle 8 follows a
-* 3 ns cycle, so lw must clear), lw_3ns = the smallest after the +-3 ns cycles (6, 7; must be 1),
-* lw_delay_ns = ref rising to the lw flop's clock (inner net xpfd.lck) rising, at zero error;
-* comp_overlap_ps = the least time by which each steering pair makes before it breaks, cycle 1
-* (negative: a gap with both switches off).
+* ------------------------------------------------------------------------------------------------
+* pfd.spice: pulse widths, reset overlap and lock window
+* ------------------------------------------------------------------------------------------------
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
+* phase error e = t(fb) - t(ref) of reference cycle k (positive: ref early, up wider)
+*   cycle k:  0   1   2      3      4    5    6    7    8    9
+*   e:        0   0   +100p  -100p  +1n  -1n  +3n  -3n  -1n  +1n
 * sources are inverted by the kit inverters: the source falls at the edge time
 Vref refs 0 PULSE({vdd} 0 10n 100p 100p 20n 40n)
 Vfb fbs 0 PWL(0 {vdd}
@@ -58,6 +48,8 @@ let vh = 0.5*v(vdd)[0]
 let vfull = 0.9*v(vdd)[0]
 let k = 0
 let bad = 0
+* Widths are read on the flops' outputs (uq, dq), because the output drivers are skewed so that
+* each steering pair in the pump makes before it breaks.
 while k < 10
   let t0 = 10e-9 + 40e-9*k - 5e-9
   let tlim = t0 + 25e-9
@@ -104,6 +96,7 @@ while k < 10
   end
   echo "cycle $&k: up $&uw ps, dn $&dw ps, lw $&lwb"
   if k = 1
+    * reset overlap at zero error
     let ovl = 0
     if uw > 0
       if dw > 0
@@ -141,6 +134,7 @@ while k < 10
     let dnmax = -1
     meas tran upmin min v(upb) from=$&tof to=$&tor
     meas tran dnmax max v(dn) from=$&tdo to=$&tdc
+    * no dead zone: upb and dn both full pulses at zero error
     let dz = 1
     if upmin < 0.1*v(vdd)[0]
       if dnmax > vfull
@@ -215,6 +209,7 @@ else
     end
   end
   echo "pfd_sign_ok = $&sgn"
+  * lw clear after every 1 ns cycle (cycle 8 follows a 3 ns one), set after both 3 ns cycles
   let lw1 = max(max(lw_a, lw_b), max(lw_e, lw_f))
   let lw3 = min(lw_c, lw_d)
   echo "lw_1ns = $&lw1"

@@ -1,22 +1,21 @@
-* vwin bench: vctrl ramps 0.2 -> 1.3 V and back in 100 us each (11 mV/us: the comparator delay adds
-* well under 1 mV), with vreg = 1.45 V (the regulated rail, stand-in for ldo) and en = 1 through a
-* kit inverter. vhi and vlo each drive a kit cell input (the logic) and 20 fF of wire.
-* Printed: vhi_rise_v, vhi_fall_v, vlo_fall_v, vlo_rise_v (vctrl where the output crosses vdd/2),
-* hyst_mv (the smaller of the two hystereses), vmid_v (at 214 us), vmid_rout_ohm (vmid's change
-* for 20 uA drawn out of it at 216-219 us), ivreg_ua (vreg current with en = 1, at 214 us),
-* en_off_ok (1 when, 4 us after en falls with vctrl at 0.2 V, vlo and vhi are low and the vreg
-* current is under 1 uA) and ivreg_off_ua.
+* ------------------------------------------------------------------------------------------------
+* vwin.spice: window thresholds, hysteresis, vmid and the off state
+* ------------------------------------------------------------------------------------------------
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+* rail at its nominal 1.45 V, the ldo benched on its own
 Vreg vreg 0 1.45
+* vctrl 0.2 -> 1.3 V and back, 11 mV/us: the comparators' delay adds well under 1 mV
 Vctl vctrl 0 PWL(0 0.2 5u 0.2 105u 1.3 110u 1.3 210u 0.2)
 Vens ens 0 PWL(0 0 220u 0 220.01u {vdd})
 Xen ens vss vss vdd vdd en sky130_fd_sc_hd__inv_2
+* 20 uA out of vmid at 216-219 us; en falls at 220 us
 Iprb vmid 0 PWL(0 0 216u 0 216.01u 20u 219u 20u 219.01u 0)
 
 Xvw vctrl vhi vlo vmid en vreg vdd vss vwin
 
+* next stages: kit cell inputs and wire
 Cwh vhi 0 20f
 Cwl vlo 0 20f
 Cwm vmid 0 20f
@@ -81,6 +80,7 @@ let iua = -1e6*ir
 let ioffua = -1e6*ioff
 echo "ivreg_ua = $&iua"
 echo "ivreg_off_ua = $&ioffua"
+* off: 4 us after en falls, vhi and vlo low and under 1 uA from vreg
 let offok = 0
 if lo0 > 0.9*v(vdd)[0]
   if vloff < 0.1*v(vdd)[0]

@@ -1,15 +1,10 @@
-"""Draw the datasheet's plots from the runs that made them (generator of doc/*.png).
-
-    python3 doc/plots.py tuning RUN_DIR   -> doc/tuning_tt.png from RUN_DIR/tuning.csv
-    python3 doc/plots.py lock RUN_DIR     -> doc/lock_tt.png from RUN_DIR/settle.txt and the model
-
-RUN_DIR is the folder of a `signoff sim` run (make plots names them). The PNGs are generated files,
-committed with this generator; each plot's title names its run and says schematic (transistors).
-"""
-
+# ------------------------------------------------------------------------------------------------
+# plots.py: the datasheet's tuning and lock plots
+# ------------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -27,6 +22,17 @@ from model.budget import Loop  # noqa: E402
 from model.step import step_response  # noqa: E402
 
 
+USAGE = "python3 doc/plots.py tuning|lock RUN_DIR  (the folder of a signoff sim run of bench tuning or loop)"
+
+
+def run_date(run: Path) -> str:
+    """The day a run's command.log was last written, UTC."""
+    log = run / "command.log"
+    if not log.exists():
+        sys.exit(f"{log} is missing")
+    return datetime.fromtimestamp(log.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+
+
 def tuning(run: Path) -> None:
     data = np.genfromtxt(run / "tuning.csv", delimiter=",", names=True)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
@@ -37,7 +43,8 @@ def tuning(run: Path) -> None:
     ax.axvspan(0.50, 0.95, color="0.96", zorder=0)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("ring frequency at d2s's ck (MHz)")
-    ax.set_title("Ring tuning at tt, 27 C, fine 3 (schematic; bench tuning)", fontsize=9)
+    ax.set_title("Ring tuning at tt, 27 C, fine 3 (extracted ring core, other blocks schematic)\n"
+                 f"signoff sim bench/dev/plots.toml tuning --corner tt, {run_date(run)}", fontsize=9)
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -72,9 +79,10 @@ def lock(run: Path) -> None:
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(t * 1e6, w["v(vctrl)"], lw=0.6)
     a1.set_ylabel("vctrl (V)")
-    a1.set_title("Phase step at tt, N = 32, reference 1 ns late (bench loop, settling run:\n"
-                 "regulator, pfd, pump, filter on transistors, schematic;\n"
-                 "ring behavioural, fitted to the extracted core)", fontsize=9)
+    a1.set_title("Phase step at tt, N = 32, reference 1 ns late (loop bench, settling run:\n"
+                 "regulator, pfd, pump, filter and vwin schematic; ring behavioural, fitted to the\n"
+                 f"extracted core); signoff sim signoff/chargetileclock.toml loop --corner tt, {run_date(run)}",
+                 fontsize=8)
     a1.grid(alpha=0.3)
     a2.plot(t_ref * 1e6, err * 1e12, marker=".", lw=0.8, label="settling run")
     a2.plot(t_m * 1e6, err_m * 1e12, lw=0.8, ls="--", label=f"model (step mismatch {f['settle_step_mismatch_pct']:.1f} %)")
@@ -89,5 +97,5 @@ def lock(run: Path) -> None:
 
 if __name__ == "__main__":
     if len(sys.argv) != 3 or sys.argv[1] not in ("tuning", "lock"):
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     {"tuning": tuning, "lock": lock}[sys.argv[1]](Path(sys.argv[2]))

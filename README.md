@@ -99,7 +99,8 @@ peaking are those of the sampled loop at the window's ends and vmid, at the corn
 and both ends, with the ring's vctrl capacitance in the filter; the filter as built is held to
 the same loop cases by bench/lpf_budget.py, which catches the circuit fault lpf_c1_units (C1 of
 five plates: peaking 4.53 dB). The regulator figures are at an 8 mA load, above the ring's
-current at every corner. The logic bench runs thirteen cases. The crossings of the corners (slow
+current at tt and ss but under its 9.1 mA at ff; a development run at ff, -40 C and 9.5 mA gave
+60.2 dB at 1 MHz and 40.1 dB at 10 MHz (doc/notes/ldo.md). The logic bench runs thirteen cases. The crossings of the corners (slow
 and cold, fast and hot at 1.71 V, passives against transistors) were run once outside CI for the
 blocks other than the ring: doc/notes/crossings.md.
 
