@@ -1,9 +1,7 @@
-* cp_dyn: offsets of locked 0.3 ns UP+DN pulses at out = 0.45, 0.75 and 1.1 V over 11 cycles (development);
+* ------------------------------------------------------------------------------------------------
+* cp_dyn.spice: locked UP and DN pulse offsets over the window
+* ------------------------------------------------------------------------------------------------
 * each cycle's net charge / 12.8 uA, the last cycle printed as figures
-* cp: charge pump currents, up/down matching, leakage, power and the charge of locked reset pulses
-* DC part: out held by a source and swept 0.35-1.15 V (the window plus margin) with UP alone and DN alone,
-* N = 32, trim 00. Dynamic part: UP and DN pulses together, each cycle of 40 ns, into the real lpf.
-* vreg is the regulated rail's nominal 1.45 V from a source here (the ldo is benched on its own).
 .options method=trap
 .param pw=0.3n
 

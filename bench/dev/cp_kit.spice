@@ -1,4 +1,6 @@
-* cp_kit: values of the kit's res_high_po and cap_mim_m3_1 at the corner, for sizing lpf and the pump's unit resistor
+* ------------------------------------------------------------------------------------------------
+* cp_kit.spice: kit res_high_po and cap_mim_m3_1 at the corner
+* ------------------------------------------------------------------------------------------------
 vb b 0 0
 ir1 0 r1 1u
 xr1 r1 0 b sky130_fd_pr__res_high_po_0p35 L=100 mult=1

@@ -1,4 +1,6 @@
-* cp_kit2: gate-source voltage of kit devices at set currents (development only)
+* ------------------------------------------------------------------------------------------------
+* cp_kit2.spice: gate-source voltages of kit devices at set currents
+* ------------------------------------------------------------------------------------------------
 vs s 0 1.45
 ip1 d1 0 1u
 xp1 d1 d1 s s sky130_fd_pr__pfet_01v8 W=10 L=1

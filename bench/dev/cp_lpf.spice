@@ -1,4 +1,6 @@
-* cp_lpf: the filter's R, C1 and C2 as the kit models them at the corner (development)
+* ------------------------------------------------------------------------------------------------
+* cp_lpf.spice: the filter's R, C1 and C2 at the corner
+* ------------------------------------------------------------------------------------------------
 va va 0 dc 0 ac 1
 vca ca 0 0
 xa va ca 0 lpf

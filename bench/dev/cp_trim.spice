@@ -1,5 +1,7 @@
-* cp_trim: up current at out = 0.75 V for each trim code, N = 32, and the current into out with pump_en
-* low and UP on (development)
+* ------------------------------------------------------------------------------------------------
+* cp_trim.spice: pump current for each trim code
+* ------------------------------------------------------------------------------------------------
+* out at 0.75 V, N = 32; last column: pump_en low with UP on
 vdd vdd 0 {vdd}
 vreg vreg 0 1.45
 vbgs vbgsrc 0 {vbg}

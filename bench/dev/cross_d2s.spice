@@ -1,4 +1,6 @@
-* cross_d2s: d2s from a stand-in of the ring's third stage, into the spine and div2; duty and delay
+* ------------------------------------------------------------------------------------------------
+* cross_d2s.spice: d2s into the spine and div2 at the crossings
+* ------------------------------------------------------------------------------------------------
 
 vsup vdd 0 dc {vdd}
 * the regulated rail as the regulator sets it from vbg

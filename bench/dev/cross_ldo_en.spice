@@ -1,4 +1,6 @@
-* cross_ldo_en: the regulator switched off and on again by en, code 3 held, the ring's mean load
+* ------------------------------------------------------------------------------------------------
+* cross_ldo_en.spice: regulator switched off and on by en
+* ------------------------------------------------------------------------------------------------
 
 vsup vdd 0 dc {vdd}
 vbgs vbgsrc 0 dc {vbg}

@@ -1,4 +1,6 @@
-* cross_ldo_op: regulator operating point at the ring's mean load, inner nodes and device margins
+* ------------------------------------------------------------------------------------------------
+* cross_ldo_op.spice: regulator operating point and device margins
+* ------------------------------------------------------------------------------------------------
 .param iring = 2.4m
 .param cring = 5p
 vsup vdd 0 dc {vdd} ac 1

@@ -1,4 +1,6 @@
-* cross_lpf: the filter's R, C1 and C2 at the corner, each port at vmid (0.75 V)
+* ------------------------------------------------------------------------------------------------
+* cross_lpf.spice: the filter's R, C1 and C2 at the crossings
+* ------------------------------------------------------------------------------------------------
 
 * one copy driven at vctrl (c1 held), one at c1 (vctrl held)
 va va 0 dc 0.75 ac 1

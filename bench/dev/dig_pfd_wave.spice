@@ -1,4 +1,6 @@
-* development deck: the pfd bench stimulus, waveforms written for inspection (first three cycles)
+* ------------------------------------------------------------------------------------------------
+* dig_pfd_wave.spice: pfd bench stimulus, waveforms for inspection
+* ------------------------------------------------------------------------------------------------
 * phase error e = t(fb) - t(ref) (positive: ref early, up must be wider):
 *   cycle k:  0   1   2      3      4    5    6    7    8    9
 *   e:        0   0   +100p  -100p  +1n  -1n  +3n  -3n  -1n  +1n

@@ -1,4 +1,6 @@
-* development deck: resistance of the reset and lw resistors and capacitance of their MIM caps at the corner
+* ------------------------------------------------------------------------------------------------
+* dig_rc.spice: the pfd's reset and lw resistors and capacitors
+* ------------------------------------------------------------------------------------------------
 Vdd vdd 0 {vdd}
 Va a 0 0.9
 XR1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=0.9 mult=1 m=1

@@ -1,12 +1,6 @@
-* development deck: vwin bench stimulus, high comparator nodes written for inspection
-* well under 1 mV), with vreg = 1.45 V (the regulated rail, stand-in for ldo) and en = 1 through a
-* kit inverter. vhi and vlo each drive a kit cell input (the logic) and 20 fF of wire.
-* Printed: vhi_rise_v, vhi_fall_v, vlo_fall_v, vlo_rise_v (vctrl where the output crosses vdd/2),
-* hyst_mv (the smaller of the two hystereses), vmid_v (at 214 us), vmid_rout_ohm (vmid's change
-* for 20 uA drawn out of it at 216-219 us), ivreg_ua (vreg current with en = 1, at 214 us),
-* en_off_ok (1 when, 4 us after en falls with vctrl at 0.2 V, vlo and vhi are low and the vreg
-* current is under 1 uA) and ivreg_off_ua.
-
+* ------------------------------------------------------------------------------------------------
+* dig_vwin_wave.spice: vwin bench stimulus, comparator nodes for inspection
+* ------------------------------------------------------------------------------------------------
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vreg vreg 0 1.45

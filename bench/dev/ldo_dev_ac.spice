@@ -1,4 +1,6 @@
-* ldo development: rejection sweep, operating point and noise by source at 1 MHz
+* ------------------------------------------------------------------------------------------------
+* ldo_dev_ac.spice: regulator rejection sweep, operating point and noise
+* ------------------------------------------------------------------------------------------------
 .param iring = 5m
 .param cring = 5p
 vsup vdd 0 dc {vdd} ac 1

@@ -1,6 +1,9 @@
-* ldo development: loop gain, voltage injected between vreg and the divider top (divider input 7.4 kOhm, CFF across RT,
-* against a follower output of a few ohms, so one injection reads the loop). Needs build/dev/ldo_lg.spice,
-* the schematic's netlist with RT's top opened to a pin (made by sed, development only).
+* ------------------------------------------------------------------------------------------------
+* ldo_dev_lg.spice: regulator loop gain by voltage injection
+* ------------------------------------------------------------------------------------------------
+* Injection between vreg and the divider top (7.4 kOhm, CFF across RT) against a follower output of
+* a few ohms, so one injection reads the loop. build/dev/ldo_lg.spice is the schematic's netlist
+* with RT's top opened to a pin.
 * Make it from the project root:  sed -e 's/^\*\*\.subckt ldo /.subckt ldo_lg /' -e 's/^\*\*\.ends/.ends/' -e 's/^XRT fb vreg /XRT fb vregfb /'
 *   -e 's/^XCFF vreg fb /XCFF vregfb fb /' -e 's/^\(\.subckt ldo_lg .*\)$/\1 vregfb/' build/xschem/ldo.spice | grep -v '^\.end$' > build/dev/ldo_lg.spice
 .include build/dev/ldo_lg.spice

@@ -1,4 +1,6 @@
-* ldo development: supply current and vreg in each mode (en = 0; soft-start codes 0-3; bypass), 5 mA load
+* ------------------------------------------------------------------------------------------------
+* ldo_dev_modes.spice: regulator supply current and rail in each mode
+* ------------------------------------------------------------------------------------------------
 vsup vdd 0 dc {vdd}
 vbgs vbgsrc 0 dc {vbg}
 rbgs vbgsrc vbg 5k

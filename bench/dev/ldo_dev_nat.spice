@@ -1,4 +1,6 @@
-* ldo development: native follower, intrinsic supply rejection with its gate held
+* ------------------------------------------------------------------------------------------------
+* ldo_dev_nat.spice: native follower's own supply rejection
+* ------------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd} ac 1
 vg g 0 1.6
 x1 vdd g s 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1000 nf=100 m=1

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------------
-* osc.spice: regulator, ring, d2s and spine; range, bands, fine steps
+* osc_base.spice: the osc bench before its second run-time cut
 * ------------------------------------------------------------------------------------------------
 .param mm = {MC_MM_SWITCH}
 .param ms = {mm > 0 ? 1 : 0}

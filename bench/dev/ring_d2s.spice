@@ -1,5 +1,7 @@
-* ring_d2s: development deck. ring_core at band 7, 3 legs, vctrl 0.75 V on an ideal 1.45 V development
-* rail, driving d2s, the spine and div2; duty cycle and swing along the path.
+* ------------------------------------------------------------------------------------------------
+* ring_d2s.spice: ring at band 7 into d2s, spine and div2
+* ------------------------------------------------------------------------------------------------
+* band 7, 3 legs, vctrl 0.75 V on an ideal 1.45 V rail; duty cycle and swing along the path
 vsup vdd 0 dc {vdd}
 vreg vreg 0 1.45
 vc vctrl 0 0.75

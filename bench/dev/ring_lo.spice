@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------------
-* ring_band.spice: band edges, fine steps and range, ring core alone
+* ring_lo.spice: band edges and fine steps of the low bands
 * ------------------------------------------------------------------------------------------------
 .param vrail = {1.45*vbg/1.2}
 

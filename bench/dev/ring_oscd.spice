@@ -1,8 +1,6 @@
-* osc: oscillator bench (architecture, "Figures", osc; design review D2 and D11). ldo, ring_core,
-* d2s and the spine on transistors; one transient a corner, codes stepped by sources through kit
-* inverters; frequency at the spine end (clkbuf_16 output) in a window after each step settles.
-* signoff supplies models, corner, temperature, {vdd} and {vbg}.
-*
+* ------------------------------------------------------------------------------------------------
+* ring_oscd.spice: the osc bench with development reads
+* ------------------------------------------------------------------------------------------------
 * Sequence: after t0 (regulator start), 108 points of tp each. Points 0..95 are eight blocks of 12,
 * one per band (0..7 in order), each block the same:
 *   n = 0..7   fine = n legs, vctrl = 0.75 V (vmid)       -> fine steps, search points (n = 3)

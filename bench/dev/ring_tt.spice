@@ -1,6 +1,8 @@
-* ring_tt: development deck. ring_core (schematic) on an ideal 1.45 V development rail, fine = 3 legs,
-* frequency and mean vreg current against vctrl for each band. op3/on3 carry the 20 fF route and a
-* d2s input stand-in (the dummy that stages 1 and 2 carry inside ring_core).
+* ------------------------------------------------------------------------------------------------
+* ring_tt.spice: ring tuning against vctrl for each band
+* ------------------------------------------------------------------------------------------------
+* schematic ring on an ideal 1.45 V rail, fine 3; op3 and on3 carry the 20 fF route and a d2s
+* input stand-in (the dummy that stages 1 and 2 carry inside ring_core)
 vreg vreg 0 1.45
 vc vctrl 0 0.75
 vb0 b0 0 0

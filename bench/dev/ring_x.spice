@@ -1,4 +1,6 @@
-* ring_x: development deck, ring stage sizes explored on a hand-written copy (not a cell)
+* ------------------------------------------------------------------------------------------------
+* ring_x.spice: ring stage sizes on a hand-written copy
+* ------------------------------------------------------------------------------------------------
 .param rx_cr=1 rx_wp=12 rx_wb=6 rx_wci=24 rx_wcc=24 rx_wbi=1.8 rx_wbs=4.5 rx_wf=1.26 rx_lf=0.4 rx_nci=8 rx_ncc=8
 .subckt rside ip on op vctrl b0 b1 b2 f1 f2 f3 f4 f5 f6 f7 vreg vss
 xp on op vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W={rx_wp} nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'

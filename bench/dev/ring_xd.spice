@@ -1,4 +1,6 @@
-* ring_x: development deck, ring stage sizes explored on a hand-written copy (not a cell)
+* ------------------------------------------------------------------------------------------------
+* ring_xd.spice: ring stage sizes on a hand-written copy, second set
+* ------------------------------------------------------------------------------------------------
 .param rx_wp=1 rx_lp=0.3 rx_wb=2 rx_wc=6 rx_wcc=6 rx_wband=1.5 rx_wsw=2 rx_wf=0.5 rx_lf=0.3 rx_ln=0.3 rx_cw=2f rx_cl=4f
 .subckt rside ip on op vctrl b0 b1 b2 f1 f2 f3 f4 f5 f6 f7 vreg vss
 * one side: output on, pulled down by ip; pulled up by PMOS whose gate is op
