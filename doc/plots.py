@@ -35,7 +35,7 @@ def run_date(run: Path) -> str:
 
 def tuning(run: Path) -> None:
     data = np.genfromtxt(run / "tuning.csv", delimiter=",", names=True)
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, ax = plt.subplots(figsize=(7, 4), dpi=100)
     for band in range(8):
         sel = data["band"] == band
         ax.plot(data["vctrl_v"][sel], data["f_mhz"][sel], marker="o", ms=3, label=f"band {band}")
@@ -45,7 +45,7 @@ def tuning(run: Path) -> None:
     ax.set_ylabel("ring frequency at d2s's ck (MHz)")
     ax.set_title("Ring tuning at tt, 27 C, fine 3 (extracted ring core, other blocks schematic)\n"
                  f"signoff sim bench/dev/plots.toml tuning --corner tt, {run_date(run)}", fontsize=9)
-    ax.legend(fontsize=7, ncol=2)
+    ax.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(ROOT / "doc/tuning_tt.png")

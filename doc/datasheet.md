@@ -234,7 +234,7 @@ Figure 1. Tuning curves at tt, 27 C, fine 3, over the control window (0.50 to 0.
 the ring's frequency at d2s's ck for bands 0 to 7. Extracted ring core with the regulator, d2s,
 spine and dividers on their schematics, the pump off; each point read over 36 ns after the
 control has settled for 32 ns. Run: `signoff sim bench/dev/plots.toml tuning --corner tt`,
-2026-12-24, on branch commit RUN_TUNING.
+2026-12-24, on the sources of commit ac9ef62, 13.1 CPU-minutes.
 
 ![Lock transient](lock_tt.png)
 
@@ -242,7 +242,10 @@ Figure 2. The settling run's response to a 1 ns phase step at tt, N = 32, beside
 same reference edges: vctrl (top) and the phase error at the PFD (bottom). Regulator, pfd, pump,
 filter and vwin on their schematics; ring and dividers behavioural, fitted to the extracted core.
 Run: `make loop` (`signoff sim signoff/chargetileclock.toml loop --corner tt`), 2026-12-24, on
-branch commit RUN_LOOP.
+the sources of commit ac9ef62, 19.4 CPU-minutes and 22.3 minutes wall beside other runs. This run
+gives lock_error_ps 6.517, static_phase_error_ps 5.071, step_mismatch_pct 9.51, ref_spur_dbc
+-47.17 and power_mw 18.38; they differ from section 5's tt column by the ring's numerical noise,
+because the extraction's capacitors have been written in a sorted order since commit 3e8efec.
 
 ![Phase noise by source](noise_tt.png)
 
@@ -258,7 +261,8 @@ Figure 4. The drawn ring core (layout/ring_core.tcl, `make layout`), drawn with 
 kit's layer properties. The three stages stand side by side in the order 2, 1, 3, each as two
 mirrored halves about a shared vreg track with the band MIMs at the outer edges. Stage 2's fine
 legs and the fine-code inverters close the left end; the band inverters and the control's V-to-I,
-mirror and hold MIM close the right end. GDS built on branch commit RUN_LAYOUT.
+mirror and hold MIM close the right end. GDS built by `make layout` on commit ac9ef62; the
+picture is the same, byte for byte, as the one drawn on 2026-12-23.
 
 ## 7. What is not met
 

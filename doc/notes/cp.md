@@ -10,17 +10,24 @@ res/cap low). vreg is a 1.45 V source in these benches (the ldo is benched on it
 
 ## lpf
 
-R1 28 kOhm (vctrl-c1) in res_high_po 0.35 um wide, L = 27.17 um; C1 48 pF (c1-vss) as 27 plates of
+R1 43.7 kOhm (vctrl-c1) in res_high_po 0.35 um wide, L = 43.0 um; C1 39 pF (c1-vss) as 22 plates of
 29.66 x 29.66 um; C2 2 pF (vctrl-vss) as 2 plates of 22.2 x 22.2 um, all cap_mim_m3_1 with the
 bottom plate (c1 pin) on vss. The kit's cap_mim_m3_1 model is C = 2.0 fF/um2 x (W + dw)(L + dw) per
 plate (dw about 0.15 um), with no perimeter term and no bottom-plate parasitic; res_high_po 0.35 um
-is about 0.995 kOhm/um plus 0.96 kOhm of heads. Measured by `bench/dev/cp_lpf.spice` (AC at 100 kHz):
+is about 0.995 kOhm/um plus 0.96 kOhm of heads. The values were chosen on the sampled loop with the
+ring's measured Kvco and control lag (the reasons stand beside the devices in cells/lpf.sch); the
+first cut was 28 kOhm, 48 pF and 2 pF. Measured by `bench/dev/cross_lpf.spice` (AC at 100 kHz;
+`signoff sim bench/dev/crossings_lpf.toml lpf --corner tt,ss,ff`, 2026-12-24, schematic):
 
-| corner | R (kOhm) | C1 (pF) | C2 (pF) |
-|---|---|---|---|
-| tt | 28.00 | 47.99 | 2.00 |
-| ss | 33.18 | 53.81 | 2.25 |
-| ff | 24.38 | 42.41 | 1.76 |
+| corner | R (kOhm) | C1 (pF) | C2 (pF) | zero (kHz) |
+|---|---|---|---|---|
+| tt | 43.75 | 39.10 | 2.00 | 93.0 |
+| ss | 51.09 | 43.88 | 2.25 | 71.0 |
+| ff | 37.51 | 34.58 | 1.76 | 122.7 |
+
+R spreads +16.8 / -14.2 % and C1 +12.2 / -11.6 % about tt, beyond the first budget's R +-14 % and
+C +-11 % (signoff/pending, lpf_spread). The dev_pct figures of that bench are still taken against the
+first cut's 28 kOhm, 48 pF and 2 pF.
 
 ## cp: the circuit
 
