@@ -261,8 +261,9 @@ Figure 4. The drawn ring core (layout/ring_core.tcl, `make layout`), drawn with 
 kit's layer properties. The three stages stand side by side in the order 2, 1, 3, each as two
 mirrored halves about a shared vreg track with the band MIMs at the outer edges. Stage 2's fine
 legs and the fine-code inverters close the left end; the band inverters and the control's V-to-I,
-mirror and hold MIM close the right end. GDS built by `make layout` on commit ac9ef62; the
-picture is the same, byte for byte, as the one drawn on 2026-12-23.
+mirror and hold MIM close the right end. GDS built by `make layout` on 2026-12-24 from the
+layout sources of commit 3f678bb, unchanged since; the picture is the same, byte for byte, as the
+one drawn on 2026-12-23.
 
 ## 7. What is not met
 

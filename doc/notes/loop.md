@@ -1,6 +1,7 @@
 # loop bench: the transistor run's start, model agreement, run time
 
-The loop bench (bench/loop.py) on the extracted ring core (build/extracted/ring_core.spice), the
+The loop bench (bench/loop.py) on the extracted ring core (build/extracted/ring_core.spice in the
+runs of sections 1-3; since commit 3f678bb the merged extraction build/layout/ring_core.spice), the
 other blocks on their schematics. "Old" is the bench of commit 97387f1, "new" the bench of this
 note. Runs named "sim" are `signoff sim signoff/chargetileclock.toml loop --corner C -j 1` of
 2026-12-23, two of them side by side on the 8-core machine beside the other work on it, CPU
@@ -104,3 +105,25 @@ at 743.7 MHz against band 5 at 860.2), so the band windows were not shortened.
 
 At ff the new bench gives step_mismatch_pct 13.00 % (15.63 in CI), lock_error_ps 4.615, ref_spur_dbc
 -46.87 (-47.27), power_mw 22.7057 (22.7050), 1097 s of CPU (sim, ff, 2026-12-23, one run beside others).
+
+## 4. Progress of `make loop`
+
+`signoff sim` sends a command bench's standard output and error to command.log in the run folder
+and prints only the figures once the bench ends, so `make loop` was silent for the whole run. The
+bench now writes a line as each ngspice run ends (run, deck, wall and CPU seconds of that run) to
+standard error, which lands in command.log, and appends it to the file that $BENCH_PROGRESS names;
+the loop target sets that to build/loop.progress and follows the file until signoff ends. The
+figures the bench prints are unchanged.
+
+`make loop`, 2026-12-24, sources of commit ac9ef62, beside three to six other runs on the 8-core
+machine: exit 0, 22.3 minutes wall, 1161.9 s of CPU (user + sys, /usr/bin/time over make). Thirteen
+progress lines came out as their runs ended, the first after 93 s. CPU seconds of each run:
+
+| run | char | fine | vctrl | settle | pump | refdrv | op_held1 | held1 | op_held2 | held2 | op | transistor | kvdd |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CPU (s) | 82.2 | 44.1 | 73.8 | 236.3 | 2.1 | 0.4 | 3.9 | 67.5 | 5.5 | 160.8 | 7.1 | 455.5 | 14.6 |
+
+Its figures: loop_band 4, loop_fine 7, loop_vpre_v 0.8034, loop_kvco_mhz_per_v 437.3, lock_error_ps
+6.517, static_phase_error_ps 5.071, settle_step_mismatch_pct 6.93, step_mismatch_pct 9.51,
+ref_spur_dbc -47.17, power_mw 18.3835, tr_kvco_mhz_per_v 447.9, loop_ring_ma 7.517. The filter as
+the bench reads it: R 43.746 kOhm, C1 39.101 pF, C2 1.999 pF, Icp 12.890 uA.
