@@ -18,12 +18,12 @@ The operating conditions and the clocks are listed in the table below.
 |---|---|
 | supply vdd | 1.8 V +-5 % (1.71 to 1.89 V) |
 | junction temperature | -40 to 125 C |
-| regulated rail vreg | 1.45 V from the bandgap pin (vbg, 1.2 V through 5 kOhm); vdd in bypass |
+| regulated rail vreg | 1.45 V from the bandgap pin (vbg, 1.2 V through 5 kOhm), vdd in bypass |
 | reference ref | 25 MHz, 1.8 V CMOS |
 | output clk_out | 400, 600, 800 MHz (ratio code 0, 1, 2), 1.8 V CMOS at the spine end |
 | spine load | 100 Ohm and 1 pF in three RC sections, ending in a kit clkbuf_16 |
 | controller clocks | ref (25 MHz) and div8, the ring divided by 8 (asynchronous to ref) |
-| sign-off corners | tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C; the oscillator rows are read at -40 and 125 C at each |
+| sign-off corners | tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C (the oscillator rows at -40 and 125 C at each) |
 
 ## 2. Block diagram
 
@@ -69,7 +69,7 @@ The IP's pins are listed in the table below. Levels are 1.8 V CMOS unless the ro
 | pin | direction | domain | description |
 |---|---|---|---|
 | vdd, vss | supply | | tile supply and ground |
-| vbg | in | analog | bandgap reference, 1.2 V, driven through 5 kOhm; draws no DC current |
+| vbg | in | analog | bandgap reference, 1.2 V, driven through 5 kOhm (it draws no DC current) |
 | ref | in | | 25 MHz reference (pll_ctrl's ref_clk) |
 | rst_n | in | asynchronous | reset, low active; released synchronously in each clock domain |
 | wr | in | ref | register write strobe |
@@ -77,11 +77,11 @@ The IP's pins are listed in the table below. Levels are 1.8 V CMOS unless the ro
 | wdata[7:0] | in | ref | write data |
 | rdata[7:0] | out | | read data of addr (combinational) |
 | clk_out | out | | output clock at the spine end |
-| lock, cal_fail, track_limit, ref_lost | out | ref | status flags, also in register 1 |
+| lock, cal_fail, track_limit, ref_lost | out | ref, div8 | status flags, also in register 1 (the watchdog in the div8 domain drops lock and sets ref_lost) |
 | vctrl, vreg | out | analog | control voltage and regulated rail, for observation only |
 
 The analog level (spice/chargetileclock.spice) and pll_ctrl are joined by the nets in the table
-below. pll_ctrl drives every code from ref_clk flops.
+below. pll_ctrl sets every code in its ref_clk domain.
 
 | net | from | to | description |
 |---|---|---|---|
@@ -90,8 +90,8 @@ below. pll_ctrl drives every code from ref_clk flops.
 | ratio[1:0] | pll_ctrl | fbdiv | 0, 1, 2 for N = 16, 24, 32 |
 | n24, n32 | pll_ctrl | cp | pump current for N = 24 or 32 (both low: N = 16) |
 | trim0, trim1 | pll_ctrl | cp | pump trim from register 0 |
-| pump_en, preset | pll_ctrl | cp | pump on; filter tied to vmid |
-| ldo_en, vwin_en | pll_ctrl | ldo, vwin | regulator and comparator enable (en on the analog level; the two are always equal) |
+| pump_en, preset | pll_ctrl | cp | pump on, filter tied to vmid |
+| ldo_en, vwin_en | pll_ctrl | ldo, vwin | regulator and comparator enable, always equal (one net, en, on the analog level) |
 | ss1, ss0 | pll_ctrl | ldo | soft-start tap, 3 = full rail |
 | byp | pll_ctrl | ldo | bypass |
 | pfd_hold | pll_ctrl | pfd | PFD held clear until the loop closes (model only, section 7) |
@@ -106,16 +106,17 @@ are listed in the table below.
 
 | address | bits | access | reset | description |
 |---|---|---|---|---|
-| 0 | [0] enable | read, write | 1 | 0 turns the regulator off and opens the loop; 1 starts the soft start |
+| 0 | [0] enable | read, write | 1 | 0 turns the regulator off and opens the loop, 1 starts the soft start |
 | 0 | [1] bypass | read, write | 0 | 1 runs the ring and pump from vdd through the bypass PMOS |
-| 0 | [3:2] ratio | read, write | 2 | 0, 1, 2 for N = 16, 24, 32; a write with ratio 3 is refused whole |
-| 0 | [5:4] trim | read, write | 0 | pump current x1 (0), x0.75 (1), x1.25 (2), x1 (3); acts at once |
+| 0 | [3:2] ratio | read, write | 2 | 0, 1, 2 for N = 16, 24, 32 (a write with ratio 3 is refused whole) |
+| 0 | [5:4] trim | read, write | 0 | pump current x1 (0), x0.75 (1), x1.25 (2), x1 (3), applied at once |
 | 0 | [7:6] | read | 0 | |
 | 1 | [0] lock | read | 0 | locked |
 | 1 | [1] cal_fail | read | 0 | no lock after the search and one retry |
 | 1 | [2] track_limit | read | 0 | drift asked for a leg beyond 0 or 7 |
-| 1 | [3] ref_lost | read | 0 | the reference stopped; clears at the next lock |
+| 1 | [3] ref_lost | read | 0 | the reference stopped, held until the next lock |
 | 1 | [6:4] band | read | 4 | band in use |
+| 1 | [7] | read | 0 | |
 | 2 | [2:0] fine | read | 3 | fine legs on |
 | 3 | | read | 0 | |
 
@@ -133,11 +134,11 @@ below, in the order of a start from reset.
 | OFF | regulator off, pump off, preset on, PFD held | until enable | SS (BYPW in bypass) |
 | SS (soft start) | regulator on, taps 0, 1, 2, 3 (0.75, 0.99, 1.22, 1.45 V at tt) | 4 x 63 cycles, 10.08 us | SETTLE |
 | SETTLE | pump off, preset on, PFD held, band 4, fine 3 | 25 cycles, 1 us | SEARCH |
-| SEARCH | successive approximation on band[2:0], then the nearer neighbour: four windows, each 8 cycles to settle and 16 counting div8 against 2N | 5.28 us from SETTLE to the close | LOCKWAIT |
-| LOCKWAIT (close) | preset off, pump on and PFD released on one reference edge; windows back to back | at most 8 windows (6.08 us) | LOCKED; else SETTLE once more, then CAL_FAIL |
+| SEARCH | successive approximation on band[2:0], then the nearer neighbour, in four windows of 8 cycles to settle and 16 counting div8 against 2N | 4.28 us (5.28 us from SETTLE to the close) | LOCKWAIT |
+| LOCKWAIT (close) | preset off, pump on and PFD released on one reference edge, windows back to back | at most 8 windows (6.08 us) | LOCKED, or else SETTLE once more and then CAL_FAIL |
 | LOCKED | lock 1, drift tracking | until loss | LOCKWAIT |
 | CAL_FAIL | cal_fail 1, pump off, preset on | until a write or reset | SETTLE |
-| BYPSW, BYPW (bypass change) | pump off and preset on, then byp; entering bypass waits 1 us, leaving runs the soft start | 1 cycle, then 1 us or 10.08 us | SETTLE |
+| BYPSW, BYPW (bypass change) | pump off and preset on, then byp (entering bypass waits 1 us, leaving runs the soft start) | 1 cycle, then 1 us or 10.08 us | SETTLE |
 
 Lock is declared when the count is within 1 of 2N in two windows running and lw has been low for
 16 reference cycles. Loss is a count off by more than 2 in two windows running, or lw high for 8
@@ -187,17 +188,17 @@ row is not judged.
 | ldo_rejection_100k | rail rejection at 100 kHz, 8 mA (dB) | >= 46 | 68.7 | 63.4 | 68.8 | ldo bench, schematic |
 | ldo_rejection_1m | rail rejection at 1 MHz, 8 mA (dB) | >= 40 | 61.1 | 59.5 | 60.1 | ldo bench, schematic |
 | ldo_rejection_10m_budget, ldo_rejection_10m | rail rejection at 10 MHz, 8 mA (dB) | >= 26 (stretch 30) | 40.8 | 39.5 | 40.1 | ldo bench, schematic |
-| ldo_off_rail | rail with en = 0 under the ring, 1.71 / 1.89 V (mV) | <= 100 | 0.15 / 3.65 | 0.23 / 0.93 | 0.13 / 28.5 | ldo_off bench, extracted ring on the rail |
+| ldo_off_rail | rail with en = 0 under the ring, 1.71 / 1.89 V (mV) | <= 100 | 0.15 / 3.65 | 0.23 / 0.93 | 0.13 / 28.5 | ldo_off bench, schematic regulator, extracted ring on the rail |
 | static_window | static phase error of pfd, pump and filter over the window (ps) | <= 40 | 15.6 | 28.1 | 8.5 | cp_pfd bench, schematic |
-| lock_typical, lock_corners | largest phase error over the last 20 cycles, N = 32, 1 ns step (ps) | <= 100 | 6.13 | 10.4 | 4.43 | loop bench, settling run |
-| static_phase_error | mean phase error over the last 20 cycles (ps) | printed | +5.0 | +8.2 | +1.9 | loop bench, settling run |
+| lock_typical, lock_corners | largest phase error over the last 20 cycles, N = 32, 1 ns step (ps) | <= 100 | 6.13 | 10.4 | 4.43 | loop bench, settling run, schematic with a behavioural ring |
+| static_phase_error | mean phase error over the last 20 cycles (ps) | printed | +5.0 | +8.2 | +1.9 | loop bench, settling run, schematic with a behavioural ring |
 | model_agreement | transistors against the model on a 400 ps phase step (%) | <= 20 | 9.36 | 11.25 | 13.66 | loop bench, transistor run, extracted |
 | reference_spur | reference spur at 800 MHz (dBc) | <= -32 | -47.1 | -52.6 | -47.0 | loop bench, transistor run, extracted |
 | power | IP power at 800 MHz, regulator included (mW) | <= 30 at tt | 18.4 | (15.0) | (22.7) | loop bench, transistor run, extracted |
 | loop_transistor_count, _sign | count errors, wrong sign of the correction | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run, extracted |
 | loop_transistor_start | first phase error of the transistor run against the 400 ps step (% of the step) | <= 10 | 0.26 | 0.39 | 0.26 | loop bench, transistor run, extracted |
 | loop_transistor_wander | the held ring's TIE spread over its last 33 edges before the opening (% of the step) | <= 10 | 0.26 | 0.10 | 0.51 | loop bench, transistor run, extracted |
-| loop_start_drift | vctrl drift before the settling run's first edge (mV) | <= 20 | 1.9 | 0.8 | 3.3 | loop bench, settling run |
+| loop_start_drift | vctrl drift before the settling run's first edge (mV) | <= 20 | 1.9 | 0.8 | 3.3 | loop bench, settling run, schematic with a behavioural ring |
 | bandwidth_low, bandwidth_high | loop bandwidth over N, window and temperature (MHz) | 0.6 to 2.5 | 0.87-1.94 | **0.184**-1.44 | 0.72-2.14 | model (sampled loop) |
 | peaking | closed-loop peaking (dB) | <= 2 | 1.26 | **3.04** | 1.44 | model (sampled loop) |
 | supply_tones | error from 10 mV tones at 0.1, 1, 10 MHz, regulated (ps p-p) | <= 100 | 19.9 | 39.2 | 10.6 | model |
@@ -217,7 +218,7 @@ the rail run for 164 ns, and the PFD then sees a 400 ps phase step. Random jitte
 are estimates built from the ring's impulse sensitivity and the .noise of the pump, filter and
 regulator, because ngspice has no periodic noise analysis and its devices are silent in transient.
 The regulator figures are taken at an 8 mA load. The ring draws 7.5, 6.3 and 9.1 mA at 800 MHz
-at tt, ss and ff (transistor run); at ff, -40 C and 9.5 mA the ldo bench gave 60.2 dB of rejection
+at tt, ss and ff (loop bench, control sweep, extracted), and at ff, -40 C and 9.5 mA the ldo bench gave 60.2 dB of rejection
 at 1 MHz and 40.1 dB at 10 MHz (development run of 2026-12-23, schematic).
 
 The drawn ring core measures 30204 um2 with 2434 fF of extracted wiring. DRC (Magic's full rules
@@ -242,7 +243,7 @@ Figure 2. The settling run's response to a 1 ns phase step at tt, N = 32, beside
 same reference edges: vctrl (top) and the phase error at the PFD (bottom). Regulator, pfd, pump,
 filter and vwin on their schematics; ring and dividers behavioural, fitted to the extracted core.
 Run: `make loop` (`signoff sim signoff/chargetileclock.toml loop --corner tt`), 2026-12-24, on
-the sources of commit ac9ef62, 19.4 CPU-minutes and 22.3 minutes wall beside other runs. This run
+the sources of commit ac9ef62, 19.4 CPU-minutes and 22.3 minutes wall at a load average of 7 to 11 on 8 cores. This run
 gives lock_error_ps 6.517, static_phase_error_ps 5.071, step_mismatch_pct 9.51, ref_spur_dbc
 -47.17 and power_mw 18.38; they differ from section 5's tt column by the ring's numerical noise,
 because the extraction's capacitors have been written in a sorted order since commit 3e8efec.
@@ -267,7 +268,8 @@ one drawn on 2026-12-23.
 
 ## 7. What is not met
 
-The rows and parts below are open, each with its reason in signoff/pending, which CI prints.
+The rows and parts below are open. Each stands in signoff/pending with its reason and its run,
+and CI prints that list.
 
 Rows of the specification that miss their limit:
 
@@ -290,9 +292,11 @@ Parts not built yet:
 - The logic's OpenROAD flow, so the flow rows (DRC and setup and hold slack at the slow and fast
   corners) are not measured.
 - The second circuit fault.
-- The transistor PFD has no hold input for pll_ctrl's pfd_hold; the model's PFD has one.
+- A hold input on the transistor PFD for pll_ctrl's pfd_hold. Only the model's PFD has one, so on
+  transistors the PFD is not held clear while the loop is open.
 
-Block targets of the plan that are missed on development benches, and costs:
+Targets of the architecture (chargetileclock: architecture, "Blocks and budgets" and "Budgets")
+that are missed on development benches, and run costs:
 
 - The PFD's reset overlap is 404 ps at ss, over 250-400 ps.
 - The pump's static phase error at ss, -40 C is 59.9 ps, over 40 ps; static_window's figure also
@@ -300,7 +304,7 @@ Block targets of the plan that are missed on development benches, and costs:
 - The preset settles vctrl and C1 within 5 mV of vmid in 1.1-2.0 us, longer than the search's 1 us
   wait.
 - Kvco at the lock bands spans 166-615 MHz/V over the window, against 350-700 MHz/V; the ring draws
-  7.5 mA at tt and 9.2 mA at ff at 800 MHz, over 6 mA; the 800 MHz band drifts by -10.5 % at ff
+  7.5 mA at tt and 9.1 mA at ff at 800 MHz, over 6 mA; the 800 MHz band drifts by -10.5 % at ff
   from -40 to 125 C, over 10 %; the control settles with a time constant of 3.2-6.3 ns.
 - The filter's R and C spread beyond the loop budget's allowance over the kit's corners.
 - The osc, loop and model benches take longer than their run-time budgets, and a whole CI run takes

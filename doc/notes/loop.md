@@ -115,7 +115,7 @@ standard error, which lands in command.log, and appends it to the file that $BEN
 the loop target sets that to build/loop.progress and follows the file until signoff ends. The
 figures the bench prints are unchanged.
 
-`make loop`, 2026-12-24, sources of commit ac9ef62, beside three to six other runs on the 8-core
+`make loop`, 2026-12-24, sources of commit ac9ef62, at a load average of 7 to 11 on the 8-core
 machine: exit 0, 22.3 minutes wall, 1161.9 s of CPU (user + sys, /usr/bin/time over make). Thirteen
 progress lines came out as their runs ended, the first after 93 s. CPU seconds of each run:
 
