@@ -27,13 +27,14 @@ the sequencer's timing, the results at each corner with their runs, the plots, a
 ## Results
 
 The ring core is drawn; every osc, loop and model figure below comes from its extraction
-(capacitance only, by Magic, equal parallel fingers merged: layout/ring_core_pex.tcl) with the
-other blocks on their schematics, or from the real-number model fitted to those runs at the
-corner, as the row says. All come from one whole run on a clean clone of commit 3f678bb,
-`.ci/run` (`signoff run signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`),
-2026-12-23, 21:56 UTC, 8 cores, 36.1 minutes and 199.4 CPU-minutes (doc/run-times.md). Where a row is read at both temperature
-ends the cell gives -40 C / 125 C. A figure in **bold** misses its limit, and signoff/pending
-gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
+(capacitance only, by Magic, equal parallel fingers merged: layout/ring_core_pex.tcl) with the other
+blocks on their schematics, or from the real-number model fitted to those runs at the corner, as the
+row says. All come from one whole run on a clean clone of commit 3f678bb, `.ci/run` (`signoff run
+signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`), 2026-12-23, 21:56 UTC, 8
+cores, 36.1 minutes and 199.4 CPU-minutes (doc/run-times.md). Where a row is read at both
+temperature ends the cell gives -40 C / 125 C. A figure in **bold** misses its limit, and
+signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40
+C.
 
 | row | figure (run) | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -75,34 +76,33 @@ gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -
 | flow rows | | | not built yet | | |
 
 The drawn ring core measures 30204 um2 (ring_core.area_um2) with 2434 fF of extracted wiring
-(ring_core.wiring_fF); drc (Magic's full rules and the kit's KLayout deck) and lvs (254 devices,
-19 ports) pass, and the layout fault layout_mim_group is caught by lvs. The compacted layout (even
+(ring_core.wiring_fF); drc (Magic's full rules and the kit's KLayout deck) and lvs (254 devices, 19
+ports) pass, and the layout fault layout_mim_group is caught by lvs. The compacted layout (even
 finger counts with inner output drains, band MIMs in two rows, spaced channels) slows band 7 to
-0.79-0.82 of the schematic (doc/notes/ring_layout.md, section 3), so range_high and
-ring_range_high are met at every corner and band 7's search point at ss still misses. The benches
-simulate the drawn core as Magic extracts it with equal parallel fingers written as one device
-with M (and the kit's mult for its mismatch): the sign-off tool's own extraction of the same GDS
-holds 489 devices against these 254, with the same 2434 fF, and runs the ring 2.5 times slower at
-the same frequency (doc/notes/ring_layout.md, section 3.1).
-The fourth round (a native V-to-I, a mirror and an lvt diode set the control gate) holds Kvco at
-the lock bands to 166-615 MHz/V over the whole window, against 164-1142 before; its control
-settles with a time constant of 2.4-6.2 ns, which the osc, loop and model benches wait for and
-the model carries as a lag (tau_ctrl). The loop bench locks 800 MHz at tt, ss and ff on the
-extracted core (Kvco at the lock point in the held level 453 / 251 / 538 MHz/V; the ring draws
-7.5 / 6.3 / 9.1 mA there). Its lock figures come from the settling run (ring and dividers
-behavioural, fitted to the corner's characterisation of the extracted core; regulator, pfd, pump,
-filter and vwin on transistors; 5 us at N = 32 with the reference 1 ns late); model agreement,
-spur, count, sign and power come from ten reference cycles of the whole level on transistors,
-which start in lock: vctrl and C1 are held by a bench switch of kit devices while the ring and
-the rail run for 164 ns, and the PFD sees its first edges with a 400 ps step. Bandwidth and
-peaking are those of the sampled loop at the window's ends and vmid, at the corner's temperature
-and both ends, with the ring's vctrl capacitance in the filter; the filter as built is held to
-the same loop cases by bench/lpf_budget.py, which catches the circuit fault lpf_c1_units (C1 of
-five plates: peaking 4.53 dB). The regulator figures are at an 8 mA load, above the ring's
-current at tt and ss but under its 9.1 mA at ff; a development run at ff, -40 C and 9.5 mA gave
-60.2 dB at 1 MHz and 40.1 dB at 10 MHz (doc/notes/ldo.md). The logic bench runs thirteen cases. The crossings of the corners (slow
-and cold, fast and hot at 1.71 V, passives against transistors) were run once outside CI for the
-blocks other than the ring: doc/notes/crossings.md.
+0.79-0.82 of the schematic (doc/notes/ring_layout.md, section 3), so range_high and ring_range_high
+are met at every corner and band 7's search point at ss still misses. The benches simulate the drawn
+core as Magic extracts it with equal parallel fingers written as one device with M (and the kit's
+mult for its mismatch): the sign-off tool's own extraction of the same GDS holds 489 devices against
+these 254, with the same 2434 fF, and runs the ring 2.5 times slower at the same frequency
+(doc/notes/ring_layout.md, section 3.1). The fourth round (a native V-to-I, a mirror and an lvt
+diode set the control gate) holds Kvco at the lock bands to 166-615 MHz/V over the whole window,
+against 164-1142 before; its control settles with a time constant of 2.4-6.2 ns, which the osc, loop
+and model benches wait for and the model carries as a lag (tau_ctrl). The loop bench locks 800 MHz
+at tt, ss and ff on the extracted core (Kvco at the lock point in the held level 453 / 251 / 538
+MHz/V; the ring draws 7.5 / 6.3 / 9.1 mA there). Its lock figures come from the settling run (ring
+and dividers behavioural, fitted to the corner's characterisation of the extracted core; regulator,
+pfd, pump, filter and vwin on transistors; 5 us at N = 32 with the reference 1 ns late); model
+agreement, spur, count, sign and power come from ten reference cycles of the whole level on
+transistors, which start in lock: vctrl and C1 are held by a bench switch of kit devices while the
+ring and the rail run for 164 ns, and the PFD sees its first edges with a 400 ps step. Bandwidth and
+peaking are those of the sampled loop at the window's ends and vmid, at the corner's temperature and
+both ends, with the ring's vctrl capacitance in the filter; the filter as built is held to the same
+loop cases by bench/lpf_budget.py, which catches the circuit fault lpf_c1_units (C1 of five plates:
+peaking 4.53 dB). The regulator figures are at an 8 mA load, above the ring's current at tt and ss
+but under its 9.1 mA at ff; a development run at ff, -40 C and 9.5 mA gave 60.2 dB at 1 MHz and 40.1
+dB at 10 MHz (doc/notes/ldo.md). The logic bench runs thirteen cases. The crossings of the corners
+(slow and cold, fast and hot at 1.71 V, passives against transistors) were run once outside CI for
+the blocks other than the ring: doc/notes/crossings.md.
 
 ## Set-up and the two commands
 

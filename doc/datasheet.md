@@ -217,9 +217,9 @@ cycles, started in lock: vctrl and C1 are held by a bench switch of kit devices 
 the rail run for 164 ns, and the PFD then sees a 400 ps phase step. Random jitter and phase noise
 are estimates built from the ring's impulse sensitivity and the .noise of the pump, filter and
 regulator, because ngspice has no periodic noise analysis and its devices are silent in transient.
-The regulator figures are taken at an 8 mA load. The ring draws 7.5, 6.3 and 9.1 mA at 800 MHz
-at tt, ss and ff (loop bench, control sweep, extracted), and at ff, -40 C and 9.5 mA the ldo bench gave 60.2 dB of rejection
-at 1 MHz and 40.1 dB at 10 MHz (development run of 2026-12-23, schematic).
+The regulator figures are taken at an 8 mA load. The ring draws 7.5, 6.3 and 9.1 mA at 800 MHz at
+tt, ss and ff (loop bench, control sweep, extracted), and at ff, -40 C and 9.5 mA the ldo bench gave
+60.2 dB of rejection at 1 MHz and 40.1 dB at 10 MHz (development run of 2026-12-23, schematic).
 
 The drawn ring core measures 30204 um2 with 2434 fF of extracted wiring. DRC (Magic's full rules
 and the kit's KLayout deck) and LVS (254 devices, 19 ports) pass in the same run.
@@ -242,9 +242,10 @@ control has settled for 32 ns. Run: `signoff sim bench/dev/plots.toml tuning --c
 Figure 2. The settling run's response to a 1 ns phase step at tt, N = 32, beside the model's on the
 same reference edges: vctrl (top) and the phase error at the PFD (bottom). Regulator, pfd, pump,
 filter and vwin on their schematics; ring and dividers behavioural, fitted to the extracted core.
-Run: `make loop` (`signoff sim signoff/chargetileclock.toml loop --corner tt`), 2026-12-24, on
-the sources of commit ac9ef62, 19.4 CPU-minutes and 22.3 minutes wall at a load average of 7 to 11 on 8 cores. This run
-gives lock_error_ps 6.517, static_phase_error_ps 5.071, step_mismatch_pct 9.51, ref_spur_dbc
+Run: `make loop` (`signoff sim signoff/chargetileclock.toml loop --corner tt`), 2026-12-24, on the
+sources of commit ac9ef62, 19.4 CPU-minutes and 22.3 minutes wall at a load average of 7 to 11 on 8
+cores. This run gives lock_error_ps 6.517, static_phase_error_ps 5.071, step_mismatch_pct 9.51,
+ref_spur_dbc
 -47.17 and power_mw 18.38; they differ from section 5's tt column by the ring's numerical noise,
 because the extraction's capacitors have been written in a sorted order since commit 3e8efec.
 

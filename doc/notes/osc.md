@@ -1,8 +1,10 @@
 # osc bench: schedule, settling of the first read, run time
 
 The osc bench (bench/osc.spice) on the extracted ring core (build/extracted/ring_core.spice, written
-by `signoff extract signoff/ring_core.toml ring_core`), trap, 20 ps steps. "Old" is the bench of
-commit 62eb4f6, kept as bench/dev/osc_ref.spice; "new" is the present bench. All runs are development
+by `signoff extract signoff/ring_core.toml ring_core`; since commit 3f678bb the benches simulate the
+merged extraction build/layout/ring_core.spice), trap, 20 ps steps. "Old" is the bench of
+commit 62eb4f6, kept as bench/dev/osc_ref.spice; "new" in sections 1-5 is the bench of commit
+97387f1 (kept as bench/dev/osc_base.spice), and section 6 gives the present bench. All runs are development
 runs of 2026-12-23 on the extracted core, one ngspice thread each, beside five to eight other
 simulations on the same 8-core machine.
 
