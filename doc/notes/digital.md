@@ -30,7 +30,11 @@ PFD's fb input on retime's q.
 | ss | 1.8 (2.2 fails) | 1.2 | 336 |
 | ff | 2.6 (3.0 fails) | 2.0 | 201 |
 
-The ff target of 2.0 GHz is provisional until the ring's fastest bypass frequency is measured.
+The targets in the table were provisional. The ring's fastest bypass frequency is now measured on
+the extracted core (osc.bypass_fmax_mhz, clean-clone CI run of 2026-12-23, commit 3f678bb): 1615 /
+1343 MHz at tt -40 / 125 C, 1211 / 1062 at ss, 2046 / 1649 at ff, so 1.2 x the fastest is 1.94,
+1.45 and 2.46 GHz. Each div2_fmax_ghz above clears it at the corner's own temperature, and the
+crossings run at ss -40 C, where the ss ring is fastest, gives 1.6 GHz (section "Crossings").
 
 ## retime (d clk q vdd vss)
 
@@ -184,6 +188,6 @@ process and supply. The present loop gives 382 ps there and 404 ps at ss, 125 C.
 ## Not done
 
 - The reset overlap within 400 ps at ss (404 ps at 125 C; 382 ps at -40 C, on the flops' outputs).
-- Delay against vdd of div2 and retime (architecture, "Figures": the model's characterisation).
+- Delay against vdd of div2 and retime on these benches; the model bench measures it on its own deck
+  (bench/model_delay.spice) at each corner.
 - Mismatch samples (the vwin trip points and the lw delay are the figures where matching matters).
-- The ff div2 target (2.0 GHz) is provisional until the ring's fastest bypass frequency is known.
