@@ -43,8 +43,9 @@ def main() -> None:
                 math.ceil(np.max(10 * np.log10(total / 2)) / 10) * 10 + 10)
     ax.grid(True, which="both", linewidth=0.3)
     ax.legend(fontsize=8, loc="lower left")
-    ax.set_title(f"Phase noise by source at 800 MHz, model (an estimate), {data['corner']} "
-                 f"{data['temp_c']:g} C\n{data['rj_rms_ps']:.2f} ps rms, 10 kHz-12.5 MHz; {args.run}",
+    ax.set_title(f"Phase noise by source at 800 MHz, {data['corner']} {data['temp_c']:g} C, an estimate: "
+                 f"{data['rj_rms_ps']:.2f} ps rms from 10 kHz to 12.5 MHz\n"
+                 f"model fitted to the extracted ring core and the other blocks' schematics\n{args.run}",
                  fontsize=8)
     fig.tight_layout()
     fig.savefig(args.png)

@@ -255,7 +255,7 @@ Figure 3. Phase noise at 800 MHz by source at tt, 27 C, an estimate from the mod
 impulse sensitivity with its device noise, and the .noise of the regulator, filter resistor and
 pump, each through the loop's transfer; the integration band is shaded. Extracted ring core, other
 blocks on their schematics. Run: `signoff sim signoff/chargetileclock.toml model --corner tt`,
-2026-12-24, on branch commit RUN_MODEL.
+2026-12-24, on commit 8b4181e, 12.8 CPU-minutes. It gives rj_rms_ps 5.14, as in section 5.
 
 ![Ring core layout](ring_core_layout.png)
 
