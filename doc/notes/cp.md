@@ -63,7 +63,9 @@ first cut's 28 kOhm, 48 pF and 2 pF.
 
 ## Figures (schematic)
 
-`bench/cp.spice` (N = 32, trim 00 unless named; out held by a source for the DC part):
+`bench/cp.spice` (N = 32, trim 00 unless named; out held by a source for the DC part;
+`signoff sim bench/dev/cp.toml cp --corner tt,ss,ff`, 2026-12-24, schematic, with the filter of
+section "lpf"):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -74,11 +76,12 @@ first cut's 28 kOhm, 48 pF and 2 pF.
 | leak_na (idle, 0.75 V) | 0.00016 | 0.114 | 0.00015 |
 | leak_max_na (idle, 0.35-1.15 V) | 0.0028 | 0.163 | 0.0026 |
 | pump_power_mw (from vreg) | 0.0455 | 0.0377 | 0.0557 |
-| cp_offset_1ns_ps (third cycle) | -10.7 | -3.8 | -14.0 |
-| cp_offset_300ps_ps (third cycle) | -29.4 | -15.4 | -21.5 |
+| cp_offset_1ns_ps (third cycle) | -9.8 | -1.8 | -15.0 |
+| cp_offset_300ps_ps (third cycle) | -28.7 | -14.0 | -22.5 |
 
-Icp follows vbg/R0 by design: Icp x R(lpf) is 0.360 V at tt, 0.359 V at ss and 0.374 V at ff (the
-ff vbg is 2% high), against 0.358 V nominal. The offsets are the net charge per cycle of UP and DN
+Icp follows vbg/R0 by design: Icp x R(lpf) is 0.563 V at tt, 0.553 V at ss and 0.575 V at ff (the
+ff vbg is 2% high), against 0.559 V nominal. The currents are those of the runs of 2026-12-22 to
+the digit; the offsets moved by up to 2 ps with the new filter. The offsets are the net charge per cycle of UP and DN
 pulses together, into the real lpf at 0.75 V, divided by icp_up (negative: down wins).
 
 `bench/dev/cp_trim.spice` (N = 32, out 0.75 V, UP on; the last column with pump_en low):

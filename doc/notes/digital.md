@@ -24,6 +24,9 @@ a segment passes when the third output's period, over two periods from 8 ns into
 8 input periods within 1%. Loads: 20 fF on every net between blocks, a kit cell on q3 (fbdiv), the
 PFD's fb input on retime's q.
 
+`signoff sim bench/dev/digital.toml div2 --corner tt,ss,ff`, 2026-12-24, schematic (the same
+figures as the runs of 2026-12-22):
+
 | corner | div2_fmax_ghz | target (1.2 x fastest bypass, provisional) | retime_clk_q_ps |
 |---|---|---|---|
 | tt | 2.2 (2.6 fails) | 1.6 | 255 |

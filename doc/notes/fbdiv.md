@@ -62,7 +62,8 @@ releases the reset at 32 ns and steps ratio 2 -> 1 -> 0 at 500 and 900 ns; fb dr
 (stand-in for retime) and 20 fF wire loads sit on the nets between blocks. Each period figure is
 the mean of four periods in its code's window; a measure that fails leaves no figure printed.
 
-`signoff sim bench/dev/fbdiv.toml fbdiv --corner C`, schematic (the kit cells' SPICE, no layout):
+`signoff sim bench/dev/fbdiv.toml fbdiv --corner tt,ss,ff`, 2026-12-24, schematic (the kit cells'
+SPICE, no layout):
 
 | corner | fb_period_n4_ns | fb_period_n3_ns | fb_period_n2_ns | fb_high_ns |
 | --- | --- | --- | --- | --- |
