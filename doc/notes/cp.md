@@ -80,11 +80,12 @@ section "lpf"):
 | cp_offset_300ps_ps (third cycle) | -28.7 | -14.0 | -22.5 |
 
 Icp follows vbg/R0 by design: Icp x R(lpf) is 0.563 V at tt, 0.553 V at ss and 0.575 V at ff (the
-ff vbg is 2% high), against 0.559 V nominal. The currents are those of the runs of 2026-12-22 to
+ff vbg is 2% high), against 0.559 V nominal. The currents repeat the earlier table of this note to
 the digit; the offsets moved by up to 2 ps with the new filter. The offsets are the net charge per cycle of UP and DN
 pulses together, into the real lpf at 0.75 V, divided by icp_up (negative: down wins).
 
-`bench/dev/cp_trim.spice` (N = 32, out 0.75 V, UP on; the last column with pump_en low):
+`bench/dev/cp_trim.spice` (N = 32, out 0.75 V, UP on; the last column with pump_en low;
+`signoff sim bench/dev/cp.toml cp_trim --corner tt,ss,ff`, 2026-12-24, schematic):
 
 | corner | trim 00 | 01 | 10 | 11 | I(out), pump_en low |
 |---|---|---|---|---|---|
@@ -93,13 +94,13 @@ pulses together, into the real lpf at 0.75 V, divided by icp_up (negative: down 
 | ff | 15.334 uA | 11.611 uA (x0.757) | 19.049 uA (x1.242) | 15.347 uA | 0.007 nA |
 
 `bench/dev/cp_dyn.spice`, 0.3 ns pulses, net charge per cycle / 12.8 uA after 11 cycles, at three
-control voltages:
+control voltages (`signoff sim bench/dev/cp.toml cp_dyn --corner tt,ss,ff`, 2026-12-24, schematic):
 
 | corner | 0.45 V | 0.75 V | 1.1 V |
 |---|---|---|---|
-| tt | -60.7 ps | -28.2 ps | +124.6 ps |
-| ss | -80.2 ps | -14.4 ps | +215.2 ps |
-| ff | -50.8 ps | -22.2 ps | +42.9 ps |
+| tt | -60.6 ps | -28.2 ps | +124.9 ps |
+| ss | -80.8 ps | -15.1 ps | +214.3 ps |
+| ff | -50.9 ps | -22.2 ps | +43.1 ps |
 
 `bench/cp_preset.spice` (pump off, preset rising at 10 ns, vmid 0.725 V, the window's centre,
 through 5 kOhm; `signoff sim bench/dev/cp.toml cp_preset --corner C`, schematic, 2026-12-22, about
