@@ -149,9 +149,11 @@ the target (as in bypass at 400 MHz on fast parts). The watchdog in the div8 dom
 and lock and sets ref_lost when no reference edge arrives for 1.5 reference periods while the loop
 is closed (31 div8 periods while it is open); the reference's return starts a search.
 
-The times from a start in the table below are those of the logic bench (Icarus, pll_ctrl on the
-real-number model with the parameter files that the model bench fitted on 2026-12-22 to the
-schematic ring), run on 2026-12-23; the relock row is also a row of section 5.
+The times from a start in the table below are those of the logic bench, run on 2026-12-23: pll_ctrl
+in Icarus on the real-number model with the parameter files committed in model/. Those files were
+fitted by the model bench on 2026-12-22 to the third-round schematic ring and the filter of that
+day (19.6 kOhm, 62 pF), not to the extracted core and the present filter. Section 5's relock row
+is the model bench's own run at each corner, fitted in that run.
 
 | event | tt | ss |
 |---|---|---|
@@ -227,7 +229,8 @@ and the kit's KLayout deck) and LVS (254 devices, 19 ports) pass in the same run
 ## 6. Plots
 
 The four plots below are committed PNGs, drawn by doc/plots.py, doc/plot_noise.py and
-doc/layout_png.py (`make plots` redraws them all).
+doc/layout_png.py. `make plots` redraws them all; the plots here were made on 2026-12-24 by the
+same commands, run one at a time.
 
 ![Tuning curves](tuning_tt.png)
 
