@@ -153,7 +153,7 @@ About 45 s a corner. No miss.
 ## lpf
 
 Bench bench/dev/cross_lpf.spice. It is an AC admittance at 100 kHz with both ports at 0.75 V. The
-target is the architecture's 28 kOhm, 48 pF and 2 pF, with the spread that the loop's budget allows
+first table is the first cut's filter (runs of 2026-12-22), whose target is the architecture's 28 kOhm, 48 pF and 2 pF, with the spread that the loop's budget allows
 (R +-14%, C +-11%; chargetileclock: architecture, "Budgets").
 
 | figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rlow | ff_rhigh |
@@ -166,6 +166,19 @@ target is the architecture's 28 kOhm, 48 pF and 2 pF, with the spread that the l
 
 Under 1 s a corner. R moves with the res corner and, at the same corner, by about 9% from -40 to
 125 C (ss_cold against ss). C moves with the cap corner alone.
+
+The filter has since changed to 43.7 kOhm, 39 pF and 2 pF (doc/notes/cp.md, section "lpf"). The
+same bench on it (`signoff sim bench/dev/crossings_lpf.toml lpf --corner C`, 2026-12-24, schematic;
+its printed dev_pct figures and rows still compare with the first cut's 28 kOhm and 48 pF, so they
+are not used here):
+
+| figure | tt | ss | ff | ss_cold | ff_hot_lv | ss_rlow | ff_rhigh |
+|---|---|---|---|---|---|---|---|
+| R (kOhm) | 43.75 | 51.09 | 37.51 | 46.83 | 40.93 | 38.27 | 50.08 |
+| R against tt | +0.0% | +16.8% | -14.2% | +7.0% | -6.4% | -12.5% | +14.5% |
+| C1 (pF) | 39.10 | 43.88 | 34.58 | 43.88 | 34.58 | 34.58 | 43.88 |
+| C1 against tt | +0.0% | +12.2% | -11.6% | +12.2% | -11.6% | -11.6% | +12.2% |
+| zero 1/(2 pi R C1) (kHz) | 93.0 | 71.0 | 122.7 | 77.5 | 112.5 | 120.3 | 72.4 |
 
 ## d2s
 
