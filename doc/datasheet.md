@@ -305,8 +305,8 @@ that are missed on development benches, and run costs:
 - The PFD's reset overlap is 404 ps at ss, over 250-400 ps.
 - The pump's static phase error at ss, -40 C is 59.9 ps, over 40 ps; static_window's figure also
   moves with the simulation step (5.5 ps at 10 ps, 15.6 ps at the bench's 20 ps, tt).
-- The preset settles vctrl and C1 within 5 mV of vmid in 1.1-2.0 us, longer than the search's 1 us
-  wait.
+- The preset settles vctrl and C1 within 5 mV of vmid in 1.0-1.7 us with the present filter
+  (cp_preset bench, five corners, 2026-12-24, schematic), longer than the search's 1 us wait.
 - Kvco at the lock bands spans 166-615 MHz/V over the window, against 350-700 MHz/V; the ring draws
   7.5 mA at tt and 9.1 mA at ff at 800 MHz, over 6 mA; the 800 MHz band drifts by -10.5 % at ff
   from -40 to 125 C, over 10 %; the control settles with a time constant of 3.2-6.3 ns.

@@ -114,6 +114,15 @@ through 5 kOhm; `signoff sim bench/dev/cp.toml cp_preset --corner C`, schematic,
 
 With vmid at 0.75 V the same bench read 1362 / 1487, 1661 / 1851 and 1141 / 1213 ns at tt, ss and ff.
 
+With the present filter (39 pF, 43.7 kOhm; `signoff sim bench/dev/cp.toml cp_preset --corner C`,
+2026-12-24, schematic) the preset settles sooner but still not within the search's 1 us wait:
+
+| figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| preset_settle_lo_ns (from 0.2 V) | 1101 | 1337 | 926 | 1313 | 1001 |
+| preset_settle_hi_ns (from 1.3 V) | 1222 | 1516 | 1000 | 1661 | 1112 |
+| preset_settle_ns | 1222 | 1516 | 1000 | **1661** | 1112 |
+
 ## Locked offset with the real pfd
 
 `bench/dev/cp_locked.spice` drives the pump with the real pfd as the loop does: ref through a kit
