@@ -303,7 +303,8 @@ Targets of the architecture (chargetileclock: architecture, "Blocks and budgets"
 that are missed on development benches, and run costs:
 
 - The PFD's reset overlap is 404 ps at ss, over 250-400 ps.
-- The pump's static phase error at ss, -40 C is 59.9 ps, over 40 ps; static_window's figure also
+- The pump's static phase error at ss, -40 C is 60.1 ps, over 40 ps (cp_pfd bench, 2026-12-24,
+  schematic); static_window's figure also
   moves with the simulation step (5.5 ps at 10 ps, 15.6 ps at the bench's 20 ps, tt).
 - The preset settles vctrl and C1 within 5 mV of vmid in 1.0-1.7 us with the present filter
   (cp_preset bench, five corners, 2026-12-24, schematic), longer than the search's 1 us wait.

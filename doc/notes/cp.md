@@ -170,6 +170,10 @@ Development row cp_static (max 40 ps). Figures from `signoff sim bench/dev/cp.to
 | dmp_lo / mid / hi_mv (dmp - out) | -0.10 / -0.07 / -0.05 | +0.74 / +0.57 / +0.29 | +0.08 / +0.05 / +0.04 | -1.18 / -0.59 / -0.72 | +0.41 / +0.33 / +0.33 |
 | wall time | 2 min 36 s | 2 min 43 s | 2 min 33 s | 2 min 36 s | 2 min 50 s |
 
+With the present filter (39 pF, 43.7 kOhm) the same deck at ss, -40 C gives +40.8 / +60.1 / -35.5 ps
+at 0.50 / 0.725 / 0.95 V, static_max_ps 60.1 (`signoff sim signoff/chargetileclock.toml cp_pfd
+--corner ss --at temp=-40`, 2026-12-24, schematic, 174 s of CPU).
+
 The table below is the same deck with the middle point at 0.75 V (the first cut's vmid), from
 earlier runs:
 
