@@ -248,8 +248,7 @@ filter and vwin on their schematics; ring and dividers behavioural, fitted to th
 Run: `make loop` (`signoff sim signoff/chargetileclock.toml loop --corner tt`), 2026-12-24, on the
 sources of commit ac9ef62, 19.4 CPU-minutes and 22.3 minutes wall at a load average of 7 to 11 on 8
 cores. This run gives lock_error_ps 6.517, static_phase_error_ps 5.071, step_mismatch_pct 9.51,
-ref_spur_dbc
--47.17 and power_mw 18.38; they differ from section 5's tt column by the ring's numerical noise,
+ref_spur_dbc -47.17 and power_mw 18.38. They differ from section 5's tt column by the ring's numerical noise,
 because the extraction's capacitors have been written in a sorted order since commit 3e8efec.
 
 ![Phase noise by source](noise_tt.png)
@@ -273,7 +272,8 @@ one drawn on 2026-12-23.
 ## 7. What is not met
 
 The rows and parts below are open. Each stands in signoff/pending with its reason and its run,
-and CI prints that list.
+and CI prints that list. Where a figure below comes from a newer run than the list's, that run is
+named here.
 
 Rows of the specification that miss their limit:
 
@@ -304,8 +304,8 @@ that are missed on development benches, and run costs:
 
 - The PFD's reset overlap is 404 ps at ss, over 250-400 ps.
 - The pump's static phase error at ss, -40 C is 60.1 ps, over 40 ps (cp_pfd bench, 2026-12-24,
-  schematic); static_window's figure also
-  moves with the simulation step (5.5 ps at 10 ps, 15.6 ps at the bench's 20 ps, tt).
+  schematic). static_window's figure also moves with the simulation step (5.5 ps at 10 ps and
+  15.6 ps at the bench's 20 ps, tt).
 - The preset settles vctrl and C1 within 5 mV of vmid in 1.0-1.7 us with the present filter
   (cp_preset bench, five corners, 2026-12-24, schematic), longer than the search's 1 us wait.
 - Kvco at the lock bands spans 166-615 MHz/V over the window, against 350-700 MHz/V; the ring draws
