@@ -248,9 +248,10 @@ filter and vwin on their schematics; ring and dividers behavioural, fitted to th
 Run: `make loop` (`signoff sim signoff/chargetileclock.toml loop --corner tt`), 2026-12-24, on the
 sources of commit ac9ef62, 19.4 CPU-minutes and 22.3 minutes wall at a load average of 7 to 11 on 8
 cores. This run gives lock_error_ps 6.517, static_phase_error_ps 5.071, step_mismatch_pct 9.51,
-ref_spur_dbc -47.17 and power_mw 18.38. Its sources differ from those of section 5's run only in comments, progress output and
-the Makefile's sorting of the extracted capacitors (commit 3e8efec), which changes the ring's
-numerical trajectory; the figures move by that much (doc/failures.md, Sign-off run time).
+ref_spur_dbc -47.17 and power_mw 18.38. Its sources differ from those of section 5's run only in
+comments, progress output and the Makefile's sorting of the extracted capacitors (commit 3e8efec),
+which changes the ring's numerical trajectory; the figures move by that much (doc/failures.md,
+Sign-off run time).
 
 ![Phase noise by source](noise_tt.png)
 
