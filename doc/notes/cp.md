@@ -10,17 +10,24 @@ res/cap low). vreg is a 1.45 V source in these benches (the ldo is benched on it
 
 ## lpf
 
-R1 28 kOhm (vctrl-c1) in res_high_po 0.35 um wide, L = 27.17 um; C1 48 pF (c1-vss) as 27 plates of
+R1 43.7 kOhm (vctrl-c1) in res_high_po 0.35 um wide, L = 43.0 um; C1 39 pF (c1-vss) as 22 plates of
 29.66 x 29.66 um; C2 2 pF (vctrl-vss) as 2 plates of 22.2 x 22.2 um, all cap_mim_m3_1 with the
 bottom plate (c1 pin) on vss. The kit's cap_mim_m3_1 model is C = 2.0 fF/um2 x (W + dw)(L + dw) per
 plate (dw about 0.15 um), with no perimeter term and no bottom-plate parasitic; res_high_po 0.35 um
-is about 0.995 kOhm/um plus 0.96 kOhm of heads. Measured by `bench/dev/cp_lpf.spice` (AC at 100 kHz):
+is about 0.995 kOhm/um plus 0.96 kOhm of heads. The values were chosen on the sampled loop with the
+ring's measured Kvco and control lag (the reasons stand beside the devices in cells/lpf.sch); the
+first cut was 28 kOhm, 48 pF and 2 pF. Measured by `bench/dev/cross_lpf.spice` (AC at 100 kHz;
+`signoff sim bench/dev/crossings_lpf.toml lpf --corner tt,ss,ff`, 2026-12-24, schematic):
 
-| corner | R (kOhm) | C1 (pF) | C2 (pF) |
-|---|---|---|---|
-| tt | 28.00 | 47.99 | 2.00 |
-| ss | 33.18 | 53.81 | 2.25 |
-| ff | 24.38 | 42.41 | 1.76 |
+| corner | R (kOhm) | C1 (pF) | C2 (pF) | zero (kHz) |
+|---|---|---|---|---|
+| tt | 43.75 | 39.10 | 2.00 | 93.0 |
+| ss | 51.09 | 43.88 | 2.25 | 71.0 |
+| ff | 37.51 | 34.58 | 1.76 | 122.7 |
+
+R spreads +16.8 / -14.2 % and C1 +12.2 / -11.6 % about tt, beyond the first budget's R +-14 % and
+C +-11 % (signoff/pending, lpf_spread). The dev_pct figures of that bench are still taken against the
+first cut's 28 kOhm, 48 pF and 2 pF.
 
 ## cp: the circuit
 
@@ -56,7 +63,9 @@ is about 0.995 kOhm/um plus 0.96 kOhm of heads. Measured by `bench/dev/cp_lpf.sp
 
 ## Figures (schematic)
 
-`bench/cp.spice` (N = 32, trim 00 unless named; out held by a source for the DC part):
+`bench/cp.spice` (N = 32, trim 00 unless named; out held by a source for the DC part;
+`signoff sim bench/dev/cp.toml cp --corner tt,ss,ff`, 2026-12-24, schematic, with the filter of
+section "lpf"):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -67,14 +76,16 @@ is about 0.995 kOhm/um plus 0.96 kOhm of heads. Measured by `bench/dev/cp_lpf.sp
 | leak_na (idle, 0.75 V) | 0.00016 | 0.114 | 0.00015 |
 | leak_max_na (idle, 0.35-1.15 V) | 0.0028 | 0.163 | 0.0026 |
 | pump_power_mw (from vreg) | 0.0455 | 0.0377 | 0.0557 |
-| cp_offset_1ns_ps (third cycle) | -10.7 | -3.8 | -14.0 |
-| cp_offset_300ps_ps (third cycle) | -29.4 | -15.4 | -21.5 |
+| cp_offset_1ns_ps (third cycle) | -9.8 | -1.8 | -15.0 |
+| cp_offset_300ps_ps (third cycle) | -28.7 | -14.0 | -22.5 |
 
-Icp follows vbg/R0 by design: Icp x R(lpf) is 0.360 V at tt, 0.359 V at ss and 0.374 V at ff (the
-ff vbg is 2% high), against 0.358 V nominal. The offsets are the net charge per cycle of UP and DN
+Icp follows vbg/R0 by design: Icp x R(lpf) is 0.563 V at tt, 0.553 V at ss and 0.575 V at ff (the
+ff vbg is 2% high), against 0.559 V nominal. The currents repeat the earlier table of this note to
+the digit; the offsets moved by up to 2 ps with the new filter. The offsets are the net charge per cycle of UP and DN
 pulses together, into the real lpf at 0.75 V, divided by icp_up (negative: down wins).
 
-`bench/dev/cp_trim.spice` (N = 32, out 0.75 V, UP on; the last column with pump_en low):
+`bench/dev/cp_trim.spice` (N = 32, out 0.75 V, UP on; the last column with pump_en low;
+`signoff sim bench/dev/cp.toml cp_trim --corner tt,ss,ff`, 2026-12-24, schematic):
 
 | corner | trim 00 | 01 | 10 | 11 | I(out), pump_en low |
 |---|---|---|---|---|---|
@@ -83,13 +94,13 @@ pulses together, into the real lpf at 0.75 V, divided by icp_up (negative: down 
 | ff | 15.334 uA | 11.611 uA (x0.757) | 19.049 uA (x1.242) | 15.347 uA | 0.007 nA |
 
 `bench/dev/cp_dyn.spice`, 0.3 ns pulses, net charge per cycle / 12.8 uA after 11 cycles, at three
-control voltages:
+control voltages (`signoff sim bench/dev/cp.toml cp_dyn --corner tt,ss,ff`, 2026-12-24, schematic):
 
 | corner | 0.45 V | 0.75 V | 1.1 V |
 |---|---|---|---|
-| tt | -60.7 ps | -28.2 ps | +124.6 ps |
-| ss | -80.2 ps | -14.4 ps | +215.2 ps |
-| ff | -50.8 ps | -22.2 ps | +42.9 ps |
+| tt | -60.6 ps | -28.2 ps | +124.9 ps |
+| ss | -80.8 ps | -15.1 ps | +214.3 ps |
+| ff | -50.9 ps | -22.2 ps | +43.1 ps |
 
 `bench/cp_preset.spice` (pump off, preset rising at 10 ns, vmid 0.725 V, the window's centre,
 through 5 kOhm; `signoff sim bench/dev/cp.toml cp_preset --corner C`, schematic, 2026-12-22, about
@@ -102,6 +113,15 @@ through 5 kOhm; `signoff sim bench/dev/cp.toml cp_preset --corner C`, schematic,
 | preset_settle_ns | 1484 | 1839 | 1216 | **2009** | 1350 |
 
 With vmid at 0.75 V the same bench read 1362 / 1487, 1661 / 1851 and 1141 / 1213 ns at tt, ss and ff.
+
+With the present filter (39 pF, 43.7 kOhm; `signoff sim bench/dev/cp.toml cp_preset --corner C`,
+2026-12-24, schematic) the preset settles sooner but still not within the search's 1 us wait:
+
+| figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| preset_settle_lo_ns (from 0.2 V) | 1101 | 1337 | 926 | 1313 | 1001 |
+| preset_settle_hi_ns (from 1.3 V) | 1222 | 1516 | 1000 | 1661 | 1112 |
+| preset_settle_ns | 1222 | 1516 | 1000 | **1661** | 1112 |
 
 ## Locked offset with the real pfd
 
@@ -149,6 +169,10 @@ Development row cp_static (max 40 ps). Figures from `signoff sim bench/dev/cp.to
 | static_max_ps | 15.5 | 28.3 | 8.3 | **59.9** | 29.4 |
 | dmp_lo / mid / hi_mv (dmp - out) | -0.10 / -0.07 / -0.05 | +0.74 / +0.57 / +0.29 | +0.08 / +0.05 / +0.04 | -1.18 / -0.59 / -0.72 | +0.41 / +0.33 / +0.33 |
 | wall time | 2 min 36 s | 2 min 43 s | 2 min 33 s | 2 min 36 s | 2 min 50 s |
+
+With the present filter (39 pF, 43.7 kOhm) the same deck at ss, -40 C gives +40.8 / +60.1 / -35.5 ps
+at 0.50 / 0.725 / 0.95 V, static_max_ps 60.1 (`signoff sim signoff/chargetileclock.toml cp_pfd
+--corner ss --at temp=-40`, 2026-12-24, schematic, 174 s of CPU).
 
 The table below is the same deck with the middle point at 0.75 V (the first cut's vmid), from
 earlier runs:
