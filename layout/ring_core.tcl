@@ -17,7 +17,7 @@ set CB   {6.2 6.2}                       ;# band MIM, W L
 set MFI  {nfet_01v8_lvt  0.42  0.5  1}   ;# fine leg, current part
 set MFW  {nfet_01v8      0.42  0.15 1}   ;# its switch
 set MFS  {nfet_01v8      1.5   0.15 1}   ;# fine MIM switch
-set CF   {2 2}                           ;# fine MIM
+set CF   {2 3}                           ;# fine MIM, W L
 set MGN  {nfet_01v8      1     0.15 1}   ;# vb pass gate
 set MGP  {pfet_01v8      2     0.15 1}
 set MGD  {nfet_01v8      0.42  0.15 1}   ;# vb pull-down

@@ -260,3 +260,11 @@ Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corne
 - A vctrl step under the calibration step of 0.1 V waiting tau ln(step / 0.1 V) less (first-order lag) opened a loop case at ss: band 6 at -40 C, 0.95 V read Kvco -39.1 MHz/V against 117.0, and band 6's Kvco at vmid 316.6 against 383.6 MHz/V, so bw_min_mhz fell to 0 and peaking_db was not printed (tt: every row within 1.2 %; CPU 1031 s at tt, 796 s at ss) / the waits are calibrated at the corner's own temperature, and at ss -40 C the ring settles more slowly than at 125 C, where the calibration runs; the full control time had hidden it / reverted: every control step waits at least the control time.
 - Tolerances: reltol 2e-3 or vntol 1e-4 changed the Newton iterations of a 60 ns ring run by under 4 % / the edges set the iterations / dropped.
 - The ramp's period error is not continuous in the fitted file: with the old tt parameter file and only the bands' Kvco (each within 0.7 %), or only the fine step, drift and supply gains (within 0.4 %), taken from a new run, model_ramp_tb at N = 16 read 0.76 % instead of 0.25 % (Icarus runs of bench/model_ramp_tb.sv) / open: ramp_period_err_pct moves by a factor of three on changes far below the fit's accuracy (limit 3 %).
+
+## Ring core, fine legs at the fast corner (cells/ring_core.sch, layout/ring_core.tcl)
+
+The osc bench on the extracted core, `signoff sim signoff/chargetileclock.toml osc --corner ff|ss|tt --samples 0 -j 2`, and the ring core alone on copies of the extracted netlist, 2026-12-24; doc/notes/ring.md, section 9. Rounds 1-3 of the fine legs are the entries above (third round's current part on stage 2, MIM 2.0 x 2.0; the MIM-alone leg; the reads of 8 ns).
+
+- Fourth round's fine legs (MIM 2.0 x 2.0): fine_step_min 0.473 / 0.429 % at ff -40 / 125 C, in band 7 / the MIM carries 0.93-0.94 of the step in bands 6-7 at ff (ring alone, ff 125 C: 0.463 % as drawn, 0.435 % with no current part, 0.044 % with no MIM), and a 2 x 2 um MIM is 7.5 fF at cap low against 11.2 fF at cap high, its edge term weighing heavily / the MIM lengthened.
+- Attempt 4, fine MIM 2.0 x 2.7: fine_step_min 0.490 / 0.593 % at ff -40 / 125 C, fine_step_max 1.591 / 1.523 % at ss / at ff -40 C band 7's point with one leg read high, so its second step read 0.490 % where the band's mean is 0.70 % (the read's numerical noise, 0.13-0.26 points in that band) / a longer MIM, so that band 7's mean stands clear of that noise.
+- Attempt 5, fine MIM 2.0 x 3.0: fine_step_min 0.577 / 0.629 % at ff, 0.803 / 0.838 % at ss and 0.764 / 0.790 % at tt; fine_step_max 1.721 % at its largest (ss -40 C, band 4); every other osc row keeps its verdict / met; adopted.

@@ -27,7 +27,7 @@ Each side of each stage carries the devices below (six sides, the same sizes), e
 | MIC0-2 + MSC0-2 | nfet_01v8_lvt 2.7/0.15 + nfet_01v8_lvt 6.75/0.15, x1 x2 x4 | band legs, controlled part (gate vbK) |
 | CB0-2 + MBC0-2 | MIM 6.2 x 6.2 (about 85 fF) x1 x2 x4, nfet 0.8/0.15 a unit | band legs, capacitive part: grounded while the band bit is low |
 | MFI1-7 + MFW1-7 | nfet_01v8_lvt 0.42/0.5 + nfet_01v8 0.42/0.15 (stage 2 only) | fine legs, current part (switch gate = fineK) |
-| CF1-7 + MFS1-7 | MIM 2.0 x 2.0, nfet 1.5/0.15 (stage 2 only) | fine legs, capacitive part: grounded while fineK is low |
+| CF1-7 + MFS1-7 | MIM 2.0 x 3.0, nfet 1.5/0.15 (stage 2 only) | fine legs, capacitive part: grounded while fineK is low; 3.0 long for the step at ff (section 9) |
 
 Shared: MGN0-2 (nfet 1/0.15) and MGP0-2 (pfet 2/0.15) pass vcg to vb0-2 while the band bit is high;
 MGD0-2 (nfet 0.42/0.15) hold vb0-2 at 0 V while it is low. Inverters on vreg make bn0-2 and fn1-7.
@@ -294,6 +294,104 @@ G4 would trade a met row (search_band0) for a missed one (band_overlap). This ro
 recorded attempt at ring_layout_margin; what remains is a change of topology (a latch whose
 pull-up follows the band, or fewer devices on the outputs), not sizes.
 
+### 9. Fine legs at the fast corner
+
+Runs: the osc bench on the extracted core with the other blocks on their schematics, `signoff sim
+signoff/chargetileclock.toml osc --corner X --samples 0 -j 2`, 2026-12-24, one corner run (two
+temperatures side by side) at a time; and the ring core alone (extracted, the regulator's rail at
+the corner, d2s and the 20 fF route; bench/dev/ring_pts.spice's circuit with longer reads, copies of
+the extracted netlist with the fine devices edited), development runs of 2026-12-24.
+
+Where the least step sits. Mean step over the seven legs of each band at vmid, ff, fourth round's
+fine legs (MIM 2.0 x 2.0), -40 / 125 C, %:
+
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| -40 C | 0.63 | 0.60 | 0.62 | 0.63 | 0.63 | 0.59 | 0.54 | 0.52 (0.47-0.57) |
+| 125 C | 0.59 | 0.59 | 0.63 | 0.64 | 0.61 | 0.55 | 0.50 | 0.46 (0.43-0.48) |
+
+fine_step_min read 0.473 / 0.429 %, both in band 7 (the clean-clone run of 2026-12-23 read 0.445 /
+0.429 % on the same sources: the reads' noise, below).
+
+The two parts of a leg. Ring alone, ff 125 C, one leg (fine 2 to 3) at vmid:
+
+| fine legs | band 2 | band 6 | band 7 |
+|---|---|---|---|
+| as drawn | 0.633 % | 0.506 % | 0.463 % |
+| current part removed (MFI out) | 0.469 % | 0.470 % | 0.435 % |
+| capacitive part removed (CF out) | 0.179 % | | 0.044 % |
+
+At ff the MIM carries 0.9 of the step in bands 6-7 and 0.75 in band 2. The current part (MFI lvt
+0.42/0.5 behind a minimum switch, W/L 0.84) is about 0.2 % of stage 2's pull-down in band 7 (MB
+14, MCI 18 and seven band units of 4 and 2.7 um, all at L 0.15, W/L near 530), on one stage of
+three: 0.03-0.04 points. The fourth round widened that pull-down and left the legs alone.
+
+Why ff is the least. The kit's MIM is C = Ca (W + dw)(L + dw), with Ca 1.78 / 2.00 / 2.23 fF/um2
+and dw 0.055 / 0.15 / 0.245 um at cap low (ff) / nominal / cap high (ss). For a 2.0 x 2.0 um plate
+the edge term weighs heavily: 7.5 / 9.2 / 11.2 fF, a spread of 1.50 (1.33 for the 6.2 um band
+MIMs), while most of an output's capacitance is devices and wiring, which spread less. Ring
+alone, band 7, one leg: 0.765 % at ss -40 C against 0.463 % at ff 125 C (the current part's share
+at ss was not separated). Within ff the step falls in bands 5-7 (0.46-0.55 % at 125 C against
+0.59-0.64 % in bands 0-4), though the band MIMs float there; the cause was not separated (the
+latch's pull-up, which sets more of the period in the fast bands, is the likely one).
+
+Room. fine_step_max (2 %) was read at 1.32 / 1.20 % at ss, 0.82 /
+0.86 % at tt, 0.67 % at ff, and fine_step_max_mismatch 0.830-0.876 % (clean-clone run of
+2026-12-23): the largest step may grow 1.5 times, the least must grow 1.17 times at ff 125 C, and
+more against the reads' noise (below). A larger MIM grows the high bands' step most, where ff's
+least sits, and ss's largest (band 4 on attempts 4 and 5) less than in proportion. search_band0 (at most 364 MHz at
+ff; 306 / 296 MHz) only falls with more grounded capacitance at fine 3. range_high reads band 7
+with seven legs on, where every fine MIM floats behind its open switch: only the plates' own
+parasitic and the switches' junctions stay, and ss 125 C has 2.7 % to spare (821.7 MHz). The
+tracking reserve gains what the four upper legs gain (3 down, 4 up). range_low (band 0, no leg)
+only falls. The current part would grow the low bands' steps at ss most, where the room is
+least, so it stays as drawn.
+
+The reads' noise. Each point is one least-squares period over a 6 ns read at 20 ps steps in
+bands 4-7. In band 7 at ff -40 C one point (one leg) read high in every run here, so the first
+step read 0.13-0.26 points over the band's mean and the second as far under it (0.803 / 0.490 %
+in attempt 4, 0.833 / 0.577 % in attempt 5): the least step must stand well clear of 0.5 % in
+band 7's mean at ff -40 C.
+
+Attempts (schematic and layout script alike; drc, lvs and pex pass on each, 30204 um2: the fine
+cell keeps its width and the MIM grows toward the outer edge):
+
+| attempt | fine MIM (um) | fine_step_min ff -40 / 125 C | fine_step_max ss -40 / 125 C | result |
+|---|---|---|---|---|
+| base | 2.0 x 2.0 | 0.473 / 0.429 | 1.32 / 1.20 (CI run) | missed at ff |
+| 4 | 2.0 x 2.7 | 0.490 / 0.593 | 1.591 / 1.523 | missed at ff -40 C, band 7's second step (mean 0.70) |
+| 5 | 2.0 x 3.0 | 0.577 / 0.629 | 1.721 / 1.643 | met at ff, ss and tt; adopted |
+
+Attempt 5 beside the fourth round's drawn core, osc bench, extracted, -40 / 125 C (base: ff, the
+run of 2026-12-24 above; ss and tt, the clean-clone run of 2026-12-23):
+
+| corner | temp (C) | fine_step_min (%) | fine_step_max (%) | fmin (MHz) | fmax (MHz) | search band 0 (MHz) | search band 7 (MHz) | band overlap (%) | ring (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff | -40 | 0.473 / 0.577 | 0.668 / 0.964 | 245.5 / 243.2 | 1444.3 / 1442.6 | 306.1 / 304.2 | 1340.4 / 1325.2 | -3.43 / -3.34 | 9.058 / 9.056 |
+| ff | 125 | 0.429 / 0.629 | 0.669 / 0.971 | 259.0 / 256.0 | 1251.6 / 1250.4 | 296.2 / 294.0 | 1166.8 / 1154.7 | -51.98 / -51.69 | 8.632 / 8.983 (a) |
+| ss | -40 | 0.638 / 0.803 | 1.32 / 1.721 | 129.5 / 128.2 | 869.7 / 868.7 | | 814.7 / 802.4 | -3.1 / -2.10 | 5.522 |
+| ss | 125 | 0.662 / 0.838 | 1.20 / 1.643 | 106.2 / 105.0 | 821.7 / 821.3 | | 756.0 / 746.1 | -39.3 / -38.66 | 6.153 (b) / 6.135 |
+| tt | -40 | 0.538 / 0.764 | 0.82 / 1.210 | 174.6 / 173.0 | 1135.3 / 1133.5 | | | 9.8 / 9.80 | 7.339 |
+| tt | 125 | 0.531 / 0.790 | 0.86 / 1.243 | 165.1 / 163.2 | 1023.5 / 1022.8 | | | -39.9 / -39.57 | 7.480 |
+
+(a) the bench reads the current at the vmid point nearest 800 MHz: band 3 with seven legs (745.2
+MHz) before, band 4 with none (843.7 MHz) now; at ff -40 C, where the point stays band 3 with seven
+legs, the current moved by -0.002 mA. (b) doc/notes/osc.md, section 6 (ss 125 C, extracted core,
+2026-12-23).
+
+Each run took 6.1-7.9 minutes wall and 11.8-15.0 CPU-minutes (user + sys) for its two
+temperatures. fine_step_min is met at every corner and both temperature ends, at 0.577 % at its
+least (ff -40 C, band 7's second step; band 7's mean there 0.77 %); fine_step_max reads 1.721 %
+at ss -40 C (band 4's second step); every other row of the bench keeps its verdict, and fmax moves
+by at most 0.2 %: the fine MIMs float at seven legs. Band 7's search point at ss falls by 1.3 %
+(802.4 / 746.1 MHz, a row already missed): at fine 3 four of the larger MIMs are grounded.
+fine_step_min_mismatch and fine_step_max_mismatch (ten samples at tt) were not run on attempt 5.
+The ring core's own configuration, `signoff run signoff/ring_core.toml -j 2` (2026-12-24, 80 s
+wall, 2.5 CPU-minutes): drc, lvs, pex and the layout fault pass, ring_range_high reads 836.0 MHz
+at its least (ss 125 C; 837.0 before), SIGNOFF OPEN with only ring_range_high on the pending list
+(its load, d2s, is not drawn). The loop and model benches read the fine step, the tracking reserve and the ring's
+curves from the ring; they were not rerun on attempt 5.
+
 ## d2s (cells/d2s.sch)
 
 Input inverters on vreg (0.7/0.15 N, 1.3/0.15 P; about the dummy's gate area) with a weak
@@ -322,8 +420,8 @@ output. The duty cycle at the spine end is 47.9-50.7% in the oscillator runs of 
 - The control gate vcg settles with a time constant near 8 ns (a pole near 20 MHz), which the osc
   bench's first leg after a band change (fine_step_max 3.9-4.7 % at ss, extracted) and the model
   bench's 2 ns windows both see.
-- fine_step_min 0.38 % at tt -40 C and 0.44-0.47 % at ff on the extracted core: the fine legs were
-  not resized in the fourth round.
+- fine_step_min is met on attempt 5's fine MIM (2.0 x 3.0, section 9: 0.577 % at its least, ff
+  -40 C); the ten mismatch samples at tt and the loop and model benches were not run on it.
 - Ring current 7.5 mA at tt and 9.2 mA at ff at the 800 MHz lock point (loop bench, extracted;
   limit 6).
 - The osc bench takes 11.8-14.2 min a corner run on the extracted core (limit about 5).

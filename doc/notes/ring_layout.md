@@ -60,7 +60,10 @@ The wiring on the fast nodes is kept down as follows.
   so no riser crosses the middle of the block.
 
 The block measures 30204 um2 (figure ring_core.area_um2 of `signoff run signoff/ring_core.toml
---only drc,lvs,pex`, 2026-12-23, after the changes above; 28947 um2 before them).
+--only drc,lvs,pex`, 2026-12-23, after the changes above; 28947 um2 before them). The fine MIMs, 2.0 x 3.0 um
+since 2026-12-24 (doc/notes/ring.md, section 9; 2.0 x 2.0 before), stand in one row at the fine
+cell's outer edge and grow toward it, so the fine cell keeps its width and the block its area
+(30204 um2, `signoff run signoff/ring_core.toml -j 2`, 2026-12-24).
 doc/ring_core_layout.png shows it, drawn by doc/layout_png.py with KLayout.
 
 ## 2. Checks
