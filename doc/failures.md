@@ -267,4 +267,4 @@ The osc bench on the extracted core, `signoff sim signoff/chargetileclock.toml o
 
 - Fourth round's fine legs (MIM 2.0 x 2.0): fine_step_min 0.473 / 0.429 % at ff -40 / 125 C, in band 7 / the MIM carries 0.93-0.94 of the step in bands 6-7 at ff (ring alone, ff 125 C: 0.463 % as drawn, 0.435 % with no current part, 0.044 % with no MIM), and a 2 x 2 um MIM is 7.5 fF at cap low against 11.2 fF at cap high, its edge term weighing heavily / the MIM lengthened.
 - Attempt 4, fine MIM 2.0 x 2.7: fine_step_min 0.490 / 0.593 % at ff -40 / 125 C, fine_step_max 1.591 / 1.523 % at ss / at ff -40 C band 7's point with one leg read high, so its second step read 0.490 % where the band's mean is 0.70 % (the read's numerical noise, 0.13-0.26 points in that band) / a longer MIM, so that band 7's mean stands clear of that noise.
-- Attempt 5, fine MIM 2.0 x 3.0: fine_step_min 0.577 / 0.629 % at ff, 0.803 / 0.838 % at ss and 0.764 / 0.790 % at tt; fine_step_max 1.721 % at its largest (ss -40 C, band 4); every other osc row keeps its verdict / met; adopted.
+- Attempt 5, fine MIM 2.0 x 3.0: fine_step_min 0.577 / 0.629 % at ff, 0.803 / 0.838 % at ss and 0.764 / 0.790 % at tt; fine_step_max 1.721 % at its largest (ss -40 C, band 4); ten samples at tt 0.766-0.804 / 1.197-1.261 %; every other osc row keeps its verdict / met; adopted.

@@ -385,7 +385,10 @@ least (ff -40 C, band 7's second step; band 7's mean there 0.77 %); fine_step_ma
 at ss -40 C (band 4's second step); every other row of the bench keeps its verdict, and fmax moves
 by at most 0.2 %: the fine MIMs float at seven legs. Band 7's search point at ss falls by 1.3 %
 (802.4 / 746.1 MHz, a row already missed): at fine 3 four of the larger MIMs are grounded.
-fine_step_min_mismatch and fine_step_max_mismatch (ten samples at tt) were not run on attempt 5.
+Ten mismatch samples at tt (`signoff sim signoff/chargetileclock.toml osc --corner tt --samples 10
+-j 2`, 2026-12-24, 20.2 minutes wall and 40.4 CPU-minutes with the two corner runs, which read the
+same as above): fine_step_min 0.766-0.804 % (0.508-0.584 % before), fine_step_max 1.197-1.261 %
+(0.830-0.876 % before), both rows met.
 The ring core's own configuration, `signoff run signoff/ring_core.toml -j 2` (2026-12-24, 80 s
 wall, 2.5 CPU-minutes): drc, lvs, pex and the layout fault pass, ring_range_high reads 836.0 MHz
 at its least (ss 125 C; 837.0 before), SIGNOFF OPEN with only ring_range_high on the pending list
@@ -421,7 +424,7 @@ output. The duty cycle at the spine end is 47.9-50.7% in the oscillator runs of 
   bench's first leg after a band change (fine_step_max 3.9-4.7 % at ss, extracted) and the model
   bench's 2 ns windows both see.
 - fine_step_min is met on attempt 5's fine MIM (2.0 x 3.0, section 9: 0.577 % at its least, ff
-  -40 C); the ten mismatch samples at tt and the loop and model benches were not run on it.
+  -40 C; 0.766 % in the ten samples at tt); the loop and model benches were not rerun on it.
 - Ring current 7.5 mA at tt and 9.2 mA at ff at the 800 MHz lock point (loop bench, extracted;
   limit 6).
 - The osc bench takes 11.8-14.2 min a corner run on the extracted core (limit about 5).
