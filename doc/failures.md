@@ -276,3 +276,10 @@ Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corne
 
 - A second tone run whenever a tone's TIE peak missed by over 1 degree ran twice at tt, and the 100 kHz tone read +1.7 and then -6.6 degrees / that tone is 1.35 ps p-p in the run, and the run's TIE holds about 1 ps p-p besides the tones (spread over multiples of 100 kHz), which moves its fitted phase by degrees / the second run is decided by what the misalignment costs the figure, sum 2 A (1 - cos theta), over 1 % of p-p (0.03 ps at tt: one run).
 - In bypass the tones' run lost the lock flag six times in the read at tt and four at ss (TIE 7.3 and 8.2 ns p-p) / the rail carries 0.97 of each tone, and the TIE swings beyond the lock detector's lw sample (2.2 ns at tt) / open: bypass has no supply rejection, and its tone figure is a printed row; the bench states the falls.
+## Ring core, fine legs at the fast corner (cells/ring_core.sch, layout/ring_core.tcl)
+
+The osc bench on the extracted core, `signoff sim signoff/chargetileclock.toml osc --corner ff|ss|tt --samples 0 -j 2`, and the ring core alone on copies of the extracted netlist, 2026-12-24; doc/notes/ring.md, section 9. Rounds 1-3 of the fine legs are the entries above (third round's current part on stage 2, MIM 2.0 x 2.0; the MIM-alone leg; the reads of 8 ns).
+
+- Fourth round's fine legs (MIM 2.0 x 2.0): fine_step_min 0.473 / 0.429 % at ff -40 / 125 C, in band 7 / the MIM carries 0.93-0.94 of the step in bands 6-7 at ff (ring alone, ff 125 C: 0.463 % as drawn, 0.435 % with no current part, 0.044 % with no MIM), and a 2 x 2 um MIM is 7.5 fF at cap low against 11.2 fF at cap high, its edge term weighing heavily / the MIM lengthened.
+- Attempt 4, fine MIM 2.0 x 2.7: fine_step_min 0.490 / 0.593 % at ff -40 / 125 C, fine_step_max 1.591 / 1.523 % at ss / at ff -40 C band 7's point with one leg read high, so its second step read 0.490 % where the band's mean is 0.70 % (the read's numerical noise, 0.13-0.26 points in that band) / a longer MIM, so that band 7's mean stands clear of that noise.
+- Attempt 5, fine MIM 2.0 x 3.0: fine_step_min 0.577 / 0.629 % at ff, 0.803 / 0.838 % at ss and 0.764 / 0.790 % at tt; fine_step_max 1.721 % at its largest (ss -40 C, band 4); ten samples at tt 0.766-0.804 / 1.197-1.261 %; every other osc row keeps its verdict / met; adopted.
