@@ -27,7 +27,7 @@ cwref ref 0 20f
 cwfb fb 0 20f
 
 .subckt pump ref fb vdd vreg vbg n24 n32 trim0 trim1 pump_en preset vp
-xpfd ref fb up upb dn dnb lw vdd 0 pfd
+xpfd ref fb 0 up upb dn dnb lw vdd 0 pfd
 cwu up 0 20f
 cwub upb 0 20f
 cwd dn 0 20f

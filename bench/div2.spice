@@ -32,7 +32,7 @@ Cwd d 0 20f
 Xrt d q1 rq vdd vss retime
 Cwrq rq 0 20f
 * next stage of retime: the PFD's fb input (ref held low here; its outputs carry their wire loads)
-Xpl vss rq pu pub pd pdb plw vdd vss pfd
+Xpl vss rq vss pu pub pd pdb plw vdd vss pfd
 Cpu pu 0 20f
 Cpub pub 0 20f
 Cpd pd 0 20f

@@ -25,7 +25,7 @@ vbyp byp 0 0
 vss0 ss0 0 {vdd}
 vss1 ss1 0 {vdd}
 xldo vdd 0 vbg vreg en byp ss0 ss1 ldo
-xpfd ref fb up upb dn dnb lw vdd 0 pfd
+xpfd ref fb 0 up upb dn dnb lw vdd 0 pfd
 xcp up upb dn dnb n24 n32 trim0 trim1 pump_en preset vmid vbg vctrl c1 vreg 0 cp
 xlpf vctrl c1 0 lpf
 xvwin vctrl vhi vlo vmid en vreg vdd 0 vwin

@@ -28,7 +28,7 @@ xdiv2 d1 d2 d2b vdd 0 div2
 xdiv3 d2 div8 div8b vdd 0 div2
 xret d2 d1 fb vdd 0 retime
 * fb's next stage: the pfd, reference held low
-xpfd 0 fb up upb dn dnb lw vdd 0 pfd
+xpfd 0 fb 0 up upb dn dnb lw vdd 0 pfd
 * wire loads, as in the level
 cw_vctrl vctrl 0 20f
 cw_op3 op3 0 20f

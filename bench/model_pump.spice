@@ -68,7 +68,7 @@ xifb fbx 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
 vprel prel 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vmidl vmidl_s 0 {vm}
 rmidl vmidl_s vmidl 5k
-xpfd ref fb up upb dn dnb lw vdd 0 pfd
+xpfd ref fb 0 up upb dn dnb lw vdd 0 pfd
 xcpl up upb dn dnb n24 n32 trim0 trim1 pump_en prel vmidl vbg outl c1l vreg 0 cp
 vaml outl vctrl_l 0
 xfl vctrl_l c1l 0 lpf

@@ -8,6 +8,10 @@ Vss vss 0 0
 * phase error e = t(fb) - t(ref) of reference cycle k (positive: ref early, up wider)
 *   cycle k:  0   1   2      3      4    5    6    7    8    9
 *   e:        0   0   +100p  -100p  +1n  -1n  +3n  -3n  -1n  +1n
+*   cycle k:  10   11   12
+*   e:        +1n  -1n  +1n
+* hold: high from 402 ns, through cycles 10 and 11; falls 0.5 ns after cycle 11's reference edge,
+* with fb still high, so that cycle 12's reference edge is the first one after the release
 * sources are inverted by the kit inverters: the source falls at the edge time
 Vref refs 0 PULSE({vdd} 0 10n 100p 100p 20n 40n)
 Vfb fbs 0 PWL(0 {vdd}
@@ -20,13 +24,20 @@ Vfb fbs 0 PWL(0 {vdd}
 + 253n {vdd} 253.1n 0 263n 0 263.1n {vdd}
 + 287n {vdd} 287.1n 0 297n 0 297.1n {vdd}
 + 329n {vdd} 329.1n 0 339n 0 339.1n {vdd}
-+ 371n {vdd} 371.1n 0 381n 0 381.1n {vdd})
++ 371n {vdd} 371.1n 0 381n 0 381.1n {vdd}
++ 411n {vdd} 411.1n 0 421n 0 421.1n {vdd}
++ 449n {vdd} 449.1n 0 459n 0 459.1n {vdd}
++ 491n {vdd} 491.1n 0 501n 0 501.1n {vdd})
 Xdr refs vss vss vdd vdd ref sky130_fd_sc_hd__inv_2
 Xdf fbs vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
 Cwr ref 0 20f
 Cwf fb 0 20f
+* hold from a kit cell, as pll_ctrl drives it
+Vhold holds 0 PWL(0 {vdd} 402n {vdd} 402.1n 0 450.5n 0 450.6n {vdd})
+Xdh holds vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
+Cwh hold 0 20f
 
-Xpfd ref fb up upb dn dnb lw vdd vss pfd
+Xpfd ref fb hold up upb dn dnb lw vdd vss pfd
 
 * next stage: charge-pump switch gates (NMOS on up and dn, PMOS on upb and dnb), 20 fF wire each
 XLu vss up vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=4
@@ -43,7 +54,7 @@ Cwlw lw 0 20f
 .control
 set num_threads=1
 option method=trap
-tran 1p 410n 0 4p
+tran 1p 500n 0 4p
 let vh = 0.5*v(vdd)[0]
 let vfull = 0.9*v(vdd)[0]
 let k = 0
@@ -215,6 +226,76 @@ else
   echo "lw_1ns = $&lw1"
   echo "lw_3ns = $&lw3"
 end
+* hold: up and dn low, upb and dnb high, lw low through cycles 10 and 11
+let hup = 10
+let hdn = 10
+let hupb = -10
+let hdnb = -10
+let hlw = 10
+meas tran hup max v(up) from=403n to=450n
+meas tran hdn max v(dn) from=403n to=450n
+meas tran hupb min v(upb) from=403n to=450n
+meas tran hdnb min v(dnb) from=403n to=450n
+meas tran hlw max v(lw) from=403n to=450n
+echo "hold_up_max_v = $&hup"
+echo "hold_dn_max_v = $&hdn"
+echo "hold_upb_min_v = $&hupb"
+echo "hold_dnb_min_v = $&hdnb"
+echo "hold_lw_max_v = $&hlw"
+* release: rst falls after hold; no pulse before cycle 12's reference edge, then a normal pair
+let thf = -1
+let trf = -1
+meas tran thf when v(hold)=$&vh fall=1 td=440n
+meas tran trf when v(xpfd.rst)=$&vh fall=1 td=440n
+let hrel = -1
+if thf > 0
+  if trf > thf
+    let hrel = 1e12*(trf - thf)
+  end
+end
+echo "hold_release_ps = $&hrel"
+let qup = 10
+let qdn = 10
+meas tran qup max v(up) from=451n to=489n
+meas tran qdn max v(dn) from=451n to=489n
+let qmax = max(qup, qdn)
+echo "release_idle_max_v = $&qmax"
+let tur = -1
+let tuf = -1
+let tdr = -1
+let tdf = -1
+meas tran tur when v(xpfd.uq)=$&vh rise=1 td=489n
+meas tran tuf when v(xpfd.uq)=$&vh fall=1 td=489n
+meas tran tdr when v(xpfd.dq)=$&vh rise=1 td=489n
+meas tran tdf when v(xpfd.dq)=$&vh fall=1 td=489n
+let rup = -1
+let rdn = -1
+if tur > 0
+  if tuf > tur
+    let rup = 1e12*(tuf - tur)
+  end
+end
+if tdr > 0
+  if tdf > tdr
+    let rdn = 1e12*(tdf - tdr)
+  end
+end
+echo "release_up_ps = $&rup"
+echo "release_dn_ps = $&rdn"
+let rnet = rup - rdn
+echo "release_net_ps = $&rnet"
+* held clear within a tenth of vdd; after the release the first pair carries the 1 ns error
+let hok = 0
+if max(max(hup, hdn), max(hlw, qmax)) < 0.1*v(vdd)[0]
+  if min(hupb, hdnb) > 0.9*v(vdd)[0]
+    if rdn > 100
+      if abs(rnet - 1000) < 100
+        let hok = 1
+      end
+    end
+  end
+end
+echo "pfd_hold_ok = $&hok"
 * the lw sampling delay: ref rising (cycle 1, zero error) to the lw flop's clock lck rising
 let tr1 = -1
 let tl1 = -1

@@ -9,7 +9,7 @@ Two edge flops with data tied high (U clocked by ref, D clocked by fb). In each,
 (charged high) while the clock is low and reset is low; the rising clock edge with a high pulls xb low,
 so q = NOR(xb, rst) rises. rst clears q at once (the NOR) and pulls a low, which pulls xb high
 through MPx3; a stays low while the clock stays high, so a flop fires once per rising edge.
-xb is held by a weak inverter. Reset: NAND(uq, dq), a res_xhigh_po / nfet-gate RC, one inverter: rst.
+xb is held by a weak inverter. Reset: NAND(uq, dq) with hold as a third, parallel pull-down (an AOI21), a res_xhigh_po / nfet-gate RC, one inverter: rst.
 The loop NAND, RC, INVR, NOR sets the overlap of up and dn (no dead zone), aimed at 250-400 ps.
 The RC carries most of it: the resistor alone moves with the corner (1.35x, no temperature
 coefficient) and the gate capacitor not at all; lvt NAND, INVR and NOR pull-downs keep the gates'
@@ -22,6 +22,7 @@ OR(uq, dq) there. lw = 1 when up or dn is still high 2 ns after the first edge (
 about 2 ns, either sign), held until the next cycle by a weak keeper.} 0 -700 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -240 0 0 {name=p1 lab=ref}
 C {ipin.sym} 0 -200 0 0 {name=p2 lab=fb}
+C {ipin.sym} -200 -240 0 0 {name=p10 lab=hold}
 C {opin.sym} 300 -240 0 0 {name=p3 lab=up}
 C {opin.sym} 300 -200 0 0 {name=p4 lab=upb}
 C {opin.sym} 300 -160 0 0 {name=p5 lab=dn}
@@ -244,15 +245,15 @@ C {lab_pin.sym} 2820 1170 0 1 {name=lMNDCd lab=dnb}
 C {lab_pin.sym} 2780 1200 0 0 {name=lMNDCg lab=dt}
 C {lab_pin.sym} 2820 1230 0 1 {name=lMNDCs lab=vss}
 C {lab_pin.sym} 2820 1200 0 1 {name=lMNDCb lab=vss}
-T {reset: NAND(uq, dq) -> rn; RD / CD -> rc; INVR -> rst} 0 1540 0 0 0.25 0.25 {}
+T {reset: AOI21 (uq and dq, or hold) -> rn; RD / CD -> rc; INVR -> rst} 0 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPR1 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=lMPR1s lab=vdd}
+C {lab_pin.sym} 20 1570 0 1 {name=lMPR1s lab=rp}
 C {lab_pin.sym} -20 1600 0 0 {name=lMPR1g lab=uq}
 C {lab_pin.sym} 20 1630 0 1 {name=lMPR1d lab=rn}
 C {lab_pin.sym} 20 1600 0 1 {name=lMPR1b lab=vdd}
 T {NAND (MPR1 MPR2 1 um; MNR1 MNR2 lvt 4 um in series, so that rn falls early on a slow uq or dq edge): drives the RC directly} 60 1580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=MPR2 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 1 {name=lMPR2s lab=vdd}
+C {lab_pin.sym} 420 1570 0 1 {name=lMPR2s lab=rp}
 C {lab_pin.sym} 380 1600 0 0 {name=lMPR2g lab=dq}
 C {lab_pin.sym} 420 1630 0 1 {name=lMPR2d lab=rn}
 C {lab_pin.sym} 420 1600 0 1 {name=lMPR2b lab=vdd}
@@ -288,6 +289,18 @@ C {lab_pin.sym} 3620 1570 0 1 {name=lMNR4d lab=rst}
 C {lab_pin.sym} 3580 1600 0 0 {name=lMNR4g lab=rc}
 C {lab_pin.sym} 3620 1630 0 1 {name=lMNR4s lab=vss}
 C {lab_pin.sym} 3620 1600 0 1 {name=lMNR4b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1600 0 0 {name=MPRH W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 1570 0 1 {name=lMPRHs lab=vdd}
+C {lab_pin.sym} 3980 1600 0 0 {name=lMPRHg lab=hold}
+C {lab_pin.sym} 4020 1630 0 1 {name=lMPRHd lab=rp}
+C {lab_pin.sym} 4020 1600 0 1 {name=lMPRHb lab=vdd}
+T {MPRH: hold's series pull-up, on the vdd side so that its drain is off rn; 2 um, twice MPR1, so that rn's rise at the end of reset slows little; with it no current flows while held} 4060 1580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1600 0 0 {name=MNRH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1570 0 1 {name=lMNRHd lab=rn}
+C {lab_pin.sym} 4380 1600 0 0 {name=lMNRHg lab=hold}
+C {lab_pin.sym} 4420 1630 0 1 {name=lMNRHs lab=vss}
+C {lab_pin.sym} 4420 1600 0 1 {name=lMNRHb lab=vss}
+T {MNRH: hold pulls rn low beside the NAND's stack, so rst stays high and both flops clear; the least width (0.42 um, standard Vt): one small drain on rn, no speed needed, least leakage} 4460 1580 0 0 0.15 0.15 {}
 T {lw clock: NOR(ref, fb) -> lor; INVL1 -> le; RL / CL -> lc; INVL2 -> lcb; INVL3 -> lck} 0 1940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MPL1 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=lMPL1s lab=vdd}
@@ -558,3 +571,6 @@ C {lab_pin.sym} 3200 3430 0 1 {name=lCW37m lab=vss}
 C {capa.sym} 3400 3400 0 0 {name=CW38 m=1 value=2f}
 C {lab_pin.sym} 3400 3370 0 1 {name=lCW38p lab=dqp}
 C {lab_pin.sym} 3400 3430 0 1 {name=lCW38m lab=vss}
+C {capa.sym} 3600 3400 0 0 {name=CW39 m=1 value=2f}
+C {lab_pin.sym} 3600 3370 0 1 {name=lCW39p lab=rp}
+C {lab_pin.sym} 3600 3430 0 1 {name=lCW39m lab=vss}

@@ -5,12 +5,12 @@
 
 .subckt chargetileclock ref vbg
 + band0 band1 band2 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ n24 n32 trim0 trim1 pump_en preset en byp ss0 ss1 rst_n ratio0 ratio1
++ n24 n32 trim0 trim1 pump_en preset pfd_hold en byp ss0 ss1 rst_n ratio0 ratio1
 + clk_out lw vhi vlo vctrl vreg fb div8 vdd vss
 * regulator: vreg feeds ring, pump, d2s input and vwin
 xldo vdd vss vbg vreg en byp ss0 ss1 ldo
-* phase-frequency detector on vdd
-xpfd ref fb up upb dn dnb lw vdd vss pfd
+* phase-frequency detector on vdd; pfd_hold keeps it clear while the loop is open
+xpfd ref fb pfd_hold up upb dn dnb lw vdd vss pfd
 * charge pump and filter on vreg; vmid from vwin's ladder for the preset switches
 xcp up upb dn dnb n24 n32 trim0 trim1 pump_en preset vmid vbg vctrl c1 vreg vss cp
 xlpf vctrl c1 vss lpf

@@ -32,7 +32,7 @@ xret d ck fb vdd 0 retime
 cwfb fb 0 20f
 .ends
 .subckt pump ref fb out vdd vreg vbg n24 n32 trim0 trim1 pump_en preset vmid
-xpfd ref fb up upb dn dnb lw vdd 0 pfd
+xpfd ref fb 0 up upb dn dnb lw vdd 0 pfd
 cwu up 0 20f
 cwub upb 0 20f
 cwd dn 0 20f

@@ -33,7 +33,7 @@ Xdf fbs vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
 Cwr ref 0 20f
 Cwf fb 0 20f
 
-Xpfd ref fb up upb dn dnb lw vdd vss pfd
+Xpfd ref fb vss up upb dn dnb lw vdd vss pfd
 
 * next stage: charge-pump switch gates (NMOS on up and dn, PMOS on upb and dnb), 20 fF wire each
 XLu vss up vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=4
