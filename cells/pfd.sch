@@ -267,11 +267,11 @@ C {lab_pin.sym} 1220 1570 0 1 {name=lMNR2d lab=rm}
 C {lab_pin.sym} 1180 1600 0 0 {name=lMNR2g lab=dq}
 C {lab_pin.sym} 1220 1630 0 1 {name=lMNR2s lab=vss}
 C {lab_pin.sym} 1220 1600 0 1 {name=lMNR2b lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2400 1600 0 0 {name=RD L=1.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2400 1600 0 0 {name=RD L=1.49 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 1570 0 1 {name=lRDp lab=rn}
 C {lab_pin.sym} 2400 1630 0 1 {name=lRDm lab=rc}
 C {lab_pin.sym} 2380 1600 0 0 {name=lRDb lab=vss}
-T {RD: res_xhigh_po 0.35 x 1.5 um, about 10.8 kOhm: with MCD about 140-195 ps of the loop (ff-ss); no temperature coefficient, where res_high_po adds 8% at 125 C} 2440 1580 0 0 0.15 0.15 {}
+T {RD: res_xhigh_po 0.35 x 1.49 um, about 10.7 kOhm: with MCD about 140-195 ps of the loop (ff-ss); no temperature coefficient, where res_high_po adds 8% at 125 C; 1.49, not 1.5 um: takes back the 1.5 ps that MNRH and MPRH add to the loop at tt} 2440 1580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MCD W=1.2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1570 0 1 {name=lMCDd lab=vss}
 C {lab_pin.sym} 2780 1600 0 0 {name=lMCDg lab=rc}
@@ -289,12 +289,12 @@ C {lab_pin.sym} 3620 1570 0 1 {name=lMNR4d lab=rst}
 C {lab_pin.sym} 3580 1600 0 0 {name=lMNR4g lab=rc}
 C {lab_pin.sym} 3620 1630 0 1 {name=lMNR4s lab=vss}
 C {lab_pin.sym} 3620 1600 0 1 {name=lMNR4b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 1600 0 0 {name=MPRH W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1600 0 0 {name=MPRH W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 1570 0 1 {name=lMPRHs lab=vdd}
 C {lab_pin.sym} 3980 1600 0 0 {name=lMPRHg lab=hold}
 C {lab_pin.sym} 4020 1630 0 1 {name=lMPRHd lab=rp}
 C {lab_pin.sym} 4020 1600 0 1 {name=lMPRHb lab=vdd}
-T {MPRH: hold's series pull-up, on the vdd side so that its drain is off rn; 2 um, twice MPR1, so that rn's rise at the end of reset slows little; with it no current flows while held} 4060 1580 0 0 0.15 0.15 {}
+T {MPRH: hold's series pull-up, on the vdd side so that its drain is off rn; 4 um, so that rn's rise at the end of reset slows little (2 um: 0.5 ps more overlap at tt); with it no current flows while held} 4060 1580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 1600 0 0 {name=MNRH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 1570 0 1 {name=lMNRHd lab=rn}
 C {lab_pin.sym} 4380 1600 0 0 {name=lMNRHg lab=hold}
