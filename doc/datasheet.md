@@ -94,7 +94,7 @@ below. pll_ctrl sets every code in its ref_clk domain.
 | ldo_en, vwin_en | pll_ctrl | ldo, vwin | regulator and comparator enable, always equal (one net, en, on the analog level) |
 | ss1, ss0 | pll_ctrl | ldo | soft-start tap, 3 = full rail |
 | byp | pll_ctrl | ldo | bypass |
-| pfd_hold | pll_ctrl | pfd | PFD held clear until the loop closes (model only, section 7) |
+| pfd_hold | pll_ctrl | pfd | PFD held clear until the loop closes (reset gate forced; first edges after the release fire) |
 | div8 | div2 | pll_ctrl, fbdiv | ring / 8 |
 | vhi, vlo | vwin | pll_ctrl | vctrl above or below its window |
 | lw | pfd | pll_ctrl | UP or DN still high 2 ns after an edge (phase part of lock) |
@@ -298,8 +298,6 @@ Parts not built yet:
 - The logic's OpenROAD flow, so the flow rows (DRC and setup and hold slack at the slow and fast
   corners) are not measured.
 - The second circuit fault.
-- A hold input on the transistor PFD for pll_ctrl's pfd_hold. Only the model's PFD has one, so on
-  transistors the PFD is not held clear while the loop is open.
 
 Targets of the architecture (chargetileclock: architecture, "Blocks and budgets" and "Budgets")
 that are missed on development benches, and run costs:

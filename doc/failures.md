@@ -63,6 +63,7 @@ the loop bench, at tt unless the line names another corner.
 - Steering drivers at 1.5/0.9 um gave +33 to +39 ps, at 1.0/0.6 um -26 ps at tt on bench/cp_pfd.spice / both move where the skewed gate edges cross / sized between them (1.25/0.75 um); a quarter micron moves the static error 20-40 ps, so the matched drivers of design review R4 are still needed.
 - Resistor-limited slow driver edges: +31 ps at tt and -89 ps at ss, -40 C (bench/cp_pfd.spice) / the resistor's edge follows the corner's gate charge / dropped.
 - vwin's low comparator with a regular-threshold pair at 0.50 V: trips spread to 0.486 / 0.537 V at ss -40 C / the pair's common source sat near vreg, leaving its tail no headroom / a pfet_01v8_lvt pair (0.494 / 0.522 V) (bench/vwin.spice, 2026-12-22, schematic).
+- pfd hold, first cut (AOI21 reset gate, MPRH 2 um) moved the static error at tt (bench/cp_pfd.spice, 2026-12-24, schematic) by +1.16 / +0.50 / +0.87 ps (lo / mid / hi) / MNRH's drain on rn and the series MPRH lengthened the reset overlap by 2.1 ps, and the static error follows the overlap at about 0.5 ps a ps / MPRH 4 um and RD 1.49 um (from 1.5): overlap 319.4 ps against 319.3 ps, static error within +0.25 ps.
 
 ## Charge pump and filter (cp, lpf)
 

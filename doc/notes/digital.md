@@ -47,19 +47,29 @@ div2's q. Clock-to-q (q1 rising 50% to q 50%, the larger of q rising and falling
 above: 201-336 ps over the corners. It is part of the loop's vdd-sensitive delay (architecture,
 "Budgets", supply tones); its delay against vdd is not measured here yet.
 
-## pfd (ref fb up upb dn dnb lw vdd vss)
+## pfd (ref fb hold up upb dn dnb lw vdd vss)
 
 - Flops (data tied high): node a is armed while the clock and rst are low (PMOS 0.6 um in series
   with a PMOS gated by rst); the rising clock with a high pulls xb low through a 0.7/0.7 um NMOS
   stack; q = NOR(xb, rst) (PMOS 1.5 and 3 um in series, NMOS 1.5 um and lvt 3 um). rst clears q through the NOR
   in one gate and pulls a low (0.6 um), which lets MPx3 (2 um) pull xb high; a stays low while the
   clock stays high, so each rising edge fires once. A weak inverter (0.42/0.5 um) holds xb.
-- Reset: NAND(uq, dq) (lvt NMOS 4 um in series) -> RD res_xhigh_po 0.35 x 1.5 um (about 10.8 kOhm)
+- Reset: NAND(uq, dq) (lvt NMOS 4 um in series) -> RD res_xhigh_po 0.35 x 1.49 um (about 10.7 kOhm)
   with MCD, an nfet_01v8 gate of 1.2 x 1 um -> INVR (lvt, 4/0.35 and 2/0.15 um) -> rst. The RC carries
   most of the overlap: RD moves 1.35x from ff to ss and has no temperature coefficient (res_high_po
   adds 8% at 125 C), and the gate capacitor, inverted while rc falls from vdd to the trip, moves by
   under 2% (a 2 x 2 um MIM moves by 1.5x). The lvt NAND, INVR and NOR pull-downs keep the gates'
   part, which spreads about 2x and more at ss and -40 C, small.
+- Hold (pll_ctrl's pfd_hold): the reset gate is an AOI21, rn = not ((uq and dq) or hold). MNRH
+  (0.42 um, standard Vt) pulls rn low beside the NAND's stack, and MPRH (4 um) in series on the vdd
+  side of the NAND's pull-ups turns them off, so there is no static path while held. rst stays high:
+  both flops stay clear, up and dn low, upb and dnb high, whatever ref and fb do. When hold falls, rn
+  rises and rst falls after the RC (hold_release_ps); each flop arms once its clock is low, so the
+  first rising edge of each input after the release fires, and an input that is high at the release
+  does not. lw is sampled as before, so while held it reads 0 from the first lck edge after hold
+  rises (the model's PFD, model/pfd_rn.sv, clears it on hold's edge). MNRH's drain and MPRH added
+  1.5-2.1 ps to the loop at tt, and cp_pfd's static error follows the overlap (about 0.5 ps a ps),
+  so RD went from 1.5 to 1.49 um to keep the overlap where it was (doc/failures.md).
 - up = uq through two inverters (1.0/0.5, then 1.25/2.0 um); upb = not uq through an always-on
   transmission gate (NMOS 0.5, PMOS 1.0 um) and one inverter (1.25/2.0 um). The last inverters
   fall fast and rise slowly, so that the pump's PMOS steering pair (gates up and upb) has both
@@ -78,26 +88,41 @@ above: 201-336 ps over the corners. It is part of the loop's vdd-sensitive delay
   3 ns late reference would read lw = 0.
 
 Bench (bench/pfd.spice): ten reference cycles with errors 0, 0, +100 ps, -100 ps, +1 ns, -1 ns,
-+3 ns, -3 ns, -1 ns, +1 ns (positive: ref early); each output loaded with a charge-pump switch gate
++3 ns, -3 ns, -1 ns, +1 ns (positive: ref early), hold low; then hold high from a kit inverter
+through cycles 10 and 11 (+1 ns, -1 ns), falling 0.5 ns after cycle 11's reference edge with fb
+still high, and cycle 12 (+1 ns) as the first edges after the release; each output loaded with a charge-pump switch gate
 (kit transistor, about 10 fF) and 20 fF of wire. Widths and the reset are read on the flops'
 outputs uq and dq, since the output drivers are skewed on purpose; comp_overlap_ps is the least
 time by which a steering pair's gates make before they break. Figures from
-`signoff sim bench/dev/digital.toml pfd --corner C` on the schematic, 2026-12-22 (the crossings with
-`--corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`; blank: not read). Wall
-time 44-50 s a run.
+`signoff sim bench/dev/digital.toml pfd --corner C` on the schematic with the hold input, 2026-12-24
+(the crossings with `--corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`).
+Wall time 53-60 s a run.
 
 | figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V | target |
 |---|---|---|---|---|---|---|
-| reset_ps (uq and dq both high at zero error) | 319 | **404** | 252 | 382 | 300 | 250-400 |
+| reset_ps (uq and dq both high at zero error) | 319 | **404** | 252 | 382 | 299 | 250-400 |
 | pfd_dead_zone | 0 | 0 | 0 | 0 | 0 | 0 |
-| comp_overlap_ps (make before break) | 64 | 84 | 46 | 102 | 64 | > 0 |
-| up / dn at +100 ps, ps | 420 / 302 | 498 / 380 | 357 / 238 | 479 / 364 | | up wider |
-| up / dn at -100 ps, ps | 298 / 406 | 382 / 486 | 229 / 339 | 368 / 472 | | dn wider |
-| net (up - dn) at +-100 ps, ps | +118 / -107 | +117 / -104 | +119 / -110 | +115 / -104 | +120 / -108 | +-100 |
-| net (up - dn) at +-1 ns, ps | +1017 / -1013 | +1018 / -1013 | +1018 / -1013 | +1018 / -1014 | | +-1000 |
+| comp_overlap_ps (make before break) | 63 | 84 | 46 | 102 | 64 | > 0 |
+| up / dn at +100 ps, ps | 420 / 302 | 498 / 380 | 356 / 237 | 479 / 364 | 397 / 277 | up wider |
+| up / dn at -100 ps, ps | 299 / 406 | 383 / 487 | 229 / 339 | 369 / 472 | 272 / 380 | dn wider |
+| net (up - dn) at +-100 ps, ps | +118 / -107 | +117 / -104 | +119 / -110 | +115 / -103 | +120 / -108 | +-100 |
+| net (up - dn) at +-1 ns, ps | +1017 / -1013 | +1018 / -1013 | +1018 / -1013 | +1018 / -1014 | +1019 / -1013 | +-1000 |
 | pfd_sign_ok | 1 | 1 | 1 | 1 | 1 | 1 |
 | lw_1ns / lw_3ns | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
 | lw_delay_ns (ref edge to lck) | 2.18 | 3.10 | 1.55 | 3.08 | 1.84 | about 2 |
+| hold_up_max_v / hold_dn_max_v (held, cycles 10-11) | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.001 | < 0.1 vdd |
+| hold_upb_min_v / hold_dnb_min_v | 1.800 / 1.800 | 1.710 / 1.710 | 1.890 / 1.890 | 1.710 / 1.710 | 1.710 / 1.710 | > 0.9 vdd |
+| hold_lw_max_v | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | < 0.1 vdd |
+| hold_release_ps (hold falling to rst falling) | 392 | 490 | 311 | 489 | 340 | |
+| release_idle_max_v (up, dn from the release to cycle 12) | 0.000 | 0.000 | 0.000 | 0.000 | 0.001 | < 0.1 vdd |
+| release_up_ps / release_dn_ps (cycle 12, +1 ns) | 1324 / 307 | 1402 / 385 | 1258 / 240 | 1394 / 376 | 1295 / 276 | |
+| release_net_ps | 1017 | 1017 | 1018 | 1018 | 1018 | +1000 |
+| pfd_hold_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+
+With hold tied low, cp_pfd at tt (`signoff sim signoff/chargetileclock.toml cp_pfd --corner tt`,
+schematic, 2026-12-24) gives static_lo / mid / hi 10.31 / 9.32 / 15.73 ps, against 10.06 / 9.10 /
+15.61 ps before the hold input; the first cut of the hold (MPRH 2 um, RD 1.5 um) gave 11.22 / 9.60 /
+16.48 ps.
 
 Open: the reset overlap is 404 ps at ss on the flops' outputs, 4 ps over 400 (first cut: 503 ps at
 ss and 536 ps at ss, -40 C, with a 2 x 2 um MIM and standard devices). The loop's spread from ff to
