@@ -12,6 +12,7 @@ other blocks their schematics. All runs of 2026-12-24, one corner each.
 | win85-ss, win85-ff | the same bench on a development copy of bench/model.py (control grid 0.50, 0.55, 0.625, 0.725, 0.80, 0.825, 0.85, 0.875, 0.90, 0.95 V; the top case at vwin's measured high trip, not at 0.95 V) and a copy of vwin's netlist with the high taps at 0.85 / 0.83 V | 766 s, 687 s |
 | win85-tt | as win85-ss with the grid of section 6 | 920 s |
 | win865-ss, win885-ss | as win85-tt, high taps at 0.865 / 0.845 V and 0.885 / 0.865 V | 621 s, 720 s |
+| win865-tt, win865-ff | as win865-ss at tt and ff | 687 s, 525 s |
 | osc-V | the osc bench at ss, 125 C (`--at temp=125 --samples 0`) on a copy of bench/osc.spice with its high control level vhw at V (0.835, 0.869 and 0.849 V) instead of 0.95 V | 357, 355 and 288 s |
 | vwin865 | bench/vwin.spice on the 0.865 V ladder (`signoff sim` of a copy of bench/dev/digital.toml) at tt, ss, ff, ss -40 C, ff 125 C 1.71 V, tt -40 C and tt 125 C | about 4 s a run |
 | re-judged | model/budget.py on the ring points, pump currents and filter values that a run above read (its own ngspice output, no new simulation); on the same points it gives back that run's printed cases exactly | |
@@ -138,8 +139,10 @@ as it is at tt and ff) and 802.8 MHz.
 At tt and ff the top is not where the rows are decided. With taps at 0.85 V, win85-tt and
 win85-ff print bw_min_mhz 0.864 / 0.725, bw_max_mhz 1.898 / 2.123 and peaking_db 1.21 / 1.44
 (trips 0.854 / 0.871 V; the CI run's 0.95 V window: 0.865 / 0.724, 1.94 / 2.14, 1.26 / 1.44),
-each extreme at 0.50 V or vmid; ramp_unlocks 0 and relock_us 8.92 / 7.72. Re-judged with the
-trip where 0.865 V taps put it (about 0.869 V at tt, 0.886 V at ff) the same figures come back.
+each extreme at 0.50 V or vmid; ramp_unlocks 0 and relock_us 8.92 / 7.72. With taps at 0.865 V
+(win865-tt, win865-ff: trips 0.868 / 0.885 V) the bench prints 0.864 / 0.726, 1.898 / 2.124 and
+1.21 / 1.44, ramp_unlocks 0, relock_us 8.92 / 7.72 and model_reserve_tracking_pct 6.63 / 8.57
+(9.7 / 8.0 in the CI run).
 vwin865 reads the high trip at 0.866-0.875 V, the hysteresis 20.9-24.2 mV and vmid 0.725-0.728 V
 over the seven conditions, on a 1.45 V bench rail; the model bench's 0.849 V is the same ladder on
 the ss regulator's 1.42 V.
@@ -167,7 +170,7 @@ when slow and cold (signoff/pending, ring_kvco) is built.
 
 bench/model.py judges the window's top at V_ENDS[1] = 0.95 V whatever vwin does, and its control
 grid has no points within 0.05 V (KVCO_END_HALF) of a 0.835-0.886 V trip. The change run in
-win85-tt, win865-ss and win885-ss:
+win85-tt, win865-ss, win865-tt, win865-ff and win885-ss:
 
     -V_GRID = [0.50, 0.55, 0.625, 0.725, 0.825, 0.90, 0.95]
     +V_GRID = [0.50, 0.55, 0.625, 0.725, 0.80, 0.825, 0.85, 0.90]
