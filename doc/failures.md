@@ -291,4 +291,4 @@ Model bench at ss on the extracted ring core, 2026-12-24: `signoff sim signoff/c
 - bandwidth_low 0.184 MHz and peaking 3.04 dB at ss: N = 16, -40 C, 0.95 V in band 2 at Kvco 41.4 MHz/V; N = 32, -40 C, 0.95 V reads 0.441 MHz (band 6, 115.4 MHz/V) / slow and cold, the ring's control saturates above about 0.85 V (band 2: 411.2 / 418.4 / 420.4 MHz at 0.85 / 0.90 / 0.95 V), and a loop that warms from -40 C rests there, since tracking adds a leg only at vhi (0.933 V); the sampled loop needs Kvco >= 155 MHz/V for 0.6 MHz and >= 79 MHz/V for 2 dB with the pump and filter as built / three attempts below; open (signoff/pending).
 - Attempt 1, pump current following the ratio: trim x1.25 at every ratio gave 0.218 MHz and 2.64 dB at ss and took tt to 2.306 MHz and 1.82 dB; x2 at N = 16 alone 0.324 MHz at ss with 3.37 dB at N = 16, 125 C, and 2.723 MHz and 2.73 dB at tt; the flat case alone needs x3.75 / the case is 3.7 times short of gain while bandwidth_high leaves 1.17 times at ff (2.14 MHz, CI run of 2026-12-23) / not adopted.
 - Attempt 2, filter: R x1.25 gave 0.209 MHz at ss and 2.43 dB at tt; R and C1 x1.5 0.227 MHz with 3.5-3.7 dB; C1 x2 brought the flat case to 1.77 dB but 0.155 MHz / R lifts the flat case by its own factor only and lowers the ripple pole towards the lagged crossover of the fast cases; a larger C1 slows the flat case further, and 28 plates already lost the ramp and relock rows at ss (section "Model bench") / not adopted.
-- Attempt 3, the window's top lowered (vwin R1 27.42 um and R3 3.80 um: taps 0.85 / 0.83 V at 1.45 V, trips 0.835 / 0.854 / 0.871 V at ss / tt / ff): bandwidth_low 0.732 / 0.864 / 0.725 MHz and peaking 1.30 / 1.21 / 1.44 dB at ss / tt / ff, ramp and relock held, but range_high at ss 125 C read 800.3 MHz at 0.835 V (822.0 at 0.95 V), band_overlap there -106.2 % (-39.3 %) and the model's tracking reserve at ss 2.07 % (5.22 %); taps at 0.885 V (trip 0.869 V at ss) gave range_high 806.8 MHz but bandwidth_low 0.394 MHz (N = 16, -40 C, 102 MHz/V) / the ss corner holds the top from both sides: cold, band 2 saturates above about 0.86 V; hot, band 7 with seven legs reaches 800 MHz only above about 0.835 V / taps at 0.865 / 0.845 V (R1 26.71 um, R3 4.52 um; trip 0.849 V at ss, 0.866-0.875 V on bench/vwin.spice at 1.45 V over seven conditions, hysteresis 20.9-24.2 mV): 0.730 MHz and 1.53 dB at ss, range_high 802.8 MHz and band_overlap -94.7 % at ss 125 C, tracking reserve 2.53 %, at tt and ff (trips 0.868 / 0.885 V) 0.864 / 0.726 MHz and 1.21 / 1.44 dB, ramp and relock held; not adopted here: the model and osc benches judge a fixed 0.95 V top, so the cell change lands with their changes (doc/notes/loop_budget.md, section 6) or not at all.
+- Attempt 3, the window's top lowered (vwin R1 27.42 um and R3 3.80 um: taps 0.85 / 0.83 V at 1.45 V, trips 0.835 / 0.854 / 0.871 V at ss / tt / ff): bandwidth_low 0.732 / 0.864 / 0.725 MHz and peaking 1.30 / 1.21 / 1.44 dB at ss / tt / ff, ramp and relock held, but range_high at ss 125 C read 800.3 MHz at 0.835 V (822.0 at 0.95 V), band_overlap there -106.2 % (-39.3 %) and the model's tracking reserve at ss 2.07 % (5.22 %); taps at 0.885 V (trip 0.869 V at ss) gave range_high 806.8 MHz but bandwidth_low 0.394 MHz (N = 16, -40 C, 102 MHz/V) / the ss corner holds the top from both sides: cold, band 2 saturates above about 0.86 V; hot, band 7 with seven legs reaches 800 MHz only above about 0.835 V / taps at 0.865 / 0.845 V (R1 26.71 um, R3 4.52 um; trip 0.849 V at ss, 0.866-0.875 V on bench/vwin.spice at 1.45 V over seven conditions, hysteresis 20.9-24.2 mV): 0.730 MHz and 1.53 dB at ss, range_high 802.8 MHz and band_overlap -94.7 % at ss 125 C, tracking reserve 2.53 %, at tt and ff (trips 0.868 / 0.885 V) 0.864 / 0.726 MHz and 1.21 / 1.44 dB, ramp and relock held; not adopted here: the model and osc benches judge a fixed 0.95 V top, so the cell change lands with their changes (doc/notes/loop_budget.md, section 6) or not at all. Not adopted in this release: the lower top halves the drift tracking's reserve at ss (5.22 to 2.53 %), where on the measured curve a search at -40 C for N = 32 already leaves 6.7 % of up range before the last leg against the band's -8.8 % drift to 125 C, and it leaves range_high 0.35 % over its limit at ss 125 C; meeting the two rows without that cost needs a top that rises with temperature or a ring whose Kvco holds to the top when slow and cold (doc/notes/loop_budget.md).
