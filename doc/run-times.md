@@ -45,6 +45,8 @@ machines of 2026-12-22, with six to eight runs side by side; the loop times are 
 | cp_pfd | `signoff sim signoff/chargetileclock.toml cp_pfd --corner tt`, 2026-12-23 | 215 s CPU | |
 | faults | `signoff run signoff/chargetileclock.toml --only faults -j 2` (the three faults of this configuration), no layout built in the tree, 2026-12-24 | 685 s wall, 709 s CPU (user + sys); the fault ldo_cx_mirror_side's own copy (patch, make netlists, ldo bench at tt, ss and ff) 6.6 s wall | 3 of 3 caught; with spec left out of the run, the check ran the clean tree's spec itself with an empty item list, all 40 rows: cp_pfd's three corners took the time, and the rows on the ring core stopped at once with no build/layout; a whole run was not timed here |
 | flow | pll_logic through the stock OpenROAD flow (synthesis to the routed, filled layout and its extraction), then timed at the slow and fast views; `signoff sim signoff/chargetileclock.toml flow`, 2026-12-24, twice | 206-278 s wall, 290-298 s CPU (user + sys) | pin access about 1 min of CPU in global and again in detailed routing (doc/notes/flow.md) |
+| make loop | `make loop` with the progress lines (13 lines, one as each run ends, the first after 93 s), extracted core, 2026-12-24, at a load of 7-11 on 8 cores | 22.3 min wall, 19.4 CPU-minutes | doc/notes/loop.md |
+| osc (larger fine capacitors) | `signoff sim signoff/chargetileclock.toml osc` at ff, ss and tt (two corner runs each) and tt's ten samples, fine MIMs 2.0 x 3.0 um, extracted core, 2026-12-24 | ff 14.2, ss 12.4, tt 11.9 CPU-minutes; tt with the ten samples 40.4 CPU-minutes, 20.2 min wall | doc/notes/ring.md, section 9 |
 
 What was done to fit: each osc point settles only as long as its step needs (12 ns after a band
 change, 3 ns after one fine leg) and reads 12 ns, counting rising edges, so a 250 MHz band 0 still
