@@ -15,11 +15,12 @@ tracks drift with the fine legs, watches the reference and sequences bypass.
 This release holds every analog block on transistors, with the ring core drawn in Magic
 (layout/ring_core.tcl), extracted and simulated in every bench, the other blocks as schematics; the
 whole loop locking on transistors at the typical, slow and fast corners; the logic with its
-self-checking bench around a real-number model; and the model bench that fits that model at each
-corner and runs the loop budget. The drawn ring misses its band-7 search point at the slow corner,
-its band overlap and, at the fast corner, its smallest fine step; the slow corner's bandwidth and
-peaking miss at one case; the logic's flow is not built. signoff/pending lists every unmet row and
-every part not built, each with its reason.
+self-checking bench around a real-number model, and routed by the kit's stock OpenROAD flow
+(flow/) with no violation and positive slack at the slow and fast corners; the model bench that
+fits that model at each corner, runs the loop budget and the supply tones in the time domain; and
+four planted faults, each caught. The drawn ring misses its band-7 search point at the slow corner
+and its band overlap; the slow corner's bandwidth and peaking miss at one case, where the ring's
+control is flat. Each miss stands in signoff/pending with its analysis and recorded attempts.
 
 The datasheet, doc/datasheet.md, gives the block diagram, the pins and registers, the modes and
 the sequencer's timing, the results at each corner with their runs, the plots, and what is not met.

@@ -127,3 +127,27 @@ Its figures: loop_band 4, loop_fine 7, loop_vpre_v 0.8034, loop_kvco_mhz_per_v 4
 6.517, static_phase_error_ps 5.071, settle_step_mismatch_pct 6.93, step_mismatch_pct 9.51,
 ref_spur_dbc -47.17, power_mw 18.3835, tr_kvco_mhz_per_v 447.9, loop_ring_ma 7.517. The filter as
 the bench reads it: R 43.746 kOhm, C1 39.101 pF, C2 1.999 pF, Icp 12.890 uA.
+
+## 5. The larger fine capacitors
+
+With stage 2's fine capacitors at 2.0 x 3.0 um (doc/notes/ring.md, section 9) the bench finds
+800 MHz at tt in band 5 with no leg (vctrl 0.690 V), against band 4 with seven legs (0.803 V)
+before. The transistor run's phase errors are within 7 ps of the earlier run's at every cycle
+(-400, -362, -295, -215, -130, -49, +20, +71, +105 ps), but the held level's Kvco there is 418.7
+MHz/V against 447.9, so the model, which takes that Kvco, now corrects more slowly and
+step_mismatch_pct rose from 9.51 to 17.50 % (limit 20). The held secant agrees with the control
+sweep (416.8 MHz/V over 0.65-0.75 V), so the slower model is not a misread Kvco; why the loop's
+correction does not follow Kvco here was not separated. At ss and ff the rows hold with the lock
+points in band 7, seven legs, and band 3, three legs: 11.52 and 13.30 %.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, legs | 5, 0 | 7, 7 | 3, 3 |
+| tr_kvco_mhz_per_v | 418.7 | 247.5 | 540.7 |
+| step_mismatch_pct | 17.50 | 11.52 | 13.30 |
+| lock_error_ps | 9.33 | 10.99 | 4.55 |
+| ref_spur_dbc | -47.52 | -52.71 | -46.81 |
+| power_mw | 18.17 | 14.99 | 22.69 |
+
+Runs: `signoff sim signoff/chargetileclock.toml loop --corner tt|ss|ff --out build/chk-loop...`,
+2026-12-24, extracted ring core with the larger fine capacitors, other blocks on their schematics.
