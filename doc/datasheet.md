@@ -238,20 +238,17 @@ Figure 1. Tuning curves at tt, 27 C, fine 3, over the control window (0.50 to 0.
 the ring's frequency at d2s's ck for bands 0 to 7. Extracted ring core with the regulator, d2s,
 spine and dividers on their schematics, the pump off; each point read over 36 ns after the
 control has settled for 32 ns. Run: `signoff sim bench/dev/plots.toml tuning --corner tt`,
-2026-12-24, on the sources of commit ac9ef62, 13.1 CPU-minutes.
+2026-12-24, on the circuits of commit cff4061 (stage 2's fine capacitors at 2.0 x 3.0 um).
 
 ![Lock transient](lock_tt.png)
 
 Figure 2. The settling run's response to a 1 ns phase step at tt, N = 32, beside the model's on the
 same reference edges: vctrl (top) and the phase error at the PFD (bottom). Regulator, pfd, pump,
 filter and vwin on their schematics; ring and dividers behavioural, fitted to the extracted core.
-Run: `make loop` (`signoff sim signoff/chargetileclock.toml loop --corner tt`), 2026-12-24, on the
-sources of commit ac9ef62, 19.4 CPU-minutes and 22.3 minutes wall at a load average of 7 to 11 on 8
-cores. This run gives lock_error_ps 6.517, static_phase_error_ps 5.071, step_mismatch_pct 9.51,
-ref_spur_dbc -47.17 and power_mw 18.38. Its sources differ from those of section 5's run only in
-comments, progress output and the Makefile's sorting of the extracted capacitors (commit 3e8efec),
-which changes the ring's numerical trajectory; the figures move by that much (doc/failures.md,
-Sign-off run time).
+Run: `signoff sim signoff/chargetileclock.toml loop --corner tt`, 2026-12-24, on the circuits of
+commit cff4061, beside the model bench. This run gives lock_error_ps 9.33, static_phase_error_ps
+7.56, step_mismatch_pct 17.50, ref_spur_dbc -47.52 and power_mw 18.17; the lock point is band 5
+with no leg (doc/notes/loop.md, section 5).
 
 ![Phase noise by source](noise_tt.png)
 
@@ -259,7 +256,7 @@ Figure 3. Phase noise at 800 MHz by source at tt, 27 C, an estimate from the mod
 impulse sensitivity with its device noise, and the .noise of the regulator, filter resistor and
 pump, each through the loop's transfer; the integration band is shaded. Extracted ring core, other
 blocks on their schematics. Run: `signoff sim signoff/chargetileclock.toml model --corner tt`,
-2026-12-24, on commit 8b4181e, 12.8 CPU-minutes. It gives rj_rms_ps 5.14, as in section 5.
+2026-12-24, on the circuits of commit cff4061. It gives rj_rms_ps 5.15.
 
 ![Ring core layout](ring_core_layout.png)
 
@@ -268,8 +265,7 @@ kit's layer properties. The three stages stand side by side in the order 2, 1, 3
 mirrored halves about a shared vreg track with the band MIMs at the outer edges. Stage 2's fine
 legs and the fine-code inverters close the left end; the band inverters and the control's V-to-I,
 mirror and hold MIM close the right end. GDS built by `make layout` on 2026-12-24 from the
-layout sources of commit 3f678bb, unchanged since; the picture is the same, byte for byte, as the
-one drawn on 2026-12-23.
+layout sources of commit cff4061, with stage 2's fine capacitors at 2.0 x 3.0 um.
 
 ## 7. What is not met
 
