@@ -230,7 +230,7 @@ and the kit's KLayout deck) and LVS (254 devices, 19 ports) pass in the same run
 
 The four plots below are committed PNGs, drawn by doc/plots.py, doc/plot_noise.py and
 doc/layout_png.py. `make plots` redraws them all; the plots here were made on 2026-12-24 by the
-same commands, run one at a time.
+same commands.
 
 ![Tuning curves](tuning_tt.png)
 
