@@ -377,14 +377,18 @@ def run_tones(work: Path, svh: Path, times: dict, kvdd: float, plans: dict[str, 
     """The model locked at N = 32 with the tones on vdd, regulated and in bypass: TIE (s) of the
     spine end's edges over the read, by measure.tie; a second run turns the tones by their
     measured TIE phases when their peaks' misalignment costs more than TONE_ALIGN_LOSS of p-p."""
-    image = work / "model_tone_tb.vvp"
     sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
-    run_tool(["iverilog", "-g2012", "-o", str(image), "-I", str(ROOT / "model"), "-I", str(ROOT / "bench"),
-              f'-DPLL_CORNER="{svh}"', f"-DTONE_KVDD_MHZ_V={kvdd / 1e6:.6g}", "-s", "model_tone_tb",
-              *map(str, sources), str(ROOT / "bench" / "model_tone_tb.sv")], work, "model_tone_compile", times)
     t_peak = TONE_FROM + TONE_SPAN / 2
     got = {}
     for mode, plan in plans.items():
+        # bypass: the band line, the secant from the regulated rail to vdd; the lock point's gain
+        # taken across that 0.4 V step moved the ff search to band 0, which never locked
+        image = work / f"model_tone_tb_{mode}.vvp"
+        gain = kvdd / 1e6 if mode == "reg" else 0.0
+        run_tool(["iverilog", "-g2012", "-o", str(image), "-I", str(ROOT / "model"), "-I", str(ROOT / "bench"),
+                  f'-DPLL_CORNER="{svh}"', f"-DTONE_KVDD_MHZ_V={gain:.6g}", "-s", "model_tone_tb",
+                  *map(str, sources), str(ROOT / "bench" / "model_tone_tb.sv")], work,
+                 f"model_tone_compile_{mode}", times)
         for attempt in (1, 2):
             tones, edge_file = work / f"tones_{mode}.txt", work / f"tone_edges_{mode}.txt"
             tones.write_text("".join(" ".join(f"{x:.9g}" for x in row) + "\n" for row in plan))

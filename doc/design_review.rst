@@ -309,7 +309,7 @@ the logic's flow, C15 by the model's time-domain tone run.
        and 0.95 V at the corner's temperature and both ends, with the ring's pin in C2.
      - Model bench cases (model_*_bw_mhz, printed per case) and rows bandwidth_low,
        bandwidth_high, peaking; Kvco by window half in doc/notes/ring.md, section 6.
-     - partly: Kvco at the lock bands 166-615 MHz/V over both halves at ss and ff (osc bench, schematic, 2026-12-23), 164-1142 before; the model bench now waits for the ring's control (drift at most 0.6 %) and prints every case; the filter is retuned (43.7 kOhm, C1 39 pF); at ss, N = 16, -40 C, 0.95 V the ring's curve is flat (26.8 MHz/V) and bandwidth_low (0.184 MHz) and peaking (3.04 dB) miss there (clean-clone CI run of 2026-12-23, 21:56 UTC, extracted ring core; signoff/pending); the built filter is held to the same cases at tt by bench/lpf_budget.py (fault lpf_c1_units)
+     - partly: Kvco at the lock bands 166-615 MHz/V over both halves at ss and ff (osc bench, schematic, 2026-12-23), 164-1142 before; the model bench now waits for the ring's control (drift at most 0.6 %) and prints every case; the filter is retuned (43.7 kOhm, C1 39 pF); at ss, N = 16, -40 C, 0.95 V the ring's curve is flat (26.8 MHz/V) and bandwidth_low and peaking miss there (0.158 MHz, 3.45 dB; clean-clone CI run of 2026-12-24, 03:03 UTC, extracted ring core); three attempts recorded: pump current and filter fail, a window top of 0.865 V meets both but halves the drift tracking's reserve at ss and is not adopted (doc/notes/loop_budget.md; signoff/pending); the built filter is held to the same cases at tt by bench/lpf_budget.py (fault lpf_c1_units)
    * - C5
      - The regulator bench drew 2.4 mA, a third of the ring's current; at the real load the
        10 MHz rejection was 25.3 dB at ss.
@@ -407,4 +407,4 @@ the logic's flow, C15 by the model's time-domain tone run.
        set to coincide; 20 us of the spine end's edges measured by measure/tie.py; the phasor sum
        printed beside it with the ratio.
      - Row supply_tones and the bypass figure at every corner; tests/test_model_tone.py.
-     - exists: tone_pp_ps 19.69 ps, phasor 19.85 ps (0.992); bypass 7341 ps, phasor 7130 ps (1.030), the lock flag falling six times in the bypass read (model, signoff sim signoff/chargetileclock.toml model --corner tt, 2026-12-24, extracted ring core); at ss 38.90 ps, phasor 39.16 ps (0.993), bypass 8227 ps against 9954 ps (0.827: in bypass the model locks in band 3 at 367.6 MHz/V where the phasor keeps the regulated lock point's band 7 at 255.5 MHz/V, doc/notes/model.md, section 5.4) (--corner ss, same day); ff not run
+     - exists: tone_pp_ps 19.94 / 39.39 / 11.04 ps at tt / ss / ff (model, clean-clone CI run of 2026-12-24, 03:03 UTC, extracted ring core), within 1-3 % of the phasor sum; the bypass figure 4402 / 5862 / 2872 ps from the run that keeps the ring's bypass supply gain (model bench runs of 2026-12-24 after the fix: the lock point's gain taken across the bypass step kept ff from locking, doc/failures.md), 0.52-0.62 of the phasor sum, which uses the regulated lock point's Kvdd

@@ -30,84 +30,64 @@ the sequencer's timing, the results at each corner with their runs, the plots, a
 The ring core is drawn; every osc, loop and model figure below comes from its extraction
 (capacitance only, by Magic, equal parallel fingers merged: layout/ring_core_pex.tcl) with the other
 blocks on their schematics, or from the real-number model fitted to those runs at the corner, as the
-row says. All come from one whole run on a clean clone of commit 3f678bb, `.ci/run` (`signoff run
-signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`), 2026-12-23, 21:56 UTC, 8
-cores, 36.1 minutes and 199.4 CPU-minutes (doc/run-times.md). Where a row is read at both
-temperature ends the cell gives -40 C / 125 C. A figure in **bold** misses its limit, and
-signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40
-C.
+source says. All come from one whole run on a clean clone of commit 4c8a821, `.ci/run` (`signoff run
+signoff/ring_core.toml`, then `signoff run signoff/chargetileclock.toml`), 2026-12-24, 03:03 UTC, 8
+cores, 32.2 minutes and 180.8 CPU-minutes (doc/run-times.md), except supply_tones_bypass, named in
+its row. Where a row is read at both temperature ends the cell gives -40 C / 125 C. A figure in
+**bold** misses its limit, and signoff/pending gives each miss its reason. Corners: tt 1.8 V 27 C;
+ss 1.71 V 125 C; ff 1.89 V -40 C. doc/datasheet.md, section 5, describes the runs.
 
-| row | figure (run) | limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| range_low | osc.fmin_mhz (extracted ring) | <= 400 MHz | 175 / 165 | 130 / 106 | 246 / 259 |
-| range_high | osc.fmax_mhz (extracted ring) | >= 800 MHz | 1135 / 1023 | 870 / 822 | 1444 / 1252 |
-| band_overlap | osc.band_overlap_pct (extracted ring) | >= 15 % | **9.8** / **-39.9** | **-3.1** / **-39.3** | **-3.4** / **-52.0** |
-| fine_step_min | osc.fine_step_min_pct (extracted ring) | >= 0.5 % | 0.538 / 0.531 | 0.638 / 0.662 | **0.445** / **0.429** |
-| fine_step_max | osc.fine_step_max_pct (extracted ring) | <= 2 % | 0.82 / 0.86 | 1.32 / 1.20 | 0.67 / 0.67 |
-| fine_step_min_mismatch | 10 samples at tt (extracted ring) | >= 0.5 % | 0.508-0.584 | | |
-| fine_step_max_mismatch | 10 samples at tt (extracted ring) | <= 2 % | 0.830-0.876 | | |
-| bypass_range_low (printed) | osc.bypass_fmin_mhz (extracted ring) | | 216 / 210 | 154 / 132 | 322 / 335 |
-| bypass_range_high (printed) | osc.bypass_fmax_mhz (extracted ring) | | 1615 / 1343 | 1211 / 1062 | 2046 / 1649 |
-| search_band7 (project) | osc.search_b7_mhz at ss (extracted ring) | >= 880 MHz | | **815** / **756** | |
-| search_band0 (project) | osc.search_b0_mhz at ff (extracted ring) | <= 364 MHz | | | 306 / 296 |
-| ring_range_high (ring_core.toml) | ring.fmax_mhz, ring core alone (extracted ring) | >= 800 MHz | 1147 / 1036 | 890 / 837 | 1452 / 1262 |
-| ldo_rejection_100k (project) | ldo.psrr_100k_db, 8 mA (schematic) | >= 46 dB | 68.7 | 63.4 | 68.8 |
-| ldo_rejection_1m (project) | ldo.psrr_1m_db, 8 mA (schematic) | >= 40 dB | 61.1 | 59.5 | 60.1 |
-| ldo_rejection_10m_budget (project) | ldo.psrr_10m_db, 8 mA (schematic) | >= 26 dB | 40.8 | 39.5 | 40.1 |
-| ldo_rejection_10m (stretch) | ldo.psrr_10m_db, 8 mA (schematic) | >= 30 dB | 40.8 | 39.5 | 40.1 |
-| ldo_off_rail (project) | ldo_off.vreg_off_mv, worst of 1.71 / 1.89 V (extracted ring on the rail) | <= 100 mV | 0.15 / 3.65 | 0.23 / 0.93 | 0.13 / 28.5 |
-| static_window (project) | cp_pfd.static_max_ps (schematic) | <= 40 ps | 15.6 | 28.1 | 8.5 |
-| lock_typical, lock_corners | loop.lock_error_ps (settling run) | <= 100 ps | 6.13 | 10.4 | 4.43 |
-| model_agreement | loop.step_mismatch_pct (transistor run against the model with the control lag) | <= 20 % | 9.36 | 11.25 | 13.66 |
-| reference_spur | loop.ref_spur_dbc (transistor run, vctrl and rail ripple) | <= -32 dBc | -47.1 | -52.6 | -47.0 |
-| static_phase_error (printed) | loop.static_phase_error_ps (settling run) | | +5.0 | +8.2 | +1.9 |
-| loop_transistor_count, _sign (project) | loop.tr_count_errors, tr_wrong_sign (transistor run) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| loop_transistor_start (project) | loop.tr_start_error_pct (transistor run) | <= 10 % | 0.26 | 0.39 | 0.26 |
-| loop_transistor_wander (project) | loop.tr_wander_pct (transistor run) | <= 10 % | 0.26 | 0.10 | 0.51 |
-| loop_start_drift (project) | loop.settle_start_drift_mv (settling run) | <= 20 mV | 1.9 | 0.8 | 3.3 |
-| power | loop.power_mw (transistor run) | <= 30 mW | 18.4 | (15.0) | (22.7) |
-| bandwidth_low, bandwidth_high, peaking | model.bw_min_mhz, bw_max_mhz, peaking_db (model, sampled loop) | 0.6-2.5 MHz, 2 dB | 0.87-1.94, 1.26 | **0.184**-1.44, **3.04** | 0.72-2.14, 1.44 |
-| supply_tones | model.tone_pp_ps (model) | <= 100 ps | 19.9 | 39.2 | 10.6 |
-| supply_tones_bypass (printed) | model.tone_bypass_pp_ps (model) | | 7130 | 9954 | 5297 |
-| random_jitter | model.rj_rms_ps (model, estimate) | <= 15 ps | 5.1 | 6.3 | 4.3 |
-| ramp_lock | model.ramp_unlocks (model) | 0 | 0 | 0 | 0 |
-| ramp_period | model.ramp_period_err_pct (model) | <= 3 % | 0.62 | 0.78 | 0.22 |
-| relock | model.relock_us (model) | <= 12 us | 8.92 | 8.76 | 7.72 |
-| logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns (Icarus, model) | 0, >= 8, 0 | 0, 13, 0 | | |
-| flow rows | | | not built yet | | |
+| row | parameter | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency, band 0, no leg, vctrl 0.50 V (MHz) | <= 400 | 173 / 163 | 128 / 105 | 243 / 256 | osc bench, extracted |
+| range_high | highest frequency, band 7, seven legs, vctrl 0.95 V (MHz) | >= 800 | 1133 / 1023 | 869 / 821 | 1443 / 1250 | osc bench, extracted |
+| band_overlap | least overlap of adjacent bands at fine 3 (% of a band) | >= 15 | **9.8** / **-39.6** | **-2.1** / **-38.7** | **-3.3** / **-51.7** | osc bench, extracted |
+| fine_step_min | smallest fine step at vmid (%) | >= 0.5 | 0.764 / 0.790 | 0.803 / 0.838 | 0.577 / 0.629 | osc bench, extracted |
+| fine_step_max | largest fine step at vmid (%) | <= 2 | 1.21 / 1.24 | 1.72 / 1.64 | 0.96 / 0.97 | osc bench, extracted |
+| fine_step_min_mismatch | smallest fine step, 10 mismatch samples (%) | >= 0.5 | 0.766-0.804 | | | osc bench, extracted |
+| fine_step_max_mismatch | largest fine step, 10 mismatch samples (%) | <= 2 | 1.197-1.261 | | | osc bench, extracted |
+| bypass_range_low | lowest frequency in bypass (MHz) | printed | 213 / 207 | 152 / 130 | 319 / 331 | osc bench, extracted |
+| bypass_range_high | highest frequency in bypass (MHz) | printed | 1613 / 1341 | 1210 / 1061 | 2042 / 1647 | osc bench, extracted |
+| search_band7 | band 7 at fine 3 and vmid (MHz) | >= 880 at ss | | **802** / **746** | | osc bench, extracted |
+| search_band0 | band 0 at fine 3 and vmid (MHz) | <= 364 at ff | | | 304 / 294 | osc bench, extracted |
+| ring_range_high | ring core alone, band 7, seven legs (MHz) | >= 800 | 1145 / 1035 | 889 / 836 | 1450 / 1260 | ring bench (ring_core configuration), extracted |
+| ldo_rejection_100k | rail rejection at 100 kHz, 8 mA (dB) | >= 46 | 68.7 | 63.4 | 68.8 | ldo bench, schematic |
+| ldo_rejection_1m | rail rejection at 1 MHz, 8 mA (dB) | >= 40 | 61.1 | 59.5 | 60.1 | ldo bench, schematic |
+| ldo_rejection_10m_budget, ldo_rejection_10m | rail rejection at 10 MHz, 8 mA (dB) | >= 26 (stretch 30) | 40.8 | 39.5 | 40.1 | ldo bench, schematic |
+| ldo_off_rail | rail with en = 0 under the ring, 1.71 / 1.89 V, worst of -40 and 125 C (mV) | <= 100 | 3.08 / 3.62 | 0.94 / 0.88 | 21.9 / 28.6 | ldo_off bench, schematic regulator, extracted ring on the rail |
+| static_window | static phase error of pfd, pump and filter over the window (ps) | <= 40 | 15.7 | 27.7 | 8.6 | cp_pfd bench, schematic |
+| lock_typical, lock_corners | largest phase error over the last 20 cycles, N = 32, 1 ns step (ps) | <= 100 | 9.33 | 11.0 | 4.55 | loop bench, settling run, schematic with a behavioural ring |
+| static_phase_error | mean phase error over the last 20 cycles (ps) | printed | +7.6 | +8.6 | +2.1 | loop bench, settling run, schematic with a behavioural ring |
+| model_agreement | transistors against the model on a 400 ps phase step (%) | <= 20 | 17.5 | 11.5 | 13.3 | loop bench, transistor run, extracted |
+| reference_spur | reference spur at 800 MHz (dBc) | <= -32 | -47.5 | -52.7 | -46.8 | loop bench, transistor run, extracted |
+| power | IP power at 800 MHz, regulator included (mW) | <= 30 at tt | 18.2 | (15.0) | (22.7) | loop bench, transistor run, extracted |
+| loop_transistor_count, _sign | count errors, wrong sign of the correction | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run, extracted |
+| loop_transistor_start | first phase error of the transistor run against the 400 ps step (% of the step) | <= 10 | 0.09 | 0.40 | 0.28 | loop bench, transistor run, extracted |
+| loop_transistor_wander | the held ring's TIE spread over its last 33 edges before the opening (% of the step) | <= 10 | 0.25 | 0.12 | 0.58 | loop bench, transistor run, extracted |
+| loop_start_drift | vctrl drift before the settling run's first edge (mV) | <= 20 | 1.7 | 0.8 | 3.3 | loop bench, settling run, schematic with a behavioural ring |
+| bandwidth_low, bandwidth_high | loop bandwidth over N, window and temperature (MHz) | 0.6 to 2.5 | 0.85-1.92 | **0.158**-1.74 | 0.72-2.11 | model (sampled loop) |
+| peaking | closed-loop peaking (dB) | <= 2 | 1.23 | **3.45** | 1.45 | model (sampled loop) |
+| supply_tones | error from 10 mV tones at 0.1, 1, 10 MHz, regulated (ps p-p) | <= 100 | 19.9 | 39.4 | 11.0 | model, time-domain run measured by measure/tie.py |
+| supply_tones_bypass | the same in bypass (ps p-p) | printed | 4402 | 5862 | 2872 | model, time-domain run with the ring's bypass supply gain (model bench runs of 2026-12-24 on commit 4c8a821 with the bypass fix of bench/model.py) |
+| random_jitter | random jitter, 10 kHz to 12.5 MHz, an estimate (ps rms) | <= 15 | 5.1 | 6.5 | 4.3 | model |
+| ramp_lock | losses of lock in a -40 to 125 C ramp of 2 ms, each ratio | 0 | 0 | 0 | 0 | model |
+| ramp_period | period error from first lock in that ramp (%) | <= 3 | 0.88 | 1.09 | 0.22 | model |
+| relock | relock 400 to 800 MHz, search included (us) | <= 12 | 8.00 | 8.96 | 7.72 | model |
+| model_logic_cases | failed checks of lock at N = 16, 24, 32, relock and bypass both ways on the corner's fit | 0 | 0 | 0 | 0 | model bench, logic in Icarus |
+| logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs in reset | 0, >= 8, 0 | 0, 16, 0 | | | logic bench (Icarus, model) |
+| flow_drc | routing violations of the logic (pll_ctrl and fbdiv) | 0 | 0 | | | flow bench, stock OpenROAD flow, sky130hd |
+| flow_setup_slow, flow_hold_slow | worst setup and hold slack at the slow view, 5 % derate (ns) | >= 0 | +0.141, +0.431 | | | flow bench, routed layout with its extraction |
+| flow_setup_fast, flow_hold_fast | worst setup and hold slack at the fast view, 5 % derate (ns) | >= 0 | +1.433, +0.136 | | | flow bench, routed layout with its extraction |
 
-The drawn ring core measures 30204 um2 (ring_core.area_um2) with 2434 fF of extracted wiring
-(ring_core.wiring_fF); drc (Magic's full rules and the kit's KLayout deck) and lvs (254 devices, 19
-ports) pass, and the layout fault layout_mim_group is caught by lvs. The compacted layout (even
-finger counts with inner output drains, band MIMs in two rows, spaced channels) slows band 7 to
-0.79-0.82 of the schematic (doc/notes/ring_layout.md, section 3), so range_high and ring_range_high
-are met at every corner and band 7's search point at ss still misses. The benches simulate the drawn
-core as Magic extracts it with equal parallel fingers written as one device with M (and the kit's
-mult for its mismatch): the sign-off tool's own extraction of the same GDS holds 489 devices against
-these 254, with the same 2434 fF, and runs the ring 2.5 times slower at the same frequency
-(doc/notes/ring_layout.md, section 3.1). The fourth round (a native V-to-I, a mirror and an lvt
-diode set the control gate) holds Kvco at the lock bands to 166-615 MHz/V over the whole window,
-against 164-1142 before; its control settles with a time constant of 2.4-6.2 ns, which the osc, loop
-and model benches wait for and the model carries as a lag (tau_ctrl). The loop bench locks 800 MHz
-at tt, ss and ff on the extracted core (Kvco at the lock point in the held level 453 / 251 / 538
-MHz/V; the ring draws 7.5 / 6.3 / 9.1 mA there). Its lock figures come from the settling run (ring
-and dividers behavioural, fitted to the corner's characterisation of the extracted core; regulator,
-pfd, pump, filter and vwin on transistors; 5 us at N = 32 with the reference 1 ns late); model
-agreement, spur, count, sign and power come from ten reference cycles of the whole level on
-transistors, which start in lock: vctrl and C1 are held by a bench switch of kit devices while the
-ring and the rail run for 164 ns, and the PFD sees its first edges with a 400 ps step. Bandwidth and
-peaking are those of the sampled loop at the window's ends and vmid, at the corner's temperature and
-both ends, with the ring's vctrl capacitance in the filter; the filter as built is held to the same
-loop cases by bench/lpf_budget.py, which catches the circuit fault lpf_c1_units (C1 of five plates:
-peaking 4.53 dB). The regulator figures are at an 8 mA load, above the ring's current at tt and ss
-but under its 9.1 mA at ff; a development run at ff, -40 C and 9.5 mA gave 60.2 dB at 1 MHz and 40.1
-dB at 10 MHz (doc/notes/ldo.md). The logic bench runs thirteen cases. The crossings of the corners
-(slow and cold, fast and hot at 1.71 V, passives against transistors) were run once outside CI for
-the blocks other than the ring: doc/notes/crossings.md.
+The drawn ring core measures 30204 um2; drc and lvs pass, and the layout fault layout_mim_group
+is caught by lvs. The four planted faults (tests/faults/) are each caught in the same run: the logic's
+lw_blank by the logic bench, the filter's lpf_c1_units by bench/lpf_budget.py, the regulator's
+ldo_cx_mirror_side by the 10 MHz rejection row, and the layout's layout_mim_group by lvs.
 
 ## Set-up and the two commands
 
-The project needs, on the machine: ngspice 45, xschem, yosys (with read_slang), Magic, GNU make, Python 3
+The project needs, on the machine: ngspice 45, xschem, yosys (with read_slang), Magic, Icarus Verilog, OpenROAD-flow-scripts at
+$FLOW_HOME (with openroad and klayout), GNU make, Python 3
 with the packages of requirements.txt, the sky130A kit under $PDK_ROOT, and **signoff**, the
 project's sign-off tool (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
@@ -127,7 +107,7 @@ off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pendi
 
        python3 -m pip install -r requirements.txt && make test
 
-`make plots` redraws the datasheet's four plots (doc/tuning_tt.png, doc/lock_tt.png,
+`make flow` runs the logic's flow alone. `make plots` redraws the datasheet's four plots (doc/tuning_tt.png, doc/lock_tt.png,
 doc/noise_tt.png, doc/ring_core_layout.png) from fresh runs at tt, outside CI.
 CI (.ci/run) installs what is missing and runs `make test`.
 
@@ -139,7 +119,8 @@ CI (.ci/run) installs what is missing and runs `make test`.
 | layout/ | ring_core.tcl, the ring core's Magic script on the kit's device generators (`make layout`) |
 | spice/ | the hand-written level above them (chargetileclock.spice) and the clock spine |
 | rtl/ | pll_ctrl and its parts, one module a file; fbdiv.sv; their yosys scripts |
-| model/ | the real-number model (SystemVerilog blocks, per-corner parameter files), its fit and the loop budget (Python) |
+| model/ | the real-number model (SystemVerilog blocks), its fit and the loop budget (Python); the logic bench's parameter files are test inputs in tests/cases/logic/ |
+| flow/ | the logic (rtl/pll_logic.sv: pll_ctrl and fbdiv) through the kit's stock OpenROAD flow, its SDC and its timing at the slow and fast views |
 | bench/ | plain ngspice decks (osc, ldo, cp_pfd, ring, block benches), the loop, model and logic benches (their scripts, decks and SystemVerilog tops), bench/dev/ development configurations |
 | measure/ | measurement code: wrdata reader, edges, phase error, TIE, reference spur, power |
 | signoff/ | chargetileclock.toml (the PLL's configuration), ring_core.toml (the ring core's own), the locked limits, pending |

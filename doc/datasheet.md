@@ -164,7 +164,8 @@ is the model bench's own run at each corner, fitted in that run.
 ## 5. Electrical results
 
 Every figure in the table below comes from one whole run, the clean-clone CI run (`.ci/run`) of
-2026-12-23, 21:56 UTC, on commit 3f678bb, at the corners of section 1. The source column says
+2026-12-24, 03:03 UTC, on commit 4c8a821, at the corners of section 1, except supply_tones_bypass,
+whose bench changed after it (named in its row). The source column says
 from which netlist the figure comes: "extracted" is the ring core as Magic extracts it
 (capacitance only, equal parallel fingers merged) with the other blocks on their schematics;
 "schematic" is every block on its schematic with estimated wire loads; "model" is the real-number
@@ -175,41 +176,45 @@ row is not judged.
 
 | row | parameter | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0, no leg, vctrl 0.50 V (MHz) | <= 400 | 175 / 165 | 130 / 106 | 246 / 259 | osc bench, extracted |
-| range_high | highest frequency, band 7, seven legs, vctrl 0.95 V (MHz) | >= 800 | 1135 / 1023 | 870 / 822 | 1444 / 1252 | osc bench, extracted |
-| band_overlap | least overlap of adjacent bands at fine 3 (% of a band) | >= 15 | **9.8** / **-39.9** | **-3.1** / **-39.3** | **-3.4** / **-52.0** | osc bench, extracted |
-| fine_step_min | smallest fine step at vmid (%) | >= 0.5 | 0.538 / 0.531 | 0.638 / 0.662 | **0.445** / **0.429** | osc bench, extracted |
-| fine_step_max | largest fine step at vmid (%) | <= 2 | 0.82 / 0.86 | 1.32 / 1.20 | 0.67 / 0.67 | osc bench, extracted |
-| fine_step_min_mismatch | smallest fine step, 10 mismatch samples (%) | >= 0.5 | 0.508-0.584 | | | osc bench, extracted |
-| fine_step_max_mismatch | largest fine step, 10 mismatch samples (%) | <= 2 | 0.830-0.876 | | | osc bench, extracted |
-| bypass_range_low | lowest frequency in bypass (MHz) | printed | 216 / 210 | 154 / 132 | 322 / 335 | osc bench, extracted |
-| bypass_range_high | highest frequency in bypass (MHz) | printed | 1615 / 1343 | 1211 / 1062 | 2046 / 1649 | osc bench, extracted |
-| search_band7 | band 7 at fine 3 and vmid (MHz) | >= 880 at ss | | **815** / **756** | | osc bench, extracted |
-| search_band0 | band 0 at fine 3 and vmid (MHz) | <= 364 at ff | | | 306 / 296 | osc bench, extracted |
-| ring_range_high | ring core alone, band 7, seven legs (MHz) | >= 800 | 1147 / 1036 | 890 / 837 | 1452 / 1262 | ring bench (ring_core configuration), extracted |
+| range_low | lowest frequency, band 0, no leg, vctrl 0.50 V (MHz) | <= 400 | 173 / 163 | 128 / 105 | 243 / 256 | osc bench, extracted |
+| range_high | highest frequency, band 7, seven legs, vctrl 0.95 V (MHz) | >= 800 | 1133 / 1023 | 869 / 821 | 1443 / 1250 | osc bench, extracted |
+| band_overlap | least overlap of adjacent bands at fine 3 (% of a band) | >= 15 | **9.8** / **-39.6** | **-2.1** / **-38.7** | **-3.3** / **-51.7** | osc bench, extracted |
+| fine_step_min | smallest fine step at vmid (%) | >= 0.5 | 0.764 / 0.790 | 0.803 / 0.838 | 0.577 / 0.629 | osc bench, extracted |
+| fine_step_max | largest fine step at vmid (%) | <= 2 | 1.21 / 1.24 | 1.72 / 1.64 | 0.96 / 0.97 | osc bench, extracted |
+| fine_step_min_mismatch | smallest fine step, 10 mismatch samples (%) | >= 0.5 | 0.766-0.804 | | | osc bench, extracted |
+| fine_step_max_mismatch | largest fine step, 10 mismatch samples (%) | <= 2 | 1.197-1.261 | | | osc bench, extracted |
+| bypass_range_low | lowest frequency in bypass (MHz) | printed | 213 / 207 | 152 / 130 | 319 / 331 | osc bench, extracted |
+| bypass_range_high | highest frequency in bypass (MHz) | printed | 1613 / 1341 | 1210 / 1061 | 2042 / 1647 | osc bench, extracted |
+| search_band7 | band 7 at fine 3 and vmid (MHz) | >= 880 at ss | | **802** / **746** | | osc bench, extracted |
+| search_band0 | band 0 at fine 3 and vmid (MHz) | <= 364 at ff | | | 304 / 294 | osc bench, extracted |
+| ring_range_high | ring core alone, band 7, seven legs (MHz) | >= 800 | 1145 / 1035 | 889 / 836 | 1450 / 1260 | ring bench (ring_core configuration), extracted |
 | ldo_rejection_100k | rail rejection at 100 kHz, 8 mA (dB) | >= 46 | 68.7 | 63.4 | 68.8 | ldo bench, schematic |
 | ldo_rejection_1m | rail rejection at 1 MHz, 8 mA (dB) | >= 40 | 61.1 | 59.5 | 60.1 | ldo bench, schematic |
 | ldo_rejection_10m_budget, ldo_rejection_10m | rail rejection at 10 MHz, 8 mA (dB) | >= 26 (stretch 30) | 40.8 | 39.5 | 40.1 | ldo bench, schematic |
-| ldo_off_rail | rail with en = 0 under the ring, 1.71 / 1.89 V (mV) | <= 100 | 0.15 / 3.65 | 0.23 / 0.93 | 0.13 / 28.5 | ldo_off bench, schematic regulator, extracted ring on the rail |
-| static_window | static phase error of pfd, pump and filter over the window (ps) | <= 40 | 15.6 | 28.1 | 8.5 | cp_pfd bench, schematic |
-| lock_typical, lock_corners | largest phase error over the last 20 cycles, N = 32, 1 ns step (ps) | <= 100 | 6.13 | 10.4 | 4.43 | loop bench, settling run, schematic with a behavioural ring |
-| static_phase_error | mean phase error over the last 20 cycles (ps) | printed | +5.0 | +8.2 | +1.9 | loop bench, settling run, schematic with a behavioural ring |
-| model_agreement | transistors against the model on a 400 ps phase step (%) | <= 20 | 9.36 | 11.25 | 13.66 | loop bench, transistor run, extracted |
-| reference_spur | reference spur at 800 MHz (dBc) | <= -32 | -47.1 | -52.6 | -47.0 | loop bench, transistor run, extracted |
-| power | IP power at 800 MHz, regulator included (mW) | <= 30 at tt | 18.4 | (15.0) | (22.7) | loop bench, transistor run, extracted |
+| ldo_off_rail | rail with en = 0 under the ring, 1.71 / 1.89 V, worst of -40 and 125 C (mV) | <= 100 | 3.08 / 3.62 | 0.94 / 0.88 | 21.9 / 28.6 | ldo_off bench, schematic regulator, extracted ring on the rail |
+| static_window | static phase error of pfd, pump and filter over the window (ps) | <= 40 | 15.7 | 27.7 | 8.6 | cp_pfd bench, schematic |
+| lock_typical, lock_corners | largest phase error over the last 20 cycles, N = 32, 1 ns step (ps) | <= 100 | 9.33 | 11.0 | 4.55 | loop bench, settling run, schematic with a behavioural ring |
+| static_phase_error | mean phase error over the last 20 cycles (ps) | printed | +7.6 | +8.6 | +2.1 | loop bench, settling run, schematic with a behavioural ring |
+| model_agreement | transistors against the model on a 400 ps phase step (%) | <= 20 | 17.5 | 11.5 | 13.3 | loop bench, transistor run, extracted |
+| reference_spur | reference spur at 800 MHz (dBc) | <= -32 | -47.5 | -52.7 | -46.8 | loop bench, transistor run, extracted |
+| power | IP power at 800 MHz, regulator included (mW) | <= 30 at tt | 18.2 | (15.0) | (22.7) | loop bench, transistor run, extracted |
 | loop_transistor_count, _sign | count errors, wrong sign of the correction | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run, extracted |
-| loop_transistor_start | first phase error of the transistor run against the 400 ps step (% of the step) | <= 10 | 0.26 | 0.39 | 0.26 | loop bench, transistor run, extracted |
-| loop_transistor_wander | the held ring's TIE spread over its last 33 edges before the opening (% of the step) | <= 10 | 0.26 | 0.10 | 0.51 | loop bench, transistor run, extracted |
-| loop_start_drift | vctrl drift before the settling run's first edge (mV) | <= 20 | 1.9 | 0.8 | 3.3 | loop bench, settling run, schematic with a behavioural ring |
-| bandwidth_low, bandwidth_high | loop bandwidth over N, window and temperature (MHz) | 0.6 to 2.5 | 0.87-1.94 | **0.184**-1.44 | 0.72-2.14 | model (sampled loop) |
-| peaking | closed-loop peaking (dB) | <= 2 | 1.26 | **3.04** | 1.44 | model (sampled loop) |
-| supply_tones | error from 10 mV tones at 0.1, 1, 10 MHz, regulated (ps p-p) | <= 100 | 19.9 | 39.2 | 10.6 | model |
-| supply_tones_bypass | the same in bypass (ps p-p) | printed | 7130 | 9954 | 5297 | model |
-| random_jitter | random jitter, 10 kHz to 12.5 MHz, an estimate (ps rms) | <= 15 | 5.1 | 6.3 | 4.3 | model |
+| loop_transistor_start | first phase error of the transistor run against the 400 ps step (% of the step) | <= 10 | 0.09 | 0.40 | 0.28 | loop bench, transistor run, extracted |
+| loop_transistor_wander | the held ring's TIE spread over its last 33 edges before the opening (% of the step) | <= 10 | 0.25 | 0.12 | 0.58 | loop bench, transistor run, extracted |
+| loop_start_drift | vctrl drift before the settling run's first edge (mV) | <= 20 | 1.7 | 0.8 | 3.3 | loop bench, settling run, schematic with a behavioural ring |
+| bandwidth_low, bandwidth_high | loop bandwidth over N, window and temperature (MHz) | 0.6 to 2.5 | 0.85-1.92 | **0.158**-1.74 | 0.72-2.11 | model (sampled loop) |
+| peaking | closed-loop peaking (dB) | <= 2 | 1.23 | **3.45** | 1.45 | model (sampled loop) |
+| supply_tones | error from 10 mV tones at 0.1, 1, 10 MHz, regulated (ps p-p) | <= 100 | 19.9 | 39.4 | 11.0 | model, time-domain run measured by measure/tie.py |
+| supply_tones_bypass | the same in bypass (ps p-p) | printed | 4402 | 5862 | 2872 | model, time-domain run with the ring's bypass supply gain (model bench runs of 2026-12-24 on commit 4c8a821 with the bypass fix of bench/model.py) |
+| random_jitter | random jitter, 10 kHz to 12.5 MHz, an estimate (ps rms) | <= 15 | 5.1 | 6.5 | 4.3 | model |
 | ramp_lock | losses of lock in a -40 to 125 C ramp of 2 ms, each ratio | 0 | 0 | 0 | 0 | model |
-| ramp_period | period error from first lock in that ramp (%) | <= 3 | 0.62 | 0.78 | 0.22 | model |
-| relock | relock 400 to 800 MHz, search included (us) | <= 12 | 8.92 | 8.76 | 7.72 | model |
-| logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs in reset | 0, >= 8, 0 | 0, 13, 0 | | | logic bench (Icarus, model) |
+| ramp_period | period error from first lock in that ramp (%) | <= 3 | 0.88 | 1.09 | 0.22 | model |
+| relock | relock 400 to 800 MHz, search included (us) | <= 12 | 8.00 | 8.96 | 7.72 | model |
+| model_logic_cases | failed checks of lock at N = 16, 24, 32, relock and bypass both ways on the corner's fit | 0 | 0 | 0 | 0 | model bench, logic in Icarus |
+| logic_bench, logic_cases, logic_reset | failures, cases, unknown outputs in reset | 0, >= 8, 0 | 0, 16, 0 | | | logic bench (Icarus, model) |
+| flow_drc | routing violations of the logic (pll_ctrl and fbdiv) | 0 | 0 | | | flow bench, stock OpenROAD flow, sky130hd |
+| flow_setup_slow, flow_hold_slow | worst setup and hold slack at the slow view, 5 % derate (ns) | >= 0 | +0.141, +0.431 | | | flow bench, routed layout with its extraction |
+| flow_setup_fast, flow_hold_fast | worst setup and hold slack at the fast view, 5 % derate (ns) | >= 0 | +1.433, +0.136 | | | flow bench, routed layout with its extraction |
 
 The settling run simulates the regulator, pfd, pump, filter and vwin on their schematics, with the
 ring and dividers as a phase integrator fitted to that corner's characterisation of the extracted
@@ -270,33 +275,34 @@ layout sources of commit cff4061, with stage 2's fine capacitors at 2.0 x 3.0 um
 ## 7. What is not met
 
 The rows and parts below are open. Each stands in signoff/pending with its reason and its run,
-and CI prints that list. Where a figure below comes from a newer run than the list's, that run is
-named here.
+and CI prints that list. Figures are from the run of section 5.
 
-Rows of the specification that miss their limit:
+Rows of the specification that miss their limit, each after analysis and recorded attempts:
 
-- Band overlap (band_overlap) is at most 9.8 % against 15 %, and negative at 125 C. The ring's
-  control current compresses Kvco, so band 0's span no longer reaches band 1. Trials that met it at
-  ss lost the band-0 search point or the smallest fine step at ff.
-- The smallest fine step at ff (fine_step_min) is 0.445 / 0.429 % against 0.5 %. The fine legs were
-  not resized when the input and control legs were strengthened.
-- Band 7's search point at ss (search_band7) is 815 / 756 MHz against 880 MHz. The drawn core runs
+- Band overlap (band_overlap) is at most 9.8 % against 15 %, and negative at 125 C (-38.7 to
+  -51.7 %). The ring's control current compresses Kvco, so band 0's span no longer reaches band 1.
+  Trials that met it at ss lost the band-0 search point or the smallest fine step at ff.
+- Band 7's search point at ss (search_band7) is 802 / 746 MHz against 880 MHz. The drawn core runs
   at 0.79-0.82 of the schematic in band 7, and band 7 of the ring alone saturates near 1.05 GHz at
   ss whatever the sizes. Four design rounds are recorded; a change of topology is open.
-- Bandwidth and peaking at ss (bandwidth_low, peaking) are 0.184 MHz and 3.04 dB at N = 16, -40 C
-  and the window's top (0.95 V), where the ring's curve is flat (Kvco near 27 MHz/V). No filter can
-  hold that case with the others.
-- ring_range_high in the ring core's own configuration is met on the extracted core, but its load,
-  d2s, is not drawn, so the row stays listed as judged with d2s on its schematic.
+- Bandwidth and peaking at ss (bandwidth_low, peaking) are 0.158 MHz and 3.45 dB at N = 16, -40 C
+  and the window's top (0.95 V), where the ring's control saturates when slow and cold. More pump
+  current or another filter cannot reach that case without breaking the others; a window top of
+  0.865 V meets both rows but halves the drift tracking's reserve at ss and leaves range_high 0.35 %
+  over its limit, so it is not adopted (doc/notes/loop_budget.md).
+- ring_range_high in the ring core's own configuration is met on the extracted core (836 MHz at ss,
+  125 C), but its load, d2s, is not drawn, so the row stays listed as judged with d2s on its
+  schematic.
 
-Parts not built yet:
+Found in the analysis of the window's top:
 
-- The logic's OpenROAD flow, so the flow rows (DRC and setup and hold slack at the slow and fast
-  corners) are not measured.
-- The second circuit fault.
+- On the measured ss curves a band search at -40 C for N = 32 leaves 6.7 % of up range before the
+  last fine leg, against the band's -8.8 % drift to 125 C; the ramp row passes on the model, whose
+  ring is linear in vctrl.
+- The osc bench reads range_high, and the model bench its top case, at a fixed 0.95 V, while vwin
+  trips at 0.933 V at ss: range_high at ss reads about 3 MHz high.
 
-Targets of the architecture (chargetileclock: architecture, "Blocks and budgets" and "Budgets")
-that are missed on development benches, and run costs:
+Targets of the architecture that are missed on development benches, and run costs:
 
 - The PFD's reset overlap is 404 ps at ss, over 250-400 ps.
 - The pump's static phase error at ss, -40 C is 60.1 ps, over 40 ps (cp_pfd bench, 2026-12-24,
@@ -305,8 +311,11 @@ that are missed on development benches, and run costs:
 - The preset settles vctrl and C1 within 5 mV of vmid in 1.0-1.7 us with the present filter
   (cp_preset bench, five corners, 2026-12-24, schematic), longer than the search's 1 us wait.
 - Kvco at the lock bands spans 166-615 MHz/V over the window, against 350-700 MHz/V; the ring draws
-  7.5 mA at tt and 9.1 mA at ff at 800 MHz, over 6 mA; the 800 MHz band drifts by -10.5 % at ff
-  from -40 to 125 C, over 10 %; the control settles with a time constant of 3.2-6.3 ns.
+  7.4 mA at tt and 9.1 mA at ff at 800 MHz, over 6 mA; the control settles with a time constant of
+  3.2-6.3 ns.
 - The filter's R and C spread beyond the loop budget's allowance over the kit's corners.
-- The osc, loop and model benches take longer than their run-time budgets, and a whole CI run takes
-  182-199 CPU-minutes against the 200 allowed, close enough that a run may pass it.
+- The osc, loop and model benches take longer than their run-time budgets, and a whole CI run took
+  180.8 CPU-minutes against the 200 allowed, with runs of the same kind differing by up to 11 %.
+
+The 800 MHz band's drift from -40 to 125 C is now within the architecture's 10 %: -9.14 / -8.20 /
+-9.18 % at tt / ss / ff (model bench, the run of section 5).

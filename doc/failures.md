@@ -277,6 +277,8 @@ Development runs of 2026-12-23: `signoff sim bench/dev/osc_time.toml osc --corne
 
 - A second tone run whenever a tone's TIE peak missed by over 1 degree ran twice at tt, and the 100 kHz tone read +1.7 and then -6.6 degrees / that tone is 1.35 ps p-p in the run, and the run's TIE holds about 1 ps p-p besides the tones (spread over multiples of 100 kHz), which moves its fitted phase by degrees / the second run is decided by what the misalignment costs the figure, sum 2 A (1 - cos theta), over 1 % of p-p (0.03 ps at tt: one run).
 - In bypass the tones' run lost the lock flag six times in the read at tt and four at ss (TIE 7.3 and 8.2 ns p-p) / the rail carries 0.97 of each tone, and the TIE swings beyond the lock detector's lw sample (2.2 ns at tt) / open: bypass has no supply rejection, and its tone figure is a printed row; the bench states the falls.
+- In the clean-clone CI run of 2026-12-24 (03:03 UTC) the bypass tone run at ff never locked (band 0 at the run's end; tone_bypass_pp_ps not printed, so the printed row supply_tones_bypass had no figure at ff) / the tone bench set the ring's supply gain to the regulated lock point's Kvdd in every band, and in bypass the rail sits 0.44 V above the regulated level at ff, so that local gain, taken across the whole step, moved the ring's bands and the search ended in band 0 / the bypass run keeps the model's band line, the secant from the regulated rail to vdd measured by the model bench in bypass; the lock point's gain stays on the regulated run (bench/model.py, run_tones); the same tb then locked at ff in band 1 at 22.0 us (ff fit of that run, development run, 2026-12-24).
+
 ## Ring core, fine legs at the fast corner (cells/ring_core.sch, layout/ring_core.tcl)
 
 The osc bench on the extracted core, `signoff sim signoff/chargetileclock.toml osc --corner ff|ss|tt --samples 0 -j 2`, and the ring core alone on copies of the extracted netlist, 2026-12-24; doc/notes/ring.md, section 9. Rounds 1-3 of the fine legs are the entries above (third round's current part on stage 2, MIM 2.0 x 2.0; the MIM-alone leg; the reads of 8 ns).

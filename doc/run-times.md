@@ -68,3 +68,13 @@ whole level on transistors, started in lock). Trials that were dropped are in do
 | 2026-12-23 | the ring core's merged extraction (layout/ring_core_pex.tcl) in every bench; clean-clone .ci/run | 8 cores | 36.1 min | 199.4 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults 1 of 1 and 2 of 2 caught; under the 200 CPU-minutes by 0.6 (signoff/pending, ci_cpu_time) |
 | 2026-12-23 | the same sources with the results, review table and pending from the run above (commit b9f058e); clean-clone .ci/run | 8 cores | 30.6 min | 182.4 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults caught; the figures differ from the run above by the ring's numerical noise, since Magic wrote the capacitors in another order (doc/failures.md, Sign-off run time) |
 | 2026-12-23 | the extraction's capacitors sorted, so every build gives the same netlist (commit 3e8efec); clean-clone .ci/run | 8 cores | 33.6 min | 185.4 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults caught; the same failing items as the runs above |
+| 2026-12-24 | the logic's repairs and its OpenROAD flow (bench flow), the model's time-domain tone runs and logic cases, the fourth circuit fault, stage 2's larger fine capacitors, the PFD's hold input (commit 4c8a821); clean-clone .ci/run | 8 cores | 32.2 min | 180.8 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 294 passed; faults 1 of 1 and 3 of 3 caught; open: search_band7, band_overlap, bandwidth_low, peaking, and ring_range_high in ring_core |
+
+## Release runs
+
+`signoff run CONFIG --release` on the clean clone of the run above, after it (8 cores). A release
+allows nothing open, so every pending row that stands for a signoff item fails it.
+
+| date | commit | configuration | wall time | CPU time | last line |
+|---|---|---|---|---|---|
+| 2026-12-24 | 4c8a821 | signoff/ring_core.toml | 41.3 s | 193.4 s (user + sys) | SIGNOFF FAIL ring_core (not signed off): 5 passed; failed: spec; not applicable: lef, rebuilt, goals |

@@ -413,3 +413,13 @@ The logic cases lock_n16, lock_n24, lock_n32, relock_16_32 and bypass_both passe
 on the tt and on the ss file of the same runs. ff was not run. A second tt run of the same bench,
 after its tone code was tidied, printed the same tone and logic figures to the last digit (889 s
 CPU beside other runs).
+
+The bypass run now keeps the model's band line for the ring's supply gain, the secant from the
+regulated rail to vdd that the bench measures in bypass, and the lock point's Kvdd stays on the
+regulated run. Taken across the 0.44 V bypass step at ff, the lock point's gain moved the bands so
+far that the search ended in band 0 and never locked, and the clean-clone CI run of 2026-12-24
+(03:03 UTC) printed no bypass figure at ff. With the band line the bypass run locks at tt, ss and
+ff in bands 3, 4 and 1 (20.3 / 21.9 / 22.0 us) and reads 4402 / 5862 / 2872 ps, 0.62 / 0.52 / 0.53
+of the phasor sum, which keeps the regulated lock point's Kvdd (`signoff sim
+signoff/chargetileclock.toml model --corner tt,ss` and `--corner ff`, 2026-12-24, extracted ring
+core). The regulated figures are unchanged by this: 19.94 / 39.39 / 11.04 ps.
