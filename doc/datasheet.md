@@ -224,12 +224,13 @@ cycles, started in lock: vctrl and C1 are held by a bench switch of kit devices 
 the rail run for 164 ns, and the PFD then sees a 400 ps phase step. Random jitter and phase noise
 are estimates built from the ring's impulse sensitivity and the .noise of the pump, filter and
 regulator, because ngspice has no periodic noise analysis and its devices are silent in transient.
-The regulator figures are taken at an 8 mA load. The ring draws 7.5, 6.3 and 9.1 mA at 800 MHz at
+The regulator figures are taken at an 8 mA load. The ring draws 7.4, 6.3 and 9.1 mA at 800 MHz at
 tt, ss and ff (loop bench, control sweep, extracted), and at ff, -40 C and 9.5 mA the ldo bench gave
 60.2 dB of rejection at 1 MHz and 40.1 dB at 10 MHz (development run of 2026-12-23, schematic).
 
-The drawn ring core measures 30204 um2 with 2434 fF of extracted wiring. DRC (Magic's full rules
-and the kit's KLayout deck) and LVS (254 devices, 19 ports) pass in the same run.
+The drawn ring core measures 30204 um2 with 2441 fF of extracted wiring (ring_core configuration,
+the release run on the same commit). DRC (Magic's full rules and the kit's KLayout deck) and LVS
+(254 devices, 19 ports) pass in the CI run and in the release run.
 
 ## 6. Plots
 
