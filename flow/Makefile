@@ -14,7 +14,7 @@ all: route timing
 route:
 	$(ORFS) finish
 
-# one corner a session, its Liberty alone
+# one corner a run, its Liberty alone
 timing:
 	@for corner in $(CORNERS); do \
 	  CHECK_CORNER=$$corner openroad -no_init -no_splash -threads 1 -exit $(FLOW_DIR)/timing.tcl \

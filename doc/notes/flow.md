@@ -4,7 +4,7 @@ pll_logic (rtl/pll_logic.sv) is the logic of chargetileclock as it is placed and
 and the feedback counter fbdiv on div8 with its ratio from pll_ctrl. flow/ takes it through the
 kit's stock OpenROAD-flow-scripts ($FLOW_HOME, PLATFORM sky130hd), from synthesis to the routed,
 filled layout with its OpenRCX extraction, and then times the routed result at the slow and fast
-views, one OpenROAD session each. The bench `flow` (signoff/chargetileclock.toml) runs
+views, one OpenROAD run each. The bench `flow` (signoff/chargetileclock.toml) runs
 `python3 flow/run.py`, which prints drc_violations and the setup and hold slack of each view.
 
 | file | what it holds |
