@@ -78,3 +78,8 @@ allows nothing open, so every pending row that stands for a signoff item fails i
 | date | commit | configuration | wall time | CPU time | last line |
 |---|---|---|---|---|---|
 | 2026-12-24 | 4c8a821 | signoff/ring_core.toml | 41.3 s | 193.4 s (user + sys) | SIGNOFF FAIL ring_core (not signed off): 5 passed; failed: spec; not applicable: lef, rebuilt, goals |
+| 2026-12-24 | 4c8a821 | signoff/chargetileclock.toml | 37.0 min | 194.5 min (user + sys), beside three model bench runs | SIGNOFF FAIL chargetileclock (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
+
+Both release runs fail on exactly the items that signoff/pending lists (ring_range_high in
+ring_core; search_band7, band_overlap, bandwidth_low and peaking in chargetileclock), with the same
+figures as the CI run; every other check passed, faults included (1 of 1 and 3 of 3).
