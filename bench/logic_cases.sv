@@ -2,15 +2,20 @@
 // logic_cases: the cases of logic_tb (included in its module)
 // ---------------------------------------------------------------------------------------------
 
-// lock from reset at one ratio, written during soft start
-task automatic case_lock(input logic [1:0] ratio, input real f_target);
-  real took;
+// from reset to lock at one ratio, written during soft start
+task automatic lock_from_reset(input logic [1:0] ratio, output real took);
   start();
   if (ratio != 2'd2) begin
     #2000;
     write(2'd0, ctrl(1, 0, ratio));
   end
   wait_lock(60.0, took);
+endtask
+
+// lock from reset at one ratio, written during soft start
+task automatic case_lock(input logic [1:0] ratio, input real f_target);
+  real took;
+  lock_from_reset(ratio, took);
   figure("lock_us", took);
   check("locks", took > 0.0, $sformatf("lock after %.1f us from reset", took));
   check("ratio_out", dut.u_ctrl.ratio == ratio, $sformatf("ratio %0d", dut.u_ctrl.ratio));
@@ -229,12 +234,7 @@ endtask
 // bypass both ways
 task automatic case_bypass(input logic [1:0] ratio, input real f_target, input bit back);
   real took, t_pump, t_byp;
-  start();
-  if (ratio != 2'd2) begin
-    #2000;
-    write(2'd0, ctrl(1, 0, ratio));
-  end
-  wait_lock(60.0, took);
+  lock_from_reset(ratio, took);
   check("locks", took > 0.0, "");
   t_pump = -1.0; t_byp = -1.0;
   fork
@@ -308,12 +308,7 @@ task automatic case_ref_burst(input logic [1:0] ratio);
   real took;
   bit  lost, lost_again;
   for (int k = 1; k <= 7; k++) begin
-    start();
-    if (ratio != 2'd2) begin
-      #2000;
-      write(2'd0, ctrl(1, 0, ratio));
-    end
-    wait_lock(60.0, took);
+    lock_from_reset(ratio, took);
     check($sformatf("burst%0d_locks", k), took > 0.0, $sformatf("%.1f us from reset", took));
     #3000;
     @(posedge ref_clk);
