@@ -386,7 +386,7 @@ the logic's flow, C15 by the model's time-domain tone run.
      - The model bench's case failures at every corner (model_logic_case_failures, each failed
        check named on stderr: lock_n16, lock_n24, lock_n32, relock_16_32, bypass_both through
        bench/logic.py --params); logic rows at tt.
-     - exists (model side): model_logic_case_failures = 0 at tt, 36 checks (signoff sim signoff/chargetileclock.toml model --corner tt, 2026-12-24, extracted ring core); 0 at ss, 36 checks (the same, --corner ss); ff not run here; row model_logic_cases (max 0, every corner) in signoff/chargetileclock.toml; the logic bench's parameter files are test inputs in tests/cases/logic/, each saying what made it
+     - exists: model_logic_case_failures = 0 at tt, ss and ff, 36 checks each (row model_logic_cases, clean-clone CI run of 2026-12-24, 03:03 UTC, extracted ring core); the logic bench's parameter files are test inputs in tests/cases/logic/, each saying what made it
    * - C12
      - div8 runs at 230 MHz in the fast bypass search, not the 150 MHz planned; the status word
        carries an unsynchronised flag.
@@ -408,3 +408,71 @@ the logic's flow, C15 by the model's time-domain tone run.
        printed beside it with the ratio.
      - Row supply_tones and the bypass figure at every corner; tests/test_model_tone.py.
      - exists: tone_pp_ps 19.94 / 39.39 / 11.04 ps at tt / ss / ff (model, clean-clone CI run of 2026-12-24, 03:03 UTC, extracted ring core), within 1-3 % of the phasor sum; the bypass figure 4402 / 5862 / 2872 ps from the run that keeps the ring's bypass supply gain (model bench runs of 2026-12-24 after the fix: the lock point's gain taken across the bypass step kept ff from locking, doc/failures.md), 0.52-0.62 of the phasor sum, which uses the regulated lock point's Kvdd
+
+6. Findings of the closing work
+===============================
+
+The logic's flow, the model's tone run, the datasheet and the analysis of the slow corner's
+bandwidth found the following faults. Each row names its run; doc/failures.md keeps the detail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 22 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - F1
+     - pll_ctrl drives pfd_hold, but the transistor PFD had no hold input: on transistors the PFD
+       was never held clear while the loop was open.
+     - high
+     - A hold input in the PFD's reset gate (AOI21), wired through the level; RD trimmed so the
+       reset overlap stays where it was.
+     - bench/pfd.spice (hold_* and pfd_hold_ok at five corners, development runs); cp_pfd's
+       static_window unchanged at tt within 0.25 ps.
+     - fixed: up and dn under 1 mV while held at every corner (2026-12-24, schematic); the loop
+       decks tie hold low, so no CI bench drives the held close on transistors
+   * - F2
+     - The watchdog's limit (3 x count_last + 31 over 32) and its compare took one 4.3 ns div8
+       period: -1.70 ns at the slow view, then -1.28 ns with the limit registered.
+     - high
+     - 3 x count_last and the limit each in a register; a down-count of the periods left, whose
+       zero sets ref_lost.
+     - Rows flow_setup_slow and flow_setup_fast; logic cases ref_loss, ref_burst_n16, ref_burst_n32.
+     - fixed: setup +0.141 ns at the slow view (clean-clone CI run of 2026-12-24)
+   * - F3
+     - In OpenSTA an asynchronous clock group cuts every path between its clocks, max-delays
+       included, so the frozen count's max-delay (D10's cover) timed nothing.
+     - high
+     - The groups keep their paths (-allow_paths); each crossing has a max-delay and a hold
+       release, and a crossing not named is timed edge to edge.
+     - flow/pll_logic.sdc; bench flow.
+     - fixed: each named crossing has setup paths on the routed layout (doc/notes/flow.md)
+   * - F4
+     - The bypass tone run took the regulated lock point's Kvdd across the 0.44 V bypass step;
+       at ff the search ended in band 0 and never locked, so the bypass figure was missing.
+     - low
+     - The bypass run keeps the band line (the bypass secant); the lock point's gain stays on the
+       regulated run.
+     - Printed row supply_tones_bypass at every corner.
+     - fixed: 4402 / 5862 / 2872 ps (clean-clone CI run of commit 6c412c0)
+   * - F5
+     - At ss, -40 C the ring's control saturates above about 0.86 V, so the window's top case gives
+       bandwidth_low 0.158 MHz and peaking 3.45 dB; on the measured curve a loop warming from
+       -40 C runs out of fine legs, which the model's linear ring hides from the ramp row.
+     - high
+     - None adopted: pump current and filter fail; a window top of 0.865 V meets both rows but
+       halves the tracking reserve at ss (doc/notes/loop_budget.md).
+     - Rows bandwidth_low, peaking and ramp_lock at ss.
+     - open: signoff/pending (bandwidth_low, peaking, drift_legs_ss)
+   * - F6
+     - The osc bench reads range_high, the model bench its top case and cp_pfd its high point at a
+       fixed 0.95 V, while vwin trips at 0.933 V at ss: range_high at ss reads about 3 MHz high.
+     - low
+     - Read at vwin's measured trip (not done).
+     - Row range_high at ss.
+     - open: signoff/pending (window_top_fixed); range_high met by 21 MHz at ss 125 C
+
