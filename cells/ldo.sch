@@ -273,7 +273,7 @@ C {lab_pin.sym} 580 1000 0 0 {name=lRF1b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1250 0 0 {name=CF1 W=30 L=30 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 1220 0 0 {name=lCF1a lab=vbgf}
 C {lab_pin.sym} 600 1280 0 0 {name=lCF1b lab=vss}
-T {RF1, CF1: vbg low-pass, about 4 MOhm (res_xhigh_po) and 29 pF, corner about 1.4 kHz (<= 50 kHz): RF1's noise above the corner
+T {RF1, CF1: vbg low-pass, 3.09 MOhm (res_xhigh_po) and 29.1 pF at tt, corner about 1.8 kHz (<= 50 kHz): RF1's noise above the corner
 falls as 1/(sqrt(R) C), 2 nV/rtHz at vreg at 100 kHz, ss (8.3 with 1 MOhm); the op-amp gate draws no DC from vbg} 630 950 0 0 0.15 0.15 {}
 T {Wire loads: 2 fF on each internal net} 0 1400 0 0 0.2 0.2 {}
 C {capa.sym} 0 1500 0 0 {name=CW1 m=1 value=2f}
@@ -479,4 +479,4 @@ C {lab_pin.sym} 880 2900 0 0 {name=lMTUg lab=act}
 C {lab_pin.sym} 920 2930 0 1 {name=lMTUd lab=tail}
 C {lab_pin.sym} 920 2900 0 1 {name=lMTUb lab=vdd}
 T {MTU: tail to vdd when off or in bypass, so the pair's channels are off rather than inverted at 0 V:
-otherwise M2's channel charge moved vbgf by 55 mV at each en edge, which RF1 x CF1 (30 us) took long to restore} 940 2840 0 0 0.15 0.15 {}
+otherwise M2's channel charge moved vbgf by 55 mV at each en edge, which RF1 x CF1 (90 us at tt) took long to restore} 940 2840 0 0 0.15 0.15 {}

@@ -476,3 +476,10 @@ bandwidth found the following faults. Each row names its run; doc/failures.md ke
      - Row range_high at ss.
      - open: signoff/pending (window_top_fixed); range_high met by 21 MHz at ss 125 C
 
+   * - F7
+     - bypass_range_high, read at d2s's output, overstated clk_out's range in bypass at ss, -40 C;
+       no power-up wait covered RF1 x CF1.
+     - low
+     - Row renamed with its caveat; rst_n held 0.61 ms.
+     - none (documents)
+     - fixed: datasheet sections 3.1, 5

@@ -47,7 +47,7 @@ ss 1.71 V 125 C; ff 1.89 V -40 C. doc/datasheet.md, section 5, describes the run
 | fine_step_min_mismatch | smallest fine step, 10 mismatch samples (%) | >= 0.5 | 0.766-0.804 | | | osc bench, extracted |
 | fine_step_max_mismatch | largest fine step, 10 mismatch samples (%) | <= 2 | 1.197-1.261 | | | osc bench, extracted |
 | bypass_range_low | lowest frequency in bypass (MHz) | printed | 213 / 207 | 152 / 130 | 319 / 331 | osc bench, extracted |
-| bypass_range_high | highest frequency in bypass (MHz) | printed | 1613 / 1341 | 1210 / 1061 | 2042 / 1647 | osc bench, extracted |
+| bypass_range_high | highest frequency in bypass, at d2s's output (MHz) | printed | 1613 / 1341 | 1210 / 1061 | 2042 / 1647 | osc bench, extracted |
 | search_band7 | band 7 at fine 3 and vmid (MHz) | >= 880 at ss | | **802** / **746** | | osc bench, extracted |
 | search_band0 | band 0 at fine 3 and vmid (MHz) | <= 364 at ff | | | 304 / 294 | osc bench, extracted |
 | ring_range_high | ring core alone, band 7, seven legs (MHz) | >= 800 | 1145 / 1035 | 889 / 836 | 1450 / 1260 | ring bench (ring_core configuration), extracted |

@@ -71,7 +71,7 @@ The IP's pins are listed in the table below. Levels are 1.8 V CMOS unless the ro
 | vdd, vss | supply | | tile supply and ground |
 | vbg | in | analog | bandgap reference, 1.2 V, driven through 5 kOhm (it draws no DC current) |
 | ref | in | | 25 MHz reference (pll_ctrl's ref_clk) |
-| rst_n | in | asynchronous | reset, low active; released synchronously in each clock domain |
+| rst_n | in | asynchronous | reset, low active; released synchronously in each clock domain. Hold rst_n low until vdd and vbg have been at their levels for at least 0.61 ms (five times RF1 x CF1, 121 us at ss, -40 C). The regulator's reference filter (RF1, CF1) sets the rail, and the band search runs 11.08 us after the release. |
 | wr | in | ref | register write strobe |
 | addr[1:0] | in | ref | register address |
 | wdata[7:0] | in | ref | write data |
@@ -169,10 +169,11 @@ whose bench changed after it (named in its row). The source column says
 from which netlist the figure comes: "extracted" is the ring core as Magic extracts it
 (capacitance only, equal parallel fingers merged) with the other blocks on their schematics;
 "schematic" is every block on its schematic with estimated wire loads; "model" is the real-number
-model or the Python loop budget, fitted in the same run to that corner's block simulations. Where
-a row is read at both temperature ends the cell gives -40 C / 125 C. A figure in **bold** misses
-its limit; section 7 gives the reasons. Figures in parentheses are printed at a corner where the
-row is not judged.
+model or the Python loop budget, fitted in the same run to that corner's block simulations. The osc
+bench reads its frequencies at d2s's output, where the spine starts, and the duty cycle at the
+spine end, where clk_out is defined. Where a row is read at both temperature ends the cell gives
+-40 C / 125 C. A figure in **bold** misses its limit; section 7 gives the reasons. Figures in
+parentheses are printed at a corner where the row is not judged.
 
 | row | parameter | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
@@ -184,7 +185,7 @@ row is not judged.
 | fine_step_min_mismatch | smallest fine step, 10 mismatch samples (%) | >= 0.5 | 0.766-0.804 | | | osc bench, extracted |
 | fine_step_max_mismatch | largest fine step, 10 mismatch samples (%) | <= 2 | 1.197-1.261 | | | osc bench, extracted |
 | bypass_range_low | lowest frequency in bypass (MHz) | printed | 213 / 207 | 152 / 130 | 319 / 331 | osc bench, extracted |
-| bypass_range_high | highest frequency in bypass (MHz) | printed | 1613 / 1341 | 1210 / 1061 | 2042 / 1647 | osc bench, extracted |
+| bypass_range_high | highest frequency in bypass, at d2s's output (MHz) | printed | 1613 / 1341 | 1210 / 1061 | 2042 / 1647 | osc bench, extracted |
 | search_band7 | band 7 at fine 3 and vmid (MHz) | >= 880 at ss | | **802** / **746** | | osc bench, extracted |
 | search_band0 | band 0 at fine 3 and vmid (MHz) | <= 364 at ff | | | 304 / 294 | osc bench, extracted |
 | ring_range_high | ring core alone, band 7, seven legs (MHz) | >= 800 | 1145 / 1035 | 889 / 836 | 1450 / 1260 | ring bench (ring_core configuration), extracted |
@@ -215,6 +216,9 @@ row is not judged.
 | flow_drc | routing violations of the logic (pll_ctrl and fbdiv) | 0 | 0 | | | flow bench, stock OpenROAD flow, sky130hd |
 | flow_setup_slow, flow_hold_slow | worst setup and hold slack at the slow view, 5 % derate (ns) | >= 0 | +0.141, +0.431 | | | flow bench, routed layout with its extraction |
 | flow_setup_fast, flow_hold_fast | worst setup and hold slack at the fast view, 5 % derate (ns) | >= 0 | +1.433, +0.136 | | | flow bench, routed layout with its extraction |
+
+In bypass at ss, -40 C the spine end fails to toggle in band 7 with seven legs, so clk_out's bypass
+range there is below bypass_range_high.
 
 The settling run simulates the regulator, pfd, pump, filter and vwin on their schematics, with the
 ring and dividers as a phase integrator fitted to that corner's characterisation of the extracted

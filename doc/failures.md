@@ -40,7 +40,7 @@ the loop bench, at tt unless the line names another corner.
 - Each en edge kicked the filtered reference by 55 mV, which took 30 us to recover / the input pair's channel charge / MTU holds the tail at vdd while the regulator is off.
 
 - 10 MHz rejection 26.9 dB at ss -40 C, 8 mA (stretch 30) / the native follower passes gds/gm (1/5.5 to 1/7) of vdd at 0.25 V across it and the loop has only 10-13 dB at 10 MHz; more fingers or a longer native did not help (section 6 of doc/notes/ldo.md) / CX from vdd into the Miller node cancels the feedthrough: 34.2-44.2 dB (ldo bench, tt/ss/ff at -40 and 125 C, 2026-12-23, schematic).
-- Noise 22.0 nV/rtHz at 100 kHz at ss / the input pair's flicker (nfet_01v8), RF1's thermal noise above its corner and the folding sources / nfet_01v8_lvt pair, RF1 about 4 MOhm, M3/M4 60/2: at most 14.9 (ldo bench, 2026-12-23, schematic).
+- Noise 22.0 nV/rtHz at 100 kHz at ss / the input pair's flicker (nfet_01v8), RF1's thermal noise above its corner and the folding sources / nfet_01v8_lvt pair, RF1 3.1 MOhm, M3/M4 60/2: at most 14.9 (ldo bench, 2026-12-23, schematic).
 - The first CX (12 x 12 um) left 36 degrees at ff, 0.5 mA / its capacitance at o1 lowers the second pole / CC 2.74 pF with CX 16 x 16 um: 50.8 degrees.
 - With M3/M4 60/2 the rail stayed at 0.1 V for 2.5 us after bypass, then with RPF at 90 kOhm overshot to 1.79 V at en rising, ff / the PMOS bias line's RC against the tail's / RPF 190 kOhm: 1.41-1.77 us and a peak of at most 61 mV (bypexit and en decks, 2026-12-23, schematic).
 - At ss with low passives the 60/2 sources left M5 at 80 mV of Vds and the noise at 100 kHz at 18.1 nV/rtHz / x too high under f1 at 23 uA of fold current / M7/M8 8/2: 13.3.

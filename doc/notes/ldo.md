@@ -12,7 +12,10 @@ The rail is a native nfet_03v3_nvt follower (MN) whose gate gp is driven by a tw
 follower rejects vdd by itself (gm/gds of the native, 15-19 dB) and the loop adds its gain on top; a
 PMOS pass device would pass vdd ripple at 10 MHz nearly whole.
 
-- vbg -> RF1 (res_xhigh_po, about 4 MOhm) -> vbgf, CF1 (cap_mim_m3_1, 29 pF): about 1.4 kHz; vbg drives only a gate.
+- vbg -> RF1 (res_xhigh_po 0.35 x 540 um) -> vbgf, CF1 (cap_mim_m3_1, 16 of 30 x 30 um): 3.09 MOhm and 29.1 pF at
+  tt, 27 C, about 1.8 kHz; vbg drives only a gate. RF1 falls 1.47e-3 / K in the kit's model, so RF1 x CF1 is
+  largest at ss, -40 C with the high resistor and capacitor corners: 3.71 MOhm, 32.6 pF, 121 us (the kit's
+  models on the two devices alone).
   Above the corner RF1's noise at vbgf falls as 1/(sqrt(R) C): 2 nV/rtHz at vreg at 100 kHz, ss (8.3 with 1 MOhm).
 - Bias: a constant-gm cell (MB1/MB2 PMOS mirror, MB3 diode, MBK = 8 x MB3 with RS in its source, 10.9 kOhm
   at tt), started by MST while nb is low. It gives 11.3 uA at tt, 11.9 at ss, 10.8 at ff and 8.3 at
@@ -37,7 +40,7 @@ PMOS pass device would pass vdd ripple at 10 MHz nearly whole.
   MN 0.25 V of drain-source voltage. MPDR (10/0.15 um) holds vreg at vss with en = 0 and sinks the
   leakage of MH and of the bypass switch MP (0.17-0.23 mA at ff, 125 C).
 - MTU holds the tail at vdd when off or in bypass, so the pair's channels are off rather than inverted
-  at 0 V. Without it M2's channel charge moved vbgf by 55 mV at each en edge, and RF1 x CF1 (30 us)
+  at 0 V. Without it M2's channel charge moved vbgf by 55 mV at each en edge, and RF1 x CF1 (90 us at tt)
   restored it slowly (rail +20 mV 17.5 us after en rose, at ff).
 - Divider RT/RBOT 1.57 k/7.36 k (res_high_po 1.41 um), 163 uA, CFF 5 pF across RT.
 - Modes: act = en & !byp. byp = 1: MP (1200/0.15 um) ties vreg to vdd, pass gate at vss.
@@ -207,7 +210,7 @@ With the header alone it stayed at 0.50 V with 60 uA: MH's and MP's off leakage 
   - Input pair 400/2 nfet_01v8: flicker only from 8.8 to 6.7 nV/rtHz each and 13 degrees lost at ff (drain
     capacitance at the folding nodes); 800/2 raised the bias cell's noise through the tail. nfet_01v8_lvt at
     200/2: 1.1 nV/rtHz each, no loss of margin. PMOS lvt folding sources: 6.2 to 5.5 only.
-  - RF1 at 1 MOhm gave 8.3 nV/rtHz at vreg at 100 kHz, ss; res_xhigh_po at about 4 MOhm, 2 nV/rtHz.
+  - RF1 at 1 MOhm gave 8.3 nV/rtHz at vreg at 100 kHz, ss; res_xhigh_po at 3.1 MOhm, 2 nV/rtHz.
   - Power: M10 at half width -66 uA, divider at 1.2 x resistance -33 uA; MB6/MB5 at a quarter current
     -8.5 uA, dropped (pb10 then held M10 off for 1 us longer and the rail fell back after bypass).
   - Supply injection CX into o1: 27-28 to 33-37 dB at 10 MHz at ss; 12 x 12 um with CC 2.05 pF left 36
