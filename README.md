@@ -20,7 +20,8 @@ self-checking bench around a real-number model, and routed by the kit's stock Op
 fits that model at each corner, runs the loop budget and the supply tones in the time domain; and
 four planted faults, each caught. The drawn ring misses its band-7 search point at the slow corner
 and its band overlap; the slow corner's bandwidth and peaking miss at one case, where the ring's
-control is flat. Each miss stands in signoff/pending with its analysis and recorded attempts.
+control is flat. Each miss stands in signoff/pending with its analysis and recorded attempts. The
+handover between regulated and bypass while locked is not built: its three rows stand there too.
 
 The datasheet, doc/datasheet.md, gives the block diagram, the pins and registers, the modes and
 the sequencer's timing, the results at each corner with their runs, the plots, and what is not met.

@@ -299,6 +299,12 @@ Rows of the specification that miss their limit, each after analysis and recorde
   125 C), but its load, d2s, is not drawn, so the row stays listed as judged with d2s on its
   schematic.
 
+Rows of the specification not built yet:
+
+- The handover between regulated and bypass while locked (handover_lock, handover_period,
+  handover_pulse): a bypass write while locked runs the bypass sequence of section 4, which opens
+  the loop and searches again, and no bench runs a handover.
+
 Found in the analysis of the window's top:
 
 - On the measured ss curves a band search at -40 C for N = 32 leaves 6.7 % of up range before the
