@@ -23,6 +23,21 @@ and its band overlap; the slow corner's bandwidth and peaking miss at one case, 
 control is flat. Each miss stands in signoff/pending with its analysis and recorded attempts. The
 handover between regulated and bypass while locked is not built: its three rows stand there too.
 
+The blocks and their nets:
+
+```
+ vbg --5k--> [ldo] --vreg 1.45 V--+------------------+---------------+
+ vdd ------> [ldo] (byp: PMOS     |                  |               |
+                    vreg = vdd)   v                  v               v
+ ref 25M --> [pfd] --up/dn--> [cp]--+--> vctrl --> [ring_core] --op/on--> [d2s] --clk_out--> spine
+   lw <--------'  Icp = 0.4 uA*N*trim  [lpf] ^       ^ band[2:0]             |
+               ^       preset ^    vmid -+    |       | fine[7:1]             ck (1.8 V)
+               |              +--------------[vwin] --vhi,vlo--+             v
+          [retime] <-- fb -- [fbdiv /2,3,4] <--div8-- [div2] x3 <------------+
+               ^ clocked by the first div2          (TSPC, /8)
+                          [pll_ctrl: regs, seq, search, lock, drift, watchdog] <-- bus
+```
+
 The datasheet, doc/datasheet.md, gives the block diagram, the pins and registers, the modes and
 the sequencer's timing, the results at each corner with their runs, the plots, and what is not met.
 
