@@ -326,7 +326,7 @@ Targets of the architecture that are missed on development benches, and run cost
   3.2-6.3 ns.
 - The filter's R and C spread beyond the loop budget's allowance over the kit's corners.
 - The osc, loop and model benches take longer than their run-time budgets, and a whole CI run took
-  180.8 and 194.7 CPU-minutes (two runs of 2026-12-24) against the 200 allowed, with runs of the same kind differing by up to 11 %.
+  180.8, 194.7 and 184.4 CPU-minutes (three runs of 2026-12-24) against the 200 allowed, with runs of the same kind differing by up to 11 %.
 
 The 800 MHz band's drift from -40 to 125 C is now within the architecture's 10 %: -9.14 / -8.20 /
 -9.18 % at tt / ss / ff (model bench, the run of section 5).

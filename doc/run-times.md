@@ -70,6 +70,7 @@ whole level on transistors, started in lock). Trials that were dropped are in do
 | 2026-12-23 | the extraction's capacitors sorted, so every build gives the same netlist (commit 3e8efec); clean-clone .ci/run | 8 cores | 33.6 min | 185.4 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 247 passed; faults caught; the same failing items as the runs above |
 | 2026-12-24 | the logic's repairs and its OpenROAD flow (bench flow), the model's time-domain tone runs and logic cases, the fourth circuit fault, stage 2's larger fine capacitors, the PFD's hold input (commit 4c8a821); clean-clone .ci/run | 8 cores | 32.2 min | 180.8 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 294 passed; faults 1 of 1 and 3 of 3 caught; open: search_band7, band_overlap, bandwidth_low, peaking, and ring_range_high in ring_core |
 | 2026-12-24 | the same with the bypass tone run's fix (bench/model.py), documents and the release runs' record (commit 6c412c0); clean-clone .ci/run | 8 cores | 33.9 min | 194.7 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 294 passed; faults 1 of 1 and 3 of 3 caught; the same open items and figures, and supply_tones_bypass printed at every corner (4402 / 5862 / 2872 ps) |
+| 2026-12-24 | the locked limits with the three handover rows (listed in signoff/pending as not built), datasheet and regulator notes (commit 31067d8); clean-clone .ci/run | 8 cores | 31.1 min | 184.4 min (user + sys) | SIGNOFF OPEN on both configurations, exit 0; pytest 294 passed; faults 1 of 1 and 3 of 3 caught; the same figures, with handover_lock, handover_period and handover_pulse open as not built |
 
 ## Release runs
 
