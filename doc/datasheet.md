@@ -71,7 +71,7 @@ The IP's pins are listed in the table below. Levels are 1.8 V CMOS unless the ro
 | vdd, vss | supply | | tile supply and ground |
 | vbg | in | analog | bandgap reference, 1.2 V, driven through 5 kOhm (it draws no DC current) |
 | ref | in | | 25 MHz reference (pll_ctrl's ref_clk) |
-| rst_n | in | asynchronous | reset, low active; released synchronously in each clock domain. Hold rst_n low until vdd and vbg have been at their levels for at least 0.61 ms (five times RF1 x CF1, 121 us at ss, -40 C). The regulator's reference filter (RF1, CF1) sets the rail, and the band search runs 11.08 us after the release. |
+| rst_n | in | asynchronous | reset, low active; released synchronously in each clock domain. Hold rst_n low until vdd and vbg have been at their levels for at least 0.61 ms (five times RF1 x CF1, 121 us at ss, -40 C: doc/notes/ldo.md, section 1). The regulator's reference filter (RF1, CF1) sets the rail, and the band search runs 11.08 us after the release. |
 | wr | in | ref | register write strobe |
 | addr[1:0] | in | ref | register address |
 | wdata[7:0] | in | ref | write data |

@@ -13,9 +13,9 @@ follower rejects vdd by itself (gm/gds of the native, 15-19 dB) and the loop add
 PMOS pass device would pass vdd ripple at 10 MHz nearly whole.
 
 - vbg -> RF1 (res_xhigh_po 0.35 x 540 um) -> vbgf, CF1 (cap_mim_m3_1, 16 of 30 x 30 um): 3.09 MOhm and 29.1 pF at
-  tt, 27 C, about 1.8 kHz; vbg drives only a gate. RF1 falls 1.47e-3 / K in the kit's model, so RF1 x CF1 is
-  largest at ss, -40 C with the high resistor and capacitor corners: 3.71 MOhm, 32.6 pF, 121 us (the kit's
-  models on the two devices alone).
+  tt, 27 C, about 1.8 kHz; vbg drives only a gate. RF1 falls by 0.147 % a degree as it warms, so RF1 x CF1
+  is largest at ss, -40 C with the high resistor and capacitor corners: 3.71 MOhm, 32.6 pF, 121 us (the
+  kit's models on the two devices alone, ngspice .op and .ac, 2026-12-24).
   Above the corner RF1's noise at vbgf falls as 1/(sqrt(R) C): 2 nV/rtHz at vreg at 100 kHz, ss (8.3 with 1 MOhm).
 - Bias: a constant-gm cell (MB1/MB2 PMOS mirror, MB3 diode, MBK = 8 x MB3 with RS in its source, 10.9 kOhm
   at tt), started by MST while nb is low. It gives 11.3 uA at tt, 11.9 at ss, 10.8 at ff and 8.3 at
